@@ -1,0 +1,3 @@
+* edpal_tapvpwrvgnd_1 schematic
+.SUBCKT edpal_tapvpwrvgnd_1 VGND VPWR
+.ENDS

@@ -1,0 +1,278 @@
+"""edpal7t primitive templates"""
+
+import numpy as np
+from laygo2.object.physical import Pin, Rect, VirtualInstance
+from laygo2.object.template import UserDefinedTemplate
+
+from . import GATE_CONTACT, HEIGHT, KEEPOUT, RAILS, RULES, SITE, TAP, WELLS, ZONES, on_grid
+
+RAIL_NETS = {"nmos": "VGND", "pmos": "VPWR"}
+
+
+def rect(layer, x0, y0, x1, y1, net=None, purpose="drawing"):
+    for value in (x0, y0, x1, y1):
+        if not on_grid(value):
+            raise ValueError(f"{layer} edge {value} nm is off the 5 nm grid")
+    if x1 <= x0 or y1 <= y0:
+        raise ValueError(f"{layer} rectangle ({x0}, {y0}) ({x1}, {y1}) is empty")
+    return Rect(xy=[[x0, y0], [x1, y1]], layer=[layer, purpose], netname=net)
+
+
+def _snap_down(value):
+    return int(value) // 5 * 5
+
+
+class Shapes:
+    """Named rectangles and pins of one template instance"""
+
+    def __init__(self):
+        self.elements = {}
+        self.pins = {}
+
+    def add(self, shape):
+        self.elements[f"r{len(self.elements)}"] = shape
+        return shape
+
+    def pin(self, net, shape):
+        self.pins.setdefault(net, []).append(shape)
+
+
+def _wrap(name, build, size):
+    def bbox_func(params):
+        width, height = size(params)
+        return np.array([[0, 0], [width, height]])
+
+    def pins_func(params):
+        shapes = build(params)
+        return {
+            f"{net}_{index}": Pin(xy=shape.xy, layer=["li1", "pin"], netname=net)
+            for net, rects in shapes.pins.items()
+            for index, shape in enumerate(rects)
+        }
+
+    def generate_func(name=None, shape=None, pitch=None, transform="R0", params=None):
+        shapes = build(params)
+        width, height = size(params)
+        return VirtualInstance(
+            name=name,
+            libname="edpal",
+            cellname=name,
+            xy=np.array([0, 0]),
+            native_elements=shapes.elements,
+            shape=shape,
+            pitch=pitch,
+            unit_size=[width, height],
+            pins=pins_func(params),
+            transform=transform,
+            params=dict(params, shapes=shapes),
+        )
+
+    return UserDefinedTemplate(bbox_func=bbox_func, pins_func=pins_func, generate_func=generate_func, name=name)
+
+
+# device rows
+
+def mos_columns(params):
+    """x of each diffusion column contact and each gate, from the left diffusion edge"""
+    rules = RULES
+    terms, gates = params["terms"], params["gates"]
+    if len(terms) != len(gates) + 1:
+        raise ValueError("a device row has one more diffusion terminal than gates")
+    cursor = params["x"]
+    contacts, gate_x = [], []
+    for index, term in enumerate(terms):
+        outer = index in (0, len(terms) - 1)
+        if term is None:
+            if outer:
+                cursor += rules["sd_extension"]
+            else:
+                cursor += rules["poly_space"]
+            contacts.append(None)
+        else:
+            edge = rules["licon_diff_enclosure"] if index == 0 else rules["licon_gate_space"]
+            cursor += edge
+            contacts.append(cursor)
+            cursor += rules["licon"]
+            cursor += rules["licon_diff_enclosure"] if index == len(terms) - 1 else rules["licon_gate_space"]
+        if index < len(gates):
+            gate_x.append(cursor)
+            cursor += rules["gate_length"]
+    return contacts, gate_x, cursor
+
+
+def _licon_stack(low, high):
+    """Bottom edges of a licon column that fits between low and high"""
+    pitch = RULES["licon"] + RULES["licon_space"]
+    span = high - low
+    count = (span + RULES["licon_space"]) // pitch
+    if count < 1:
+        raise ValueError(f"no licon fits between {low} and {high}")
+    if count == 1:
+        return [_snap_down((low + high - RULES["licon"]) / 2)]
+    step = (span - RULES["licon"]) / (count - 1)
+    return [low + _snap_down(i * step) for i in range(count)]
+
+
+def _mos_shapes(kind, params):
+    shapes = Shapes()
+    width = params["w"]
+    rail = RAIL_NETS[kind]
+    li_gap = RULES["li1_space"] + RULES["li1_licon_enclosure_end"]
+    if kind == "nmos":
+        y0 = params.get("y0", ZONES["ndiff_bottom"])
+        y1 = y0 + width
+        if y1 > ZONES["ndiff_top"]:
+            raise ValueError(f"nmos top {y1} is above the ndiff zone")
+        if width < RULES["nfet_min_width"]:
+            raise ValueError(f"nmos width {width} is below the minimum")
+        inner_low = RAILS["li1_width"] // 2 + li_gap
+        inner_high = HEIGHT
+        diff_layer = "diff"
+        poly_low, poly_high = y0 - RULES["poly_endcap"], params.get("poly_to", GATE_CONTACT["licon_top"])
+    else:
+        y1 = params.get("y1", ZONES["pdiff_top"])
+        y0 = y1 - width
+        if y0 < ZONES["pdiff_bottom"]:
+            raise ValueError(f"pmos bottom {y0} is below the pdiff zone")
+        if width < RULES["pfet_min_width"]:
+            raise ValueError(f"pmos width {width} is below the minimum")
+        inner_low = 0
+        inner_high = HEIGHT - RAILS["li1_width"] // 2 - li_gap
+        diff_layer = "diff"
+        poly_low, poly_high = params.get("poly_to", GATE_CONTACT["licon_bottom"]), y1 + RULES["poly_endcap"]
+
+    contacts, gate_x, right = mos_columns(params)
+    left = params["x"]
+    if left < KEEPOUT["diff_to_side"]:
+        raise ValueError(f"{kind} diffusion at x = {left} is inside the side keep-out")
+    shapes.add(rect(diff_layer, left, y0, right, y1))
+    for x in gate_x:
+        shapes.add(rect("poly", x, poly_low, x + RULES["gate_length"], poly_high))
+
+    end = RULES["licon_diff_enclosure_end"]
+    for x, term in zip(contacts, params["terms"]):
+        if x is None:
+            continue
+        low, high = y0 + end, y1 - end
+        if term != rail:
+            low, high = max(low, inner_low), min(high, inner_high)
+        bottoms = _licon_stack(low, high)
+        for bottom in bottoms:
+            shapes.add(rect("licon1", x, bottom, x + RULES["licon"], bottom + RULES["licon"]))
+        pad_low = bottoms[0] - RULES["li1_licon_enclosure_end"]
+        pad_high = bottoms[-1] + RULES["licon"] + RULES["li1_licon_enclosure_end"]
+        if term == rail:
+            if kind == "nmos":
+                pad_low = -RAILS["li1_width"] // 2
+            else:
+                pad_high = HEIGHT + RAILS["li1_width"] // 2
+        pad = shapes.add(rect("li1", x, pad_low, x + RULES["licon"], pad_high, net=term))
+        shapes.pin(term, pad)
+    shapes.right = right
+    shapes.gate_x = gate_x
+    shapes.contact_x = contacts
+    shapes.diff_y = (y0, y1)
+    return shapes
+
+
+def _mos_size(params):
+    _, _, right = mos_columns(params)
+    return right, HEIGHT
+
+
+nmos = _wrap("nmos", lambda params: _mos_shapes("nmos", params), _mos_size)
+pmos = _wrap("pmos", lambda params: _mos_shapes("pmos", params), _mos_size)
+
+
+# gate contact
+
+def _gate_contact_shapes(params):
+    """Poly pad, licon and li1 in the channel, joined to a gate column by a poly bar"""
+    shapes = Shapes()
+    licon_x = params["licon_x"]
+    gate_x = params["gate_x"]
+    bottom, top = GATE_CONTACT["licon_bottom"], GATE_CONTACT["licon_top"]
+    enclosure, end = RULES["licon_poly_enclosure"], RULES["licon_poly_enclosure_end"]
+    licon_right = licon_x + RULES["licon"]
+    if licon_x - enclosure < KEEPOUT["poly_to_side"]:
+        raise ValueError(f"gate contact at x = {licon_x} puts poly inside the side keep-out")
+    shapes.add(rect("licon1", licon_x, bottom, licon_right, top))
+    shapes.add(rect("poly", licon_x - enclosure, bottom - end, licon_right + enclosure, top + end))
+    bar_left = min(licon_x - enclosure, gate_x)
+    bar_right = max(licon_right + enclosure, gate_x + RULES["gate_length"])
+    shapes.add(rect("poly", bar_left, bottom, bar_right, top))
+    li_low = bottom - RULES["li1_licon_enclosure_end"]
+    li_high = top + RULES["li1_licon_enclosure_end"]
+    pad = shapes.add(rect("li1", licon_x, li_low, licon_right, li_high, net=params["net"]))
+    shapes.pin(params["net"], pad)
+    return shapes
+
+
+gate_contact = _wrap("gate_contact", _gate_contact_shapes, lambda params: (0, HEIGHT))
+
+
+# row boundary
+
+def _boundary_shapes(params):
+    shapes = Shapes()
+    width = params["sites"] * SITE
+    half = RAILS["width"] // 2
+    li_half = RAILS["li1_width"] // 2
+    mcon = RULES["mcon"]
+    overhang = WELLS["nwell_overhang"]
+
+    for net, y in (("VGND", 0), ("VPWR", HEIGHT)):
+        rail = shapes.add(rect("met1", 0, y - half, width, y + half, net=net))
+        shapes.pin(net, rail)
+        shapes.add(rect("li1", 0, y - li_half, width, y + li_half, net=net))
+        for site in range(params["sites"]):
+            centre = site * SITE + SITE // 2
+            shapes.add(rect("mcon", centre - mcon // 2, y - mcon // 2, centre + mcon // 2, y + mcon // 2))
+
+    shapes.add(rect("nwell", -overhang, WELLS["nwell_bottom"], width + overhang, HEIGHT + overhang))
+    if params.get("implants", True):
+        shapes.add(rect("nsdm", 0, WELLS["nsdm_bottom"], width, WELLS["implant_edge"]))
+        shapes.add(rect("psdm", 0, WELLS["implant_edge"], width, WELLS["psdm_top"]))
+    if params.get("npc", False):
+        shapes.add(rect("npc", 0, GATE_CONTACT["npc_bottom"], width, GATE_CONTACT["npc_top"]))
+    shapes.add(rect("areaid_sc", 0, 0, width, HEIGHT))
+    shapes.add(rect("prBoundary", 0, 0, width, HEIGHT))
+    return shapes
+
+
+boundary = _wrap("boundary", _boundary_shapes, lambda params: (params["sites"] * SITE, HEIGHT))
+
+
+# well and substrate taps
+
+def _tap_shapes(params):
+    shapes = Shapes()
+    width = params.get("sites", 1) * SITE
+    licon, end = RULES["licon"], RULES["licon_tap_enclosure_end"]
+    left = (width - TAP["width"]) // 2
+    right = left + TAP["width"]
+    if left < KEEPOUT["diff_to_side"]:
+        raise ValueError("tap diffusion is inside the side keep-out")
+    li_half = RAILS["li1_width"] // 2
+    licon_left = (width - licon) // 2
+
+    shapes.add(rect("psdm", 0, 0, width, TAP["psdm_top"]))
+    shapes.add(rect("nsdm", 0, TAP["nsdm_bottom"], width, HEIGHT))
+
+    for net, bottom, top in (("VGND", TAP["ptap_bottom"], TAP["ptap_top"]),
+                             ("VPWR", TAP["ntap_bottom"], TAP["ntap_top"])):
+        shapes.add(rect("tap", left, bottom, right, top))
+        licon_bottom = bottom + end
+        shapes.add(rect("licon1", licon_left, licon_bottom, licon_left + licon, licon_bottom + licon))
+        if net == "VGND":
+            li = rect("li1", licon_left, -li_half, licon_left + licon, licon_bottom + licon + RULES["li1_licon_enclosure_end"], net=net)
+        else:
+            li = rect("li1", licon_left, licon_bottom - RULES["li1_licon_enclosure_end"], licon_left + licon, HEIGHT + li_half, net=net)
+        shapes.add(li)
+    area = TAP["width"] * (TAP["ptap_top"] - TAP["ptap_bottom"])
+    if area < RULES["tap_min_area_nm2"]:
+        raise ValueError(f"tap area {area} nm2 is below nsd.10b")
+    return shapes
+
+
+tap = _wrap("tap", _tap_shapes, lambda params: (params.get("sites", 1) * SITE, HEIGHT))
