@@ -133,7 +133,7 @@ def load_pins(cell_yaml):
     if not isinstance(pins, dict):
         raise LefError(f"{path}: pins must be a mapping")
     for name, info in pins.items():
-        direction = (info or {}).get("direction")
+        direction = info.get("direction") if isinstance(info, dict) else None
         if direction not in DIRECTIONS:
             raise LefError(f"{path}: pin {name} has no valid direction")
     return data

@@ -1,0 +1,198 @@
+Design review
+=============
+
+The table below follows the design review of the plan (Design review of the
+architecture). It has one row for each finding, DR-1 to DR-12. Each row names
+the test or run of this repository that covers the finding, or says "not
+covered yet" and gives the part of the plan (Edpal architecture) that will
+cover it. When a row names a test or a signoff check, you can repeat it with
+``make test``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 30 28 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - DR-1
+     - serious
+     - Magic extracts a 0.36 um nfet under ``areaid.standardc`` as
+       ``sky130_fd_pr__special_nfet_01v8``, which Netgen does not equate
+       with ``sky130_fd_pr__nfet_01v8``, and the kit has no ngspice model
+       for ``nfet_01v8`` under 0.42 um. A CDL that names ``nfet_01v8`` at
+       W = 0.36 therefore fails LVS on device kind and cannot be simulated.
+     - A schematic names ``sky130_fd_pr__special_nfet_01v8`` for an nfet
+       under 0.42 um and ``sky130_fd_pr__nfet_01v8`` for one of 0.42 um or
+       more. The delay study takes its per-square figures only from devices
+       of 0.42 um and up.
+     - ``tests/test_cdl.py`` reads every committed CDL and refuses either
+       wrong pairing, with cases just below and just above 0.42 um.
+       Signoff's lvs runs on every cell, and ``edpal_inv_1`` (an
+       ``nfet_01v8`` at 0.42 um) passes it. The delay study part is not
+       covered yet (Edpal architecture, section Delay model study).
+   * - DR-2
+     - serious
+     - With A low, a low on B leaves ``edpal_gdif1_1`` at a weak low that
+       1 ns after the edge is 0.79 V at tt, 0.74 V at ss and 0.91 V at the
+       kit's ``sf`` section, while ``edpal_inv_1`` switches near 0.8 V
+       (0.79 V at ``sf``). At ``sf`` the next inverter reads a 1, and a
+       B-path ring of gdif1_1 and inv_1 runs at about 70 ns instead of 2 to
+       3 ns. NLDM tables cannot show the slow tail either, so static timing
+       misses such a ring by about +86%.
+     - A new receiver, ``edpal_rinv_1``, has a high switching point and an
+       nfet keeper, and its switching point must clear gdif1_1's stated
+       highest low by at least 0.1 V at every corner. The stated swing
+       carries a settle time. The gdif1_1 acceptance ring is driven through
+       A with B tied high, and a second ring through B reports stretch rows.
+     - Not covered yet. The five-corner ratio deck comes with
+       ``edpal_gdif1_1`` and ``edpal_rinv_1`` (Edpal architecture, sections
+       Circuit notes and Stated swing), and the ``rings`` bench follows.
+   * - DR-3
+     - serious
+     - The order of central cells, then their routed block, then the other
+       cells deadlocks. The routed block was the whole test macro, which
+       needs ``conb_1``, ``buf_2``, ``einvp_1``, ``inv_4`` and
+       ``tgxor2_1``, and those cells were to wait for the block.
+     - The first routed block is the rings block with only the central cells
+       and ``edpal_rinv_1``. Signoff's ``routed`` item stays pending until
+       every row cell is drawn.
+     - Not covered yet by a run. The first routed block will be the rings
+       block with the central cells and ``edpal_rinv_1``, and the
+       ``routed`` item stays in ``signoff/pending`` until every row cell is
+       drawn (Edpal architecture, section Test macro).
+   * - DR-4
+     - serious
+     - ``edpal_npmux2_1`` built from minimum devices fails at the kit's
+       ``fs`` section (slow nfet, fast pfet). The inner node reaches only
+       0.90 V against a 0.99 V switching point, and the pass nfet cannot
+       pull the node back below that point against the keeper. At ss the
+       restore margin is -15 mV at 1 ns, while the CI runs at tt and ss show
+       0.3 to 0.5 V of margin and never find the fault.
+     - The pass nfet, the restoring inverter and the keeper are sized
+       against ss and ``fs``, the keeper may take a longer channel, and both
+       margins are printed. The plan also notes that the kit's ``sf`` and
+       ``fs`` sections are named against their letters.
+     - Not covered yet. The five-corner ratio deck comes with
+       ``edpal_npmux2_1`` (Edpal architecture, section Circuit notes).
+   * - DR-5
+     - serious
+     - If one chain swing is stated for every corner, ``sf`` sets k while
+       the faults run only at tt and ss. For gdif1_1 chains with a 1.00 V
+       limit k is 2, and with one restorer removed the 4-stage segment
+       reaches 0.891 V at tt and 0.841 V at ss. Both still pass, and the
+       fault is never caught.
+     - A chain's figure is the margin between the worst level at a restorer
+       input and that restorer's own switching point at the same corner, and
+       it must be at least 0.1 V. k is the largest stage count that keeps
+       the margin at tt and ss, so a segment of 2k stages always fails at
+       the corner that set k.
+     - Not covered yet. The ``chains`` bench and the restorer fault will
+       cover it (Edpal architecture, sections Benches and acceptance,
+       Choosing k and Planted faults).
+   * - DR-6
+     - moderate
+     - The macro needs k to place its restorers, but k was to come from a
+       study on the extracted macro. No step extracted the macro, and a
+       committed k was never derived again.
+     - The study runs on a netlist of extracted cells before the macro is
+       built and writes ``macro/chains.yaml``. A unit test derives k again
+       at tt and ss, and a macro extraction step follows place and route.
+     - Not covered yet. ``make study`` and the k test will cover it (Edpal
+       architecture, section Choosing k).
+   * - DR-7
+     - moderate
+     - ``make test`` ran the default build, which contained ``signoff run``
+       and ``make corners``, and then ran signoff again. This took about
+       70 minutes against the 60-minute limit and ran ff, fs and sf in every
+       CI run.
+     - ``make test`` runs pytest, build steps 1 to 7 and one
+       ``signoff run``. Views, corners and studies have targets of their
+       own.
+     - ``make test`` runs pytest, the build steps and one
+       ``signoff run signoff/edpal.toml``. Views, corners and studies are
+       separate targets, and ``.ci/run`` prints the time of each stage in
+       the CI log.
+   * - DR-8
+     - serious
+     - A pin capacitance taken from the full-swing charge made static timing
+       9.9% slow at tt and 9.1% slow at ss on a plain inverter chain,
+       because the next gate's Miller and pfet charge arrives after the
+       driver's 50% point. That error alone uses the whole 10% ring budget
+       before any wire or enable stage is added.
+     - Pin capacitance is the charge delivered up to the delay threshold,
+       clamped to signoff's bound of 1.35 on the pin's own full-swing value.
+       The driver edge is taken from an inverter inside a chain in steady
+       state, and the inv_1 ring decides between the two definitions.
+     - Not covered yet. The characteriser's pin capacitance (Edpal
+       architecture, section Characterisation, Pin capacitance) and the
+       inv_1 ring will cover it.
+   * - DR-9
+     - serious
+     - An ``edpal_tgmux2_1`` ring through A0, driven by ``edpal_inv_1``, was
+       23% (tt) and 27% (ss) slow in static timing with a straight ramp,
+       7.5% slow with the capacitance fix and 12% slow with 3 fF of wire.
+       The planned fallback moved about 19 ps of back-loading into arcs of
+       27 to 38 ps, which put them 50 to 70% away from an ideal-source
+       re-simulation, and blamed signoff for it in a ``tool:`` row.
+     - The fallback is dropped, and every Liberty table stays consistent
+       with an ideal-source re-simulation. The pin-capacitance definition is
+       tried first, then receiver-capacitance tables indexed by load if
+       OpenSTA is shown to use them. A ring that still misses keeps its row
+       pending with the measured error.
+     - Not covered yet. The characteriser will keep every table consistent
+       with signoff's ideal-source re-simulation (signoff's ``arcs``
+       check), and the ``rings`` bench will measure the ring (Edpal
+       architecture, section The stated driver).
+   * - DR-10
+     - serious
+     - A 2,000-transistor RC netlist took 2.5 to 3 s of run time for each
+       simulated ns. A flat macro with its array readout (256 ns), its rings
+       (50 to 110 ns) and two faults that repeat the whole place and route
+       came to 60 to 70 CPU-minutes against a 35-minute sign-off budget.
+     - The macro is made of three blocks (rings, chains, array) from the
+       start, and each is extracted and simulated alone. Ring periods stay
+       under 5 ns at ss, and bench times are recorded in the CI log.
+     - Not covered yet. The split into three blocks and the bench times in
+       the CI log will cover it (Edpal architecture, sections Test macro and
+       Budgets).
+   * - DR-11
+     - moderate
+     - A poly contact needs 0.235 um to pdiff (licon.9 with psdm.5a) and not
+       0.19 um, so a contact in the 0.52 um channel needs 0.595 um. Split
+       poly for two gate nets in one column needs about 1.08 um, so the
+       second gate contact of a transmission gate must sit beside the
+       diffusion.
+     - The template table carries the corrected spacing, and the width
+       targets count the extra contact column.
+     - Partly covered. The template places the poly licon of a gate contact
+       190 nm above the ndiff below it and 110 nm below the psdm edge (psdm
+       from y = 1.075 um, pdiff from 1.20 um), and ``edpal_inv_1``, whose
+       gate contact sits beside the diffusion, passes signoff's drc. The
+       split-poly case of a transmission gate is not covered yet (DRC of
+       ``edpal_tgmux2_1`` and ``edpal_tgxor2_1``, Edpal architecture,
+       section Template).
+   * - DR-12
+     - moderate
+     - The 7-site target for ``edpal_tgxor2_1`` was wrong. At 8 sites the
+       cell is 8,758,400 nm2, exactly the area of xor2_1, and the two
+       floating-point products differ in the last digit. The claim that any
+       rail up to 0.60 um leaves tracks 1 to 5 free was also wrong, because
+       a via1 pad beside a 0.60 um rail is only 0.08 um away from it.
+     - tgxor2_1 may take 8 sites, and areas are compared in whole nm2. The
+       rail text claims only what a 0.48 um rail gives.
+     - Partly covered. Signoff's goals check compares areas with the locked
+       limits in whole figures. In this repository's signoff run
+       ``edpal_inv_1`` is 3.2844 um2 against 3.7536 um2 and the tap is
+       1.0948 um2 against 1.2512 um2, and the rail is 0.48 um wide. The area
+       report and its unit test (tgxor2_1 at 8 sites) are not built yet, so
+       that part is not covered yet (Edpal architecture, section Views).
+
+Second review
+-------------
+
+A second set of cases, taken from a further reading of the plan, is tracked in
+``signoff/pending`` under keys that begin with ``review:`` until each one is
+answered.

@@ -1,0 +1,48 @@
+"""edpal7t technology module"""
+
+import pytest
+
+from edpal import tech
+from edpal.tech import templates
+
+
+def test_tracks_on_site_grid():
+    assert tech.track_x(0) == tech.SITE // 2
+    assert tech.track_y(0) == 170 and tech.track_y(6) == 2210
+    with pytest.raises(ValueError):
+        tech.track_y(7)
+
+
+def test_nfet_model_either_side_of_threshold():
+    assert tech.nfet_model(415) == "sky130_fd_pr__special_nfet_01v8"
+    assert tech.nfet_model(420) == "sky130_fd_pr__nfet_01v8"
+    with pytest.raises(ValueError):
+        tech.nfet_model(355)
+
+
+def test_device_rows_stay_in_zones():
+    with pytest.raises(ValueError):
+        templates.nmos.generate(name="n", params=dict(x=565, w=450, terms=["VGND", "Y"], gates=["A"]))
+    with pytest.raises(ValueError):
+        templates.pmos.generate(name="p", params=dict(x=565, w=950, terms=["VPWR", "Y"], gates=["A"]))
+    with pytest.raises(ValueError):
+        templates.nmos.generate(name="n", params=dict(x=130, w=420, terms=["VGND", "Y"], gates=["A"]))
+
+
+def test_off_grid_edge_refused():
+    with pytest.raises(ValueError):
+        templates.rect("li1", 0, 0, 172, 170)
+
+
+def test_single_finger_row_width():
+    contacts, gates, right = templates.mos_columns(dict(x=565, terms=["VGND", "Y"], gates=["A"]))
+    assert contacts == [605, 1035] and gates == [830] and right == 1245
+
+
+def test_missing_template_file(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        tech.load(tmp_path / "none.yaml")
+    garbled = tmp_path / "garbled.yaml"
+    garbled.write_text("- just\n- a list\n")
+    with pytest.raises(ValueError):
+        tech.load(garbled)

@@ -1,0 +1,56 @@
+# The edpal7t template
+
+Every Edpal cell sits on one row of the `edpal7t` site, 0.46 um wide and 2.38 um tall (seven 0.34 um tracks). Cells are whole numbers of sites wide, flip about the x axis from row to row and share the rails with the row above and below. All numbers below live in `edpal/tech/edpal7t.yaml` and nowhere else. They are in um, with y measured from the VGND rail centre.
+
+## Rails and tracks
+
+| item | value | rule or reason |
+|---|---|---|
+| row height | 2.38 | 7 tracks of 0.34 |
+| site | 0.46 | one contacted poly pitch (0.15 gate, 2 x 0.055 licon.11, 0.17 licon) fits in 0.43 |
+| VGND and VPWR rails | met1, 0.48 wide, centred on y = 0 and y = 2.38 | leaves tracks 1 to 5 free for met1 and via1 landings |
+| rail li1 strip | 0.17 wide under each rail, one mcon per site at the site centre | ct.2 (0.19) between mcons 0.29 apart |
+| li1 vertical tracks | x = 0.23 + 0.46 i | site centres |
+| li1 and met1 horizontal tracks | y = 0.17 + 0.34 j, j = 0 to 6 | tracks 0 and 6 lie under the rails |
+| signal pins | li1, each covering the full 0.17 mcon square at two or more track crossings | the router drops an mcon on a crossing |
+
+## Wells and implants
+
+| item | value | rule or reason |
+|---|---|---|
+| n-well | y = 1.02 to 2.57, 0.19 past both sides | ndiff to n-well 0.34 (difftap.9) from ndiff at 0.68, n-well over pdiff 0.18 (difftap.8) from pdiff at 1.20, n-well width 0.84 (nwell.1) in the 1-site tap |
+| nsdm in logic cells | y = 0 to 1.075 | encloses ndiff by 0.125 |
+| psdm in logic cells | y = 1.075 to 2.38 | encloses pdiff by 0.125, and stays 0.11 from a poly licon at 0.965 (licon.9) |
+| implant ends | at the row edges | the flipped row continues the same implant, and a tap's opposite implant only meets it edge to edge |
+
+## Device zones
+
+| item | value | rule or reason |
+|---|---|---|
+| ndiff zone | y = 0.235 to 0.68 under a gate, 0.135 for diffusion with no gate | the 0.13 poly end cap (poly.8) keeps 0.105 to the edge, so flipped rows keep poly.2 (0.21). Diffusion keeps 0.135 to the edge for difftap.3 (0.27) |
+| pdiff zone | y = 1.20 to 2.145 under a gate, 2.245 for diffusion with no gate | as above |
+| gate contact channel | y = 0.68 to 1.20 | |
+| gate licon | y = 0.795 to 0.965 | 0.19 above ndiff at 0.605 (licon.14), 0.235 below pdiff at 1.20 (licon.9 with psdm.5a) |
+| ndiff under a licon in the channel | top at 0.605 or lower | licon.14 |
+| npc | a full-width strip from y = 0.695 to 1.065 in every cell with a gate contact | encloses the licon by 0.1 (licon.15) and merges with the neighbour's strip, so npc.2 (0.27) never applies across a side |
+| nfet width | 0.36 minimum, nfets under 0.42 are `sky130_fd_pr__special_nfet_01v8` | difftap.2 under `areaid.standardc` |
+| pfet width | 0.42 minimum, 0.94 at most under a gate | difftap.2 |
+| gate length | 0.15 | |
+| side keep-out | no diffusion within 0.135, no poly within 0.105 and no li1 within 0.085 of a side | every pair and flip of cells must abut |
+
+A gate contact either sits in the channel above its gate, where the ndiff below must stop at 0.605, or beside the diffusion in the channel band. `edpal_inv_1` uses the second form, so its nfet keeps the full 0.42 um.
+
+## Tap cell
+
+`edpal_tapvpwrvgnd_1` is one site wide. Its ptap runs from y = 0.135 to 0.545 and its ntap from 1.835 to 2.245, both 0.19 wide. Each is 0.0779 um2, above the 0.0701 um2 of psd.10b and nsd.10b, and each licon has 0.12 of tap above and below it (licon.7). The tap's psdm ends at y = 0.67 and its nsdm starts at 1.71, so each stays 0.38 from the same implant of a logic cell beside it (psdm.1 and nsdm.1), and the tap cell has no implant between them.
+
+## Departures from the starting values
+
+The plan gave starting values for a few numbers. The values below were set from the rule deck before the first layout was drawn, and the first `signoff run` of `edpal_inv_1` and the tap passed drc, abutment, lvs and lef with them.
+
+| item | starting value | drawn | reason |
+|---|---|---|---|
+| nsdm and psdm edge | y = 1.02 | y = 1.075 | the gate licon at 0.965 needs 0.11 to psdm (licon.9) |
+| ndiff bottom under a gate | 0.135 | 0.235 | poly end cap across a flipped neighbour (poly.2) |
+| pdiff top under a gate | 2.245 | 2.145 | as above |
+| tap diffusion | 0.17 x 0.47 | 0.19 x 0.41 | the tap's psdm must end 0.38 below the logic cells' psdm edge, which leaves 0.41 of height, and licon.7 needs 0.41 |
