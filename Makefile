@@ -8,9 +8,9 @@ STAGE := scripts/stage
 
 export OMP_NUM_THREADS := 1
 
-.PHONY: all setup tools gds lef extract views test pytest signoff clean
+.PHONY: all setup tools gds lef extract driver lib verilog views test pytest pytest-build signoff clean
 
-all: gds lef extract
+all: gds lef extract lib verilog
 
 setup: $(VENV)/installed
 
@@ -33,17 +33,32 @@ lef: gds
 extract: gds tools
 	$(STAGE) extract signoff extract $(CONFIG)
 
-views: lef
+driver: extract
+	$(PY) -m edpal.char.driver
+
+lib: extract
+	$(STAGE) lib $(PY) -m edpal.char.run
+
+verilog: lib
+	$(STAGE) verilog $(PY) -m edpal.views.verilog
+
+views: lef verilog
 	$(PY) -m edpal.build views
+	$(PY) -m edpal.views.report
 
 pytest: setup
-	$(STAGE) pytest $(PY) -m pytest -q
+	$(STAGE) pytest $(PY) -m pytest -q -m "not build"
+
+pytest-build: all
+	$(STAGE) pytest-build $(PY) -m pytest -q -m build
 
 signoff: all tools
 	$(STAGE) signoff signoff run $(CONFIG)
 
 test: pytest
-	$(MAKE) --no-print-directory signoff
+	$(MAKE) --no-print-directory all
+	$(STAGE) pytest-build $(PY) -m pytest -q -m build
+	$(STAGE) signoff signoff run $(CONFIG)
 
 clean:
 	rm -rf build

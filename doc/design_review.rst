@@ -111,9 +111,10 @@ cover it. When a row names a test or a signoff check, you can repeat it with
      - ``make test`` runs pytest, build steps 1 to 7 and one
        ``signoff run``. Views, corners and studies have targets of their
        own.
-     - ``make test`` runs pytest, the build steps and one
-       ``signoff run signoff/edpal.toml``. Views, corners and studies are
-       separate targets, and ``.ci/run`` prints the time of each stage in
+     - ``make test`` runs the unit tests, the build steps, the tests that
+       need the built library and one ``signoff run signoff/edpal.toml``.
+       Views, corners and studies are separate targets, and ``.ci/run``
+       prints the time of each stage and of each cell's characterisation in
        the CI log.
    * - DR-8
      - serious
@@ -126,9 +127,12 @@ cover it. When a row names a test or a signoff check, you can repeat it with
        clamped to signoff's bound of 1.35 on the pin's own full-swing value.
        The driver edge is taken from an inverter inside a chain in steady
        state, and the inv_1 ring decides between the two definitions.
-     - Not covered yet. The characteriser's pin capacitance (Edpal
-       architecture, section Characterisation, Pin capacitance) and the
-       inv_1 ring will cover it.
+     - Partly covered. ``edpal.char`` writes the charge up to the 50% point,
+       never below the full-swing charge over 1.35, and
+       ``doc/characterisation.md`` gives both figures. The driver edge comes
+       from an ``edpal_inv_1`` chain at tt (``tech/driver_waveform.yaml``).
+       The inv_1 ring that chooses between the two definitions is not built
+       yet (Edpal architecture, section Test macro).
    * - DR-9
      - serious
      - An ``edpal_tgmux2_1`` ring through A0, driven by ``edpal_inv_1``, was
@@ -142,10 +146,10 @@ cover it. When a row names a test or a signoff check, you can repeat it with
        tried first, then receiver-capacitance tables indexed by load if
        OpenSTA is shown to use them. A ring that still misses keeps its row
        pending with the measured error.
-     - Not covered yet. The characteriser will keep every table consistent
-       with signoff's ideal-source re-simulation (signoff's ``arcs``
-       check), and the ``rings`` bench will measure the ring (Edpal
-       architecture, section The stated driver).
+     - Partly covered. The tables of ``edpal_inv_1`` agree with signoff's
+       ideal-source re-simulation (signoff's ``arcs`` check at both CI
+       corners). Through-arcs and the ``rings`` bench are not built yet
+       (Edpal architecture, section The stated driver).
    * - DR-10
      - serious
      - A 2,000-transistor RC netlist took 2.5 to 3 s of run time for each

@@ -25,13 +25,20 @@ def build_lef(gds_dir, out_dir, names):
         print(f"lef: {name}")
 
 
+def _copy(source, target):
+    if not source.is_file():
+        raise FileNotFoundError(f"{source}: build it first")
+    shutil.copyfile(source, target)
+    print(f"views: {target.relative_to(ROOT)}")
+
+
 def copy_views(build_dir, names):
     for name in names:
-        source = build_dir / "lef" / f"{name}.lef"
-        if not source.is_file():
-            raise FileNotFoundError(f"{source}: run make lef first")
-        shutil.copyfile(source, CELLS / name / f"{name}.lef")
-        print(f"views: {name}.lef")
+        _copy(build_dir / "lef" / f"{name}.lef", CELLS / name / f"{name}.lef")
+        _copy(build_dir / "verilog" / f"{name}.v", CELLS / name / f"{name}.v")
+    (ROOT / "lib").mkdir(exist_ok=True)
+    for source in sorted((build_dir / "lib").glob("edpal__*.lib")):
+        _copy(source, ROOT / "lib" / source.name)
 
 
 def main(argv=None):

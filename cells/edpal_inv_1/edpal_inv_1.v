@@ -1,4 +1,4 @@
-// edpal_inv_1 functional model
+// edpal_inv_1: written by make verilog (edpal.views.verilog), body from cells/edpal_inv_1/cell.yaml, specify delays from lib/edpal__tt_025C_1v80.lib at table point (2, 2)
 `timescale 1ns / 1ps
 `celldefine
 module edpal_inv_1 (Y, A);
@@ -6,5 +6,9 @@ module edpal_inv_1 (Y, A);
   input A;
 
   not (Y, A);
+
+  specify
+    (A => Y) = (0.0756, 0.0675);
+  endspecify
 endmodule
 `endcelldefine

@@ -1,0 +1,124 @@
+"""Corners and cells from the signoff configuration"""
+
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import yaml
+
+from edpal.cell import CELLS, ROOT
+
+CONFIG = ROOT / "signoff" / "edpal.toml"
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+
+
+class ConfigError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    lib: tuple = ()
+
+
+@dataclass
+class Cell:
+    name: str
+    function: dict = field(default_factory=dict)
+    inputs: list = field(default_factory=list)
+    outputs: list = field(default_factory=list)
+    drive: float = 1.0
+    kit_peer: str = ""
+    welltap: bool = False
+    body: str = ""
+
+
+def _read_toml(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ConfigError(f"{path}: no such configuration")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise ConfigError(f"{path}: {error}") from None
+    merged = {}
+    include = data.get("include")
+    if include:
+        merged = _read_toml(ROOT / include)
+    for key, value in data.items():
+        if key == "include":
+            continue
+        if isinstance(value, list) and isinstance(merged.get(key), list):
+            merged[key] = merged[key] + value
+        elif isinstance(value, dict) and isinstance(merged.get(key), dict):
+            merged[key] = {**merged[key], **value}
+        else:
+            merged[key] = value
+    return merged
+
+
+def read_config(path=CONFIG):
+    return _read_toml(path)
+
+
+def corners(path=CONFIG):
+    """Corners of the configuration, the lib path joined to the limits' entry of the same name"""
+    entries = {}
+    for entry in read_config(path).get("corner", []):
+        name = entry.get("name")
+        if not name:
+            raise ConfigError("a [[corner]] has no name")
+        entries.setdefault(name, {}).update(entry)
+    result = []
+    for name, entry in entries.items():
+        missing = [key for key in ("process", "vdd", "temp") if key not in entry]
+        if missing:
+            raise ConfigError(f"corner {name} has no {', '.join(missing)}")
+        if entry["process"] not in PROCESSES:
+            raise ConfigError(f"corner {name}: unknown process {entry['process']}")
+        result.append(Corner(name, entry["process"], float(entry["vdd"]), float(entry["temp"]), tuple(entry.get("lib", ()))))
+    return result
+
+
+def corner(name, path=CONFIG):
+    for entry in corners(path):
+        if entry.name == name:
+            return entry
+    raise ConfigError(f"no corner {name} in {path}")
+
+
+def library_cells(path=CONFIG):
+    return list(read_config(path).get("library", {}).get("cells", []))
+
+
+def waveform(path=CONFIG):
+    return read_config(path).get("models", {}).get("waveform")
+
+
+def cell(name):
+    path = CELLS / name / "cell.yaml"
+    if not path.is_file():
+        raise ConfigError(f"{path}: no cell description")
+    data = yaml.safe_load(path.read_text()) or {}
+    pins = data.get("pins") or {}
+    inputs = [pin for pin, info in pins.items() if info.get("direction") == "input"]
+    outputs = [pin for pin, info in pins.items() if info.get("direction") == "output"]
+    function = data.get("function") or {}
+    if isinstance(function, str):
+        if len(outputs) != 1:
+            raise ConfigError(f"{name}: a bare function needs exactly one output")
+        function = {outputs[0]: function}
+    return Cell(
+        name=name,
+        function=function,
+        inputs=inputs,
+        outputs=outputs,
+        drive=float(data.get("drive", 1)),
+        kit_peer=data.get("kit_peer", ""),
+        welltap=data.get("class") == "welltap",
+        body=data.get("verilog", ""),
+    )

@@ -1,0 +1,223 @@
+"""ngspice characterisation decks"""
+
+import itertools
+import os
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import logic, measure
+
+MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
+SLEWS_NS = (0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5)
+LOADS_PF = (0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15)
+CAP_POINT = (2, 2)
+START_NS = 0.02
+DRIVE_KOHM = 25.0  # pessimistic X1 output resistance, sets the settle time only
+
+
+class DeckError(Exception):
+    pass
+
+
+@dataclass
+class Arc:
+    ident: int
+    pin: str
+    output: str
+    side: dict
+    input_rising: bool
+    output_rising: bool
+
+    @property
+    def label(self):
+        edge = "rise" if self.input_rising else "fall"
+        side = " ".join(f"{name}={level}" for name, level in self.side.items())
+        return f"{self.pin} {edge} to {self.output}" + (f" ({side})" if side else "")
+
+
+@dataclass
+class CapRun:
+    ident: int
+    pin: str
+    side: dict
+    rising: bool
+
+
+@dataclass
+class Plan:
+    cell: object
+    corner: object
+    slews: tuple
+    loads: tuple
+    arcs: list = field(default_factory=list)
+    caps: list = field(default_factory=list)
+    states: list = field(default_factory=list)
+    expected: dict = field(default_factory=dict)
+    tstops: dict = field(default_factory=dict)
+
+
+def subckt_ports(netlist, name):
+    text = Path(netlist).read_text()
+    match = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*)$", text, re.IGNORECASE | re.MULTILINE)
+    if not match:
+        raise DeckError(f"{netlist}: no .subckt {name}")
+    return match.group(1).split()
+
+
+def grid(cell):
+    return SLEWS_NS, tuple(round(load * cell.drive, 6) for load in LOADS_PF)
+
+
+def plan(cell, corner):
+    slews, loads = grid(cell)
+    result = Plan(cell=cell, corner=corner, slews=slews, loads=loads)
+    inputs = cell.inputs
+    result.states = [dict(zip(inputs, levels)) for levels in itertools.product((0, 1), repeat=len(inputs))]
+    for index, _ in enumerate(result.states):
+        result.expected[("leak", index, 0)] = ["ivdd"]
+
+    for output in cell.outputs:
+        function = logic.Function(cell.function[output])
+        for pin in inputs:
+            for side, sense in logic.sensitising_states(function, pin, inputs):
+                for rising in (True, False):
+                    output_rising = rising if sense == "positive" else not rising
+                    arc = Arc(len(result.arcs), pin, output, side, rising, output_rising)
+                    result.arcs.append(arc)
+                    for point in range(len(slews) * len(loads)):
+                        result.expected[("arc", arc.ident, point)] = ["in50", "out20", "out50", "out80", "qvdd", "qin", "vend"]
+
+    for pin in inputs:
+        sides = {tuple(sorted(arc.side.items())) for arc in result.arcs if arc.pin == pin} or {tuple()}
+        for side in sorted(sides):
+            for rising in (True, False):
+                run = CapRun(len(result.caps), pin, dict(side), rising)
+                result.caps.append(run)
+                result.expected[("cap", run.ident, 0)] = ["in50", "qhalf", "qfull"]
+    return result
+
+
+def settle_ns(slew, load, drive, waveform_end):
+    tau = DRIVE_KOHM / drive * (load + 0.003)
+    return START_NS + slew * waveform_end + 8 * tau + 0.05
+
+
+def _fmt(value):
+    return f"{value:.6g}"
+
+
+def _pwl(pin, pairs):
+    """PWL of an input: the driver edge when act_PIN is 1, else the static level st_PIN"""
+    points = []
+    for index, (time, share) in enumerate([(0.0, 0.0)] + list(pairs)):
+        moving = f"(r*{_fmt(share)}+(1-r)*{_fmt(1 - share)})"
+        level = f"{{vdd*(act_{pin}*{moving}+(1-act_{pin})*st_{pin})}}"
+        when = "0" if index == 0 else f"{{{_fmt(START_NS)}n+sl*1n*{_fmt(time)}}}"
+        points.append(f"{when} {level}")
+    return f"Vpin_{pin} {pin} 0 PWL({' '.join(points)})"
+
+
+def write(plan_, netlist, pairs, unit_span):
+    """Deck text for one cell at one corner"""
+    cell, corner = plan_.cell, plan_.corner
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise DeckError("PDK_ROOT is not set")
+    ports = subckt_ports(netlist, cell.name)
+    nodes = {"VGND": "VGND", "VNB": "VGND", "VPWR": "VPWR", "VPB": "VPWR"}
+    for pin in cell.inputs + cell.outputs:
+        nodes[pin] = pin
+    unknown = [port for port in ports if port not in nodes]
+    if unknown:
+        raise DeckError(f"{cell.name}: netlist ports {', '.join(unknown)} are not in cell.yaml")
+    vdd = corner.vdd
+    waveform = [(time / unit_span, share) for time, share in pairs]
+    waveform_end = waveform[-1][0]
+
+    params = ["vdd=" + _fmt(vdd), "sl=0.1", "r=1"]
+    params += [f"act_{pin}=0 st_{pin}=0" for pin in cell.inputs]
+    params += [f"cl_{output}={_fmt(plan_.loads[CAP_POINT[1]])}" for output in cell.outputs]
+    lines = [
+        f"* {cell.name} characterisation at {corner.name}",
+        f'.lib "{pdk}/{MODELS}" {corner.process}',
+        f'.include "{Path(netlist).resolve()}"',
+        f".param {' '.join(params)}",
+        f".temp {_fmt(corner.temp)}",
+        ".option reltol=1e-4",
+        "Vvpwr VPWR 0 {vdd}",
+        "Vvgnd VGND 0 0",
+        f"Xdut {' '.join(nodes[port] for port in ports)} {cell.name}",
+    ]
+    lines += [_pwl(pin, waveform) for pin in cell.inputs]
+    lines += [f"Cload_{output} {output} 0 {{cl_{output}*1p}}" for output in cell.outputs]
+    lines += [".control", "set num_threads=1"]
+
+    # leakage of every input state
+    for pin in cell.inputs:
+        lines.append(f"alterparam act_{pin}=0")
+    for index, state in enumerate(plan_.states):
+        lines.append(f"* leakage state {index}")
+        lines += [f"alterparam st_{pin}={level}" for pin, level in state.items()]
+        lines += ["reset", "op", "let ivdd = -i(Vvpwr)", f'echo "RESULT leak {index} 0 $&ivdd"', "destroy all"]
+
+    # pin capacitance
+    slew, load = plan_.slews[CAP_POINT[0]], plan_.loads[CAP_POINT[1]]
+    tstop = settle_ns(slew, load, cell.drive, waveform_end)
+    plan_.tstops[("cap", None)] = tstop
+    lines += [f"alterparam sl={_fmt(slew)}", f"let tstop = {_fmt(tstop * 0.999)}e-9"]
+    for run in plan_.caps:
+        lines.append(f"* pin capacitance {run.ident}: {run.pin} {'rise' if run.rising else 'fall'}")
+        lines += _set_inputs(cell, run.pin, run.side, run.rising)
+        meas, fields = measure.cap_lines(run.pin, vdd, run.rising, "tstop", f"Vpin_{run.pin}")
+        lines += ["reset", f"tran {_fmt(tstop / 2000)}n {_fmt(tstop)}n 0 {_fmt(slew * waveform_end / 50)}n"]
+        lines += meas
+        lines += [f'echo "RESULT cap {run.ident} 0 ' + " ".join(f"$&{name}" for name in fields) + '"', "destroy all"]
+
+    # timing and energy of every arc
+    points = list(itertools.product(range(len(plan_.slews)), range(len(plan_.loads))))
+    slews = [plan_.slews[i] for i, _ in points]
+    loads = [plan_.loads[j] for _, j in points]
+    tstops = [settle_ns(s, c, cell.drive, waveform_end) for s, c in zip(slews, loads)]
+    steps = [max(min(s * waveform_end, 0.2 * t) / 50, 0.0002) for s, t in zip(slews, tstops)]
+    plan_.tstops["arc"] = tstops
+    for arc in plan_.arcs:
+        lines.append(f"* arc {arc.ident}: {arc.label}")
+        lines += _set_inputs(cell, arc.pin, arc.side, arc.input_rising)
+        lines += [
+            "compose sl_v values " + " ".join(_fmt(v) for v in slews),
+            "compose cl_v values " + " ".join(_fmt(v) for v in loads),
+            "compose te_v values " + " ".join(_fmt(v * 1e-9) for v in tstops),
+            "compose tm_v values " + " ".join(_fmt(v * 1e-9) for v in steps),
+            "let n = 0",
+            f"while n < {len(points)}",
+            "  let sli = sl_v[n]",
+            "  let cli = cl_v[n]",
+            "  let tei = te_v[n]",
+            "  let tmi = tm_v[n]",
+            "  let tsi = tei / 2000",
+            "  let tfi = tei * 0.999",
+            "  alterparam sl = $&sli",
+            f"  alterparam cl_{arc.output} = $&cli",
+            "  reset",
+            "  tran $&tsi $&tei 0 $&tmi",
+        ]
+        meas, fields = measure.arc_lines(arc.pin, arc.output, vdd, arc.input_rising, arc.output_rising, "tfi", f"Vpin_{arc.pin}")
+        lines += ["  " + line for line in meas]
+        lines += [
+            f'  echo "RESULT arc {arc.ident} $&n ' + " ".join(f"$&{name}" for name in fields) + '"',
+            "  destroy all",
+            "  let n = n + 1",
+            "end",
+        ]
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def _set_inputs(cell, pin, side, rising):
+    lines = [f"alterparam r={1 if rising else 0}"]
+    for other in cell.inputs:
+        lines.append(f"alterparam act_{other}={1 if other == pin else 0}")
+        if other != pin:
+            lines.append(f"alterparam st_{other}={side.get(other, 0)}")
+    return lines

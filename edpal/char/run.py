@@ -1,0 +1,246 @@
+"""Characterisation runs"""
+
+import argparse
+import os
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import yaml
+
+from edpal.cell import ROOT
+
+from . import config, deck, measure, parse, waveform
+
+class CharError(Exception):
+    pass
+
+
+@dataclass
+class Table:
+    """One Liberty table: rows by input slew, columns by load"""
+    values: list
+
+    def at(self, i, j):
+        return self.values[i][j]
+
+
+@dataclass
+class TimingArc:
+    pin: str
+    output: str
+    sense: str
+    cell_rise: Table = None
+    cell_fall: Table = None
+    rise_transition: Table = None
+    fall_transition: Table = None
+    rise_power: Table = None
+    fall_power: Table = None
+
+
+# signoff compares a pin capacitance with its full-swing charge within this factor
+SIGNOFF_CAP_FACTOR = 1.35
+
+
+@dataclass
+class PinCap:
+    rise_half: float = 0.0
+    fall_half: float = 0.0
+    rise_full: float = 0.0
+    fall_full: float = 0.0
+
+    @property
+    def rise(self):
+        return max(self.rise_half, self.rise_full / SIGNOFF_CAP_FACTOR)
+
+    @property
+    def fall(self):
+        return max(self.fall_half, self.fall_full / SIGNOFF_CAP_FACTOR)
+
+
+@dataclass
+class CellResult:
+    cell: object
+    corner: object
+    slews: tuple
+    loads: tuple
+    leakage: list = field(default_factory=list)
+    caps: dict = field(default_factory=dict)
+    arcs: dict = field(default_factory=dict)
+    seconds: float = 0.0
+
+
+def run_folder(build, corner, cell):
+    return Path(build) / "char" / corner.name / cell.name
+
+
+def session(deck_text, folder):
+    """Run one ngspice session in its own folder and return what it printed"""
+    if shutil.which("ngspice") is None:
+        raise CharError("ngspice is not on PATH")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(deck_text)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
+                          capture_output=True, text=True)
+    output = done.stdout + done.stderr
+    (folder / "run.log").write_text(output)
+    if done.returncode != 0:
+        raise CharError(f"ngspice exited {done.returncode}; see {folder / 'run.log'}")
+    return output
+
+
+def assemble(plan, results, vdd):
+    """Liberty figures from the parsed result lines"""
+    cell = plan.cell
+    result = CellResult(cell=cell, corner=plan.corner, slews=plan.slews, loads=plan.loads)
+    for index, state in enumerate(plan.states):
+        result.leakage.append((state, results[("leak", index, 0)]["ivdd"] * vdd))
+
+    for run in plan.caps:
+        half, full = measure.pin_capacitance(results[("cap", run.ident, 0)], vdd)
+        entry = result.caps.setdefault(run.pin, PinCap())
+        if run.rising:
+            entry.rise_half, entry.rise_full = max(entry.rise_half, half), max(entry.rise_full, full)
+        else:
+            entry.fall_half, entry.fall_full = max(entry.fall_half, half), max(entry.fall_full, full)
+
+    size = (len(plan.slews), len(plan.loads))
+    tstops = plan.tstops["arc"]
+    leakage = {tuple(sorted(state.items())): power for state, power in result.leakage}
+    for arc in plan.arcs:
+        key = (arc.pin, arc.output)
+        if key not in result.arcs:
+            senses = {("positive" if a.input_rising == a.output_rising else "negative")
+                      for a in plan.arcs if (a.pin, a.output) == key}
+            sense = {"positive": "positive_unate", "negative": "negative_unate"}
+            timing = TimingArc(arc.pin, arc.output, sense[senses.pop()] if len(senses) == 1 else "non_unate")
+            result.arcs[key] = timing
+        timing = result.arcs[key]
+        before = {**arc.side, arc.pin: 0 if arc.input_rising else 1}
+        after = {**arc.side, arc.pin: 1 if arc.input_rising else 0}
+        leak_before = leakage[tuple(sorted(before.items()))]
+        leak_after = leakage[tuple(sorted(after.items()))]
+        delays = [[0.0] * size[1] for _ in range(size[0])]
+        slews = [[0.0] * size[1] for _ in range(size[0])]
+        energies = [[0.0] * size[1] for _ in range(size[0])]
+        for point in range(size[0] * size[1]):
+            i, j = divmod(point, size[1])
+            values = results[("arc", arc.ident, point)]
+            try:
+                edge = measure.timing(values, vdd, arc.output_rising)
+            except measure.MeasureError as error:
+                raise CharError(f"{cell.name} {arc.label} at slew {plan.slews[i]} ns, load {plan.loads[j]} pF: {error}") from None
+            delays[i][j] = edge.delay * 1e9
+            slews[i][j] = edge.slew * 1e9
+            energy = measure.energy(values, vdd, plan.loads[j] * 1e-12, arc.output_rising,
+                                    leak_before, leak_after, tstops[point] * 1e-9)
+            energies[i][j] = energy * 1e12
+        names = ("cell_rise", "rise_transition", "rise_power") if arc.output_rising else ("cell_fall", "fall_transition", "fall_power")
+        for name, table in zip(names, (delays, slews, energies)):
+            existing = getattr(timing, name)
+            if existing is None:
+                setattr(timing, name, Table(table))
+            else:
+                # slowest side state wins; energy keeps the largest too
+                merged = [[max(a, b) for a, b in zip(row_a, row_b)] for row_a, row_b in zip(existing.values, table)]
+                setattr(timing, name, Table(merged))
+    return result
+
+
+def characterise(cell_name, corner_name, build):
+    start = time.monotonic()
+    cell = config.cell(cell_name)
+    corner = config.corner(corner_name)
+    netlist = Path(build) / "extracted" / f"{cell_name}.spice"
+    if not netlist.is_file():
+        raise CharError(f"{netlist}: no extracted netlist; run make extract")
+    pairs = waveform.load()
+    plan = deck.plan(cell, corner)
+    text = deck.write(plan, netlist, pairs, waveform.span(pairs))
+    output = session(text, run_folder(build, corner, cell))
+    try:
+        results = parse.parse(output, plan.expected)
+    except parse.ParseError as error:
+        raise CharError(f"{cell_name} at {corner_name}: {error}") from None
+    result = assemble(plan, results, corner.vdd)
+    result.seconds = time.monotonic() - start
+    return result
+
+
+def _worker(job):
+    cell_name, corner_name, build = job
+    try:
+        return characterise(cell_name, corner_name, build), None
+    except (CharError, config.ConfigError, deck.DeckError, waveform.WaveformError, measure.MeasureError) as error:
+        return None, f"{cell_name} at {corner_name}: {error}"
+
+
+def characterise_all(cells, corners, build, workers=None):
+    jobs = [(cell, corner, str(build)) for corner in corners for cell in cells]
+    workers = workers or os.cpu_count() or 1
+    results, errors = [], []
+    with ProcessPoolExecutor(max_workers=min(workers, len(jobs))) as pool:
+        for result, error in pool.map(_worker, jobs):
+            if error:
+                errors.append(error)
+            else:
+                print(f"char: {result.cell.name} at {result.corner.name} in {result.seconds:.1f} s", flush=True)
+                results.append(result)
+    return results, errors
+
+
+def summarise(corner, results):
+    """Figures of a corner that Liberty does not hold, for the characterisation report"""
+    cells = {}
+    for result in sorted(results, key=lambda r: r.cell.name):
+        pins = {}
+        for pin, cap in result.caps.items():
+            pins[pin] = {
+                "rise_threshold_fF": round(cap.rise_half * 1e15, 4),
+                "rise_full_fF": round(cap.rise_full * 1e15, 4),
+                "rise_written_fF": round(cap.rise * 1e15, 4),
+                "fall_threshold_fF": round(cap.fall_half * 1e15, 4),
+                "fall_full_fF": round(cap.fall_full * 1e15, 4),
+                "fall_written_fF": round(cap.fall * 1e15, 4),
+            }
+        cells[result.cell.name] = {"seconds": round(result.seconds, 1), "pins": pins}
+    return {"corner": corner.name, "cells": cells}
+
+
+def main(argv=None):
+    from . import liberty
+
+    parser = argparse.ArgumentParser(description="characterise Edpal cells and write Liberty")
+    parser.add_argument("--build", default=str(ROOT / "build"))
+    parser.add_argument("--corner", action="append", help="corner name (default: every corner of the configuration)")
+    parser.add_argument("cells", nargs="*")
+    args = parser.parse_args(argv)
+    cells = args.cells or config.library_cells()
+    corners = args.corner or [corner.name for corner in config.corners()]
+    results, errors = characterise_all(cells, corners, args.build)
+    for error in errors:
+        print(f"char: {error}", file=sys.stderr)
+    if errors:
+        return 1
+    out = Path(args.build) / "lib"
+    out.mkdir(parents=True, exist_ok=True)
+    for corner_name in corners:
+        corner = config.corner(corner_name)
+        chosen = [result for result in results if result.corner.name == corner_name]
+        path = out / f"edpal__{corner_name}.lib"
+        path.write_text(liberty.library(corner, chosen, waveform.load()))
+        print(f"char: wrote {path}")
+        summary = out / f"edpal__{corner_name}.char.yaml"
+        summary.write_text(yaml.safe_dump(summarise(corner, chosen), sort_keys=False))
+        print(f"char: wrote {summary}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,101 @@
+"""Characterisation report"""
+
+import argparse
+import sys
+from pathlib import Path
+
+import yaml
+
+from edpal.cell import ROOT
+from edpal.char import config, waveform
+
+OUT = ROOT / "doc" / "characterisation.md"
+
+
+class ReportError(Exception):
+    pass
+
+
+def _summaries(build):
+    summaries = []
+    for corner in config.corners():
+        path = Path(build) / "lib" / f"edpal__{corner.name}.char.yaml"
+        if not path.is_file():
+            raise ReportError(f"{path}: no characterisation summary; run make lib")
+        data = yaml.safe_load(path.read_text()) or {}
+        if data.get("corner") != corner.name or not isinstance(data.get("cells"), dict):
+            raise ReportError(f"{path}: not a summary of {corner.name}")
+        summaries.append((corner, data["cells"]))
+    return summaries
+
+
+def render(build):
+    driver = yaml.safe_load(waveform.DRIVER.read_text())
+    lines = [
+        "# Characterisation",
+        "",
+        "<!-- written by make views (edpal.views.report) from build/lib/*.char.yaml of the make lib run; do not edit -->",
+        "",
+        "Every cell is characterised on the netlist that `signoff extract` writes, with the kit's models from "
+        "`libs.tech/combined`, in one ngspice session per cell and corner. Delays run from the input's 50% point "
+        "to the output's, slews from 20% to 80%, on a grid of 7 input slews by 7 loads.",
+        "",
+        "## The stated driver",
+        "",
+        f"Every input edge has the shape of an `edpal_inv_1` output inside a chain of {driver['stages']} at "
+        f"{driver['corner']}, probed at stage {driver['probe']} (`tech/driver_waveform.yaml`, written by `make driver`). "
+        f"There the 20% to 80% time is {driver['rise_20_80_ps']} ps rising and {driver['fall_20_80_ps']} ps falling. "
+        "The committed shape is the mean of both edges, with time in units of the 20% to 80% interval, and it is "
+        "stretched to each table slew. The same points are the Liberty `normalized_driver_waveform` and signoff's "
+        "`[models] waveform`.",
+        "",
+        "## Pin capacitance",
+        "",
+        "A pin's capacitance is the charge into it up to its 50% point over half the swing, because that is the "
+        "charge its driver has delivered when the delay is taken. It is never written below the full-swing charge "
+        "over the swing divided by 1.35, the bound within which signoff compares it. The written value is the "
+        "larger of the two, and `capacitance` is the larger of the rising and falling values.",
+        "",
+        "| cell | pin | corner | rise, to 50% (fF) | rise, full swing (fF) | rise written (fF) | "
+        "fall, to 50% (fF) | fall, full swing (fF) | fall written (fF) |",
+        "|---|---|---|---|---|---|---|---|---|",
+    ]
+    summaries = _summaries(build)
+    for corner, cells in summaries:
+        for cell, data in cells.items():
+            for pin, cap in (data.get("pins") or {}).items():
+                lines.append(
+                    f"| `{cell}` | {pin} | {corner.name} | {cap['rise_threshold_fF']} | {cap['rise_full_fF']} | "
+                    f"{cap['rise_written_fF']} | {cap['fall_threshold_fF']} | {cap['fall_full_fF']} | {cap['fall_written_fF']} |")
+    lines += [
+        "",
+        "## Run time",
+        "",
+        "| cell | " + " | ".join(corner.name for corner, _ in summaries) + " |",
+        "|---|" + "---|" * len(summaries),
+    ]
+    names = sorted({cell for _, cells in summaries for cell in cells})
+    for name in names:
+        times = [f"{cells[name]['seconds']} s" if name in cells else "" for _, cells in summaries]
+        lines.append(f"| `{name}` | " + " | ".join(times) + " |")
+    lines += ["", "Each time is one ngspice session, with the model load included.", ""]
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="write the characterisation report")
+    parser.add_argument("--build", default=str(ROOT / "build"))
+    parser.add_argument("--out", default=str(OUT))
+    args = parser.parse_args(argv)
+    try:
+        text = render(args.build)
+    except (ReportError, config.ConfigError) as error:
+        print(f"report: {error}", file=sys.stderr)
+        return 1
+    Path(args.out).write_text(text)
+    print(f"report: wrote {args.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,107 @@
+"""ngspice meas lines of the characteriser on ideal waveforms"""
+
+import os
+import shutil
+import subprocess
+
+import pytest
+
+from edpal.char import measure, parse
+
+VDD = 1.8
+TSTOP = "1n"
+KEY = ("arc", 0, 0)
+
+
+def _pwl(name, node, points):
+    """PWL source from (ps, share of VDD) pairs"""
+    return f"{name} {node} 0 PWL(" + " ".join(f"{time:g}p {share * VDD:.6g}" for time, share in points) + ")"
+
+
+def _simulate(folder, elements, meas, fields, tstop_vector):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = ["* meas check", f"Vvpwr VPWR 0 {VDD}", "Rvpwr VPWR 0 1meg"] + elements + [
+        ".control",
+        "set num_threads=1",
+        f"let {tstop_vector} = 0.999e-9",
+        f"tran 0.05p {TSTOP} 0 0.5p",
+        *meas,
+        'echo "RESULT arc 0 0 ' + " ".join(f"$&{name}" for name in fields) + '"',
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ]
+    (folder / "deck.sp").write_text("\n".join(lines))
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
+                          capture_output=True, text=True, timeout=60)
+    (folder / "run.log").write_text(done.stdout + done.stderr)
+    assert done.returncode == 0, f"ngspice exited {done.returncode}; see {folder / 'run.log'}"
+    return done.stdout + done.stderr
+
+
+def _arc(folder, input_points, output_points, output_rising, fields=None):
+    meas, arc_fields = measure.arc_lines("a", "y", VDD, not output_rising, output_rising, "tfi", "Vpin_a")
+    elements = [_pwl("Vpin_a", "a", input_points), _pwl("Vy", "y", output_points)]
+    fields = fields or arc_fields
+    text = _simulate(folder, elements, meas, fields, "tfi")
+    return parse.parse(text, {KEY: fields})[KEY]
+
+
+# output edges with the 50% point off the middle of the 20%-80% interval
+EDGES = [
+    # rising y: 20% at 160 ps, 50% at 210 ps, 80% at 240 ps
+    ([(0, 0), (100, 0), (140, 1)], [(0, 0), (150, 0), (170, 0.4), (230, 0.55), (240, 0.8), (260, 1)], True, 120, 90, 80),
+    # falling y: 80% at 135 ps, 50% at 145 ps, 20% at 190 ps
+    ([(0, 1), (100, 1), (140, 0)], [(0, 1), (130, 1), (140, 0.6), (150, 0.4), (230, 0)], False, 120, 25, 55),
+    # rising y ahead of its input: 20% at 160 ps, 50% at 175 ps, 80% at 220 ps
+    ([(0, 1), (300, 1), (320, 0)], [(0, 0), (150, 0), (170, 0.4), (180, 0.6), (260, 1)], True, 310, -135, 60),
+]
+
+
+@pytest.mark.parametrize("input_points, output_points, rising, in50, delay, slew", EDGES,
+                         ids=["rise slow late", "fall slow early", "rise early"])
+def test_edge_delay_and_slew(tmp_path, input_points, output_points, rising, in50, delay, slew):
+    values = _arc(tmp_path, input_points, output_points, rising)
+    edge = measure.timing(values, VDD, rising)
+    print(f"in50 {values['in50'] * 1e12:.3f} ps, delay {edge.delay * 1e12:.3f} ps, slew {edge.slew * 1e12:.3f} ps")
+    assert values["in50"] == pytest.approx(in50 * 1e-12, abs=0.1e-12)
+    assert edge.delay == pytest.approx(delay * 1e-12, abs=0.1e-12)
+    assert edge.slew == pytest.approx(slew * 1e-12, abs=0.1e-12)
+    assert edge.settled == pytest.approx(VDD if rising else 0.0, abs=1e-6)
+
+
+def test_peak_just_past_middle_found(tmp_path):
+    # 0.905 V at 200 ps, so 0.9 V is passed at 100 + 100 * 0.9 / 0.905 ps
+    values = _arc(tmp_path, [(0, 1), (50, 1), (90, 0)], [(0, 0), (100, 0), (200, 0.905 / VDD), (300, 0)], True,
+                  fields=["in50", "out20", "out50"])
+    assert values["out50"] == pytest.approx((100 + 100 * 0.9 / 0.905) * 1e-12, abs=0.1e-12)
+
+
+def test_peak_just_short_of_middle_refused(tmp_path):
+    with pytest.raises(parse.ParseError, match="a measurement failed"):
+        _arc(tmp_path, [(0, 1), (50, 1), (90, 0)], [(0, 0), (100, 0), (200, 0.895 / VDD), (300, 0)], True,
+             fields=["in50", "out20", "out50"])
+
+
+@pytest.mark.parametrize("rising", [True, False], ids=["rise", "fall"])
+def test_edge_that_never_crosses_refused(tmp_path, rising):
+    level = 0.0 if rising else 1.0
+    with pytest.raises(parse.ParseError, match="a measurement failed"):
+        _arc(tmp_path, [(0, 0), (100, 0), (140, 1)], [(0, level), (500, level)], rising)
+
+
+@pytest.mark.parametrize("rising", [True, False], ids=["rise", "fall"])
+def test_pin_capacitance_of_rc(tmp_path, rising):
+    farads = 2.5e-15
+    start, end = (0, 1) if rising else (1, 0)
+    meas, fields = measure.cap_lines("a", VDD, rising, "tstop", "Vpin_a")
+    elements = [_pwl("Vpin_a", "src", [(0, start), (100, start), (150, end)]), "Rpin src a 10k", f"Cpin a 0 {farads:g}"]
+    text = _simulate(tmp_path, elements, meas, fields, "tstop")
+    values = parse.parse(text, {KEY: fields})[KEY]
+    half, full = measure.pin_capacitance(values, VDD)
+    print(f"half swing {half * 1e15:.4f} fF, full swing {full * 1e15:.4f} fF")
+    assert half == pytest.approx(farads, rel=0.01)
+    assert full == pytest.approx(farads, rel=0.01)

@@ -7,11 +7,18 @@ Edpal is a SKY130 standard-cell library for pass-transistor and gate-diffusion-i
 On a fresh machine you need two commands:
 
 ```
-make        # builds the library (layout, LEF, extracted netlists)
+make        # builds the library (layout, LEF, extracted netlists, Liberty, Verilog)
 make test   # runs the unit tests, the build and one signoff run
 ```
 
 `make` creates the Python virtual environment `.venv` on first use (`make setup`). `make test` fails when any unit test fails or when `signoff run signoff/edpal.toml` fails.
+
+Other targets are not part of `make` or `make test`:
+
+| target | what it does |
+|---|---|
+| `make views` | copies the built LEF, Liberty and Verilog to the committed `cells/` and `lib/`, and writes `doc/characterisation.md` |
+| `make driver` | measures the stated driver edge again and writes `tech/driver_waveform.yaml` |
 
 The project needs these tools where the chip machine has them: Magic, Netgen, KLayout, ngspice, Python 3.11 and `signoff`, with the sky130A process kit under `$PDK_ROOT`. A missing tool stops the build with its name. `signoff` is the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` means the library is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which CI prints and which holds every part of the plan not built yet. No release is cut while that list holds a row.
 
@@ -33,11 +40,18 @@ The areas are the `area_um2` figures of `signoff run signoff/edpal.toml`. Logic 
 | cell description | `cells/CELL/cell.yaml` | pin directions and the kit peer |
 | GDS | `build/gds/CELL.gds` | `make gds` |
 | LEF abstract | `cells/CELL/CELL.lef`, site in `tech/edpal7t.lef` | `make lef` writes `build/lef/`, and `make views` copies it to `cells/` |
-| Verilog | `cells/CELL/CELL.v` | functional model |
 | extracted netlist | `build/extracted/CELL.spice` | `make extract`, by `signoff extract` |
+| Liberty | `lib/edpal__tt_025C_1v80.lib`, `lib/edpal__ss_100C_1v60.lib` | `make lib` writes `build/lib/` from the extracted netlists |
+| Verilog | `cells/CELL/CELL.v` | `make verilog`, with the body from `cell.yaml` and the `specify` delays from the tt Liberty |
+| driver edge | `tech/driver_waveform.yaml` | `make driver` |
+| characterisation report | `doc/characterisation.md` | `make views` |
 | template constants | `edpal/tech/edpal7t.yaml` | see `doc/template.md` |
 
 laygo2 builds every cell as laygo2 objects. Its own GDS writer (through gdspy) writes pin labels on layer 0, where Magic cannot read them as ports, so the project writes the same objects with gdstk (`edpal/tech/gds.py`).
+
+## Characterisation
+
+`make lib` characterises every cell at the two corners of the configuration, tt_025C_1v80 (1.80 V, 25 C) and ss_100C_1v60 (1.60 V, 100 C). It runs one ngspice session for each cell and corner, with one thread, in its own folder under `build/char/`, and prints the time each took. The tables have 7 input slews (0.01 to 1.5 ns) by 7 loads (0.5 to 150 fF for a drive of 1). Delays are taken at 50% and slews from 20% to 80%. Every input edge has the shape of an `edpal_inv_1` output inside a chain, which the Liberty files carry as `normalized_driver_waveform` and the signoff configuration as `[models] waveform`. `doc/characterisation.md` explains the pin capacitance and lists its figures.
 
 ## Checks
 
