@@ -2,7 +2,7 @@
 
 PYTHON ?= python3.11
 VENV := .venv
-PY := $(VENV)/bin/python
+PY := env PYTHONPATH=$(CURDIR) $(VENV)/bin/python
 CONFIG := signoff/edpal.toml
 STAGE := scripts/stage
 

@@ -146,10 +146,14 @@ cover it. When a row names a test or a signoff check, you can repeat it with
        tried first, then receiver-capacitance tables indexed by load if
        OpenSTA is shown to use them. A ring that still misses keeps its row
        pending with the measured error.
-     - Partly covered. The tables of ``edpal_inv_1`` agree with signoff's
-       ideal-source re-simulation (signoff's ``arcs`` check at both CI
-       corners). Through-arcs and the ``rings`` bench are not built yet
-       (Edpal architecture, section The stated driver).
+     - Partly covered. The tables of ``edpal_inv_1`` and ``edpal_tgmux2_1``,
+       through-arcs included, agree with signoff's ideal-source
+       re-simulation (signoff's ``arcs`` check at both CI corners). The
+       stated-driver bench of ``edpal_tgmux2_1`` measures the back-loading
+       that the tables leave out and sets the ``max_capacitance`` of X
+       (``doc/characterisation.md``). Receiver-capacitance tables and the
+       ``rings`` bench are not built yet (Edpal architecture, section The
+       stated driver).
    * - DR-10
      - serious
      - A 2,000-transistor RC netlist took 2.5 to 3 s of run time for each
@@ -175,9 +179,11 @@ cover it. When a row names a test or a signoff check, you can repeat it with
        190 nm above the ndiff below it and 110 nm below the psdm edge (psdm
        from y = 1.075 um, pdiff from 1.20 um), and ``edpal_inv_1``, whose
        gate contact sits beside the diffusion, passes signoff's drc. The
-       split-poly case of a transmission gate is not covered yet (DRC of
-       ``edpal_tgmux2_1`` and ``edpal_tgxor2_1``, Edpal architecture,
-       section Template).
+       ``tgate`` template splits the poly of a column by running the nfet
+       gate out on a channel track and taking the pfet gate up to a band or
+       a licon above the pfet, and ``edpal_tgmux2_1`` (9 sites) passes
+       signoff's drc, abutment and lvs. ``edpal_tgxor2_1`` is not drawn
+       yet.
    * - DR-12
      - moderate
      - The 7-site target for ``edpal_tgxor2_1`` was wrong. At 8 sites the

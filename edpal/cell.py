@@ -14,12 +14,12 @@ CELLS = ROOT / "cells"
 
 
 class CellLayout:
-    def __init__(self, name, sites, npc=False, implants=True):
+    def __init__(self, name, sites, npc=False, implants=True, **boundary):
         self.name = name
         self.sites = sites
         self.width = sites * SITE
         self.design = Design(name=name, libname="edpal")
-        self.place(templates.boundary, "boundary", sites=sites, npc=npc, implants=implants)
+        self.place(templates.boundary, "boundary", sites=sites, npc=npc, implants=implants, **boundary)
 
     def place(self, template, name, **params):
         instance = template.generate(name=name, params=params)
@@ -28,6 +28,9 @@ class CellLayout:
 
     def li1(self, x0, y0, x1, y1, net=None):
         self.design.append(templates.rect("li1", x0, y0, x1, y1, net=net))
+
+    def shape(self, layer, x0, y0, x1, y1):
+        self.design.append(templates.rect(layer, x0, y0, x1, y1))
 
     def pin(self, net, x0, y0, x1, y1, layer="li1"):
         self.design.append(templates.rect(layer, x0, y0, x1, y1, net=net))

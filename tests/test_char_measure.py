@@ -105,3 +105,38 @@ def test_pin_capacitance_of_rc(tmp_path, rising):
     print(f"half swing {half * 1e15:.4f} fF, full swing {full * 1e15:.4f} fF")
     assert half == pytest.approx(farads, rel=0.01)
     assert full == pytest.approx(farads, rel=0.01)
+
+
+def _through(folder, pass_points, output_points, pass_rising, output_rising):
+    meas, fields = measure.through_lines("a", "y", VDD, pass_rising, output_rising, "tfi")
+    elements = [_pwl("Vdrv", "d", pass_points), "Rdrv d a 1k", "Ca a 0 1f", _pwl("Vy", "y", output_points)]
+    text = _simulate(folder, elements, meas, fields, "tfi")
+    return parse.parse(text, {KEY: fields})[KEY]
+
+
+def test_driven_pass_input_gives_its_own_slew(tmp_path):
+    # a 1 kohm, 1 fF driver: the pass input lags the source by about 0.7 ps at 50%
+    values = _through(tmp_path, [(0, 0), (100, 0), (200, 1)], [(0, 0), (200, 0), (300, 1)], True, True)
+    slew = measure.input_slew(values, True)
+    print(f"pass input slew {slew * 1e12:.2f} ps, 50% at {values['in50'] * 1e12:.2f} ps")
+    assert slew == pytest.approx(60e-12, abs=1.5e-12)
+    assert values["in50"] == pytest.approx(151e-12, abs=1.5e-12)
+
+
+def test_undriven_pass_input_fails(tmp_path):
+    with pytest.raises(parse.ParseError, match="a measurement failed"):
+        _through(tmp_path, [(0, 0), (1000, 0)], [(0, 0), (200, 0), (300, 1)], True, True)
+
+
+def test_pass_input_slew_in_the_wrong_order_refused():
+    with pytest.raises(measure.MeasureError):
+        measure.input_slew({"in20": 2e-10, "in80": 1e-10}, True)
+    assert measure.input_slew({"in20": 2e-10, "in80": 1e-10}, False) == pytest.approx(1e-10)
+
+
+def test_missing_bench_result_fails():
+    fields = ["in20", "in50", "in80", "out20", "out50", "out80", "qvdd", "vend"]
+    expected = {("pass", 0, 0): fields, ("pass", 0, 1): fields}
+    text = "RESULT pass 0 0 " + " ".join(["1e-10"] * len(fields)) + "\n"
+    with pytest.raises(parse.ParseError, match="missing"):
+        parse.parse(text, expected)

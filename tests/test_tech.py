@@ -46,3 +46,15 @@ def test_missing_template_file(tmp_path):
     garbled.write_text("- just\n- a list\n")
     with pytest.raises(ValueError):
         tech.load(garbled)
+
+
+def test_tgate_widths_stay_under_the_split_channel():
+    params = dict(x=565, wn=370, wp=475, nets=("A0", "X"), pgate="S", pgate_to="band", nrun=(300, 565))
+    instance = templates.tgate.generate(name="t", params=params)
+    assert instance.params["shapes"].gate_x == [830]
+    with pytest.raises(ValueError):
+        templates.tgate.generate(name="t", params=dict(params, wn=375))
+    with pytest.raises(ValueError):
+        templates.tgate.generate(name="t", params=dict(params, wp=480))
+    with pytest.raises(ValueError):
+        templates.tgate.generate(name="t", params=dict(params, pgate_to="nowhere"))

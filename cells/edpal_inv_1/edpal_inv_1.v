@@ -8,7 +8,7 @@ module edpal_inv_1 (Y, A);
   not (Y, A);
 
   specify
-    (A => Y) = (0.0756, 0.0675);
+    (A => Y) = (0.0755, 0.0675);
   endspecify
 endmodule
 `endcelldefine

@@ -32,8 +32,8 @@ MACRO edpal_tapvpwrvgnd_1
     LAYER li1 ;
       RECT 0.000 -0.085 0.460 0.085 ;
       RECT 0.000 2.295 0.460 2.465 ;
-      RECT 0.145 -0.085 0.315 0.505 ;
-      RECT 0.145 1.875 0.315 2.465 ;
+      RECT 0.145 -0.085 0.315 0.685 ;
+      RECT 0.145 1.695 0.315 2.465 ;
   END
 END edpal_tapvpwrvgnd_1
 

@@ -35,6 +35,8 @@ class Cell:
     kit_peer: str = ""
     welltap: bool = False
     body: str = ""
+    through: list = field(default_factory=list)
+    restored: dict = field(default_factory=dict)
 
 
 def _read_toml(path):
@@ -121,4 +123,6 @@ def cell(name):
         kit_peer=data.get("kit_peer", ""),
         welltap=data.get("class") == "welltap",
         body=data.get("verilog", ""),
+        through=[pin for pin in inputs if pins[pin].get("drives") == "diffusion"],
+        restored={pin: pins[pin].get("restored", True) for pin in outputs},
     )

@@ -11,9 +11,16 @@ from . import logic, measure
 MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
 SLEWS_NS = (0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5)
 LOADS_PF = (0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15)
-CAP_POINT = (2, 2)
+CAP_POINT = (2, 0)
+DRIVER_SLEWS_NS = (0.02, 0.08, 0.3, 1.0)
+BENCH_LOADS_PF = (0.0005, 0.0015, 0.002, 0.0025, 0.003, 0.004, 0.01, 0.025, 0.06, 0.15)
+DRIVER_CELL = "edpal_inv_1"
 START_NS = 0.02
 DRIVE_KOHM = 25.0  # pessimistic X1 output resistance, sets the settle time only
+
+
+ARC_FIELDS = ("in50", "out20", "out50", "out80", "qvdd", "qin", "vend")
+THROUGH_FIELDS = ("in20", "in50", "in80", "out20", "out50", "out80", "qvdd", "vend")
 
 
 class DeckError(Exception):
@@ -28,6 +35,7 @@ class Arc:
     side: dict
     input_rising: bool
     output_rising: bool
+    through: bool = False
 
     @property
     def label(self):
@@ -55,6 +63,7 @@ class Plan:
     states: list = field(default_factory=list)
     expected: dict = field(default_factory=dict)
     tstops: dict = field(default_factory=dict)
+    sweeps: dict = field(default_factory=dict)
 
 
 def subckt_ports(netlist, name):
@@ -69,8 +78,12 @@ def grid(cell):
     return SLEWS_NS, tuple(round(load * cell.drive, 6) for load in LOADS_PF)
 
 
-def plan(cell, corner):
+def plan(cell, corner, driven=False):
+    """Runs of one session: every arc from ideal sources, or with driven=True only
+    the pass inputs, each behind the stated driver and swept over its input slew"""
     slews, loads = grid(cell)
+    if driven:
+        loads = tuple(round(load * cell.drive, 6) for load in BENCH_LOADS_PF)
     result = Plan(cell=cell, corner=corner, slews=slews, loads=loads)
     inputs = cell.inputs
     result.states = [dict(zip(inputs, levels)) for levels in itertools.product((0, 1), repeat=len(inputs))]
@@ -80,15 +93,23 @@ def plan(cell, corner):
     for output in cell.outputs:
         function = logic.Function(cell.function[output])
         for pin in inputs:
-            for side, sense in logic.sensitising_states(function, pin, inputs):
+            if driven and pin not in cell.through:
+                continue
+            states = logic.sensitising_states(function, pin, inputs)
+            # the bench needs one side state of each pass input, the tables every one
+            for side, sense in states[:1] if driven else states:
                 for rising in (True, False):
                     output_rising = rising if sense == "positive" else not rising
-                    arc = Arc(len(result.arcs), pin, output, side, rising, output_rising)
+                    arc = Arc(len(result.arcs), pin, output, side, rising, output_rising, driven)
                     result.arcs.append(arc)
-                    for point in range(len(slews) * len(loads)):
-                        result.expected[("arc", arc.ident, point)] = ["in50", "out20", "out50", "out80", "qvdd", "qin", "vend"]
+                    if arc.through:
+                        for point in range(len(loads) * len(DRIVER_SLEWS_NS)):
+                            result.expected[("pass", arc.ident, point)] = list(THROUGH_FIELDS)
+                    else:
+                        for point in range(len(slews) * len(loads)):
+                            result.expected[("arc", arc.ident, point)] = list(ARC_FIELDS)
 
-    for pin in inputs:
+    for pin in [] if driven else inputs:
         sides = {tuple(sorted(arc.side.items())) for arc in result.arcs if arc.pin == pin} or {tuple()}
         for side in sorted(sides):
             for rising in (True, False):
@@ -100,25 +121,31 @@ def plan(cell, corner):
 
 def settle_ns(slew, load, drive, waveform_end):
     tau = DRIVE_KOHM / drive * (load + 0.003)
-    return START_NS + slew * waveform_end + 8 * tau + 0.05
+    return START_NS + slew * waveform_end + 5 * tau + 0.05
 
 
 def _fmt(value):
     return f"{value:.6g}"
 
 
-def _pwl(pin, pairs):
-    """PWL of an input: the driver edge when act_PIN is 1, else the static level st_PIN"""
+def _pwl(pin, pairs, node=None, inverted=False):
+    """PWL of an input: the driver edge when act_PIN is 1, else the static level st_PIN
+
+    An inverted source feeds the stated driver in front of a pass input, so it moves
+    against the edge wanted at the pin.
+    """
     points = []
     for index, (time, share) in enumerate([(0.0, 0.0)] + list(pairs)):
-        moving = f"(r*{_fmt(share)}+(1-r)*{_fmt(1 - share)})"
-        level = f"{{vdd*(act_{pin}*{moving}+(1-act_{pin})*st_{pin})}}"
+        rise, fall = (1 - share, share) if inverted else (share, 1 - share)
+        moving = f"(r*{_fmt(rise)}+(1-r)*{_fmt(fall)})"
+        static = f"(1-st_{pin})" if inverted else f"st_{pin}"
+        level = f"{{vdd*(act_{pin}*{moving}+(1-act_{pin})*{static})}}"
         when = "0" if index == 0 else f"{{{_fmt(START_NS)}n+sl*1n*{_fmt(time)}}}"
         points.append(f"{when} {level}")
-    return f"Vpin_{pin} {pin} 0 PWL({' '.join(points)})"
+    return f"Vpin_{pin} {node or pin} 0 PWL({' '.join(points)})"
 
 
-def write(plan_, netlist, pairs, unit_span):
+def write(plan_, netlist, pairs, unit_span, driver_netlist=None):
     """Deck text for one cell at one corner"""
     cell, corner = plan_.cell, plan_.corner
     pdk = os.environ.get("PDK_ROOT")
@@ -142,14 +169,33 @@ def write(plan_, netlist, pairs, unit_span):
         f"* {cell.name} characterisation at {corner.name}",
         f'.lib "{pdk}/{MODELS}" {corner.process}',
         f'.include "{Path(netlist).resolve()}"',
+    ]
+    driven = {arc.pin for arc in plan_.arcs if arc.through}
+    if driven:
+        if driver_netlist is None or not Path(driver_netlist).is_file():
+            raise DeckError(f"{cell.name}: the stated driver needs the extracted {DRIVER_CELL} netlist")
+        if cell.name != DRIVER_CELL:
+            lines.append(f'.include "{Path(driver_netlist).resolve()}"')
+    lines += [
         f".param {' '.join(params)}",
         f".temp {_fmt(corner.temp)}",
-        ".option reltol=1e-4",
+        ".option klu method=gear reltol=1e-3",
         "Vvpwr VPWR 0 {vdd}",
         "Vvgnd VGND 0 0",
         f"Xdut {' '.join(nodes[port] for port in ports)} {cell.name}",
     ]
-    lines += [_pwl(pin, waveform) for pin in cell.inputs]
+    # pass inputs on the bench are driven through the stated driver, on a supply of its own
+    if driven:
+        lines.append("Vvdrv VPWR_DRV 0 {vdd}")
+        driver_ports = subckt_ports(driver_netlist, DRIVER_CELL)
+    for pin in cell.inputs:
+        if pin in driven:
+            lines.append(_pwl(pin, waveform, node=f"{pin}_drv", inverted=True))
+            ends = {"A": f"{pin}_drv", "Y": f"{pin}_o", "VGND": "VGND", "VNB": "VGND", "VPWR": "VPWR_DRV", "VPB": "VPWR_DRV"}
+            lines.append(f"Xdrv_{pin} {' '.join(ends[port] for port in driver_ports)} {DRIVER_CELL}")
+            lines.append(f"Vam_{pin} {pin}_o {pin} 0")
+        else:
+            lines.append(_pwl(pin, waveform))
     lines += [f"Cload_{output} {output} 0 {{cl_{output}*1p}}" for output in cell.outputs]
     lines += [".control", "set num_threads=1"]
 
@@ -179,18 +225,33 @@ def write(plan_, netlist, pairs, unit_span):
     slews = [plan_.slews[i] for i, _ in points]
     loads = [plan_.loads[j] for _, j in points]
     tstops = [settle_ns(s, c, cell.drive, waveform_end) for s, c in zip(slews, loads)]
-    steps = [max(min(s * waveform_end, 0.2 * t) / 50, 0.0002) for s, t in zip(slews, tstops)]
+    steps = [_max_step(s * waveform_end, t) for s, t in zip(slews, tstops)]
     plan_.tstops["arc"] = tstops
+    sweep = list(itertools.product(range(len(plan_.loads)), range(len(DRIVER_SLEWS_NS))))
+    sweep_loads = [plan_.loads[j] for j, _ in sweep]
+    sweep_slews = [DRIVER_SLEWS_NS[k] for _, k in sweep]
+    sweep_stops = [1.2 * settle_ns(u, c + 0.005, cell.drive, waveform_end) for u, c in zip(sweep_slews, sweep_loads)]
+    sweep_steps = [_max_step(u * waveform_end, t) for u, t in zip(sweep_slews, sweep_stops)]
+    plan_.tstops["pass"] = sweep_stops
     for arc in plan_.arcs:
         lines.append(f"* arc {arc.ident}: {arc.label}")
         lines += _set_inputs(cell, arc.pin, arc.side, arc.input_rising)
+        if arc.through:
+            kind, count = "pass", len(sweep)
+            values = (sweep_slews, sweep_loads, sweep_stops, sweep_steps)
+            meas, fields = measure.through_lines(arc.pin, arc.output, vdd, arc.input_rising, arc.output_rising, "tfi")
+        else:
+            kind, count = "arc", len(points)
+            values = (slews, loads, tstops, steps)
+            meas, fields = measure.arc_lines(arc.pin, arc.output, vdd, arc.input_rising, arc.output_rising, "tfi",
+                                             f"Vpin_{arc.pin}")
         lines += [
-            "compose sl_v values " + " ".join(_fmt(v) for v in slews),
-            "compose cl_v values " + " ".join(_fmt(v) for v in loads),
-            "compose te_v values " + " ".join(_fmt(v * 1e-9) for v in tstops),
-            "compose tm_v values " + " ".join(_fmt(v * 1e-9) for v in steps),
+            "compose sl_v values " + " ".join(_fmt(v) for v in values[0]),
+            "compose cl_v values " + " ".join(_fmt(v) for v in values[1]),
+            "compose te_v values " + " ".join(_fmt(v * 1e-9) for v in values[2]),
+            "compose tm_v values " + " ".join(_fmt(v * 1e-9) for v in values[3]),
             "let n = 0",
-            f"while n < {len(points)}",
+            f"while n < {count}",
             "  let sli = sl_v[n]",
             "  let cli = cl_v[n]",
             "  let tei = te_v[n]",
@@ -202,16 +263,20 @@ def write(plan_, netlist, pairs, unit_span):
             "  reset",
             "  tran $&tsi $&tei 0 $&tmi",
         ]
-        meas, fields = measure.arc_lines(arc.pin, arc.output, vdd, arc.input_rising, arc.output_rising, "tfi", f"Vpin_{arc.pin}")
         lines += ["  " + line for line in meas]
         lines += [
-            f'  echo "RESULT arc {arc.ident} $&n ' + " ".join(f"$&{name}" for name in fields) + '"',
+            f'  echo "RESULT {kind} {arc.ident} $&n ' + " ".join(f"$&{name}" for name in fields) + '"',
             "  destroy all",
             "  let n = n + 1",
             "end",
         ]
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def _max_step(edge, tstop):
+    """Step cap: fine enough for the input edge, and never below tstop / 1000 on a long settle"""
+    return max(min(edge, 0.2 * tstop) / 50, tstop / 1000, 0.0002)
 
 
 def _set_inputs(cell, pin, side, rising):

@@ -44,6 +44,14 @@ def _when(state):
     return "&".join(terms)
 
 
+def _max_capacitance(result, output):
+    """Largest table load, or the stated-driver bench's limit on a pass output"""
+    if output not in result.max_capacitance:
+        return result.loads[-1]
+    limit = result.max_capacitance[output]
+    return result.loads[0] if limit is None else limit
+
+
 def cell_group(result):
     cell = result.cell
     lines = [f"  cell ({cell.name}) {{", f"    area : {_num(area_um2(cell.name))};"]
@@ -86,7 +94,7 @@ def cell_group(result):
             f"    pin ({output}) {{",
             "      direction : output;",
             f'      function : "{cell.function[output]}";',
-            f"      max_capacitance : {_num(result.loads[-1])};",
+            f"      max_capacitance : {_num(_max_capacitance(result, output))};",
             "      related_power_pin : VPWR;",
             "      related_ground_pin : VGND;",
         ]

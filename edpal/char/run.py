@@ -72,6 +72,8 @@ class CellResult:
     caps: dict = field(default_factory=dict)
     arcs: dict = field(default_factory=dict)
     seconds: float = 0.0
+    max_capacitance: dict = field(default_factory=dict)
+    bench: object = None
 
 
 def run_folder(build, corner, cell):
@@ -110,9 +112,8 @@ def assemble(plan, results, vdd):
         else:
             entry.fall_half, entry.fall_full = max(entry.fall_half, half), max(entry.fall_full, full)
 
-    size = (len(plan.slews), len(plan.loads))
-    tstops = plan.tstops["arc"]
     leakage = {tuple(sorted(state.items())): power for state, power in result.leakage}
+    energy_tables = {}
     for arc in plan.arcs:
         key = (arc.pin, arc.output)
         if key not in result.arcs:
@@ -126,31 +127,47 @@ def assemble(plan, results, vdd):
         after = {**arc.side, arc.pin: 1 if arc.input_rising else 0}
         leak_before = leakage[tuple(sorted(before.items()))]
         leak_after = leakage[tuple(sorted(after.items()))]
-        delays = [[0.0] * size[1] for _ in range(size[0])]
-        slews = [[0.0] * size[1] for _ in range(size[0])]
-        energies = [[0.0] * size[1] for _ in range(size[0])]
-        for point in range(size[0] * size[1]):
-            i, j = divmod(point, size[1])
-            values = results[("arc", arc.ident, point)]
-            try:
-                edge = measure.timing(values, vdd, arc.output_rising)
-            except measure.MeasureError as error:
-                raise CharError(f"{cell.name} {arc.label} at slew {plan.slews[i]} ns, load {plan.loads[j]} pF: {error}") from None
-            delays[i][j] = edge.delay * 1e9
-            slews[i][j] = edge.slew * 1e9
-            energy = measure.energy(values, vdd, plan.loads[j] * 1e-12, arc.output_rising,
-                                    leak_before, leak_after, tstops[point] * 1e-9)
-            energies[i][j] = energy * 1e12
+        charges_load = arc.output_rising and cell.restored.get(arc.output, True)
+        delays, slews, energies = _grid_tables(plan, results, arc, vdd, charges_load, leak_before, leak_after)
         names = ("cell_rise", "rise_transition", "rise_power") if arc.output_rising else ("cell_fall", "fall_transition", "fall_power")
-        for name, table in zip(names, (delays, slews, energies)):
+        for name, table in zip(names[:2], (delays, slews)):
             existing = getattr(timing, name)
             if existing is None:
                 setattr(timing, name, Table(table))
             else:
-                # slowest side state wins; energy keeps the largest too
+                # slowest side state wins
                 merged = [[max(a, b) for a, b in zip(row_a, row_b)] for row_a, row_b in zip(existing.values, table)]
                 setattr(timing, name, Table(merged))
+        energy_tables.setdefault((key, names[2]), []).append(energies)
+
+    # energy is the mean over side states, so that a rise and a fall add up to one cycle
+    for ((pin, output), name), tables in energy_tables.items():
+        mean = [[sum(values) / len(values) for values in zip(*rows)] for rows in zip(*tables)]
+        setattr(result.arcs[(pin, output)], name, Table(mean))
     return result
+
+
+def _point_error(cell, arc, detail, error):
+    return CharError(f"{cell.name} {arc.label} at {detail}: {error}")
+
+
+def _grid_tables(plan, results, arc, vdd, charges_load, leak_before, leak_after):
+    """Delay, slew and energy tables of an arc driven by an ideal source"""
+    size = (len(plan.slews), len(plan.loads))
+    tables = [[[0.0] * size[1] for _ in range(size[0])] for _ in range(3)]
+    for point in range(size[0] * size[1]):
+        i, j = divmod(point, size[1])
+        values = results[("arc", arc.ident, point)]
+        try:
+            edge = measure.timing(values, vdd, arc.output_rising)
+        except measure.MeasureError as error:
+            raise _point_error(plan.cell, arc, f"slew {plan.slews[i]} ns, load {plan.loads[j]} pF", error) from None
+        energy = measure.energy(values, vdd, plan.loads[j] * 1e-12, charges_load,
+                                leak_before, leak_after, plan.tstops["arc"][point] * 1e-9)
+        tables[0][i][j] = edge.delay * 1e9
+        tables[1][i][j] = edge.slew * 1e9
+        tables[2][i][j] = energy * 1e12
+    return tables
 
 
 def characterise(cell_name, corner_name, build):
@@ -210,7 +227,81 @@ def summarise(corner, results):
                 "fall_written_fF": round(cap.fall * 1e15, 4),
             }
         cells[result.cell.name] = {"seconds": round(result.seconds, 1), "pins": pins}
+        if result.bench is not None:
+            cells[result.cell.name]["bench"] = _bench_summary(result)
     return {"corner": corner.name, "cells": cells}
+
+
+REPORT_LOADS_PF = (0.0005, 0.01, 0.15)
+COMPARE_POINT = (0.004, 0.08)  # load (pF) and driver input slew (ns) of the driven-against-ideal figure
+
+
+def _bench_summary(result):
+    from . import passbench
+
+    bench = result.bench
+    first = bench.samples[0]
+    chosen = [s for s in bench.samples if (s.pin, s.pass_rising) == (first.pin, first.pass_rising)]
+    slews = [{"load_fF": round(s.load * 1e3, 2), "driver_slew_ps": round(s.driver_slew * 1e3, 1),
+              "pass_slew_ps": round(s.pass_slew * 1e3, 1)}
+             for s in chosen if s.load in REPORT_LOADS_PF]
+    compare = []
+    for sample in bench.samples:
+        if (sample.load, sample.driver_slew) != COMPARE_POINT:
+            continue
+        arc = result.arcs[(sample.pin, sample.output)]
+        table = arc.cell_rise if sample.output_rising else arc.cell_fall
+        ideal = passbench.lookup(table, result.slews, result.loads, sample.pass_slew, sample.load)
+        compare.append({
+            "arc": f"{sample.pin} {'rise' if sample.pass_rising else 'fall'} to {sample.output}",
+            "pass_slew_ps": round(sample.pass_slew * 1e3, 1),
+            "driven_ps": round(sample.pass_delay * 1e3, 1),
+            "ideal_ps": round(ideal * 1e3, 1),
+            "difference_pct": round((sample.pass_delay - ideal) / ideal * 100, 1),
+        })
+    paths = [{"arc": f"{s.pin} {'rise' if s.pass_rising else 'fall'} to {s.output}", "load_fF": round(s.load * 1e3, 2),
+              "driven_ps": round(s.path_delay * 1e3, 1), "static_ps": round(estimate * 1e3, 1),
+              "error_pct": round(error * 100, 1)} for s, estimate, error in bench.paths]
+    limits = {pin: (None if value is None else round(value * 1e3, 2)) for pin, value in bench.max_capacitance.items()}
+    return {"max_capacitance_fF": limits, "pass_slews": slews, "driven_against_ideal": compare, "paths": paths}
+
+
+def _bench_worker(job):
+    from . import passbench
+
+    cell_name, corner_name, build = job
+    try:
+        return passbench.bench(cell_name, corner_name, build), None
+    except (passbench.BenchError, CharError, config.ConfigError, deck.DeckError) as error:
+        return None, f"{cell_name} bench at {corner_name}: {error}"
+
+
+def bench_all(results, build):
+    """Stated-driver benches of every cell with pass inputs; sets max_capacitance"""
+    from . import passbench
+
+    by_key = {(r.cell.name, r.corner.name): r for r in results}
+    jobs = [(r.cell.name, r.corner.name, str(build)) for r in results if r.cell.through]
+    if not jobs:
+        return [], []
+    benches, errors = [], []
+    with ProcessPoolExecutor(max_workers=min(os.cpu_count() or 1, len(jobs))) as pool:
+        for bench, error in pool.map(_bench_worker, jobs):
+            if error:
+                errors.append(error)
+                continue
+            driver = by_key.get((deck.DRIVER_CELL, bench.corner))
+            if driver is None:
+                errors.append(f"{bench.cell} bench at {bench.corner}: {deck.DRIVER_CELL} is not characterised")
+                continue
+            cell_result = by_key[(bench.cell, bench.corner)]
+            passbench.limit_loads(bench, cell_result, driver)
+            cell_result.max_capacitance.update(bench.max_capacitance)
+            cell_result.bench = bench
+            benches.append(bench)
+            print(f"char: {bench.cell} bench at {bench.corner}: max_capacitance "
+                  + ", ".join(f"{pin} {value} pF" for pin, value in bench.max_capacitance.items()), flush=True)
+    return benches, errors
 
 
 def main(argv=None):
@@ -224,6 +315,9 @@ def main(argv=None):
     cells = args.cells or config.library_cells()
     corners = args.corner or [corner.name for corner in config.corners()]
     results, errors = characterise_all(cells, corners, args.build)
+    benches = []
+    if not errors:
+        benches, errors = bench_all(results, args.build)
     for error in errors:
         print(f"char: {error}", file=sys.stderr)
     if errors:

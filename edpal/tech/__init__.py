@@ -25,6 +25,7 @@ TRACKS = TECH["tracks"]
 KEEPOUT = TECH["keepout"]
 TAP = TECH["tap"]
 GATE_CONTACT = TECH["gate_contact"]
+SPLIT = TECH["split_poly"]
 DEVICES = TECH["devices"]
 LAYERS = TECH["layers"]
 

@@ -4,7 +4,7 @@ import numpy as np
 from laygo2.object.physical import Pin, Rect, VirtualInstance
 from laygo2.object.template import UserDefinedTemplate
 
-from . import GATE_CONTACT, HEIGHT, KEEPOUT, RAILS, RULES, SITE, TAP, WELLS, ZONES, on_grid
+from . import GATE_CONTACT, HEIGHT, KEEPOUT, RAILS, RULES, SITE, SPLIT, TAP, WELLS, ZONES, on_grid
 
 RAIL_NETS = {"nmos": "VGND", "pmos": "VPWR"}
 
@@ -230,9 +230,16 @@ def _boundary_shapes(params):
             shapes.add(rect("mcon", centre - mcon // 2, y - mcon // 2, centre + mcon // 2, y + mcon // 2))
 
     shapes.add(rect("nwell", -overhang, WELLS["nwell_bottom"], width + overhang, HEIGHT + overhang))
+    edge = WELLS["edge_implant"]
     if params.get("implants", True):
         shapes.add(rect("nsdm", 0, WELLS["nsdm_bottom"], width, WELLS["implant_edge"]))
-        shapes.add(rect("psdm", 0, WELLS["implant_edge"], width, WELLS["psdm_top"]))
+        psdm_top = params.get("psdm_top", WELLS["psdm_top"])
+        shapes.add(rect("psdm", 0, WELLS["implant_edge"], width, psdm_top))
+        if psdm_top < HEIGHT - edge:
+            shapes.add(rect("psdm", 0, HEIGHT - edge, width, HEIGHT + edge))
+    else:
+        shapes.add(rect("nsdm", 0, -edge, width, edge))
+        shapes.add(rect("psdm", 0, HEIGHT - edge, width, HEIGHT + edge))
     if params.get("npc", False):
         shapes.add(rect("npc", 0, GATE_CONTACT["npc_bottom"], width, GATE_CONTACT["npc_top"]))
     shapes.add(rect("areaid_sc", 0, 0, width, HEIGHT))
@@ -256,8 +263,8 @@ def _tap_shapes(params):
     li_half = RAILS["li1_width"] // 2
     licon_left = (width - licon) // 2
 
-    shapes.add(rect("psdm", 0, 0, width, TAP["psdm_top"]))
-    shapes.add(rect("nsdm", 0, TAP["nsdm_bottom"], width, HEIGHT))
+    shapes.add(rect("psdm", 0, TAP["psdm_bottom"], width, TAP["psdm_top"]))
+    shapes.add(rect("nsdm", 0, TAP["psdm_top"], width, TAP["nsdm_top"]))
 
     for net, bottom, top in (("VGND", TAP["ptap_bottom"], TAP["ptap_top"]),
                              ("VPWR", TAP["ntap_bottom"], TAP["ntap_top"])):
@@ -276,3 +283,83 @@ def _tap_shapes(params):
 
 
 tap = _wrap("tap", _tap_shapes, lambda params: (params.get("sites", 1) * SITE, HEIGHT))
+
+
+# transmission gate
+
+def _tgate_shapes(params):
+    """nfet and pfet sharing both diffusion nets, with split poly
+
+    The nfet gate leaves its column on the lower channel track (nrun gives the x
+    extent of that run), because a channel licon and the pfet end cap do not both
+    fit in one column. The pfet gate rises either to the poly band over the pfets
+    (pgate_to = "band") or to a licon above its own diffusion (pgate_to = "contact").
+    """
+    shapes = Shapes()
+    left, right = params["nets"]
+    wn, wp = params["wn"], params["wp"]
+    n_top = SPLIT["ndiff_top"]
+    n_bottom = n_top - wn
+    p_bottom = ZONES["pdiff_bottom"]
+    p_top = p_bottom + wp
+    if n_bottom < ZONES["ndiff_bottom"] or wn < RULES["nfet_min_width"]:
+        raise ValueError(f"tgate nfet width {wn} does not fit under the split channel")
+    if p_top > SPLIT["pdiff_top"] or wp < RULES["pfet_min_width"]:
+        raise ValueError(f"tgate pfet width {wp} does not fit below the band")
+    row = dict(x=params["x"], terms=[left, right], gates=["g"])
+    contacts, (gate,), diff_right = mos_columns(row)
+    diff_left = params["x"]
+    if diff_left < KEEPOUT["diff_to_side"]:
+        raise ValueError("tgate diffusion is inside the side keep-out")
+    length = RULES["gate_length"]
+    shapes.add(rect("diff", diff_left, n_bottom, diff_right, n_top))
+    shapes.add(rect("diff", diff_left, p_bottom, diff_right, p_top))
+
+    # source and drain contacts, one strap per net
+    licon, end, li_end = RULES["licon"], RULES["licon_diff_enclosure_end"], RULES["li1_licon_enclosure_end"]
+    n_licon = _licon_stack(max(n_bottom + end, RAILS["li1_width"] // 2 + RULES["li1_space"] + li_end), n_top - end)
+    p_licon = _licon_stack(p_bottom + end, p_top - end)
+    for x, net in zip(contacts, (left, right)):
+        for bottom in n_licon + p_licon:
+            shapes.add(rect("licon1", x, bottom, x + licon, bottom + licon))
+        width = params.get("strap_widths", {}).get(net, (0, 0))
+        strap = shapes.add(rect("li1", x - width[0], n_licon[0] - li_end, x + licon + width[1], p_licon[-1] + licon + li_end, net=net))
+        shapes.pin(net, strap)
+
+    # nfet gate and its run on the lower track
+    low, high = SPLIT["lower_track"]
+    shapes.add(rect("poly", gate, n_bottom - RULES["poly_endcap"], gate + length, high))
+    run_left, run_right = params["nrun"]
+    shapes.add(rect("poly", min(run_left, gate), low, max(run_right, gate + length), high))
+
+    # pfet gate
+    top_end = p_top + RULES["poly_endcap"]
+    if params["pgate_to"] == "band":
+        top_end = max(top_end, SPLIT["band"][1])
+        shapes.add(rect("poly", gate, SPLIT["pfet_gate_bottom"], gate + length, top_end))
+    elif params["pgate_to"] == "contact":
+        licon_bottom, licon_top = SPLIT["top_licon"]
+        if licon_bottom - p_top < RULES["pc_pdiff_space"]:
+            raise ValueError("top gate licon is too close to the pfet")
+        centre = gate + length // 2
+        licon_left = centre - licon // 2
+        licon_left -= licon_left % 5
+        enclosure, enclosure_end = RULES["licon_poly_enclosure"], RULES["licon_poly_enclosure_end"]
+        shapes.add(rect("poly", gate, SPLIT["pfet_gate_bottom"], gate + length, licon_bottom))
+        shapes.add(rect("poly", licon_left - enclosure_end, licon_bottom - enclosure,
+                        licon_left + licon + enclosure_end, licon_top + enclosure))
+        shapes.add(rect("licon1", licon_left, licon_bottom, licon_left + licon, licon_top))
+        npc = RULES["npc_enclosure"]
+        shapes.add(rect("npc", licon_left - npc, licon_bottom - npc, licon_left + licon + npc, licon_top + npc))
+        pad = shapes.add(rect("li1", licon_left - RULES["li1_licon_enclosure_end"], licon_bottom,
+                              licon_left + licon + RULES["li1_licon_enclosure_end"], licon_top, net=params["pgate"]))
+        shapes.pin(params["pgate"], pad)
+    else:
+        raise ValueError(f"unknown pfet gate end {params['pgate_to']!r}")
+    shapes.gate_x = [gate]
+    shapes.contact_x = contacts
+    shapes.right = diff_right
+    return shapes
+
+
+tgate = _wrap("tgate", _tgate_shapes, lambda params: (mos_columns(dict(x=params["x"], terms=list(params["nets"]), gates=["g"]))[2], HEIGHT))

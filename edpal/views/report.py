@@ -29,6 +29,66 @@ def _summaries(build):
     return summaries
 
 
+def _through_section(summaries):
+    benches = [(corner, cell, data["bench"]) for corner, cells in summaries for cell, data in cells.items() if "bench" in data]
+    if not benches:
+        return []
+    lines = [
+        "",
+        "## Through-arcs",
+        "",
+        "A pass input (A0 and A1 of `edpal_tgmux2_1`) drives diffusion, so its driver also charges whatever the "
+        "pass device connects to it. The tables of such an arc are taken like every other arc, from an ideal source "
+        "with the stated driver's edge at the pass input, so that they agree with signoff's re-simulation and hold no "
+        "back-loading. A second bench puts a real `edpal_inv_1` in front of the pass input, with the stated edge at "
+        "the inverter's input, and shows what the tables leave out.",
+        "",
+        "The slew at the pass input grows with the load behind the pass device, because the inverter charges that "
+        "load too. The table below is the first pass input's rising edge.",
+        "",
+    ]
+    for corner, cell, bench in benches:
+        loads = sorted({row["load_fF"] for row in bench["pass_slews"]})
+        slews = sorted({row["driver_slew_ps"] for row in bench["pass_slews"]})
+        values = {(row["load_fF"], row["driver_slew_ps"]): row["pass_slew_ps"] for row in bench["pass_slews"]}
+        lines += [f"`{cell}` at {corner.name}, slew at the pass input (ps):", "",
+                  "| slew at the driver's input (ps) | " + " | ".join(f"load {load} fF" for load in loads) + " |",
+                  "|---|" + "---|" * len(loads)]
+        for slew in slews:
+            lines.append(f"| {slew} | " + " | ".join(str(values.get((load, slew), "")) for load in loads) + " |")
+        lines.append("")
+    lines += [
+        "At one grid point (4 fF behind the pass device, 80 ps at the driver's input) the driven delay from the pass "
+        "input's 50% point to the output's is compared with the table, read at the slew that the pass input showed.",
+        "",
+        "| cell | corner | arc | slew at the pass input (ps) | driven (ps) | table (ps) | difference |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for corner, cell, bench in benches:
+        for row in bench["driven_against_ideal"]:
+            lines.append(f"| `{cell}` | {corner.name} | {row['arc']} | {row['pass_slew_ps']} | {row['driven_ps']} | "
+                         f"{row['ideal_ps']} | {row['difference_pct']}% |")
+    lines += [
+        "",
+        "Static timing adds the driver's arc into the pass pin's capacitance and the pass arc at the driver's output "
+        "slew. It leaves out the driver's share of charging the load behind the pass device, so it reads short as the "
+        "load grows. The Liberty `max_capacitance` of a pass output is the largest bench load at which that sum stays "
+        "within 10% of the driven path (80 ps at the driver's input), at each corner.",
+        "",
+        "| cell | corner | output | max_capacitance (fF) | worst error at that load | error at the next load |",
+        "|---|---|---|---|---|---|",
+    ]
+    for corner, cell, bench in benches:
+        for output, limit in bench["max_capacitance_fF"].items():
+            loads = sorted({row["load_fF"] for row in bench["paths"]})
+            worst = {load: max((row["error_pct"] for row in bench["paths"] if row["load_fF"] == load), key=abs)
+                     for load in loads}
+            following = next((load for load in loads if limit is not None and load > limit), None)
+            lines.append(f"| `{cell}` | {corner.name} | {output} | {limit if limit is not None else 'none'} | "
+                         f"{worst.get(limit, '')}% | {worst[following] if following else ''}% |")
+    return lines
+
+
 def render(build):
     driver = yaml.safe_load(waveform.DRIVER.read_text())
     lines = [
@@ -67,6 +127,7 @@ def render(build):
                 lines.append(
                     f"| `{cell}` | {pin} | {corner.name} | {cap['rise_threshold_fF']} | {cap['rise_full_fF']} | "
                     f"{cap['rise_written_fF']} | {cap['fall_threshold_fF']} | {cap['fall_full_fF']} | {cap['fall_written_fF']} |")
+    lines += _through_section(summaries)
     lines += [
         "",
         "## Run time",

@@ -1,0 +1,19 @@
+// edpal_tgmux2_1: written by make verilog (edpal.views.verilog), body from cells/edpal_tgmux2_1/cell.yaml, specify delays from lib/edpal__tt_025C_1v80.lib at table point (2, 2)
+`timescale 1ns / 1ps
+`celldefine
+module edpal_tgmux2_1 (X, A0, A1, S);
+  output X;
+  input A0;
+  input A1;
+  input S;
+
+  bufif0 (X, A0, S);
+  bufif1 (X, A1, S);
+
+  specify
+    (A0 => X) = (0.0488, 0.0553);
+    (A1 => X) = (0.0540, 0.0522);
+    (S *> X) = (0.1185, 0.1245);
+  endspecify
+endmodule
+`endcelldefine

@@ -27,9 +27,10 @@ The project needs these tools where the chip machine has them: Magic, Netgen, KL
 | cell | function | sites | area (um2) | kit cell and its area (um2) |
 |---|---|---|---|---|
 | `edpal_inv_1` | Y = !A | 3 | 3.2844 | `sky130_fd_sc_hd__inv_1`, 3.7536 |
+| `edpal_tgmux2_1` | X = S ? A1 : A0, two transmission gates and a select inverter, no output buffer | 9 | 9.8532 | `sky130_fd_sc_hd__mux2_1`, 11.2608 |
 | `edpal_tapvpwrvgnd_1` | ties the n-well to VPWR and the substrate to VGND | 1 | 1.0948 | `sky130_fd_sc_hd__tapvpwrvgnd_1`, 1.2512 |
 
-The areas are the `area_um2` figures of `signoff run signoff/edpal.toml`. Logic cells have no taps, so you must place `edpal_tapvpwrvgnd_1` in every row within the kit's tap distance. Ports follow the kit's order, with inputs first, then outputs, then VGND VNB VPB VPWR. The LEF abstracts carry only VGND and VPWR of the four supplies, and the signoff configuration states each cell's port order.
+The areas are the `area_um2` figures of `signoff run signoff/edpal.toml`. X of `edpal_tgmux2_1` is driven from A0 or A1 through a transmission gate, not from the rails, so its Liberty `max_capacitance` is small (2.5 fF at tt). Beyond that load, static timing of the path from the gate driving A0 or A1 reads more than 10% short, and the tools must buffer X. `doc/characterisation.md` gives the figures. Logic cells have no taps, so you must place `edpal_tapvpwrvgnd_1` in every row within the kit's tap distance. Ports follow the kit's order, with inputs first, then outputs, then VGND VNB VPB VPWR. The LEF abstracts carry only VGND and VPWR of the four supplies, and the signoff configuration states each cell's port order.
 
 ## Where each view lies
 
@@ -51,7 +52,7 @@ laygo2 builds every cell as laygo2 objects. Its own GDS writer (through gdspy) w
 
 ## Characterisation
 
-`make lib` characterises every cell at the two corners of the configuration, tt_025C_1v80 (1.80 V, 25 C) and ss_100C_1v60 (1.60 V, 100 C). It runs one ngspice session for each cell and corner, with one thread, in its own folder under `build/char/`, and prints the time each took. The tables have 7 input slews (0.01 to 1.5 ns) by 7 loads (0.5 to 150 fF for a drive of 1). Delays are taken at 50% and slews from 20% to 80%. Every input edge has the shape of an `edpal_inv_1` output inside a chain, which the Liberty files carry as `normalized_driver_waveform` and the signoff configuration as `[models] waveform`. `doc/characterisation.md` explains the pin capacitance and lists its figures.
+`make lib` characterises every cell at the two corners of the configuration, tt_025C_1v80 (1.80 V, 25 C) and ss_100C_1v60 (1.60 V, 100 C). It runs one ngspice session for each cell and corner, with one thread, in its own folder under `build/char/`, and prints the time each took (about 13 s for `edpal_inv_1` and 60 to 70 s for the three-input `edpal_tgmux2_1` on one core). The tables have 7 input slews (0.01 to 1.5 ns) by 7 loads (0.5 to 150 fF for a drive of 1). Delays are taken at 50% and slews from 20% to 80%. Every input edge has the shape of an `edpal_inv_1` output inside a chain, which the Liberty files carry as `normalized_driver_waveform` and the signoff configuration as `[models] waveform`. `doc/characterisation.md` explains the pin capacitance and lists its figures. A cell whose input drives diffusion also gets a second bench, with a real `edpal_inv_1` in front of that input, which sets the `max_capacitance` of the output.
 
 ## Checks
 

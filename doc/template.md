@@ -19,9 +19,9 @@ Every Edpal cell sits on one row of the `edpal7t` site, 0.46 um wide and 2.38 um
 | item | value | rule or reason |
 |---|---|---|
 | n-well | y = 1.02 to 2.57, 0.19 past both sides | ndiff to n-well 0.34 (difftap.9) from ndiff at 0.68, n-well over pdiff 0.18 (difftap.8) from pdiff at 1.20, n-well width 0.84 (nwell.1) in the 1-site tap |
-| nsdm in logic cells | y = 0 to 1.075 | encloses ndiff by 0.125 |
-| psdm in logic cells | y = 1.075 to 2.38 | encloses pdiff by 0.125, and stays 0.11 from a poly licon at 0.965 (licon.9) |
-| implant ends | at the row edges | the flipped row continues the same implant, and a tap's opposite implant only meets it edge to edge |
+| nsdm in logic cells | y = -0.19 to 1.075 | encloses ndiff by 0.125 |
+| psdm in logic cells | y = 1.075 to 2.57 | encloses pdiff by 0.125, and stays 0.11 from a poly licon at 0.965 (licon.9) |
+| row-edge implants | every cell, the tap included, has nsdm from 0.19 below to 0.19 above its bottom edge and psdm from 0.19 below to 0.19 above its top edge | where four cells meet at a corner, the same implant lies on both sides of the row edge, so no two implants of one kind touch at a point |
 
 ## Device zones
 
@@ -40,17 +40,34 @@ Every Edpal cell sits on one row of the `edpal7t` site, 0.46 um wide and 2.38 um
 
 A gate contact either sits in the channel above its gate, where the ndiff below must stop at 0.605, or beside the diffusion in the channel band. `edpal_inv_1` uses the second form, so its nfet keeps the full 0.42 um.
 
+## Split poly
+
+A transmission gate has an nfet and a pfet in one column with different gate nets. A licon in the channel above the nfet gate leaves no room for the pfet's end cap (the pad would need 0.21 to the pfet poly), so neither gate can be contacted in its own column. The `tgate` template therefore uses these numbers, which also hold for every device that shares the cell with it:
+
+| item | value | rule or reason |
+|---|---|---|
+| ndiff top | 0.605 | a channel licon fits anywhere above it |
+| pdiff top | 1.675 | leaves room for a poly band and for a licon above the pfet |
+| nfet gate run | y = 0.68 to 0.83 | 0.075 above ndiff (poly.4); the nfet gate leaves its column on this track |
+| pfet gate end | y = 1.07 | 0.13 below pdiff, 0.24 above the nfet run |
+| poly band over the pfets | y = 1.75 to 1.90 | 0.075 above pdiff |
+| licon above a pfet | y = 1.91 to 2.08 | 0.235 above pdiff (licon.9 with psdm.5a) and 0.11 below the row-edge psdm |
+| psdm | y = 1.075 to 1.80, then the row-edge strip from 2.19 | 0.125 above pdiff, 0.11 below the licon, 0.39 between the two pieces (psdm.1) |
+
+The nfet of a transmission gate is 0.37 um wide (`sky130_fd_pr__special_nfet_01v8`) and the pfet 0.475 um.
+
 ## Tap cell
 
-`edpal_tapvpwrvgnd_1` is one site wide. Its ptap runs from y = 0.135 to 0.545 and its ntap from 1.835 to 2.245, both 0.19 wide. Each is 0.0779 um2, above the 0.0701 um2 of psd.10b and nsd.10b, and each licon has 0.12 of tap above and below it (licon.7). The tap's psdm ends at y = 0.67 and its nsdm starts at 1.71, so each stays 0.38 from the same implant of a logic cell beside it (psdm.1 and nsdm.1), and the tap cell has no implant between them.
+`edpal_tapvpwrvgnd_1` is one site wide. Its ptap runs from y = 0.315 to 0.725 and its ntap from 1.655 to 2.065, both 0.19 wide. Each is 0.0779 um2, above the 0.0701 um2 of psd.10b and nsd.10b, and each licon has 0.12 of tap above and below it (licon.7). Between the row-edge strips, the tap's psdm runs from y = 0.19 to 1.455 and its nsdm from 1.455 to 2.19. The psdm overlaps the psdm of a logic cell beside it from 1.075 to 1.455, so the two merge, and the nsdm starts 0.38 above a logic cell's nsdm (nsdm.1).
 
 ## Departures from the starting values
 
-The plan gave starting values for a few numbers. The values below were set from the rule deck before the first layout was drawn, and the first `signoff run` of `edpal_inv_1` and the tap passed drc, abutment, lvs and lef with them.
+The plan gave starting values for a few numbers. The values below were set from the rule deck before the first layout was drawn, and the first `signoff run` of `edpal_inv_1` and the tap passed drc, abutment, lvs and lef with them. Adding `edpal_tgmux2_1` to the abutment check then showed nsdm and psdm touching at a point where a tap and a logic cell met diagonally across a row edge, which the row-edge implants above fixed.
 
 | item | starting value | drawn | reason |
 |---|---|---|---|
 | nsdm and psdm edge | y = 1.02 | y = 1.075 | the gate licon at 0.965 needs 0.11 to psdm (licon.9) |
 | ndiff bottom under a gate | 0.135 | 0.235 | poly end cap across a flipped neighbour (poly.2) |
 | pdiff top under a gate | 2.245 | 2.145 | as above |
-| tap diffusion | 0.17 x 0.47 | 0.19 x 0.41 | the tap's psdm must end 0.38 below the logic cells' psdm edge, which leaves 0.41 of height, and licon.7 needs 0.41 |
+| tap diffusion | 0.17 x 0.47 | 0.19 x 0.41 | licon.7 needs 0.41 of height, and 0.19 of width keeps the area above psd.10b |
+| implant at the row edges | not stated | nsdm and psdm 0.19 either side of the edge in every cell | the abutment check with the tap diagonal to a logic cell |
