@@ -32,6 +32,9 @@ class CellLayout:
     def shape(self, layer, x0, y0, x1, y1):
         self.design.append(templates.rect(layer, x0, y0, x1, y1))
 
+    def label(self, net, x, y, layer="met1"):
+        self.design.append(Text(xy=[x, y], layer=[layer, "label"], text=net, name=f"label_{net}_{layer}_{x}_{y}"))
+
     def pin(self, net, x0, y0, x1, y1, layer="li1"):
         self.design.append(templates.rect(layer, x0, y0, x1, y1, net=net))
         self.design.append(Pin(xy=[[x0, y0], [x1, y1]], layer=[layer, "pin"], netname=net, name=f"pin_{net}_{x0}_{y0}"))

@@ -37,6 +37,35 @@ class Cell:
     body: str = ""
     through: list = field(default_factory=list)
     restored: dict = field(default_factory=dict)
+    weak_from: dict = field(default_factory=dict)
+    levels: dict = field(default_factory=dict)
+    settle_ns: float = None
+    dont_use: bool = False
+
+    def highest_low(self, output, vdd):
+        if output not in self.levels:
+            return None
+        return level_value(self.levels[output][0], vdd)
+
+    def lowest_high(self, output, vdd):
+        if output not in self.levels:
+            return None
+        return level_value(self.levels[output][1], vdd)
+
+
+def level_value(level, vdd):
+    """A stated level: volts, or an expression such as vdd - 0.1"""
+    if isinstance(level, (int, float)):
+        return float(level)
+    text = str(level).replace(" ", "")
+    try:
+        if text == "vdd":
+            return vdd
+        if text.startswith("vdd-"):
+            return vdd - float(text[4:])
+        return float(text)
+    except ValueError:
+        raise ConfigError(f"cannot read the level {level!r}") from None
 
 
 def _read_toml(path):
@@ -101,6 +130,18 @@ def waveform(path=CONFIG):
     return read_config(path).get("models", {}).get("waveform")
 
 
+def _signoff_entry(name, path=CONFIG):
+    """levels and step_ns of a cell's [[cell]] entry in the signoff configuration"""
+    for entry in read_config(path).get("cell", []):
+        if entry.get("name") == name:
+            levels = entry.get("levels", {})
+            for pin, pair in levels.items():
+                if not isinstance(pair, list) or len(pair) != 2:
+                    raise ConfigError(f"{name}: levels of {pin} must be [highest low, lowest high]")
+            return {"levels": levels, "settle_ns": entry.get("step_ns")}
+    return {}
+
+
 def cell(name):
     path = CELLS / name / "cell.yaml"
     if not path.is_file():
@@ -125,4 +166,7 @@ def cell(name):
         body=data.get("verilog", ""),
         through=[pin for pin in inputs if pins[pin].get("drives") == "diffusion"],
         restored={pin: pins[pin].get("restored", True) for pin in outputs},
+        weak_from={pin: list(pins[pin].get("weak_low_from", [])) for pin in outputs},
+        dont_use=bool(data.get("dont_use", False)),
+        **_signoff_entry(name),
     )

@@ -19,10 +19,6 @@ START_NS = 0.02
 DRIVE_KOHM = 25.0  # pessimistic X1 output resistance, sets the settle time only
 
 
-ARC_FIELDS = ("in50", "out20", "out50", "out80", "qvdd", "qin", "vend")
-THROUGH_FIELDS = ("in20", "in50", "in80", "out20", "out50", "out80", "qvdd", "vend")
-
-
 class DeckError(Exception):
     pass
 
@@ -36,6 +32,7 @@ class Arc:
     input_rising: bool
     output_rising: bool
     through: bool = False
+    reduced: bool = False
 
     @property
     def label(self):
@@ -64,6 +61,7 @@ class Plan:
     expected: dict = field(default_factory=dict)
     tstops: dict = field(default_factory=dict)
     sweeps: dict = field(default_factory=dict)
+    settled: dict = field(default_factory=dict)
 
 
 def subckt_ports(netlist, name):
@@ -100,14 +98,20 @@ def plan(cell, corner, driven=False):
             for side, sense in states[:1] if driven else states:
                 for rising in (True, False):
                     output_rising = rising if sense == "positive" else not rising
-                    arc = Arc(len(result.arcs), pin, output, side, rising, output_rising, driven)
+                    reduced = (not output_rising and output in cell.levels
+                               and pin in cell.weak_from.get(output, []))
+                    arc = Arc(len(result.arcs), pin, output, side, rising, output_rising, driven, reduced)
                     result.arcs.append(arc)
                     if arc.through:
+                        fields = measure.through_lines(pin, output, 1.0, rising, output_rising, "t", reduced=reduced,
+                                                       settle_ns=cell.settle_ns or 1.0)[1]
                         for point in range(len(loads) * len(DRIVER_SLEWS_NS)):
-                            result.expected[("pass", arc.ident, point)] = list(THROUGH_FIELDS)
+                            result.expected[("pass", arc.ident, point)] = fields
                     else:
+                        fields = measure.arc_lines(pin, output, 1.0, rising, output_rising, "t", "v", reduced=reduced,
+                                                   settle_ns=cell.settle_ns or 1.0)[1]
                         for point in range(len(slews) * len(loads)):
-                            result.expected[("arc", arc.ident, point)] = list(ARC_FIELDS)
+                            result.expected[("arc", arc.ident, point)] = fields
 
     for pin in [] if driven else inputs:
         sides = {tuple(sorted(arc.side.items())) for arc in result.arcs if arc.pin == pin} or {tuple()}
@@ -225,26 +229,32 @@ def write(plan_, netlist, pairs, unit_span, driver_netlist=None):
     slews = [plan_.slews[i] for i, _ in points]
     loads = [plan_.loads[j] for _, j in points]
     tstops = [settle_ns(s, c, cell.drive, waveform_end) for s, c in zip(slews, loads)]
-    steps = [_max_step(s * waveform_end, t) for s, t in zip(slews, tstops)]
-    plan_.tstops["arc"] = tstops
     sweep = list(itertools.product(range(len(plan_.loads)), range(len(DRIVER_SLEWS_NS))))
     sweep_loads = [plan_.loads[j] for j, _ in sweep]
     sweep_slews = [DRIVER_SLEWS_NS[k] for _, k in sweep]
     sweep_stops = [1.2 * settle_ns(u, c + 0.005, cell.drive, waveform_end) for u, c in zip(sweep_slews, sweep_loads)]
-    sweep_steps = [_max_step(u * waveform_end, t) for u, t in zip(sweep_slews, sweep_stops)]
-    plan_.tstops["pass"] = sweep_stops
+
+    # a reduced swing runs at least its settle time past the input edge, where its level is stated
+    settle = cell.settle_ns or 0.0
+    reduced_stops = [max(t, START_NS + s * waveform_end + settle) for s, t in zip(slews, tstops)]
+    reduced_sweep = [max(t, START_NS + u * waveform_end + settle) for u, t in zip(sweep_slews, sweep_stops)]
+    plan_.tstops.update({"arc": tstops, "pass": sweep_stops, "arc reduced": reduced_stops, "pass reduced": reduced_sweep})
     for arc in plan_.arcs:
         lines.append(f"* arc {arc.ident}: {arc.label}")
         lines += _set_inputs(cell, arc.pin, arc.side, arc.input_rising)
+        suffix = " reduced" if arc.reduced else ""
         if arc.through:
             kind, count = "pass", len(sweep)
-            values = (sweep_slews, sweep_loads, sweep_stops, sweep_steps)
-            meas, fields = measure.through_lines(arc.pin, arc.output, vdd, arc.input_rising, arc.output_rising, "tfi")
+            stops = plan_.tstops["pass" + suffix]
+            values = (sweep_slews, sweep_loads, stops, [_max_step(u * waveform_end, t) for u, t in zip(sweep_slews, stops)])
+            meas, fields = measure.through_lines(arc.pin, arc.output, vdd, arc.input_rising, arc.output_rising, "tfi",
+                                                 reduced=arc.reduced, settle_ns=cell.settle_ns or 1.0)
         else:
             kind, count = "arc", len(points)
-            values = (slews, loads, tstops, steps)
+            stops = plan_.tstops["arc" + suffix]
+            values = (slews, loads, stops, [_max_step(s * waveform_end, t) for s, t in zip(slews, stops)])
             meas, fields = measure.arc_lines(arc.pin, arc.output, vdd, arc.input_rising, arc.output_rising, "tfi",
-                                             f"Vpin_{arc.pin}")
+                                             f"Vpin_{arc.pin}", reduced=arc.reduced, settle_ns=cell.settle_ns or 1.0)
         lines += [
             "compose sl_v values " + " ".join(_fmt(v) for v in values[0]),
             "compose cl_v values " + " ".join(_fmt(v) for v in values[1]),

@@ -44,12 +44,36 @@ def _when(state):
     return "&".join(terms)
 
 
+def _swing_name(cell_name, output):
+    return f"{cell_name}_{output}_swing"
+
+
+def swing_groups(corner, results):
+    """output_voltage groups of every reduced-swing output"""
+    lines = []
+    for result in sorted(results, key=lambda r: r.cell.name):
+        cell = result.cell
+        for output in cell.outputs:
+            if output not in cell.levels:
+                continue
+            lines += [
+                f"  output_voltage ({_swing_name(cell.name, output)}) {{",
+                f"    vol : {_num(cell.highest_low(output, corner.vdd))};",
+                f"    voh : {_num(cell.lowest_high(output, corner.vdd))};",
+                "    vomin : 0;",
+                f"    vomax : {_num(corner.vdd)};",
+                "  }",
+            ]
+    return lines
+
+
 def _max_capacitance(result, output):
-    """Largest table load, or the stated-driver bench's limit on a pass output"""
-    if output not in result.max_capacitance:
-        return result.loads[-1]
-    limit = result.max_capacitance[output]
-    return result.loads[0] if limit is None else limit
+    """Largest table load, cut by the stated-driver bench and by a reduced swing's settle time"""
+    limits = [result.loads[-1]]
+    for source in (result.max_capacitance, result.swing_limit):
+        if output in source:
+            limits.append(result.loads[0] if source[output] is None else source[output])
+    return min(limits)
 
 
 def cell_group(result):
@@ -59,6 +83,9 @@ def cell_group(result):
     lines.append(f"    cell_leakage_power : {_num(sum(powers) / len(powers))};")
     if cell.welltap:
         lines += ["    is_tap_cell : true;", "    dont_use : true;"]
+    elif cell.dont_use:
+        # placed only as a GDI pair by the project's own map, never by a mapper's choice
+        lines.append("    dont_use : true;")
     for state, power in result.leakage:
         if state:
             lines += ["    leakage_power () {", f'      when : "{_when(state)}";',
@@ -94,6 +121,10 @@ def cell_group(result):
             f"    pin ({output}) {{",
             "      direction : output;",
             f'      function : "{cell.function[output]}";',
+        ]
+        if output in cell.levels:
+            lines.append(f"      output_voltage : {_swing_name(cell.name, output)};")
+        lines += [
             f"      max_capacitance : {_num(_max_capacitance(result, output))};",
             "      related_power_pin : VPWR;",
             "      related_ground_pin : VGND;",
@@ -176,6 +207,7 @@ def library(corner, results, pairs):
         ", \\\n".join(f"      {_list(row)}" for row in waveform_rows) + ");",
         "  }",
     ]
+    lines += swing_groups(corner, results)
     for result in sorted(results, key=lambda r: r.cell.name):
         lines += cell_group(result)
     lines += ["}", ""]

@@ -13,32 +13,50 @@ def _edge(rising):
     return "rise" if rising else "fall"
 
 
-def edge_lines(node, vdd, rising, prefix, occurrence="last"):
-    """meas lines for the 20%, 50% and 80% crossings of one edge of a node"""
+def edge_lines(node, vdd, rising, prefix, occurrence="last", reduced=False):
+    """meas lines for the 20%, 50% and 80% crossings of one edge of a node (no 20% on a reduced swing)"""
     edge = _edge(rising)
     lines = []
-    for name, share in (("20", LOWER), ("50", MIDDLE), ("80", UPPER)):
+    points = (("50", MIDDLE), ("80", UPPER)) if reduced else (("20", LOWER), ("50", MIDDLE), ("80", UPPER))
+    for name, share in points:
         lines.append(f"meas tran {prefix}{name} when v({node})={share * vdd:.6g} {edge}={occurrence}")
     return lines
 
 
-def arc_lines(pin, output, vdd, input_rising, output_rising, tstop_vector, source, supply="Vvpwr"):
+def settle_lines(output, settle_ns):
+    """meas line of a reduced swing's level its settle time after the input's 50% point"""
+    return [f"let tset = in50 + {settle_ns:.6g}e-9", f"meas tran vset find v({output}) at=$&tset"]
+
+
+def arc_lines(pin, output, vdd, input_rising, output_rising, tstop_vector, source, supply="Vvpwr", reduced=False,
+              settle_ns=1.0):
     """meas lines of a timing point, and the result fields they fill"""
     lines = [f"meas tran in50 when v({pin})={MIDDLE * vdd:.6g} cross=1"]
-    lines += edge_lines(output, vdd, output_rising, "out")
+    lines += edge_lines(output, vdd, output_rising, "out", reduced=reduced)
     lines.append(f"meas tran qvdd integ i({supply}) from=0 to=$&{tstop_vector}")
     lines.append(f"meas tran qin integ i({source}) from=0 to=$&{tstop_vector}")
     lines.append(f"meas tran vend find v({output}) at=$&{tstop_vector}")
-    return lines, ["in50", "out20", "out50", "out80", "qvdd", "qin", "vend"]
+    outputs = ["out50", "out80"] if reduced else ["out20", "out50", "out80"]
+    fields = ["in50"] + outputs + ["qvdd", "qin", "vend"]
+    if reduced:
+        lines += settle_lines(output, settle_ns)
+        fields.append("vset")
+    return lines, fields
 
 
-def through_lines(pin, output, vdd, input_rising, output_rising, tstop_vector, supply="Vvpwr"):
+def through_lines(pin, output, vdd, input_rising, output_rising, tstop_vector, supply="Vvpwr", reduced=False,
+                  settle_ns=1.0):
     """meas lines of a pass input driven by the stated driver: its own edge and the output's"""
     lines = edge_lines(pin, vdd, input_rising, "in", occurrence="1")
-    lines += edge_lines(output, vdd, output_rising, "out")
+    lines += edge_lines(output, vdd, output_rising, "out", reduced=reduced)
     lines.append(f"meas tran qvdd integ i({supply}) from=0 to=$&{tstop_vector}")
     lines.append(f"meas tran vend find v({output}) at=$&{tstop_vector}")
-    return lines, ["in20", "in50", "in80", "out20", "out50", "out80", "qvdd", "vend"]
+    outputs = ["out50", "out80"] if reduced else ["out20", "out50", "out80"]
+    fields = ["in20", "in50", "in80"] + outputs + ["qvdd", "vend"]
+    if reduced:
+        lines += settle_lines(output, settle_ns)
+        fields.append("vset")
+    return lines, fields
 
 
 def cap_lines(pin, vdd, rising, tstop_vector, source):
@@ -58,12 +76,26 @@ class Edge:
     settled: float
 
 
-def timing(values, vdd, output_rising):
-    """Delay and 20% to 80% slew of one point, in seconds"""
+def timing(values, vdd, output_rising, highest_low=None):
+    """Delay and 20% to 80% slew of one point, in seconds
+
+    A falling edge with a stated highest low stops short of the rails. It has no
+    20% point, so its slew is that of the straight ramp through its 80% and 50%
+    points (twice their interval), and it must end at or below that low.
+    """
+    reduced = highest_low is not None and not output_rising
+    keys = ("in50", "out50", "out80", "vend", "vset") if reduced else ("in50", "out20", "out50", "out80", "vend")
     try:
-        in50, out20, out50, out80, vend = (values[key] for key in ("in50", "out20", "out50", "out80", "vend"))
+        found = {key: values[key] for key in keys}
     except KeyError as missing:
         raise MeasureError(f"no {missing.args[0]} in the result") from None
+    in50, out50, out80, vend = found["in50"], found["out50"], found["out80"], found["vend"]
+    if reduced:
+        # the level at the settle time is returned, and the caller limits the load where it misses
+        if out50 <= out80:
+            raise MeasureError("the 80% and 50% crossings are out of order for a fall edge")
+        return Edge(delay=out50 - in50, slew=2 * (out50 - out80), settled=found["vset"])
+    out20 = found["out20"]
     target = vdd if output_rising else 0.0
     if abs(vend - target) > 0.1 * vdd:
         raise MeasureError(f"output ends at {vend:.3f} V, not within 10% of {target:.2f} V")

@@ -105,7 +105,8 @@ def bench(cell_name, corner_name, build):
                 values = results[("pass", arc.ident, j * count + k)]
                 try:
                     pass_slew = measure.input_slew(values, arc.input_rising)
-                    edge = measure.timing(values, corner.vdd, arc.output_rising)
+                    edge = measure.timing(values, corner.vdd, arc.output_rising,
+                                          cell.highest_low(arc.output, corner.vdd) if arc.reduced else None)
                 except measure.MeasureError as error:
                     raise BenchError(f"{cell_name} {arc.label}, load {load} pF, driver slew {driver_slew} ns: {error}") from None
                 driver_middle = (deck.START_NS + driver_slew * middle) * 1e-9

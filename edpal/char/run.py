@@ -74,6 +74,8 @@ class CellResult:
     seconds: float = 0.0
     max_capacitance: dict = field(default_factory=dict)
     bench: object = None
+    swing_limit: dict = field(default_factory=dict)
+    settled: dict = field(default_factory=dict)
 
 
 def run_folder(build, corner, cell):
@@ -140,6 +142,19 @@ def assemble(plan, results, vdd):
                 setattr(timing, name, Table(merged))
         energy_tables.setdefault((key, names[2]), []).append(energies)
 
+    # a reduced swing may drive only the loads at which it reaches its stated level in time
+    for output in cell.outputs:
+        levels = {load: level for (name, load), level in plan.settled.items() if name == output}
+        if levels:
+            highest = cell.highest_low(output, vdd)
+            reached = None
+            for load in sorted(levels):
+                if levels[load] > highest:
+                    break
+                reached = load
+            result.swing_limit[output] = reached
+            result.settled[output] = levels
+
     # energy is the mean over side states, so that a rise and a fall add up to one cycle
     for ((pin, output), name), tables in energy_tables.items():
         mean = [[sum(values) / len(values) for values in zip(*rows)] for rows in zip(*tables)]
@@ -159,14 +174,18 @@ def _grid_tables(plan, results, arc, vdd, charges_load, leak_before, leak_after)
         i, j = divmod(point, size[1])
         values = results[("arc", arc.ident, point)]
         try:
-            edge = measure.timing(values, vdd, arc.output_rising)
+            edge = measure.timing(values, vdd, arc.output_rising, plan.cell.highest_low(arc.output, vdd) if arc.reduced else None)
         except measure.MeasureError as error:
             raise _point_error(plan.cell, arc, f"slew {plan.slews[i]} ns, load {plan.loads[j]} pF", error) from None
+        stops = plan.tstops["arc reduced" if arc.reduced else "arc"]
         energy = measure.energy(values, vdd, plan.loads[j] * 1e-12, charges_load,
-                                leak_before, leak_after, plan.tstops["arc"][point] * 1e-9)
+                                leak_before, leak_after, stops[point] * 1e-9)
         tables[0][i][j] = edge.delay * 1e9
         tables[1][i][j] = edge.slew * 1e9
         tables[2][i][j] = energy * 1e12
+        if arc.reduced:
+            level = plan.settled.setdefault((arc.output, plan.loads[j]), edge.settled)
+            plan.settled[(arc.output, plan.loads[j])] = max(level, edge.settled)
     return tables
 
 

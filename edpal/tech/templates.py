@@ -156,6 +156,9 @@ def _mos_shapes(kind, params):
         low, high = y0 + end, y1 - end
         if term != rail:
             low, high = max(low, inner_low), min(high, inner_high)
+        if term in params.get("licon_range", {}):
+            wanted_low, wanted_high = params["licon_range"][term]
+            low, high = max(low, wanted_low), min(high, wanted_high)
         bottoms = _licon_stack(low, high)
         for bottom in bottoms:
             shapes.add(rect("licon1", x, bottom, x + RULES["licon"], bottom + RULES["licon"]))
@@ -234,7 +237,17 @@ def _boundary_shapes(params):
     if params.get("implants", True):
         shapes.add(rect("nsdm", 0, WELLS["nsdm_bottom"], width, WELLS["implant_edge"]))
         psdm_top = params.get("psdm_top", WELLS["psdm_top"])
-        shapes.add(rect("psdm", 0, WELLS["implant_edge"], width, psdm_top))
+        notch = params.get("psdm_notch")
+        if notch is None:
+            shapes.add(rect("psdm", 0, WELLS["implant_edge"], width, psdm_top))
+        else:
+            # keep psdm 110 clear of a poly licon among the pfets (licon.9)
+            x0, y0, x1, y1 = notch
+            pieces = [(0, WELLS["implant_edge"], width, y0), (0, y1, width, psdm_top),
+                      (0, y0, x0, y1), (x1, y0, width, y1)]
+            for piece in pieces:
+                if piece[2] > piece[0] and piece[3] > piece[1]:
+                    shapes.add(rect("psdm", *piece))
         if psdm_top < HEIGHT - edge:
             shapes.add(rect("psdm", 0, HEIGHT - edge, width, HEIGHT + edge))
     else:

@@ -1,0 +1,447 @@
+"""Receiver input margins"""
+
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent.parent
+CELLS = ROOT / "cells"
+MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+CORNERS = (
+    Corner("tt_025C_1v80", "tt", 1.80, 25),
+    Corner("ss_100C_1v60", "ss", 1.60, 100),
+    Corner("ff_n40C_1v95", "ff", 1.95, -40),
+    Corner("sf_025C_1v80", "sf", 1.80, 25),
+    Corner("fs_025C_1v80", "fs", 1.80, 25),
+)
+REQUIRED = ("tt_025C_1v80", "ss_100C_1v60")
+LIMIT = 0.1
+
+SOURCE = "edpal_gdif1_1"
+RECEIVER = "edpal_rinv_1"
+DRIVER = "edpal_inv_1"
+KEEPER = "MK"
+KEEPER_GATE = "K"
+OPEN_RECEIVER = "edpal_rinv_1_keeper"
+
+START_NS = 0.1
+RAMP_NS = 0.08  # 20% to 80%
+SETTLE_NS = 1.0
+RISE_SAMPLE_NS = 3.0
+SWEEP_STEP = 0.001
+
+NAMES = ("weak_low", "switching_point", "rising_level", "held_level")
+LINE = re.compile(r"^RESULT\s")
+
+
+class MarginError(Exception):
+    pass
+
+
+@dataclass
+class Device:
+    name: str
+    nodes: list
+    model: str
+    parameters: list
+
+
+@dataclass
+class Subcircuit:
+    name: str
+    ports: list
+    lines: list = field(default_factory=list)
+
+
+@dataclass
+class Margins:
+    corner: str
+    weak_low: float
+    switching_point: float
+    rising_level: float
+    held_level: float
+    low: float
+    high: float
+
+
+# read netlists
+
+def read_cdl(path):
+    """Subcircuits of a CDL file, with kit M devices held as Device records"""
+    path = Path(path)
+    if not path.is_file():
+        raise MarginError(f"{path}: no such file")
+    subcircuits, current = [], None
+    for number, text in _logical_lines(path):
+        words = text.split()
+        card = words[0].upper()
+        if card == ".SUBCKT":
+            if current is not None:
+                raise MarginError(f"{path}:{number}: .SUBCKT inside {current.name}")
+            if len(words) < 2:
+                raise MarginError(f"{path}:{number}: .SUBCKT without a name")
+            current = Subcircuit(words[1], words[2:])
+            continue
+        if card == ".ENDS":
+            if current is None:
+                raise MarginError(f"{path}:{number}: .ENDS without a .SUBCKT")
+            subcircuits.append(current)
+            current = None
+            continue
+        if current is None:
+            if card.startswith("."):
+                continue
+            raise MarginError(f"{path}:{number}: {words[0]} lies outside a subcircuit")
+        if card.startswith("M"):
+            current.lines.append(_device(f"{path}:{number}", text))
+        else:
+            current.lines.append(text)
+
+    if current is not None:
+        raise MarginError(f"{path}: {current.name} has no .ENDS")
+    if not subcircuits:
+        raise MarginError(f"{path}: no .SUBCKT")
+    return subcircuits
+
+
+def _logical_lines(path):
+    lines = []
+    for number, raw in enumerate(path.read_text().splitlines(), start=1):
+        text = raw.strip()
+        if not text or text.startswith("*"):
+            continue
+        if text.startswith("+"):
+            if not lines:
+                raise MarginError(f"{path}:{number}: continuation line with nothing to continue")
+            lines[-1] = (lines[-1][0], f"{lines[-1][1]} {text[1:].strip()}")
+        else:
+            lines.append((number, text))
+    return lines
+
+
+def _device(where, text):
+    words = [word for word in re.sub(r"\s*=\s*", "=", text).split() if word != "/"]
+    positional = [word for word in words if "=" not in word]
+    parameters = [word for word in words if "=" in word]
+    if len(positional) != 6:
+        raise MarginError(f"{where}: a fet line needs a name, four nodes and a model")
+    names = [word.split("=", 1)[0].upper() for word in parameters]
+    for size in ("W", "L"):
+        if size not in names:
+            raise MarginError(f"{where}: device has no {size}=")
+    return Device(positional[0], positional[1:5], positional[5], parameters)
+
+
+def spice_text(subcircuits):
+    """ngspice text, every kit fet called as the subcircuit the kit models it with"""
+    lines = []
+    for subcircuit in subcircuits:
+        lines.append(f".subckt {subcircuit.name} {' '.join(subcircuit.ports)}")
+        for line in subcircuit.lines:
+            if isinstance(line, Device):
+                line = f"X{line.name} {' '.join(line.nodes)} {line.model} {' '.join(line.parameters)}"
+            lines.append(line)
+        lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+def subckt_text(path):
+    return spice_text(read_cdl(path))
+
+
+def open_keeper(subcircuit, name=OPEN_RECEIVER):
+    """Copy of the receiver with the keeper gate on a port of its own, K"""
+    output = subcircuit.ports[1] if len(subcircuit.ports) > 1 else None
+    lines, found = [], 0
+    for line in subcircuit.lines:
+        if isinstance(line, Device) and line.name.upper() == KEEPER and line.nodes[1] == output:
+            line = replace(line, nodes=[line.nodes[0], KEEPER_GATE] + line.nodes[2:])
+            found += 1
+        lines.append(line)
+    if found != 1:
+        raise MarginError(f"{subcircuit.name}: no keeper {KEEPER} with its gate on {output}")
+    if KEEPER_GATE in subcircuit.ports:
+        raise MarginError(f"{subcircuit.name}: already has a port {KEEPER_GATE}")
+    return Subcircuit(name, subcircuit.ports + [KEEPER_GATE], lines)
+
+
+def cell_netlist(name):
+    return CELLS / name / f"{name}.cdl"
+
+
+def _only(subcircuits, name):
+    chosen = [subcircuit for subcircuit in subcircuits if subcircuit.name == name]
+    if len(chosen) != 1:
+        raise MarginError(f"{name}: expected one .SUBCKT {name}, found {len(chosen)}")
+    return chosen[0]
+
+
+# write the deck
+
+def _fmt(value):
+    return f"{value:.6g}"
+
+
+def _fall(name, node, vdd):
+    end = START_NS + RAMP_NS / 0.6
+    return f"{name} {node} 0 PWL(0 {_fmt(vdd)} {_fmt(START_NS)}n {_fmt(vdd)} {_fmt(end)}n 0)"
+
+
+def edge_ns():
+    """Time of the input 50% point"""
+    return START_NS + RAMP_NS / 0.6 / 2
+
+
+def deck(corner, pdk=None):
+    pdk = pdk or os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise MarginError("PDK_ROOT is not set")
+    if not (Path(pdk) / MODELS).is_file():
+        raise MarginError(f"{Path(pdk) / MODELS}: no such model library")
+
+    # load the cells
+    source = _only(read_cdl(cell_netlist(SOURCE)), SOURCE)
+    receiver = _only(read_cdl(cell_netlist(RECEIVER)), RECEIVER)
+    driver = _only(read_cdl(cell_netlist(DRIVER)), DRIVER)
+    opened = open_keeper(receiver)
+
+    vdd = corner.vdd
+    weak_at = edge_ns() + SETTLE_NS
+    rise_at = edge_ns() + RISE_SAMPLE_NS
+    stop = rise_at + 0.1
+
+    # The falling benches hold the keeper gate at VGND, its level before the edge.
+    # The real keeper would pull the weak low on to 0 and hide a poor level.
+    lines = [
+        f"* {SOURCE} into {RECEIVER}, input margins at {corner.name}",
+        f'.lib "{pdk}/{MODELS}" {corner.process}',
+        spice_text([source, driver, opened]),
+        f".temp {_fmt(corner.temp)}",
+        ".option method=gear",
+        f"Vvpwr VPWR 0 {_fmt(vdd)}",
+        "Vvgnd VGND 0 0",
+        "",
+        "* weak low, keeper off",
+        _fall("Vweak", "weak_b", vdd),
+        f"Xweak_source VGND weak_b weak_y VGND VGND VPWR VPWR {SOURCE}",
+        f"Xweak_receiver weak_y weak_out VGND VGND VPWR VPWR VGND {OPEN_RECEIVER}",
+        "",
+        "* switching point, keeper off",
+        "Vsweep sweep_in 0 0",
+        f"Xsweep_receiver sweep_in sweep_out VGND VGND VPWR VPWR VGND {OPEN_RECEIVER}",
+        "",
+        "* rising input against the keeper, held on as while the input is low",
+        _fall("Vrise", "rise_in", vdd),
+        f"Xrise_driver rise_in rise_b VGND VGND VPWR VPWR {DRIVER}",
+        f"Xrise_source VGND rise_b rise_y VGND VGND VPWR VPWR {SOURCE}",
+        f"Xrise_receiver rise_y rise_out VGND VGND VPWR VPWR VPWR {OPEN_RECEIVER}",
+        "",
+        "* the same, held with B at VDD",
+        f"Xheld_driver VGND held_b VGND VGND VPWR VPWR {DRIVER}",
+        f"Xheld_source VGND held_b held_y VGND VGND VPWR VPWR {SOURCE}",
+        f"Xheld_receiver held_y held_out VGND VGND VPWR VPWR VPWR {OPEN_RECEIVER}",
+        "",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "let held_level = v(held_y)",
+        'echo "RESULT held_level = $&held_level"',
+        f"dc Vsweep 0 {_fmt(vdd)} {_fmt(SWEEP_STEP)}",
+        "meas dc switching_point when v(sweep_out)=v(sweep_in)",
+        'echo "RESULT switching_point = $&switching_point"',
+        f"tran 1p {_fmt(stop)}n 0 2p",
+        f"meas tran weak_low find v(weak_y) at={_fmt(weak_at)}n",
+        f"meas tran rising_level find v(rise_y) at={_fmt(rise_at)}n",
+        'echo "RESULT weak_low = $&weak_low"',
+        'echo "RESULT rising_level = $&rising_level"',
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+# read results
+
+def parse(text, names=NAMES):
+    """Values of the RESULT lines, refusing a missing, repeated, unknown or unreadable one"""
+    values = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not LINE.match(line):
+            continue
+        words = line.split()
+        if len(words) == 3 and words[2] == "=":
+            raise MarginError(f"line {number}: no value for {words[1]}, so its measurement failed")
+        if len(words) != 4 or words[2] != "=":
+            raise MarginError(f"line {number}: unreadable result: {line!r}")
+        name, word = words[1], words[3]
+        if name not in names:
+            raise MarginError(f"line {number}: unexpected result {name}")
+        if name in values:
+            raise MarginError(f"line {number}: repeated result {name}")
+        try:
+            value = float(word)
+        except ValueError:
+            raise MarginError(f"line {number}: {name} = {word!r} is not a number") from None
+        if not math.isfinite(value):
+            raise MarginError(f"line {number}: {name} is {word}")
+        values[name] = value
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MarginError(f"no result for {', '.join(missing)}")
+    return values
+
+
+def _level(name, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise MarginError(f"{name} is {value!r}, not a level")
+    if not math.isfinite(value):
+        raise MarginError(f"{name} is {value}")
+    return float(value)
+
+
+def margin_low(weak_low, switching_point):
+    return _level("switching point", switching_point) - _level("weak low", weak_low)
+
+
+def margin_high(level, switching_point):
+    return _level("rising level", level) - _level("switching point", switching_point)
+
+
+def meets(margin, limit=LIMIT):
+    # Round to a microvolt, so that float noise cannot fail a margin equal to the limit.
+    return round(_level("margin", margin), 6) >= limit
+
+
+def check(margins, limit=LIMIT):
+    """Pass (True) or miss of each corner, from a map of corner to its (low, high) margins"""
+    if not margins:
+        raise MarginError("no corner to check")
+    result = {}
+    for corner, pair in margins.items():
+        try:
+            low, high = pair
+        except (TypeError, ValueError):
+            raise MarginError(f"{corner}: margins are {pair!r}, not a low and a high") from None
+        low = _level(f"{corner} low margin", low)
+        high = _level(f"{corner} high margin", high)
+        result[corner] = meets(low, limit) and meets(high, limit)
+    return result
+
+
+# run corners
+
+def session(text, folder):
+    """Run one single-threaded ngspice session in its own folder and return what it printed"""
+    if shutil.which("ngspice") is None:
+        raise MarginError("ngspice is not on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(text)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
+                          capture_output=True, text=True)
+    output = done.stdout + done.stderr
+    (folder / "run.log").write_text(output)
+    if done.returncode != 0:
+        raise MarginError(f"ngspice exited {done.returncode}; see {folder / 'run.log'}")
+    return output
+
+
+def measure(corner, folder):
+    """Run one corner's deck in its own folder"""
+    try:
+        output = session(deck(corner), folder)
+    except MarginError as error:
+        raise MarginError(f"{corner.name}: {error}") from None
+    try:
+        values = parse(output)
+    except MarginError as error:
+        raise MarginError(f"{corner.name}: {error}; see {Path(folder) / 'run.log'}") from None
+    return Margins(
+        corner.name, values["weak_low"], values["switching_point"], values["rising_level"], values["held_level"],
+        margin_low(values["weak_low"], values["switching_point"]),
+        margin_high(values["rising_level"], values["switching_point"]),
+    )
+
+
+def measure_all(build, corners=CORNERS):
+    """Results and errors of every corner, run at once with one ngspice process each"""
+    if not corners:
+        raise MarginError("no corner to run")
+    folders = [Path(build) / "margin" / corner.name for corner in corners]
+
+    def attempt(job):
+        corner, folder = job
+        start = time.monotonic()
+        try:
+            result = measure(corner, folder)
+        except MarginError as error:
+            return None, str(error)
+        print(f"margin: {corner.name} in {time.monotonic() - start:.1f} s", flush=True)
+        return result, None
+
+    with ThreadPoolExecutor(max_workers=len(corners)) as pool:
+        outcomes = list(pool.map(attempt, zip(corners, folders)))
+    results = [result for result, _ in outcomes if result is not None]
+    errors = [error for _, error in outcomes if error is not None]
+    return results, errors
+
+
+def verdict(result, limit=LIMIT):
+    if check({result.corner: (result.low, result.high)}, limit)[result.corner]:
+        return "pass"
+    missed = [side for side, value in (("low", result.low), ("high", result.high)) if not meets(value, limit)]
+    return "miss " + " and ".join(missed)
+
+
+def table(results, limit=LIMIT):
+    header = ("corner", "weak low", "switching point", "low margin", "rising level", "held level",
+              "high margin", f"against {limit:g} V")
+    rows = [header]
+    for result in results:
+        levels = (result.weak_low, result.switching_point, result.low, result.rising_level, result.held_level,
+                  result.high)
+        rows.append((result.corner, *(f"{value:.3f}" for value in levels), verdict(result, limit)))
+    widths = [max(len(row[index]) for row in rows) for index in range(len(header))]
+    return "\n".join("  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=f"input margins of {RECEIVER} behind {SOURCE}")
+    parser.add_argument("--build", default=str(ROOT / "build"))
+    parser.add_argument("--limit", type=float, default=LIMIT)
+    args = parser.parse_args(argv)
+    results, errors = measure_all(args.build)
+    for error in errors:
+        print(f"margin: {error}", file=sys.stderr)
+    if errors:
+        return 1
+    print(f"margin: levels and margins in V, weak low at {SETTLE_NS:g} ns, rising level at {RISE_SAMPLE_NS:g} ns, "
+          "held level from the operating point")
+    print(table(results, args.limit))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,268 @@
+"""Receiver input margins"""
+
+import math
+import os
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from edpal.char import margin
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "margin"
+PFET = "sky130_fd_pr__pfet_01v8"
+TT = margin.CORNERS[0]
+
+# Read the pfet threshold from an ngspice operating point of the kit's model, at two
+# source-to-body biases. The small drain voltage keeps DIBL out of the figure.
+PROBE_VSB = 0.7
+PROBE_VDS = 0.05
+# Assume the textbook 2phiF of an n-well near 1e17 cm^-3. Only the curvature of the
+# body-effect term depends on it, and the fit point lies close to the solution.
+TWO_PHI_F = 0.8
+HAND_FACTOR = 1.3
+
+
+# measurement arithmetic
+
+@pytest.mark.parametrize("switching_point, passes", [(0.899, False), (0.901, True)])
+def test_low_margin_at_the_limit(switching_point, passes):
+    low = margin.margin_low(0.8, switching_point)
+    assert low == pytest.approx(switching_point - 0.8)
+    assert margin.check({"tt": (low, 0.5)}) == {"tt": passes}
+
+
+@pytest.mark.parametrize("level, passes", [(0.999, False), (1.001, True)])
+def test_high_margin_at_the_limit(level, passes):
+    high = margin.margin_high(level, 0.9)
+    assert high == pytest.approx(level - 0.9)
+    assert margin.check({"tt": (0.5, high)}) == {"tt": passes}
+
+
+def test_weak_low_on_either_side_of_the_switching_point():
+    assert margin.margin_low(0.6, 0.9) == pytest.approx(0.3)
+    assert margin.margin_low(0.95, 0.9) == pytest.approx(-0.05)
+    assert margin.check({"below": (margin.margin_low(0.6, 0.9), 0.5),
+                         "above": (margin.margin_low(0.95, 0.9), 0.5)}) == {"below": True, "above": False}
+
+
+def test_rising_level_on_either_side_of_the_switching_point():
+    assert margin.margin_high(1.4, 0.9) == pytest.approx(0.5)
+    assert margin.margin_high(0.2, 0.9) == pytest.approx(-0.7)
+    assert margin.check({"above": (0.5, margin.margin_high(1.4, 0.9)),
+                         "below": (0.5, margin.margin_high(0.2, 0.9))}) == {"above": True, "below": False}
+
+
+@pytest.mark.parametrize("value", [None, "0.7", float("nan"), float("inf"), True])
+def test_missing_or_garbled_level_fails(value):
+    with pytest.raises(margin.MarginError):
+        margin.margin_low(value, 0.9)
+    with pytest.raises(margin.MarginError):
+        margin.margin_high(value, 0.9)
+    with pytest.raises(margin.MarginError):
+        margin.margin_low(0.7, value)
+
+
+@pytest.mark.parametrize("pair", [(None, 0.5), (0.5, None), (float("nan"), 0.5), (0.5,), None])
+def test_missing_margin_never_passes(pair):
+    with pytest.raises(margin.MarginError):
+        margin.check({"tt": (0.5, 0.5), "ss": pair})
+
+
+def test_check_needs_a_corner():
+    with pytest.raises(margin.MarginError):
+        margin.check({})
+
+
+# deck output
+
+GOOD = """\
+Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
+RESULT held_level = 0.170191
+switching_point     =  8.728908e-01
+RESULT switching_point = 0.872891
+weak_low            =  7.301687e-01
+RESULT weak_low = 0.730169
+RESULT rising_level = 0.170191
+"""
+
+
+def test_parse_reads_every_value():
+    assert margin.parse(GOOD) == {"held_level": 0.170191, "switching_point": 0.872891,
+                                  "weak_low": 0.730169, "rising_level": 0.170191}
+
+
+@pytest.mark.parametrize("text, message", [
+    (GOOD.replace("RESULT weak_low = 0.730169\n", ""), "no result for weak_low"),
+    (GOOD.replace("RESULT weak_low = 0.730169", " meas tran weak_low find v(weak_y) at=1.16667n failed!\n"
+                                                "RESULT weak_low = "), "no value for weak_low"),
+    (GOOD + "RESULT weak_low = 0.730169\n", "repeated result weak_low"),
+    (GOOD.replace("0.730169", "0.73x"), "is not a number"),
+    (GOOD.replace("0.730169", "nan"), "weak_low is nan"),
+    (GOOD.replace("RESULT weak_low = 0.730169", "RESULT weak_low 0.730169"), "unreadable result"),
+    (GOOD + "RESULT strong_low = 0.1\n", "unexpected result strong_low"),
+    ("", "no result for"),
+])
+def test_parse_refuses_a_bad_value(text, message):
+    with pytest.raises(margin.MarginError, match=message):
+        margin.parse(text)
+
+
+# netlists
+
+def test_fet_lines_become_subcircuit_calls():
+    text = margin.subckt_text(margin.cell_netlist("edpal_gdif1_1"))
+    lines = text.splitlines()
+    assert lines[0] == ".subckt edpal_gdif1_1 A B Y VGND VNB VPB VPWR"
+    assert "XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15" in lines
+    assert "XMP Y A B VPB sky130_fd_pr__pfet_01v8 W=0.94 L=0.15" in lines
+    assert lines[-1] == ".ends"
+    assert not [line for line in lines if line.upper().startswith("M")]
+
+
+def test_keeper_gate_is_brought_out():
+    receiver = margin.read_cdl(margin.cell_netlist("edpal_rinv_1"))[0]
+    text = margin.spice_text([margin.open_keeper(receiver)])
+    assert text.splitlines()[0] == ".subckt edpal_rinv_1_keeper A Y VGND VNB VPB VPWR K"
+    assert "XMK A K VGND VNB sky130_fd_pr__special_nfet_01v8 W=0.37 L=0.15" in text
+    assert "XMN Y A VGND VNB sky130_fd_pr__special_nfet_01v8 W=0.37 L=0.15" in text
+
+
+@pytest.mark.parametrize("path, message", [
+    (CASES / "absent.cdl", "no such file"),
+    (CASES / "no_subckt.cdl", "outside a subcircuit"),
+])
+def test_unreadable_netlist_is_refused(path, message):
+    with pytest.raises(margin.MarginError, match=message):
+        margin.subckt_text(path)
+
+
+def test_netlist_without_subckt_is_refused(tmp_path):
+    path = tmp_path / "comments.cdl"
+    path.write_text("* nothing but a comment\n")
+    with pytest.raises(margin.MarginError, match="no .SUBCKT"):
+        margin.subckt_text(path)
+
+
+def test_receiver_without_keeper_is_refused():
+    with pytest.raises(margin.MarginError, match="no keeper MK"):
+        margin.open_keeper(margin.read_cdl(CASES / "keeper_tied.cdl")[0])
+    with pytest.raises(margin.MarginError, match="no keeper MK"):
+        margin.open_keeper(margin.read_cdl(margin.cell_netlist("edpal_inv_1"))[0])
+
+
+# deck and command line
+
+def test_deck_holds_the_keeper_gates():
+    text = margin.deck(TT)
+    assert text.splitlines()[0].startswith("* edpal_gdif1_1 into edpal_rinv_1")
+    receivers = {line.split()[0]: line.split()[-2] for line in text.splitlines() if line.startswith("X")
+                 and line.split()[-1] == margin.OPEN_RECEIVER}
+    assert receivers == {"Xweak_receiver": "VGND", "Xsweep_receiver": "VGND",
+                         "Xrise_receiver": "VPWR", "Xheld_receiver": "VPWR"}
+    assert "set num_threads=1" in text
+
+
+def _fake_sessions(monkeypatch, broken=None):
+    def fake(text, folder):
+        if broken and broken in text.splitlines()[0]:
+            return GOOD.replace("RESULT weak_low = 0.730169\n", "")
+        return GOOD
+
+    monkeypatch.setattr(margin, "session", fake)
+
+
+def test_command_line_exits_zero_with_misses(monkeypatch, tmp_path, capsys):
+    _fake_sessions(monkeypatch)
+    assert margin.main(["--build", str(tmp_path)]) == 0
+    rows = [line for line in capsys.readouterr().out.splitlines() if line.split()[0] in
+            [corner.name for corner in margin.CORNERS]]
+    assert len(rows) == len(margin.CORNERS)
+    assert all(row.endswith("miss high") for row in rows)
+
+
+def test_command_line_fails_on_a_missing_result(monkeypatch, tmp_path, capsys):
+    _fake_sessions(monkeypatch, broken="ss_100C_1v60")
+    assert margin.main(["--build", str(tmp_path)]) == 1
+    assert "ss_100C_1v60: no result for weak_low" in capsys.readouterr().err
+
+
+def test_command_line_fails_without_models(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    assert margin.main(["--build", str(tmp_path)]) == 1
+    assert "no such model library" in capsys.readouterr().err
+
+
+# simulation
+
+def _probe_deck():
+    body = TT.vdd
+    source = body - PROBE_VSB
+    lines = [
+        f"* {PFET} threshold against source-to-body voltage",
+        f'.lib "{os.environ.get("PDK_ROOT", "")}/{margin.MODELS}" {TT.process}',
+        f".temp {TT.temp}",
+        f"Vbody body 0 {body}",
+    ]
+    for name, level in (("flat", body), ("biased", source)):
+        lines += [
+            f"Vs_{name} s_{name} 0 {level}",
+            f"Vd_{name} d_{name} 0 {level - PROBE_VDS}",
+            f"Vg_{name} g_{name} 0 {level - 1.0}",
+            f"Xp_{name} d_{name} g_{name} s_{name} body {PFET} W=0.94 L=0.15",
+        ]
+    lines += [".control", "set num_threads=1", "op"]
+    for name in ("flat", "biased"):
+        lines += [f"let vth_{name} = abs(@m.xp_{name}.m{PFET}[vth])", f'echo "RESULT vth_{name} = $&vth_{name}"']
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+@pytest.fixture(scope="module")
+def sessions(tmp_path_factory):
+    """Five corner decks and the pfet probe, all at once"""
+    folder = tmp_path_factory.mktemp("margin")
+    print(f"\nmargin: running {len(margin.CORNERS)} corners and the {PFET} probe in {folder}", flush=True)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        corners = pool.submit(margin.measure_all, folder)
+        probe = pool.submit(margin.session, _probe_deck(), folder / "probe")
+        results, errors = corners.result()
+        probe_output = probe.result()
+    return {result.corner: result for result in results}, errors, probe_output
+
+
+def test_five_corners(sessions):
+    results, errors, _ = sessions
+    assert errors == []
+    assert sorted(results) == sorted(corner.name for corner in margin.CORNERS)
+    ordered = [results[corner.name] for corner in margin.CORNERS]
+    print("\n" + margin.table(ordered), flush=True)
+    for name in margin.REQUIRED:
+        low = results[name].low
+        print(f"margin: {name} low margin {low:.3f} V against {margin.LIMIT} V", flush=True)
+        assert margin.meets(low), f"{name}: low margin {low:.3f} V is under {margin.LIMIT} V"
+
+
+def _hand_weak_low(vt0, gamma, vdd):
+    """Level where the pfet turns off, y = |Vt0| + gamma (sqrt(2phiF + vdd - y) - sqrt(2phiF))"""
+    level = vt0
+    for _ in range(50):
+        level = vt0 + gamma * (math.sqrt(TWO_PHI_F + vdd - level) - math.sqrt(TWO_PHI_F))
+    return level
+
+
+def test_weak_low_against_hand_calculation(sessions):
+    results, _, probe_output = sessions
+    thresholds = margin.parse(probe_output, names=("vth_flat", "vth_biased"))
+    vt0 = thresholds["vth_flat"]
+    gamma = (thresholds["vth_biased"] - vt0) / (math.sqrt(TWO_PHI_F + PROBE_VSB) - math.sqrt(TWO_PHI_F))
+    hand = _hand_weak_low(vt0, gamma, TT.vdd)
+    simulated = results[TT.name].weak_low
+    print(f"\nmargin: |Vt0| {vt0:.3f} V, gamma {gamma:.3f} V^0.5, 2phiF {TWO_PHI_F} V", flush=True)
+    print(f"margin: weak low at tt by hand {hand:.3f} V, simulated {simulated:.3f} V "
+          f"at {margin.SETTLE_NS} ns, ratio {hand / simulated:.2f}", flush=True)
+
+    # Expect the simulated level below the hand figure. The pfet keeps conducting below
+    # threshold and DIBL lowers |Vt| at the real drain voltage, so the node creeps on.
+    assert hand / HAND_FACTOR <= simulated <= hand * HAND_FACTOR
