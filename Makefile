@@ -8,7 +8,7 @@ STAGE := scripts/stage
 
 export OMP_NUM_THREADS := 1
 
-.PHONY: all setup tools gds lef extract driver lib verilog views test pytest pytest-build signoff clean
+.PHONY: all setup tools gds lef extract driver lib verilog margin views test pytest pytest-build signoff clean
 
 all: gds lef extract lib verilog
 
@@ -20,7 +20,7 @@ $(VENV)/installed: pyproject.toml
 	touch $@
 
 tools:
-	@for tool in magic netgen klayout ngspice signoff; do \
+	@for tool in magic netgen klayout ngspice yosys iverilog signoff; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
 	done
 
@@ -42,7 +42,10 @@ lib: extract
 verilog: lib
 	$(STAGE) verilog $(PY) -m edpal.views.verilog
 
-views: lef verilog
+margin: setup
+	$(STAGE) margin $(PY) -m edpal.char.margin --out build/margin/margins.yaml
+
+views: lef verilog margin
 	$(PY) -m edpal.build views
 	$(PY) -m edpal.views.report
 

@@ -47,9 +47,11 @@ cover it. When a row names a test or a signoff check, you can repeat it with
        highest low by at least 0.1 V at every corner. The stated swing
        carries a settle time. The gdif1_1 acceptance ring is driven through
        A with B tied high, and a second ring through B reports stretch rows.
-     - Not covered yet. The five-corner ratio deck comes with
-       ``edpal_gdif1_1`` and ``edpal_rinv_1`` (Edpal architecture, sections
-       Circuit notes and Stated swing), and the ``rings`` bench follows.
+     - Partly covered. ``tests/test_margin.py`` runs the receiver margin
+       deck (``edpal.char.margin``) at all five corners and asserts a low
+       and a high margin of at least 0.1 V at tt and ss. The ff and sf
+       corners miss and stand in ``signoff/pending`` with their numbers.
+       The ``rings`` bench is not built yet.
    * - DR-3
      - serious
      - The order of central cells, then their routed block, then the other
@@ -203,6 +205,44 @@ cover it. When a row names a test or a signoff check, you can repeat it with
 Second review
 -------------
 
-A second set of cases, taken from a further reading of the plan, is tracked in
-``signoff/pending`` under keys that begin with ``review:`` until each one is
-answered.
+A second reading of the plan found five more cases. Each holds for the plan, and the table gives how this repository answers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 40
+
+   * - case
+     - failing case
+     - answer
+   * - 1
+     - A mapper would use ``edpal_gdif1_1`` for every AND-type function and
+       let any cell read its weak low.
+     - Both GDI cells are ``dont_use`` in every Liberty file. The Yosys map
+       ``lib/edpal_gdi_map.v`` places gdif1_1 only with ``edpal_rinv_1``,
+       and ``edpal.check.gdi`` refuses any other reader on its Y
+       (``tests/test_gdi_check.py``).
+   * - 2
+     - Ring outputs leave the macro undivided, faster than shuttle pads
+       can carry.
+     - Not built yet. The divider comes with ``edpal_rings``.
+   * - 3
+     - The keeper pulls a poor low to 0 V before the bench reads it, so any
+       chain that switches passes.
+     - The margin deck holds the keeper's gate at VGND for a falling input
+       and at VPWR for a rising one. The chains bench and the swing study,
+       which must do the same, are not built yet.
+   * - 4
+     - Static timing leaves out the load that a pass input's driver charges
+       through the pass device.
+     - A stated-driver bench puts ``edpal_inv_1`` in front of each pass
+       input and sets ``max_capacitance`` on the pass output to the largest
+       load at which the static sum stays within 10% of the driven path, at
+       both corners (``doc/characterisation.md``).
+   * - 5
+     - A rising input must lift ``edpal_rinv_1``'s input past its switching
+       point against the keeper, worst at sf.
+     - The margin deck drives B through ``edpal_inv_1`` with the keeper held
+       on and asks for 0.1 V above the switching point. A 0.15 um keeper held
+       the input at 0.17 V at tt, so the keeper is now 1 um long. The margin
+       is 0.21 V at sf and misses by 2 mV at ff, which stands in
+       ``signoff/pending``.

@@ -61,16 +61,31 @@ library (edpal__ss_100C_1v60) {
       "0, 0.07504, 0.15176, 0.2848, 0.40712, 0.52688, 0.64784, 0.77424, 0.91504, 1.0848, 1.36816, 1.7136, 2.82224", \
       "0, 0.1407, 0.28455, 0.534, 0.76335, 0.9879, 1.2147, 1.4517, 1.7157, 2.034, 2.5653, 3.213, 5.2917");
   }
-  cell (edpal_inv_1) {
+  output_voltage (edpal_gdif1_1_Y_swing) {
+    vol : 0.77;
+    voh : 1.55;
+    vomin : 0;
+    vomax : 1.6;
+  }
+  cell (edpal_gdif1_1) {
     area : 3.2844;
-    cell_leakage_power : 1.27226;
+    cell_leakage_power : 0.6411926;
+    dont_use : true;
     leakage_power () {
-      when : "!A";
-      value : 0.004247376;
+      when : "!A&!B";
+      value : 0.00968779;
     }
     leakage_power () {
-      when : "A";
-      value : 2.540272;
+      when : "!A&B";
+      value : 0.00424737;
+    }
+    leakage_power () {
+      when : "A&!B";
+      value : 0.0105652;
+    }
+    leakage_power () {
+      when : "A&B";
+      value : 2.54027;
     }
     pg_pin (VGND) {
       pg_type : primary_ground;
@@ -92,9 +107,229 @@ library (edpal__ss_100C_1v60) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.001919725;
-      rise_capacitance : 0.001919725;
-      fall_capacitance : 0.001790525;
+      capacitance : 0.00160438;
+      rise_capacitance : 0.00160438;
+      fall_capacitance : 0.001604102;
+      max_transition : 1.5;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      driver_waveform_rise : edpal_inv_1_edge;
+      driver_waveform_fall : edpal_inv_1_edge;
+    }
+    pin (B) {
+      direction : input;
+      capacitance : 0.002133073;
+      rise_capacitance : 0.002133073;
+      fall_capacitance : 0.00168696;
+      max_transition : 1.5;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      driver_waveform_rise : edpal_inv_1_edge;
+      driver_waveform_fall : edpal_inv_1_edge;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!A&B";
+      output_voltage : edpal_gdif1_1_Y_swing;
+      max_capacitance : 0.0005;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      timing () {
+        related_pin : A;
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15");
+          values ( \
+            "0.027294, 0.0361556, 0.057237, 0.106946, 0.230675, 0.519137, 1.260772", \
+            "0.0354465, 0.0458056, 0.068928, 0.119247, 0.243071, 0.531561, 1.273216", \
+            "0.049002, 0.062977, 0.090839, 0.147318, 0.274291, 0.562831, 1.304456", \
+            "0.06618, 0.08736, 0.126887, 0.197653, 0.34038, 0.638119, 1.37973", \
+            "0.078234, 0.108677, 0.164505, 0.257746, 0.426935, 0.75154, 1.50544", \
+            "0.084299, 0.126585, 0.206011, 0.33734, 0.55787, 0.93371, 1.74683", \
+            "0.07534, 0.13144, 0.23832, 0.41909, 0.7167, 1.18585, 2.08837");
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15");
+          values ( \
+            "0.0217829, 0.0336705, 0.0641229, 0.1379599, 0.322528, 0.753175, 1.860551", \
+            "0.025567, 0.0376538, 0.0670775, 0.138815, 0.322533, 0.753173, 1.860571", \
+            "0.036587, 0.048552, 0.078082, 0.148788, 0.326391, 0.753184, 1.860547", \
+            "0.059227, 0.074075, 0.106343, 0.17623, 0.351948, 0.764833, 1.860542", \
+            "0.089111, 0.109463, 0.148337, 0.224232, 0.398351, 0.806497, 1.87559", \
+            "0.13415, 0.164075, 0.218203, 0.310464, 0.494871, 0.90087, 1.94915", \
+            "0.19856, 0.23801, 0.31428, 0.43851, 0.65323, 1.06975, 2.11594");
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15");
+          values ( \
+            "0.0313866, 0.0411182, 0.0641996, 0.118405, 0.25319, 0.56736, 1.375072", \
+            "0.0404683, 0.0515783, 0.07652, 0.131159, 0.266138, 0.58038, 1.388126", \
+            "0.057648, 0.071846, 0.101069, 0.161749, 0.298808, 0.613157, 1.420906", \
+            "0.086257, 0.106447, 0.145835, 0.218889, 0.371532, 0.692295, 1.49993", \
+            "0.119984, 0.147728, 0.200854, 0.293894, 0.469625, 0.81726, 1.63217", \
+            "0.169529, 0.208679, 0.282133, 0.40755, 0.62921, 1.02178, 1.89396", \
+            "0.23734, 0.28929, 0.38917, 0.55716, 0.84367, 1.32048, 2.27431");
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15");
+          values ( \
+            "0.0203475, 0.0321397, 0.062235, 0.1345948, 0.315532, 0.737735, 1.823396", \
+            "0.023486, 0.0355005, 0.0643685, 0.134931, 0.315532, 0.737733, 1.823416", \
+            "0.032078, 0.04448, 0.073881, 0.143602, 0.318047, 0.737736, 1.823375", \
+            "0.050403, 0.06534, 0.097438, 0.168002, 0.341699, 0.746302, 1.823406", \
+            "0.075617, 0.094986, 0.132582, 0.208578, 0.38318, 0.784863, 1.8331", \
+            "0.116922, 0.142548, 0.192553, 0.28166, 0.46652, 0.87153, 1.89957", \
+            "0.17733, 0.2123, 0.27724, 0.39089, 0.60241, 1.01985, 2.05865");
+        }
+      }
+      internal_power () {
+        related_pin : A;
+        rise_power (energy_7x7) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15");
+          values ( \
+            "-0.0006576564, -0.0006572858, -0.0006592814, -0.000660057, -0.0006605628, -0.0006618281, -0.0006637583", \
+            "-0.0006587296, -0.0006579612, -0.0006574308, -0.0006572432, -0.000659194, -0.0006591874, -0.0006602104", \
+            "-0.0006522482, -0.000653409, -0.0006537386, -0.0006536018, -0.0006542118, -0.0006556629, -0.0006554027", \
+            "-0.0006525, -0.0006530423, -0.0006508639, -0.0006514049, -0.0006522932, -0.0006534573, -0.0006549954", \
+            "-0.0006509011, -0.0006540253, -0.000653653, -0.0006520734, -0.0006533281, -0.0006535507, -0.0006560911", \
+            "-0.0006539808, -0.0006553606, -0.0006555873, -0.0006555571, -0.0006551596, -0.0006560929, -0.0006577628", \
+            "-0.0006559437, -0.0006538257, -0.0006574629, -0.0006578397, -0.0006579912, -0.0006587996, -0.000660405");
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15");
+          values ( \
+            "0.0006586857, 0.0006575992, 0.0006585519, 0.0006575714, 0.0006561502, 0.0006467388, 0.0006209404", \
+            "0.0006593497, 0.0006582956, 0.0006558754, 0.0006544495, 0.0006530193, 0.0006427137, 0.0006161537", \
+            "0.0006489311, 0.0006565344, 0.0006557458, 0.0006508041, 0.0006470415, 0.0006383874, 0.0006110003", \
+            "0.0006487011, 0.0006511724, 0.0006545424, 0.0006526849, 0.0006456034, 0.0006357832, 0.0006095285", \
+            "0.0006530531, 0.0006538795, 0.0006502972, 0.0006478295, 0.0006446482, 0.0006342433, 0.0006085031", \
+            "0.0006515451, 0.0006442053, 0.0006486537, 0.0006455658, 0.0006420145, 0.000631298, 0.000604199", \
+            "0.0006411312, 0.000645051, 0.0006390161, 0.0006420569, 0.0006367101, 0.0006260536, 0.0005995489");
+        }
+      }
+      timing () {
+        related_pin : B;
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15");
+          values ( \
+            "0.0226711, 0.0304053, 0.0488018, 0.092845, 0.202901, 0.459681, 1.119962", \
+            "0.0338618, 0.0431189, 0.063856, 0.108575, 0.21853, 0.47525, 1.135496", \
+            "0.054239, 0.067196, 0.092723, 0.144273, 0.258012, 0.514468, 1.174546", \
+            "0.088379, 0.108215, 0.145249, 0.21057, 0.34172, 0.609324, 1.26872", \
+            "0.128497, 0.157972, 0.210702, 0.298211, 0.454763, 0.75248, 1.42657", \
+            "0.184449, 0.230173, 0.308852, 0.43274, 0.63993, 0.9875, 1.73069", \
+            "0.24877, 0.31798, 0.43598, 0.61399, 0.89213, 1.33143, 2.16504");
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15");
+          values ( \
+            "0.0228711, 0.0345088, 0.0644814, 0.1379584, 0.3225329, 0.753182, 1.860555", \
+            "0.0302394, 0.0417741, 0.0696296, 0.1403234, 0.322528, 0.753175, 1.860551", \
+            "0.047627, 0.05895, 0.088028, 0.155701, 0.33024, 0.753492, 1.860557", \
+            "0.091776, 0.100985, 0.128468, 0.198359, 0.369519, 0.77426, 1.861496", \
+            "0.176184, 0.175438, 0.197967, 0.265775, 0.441525, 0.836269, 1.892163", \
+            "0.377951, 0.356846, 0.346222, 0.402798, 0.5756, 0.98645, 1.99961", \
+            "0.76227, 0.72023, 0.6646, 0.65404, 0.81137, 1.21921, 2.27035");
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15");
+          values ( \
+            "0.100128, 0.150468, 0.277143, 0.582159, 1.345462, 3.126892, 7.707922", \
+            "0.096476, 0.146879, 0.27309, 0.577543, 1.340476, 3.121736, 7.702706", \
+            "0.096206, 0.146076, 0.268685, 0.569353, 1.329546, 3.109476, 7.689796", \
+            "0.102877, 0.153347, 0.275153, 0.56706, 1.31234, 3.08416, 7.66058", \
+            "0.109061, 0.162868, 0.291453, 0.582764, 1.30925, 3.05464, 7.61718", \
+            "0.113442, 0.168754, 0.307707, 0.61826, 1.34256, 3.03886, 7.5501", \
+            "0.11966, 0.17378, 0.31376, 0.65029, 1.40913, 3.09488, 7.49164");
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15");
+          values ( \
+            "0.1869996, 0.2788642, 0.5102462, 1.067821, 2.46299, 5.719096, 14.09232", \
+            "0.1918314, 0.2831022, 0.5126664, 1.068386, 2.462992, 5.719114, 14.09233", \
+            "0.2310888, 0.3186684, 0.5371524, 1.08047, 2.465832, 5.719072, 14.0923", \
+            "0.350858, 0.437022, 0.646886, 1.161716, 2.502772, 5.728322, 14.09235", \
+            "0.544022, 0.635952, 0.855506, 1.35683, 2.640144, 5.786688, 14.10369", \
+            "0.915458, 1.0099, 1.248302, 1.779212, 3.02862, 6.036084, 14.19234", \
+            "1.56296, 1.654864, 1.8943, 2.472964, 3.769412, 6.696494, 14.54232");
+        }
+      }
+      internal_power () {
+        related_pin : B;
+        rise_power (energy_7x7) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15");
+          values ( \
+            "-0.003109107, -0.003109027, -0.003106245, -0.0031038, -0.003098945, -0.003096533, -0.003094888", \
+            "-0.003107171, -0.003106628, -0.003106165, -0.003105864, -0.003100945, -0.003100565, -0.003100024", \
+            "-0.003110692, -0.003110533, -0.00310895, -0.003107722, -0.003107842, -0.003105654, -0.003107162", \
+            "-0.003111111, -0.003112359, -0.003111497, -0.003111148, -0.003111381, -0.003111657, -0.00311222", \
+            "-0.003111195, -0.003112171, -0.003113005, -0.003112321, -0.003113322, -0.00311435, -0.003114465", \
+            "-0.003112467, -0.003110356, -0.003112965, -0.003113705, -0.003113698, -0.003115287, -0.003116235", \
+            "-0.003109105, -0.003112498, -0.0031105, -0.003113272, -0.003114369, -0.003114966, -0.003116843");
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15");
+          values ( \
+            "0.002767596, 0.002744428, 0.002709133, 0.00266187, 0.002637877, 0.0026337, 0.002631712", \
+            "0.002772827, 0.002749115, 0.002713628, 0.002666526, 0.002641092, 0.002637955, 0.002636367", \
+            "0.00278169, 0.002757802, 0.002722011, 0.002675452, 0.002650674, 0.002643426, 0.002642862", \
+            "0.00279191, 0.002768134, 0.002732967, 0.002687529, 0.002660463, 0.002651886, 0.002647578", \
+            "0.00280224, 0.002777953, 0.002742705, 0.002698467, 0.002669033, 0.002657096, 0.002649636", \
+            "0.002817492, 0.002792869, 0.002757205, 0.002713831, 0.002680621, 0.002662796, 0.002651911", \
+            "0.002833664, 0.002809952, 0.002775297, 0.002732962, 0.002696969, 0.002673191, 0.002657058");
+        }
+      }
+    }
+  }
+  cell (edpal_inv_1) {
+    area : 3.2844;
+    cell_leakage_power : 1.272259;
+    leakage_power () {
+      when : "!A";
+      value : 0.00424738;
+    }
+    leakage_power () {
+      when : "A";
+      value : 2.54027;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell;
+      physical_connection : device_layer;
+      voltage_name : VNB;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell;
+      physical_connection : device_layer;
+      voltage_name : VPB;
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.001605973;
+      rise_capacitance : 0.001605973;
+      fall_capacitance : 0.001605287;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -181,10 +416,139 @@ library (edpal__ss_100C_1v60) {
             "-0.0005816167, -0.0004901447, -0.000412528, -0.0003721486, -0.0003521778, -0.0003441203, -0.0003412692", \
             "-0.0008191974, -0.0006902388, -0.0005430765, -0.0004405008, -0.0003827615, -0.0003603998, -0.0003515182", \
             "-0.001043046, -0.0009315536, -0.0007539725, -0.0005760038, -0.0004558912, -0.0003954733, -0.0003716029", \
-            "-0.001101748, -0.001054575, -0.0009442607, -0.0007610382, -0.0005755389, -0.0004597832, -0.0004000282", \
-            "-0.0009416861, -0.0009636101, -0.0009531252, -0.0008585624, -0.0006835102, -0.0005301854, -0.0004334008", \
+            "-0.001101748, -0.001054575, -0.0009442607, -0.0007610382, -0.0005755389, -0.0004597831, -0.0004000282", \
+            "-0.0009416861, -0.0009636101, -0.0009531252, -0.0008585624, -0.0006835101, -0.0005301854, -0.0004334008", \
             "-0.0003785429, -0.0005203595, -0.0006633014, -0.000748343, -0.0007081422, -0.0005844891, -0.0004690169", \
-            "0.0008730719, 0.0005911181, 0.0001835136, -0.0001953879, -0.0004433331, -0.0005001928, -0.0004495935");
+            "0.0008730719, 0.0005911181, 0.0001835136, -0.0001953879, -0.0004433331, -0.0005001927, -0.0004495934");
+        }
+      }
+    }
+  }
+  cell (edpal_rinv_1) {
+    area : 5.474;
+    cell_leakage_power : 1.277024;
+    dont_use : true;
+    leakage_power () {
+      when : "!A";
+      value : 0.00452786;
+    }
+    leakage_power () {
+      when : "A";
+      value : 2.54952;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell;
+      physical_connection : device_layer;
+      voltage_name : VNB;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell;
+      physical_connection : device_layer;
+      voltage_name : VPB;
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.003932256;
+      rise_capacitance : 0.003932256;
+      fall_capacitance : 0.00294813;
+      max_transition : 1.5;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      driver_waveform_rise : edpal_inv_1_edge;
+      driver_waveform_fall : edpal_inv_1_edge;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+      max_capacitance : 0.15;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      timing () {
+        related_pin : A;
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15");
+          values ( \
+            "0.0531519, 0.061913, 0.083264, 0.133587, 0.2584, 0.548962, 1.295742", \
+            "0.063876, 0.073476, 0.095445, 0.145882, 0.270774, 0.561368, 1.308156", \
+            "0.083096, 0.094277, 0.119623, 0.175178, 0.301969, 0.592593, 1.339356", \
+            "0.113857, 0.128702, 0.16197, 0.227902, 0.369363, 0.667805, 1.41452", \
+            "0.144812, 0.165401, 0.20938, 0.293306, 0.457685, 0.7823, 1.54007", \
+            "0.174864, 0.204502, 0.267047, 0.38258, 0.59306, 0.96582, 1.78207", \
+            "0.18904, 0.22967, 0.3162, 0.47688, 0.75859, 1.22086, 2.12439");
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15");
+          values ( \
+            "0.0670684, 0.0793086, 0.1101107, 0.1842796, 0.3699, 0.803144, 1.917232", \
+            "0.0714815, 0.0828825, 0.1124919, 0.184822, 0.369904, 0.80315, 1.917213", \
+            "0.083453, 0.094915, 0.124332, 0.194121, 0.373431, 0.803145, 1.917254", \
+            "0.113875, 0.124866, 0.153295, 0.222472, 0.39848, 0.81436, 1.917247", \
+            "0.157026, 0.169687, 0.201246, 0.271505, 0.445451, 0.85543, 1.93179", \
+            "0.228933, 0.246104, 0.285252, 0.3646, 0.543153, 0.95018, 2.0046", \
+            "0.32879, 0.35329, 0.40615, 0.50754, 0.70813, 1.12011, 2.17118");
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15");
+          values ( \
+            "0.082211, 0.093272, 0.119972, 0.18237, 0.336616, 0.695455, 1.617582", \
+            "0.093594, 0.105018, 0.13244, 0.195736, 0.350634, 0.709786, 1.632066", \
+            "0.119378, 0.132452, 0.163156, 0.229588, 0.385657, 0.745528, 1.668126", \
+            "0.169821, 0.185542, 0.221693, 0.298262, 0.469059, 0.83158, 1.75487", \
+            "0.234883, 0.255326, 0.301277, 0.392513, 0.582857, 0.97408, 1.89974", \
+            "0.33782, 0.36568, 0.42618, 0.54449, 0.77506, 1.20961, 2.19038", \
+            "0.47898, 0.5164, 0.59836, 0.7558, 1.04883, 1.561, 2.63366");
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15");
+          values ( \
+            "0.0611923, 0.0746239, 0.1082815, 0.18924, 0.391929, 0.865123, 2.082071", \
+            "0.061948, 0.075034, 0.108253, 0.189238, 0.391931, 0.865106, 2.082063", \
+            "0.070543, 0.083913, 0.116451, 0.193741, 0.39216, 0.865113, 2.082065", \
+            "0.091307, 0.105117, 0.138132, 0.218171, 0.410895, 0.868801, 2.082072", \
+            "0.124368, 0.140055, 0.175615, 0.257153, 0.45432, 0.902444, 2.08526", \
+            "0.180206, 0.198589, 0.241964, 0.33325, 0.53577, 0.99318, 2.14478", \
+            "0.26065, 0.28578, 0.34015, 0.44666, 0.67167, 1.13643, 2.30663");
+        }
+      }
+      internal_power () {
+        related_pin : A;
+        rise_power (energy_7x7) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15");
+          values ( \
+            "0.01349472, 0.01353529, 0.01357523, 0.0136031, 0.01361669, 0.0136209, 0.01362054", \
+            "0.01335919, 0.01341794, 0.01349564, 0.01356143, 0.01359614, 0.01361122, 0.01361727", \
+            "0.0132108, 0.01326866, 0.01336411, 0.01347021, 0.01355212, 0.01359024, 0.01360109", \
+            "0.01313614, 0.01316672, 0.01323368, 0.01334135, 0.01345858, 0.0135386, 0.01357345", \
+            "0.01322052, 0.01321805, 0.01323538, 0.0132838, 0.01337762, 0.01346909, 0.01353271", \
+            "0.01357518, 0.01353872, 0.01347536, 0.01341043, 0.01338924, 0.01341819, 0.01346087", \
+            "0.01438449, 0.01429881, 0.01412594, 0.01391849, 0.01369265, 0.01352969, 0.01344414");
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15");
+          values ( \
+            "1.118392e-05, 8.502749e-05, 0.0001834632, 0.0002570011, 0.0002977925, 0.0003158812, 0.0003228451", \
+            "-0.000429216, -0.0003016768, -0.0001071714, 8.360601e-05, 0.0002141599, 0.000274059, 0.0003006249", \
+            "-0.001066009, -0.0009082656, -0.0006248834, -0.0002745193, 1.671323e-05, 0.0001799585, 0.0002555396", \
+            "-0.001666453, -0.001542028, -0.001276394, -0.0008423717, -0.0003562886, -1.834077e-05, 0.0001689779", \
+            "-0.001931179, -0.001859285, -0.001686877, -0.001329603, -0.0007820912, -0.0002876209, 3.818974e-05", \
+            "-0.001905418, -0.001892754, -0.001829892, -0.001649791, -0.001228807, -0.0006671116, -0.0001806498", \
+            "-0.001430422, -0.001478539, -0.001548168, -0.001577118, -0.001426278, -0.001006027, -0.0004489076");
         }
       }
     }
@@ -205,38 +569,38 @@ library (edpal__ss_100C_1v60) {
   }
   cell (edpal_tgmux2_1) {
     area : 9.8532;
-    cell_leakage_power : 0.2335811;
+    cell_leakage_power : 0.4616726;
     leakage_power () {
       when : "!A0&!A1&!S";
-      value : 0.02266784;
+      value : 0.0226679;
     }
     leakage_power () {
       when : "!A0&!A1&S";
-      value : 0.4626336;
+      value : 0.462633;
     }
     leakage_power () {
       when : "!A0&A1&!S";
-      value : 0.0177712;
+      value : 0.461893;
     }
     leakage_power () {
       when : "!A0&A1&S";
-      value : 0.449392;
+      value : 0.901531;
     }
     leakage_power () {
       when : "A0&!A1&!S";
-      value : 0.009427744;
+      value : 0.461567;
     }
     leakage_power () {
       when : "A0&!A1&S";
-      value : 0.457736;
+      value : 0.901858;
     }
     leakage_power () {
       when : "A0&A1&!S";
-      value : 0.004527936;
+      value : 0.0206326;
     }
     leakage_power () {
       when : "A0&A1&S";
-      value : 0.4444928;
+      value : 0.460598;
     }
     pg_pin (VGND) {
       pg_type : primary_ground;
@@ -258,9 +622,9 @@ library (edpal__ss_100C_1v60) {
     }
     pin (A0) {
       direction : input;
-      capacitance : 0.002416329;
-      rise_capacitance : 0.002416329;
-      fall_capacitance : 0.002415639;
+      capacitance : 0.002453355;
+      rise_capacitance : 0.002453069;
+      fall_capacitance : 0.002453355;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -269,9 +633,9 @@ library (edpal__ss_100C_1v60) {
     }
     pin (A1) {
       direction : input;
-      capacitance : 0.002403222;
-      rise_capacitance : 0.002403222;
-      fall_capacitance : 0.002402458;
+      capacitance : 0.002440014;
+      rise_capacitance : 0.002439619;
+      fall_capacitance : 0.002440014;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -280,9 +644,9 @@ library (edpal__ss_100C_1v60) {
     }
     pin (S) {
       direction : input;
-      capacitance : 0.002748137;
-      rise_capacitance : 0.002748137;
-      fall_capacitance : 0.002695638;
+      capacitance : 0.002558863;
+      rise_capacitance : 0.002558825;
+      fall_capacitance : 0.002558863;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -354,25 +718,25 @@ library (edpal__ss_100C_1v60) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5");
           index_2 ("0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15");
           values ( \
-            "-0.003485837, -0.003485358, -0.003483848, -0.003482158, -0.003477814, -0.003474154, -0.003464926", \
-            "-0.003484325, -0.003484062, -0.003484113, -0.003483903, -0.003481038, -0.003479194, -0.003475559", \
-            "-0.003486991, -0.003486016, -0.003484467, -0.003483329, -0.00348336, -0.00348134, -0.003480441", \
-            "-0.003488316, -0.003488197, -0.003487176, -0.003485782, -0.003484581, -0.003484561, -0.003483845", \
-            "-0.003488667, -0.003488557, -0.003488247, -0.003487662, -0.003486893, -0.003486641, -0.003486405", \
-            "-0.003488778, -0.003488851, -0.00348875, -0.003488941, -0.003488405, -0.003487985, -0.003487885", \
-            "-0.003488971, -0.003489397, -0.003489472, -0.003489303, -0.003489344, -0.003489069, -0.003489017");
+            "-0.003485963, -0.003485513, -0.003484076, -0.003482561, -0.003478654, -0.003476013, -0.003469407", \
+            "-0.003484468, -0.003484234, -0.003484357, -0.003484322, -0.003481895, -0.00348107, -0.003480056", \
+            "-0.003487175, -0.003486229, -0.003484752, -0.003483789, -0.003484257, -0.003483257, -0.003484978", \
+            "-0.003488597, -0.003488507, -0.003487558, -0.003486339, -0.003485575, -0.003486575, -0.00348848", \
+            "-0.003489111, -0.003489029, -0.003488793, -0.003488382, -0.00348805, -0.003488817, -0.003491203", \
+            "-0.003489548, -0.00348965, -0.003489621, -0.003489986, -0.003489887, -0.003490486, -0.003493008", \
+            "-0.003490312, -0.003490766, -0.003490913, -0.003490919, -0.003491395, -0.003492138, -0.003494708");
         }
         fall_power (energy_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5");
           index_2 ("0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15");
           values ( \
-            "0.003486294, 0.003486299, 0.003484941, 0.003483743, 0.003480443, 0.003475974, 0.003464148", \
-            "0.003484909, 0.003484962, 0.003485156, 0.003485774, 0.003483713, 0.003481341, 0.003477067", \
-            "0.003487338, 0.003486871, 0.003485914, 0.003485163, 0.003485439, 0.003483578, 0.003482377", \
-            "0.003488691, 0.003489377, 0.003488619, 0.003487268, 0.003486384, 0.003486652, 0.003485666", \
-            "0.003489199, 0.003489101, 0.003489319, 0.003488929, 0.003488261, 0.003487889, 0.003487991", \
-            "0.003488879, 0.003488701, 0.00348904, 0.003489322, 0.003488855, 0.003488035, 0.003487802", \
-            "0.003490485, 0.003489636, 0.003488639, 0.003488769, 0.003488743, 0.00348814, 0.003487636");
+            "0.003486173, 0.00348615, 0.003484723, 0.003483357, 0.003479639, 0.003474195, 0.003459862", \
+            "0.003484771, 0.003484797, 0.003484922, 0.003485372, 0.003482894, 0.003479546, 0.003472765", \
+            "0.003487161, 0.003486667, 0.003485639, 0.003484721, 0.003484579, 0.003481743, 0.003478035", \
+            "0.003488418, 0.003489076, 0.003488248, 0.003486731, 0.003485429, 0.003484721, 0.003481228", \
+            "0.003488768, 0.003488641, 0.00348879, 0.003488232, 0.003487146, 0.003485798, 0.003483394", \
+            "0.00348813, 0.003487924, 0.003488192, 0.003488307, 0.003487421, 0.003485625, 0.003482884", \
+            "0.003489181, 0.003488302, 0.003487235, 0.003487197, 0.003486751, 0.003485172, 0.003482159");
         }
       }
       timing () {
@@ -434,25 +798,25 @@ library (edpal__ss_100C_1v60) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5");
           index_2 ("0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15");
           values ( \
-            "-0.002314699, -0.002314203, -0.002312415, -0.002310656, -0.00230668, -0.002306145, -0.002307835", \
-            "-0.002313523, -0.002313099, -0.002313063, -0.002312503, -0.002310152, -0.002309409, -0.002307995", \
-            "-0.002315291, -0.002314347, -0.002312967, -0.002311951, -0.002311799, -0.002309888, -0.002309746", \
-            "-0.002316634, -0.00231637, -0.002315534, -0.002314534, -0.00231371, -0.002313607, -0.002313249", \
-            "-0.002316839, -0.002316736, -0.002316612, -0.002316164, -0.002315861, -0.002315982, -0.002315767", \
-            "-0.002316835, -0.002316891, -0.002316872, -0.002317025, -0.002316842, -0.002316986, -0.002317284", \
-            "-0.002316643, -0.002317035, -0.002317192, -0.002317313, -0.002317307, -0.002317397, -0.002318023");
+            "-0.002314826, -0.002314359, -0.002312644, -0.002311059, -0.00230752, -0.002308004, -0.002312315", \
+            "-0.002313666, -0.002313271, -0.002313308, -0.002312923, -0.002311008, -0.002311284, -0.002312491", \
+            "-0.002315474, -0.002314559, -0.002313252, -0.002312411, -0.002312696, -0.002311804, -0.002314283", \
+            "-0.002316914, -0.00231668, -0.002315917, -0.002315091, -0.002314705, -0.002315621, -0.002317884", \
+            "-0.002317283, -0.002317208, -0.002317157, -0.002316884, -0.002317017, -0.002318158, -0.002320565", \
+            "-0.002317605, -0.00231769, -0.002317743, -0.00231807, -0.002318323, -0.002319487, -0.002322406", \
+            "-0.002317983, -0.002318404, -0.002318633, -0.002318928, -0.002319358, -0.002320466, -0.002323713");
         }
         fall_power (energy_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5");
           index_2 ("0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15");
           values ( \
-            "0.002316655, 0.002316653, 0.00231631, 0.002315805, 0.002313152, 0.002312663, 0.002312408", \
-            "0.002315911, 0.002316085, 0.002315854, 0.002316613, 0.002314992, 0.002315079, 0.002314496", \
-            "0.002317382, 0.002317021, 0.002316382, 0.002316125, 0.002316312, 0.002315542, 0.002316159", \
-            "0.002318517, 0.002319092, 0.002318636, 0.002318028, 0.002318087, 0.00231839, 0.002318446", \
-            "0.002318963, 0.00231929, 0.002319179, 0.002319443, 0.002319742, 0.002320269, 0.002320413", \
-            "0.002319094, 0.002318621, 0.002319014, 0.002319263, 0.00231949, 0.002319658, 0.002320035", \
-            "0.002320022, 0.002319549, 0.002318495, 0.002318704, 0.00231858, 0.002318676, 0.00231883");
+            "0.002316534, 0.002316504, 0.002316091, 0.00231542, 0.002312349, 0.002310884, 0.002308122", \
+            "0.002315774, 0.00231592, 0.002315619, 0.002316212, 0.002314173, 0.002313284, 0.002310194", \
+            "0.002317205, 0.002316816, 0.002316107, 0.002315683, 0.002315452, 0.002313708, 0.002311817", \
+            "0.002318245, 0.002318791, 0.002318266, 0.002317491, 0.002317132, 0.002316459, 0.002314009", \
+            "0.002318532, 0.00231883, 0.002318649, 0.002318746, 0.002318627, 0.002318178, 0.002315816", \
+            "0.002318345, 0.002317844, 0.002318167, 0.002318247, 0.002318056, 0.002317248, 0.002315118", \
+            "0.002318717, 0.002318216, 0.002317091, 0.002317131, 0.002316588, 0.002315708, 0.002313354");
         }
       }
       timing () {
@@ -514,25 +878,25 @@ library (edpal__ss_100C_1v60) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5");
           index_2 ("0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15");
           values ( \
-            "0.001577478, 0.001580516, 0.001584715, 0.001586552, 0.001587309, 0.00158136, 0.001529991", \
-            "0.001453578, 0.001456075, 0.00145944, 0.001463261, 0.001464395, 0.001459732, 0.001416263", \
-            "0.001307706, 0.001308531, 0.001309911, 0.001310749, 0.001313027, 0.001311724, 0.001274239", \
-            "0.001204396, 0.001204292, 0.00120503, 0.00120829, 0.00121689, 0.001217812, 0.001224815", \
-            "0.001198814, 0.001197516, 0.001196251, 0.001192853, 0.001181653, 0.001161801, 0.001162864", \
-            "0.001332329, 0.001332052, 0.001333717, 0.001332738, 0.001329552, 0.001316233, 0.001334111", \
-            "0.001714128, 0.001710284, 0.001700807, 0.001697927, 0.001702529, 0.001712357, 0.001692802");
+            "0.001577234, 0.001580215, 0.001584273, 0.001585772, 0.001585682, 0.001577758, 0.001521311", \
+            "0.001453301, 0.001455742, 0.001458966, 0.001462449, 0.001462737, 0.001456099, 0.001407552", \
+            "0.001307351, 0.001308119, 0.001309358, 0.001309857, 0.00131129, 0.001308011, 0.001265448", \
+            "0.00120385, 0.001203689, 0.001204287, 0.001207209, 0.001214962, 0.00121391, 0.001215834", \
+            "0.001197951, 0.001196596, 0.00119519, 0.001191454, 0.001179408, 0.001157582, 0.001153567", \
+            "0.001330831, 0.001330498, 0.001332022, 0.001330705, 0.001326673, 0.001311379, 0.00132418", \
+            "0.001711519, 0.001707619, 0.001698001, 0.001694783, 0.001698539, 0.001706393, 0.001681762");
         }
         fall_power (energy_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5");
           index_2 ("0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15");
           values ( \
-            "0.005765312, 0.005772307, 0.005773442, 0.005776569, 0.005778822, 0.005772401, 0.005709927", \
-            "0.005637878, 0.005642891, 0.005648573, 0.005653194, 0.005655666, 0.005651675, 0.005606943", \
-            "0.005485939, 0.005489363, 0.005493837, 0.005497807, 0.005500646, 0.005500182, 0.005463146", \
-            "0.005380376, 0.005381369, 0.005382071, 0.005387937, 0.005395994, 0.005397882, 0.005401359", \
-            "0.005379993, 0.005378716, 0.005377933, 0.005377484, 0.005370862, 0.005351215, 0.005351007", \
-            "0.005514175, 0.005518956, 0.005510667, 0.005514018, 0.00550976, 0.005495796, 0.005509148", \
-            "0.005901323, 0.005877726, 0.00587194, 0.005876387, 0.005884217, 0.005894662, 0.00587725");
+            "0.00576507, 0.005772009, 0.005773005, 0.005775799, 0.005777218, 0.005768852, 0.005701376", \
+            "0.005637605, 0.005642562, 0.005648105, 0.005652392, 0.005654031, 0.005648094, 0.00559836", \
+            "0.005485586, 0.005488955, 0.00549329, 0.005496926, 0.005498932, 0.005496522, 0.005454484", \
+            "0.005379835, 0.005380772, 0.005381335, 0.005386867, 0.00539409, 0.005394033, 0.005392508", \
+            "0.005379136, 0.005377804, 0.005376882, 0.005376099, 0.005368643, 0.00534705, 0.00534184", \
+            "0.005512689, 0.005517414, 0.005508985, 0.005512003, 0.005506911, 0.005491001, 0.005499351", \
+            "0.005898735, 0.005875082, 0.005869156, 0.005873269, 0.005880265, 0.005888765, 0.005866349");
         }
       }
     }

@@ -61,16 +61,31 @@ library (edpal__tt_025C_1v80) {
       "0, 0.07504, 0.15176, 0.2848, 0.40712, 0.52688, 0.64784, 0.77424, 0.91504, 1.0848, 1.36816, 1.7136, 2.82224", \
       "0, 0.1407, 0.28455, 0.534, 0.76335, 0.9879, 1.2147, 1.4517, 1.7157, 2.034, 2.5653, 3.213, 5.2917");
   }
-  cell (edpal_inv_1) {
+  output_voltage (edpal_gdif1_1_Y_swing) {
+    vol : 0.77;
+    voh : 1.75;
+    vomin : 0;
+    vomax : 1.8;
+  }
+  cell (edpal_gdif1_1) {
     area : 3.2844;
-    cell_leakage_power : 0.2332527;
+    cell_leakage_power : 0.1209692;
+    dont_use : true;
     leakage_power () {
-      when : "!A";
-      value : 0.003295278;
+      when : "!A&!B";
+      value : 0.00610611;
     }
     leakage_power () {
-      when : "A";
-      value : 0.4632102;
+      when : "!A&B";
+      value : 0.00329528;
+    }
+    leakage_power () {
+      when : "A&!B";
+      value : 0.0112654;
+    }
+    leakage_power () {
+      when : "A&B";
+      value : 0.46321;
     }
     pg_pin (VGND) {
       pg_type : primary_ground;
@@ -92,9 +107,229 @@ library (edpal__tt_025C_1v80) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.001988511;
-      rise_capacitance : 0.001988511;
-      fall_capacitance : 0.001847356;
+      capacitance : 0.00162944;
+      rise_capacitance : 0.00162944;
+      fall_capacitance : 0.00162901;
+      max_transition : 1.5;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      driver_waveform_rise : edpal_inv_1_edge;
+      driver_waveform_fall : edpal_inv_1_edge;
+    }
+    pin (B) {
+      direction : input;
+      capacitance : 0.001963926;
+      rise_capacitance : 0.001963926;
+      fall_capacitance : 0.001612135;
+      max_transition : 1.5;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      driver_waveform_rise : edpal_inv_1_edge;
+      driver_waveform_fall : edpal_inv_1_edge;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!A&B";
+      output_voltage : edpal_gdif1_1_Y_swing;
+      max_capacitance : 0.0005;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      timing () {
+        related_pin : A;
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15");
+          values ( \
+            "0.0214898, 0.0289888, 0.0458979, 0.085448, 0.183638, 0.412427, 1.000582", \
+            "0.0284856, 0.0371609, 0.056077, 0.096949, 0.195269, 0.424107, 1.012296", \
+            "0.03954, 0.05143, 0.075208, 0.121497, 0.224685, 0.453583, 1.041746", \
+            "0.053948, 0.071807, 0.105705, 0.165671, 0.282705, 0.524609, 1.11281", \
+            "0.067879, 0.091666, 0.137638, 0.216709, 0.359129, 0.623343, 1.23174", \
+            "0.085832, 0.116772, 0.177518, 0.284695, 0.47038, 0.7847, 1.44483", \
+            "0.10618, 0.14537, 0.22273, 0.36155, 0.60638, 1.00088, 1.75092");
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15");
+          values ( \
+            "0.0169856, 0.0263866, 0.0504607, 0.1094021, 0.256977, 0.601293, 1.486697", \
+            "0.0210868, 0.0303852, 0.0541967, 0.1109968, 0.256976, 0.601302, 1.486687", \
+            "0.031264, 0.041794, 0.065188, 0.121449, 0.262651, 0.601452, 1.486696", \
+            "0.0504, 0.064404, 0.091944, 0.148906, 0.288767, 0.617133, 1.487266", \
+            "0.07392, 0.092586, 0.128797, 0.194071, 0.33469, 0.661233, 1.510661", \
+            "0.112171, 0.136575, 0.185087, 0.269959, 0.42764, 0.75218, 1.59147", \
+            "0.1727, 0.20124, 0.26262, 0.37293, 0.56743, 0.9172, 1.75242");
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15");
+          values ( \
+            "0.0202486, 0.0265456, 0.0407598, 0.073974, 0.156479, 0.348746, 0.84303", \
+            "0.0265847, 0.0340419, 0.0501832, 0.084949, 0.167554, 0.359857, 0.854171", \
+            "0.03626, 0.04668, 0.067453, 0.10736, 0.195349, 0.387901, 0.882156", \
+            "0.048495, 0.064085, 0.093842, 0.146457, 0.248016, 0.454332, 0.94974", \
+            "0.059299, 0.0803, 0.120802, 0.190657, 0.315891, 0.543823, 1.06307", \
+            "0.069908, 0.098587, 0.15311, 0.24798, 0.41257, 0.68877, 1.25417", \
+            "0.07626, 0.114, 0.18632, 0.31054, 0.52714, 0.87548, 1.53044");
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15");
+          values ( \
+            "0.0125807, 0.0196237, 0.0375586, 0.0814904, 0.1916461, 0.44869, 1.109667", \
+            "0.015633, 0.0228504, 0.0408783, 0.0831904, 0.191667, 0.448689, 1.109677", \
+            "0.023649, 0.032015, 0.050359, 0.092688, 0.197859, 0.449349, 1.109679", \
+            "0.039135, 0.050298, 0.072188, 0.116945, 0.222229, 0.466578, 1.111654", \
+            "0.059925, 0.074432, 0.102465, 0.154325, 0.263796, 0.508185, 1.137457", \
+            "0.096145, 0.114467, 0.15127, 0.217221, 0.342451, 0.5922, 1.21982", \
+            "0.15317, 0.17693, 0.22275, 0.30647, 0.45944, 0.73512, 1.36447");
+        }
+      }
+      internal_power () {
+        related_pin : A;
+        rise_power (energy_7x7) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15");
+          values ( \
+            "-0.0006202578, -0.0006202383, -0.0006225655, -0.0006233997, -0.0006238993, -0.0006248073, -0.0006251581", \
+            "-0.0006195073, -0.0006212181, -0.0006199282, -0.0006198199, -0.0006219989, -0.0006212402, -0.0006205307", \
+            "-0.0006147274, -0.0006120171, -0.000612578, -0.000615057, -0.0006153716, -0.0006165839, -0.0006141861", \
+            "-0.0006151167, -0.0006094301, -0.0006127569, -0.000612535, -0.0006125608, -0.0006129853, -0.0006128501", \
+            "-0.0006152827, -0.0006142681, -0.0006103986, -0.0006134345, -0.0006120626, -0.0006125855, -0.0006134604", \
+            "-0.0006133422, -0.000618539, -0.0006135982, -0.0006105162, -0.0006136065, -0.0006126963, -0.0006139352", \
+            "-0.0006089602, -0.0006108488, -0.0006199646, -0.0006179016, -0.0006155759, -0.0006138026, -0.0006152574");
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15");
+          values ( \
+            "0.0006237966, 0.0006227156, 0.0006247608, 0.0006259677, 0.0006290971, 0.0006290256, 0.0006252892", \
+            "0.0006268343, 0.0006223014, 0.0006229129, 0.0006233321, 0.0006268233, 0.0006246296, 0.0006195181", \
+            "0.0006060325, 0.0006188386, 0.0006241862, 0.0006193013, 0.0006180322, 0.0006185819, 0.0006125343", \
+            "0.0006089323, 0.0006202684, 0.0006221533, 0.0006165291, 0.0006168845, 0.000615653, 0.0006106247", \
+            "0.0006176777, 0.0006180219, 0.0006169562, 0.0006172871, 0.0006158462, 0.0006141926, 0.0006103147", \
+            "0.0006101381, 0.000616262, 0.0006183581, 0.0006162022, 0.0006168331, 0.0006111788, 0.0006061072", \
+            "0.0006171527, 0.0006200227, 0.0006152312, 0.0006117478, 0.0006124693, 0.0006128079, 0.0006028418");
+        }
+      }
+      timing () {
+        related_pin : B;
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15");
+          values ( \
+            "0.0174444, 0.0232257, 0.0363451, 0.0672127, 0.144377, 0.324439, 0.787448", \
+            "0.0270988, 0.0342499, 0.0495891, 0.082449, 0.159467, 0.339447, 0.802419", \
+            "0.043962, 0.054462, 0.074865, 0.113454, 0.197401, 0.377305, 0.840054", \
+            "0.071601, 0.088573, 0.118894, 0.171551, 0.270046, 0.467646, 0.93097", \
+            "0.10398, 0.129283, 0.173627, 0.24471, 0.368909, 0.590325, 1.08399", \
+            "0.148883, 0.187768, 0.254595, 0.35824, 0.52514, 0.79701, 1.34612", \
+            "0.20284, 0.25953, 0.35847, 0.50776, 0.74016, 1.09235, 1.73344");
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15");
+          values ( \
+            "0.0188448, 0.0278989, 0.0516003, 0.1097459, 0.2569735, 0.601294, 1.486698", \
+            "0.027013, 0.0363289, 0.0592555, 0.1145465, 0.2589029, 0.601291, 1.486681", \
+            "0.046989, 0.055881, 0.079493, 0.13581, 0.272264, 0.607732, 1.486654", \
+            "0.09717, 0.103576, 0.125695, 0.182828, 0.324236, 0.641501, 1.503089", \
+            "0.195796, 0.190947, 0.204392, 0.259055, 0.401977, 0.729567, 1.55535", \
+            "0.41307, 0.396332, 0.380009, 0.414943, 0.555, 0.88821, 1.71331", \
+            "0.81402, 0.78169, 0.7391, 0.71079, 0.82596, 1.15945, 2.01444");
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15");
+          values ( \
+            "0.0645619, 0.098656, 0.184721, 0.392215, 0.911617, 2.123932, 5.241492", \
+            "0.063964, 0.096981, 0.181966, 0.388422, 0.907222, 2.119266, 5.236716", \
+            "0.068735, 0.102032, 0.184779, 0.384248, 0.89856, 2.108566, 5.225076", \
+            "0.081493, 0.11806, 0.202588, 0.398405, 0.89199, 2.08898, 5.19964", \
+            "0.090943, 0.133409, 0.229492, 0.43151, 0.91806, 2.0761, 5.16504", \
+            "0.097989, 0.145158, 0.257826, 0.48942, 0.98562, 2.11721, 5.12601", \
+            "0.10419, 0.15303, 0.27453, 0.5449, 1.10122, 2.23344, 5.1507");
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15");
+          values ( \
+            "0.1207538, 0.1821542, 0.3375806, 0.7128152, 1.652098, 3.844326, 9.48177", \
+            "0.1326538, 0.190842, 0.3425472, 0.7143162, 1.652114, 3.844336, 9.481854", \
+            "0.1841614, 0.240512, 0.3835348, 0.735588, 1.658408, 3.844516, 9.481784", \
+            "0.317492, 0.378796, 0.520156, 0.854244, 1.720216, 3.863476, 9.48246", \
+            "0.517638, 0.590314, 0.7527, 1.090328, 1.922626, 3.960878, 9.507472", \
+            "0.894564, 0.976544, 1.171184, 1.56302, 2.392382, 4.337288, 9.659664", \
+            "1.542284, 1.627346, 1.839344, 2.306646, 3.243292, 5.141724, 10.20006");
+        }
+      }
+      internal_power () {
+        related_pin : B;
+        rise_power (energy_7x7) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15");
+          values ( \
+            "-0.003596996, -0.003596924, -0.003593235, -0.003590376, -0.003584856, -0.003582117, -0.003580302", \
+            "-0.003593522, -0.003594243, -0.003593398, -0.003593058, -0.003587143, -0.003586852, -0.003586476", \
+            "-0.003599391, -0.003597285, -0.003595792, -0.003595597, -0.003595729, -0.003593278, -0.003595387", \
+            "-0.003600221, -0.003598925, -0.003600384, -0.003600279, -0.003600339, -0.003600588, -0.003601221", \
+            "-0.003599108, -0.003600602, -0.003599685, -0.003601308, -0.003601872, -0.003603885, -0.003604032", \
+            "-0.003600013, -0.003601202, -0.003601239, -0.003600594, -0.003602076, -0.003604018, -0.00360609", \
+            "-0.003597611, -0.003599934, -0.003602095, -0.003602944, -0.003603257, -0.003603776, -0.003607163");
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15");
+          values ( \
+            "0.003254639, 0.003233669, 0.003202403, 0.00316059, 0.003138947, 0.003134999, 0.003133121", \
+            "0.003261173, 0.003239645, 0.003207695, 0.003165828, 0.003142582, 0.003139985, 0.003138683", \
+            "0.00327028, 0.00324859, 0.003216514, 0.003174827, 0.003152805, 0.003145834, 0.003145972", \
+            "0.003279799, 0.003257966, 0.003226268, 0.00318584, 0.003161911, 0.003154274, 0.00315047", \
+            "0.00328903, 0.003266422, 0.003234256, 0.003194693, 0.003168945, 0.003158734, 0.003151996", \
+            "0.00330191, 0.003279266, 0.003246542, 0.003207141, 0.0031781, 0.003162902, 0.00315332", \
+            "0.003314623, 0.003292879, 0.003261505, 0.00322313, 0.003191586, 0.003171457, 0.00315768");
+        }
+      }
+    }
+  }
+  cell (edpal_inv_1) {
+    area : 3.2844;
+    cell_leakage_power : 0.2332521;
+    leakage_power () {
+      when : "!A";
+      value : 0.00329528;
+    }
+    leakage_power () {
+      when : "A";
+      value : 0.463209;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell;
+      physical_connection : device_layer;
+      voltage_name : VNB;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell;
+      physical_connection : device_layer;
+      voltage_name : VPB;
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.001630948;
+      rise_capacitance : 0.001630948;
+      fall_capacitance : 0.001630175;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -182,9 +417,138 @@ library (edpal__tt_025C_1v80) {
             "-0.001273001, -0.001120367, -0.0009197825, -0.0007695151, -0.000681719, -0.0006458949, -0.0006302561", \
             "-0.001494573, -0.001380196, -0.001182861, -0.0009570109, -0.0007876327, -0.0006974647, -0.0006589605", \
             "-0.00139205, -0.001395368, -0.001335457, -0.001163988, -0.0009416221, -0.0007857802, -0.0006992334", \
-            "-0.0007373209, -0.0009437751, -0.001124526, -0.001154514, -0.001026429, -0.000859408, -0.0007380383", \
-            "0.001082629, 0.0005940302, -7.987266e-05, -0.0006137702, -0.000837745, -0.0008283028, -0.0007435598", \
-            "0.004813133, 0.00400851, 0.002675949, 0.001161299, 8.867413e-05, -0.0003968355, -0.0005673976");
+            "-0.0007373209, -0.0009437751, -0.001124526, -0.001154514, -0.001026429, -0.0008594079, -0.0007380382", \
+            "0.001082629, 0.0005940302, -7.987266e-05, -0.0006137702, -0.000837745, -0.0008283027, -0.0007435598", \
+            "0.004813133, 0.00400851, 0.002675949, 0.001161299, 8.867414e-05, -0.0003968354, -0.0005673975");
+        }
+      }
+    }
+  }
+  cell (edpal_rinv_1) {
+    area : 5.474;
+    cell_leakage_power : 0.2349645;
+    dont_use : true;
+    leakage_power () {
+      when : "!A";
+      value : 0.00332204;
+    }
+    leakage_power () {
+      when : "A";
+      value : 0.466607;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell;
+      physical_connection : device_layer;
+      voltage_name : VNB;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell;
+      physical_connection : device_layer;
+      voltage_name : VPB;
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.003942005;
+      rise_capacitance : 0.003942005;
+      fall_capacitance : 0.002979557;
+      max_transition : 1.5;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      driver_waveform_rise : edpal_inv_1_edge;
+      driver_waveform_fall : edpal_inv_1_edge;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+      max_capacitance : 0.15;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      timing () {
+        related_pin : A;
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15");
+          values ( \
+            "0.0420506, 0.0492205, 0.0665134, 0.10677, 0.20606, 0.436834, 1.029722", \
+            "0.0509231, 0.058818, 0.077452, 0.118097, 0.217578, 0.448458, 1.041416", \
+            "0.067945, 0.077132, 0.098232, 0.143533, 0.24683, 0.477801, 1.070796", \
+            "0.095434, 0.107801, 0.134914, 0.190184, 0.305853, 0.548777, 1.14171", \
+            "0.125271, 0.141597, 0.177539, 0.246998, 0.384204, 0.648466, 1.26048", \
+            "0.165081, 0.186662, 0.2344, 0.327251, 0.50178, 0.81193, 1.47471", \
+            "0.2152, 0.24204, 0.30219, 0.42248, 0.64978, 1.0341, 1.78269");
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15");
+          values ( \
+            "0.0545929, 0.0640505, 0.0884501, 0.1477858, 0.296334, 0.643052, 1.534698", \
+            "0.0594542, 0.0683468, 0.0914281, 0.149048, 0.296329, 0.643058, 1.534694", \
+            "0.07179, 0.080238, 0.103283, 0.159516, 0.3016, 0.64314, 1.534698", \
+            "0.098692, 0.108798, 0.132123, 0.187243, 0.327986, 0.65839, 1.535199", \
+            "0.133882, 0.146433, 0.173934, 0.234568, 0.373586, 0.702491, 1.558075", \
+            "0.188045, 0.203848, 0.24058, 0.314138, 0.467346, 0.79342, 1.63837", \
+            "0.26484, 0.28488, 0.33104, 0.42561, 0.60886, 0.95773, 1.7987");
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15");
+          values ( \
+            "0.0445544, 0.050503, 0.0647697, 0.097866, 0.179384, 0.368763, 0.855268", \
+            "0.052707, 0.059204, 0.074405, 0.108079, 0.189961, 0.379527, 0.866127", \
+            "0.067922, 0.075523, 0.093041, 0.130708, 0.216553, 0.406452, 0.893188", \
+            "0.090649, 0.101102, 0.124095, 0.171118, 0.268215, 0.470565, 0.95844", \
+            "0.112824, 0.126658, 0.15719, 0.217292, 0.335017, 0.55708, 1.06775", \
+            "0.137457, 0.155904, 0.19702, 0.277341, 0.42941, 0.69668, 1.25185", \
+            "0.15869, 0.18298, 0.23648, 0.34134, 0.53975, 0.87461, 1.5165");
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15");
+          values ( \
+            "0.0325852, 0.0395502, 0.0570236, 0.0991951, 0.204943, 0.451921, 1.08714", \
+            "0.035209, 0.0419944, 0.0587867, 0.099887, 0.204945, 0.45192, 1.087113", \
+            "0.043256, 0.050221, 0.06723, 0.108393, 0.20972, 0.452247, 1.087136", \
+            "0.063322, 0.071145, 0.089821, 0.131, 0.232575, 0.467855, 1.088869", \
+            "0.090947, 0.100942, 0.123194, 0.169447, 0.272691, 0.50847, 1.113514", \
+            "0.135182, 0.148394, 0.176737, 0.234601, 0.351206, 0.59054, 1.19447", \
+            "0.20078, 0.21698, 0.2537, 0.32619, 0.46852, 0.73177, 1.33594");
+        }
+      }
+      internal_power () {
+        related_pin : A;
+        rise_power (energy_7x7) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15");
+          values ( \
+            "0.01699971, 0.01710572, 0.01723531, 0.01733483, 0.01739166, 0.01741656, 0.01742345", \
+            "0.01673221, 0.01683319, 0.01700094, 0.01718308, 0.01731155, 0.01737694, 0.01740723", \
+            "0.01663301, 0.0166789, 0.01678365, 0.01696579, 0.01716931, 0.01729951, 0.0173622", \
+            "0.01693193, 0.01690582, 0.01687611, 0.01689912, 0.0170211, 0.01718243, 0.01729732", \
+            "0.01776002, 0.01766407, 0.01749863, 0.01730402, 0.01715995, 0.01716431, 0.01724679", \
+            "0.01972994, 0.01954579, 0.01921619, 0.01867758, 0.0180799, 0.01758888, 0.01735633", \
+            "0.02355933, 0.0232769, 0.02268593, 0.02177813, 0.0204705, 0.0191815, 0.01805432");
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15");
+          values ( \
+            "-0.0002292642, -0.0001298646, 6.701128e-06, 0.0001169589, 0.0001819113, 0.0002112812, 0.0002241421", \
+            "-0.0008030358, -0.0006509624, -0.0004009263, -0.0001369823, 5.591884e-05, 0.0001488919, 0.0001920997", \
+            "-0.001552697, -0.001386687, -0.001062618, -0.0006259862, -0.0002285875, 9.327372e-06, 0.0001255281", \
+            "-0.002101112, -0.001996729, -0.001752531, -0.001297929, -0.0007158338, -0.0002671623, 4.563756e-07", \
+            "-0.002046294, -0.002036554, -0.001968843, -0.001697997, -0.001171052, -0.0005954516, -0.0001705353", \
+            "-0.0009267352, -0.001095006, -0.001357596, -0.001511697, -0.001371893, -0.0009142181, -0.0003935616", \
+            "0.002153476, 0.001769849, 0.0009977327, 1.071962e-05, -0.0006885819, -0.0008021491, -0.0004907079");
         }
       }
     }
@@ -205,38 +569,38 @@ library (edpal__tt_025C_1v80) {
   }
   cell (edpal_tgmux2_1) {
     area : 9.8532;
-    cell_leakage_power : 0.0376214;
+    cell_leakage_power : 0.06881851;
     leakage_power () {
       when : "!A0&!A1&!S";
-      value : 0.02052882;
+      value : 0.0205288;
     }
     leakage_power () {
       when : "!A0&!A1&S";
-      value : 0.07192026;
+      value : 0.0719203;
     }
     leakage_power () {
       when : "!A0&A1&!S";
-      value : 0.01516667;
+      value : 0.0678389;
     }
     leakage_power () {
       when : "!A0&A1&S";
-      value : 0.06007662;
+      value : 0.11923;
     }
     leakage_power () {
       when : "A0&!A1&!S";
-      value : 0.008685144;
+      value : 0.0678384;
     }
     leakage_power () {
       when : "A0&!A1&S";
-      value : 0.06655806;
+      value : 0.11923;
     }
     leakage_power () {
       when : "A0&A1&!S";
-      value : 0.003322098;
+      value : 0.0162852;
     }
     leakage_power () {
       when : "A0&A1&S";
-      value : 0.05471352;
+      value : 0.0676765;
     }
     pg_pin (VGND) {
       pg_type : primary_ground;
@@ -258,9 +622,9 @@ library (edpal__tt_025C_1v80) {
     }
     pin (A0) {
       direction : input;
-      capacitance : 0.002524167;
-      rise_capacitance : 0.002524167;
-      fall_capacitance : 0.002331379;
+      capacitance : 0.002372644;
+      rise_capacitance : 0.002372569;
+      fall_capacitance : 0.002372644;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -269,9 +633,9 @@ library (edpal__tt_025C_1v80) {
     }
     pin (A1) {
       direction : input;
-      capacitance : 0.002498256;
-      rise_capacitance : 0.002498256;
-      fall_capacitance : 0.002318379;
+      capacitance : 0.002359453;
+      rise_capacitance : 0.002359198;
+      fall_capacitance : 0.002359453;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -280,9 +644,9 @@ library (edpal__tt_025C_1v80) {
     }
     pin (S) {
       direction : input;
-      capacitance : 0.002888622;
-      rise_capacitance : 0.002888622;
-      fall_capacitance : 0.002816489;
+      capacitance : 0.002648254;
+      rise_capacitance : 0.002648229;
+      fall_capacitance : 0.002648254;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -292,7 +656,7 @@ library (edpal__tt_025C_1v80) {
     pin (X) {
       direction : output;
       function : "(S&A1)|(!S&A0)";
-      max_capacitance : 0.0025;
+      max_capacitance : 0.002;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       timing () {
@@ -354,25 +718,25 @@ library (edpal__tt_025C_1v80) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5");
           index_2 ("0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15");
           values ( \
-            "-0.004337347, -0.004337078, -0.004334947, -0.004333233, -0.004327998, -0.004322951, -0.004310129", \
-            "-0.004335466, -0.004335215, -0.004335226, -0.004335393, -0.004332004, -0.004329648, -0.00432525", \
-            "-0.004339122, -0.004337782, -0.004335795, -0.004334486, -0.004334642, -0.004332277, -0.004331389", \
-            "-0.004341142, -0.004341008, -0.004339462, -0.004337496, -0.004335933, -0.004336106, -0.004335299", \
-            "-0.004341517, -0.004341761, -0.004341232, -0.004340157, -0.004339018, -0.004338804, -0.004338554", \
-            "-0.00434116, -0.004341692, -0.004342028, -0.004342555, -0.004341299, -0.004340644, -0.00434053", \
-            "-0.004340948, -0.004341831, -0.004342733, -0.004343045, -0.004343058, -0.004342215, -0.004342038");
+            "-0.004337366, -0.004337101, -0.004334981, -0.004333294, -0.004328126, -0.004323235, -0.004310812", \
+            "-0.004335488, -0.004335241, -0.004335263, -0.004335457, -0.004332134, -0.004329934, -0.004325935", \
+            "-0.004339149, -0.004337814, -0.004335838, -0.004334556, -0.004334779, -0.004332569, -0.004332081", \
+            "-0.004341183, -0.004341054, -0.004339519, -0.00433758, -0.004336084, -0.004336412, -0.004336005", \
+            "-0.004341583, -0.004341831, -0.004341313, -0.004340265, -0.004339192, -0.004339133, -0.004339284", \
+            "-0.004341274, -0.00434181, -0.004342156, -0.00434271, -0.00434152, -0.004341021, -0.004341306", \
+            "-0.004341145, -0.004342032, -0.004342945, -0.004343283, -0.004343362, -0.004342674, -0.004342896");
         }
         fall_power (energy_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5");
           index_2 ("0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15");
           values ( \
-            "0.004338117, 0.004338232, 0.004336516, 0.00433446, 0.004329838, 0.004324208, 0.004305904", \
-            "0.004335929, 0.004335909, 0.00433683, 0.004336997, 0.004333959, 0.004331416, 0.004325865", \
-            "0.004338005, 0.00433893, 0.004336783, 0.004336536, 0.004336881, 0.004334393, 0.004332766", \
-            "0.004340393, 0.004340445, 0.004339288, 0.00433842, 0.004337325, 0.004337978, 0.004336657", \
-            "0.00434031, 0.00434092, 0.004340492, 0.004339894, 0.004339169, 0.004339381, 0.004339501", \
-            "0.00434154, 0.004340323, 0.004340363, 0.004340359, 0.004339392, 0.004339172, 0.004339436", \
-            "0.004342952, 0.004342365, 0.004340731, 0.004340179, 0.004339517, 0.004339424, 0.004338501");
+            "0.004338102, 0.004338214, 0.00433649, 0.004334414, 0.004329741, 0.004323995, 0.004305391", \
+            "0.004335912, 0.004335889, 0.004336802, 0.004336949, 0.00433386, 0.004331201, 0.00432535", \
+            "0.004337983, 0.004338905, 0.004336749, 0.004336482, 0.004336777, 0.004334172, 0.004332245", \
+            "0.004340359, 0.004340407, 0.004339242, 0.004338354, 0.004337209, 0.004337745, 0.004336124", \
+            "0.004340256, 0.004340863, 0.004340426, 0.004339808, 0.004339032, 0.004339127, 0.004338946", \
+            "0.004341445, 0.004340225, 0.004340256, 0.004340232, 0.004339214, 0.004338877, 0.00433884", \
+            "0.004342787, 0.004342196, 0.004340553, 0.00433998, 0.004339268, 0.004339057, 0.004337832");
         }
       }
       timing () {
@@ -434,25 +798,25 @@ library (edpal__tt_025C_1v80) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5");
           index_2 ("0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15");
           values ( \
-            "-0.002702489, -0.002701407, -0.002699922, -0.002698355, -0.002694224, -0.002692588, -0.002691099", \
-            "-0.002701197, -0.002700628, -0.002700232, -0.002699826, -0.002697442, -0.002696598, -0.00269456", \
-            "-0.002703503, -0.002702349, -0.002700783, -0.002699585, -0.002699486, -0.002697634, -0.002697441", \
-            "-0.00270495, -0.002704715, -0.002703626, -0.002702382, -0.002701321, -0.002701359, -0.002700995", \
-            "-0.002705065, -0.00270518, -0.00270491, -0.002704189, -0.002703497, -0.002703607, -0.002703486", \
-            "-0.00270443, -0.002704788, -0.002705175, -0.002705543, -0.002704798, -0.002704764, -0.002705038", \
-            "-0.002703795, -0.002704477, -0.002705234, -0.002705827, -0.002705784, -0.002705507, -0.002705963");
+            "-0.002702508, -0.002701431, -0.002699957, -0.002698416, -0.002694352, -0.002692872, -0.002691782", \
+            "-0.002701218, -0.002700654, -0.002700269, -0.00269989, -0.002697572, -0.002696883, -0.002695245", \
+            "-0.00270353, -0.002702381, -0.002700826, -0.002699654, -0.002699623, -0.002697926, -0.002698133", \
+            "-0.002704992, -0.002704761, -0.002703683, -0.002702466, -0.002701471, -0.002701665, -0.0027017", \
+            "-0.00270513, -0.00270525, -0.002704991, -0.002704296, -0.002703671, -0.002703936, -0.002704215", \
+            "-0.002704543, -0.002704905, -0.002705304, -0.002705698, -0.002705018, -0.00270514, -0.002705814", \
+            "-0.002703992, -0.002704678, -0.002705446, -0.002706065, -0.002706088, -0.002705966, -0.002706821");
         }
         fall_power (energy_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5");
           index_2 ("0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15");
           values ( \
-            "0.002705003, 0.002705021, 0.002704064, 0.002702599, 0.002700796, 0.00269973, 0.002698119", \
-            "0.002702874, 0.002703532, 0.002704356, 0.002704188, 0.002702916, 0.002702948, 0.002702291", \
-            "0.002705275, 0.002704033, 0.002703967, 0.002704149, 0.002704623, 0.002703854, 0.002704601", \
-            "0.002706795, 0.002706768, 0.00270636, 0.002706326, 0.0027059, 0.002706779, 0.002706941", \
-            "0.002706703, 0.002706955, 0.002707177, 0.00270718, 0.002707915, 0.002708424, 0.002708974", \
-            "0.002707887, 0.002707105, 0.002706579, 0.002707275, 0.002707048, 0.002707504, 0.002708261", \
-            "0.002708695, 0.002708272, 0.002707252, 0.002706445, 0.002706264, 0.002706117, 0.002706344");
+            "0.002704988, 0.002705003, 0.002704037, 0.002702553, 0.0027007, 0.002699517, 0.002697606", \
+            "0.002702858, 0.002703512, 0.002704328, 0.002704139, 0.002702817, 0.002702732, 0.002701775", \
+            "0.002705253, 0.002704008, 0.002703933, 0.002704095, 0.002704519, 0.002703634, 0.00270408", \
+            "0.002706761, 0.002706731, 0.002706314, 0.00270626, 0.002705784, 0.002706545, 0.002706407", \
+            "0.002706648, 0.002706898, 0.002707111, 0.002707093, 0.002707778, 0.00270817, 0.002708419", \
+            "0.002707792, 0.002707006, 0.002706473, 0.002707148, 0.00270687, 0.002707209, 0.002707664", \
+            "0.002708529, 0.002708104, 0.002707075, 0.002706247, 0.002706014, 0.00270575, 0.002705675");
         }
       }
       timing () {
@@ -514,25 +878,25 @@ library (edpal__tt_025C_1v80) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5");
           index_2 ("0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15");
           values ( \
-            "0.002005361, 0.002010154, 0.002016424, 0.00201926, 0.00201735, 0.00198037, 0.001815648", \
-            "0.001817204, 0.00181936, 0.00182285, 0.001826819, 0.001822821, 0.001796623, 0.001754139", \
-            "0.001689794, 0.001690968, 0.001694692, 0.00169733, 0.001699479, 0.00169606, 0.001673961", \
-            "0.001735121, 0.001733001, 0.001733889, 0.001733611, 0.001735562, 0.001737084, 0.001735703", \
-            "0.002063541, 0.002059513, 0.002058232, 0.002068826, 0.002088975, 0.002070905, 0.002070856", \
-            "0.002955023, 0.002944451, 0.002936813, 0.002928508, 0.002904484, 0.002873998, 0.002874063", \
-            "0.004848599, 0.004851811, 0.004865128, 0.004860419, 0.004863157, 0.004947665, 0.004935648");
+            "0.002005329, 0.002010115, 0.002016367, 0.002019158, 0.002017138, 0.001979901, 0.001814518", \
+            "0.001817169, 0.001819317, 0.001822788, 0.001826714, 0.001822605, 0.00179615, 0.001753005", \
+            "0.001689748, 0.001690915, 0.001694621, 0.001697214, 0.001699253, 0.001695577, 0.001672817", \
+            "0.001735051, 0.001732924, 0.001733794, 0.001733471, 0.001735312, 0.001736577, 0.001734535", \
+            "0.00206343, 0.002059395, 0.002058096, 0.002068646, 0.002088685, 0.002070358, 0.002069648", \
+            "0.002954831, 0.002944252, 0.002936596, 0.002928247, 0.002904113, 0.00287337, 0.002872774", \
+            "0.004848266, 0.004851471, 0.004864769, 0.004860016, 0.004862645, 0.004946896, 0.004934218");
         }
         fall_power (energy_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5");
           index_2 ("0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15");
           values ( \
-            "0.007081888, 0.007090919, 0.007100482, 0.007105717, 0.007103121, 0.007064848, 0.006904352", \
-            "0.006880909, 0.006888194, 0.006897096, 0.006904628, 0.006905265, 0.006882352, 0.006830317", \
-            "0.006739195, 0.006744245, 0.006750589, 0.006757452, 0.006764149, 0.006765542, 0.006736888", \
-            "0.006781337, 0.006779496, 0.006782843, 0.006784984, 0.006793281, 0.006796837, 0.006795917", \
-            "0.007111089, 0.007105567, 0.007113512, 0.007125335, 0.007136195, 0.007129312, 0.007131262", \
-            "0.008007155, 0.008014881, 0.008012782, 0.008003005, 0.007982735, 0.007952948, 0.007954878", \
-            "0.009942568, 0.009933114, 0.009927118, 0.009907721, 0.0099249, 0.01000515, 0.01003557");
+            "0.007081859, 0.007090883, 0.00710043, 0.007105625, 0.00710293, 0.007064425, 0.006903334", \
+            "0.006880876, 0.006888154, 0.00689704, 0.006904532, 0.00690507, 0.006881926, 0.006829295", \
+            "0.006739152, 0.006744196, 0.006750524, 0.006757347, 0.006763944, 0.006765105, 0.006735857", \
+            "0.006781272, 0.006779424, 0.006782754, 0.006784855, 0.006793053, 0.006796378, 0.006794862", \
+            "0.007110985, 0.007105456, 0.007113385, 0.007125168, 0.007135929, 0.007128814, 0.007130169", \
+            "0.008006974, 0.008014694, 0.008012578, 0.008002761, 0.007982391, 0.007952373, 0.007953707", \
+            "0.009942253, 0.009932792, 0.009926779, 0.009907343, 0.009924422, 0.01000444, 0.01003426");
         }
       }
     }

@@ -125,7 +125,7 @@ def test_keeper_gate_is_brought_out():
     receiver = margin.read_cdl(margin.cell_netlist("edpal_rinv_1"))[0]
     text = margin.spice_text([margin.open_keeper(receiver)])
     assert text.splitlines()[0] == ".subckt edpal_rinv_1_keeper A Y VGND VNB VPB VPWR K"
-    assert "XMK A K VGND VNB sky130_fd_pr__special_nfet_01v8 W=0.37 L=0.15" in text
+    assert "XMK A K VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=1" in text
     assert "XMN Y A VGND VNB sky130_fd_pr__special_nfet_01v8 W=0.37 L=0.15" in text
 
 
@@ -239,9 +239,12 @@ def test_five_corners(sessions):
     ordered = [results[corner.name] for corner in margin.CORNERS]
     print("\n" + margin.table(ordered), flush=True)
     for name in margin.REQUIRED:
-        low = results[name].low
-        print(f"margin: {name} low margin {low:.3f} V against {margin.LIMIT} V", flush=True)
-        assert margin.meets(low), f"{name}: low margin {low:.3f} V is under {margin.LIMIT} V"
+        result = results[name]
+        print(f"margin: {name} low margin {result.low:.3f} V, high margin {result.high:.3f} V, "
+              f"weak low {result.weak_low:.3f} V against the stated {result.stated_low:.3f} V", flush=True)
+        assert margin.meets(result.low), f"{name}: low margin {result.low:.3f} V is under {margin.LIMIT} V"
+        assert margin.meets(result.high), f"{name}: high margin {result.high:.3f} V is under {margin.LIMIT} V"
+        assert result.holds, f"{name}: the weak low {result.weak_low:.3f} V misses the stated {result.stated_low} V"
 
 
 def _hand_weak_low(vt0, gamma, vdd):

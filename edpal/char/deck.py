@@ -11,7 +11,7 @@ from . import logic, measure
 MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
 SLEWS_NS = (0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5)
 LOADS_PF = (0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15)
-CAP_POINT = (2, 0)
+CAP_POINT = (0, 0)  # the fastest edge and lightest load, where signoff takes its charge
 DRIVER_SLEWS_NS = (0.02, 0.08, 0.3, 1.0)
 BENCH_LOADS_PF = (0.0005, 0.0015, 0.002, 0.0025, 0.003, 0.004, 0.01, 0.025, 0.06, 0.15)
 DRIVER_CELL = "edpal_inv_1"
@@ -86,7 +86,7 @@ def plan(cell, corner, driven=False):
     inputs = cell.inputs
     result.states = [dict(zip(inputs, levels)) for levels in itertools.product((0, 1), repeat=len(inputs))]
     for index, _ in enumerate(result.states):
-        result.expected[("leak", index, 0)] = ["ivdd"]
+        result.expected[("leak", index, 0)] = ["power"]
 
     for output in cell.outputs:
         function = logic.Function(cell.function[output])
@@ -209,7 +209,9 @@ def write(plan_, netlist, pairs, unit_span, driver_netlist=None):
     for index, state in enumerate(plan_.states):
         lines.append(f"* leakage state {index}")
         lines += [f"alterparam st_{pin}={level}" for pin, level in state.items()]
-        lines += ["reset", "op", "let ivdd = -i(Vvpwr)", f'echo "RESULT leak {index} 0 $&ivdd"', "destroy all"]
+        # every source counts, because a pass input feeds the output from its driver
+        sources = " + ".join([f"{_fmt(vdd)}*(-i(Vvpwr))"] + [f"v({pin})*(-i(Vpin_{pin}))" for pin in cell.inputs])
+        lines += ["reset", "op", f"let power = {sources}", f'echo "RESULT leak {index} 0 $&power"', "destroy all"]
 
     # pin capacitance
     slew, load = plan_.slews[CAP_POINT[0]], plan_.loads[CAP_POINT[1]]
@@ -236,8 +238,8 @@ def write(plan_, netlist, pairs, unit_span, driver_netlist=None):
 
     # a reduced swing runs at least its settle time past the input edge, where its level is stated
     settle = cell.settle_ns or 0.0
-    reduced_stops = [max(t, START_NS + s * waveform_end + settle) for s, t in zip(slews, tstops)]
-    reduced_sweep = [max(t, START_NS + u * waveform_end + settle) for u, t in zip(sweep_slews, sweep_stops)]
+    reduced_stops = [max(t, START_NS + s * waveform_end + settle + 0.1) for s, t in zip(slews, tstops)]
+    reduced_sweep = [max(t, 1.2 * (START_NS + u * waveform_end) + settle + 0.3) for u, t in zip(sweep_slews, sweep_stops)]
     plan_.tstops.update({"arc": tstops, "pass": sweep_stops, "arc reduced": reduced_stops, "pass reduced": reduced_sweep})
     for arc in plan_.arcs:
         lines.append(f"* arc {arc.ident}: {arc.label}")
@@ -268,6 +270,7 @@ def write(plan_, netlist, pairs, unit_span, driver_netlist=None):
             "  let tmi = tm_v[n]",
             "  let tsi = tei / 2000",
             "  let tfi = tei * 0.999",
+            f"  let tedge = {_fmt(START_NS)}e-9 + sli * 1e-9 * {_fmt(waveform_end)}",
             "  alterparam sl = $&sli",
             f"  alterparam cl_{arc.output} = $&cli",
             "  reset",

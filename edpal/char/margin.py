@@ -44,8 +44,8 @@ OPEN_RECEIVER = "edpal_rinv_1_keeper"
 
 START_NS = 0.1
 RAMP_NS = 0.08  # 20% to 80%
-SETTLE_NS = 1.0
 RISE_SAMPLE_NS = 3.0
+CONFIG = ROOT / "signoff" / "edpal.toml"
 SWEEP_STEP = 0.001
 
 NAMES = ("weak_low", "switching_point", "rising_level", "held_level")
@@ -54,6 +54,29 @@ LINE = re.compile(r"^RESULT\s")
 
 class MarginError(Exception):
     pass
+
+
+def stated_swing(path=CONFIG):
+    """Settle time (ns) and highest low (V) of the source's Y, as signoff/edpal.toml states them"""
+    import tomllib
+
+    path = Path(path)
+    if not path.is_file():
+        raise MarginError(f"{path}: no signoff configuration")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise MarginError(f"{path}: {error}") from None
+    for entry in data.get("cell", []):
+        if entry.get("name") == SOURCE:
+            try:
+                return float(entry["step_ns"]), float(entry["levels"]["Y"][0])
+            except (KeyError, TypeError, ValueError, IndexError):
+                raise MarginError(f"{path}: {SOURCE} states no step_ns and highest low of Y") from None
+    raise MarginError(f"{path}: no [[cell]] entry for {SOURCE}")
+
+
+SETTLE_NS, STATED_LOW = stated_swing()
 
 
 @dataclass
@@ -80,6 +103,12 @@ class Margins:
     held_level: float
     low: float
     high: float
+    stated_low: float = STATED_LOW
+
+    @property
+    def holds(self):
+        """The weak low reaches the stated highest low within the settle time"""
+        return self.weak_low <= self.stated_low
 
 
 # read netlists
@@ -378,9 +407,10 @@ def measure(corner, folder):
         values = parse(output)
     except MarginError as error:
         raise MarginError(f"{corner.name}: {error}; see {Path(folder) / 'run.log'}") from None
+    # the receiver is judged against the stated level, which the measured weak low must reach
     return Margins(
         corner.name, values["weak_low"], values["switching_point"], values["rising_level"], values["held_level"],
-        margin_low(values["weak_low"], values["switching_point"]),
+        margin_low(STATED_LOW, values["switching_point"]),
         margin_high(values["rising_level"], values["switching_point"]),
     )
 
@@ -409,19 +439,19 @@ def measure_all(build, corners=CORNERS):
 
 
 def verdict(result, limit=LIMIT):
-    if check({result.corner: (result.low, result.high)}, limit)[result.corner]:
-        return "pass"
     missed = [side for side, value in (("low", result.low), ("high", result.high)) if not meets(value, limit)]
-    return "miss " + " and ".join(missed)
+    if not result.holds:
+        missed.append("stated low")
+    return "pass" if not missed else "miss " + " and ".join(missed)
 
 
 def table(results, limit=LIMIT):
-    header = ("corner", "weak low", "switching point", "low margin", "rising level", "held level",
-              "high margin", f"against {limit:g} V")
+    header = ("corner", "weak low", "stated highest low", "switching point", "low margin", "rising level",
+              "held level", "high margin", f"against {limit:g} V")
     rows = [header]
     for result in results:
-        levels = (result.weak_low, result.switching_point, result.low, result.rising_level, result.held_level,
-                  result.high)
+        levels = (result.weak_low, result.stated_low, result.switching_point, result.low, result.rising_level,
+                  result.held_level, result.high)
         rows.append((result.corner, *(f"{value:.3f}" for value in levels), verdict(result, limit)))
     widths = [max(len(row[index]) for row in rows) for index in range(len(header))]
     return "\n".join("  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows)
@@ -431,6 +461,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=f"input margins of {RECEIVER} behind {SOURCE}")
     parser.add_argument("--build", default=str(ROOT / "build"))
     parser.add_argument("--limit", type=float, default=LIMIT)
+    parser.add_argument("--out", help="write the figures as YAML here")
     args = parser.parse_args(argv)
     results, errors = measure_all(args.build)
     for error in errors:
@@ -438,9 +469,30 @@ def main(argv=None):
     if errors:
         return 1
     print(f"margin: levels and margins in V, weak low at {SETTLE_NS:g} ns, rising level at {RISE_SAMPLE_NS:g} ns, "
-          "held level from the operating point")
+          "held level from the operating point; the low margin is the switching point less the stated highest low")
     print(table(results, args.limit))
+    if args.out:
+        write_summary(results, args.out, args.limit)
+        print(f"margin: wrote {args.out}")
     return 0
+
+
+def write_summary(results, path, limit=LIMIT):
+    """Five-corner figures as YAML, for the characterisation report"""
+    lines = [f"# receiver margins of {RECEIVER} behind {SOURCE}, written by make margin (edpal.char.margin)",
+             f"settle_ns: {SETTLE_NS:g}", f"stated_highest_low_V: {STATED_LOW:g}", f"limit_V: {limit:g}", "corners:"]
+    for result in results:
+        lines += [
+            f"  {result.corner}:",
+            f"    weak_low_V: {result.weak_low:.3f}",
+            f"    switching_point_V: {result.switching_point:.3f}",
+            f"    low_margin_V: {result.low:.3f}",
+            f"    rising_level_V: {result.rising_level:.3f}",
+            f"    high_margin_V: {result.high:.3f}",
+            f"    verdict: {verdict(result, limit)}",
+        ]
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text("\n".join(lines) + "\n")
 
 
 if __name__ == "__main__":

@@ -23,9 +23,9 @@ def edge_lines(node, vdd, rising, prefix, occurrence="last", reduced=False):
     return lines
 
 
-def settle_lines(output, settle_ns):
-    """meas line of a reduced swing's level its settle time after the input's 50% point"""
-    return [f"let tset = in50 + {settle_ns:.6g}e-9", f"meas tran vset find v({output}) at=$&tset"]
+def settle_lines(output, settle_ns, edge_end="tedge"):
+    """meas line of a reduced swing's level its settle time after the input edge ends"""
+    return [f"let tset = {edge_end} + {settle_ns:.6g}e-9", f"meas tran vset find v({output}) at=$&tset"]
 
 
 def arc_lines(pin, output, vdd, input_rising, output_rising, tstop_vector, source, supply="Vvpwr", reduced=False,
@@ -54,7 +54,7 @@ def through_lines(pin, output, vdd, input_rising, output_rising, tstop_vector, s
     outputs = ["out50", "out80"] if reduced else ["out20", "out50", "out80"]
     fields = ["in20", "in50", "in80"] + outputs + ["qvdd", "vend"]
     if reduced:
-        lines += settle_lines(output, settle_ns)
+        lines += settle_lines(output, settle_ns, "in80")
         fields.append("vset")
     return lines, fields
 

@@ -42,8 +42,9 @@ class TimingArc:
     fall_power: Table = None
 
 
-# signoff compares a pin capacitance with its full-swing charge within this factor
-SIGNOFF_CAP_FACTOR = 1.35
+# signoff compares a pin capacitance with its full-swing charge within 1.35; the clamp
+# keeps 1.5% inside it because its deck and ours differ in step and tolerance
+SIGNOFF_CAP_FACTOR = 1.33
 
 
 @dataclass
@@ -104,7 +105,7 @@ def assemble(plan, results, vdd):
     cell = plan.cell
     result = CellResult(cell=cell, corner=plan.corner, slews=plan.slews, loads=plan.loads)
     for index, state in enumerate(plan.states):
-        result.leakage.append((state, results[("leak", index, 0)]["ivdd"] * vdd))
+        result.leakage.append((state, results[("leak", index, 0)]["power"]))
 
     for run in plan.caps:
         half, full = measure.pin_capacitance(results[("cap", run.ident, 0)], vdd)
@@ -246,6 +247,17 @@ def summarise(corner, results):
                 "fall_written_fF": round(cap.fall * 1e15, 4),
             }
         cells[result.cell.name] = {"seconds": round(result.seconds, 1), "pins": pins}
+        if result.settled:
+            cells[result.cell.name]["swing"] = {
+                output: {
+                    "highest_low_V": result.cell.highest_low(output, corner.vdd),
+                    "settle_ns": result.cell.settle_ns,
+                    "level_at_settle_V": {round(load * 1e3, 2): round(level, 3) for load, level in levels.items()},
+                    "load_limit_fF": None if result.swing_limit.get(output) is None
+                    else round(result.swing_limit[output] * 1e3, 2),
+                }
+                for output, levels in result.settled.items()
+            }
         if result.bench is not None:
             cells[result.cell.name]["bench"] = _bench_summary(result)
     return {"corner": corner.name, "cells": cells}

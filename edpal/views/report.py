@@ -29,6 +29,60 @@ def _summaries(build):
     return summaries
 
 
+def _swing_section(summaries, build):
+    swings = [(corner, cell, data["swing"]) for corner, cells in summaries for cell, data in cells.items() if "swing" in data]
+    if not swings:
+        return []
+    lines = [
+        "",
+        "## Stated swing",
+        "",
+        "`edpal_gdif1_1` passes B to Y through its pfet when A is low, so a low B gives Y a weak low near the "
+        "pfet's body-affected threshold, which keeps creeping down. The cell states its swing once, in "
+        "`signoff/edpal.toml` (`levels` and `step_ns`), and the Liberty files carry it as an `output_voltage` group. "
+        "The highest low must be reached within the settle time after the input edge ends. The falling B arc "
+        "stops above 20% of the supply, so its table slew is that of the straight ramp through the edge's 80% and "
+        "50% points (twice their interval). The level reached at the settle time rises with the load, and the "
+        "Liberty `max_capacitance` of Y is cut to the largest table load that still reaches the stated level.",
+        "",
+        "| cell | output | corner | stated highest low (V) | settle time (ns) | " + "level at the settle time by load | load limit (fF) |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for corner, cell, swing in swings:
+        for output, data in swing.items():
+            levels = ", ".join(f"{load} fF: {level} V" for load, level in data["level_at_settle_V"].items())
+            limit = data["load_limit_fF"] if data["load_limit_fF"] is not None else "none"
+            lines.append(f"| `{cell}` | {output} | {corner.name} | {data['highest_low_V']} | {data['settle_ns']} | "
+                         f"{levels} | {limit} |")
+    path = Path(build) / "margin" / "margins.yaml"
+    if not path.is_file():
+        raise ReportError(f"{path}: no receiver margins; run make margin")
+    margins = yaml.safe_load(path.read_text()) or {}
+    if "corners" not in margins:
+        raise ReportError(f"{path}: no corners")
+    lines += [
+        "",
+        "## Receiver margin",
+        "",
+        "`edpal_rinv_1` receives the weak low. Its switching point sits above the stated highest low, and its "
+        "keeper pulls the input to VGND once Y has risen, which ends the static current. The margin deck "
+        "(`make margin`) runs the two schematics at all five of the kit's corners. The weak low is taken "
+        f"{margins['settle_ns']} ns after B falls, with the keeper's gate held at VGND so that the keeper cannot "
+        "pull the level down and hide it. The rising level is taken with the keeper held on, B driven by an "
+        "`edpal_inv_1`, as the input must climb past the switching point against it. Each margin must be at least "
+        f"{margins['limit_V']} V, and the measured weak low must reach the stated {margins['stated_highest_low_V']} V.",
+        "",
+        "| corner | weak low (V) | switching point (V) | low margin (V) | rising level (V) | high margin (V) | result |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for name, row in margins["corners"].items():
+        lines.append(f"| {name} | {row['weak_low_V']} | {row['switching_point_V']} | {row['low_margin_V']} | "
+                     f"{row['rising_level_V']} | {row['high_margin_V']} | {row['verdict']} |")
+    lines += ["", "The kit's sf section has the faster nfet and the slower pfet, which lowers the receiver's switching "
+              "point and raises the weak low at once, and fs the reverse."]
+    return lines
+
+
 def _through_section(summaries):
     benches = [(corner, cell, data["bench"]) for corner, cells in summaries for cell, data in cells.items() if "bench" in data]
     if not benches:
@@ -73,9 +127,10 @@ def _through_section(summaries):
         "Static timing adds the driver's arc into the pass pin's capacitance and the pass arc at the driver's output "
         "slew. It leaves out the driver's share of charging the load behind the pass device, so it reads short as the "
         "load grows. The Liberty `max_capacitance` of a pass output is the largest bench load at which that sum stays "
-        "within 10% of the driven path (80 ps at the driver's input), at each corner.",
+        "within 10% of the driven path (80 ps at the driver's input), at each corner. Where no load passes, the "
+        "smallest table load is written. A reduced swing can cut the limit further (see Stated swing).",
         "",
-        "| cell | corner | output | max_capacitance (fF) | worst error at that load | error at the next load |",
+        "| cell | corner | output | bench limit (fF) | worst error at that load | worst error at the next load |",
         "|---|---|---|---|---|---|",
     ]
     for corner, cell, bench in benches:
@@ -83,9 +138,11 @@ def _through_section(summaries):
             loads = sorted({row["load_fF"] for row in bench["paths"]})
             worst = {load: max((row["error_pct"] for row in bench["paths"] if row["load_fF"] == load), key=abs)
                      for load in loads}
-            following = next((load for load in loads if limit is not None and load > limit), None)
+            following = loads[0] if limit is None else next((load for load in loads if load > limit), None)
+            at_limit = f"{worst[limit]}%" if limit is not None else "no load passes"
+            beyond = f"{worst[following]}% at {following} fF" if following is not None else "none beyond"
             lines.append(f"| `{cell}` | {corner.name} | {output} | {limit if limit is not None else 'none'} | "
-                         f"{worst.get(limit, '')}% | {worst[following] if following else ''}% |")
+                         f"{at_limit} | {beyond} |")
     return lines
 
 
@@ -113,8 +170,10 @@ def render(build):
         "",
         "A pin's capacitance is the charge into it up to its 50% point over half the swing, because that is the "
         "charge its driver has delivered when the delay is taken. It is never written below the full-swing charge "
-        "over the swing divided by 1.35, the bound within which signoff compares it. The written value is the "
-        "larger of the two, and `capacitance` is the larger of the rising and falling values.",
+        "over the swing divided by 1.33, which keeps 1.5% inside the factor of 1.35 within which signoff compares "
+        "it. Both charges are taken with the fastest table edge (10 ps) and the lightest load, as signoff takes its "
+        "own. The written value is the larger of the two, and `capacitance` is the larger of the rising and falling "
+        "values.",
         "",
         "| cell | pin | corner | rise, to 50% (fF) | rise, full swing (fF) | rise written (fF) | "
         "fall, to 50% (fF) | fall, full swing (fF) | fall written (fF) |",
@@ -128,6 +187,7 @@ def render(build):
                     f"| `{cell}` | {pin} | {corner.name} | {cap['rise_threshold_fF']} | {cap['rise_full_fF']} | "
                     f"{cap['rise_written_fF']} | {cap['fall_threshold_fF']} | {cap['fall_full_fF']} | {cap['fall_written_fF']} |")
     lines += _through_section(summaries)
+    lines += _swing_section(summaries, build)
     lines += [
         "",
         "## Run time",

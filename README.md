@@ -20,7 +20,7 @@ Other targets are not part of `make` or `make test`:
 | `make views` | copies the built LEF, Liberty and Verilog to the committed `cells/` and `lib/`, and writes `doc/characterisation.md` |
 | `make driver` | measures the stated driver edge again and writes `tech/driver_waveform.yaml` |
 
-The project needs these tools where the chip machine has them: Magic, Netgen, KLayout, ngspice, Python 3.11 and `signoff`, with the sky130A process kit under `$PDK_ROOT`. A missing tool stops the build with its name. `signoff` is the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` means the library is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which CI prints and which holds every part of the plan not built yet. No release is cut while that list holds a row.
+The project needs these tools where the chip machine has them: Magic, Netgen, KLayout, ngspice, Yosys, Icarus Verilog, Python 3.11 and `signoff`, with the sky130A process kit under `$PDK_ROOT`. A missing tool stops the build with its name. `signoff` is the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` means the library is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which CI prints and which holds every part of the plan not built yet. No release is cut while that list holds a row.
 
 ## Cells
 
@@ -28,9 +28,22 @@ The project needs these tools where the chip machine has them: Magic, Netgen, KL
 |---|---|---|---|---|
 | `edpal_inv_1` | Y = !A | 3 | 3.2844 | `sky130_fd_sc_hd__inv_1`, 3.7536 |
 | `edpal_tgmux2_1` | X = S ? A1 : A0, two transmission gates and a select inverter, no output buffer | 9 | 9.8532 | `sky130_fd_sc_hd__mux2_1`, 11.2608 |
+| `edpal_gdif1_1` | Y = !A & B, modified GDI F1 (pfet source on B), weak low | 3 | 3.2844 | `sky130_fd_sc_hd__nor2b_1`, 6.256 |
+| `edpal_rinv_1` | Y = !A, the receiver of a weak low (high switching point, nfet keeper from Y to A) | 5 | 5.474 | `sky130_fd_sc_hd__inv_1`, 3.7536 |
 | `edpal_tapvpwrvgnd_1` | ties the n-well to VPWR and the substrate to VGND | 1 | 1.0948 | `sky130_fd_sc_hd__tapvpwrvgnd_1`, 1.2512 |
 
-The areas are the `area_um2` figures of `signoff run signoff/edpal.toml`. X of `edpal_tgmux2_1` is driven from A0 or A1 through a transmission gate, not from the rails, so its Liberty `max_capacitance` is small (2.5 fF at tt). Beyond that load, static timing of the path from the gate driving A0 or A1 reads more than 10% short, and the tools must buffer X. `doc/characterisation.md` gives the figures. Logic cells have no taps, so you must place `edpal_tapvpwrvgnd_1` in every row within the kit's tap distance. Ports follow the kit's order, with inputs first, then outputs, then VGND VNB VPB VPWR. The LEF abstracts carry only VGND and VPWR of the four supplies, and the signoff configuration states each cell's port order.
+The areas are the `area_um2` figures of `signoff run signoff/edpal.toml`. X of `edpal_tgmux2_1` is driven from A0 or A1 through a transmission gate, not from the rails, so its Liberty `max_capacitance` is small (2 fF at tt). Beyond that load, static timing of the path from the gate driving A0 or A1 reads more than 10% short, and the tools must buffer X. `doc/characterisation.md` gives the figures. Logic cells have no taps, so you must place `edpal_tapvpwrvgnd_1` in every row within the kit's tap distance. Ports follow the kit's order, with inputs first, then outputs, then VGND VNB VPB VPWR. The LEF abstracts carry only VGND and VPWR of the four supplies, and the signoff configuration states each cell's port order.
+
+## GDI cells
+
+`edpal_gdif1_1` pulls Y low through its pfet from B, so Y only falls to about 0.7 V and keeps creeping down. Its stated swing is a highest low of 0.77 V and a lowest high of VDD - 0.05 V, reached within 2 ns, and only `edpal_rinv_1` may read it. Both cells are `dont_use` in the Liberty files, so a mapper never picks them. To place them, you map the OR-NOT gates of your design onto the pair before technology mapping, and then check the netlist:
+
+```
+yosys -p "...; techmap -map lib/edpal_gdi_map.v; ...; write_json out.json"
+.venv/bin/python -m edpal.check.gdi out.json
+```
+
+The check refuses any gdif1_1 whose Y reaches anything but one `edpal_rinv_1` input. The margin deck, `make margin`, prints the receiver's margins at all five corners of the kit.
 
 ## Where each view lies
 
