@@ -142,7 +142,7 @@ def _signoff_entry(name, path=CONFIG):
     return {}
 
 
-def cell(name):
+def cell(name, config_path=CONFIG):
     path = CELLS / name / "cell.yaml"
     if not path.is_file():
         raise ConfigError(f"{path}: no cell description")
@@ -168,5 +168,5 @@ def cell(name):
         restored={pin: pins[pin].get("restored", True) for pin in outputs},
         weak_from={pin: list(pins[pin].get("weak_low_from", [])) for pin in outputs},
         dont_use=bool(data.get("dont_use", False)),
-        **_signoff_entry(name),
+        **_signoff_entry(name, config_path),
     )

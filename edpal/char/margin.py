@@ -4,27 +4,22 @@ import argparse
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
+from edpal.check import cdl
+
+from . import config, deck, run
+
 ROOT = Path(__file__).resolve().parent.parent.parent
 CELLS = ROOT / "cells"
-MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
+MODELS = deck.MODELS
 
 
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-
-
+Corner = config.Corner
 CORNERS = (
     Corner("tt_025C_1v80", "tt", 1.80, 25),
     Corner("ss_100C_1v60", "ss", 1.60, 100),
@@ -57,23 +52,14 @@ class MarginError(Exception):
 
 
 def stated_swing(path=CONFIG):
-    """Settle time (ns) and highest low (V) of the source's Y, as signoff/edpal.toml states them"""
-    import tomllib
-
-    path = Path(path)
-    if not path.is_file():
-        raise MarginError(f"{path}: no signoff configuration")
+    """Settle time (ns) and highest low (V) of the source's Y, as the signoff configuration states them"""
     try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise MarginError(f"{path}: {error}") from None
-    for entry in data.get("cell", []):
-        if entry.get("name") == SOURCE:
-            try:
-                return float(entry["step_ns"]), float(entry["levels"]["Y"][0])
-            except (KeyError, TypeError, ValueError, IndexError):
-                raise MarginError(f"{path}: {SOURCE} states no step_ns and highest low of Y") from None
-    raise MarginError(f"{path}: no [[cell]] entry for {SOURCE}")
+        source = config.cell(SOURCE, path)
+        if source.settle_ns is None or "Y" not in source.levels:
+            raise MarginError(f"{path}: {SOURCE} states no step_ns and highest low of Y")
+        return float(source.settle_ns), config.level_value(source.levels["Y"][0], 0.0)
+    except config.ConfigError as error:
+        raise MarginError(str(error)) from None
 
 
 SETTLE_NS, STATED_LOW = stated_swing()
@@ -152,18 +138,10 @@ def read_cdl(path):
 
 
 def _logical_lines(path):
-    lines = []
-    for number, raw in enumerate(path.read_text().splitlines(), start=1):
-        text = raw.strip()
-        if not text or text.startswith("*"):
-            continue
-        if text.startswith("+"):
-            if not lines:
-                raise MarginError(f"{path}:{number}: continuation line with nothing to continue")
-            lines[-1] = (lines[-1][0], f"{lines[-1][1]} {text[1:].strip()}")
-        else:
-            lines.append((number, text))
-    return lines
+    try:
+        return cdl.logical_lines(path)
+    except cdl.CdlError as error:
+        raise MarginError(str(error)) from None
 
 
 def _device(where, text):
@@ -381,20 +359,10 @@ def check(margins, limit=LIMIT):
 
 def session(text, folder):
     """Run one single-threaded ngspice session in its own folder and return what it printed"""
-    if shutil.which("ngspice") is None:
-        raise MarginError("ngspice is not on PATH")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(text)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                          capture_output=True, text=True)
-    output = done.stdout + done.stderr
-    (folder / "run.log").write_text(output)
-    if done.returncode != 0:
-        raise MarginError(f"ngspice exited {done.returncode}; see {folder / 'run.log'}")
-    return output
+    try:
+        return run.session(text, Path(folder))
+    except run.CharError as error:
+        raise MarginError(str(error)) from None
 
 
 def measure(corner, folder):

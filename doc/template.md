@@ -56,6 +56,10 @@ A transmission gate has an nfet and a pfet in one column with different gate net
 
 The nfet of a transmission gate is 0.37 um wide (`sky130_fd_pr__special_nfet_01v8`) and the pfet 0.475 um.
 
+## Cells that leave the template
+
+`edpal_rinv_1` holds three devices whose gates all need contacts. Its psdm covers only the pfet (to x = 0.94 um), so the keeper's poly licon above the channel keeps 0.11 from it (licon.9). The keeper is a 1 um long `sky130_fd_pr__nfet_01v8` of 0.42 um, on a step of the shared diffusion that starts 0.075 past the input gate's poly and 0.255 before the keeper gate (poly.4 and poly.7). Its output joins the keeper gate on a short met1 strip along track 4, which the LEF carries as an obstruction.
+
 ## Tap cell
 
 `edpal_tapvpwrvgnd_1` is one site wide. Its ptap runs from y = 0.315 to 0.725 and its ntap from 1.655 to 2.065, both 0.19 wide. Each is 0.0779 um2, above the 0.0701 um2 of psd.10b and nsd.10b, and each licon has 0.12 of tap above and below it (licon.7). Between the row-edge strips, the tap's psdm runs from y = 0.19 to 1.455 and its nsdm from 1.455 to 2.19. The psdm overlaps the psdm of a logic cell beside it from 1.075 to 1.455, so the two merge, and the nsdm starts 0.38 above a logic cell's nsdm (nsdm.1).
