@@ -138,6 +138,8 @@ def _signoff_entry(name, path=CONFIG):
             for pin, pair in levels.items():
                 if not isinstance(pair, list) or len(pair) != 2:
                     raise ConfigError(f"{name}: levels of {pin} must be [highest low, lowest high]")
+            if levels and entry.get("step_ns") is None:
+                raise ConfigError(f"{name}: a stated swing needs step_ns, the time within which it is reached")
             return {"levels": levels, "settle_ns": entry.get("step_ns")}
     return {}
 

@@ -104,12 +104,12 @@ def plan(cell, corner, driven=False):
                     result.arcs.append(arc)
                     if arc.through:
                         fields = measure.through_lines(pin, output, 1.0, rising, output_rising, "t", reduced=reduced,
-                                                       settle_ns=cell.settle_ns or 1.0)[1]
+                                                       settle_ns=cell.settle_ns)[1]
                         for point in range(len(loads) * len(DRIVER_SLEWS_NS)):
                             result.expected[("pass", arc.ident, point)] = fields
                     else:
                         fields = measure.arc_lines(pin, output, 1.0, rising, output_rising, "t", "v", reduced=reduced,
-                                                   settle_ns=cell.settle_ns or 1.0)[1]
+                                                   settle_ns=cell.settle_ns)[1]
                         for point in range(len(slews) * len(loads)):
                             result.expected[("arc", arc.ident, point)] = fields
 
@@ -216,7 +216,6 @@ def write(plan_, netlist, pairs, unit_span, driver_netlist=None):
     # pin capacitance
     slew, load = plan_.slews[CAP_POINT[0]], plan_.loads[CAP_POINT[1]]
     tstop = settle_ns(slew, load, cell.drive, waveform_end)
-    plan_.tstops[("cap", None)] = tstop
     lines += [f"alterparam sl={_fmt(slew)}", f"let tstop = {_fmt(tstop * 0.999)}e-9"]
     for run in plan_.caps:
         lines.append(f"* pin capacitance {run.ident}: {run.pin} {'rise' if run.rising else 'fall'}")
@@ -237,7 +236,7 @@ def write(plan_, netlist, pairs, unit_span, driver_netlist=None):
     sweep_stops = [1.2 * settle_ns(u, c + 0.005, cell.drive, waveform_end) for u, c in zip(sweep_slews, sweep_loads)]
 
     # a reduced swing runs at least its settle time past the input edge, where its level is stated
-    settle = cell.settle_ns or 0.0
+    settle = cell.settle_ns or 0.0  # only reduced arcs use it, and config refuses levels without a settle time
     reduced_stops = [max(t, START_NS + s * waveform_end + settle + 0.1) for s, t in zip(slews, tstops)]
     reduced_sweep = [max(t, 1.2 * (START_NS + u * waveform_end) + settle + 0.3) for u, t in zip(sweep_slews, sweep_stops)]
     plan_.tstops.update({"arc": tstops, "pass": sweep_stops, "arc reduced": reduced_stops, "pass reduced": reduced_sweep})
@@ -250,13 +249,13 @@ def write(plan_, netlist, pairs, unit_span, driver_netlist=None):
             stops = plan_.tstops["pass" + suffix]
             values = (sweep_slews, sweep_loads, stops, [_max_step(u * waveform_end, t) for u, t in zip(sweep_slews, stops)])
             meas, fields = measure.through_lines(arc.pin, arc.output, vdd, arc.input_rising, arc.output_rising, "tfi",
-                                                 reduced=arc.reduced, settle_ns=cell.settle_ns or 1.0)
+                                                 reduced=arc.reduced, settle_ns=cell.settle_ns)
         else:
             kind, count = "arc", len(points)
             stops = plan_.tstops["arc" + suffix]
             values = (slews, loads, stops, [_max_step(s * waveform_end, t) for s, t in zip(slews, stops)])
             meas, fields = measure.arc_lines(arc.pin, arc.output, vdd, arc.input_rising, arc.output_rising, "tfi",
-                                             f"Vpin_{arc.pin}", reduced=arc.reduced, settle_ns=cell.settle_ns or 1.0)
+                                             f"Vpin_{arc.pin}", reduced=arc.reduced, settle_ns=cell.settle_ns)
         lines += [
             "compose sl_v values " + " ".join(_fmt(v) for v in values[0]),
             "compose cl_v values " + " ".join(_fmt(v) for v in values[1]),

@@ -12,7 +12,7 @@ from pathlib import Path
 
 from edpal.check import cdl
 
-from . import config, deck, run
+from . import config, deck, parse as results, run
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 CELLS = ROOT / "cells"
@@ -305,13 +305,7 @@ def parse(text, names=NAMES):
             raise MarginError(f"line {number}: unexpected result {name}")
         if name in values:
             raise MarginError(f"line {number}: repeated result {name}")
-        try:
-            value = float(word)
-        except ValueError:
-            raise MarginError(f"line {number}: {name} = {word!r} is not a number") from None
-        if not math.isfinite(value):
-            raise MarginError(f"line {number}: {name} is {word}")
-        values[name] = value
+        values[name] = results.number_value(number, name, word, MarginError)
     missing = [name for name in names if name not in values]
     if missing:
         raise MarginError(f"no result for {', '.join(missing)}")

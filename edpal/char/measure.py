@@ -25,11 +25,13 @@ def edge_lines(node, vdd, rising, prefix, occurrence="last", reduced=False):
 
 def settle_lines(output, settle_ns, edge_end="tedge"):
     """meas line of a reduced swing's level its settle time after the input edge ends"""
+    if settle_ns is None:
+        raise MeasureError("a reduced swing needs a settle time")
     return [f"let tset = {edge_end} + {settle_ns:.6g}e-9", f"meas tran vset find v({output}) at=$&tset"]
 
 
 def arc_lines(pin, output, vdd, input_rising, output_rising, tstop_vector, source, supply="Vvpwr", reduced=False,
-              settle_ns=1.0):
+              settle_ns=None):
     """meas lines of a timing point, and the result fields they fill"""
     lines = [f"meas tran in50 when v({pin})={MIDDLE * vdd:.6g} cross=1"]
     lines += edge_lines(output, vdd, output_rising, "out", reduced=reduced)
@@ -45,7 +47,7 @@ def arc_lines(pin, output, vdd, input_rising, output_rising, tstop_vector, sourc
 
 
 def through_lines(pin, output, vdd, input_rising, output_rising, tstop_vector, supply="Vvpwr", reduced=False,
-                  settle_ns=1.0):
+                  settle_ns=None):
     """meas lines of a pass input driven by the stated driver: its own edge and the output's"""
     lines = edge_lines(pin, vdd, input_rising, "in", occurrence="1")
     lines += edge_lines(output, vdd, output_rising, "out", reduced=reduced)

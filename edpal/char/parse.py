@@ -18,6 +18,17 @@ def result_key(kind, ident, point):
     return (kind, int(ident), int(point))
 
 
+def number_value(number, field, word, error=ParseError):
+    """A finite number printed for a field on a given line, or the error"""
+    try:
+        value = float(word)
+    except ValueError:
+        raise error(f"line {number}: {field} = {word!r} is not a number") from None
+    if not math.isfinite(value):
+        raise error(f"line {number}: {field} is {word}")
+    return value
+
+
 def parse(text, expected):
     """Values of every expected result line, keyed by (kind, id, point)
 
@@ -44,16 +55,7 @@ def parse(text, expected):
         if len(numbers) != len(fields):
             raise ParseError(f"line {number}: {len(numbers)} values for {len(fields)} fields "
                              f"({', '.join(fields)}); a measurement failed: {line!r}")
-        values = {}
-        for field, word in zip(fields, numbers):
-            try:
-                value = float(word)
-            except ValueError:
-                raise ParseError(f"line {number}: {field} = {word!r} is not a number") from None
-            if not math.isfinite(value):
-                raise ParseError(f"line {number}: {field} is {word}")
-            values[field] = value
-        results[key] = values
+        results[key] = {field: number_value(number, field, word) for field, word in zip(fields, numbers)}
     missing = [key for key in expected if key not in results]
     if missing:
         shown = ", ".join(str(key) for key in missing[:5])
