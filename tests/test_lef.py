@@ -20,8 +20,8 @@ def um(value):
     return value / 1000
 
 
-def write_layout(path, li1=(), labels=(), name=CELL):
-    """Two-site cell with both rails plus the given li1 boxes and (text, layer, x, y) labels"""
+def write_layout(path, li1=(), labels=(), name=CELL, met1=(), mcon=()):
+    """Two-site cell with both rails plus the given boxes and (text, layer, x, y) labels"""
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     cell = library.new_cell(name)
     boxes = [
@@ -30,6 +30,8 @@ def write_layout(path, li1=(), labels=(), name=CELL):
         ("met1", (0, HEIGHT - 240, WIDTH, HEIGHT + 240)),
     ]
     boxes += [("li1", box) for box in li1]
+    boxes += [("met1", box) for box in met1]
+    boxes += [("mcon", box) for box in mcon]
     for layer, (x0, y0, x1, y1) in boxes:
         number, datatype = gds_layer(layer)
         cell.add(gdstk.rectangle((um(x0), um(y0)), (um(x1), um(y1)), layer=number, datatype=datatype))
@@ -74,9 +76,9 @@ def inv_gds(tmp_path_factory):
 def test_inv_abstract(inv_gds, tmp_path):
     out = lef.write_lef(inv_gds, "edpal_inv_1", ROOT / "cells/edpal_inv_1/cell.yaml", tmp_path / "inv.lef")
     layers = lef_pins(out.read_text())
-    assert set(layers) == {"A", "Y", "VGND", "VPWR", "OBS"}
+    assert set(layers) == {"A", "Y", "VGND", "VPWR"}
     assert layers["A"] == layers["Y"] == {"li1"}
-    assert layers["VGND"] == layers["VPWR"] == {"met1"}
+    assert layers["VGND"] == layers["VPWR"] == {"li1", "met1"}
 
 
 def test_good_case_layout(tmp_path):
@@ -150,3 +152,63 @@ def test_components_any_order():
     for order in itertools.permutations(chain + [alone]):
         groups = lef.components(list(order))
         assert {frozenset(group) for group in groups} == expected
+
+
+# metal of a pin's own net
+
+PIN_LI1 = (145, 425, 315, 1275)
+STRAP = (115, 1075, 835, 1305)
+FAR_LI1 = (605, 425, 775, 1275)
+
+
+def _strap_case(tmp_path, mcon):
+    gds = write_layout(tmp_path / "case.gds", li1=[PIN_LI1], met1=[STRAP], mcon=mcon, labels=[("A", "li1", 230, 850)])
+    out = lef.write_lef(gds, CELL, write_yaml(tmp_path / "cell.yaml"), tmp_path / "case.lef")
+    return lef_pins(out.read_text())
+
+
+def test_met1_of_a_pin_net_is_pin_geometry(tmp_path):
+    layers = _strap_case(tmp_path, mcon=[(145, 1105, 315, 1275)])
+    assert layers["A"] == {"li1", "met1"}
+    assert "OBS" not in layers
+
+
+def test_met1_reached_through_a_second_mcon(tmp_path):
+    # the strap joins a second li1 piece, which is then the pin's too
+    gds = write_layout(tmp_path / "case.gds", li1=[PIN_LI1, FAR_LI1], met1=[STRAP],
+                       mcon=[(145, 1105, 315, 1275), (605, 1105, 775, 1275)][::-1], labels=[("A", "li1", 230, 850)])
+    out = lef.write_lef(gds, CELL, write_yaml(tmp_path / "cell.yaml"), tmp_path / "case.lef")
+    text = out.read_text()
+    assert lef_pins(text) == {"A": {"li1", "met1"}, "VGND": {"met1"}, "VPWR": {"met1"}}
+    assert "RECT 0.605 0.425 0.775 1.275" in text.split("END A")[0]
+
+
+@pytest.mark.parametrize("mcon", [[], [(145, 1275, 315, 1445)], [(145, 1276, 315, 1446)]],
+                         ids=["no cut", "cut touching the li1 edge", "cut 1 nm clear"])
+def test_met1_without_a_cut_into_the_pin_stays_an_obstruction(tmp_path, mcon):
+    layers = _strap_case(tmp_path, mcon=mcon)
+    assert layers["A"] == {"li1"}
+    assert layers["OBS"] == {"met1"}
+
+
+def test_cut_overlapping_by_1_nm_joins(tmp_path):
+    layers = _strap_case(tmp_path, mcon=[(145, 1274, 315, 1444)])
+    assert layers["A"] == {"li1", "met1"}
+
+
+def test_met1_joining_two_pins_is_refused(tmp_path):
+    gds = write_layout(tmp_path / "case.gds", li1=[PIN_LI1, FAR_LI1], met1=[STRAP],
+                       mcon=[(145, 1105, 315, 1275), (605, 1105, 775, 1275)],
+                       labels=[("A", "li1", 230, 850), ("Y", "li1", 690, 850)])
+    yaml_path = write_yaml(tmp_path / "cell.yaml", "pins:\n  A: {direction: input}\n  Y: {direction: output}\n")
+    with pytest.raises(lef.LefError, match="several labels: A, Y"):
+        lef.write_lef(gds, CELL, yaml_path, tmp_path / "case.lef")
+
+
+def test_rinv_output_met1_is_under_pin_y(tmp_path):
+    gds = tmp_path / "edpal_rinv_1.gds"
+    load_cell("edpal_rinv_1").write_gds(gds)
+    out = lef.write_lef(gds, "edpal_rinv_1", ROOT / "cells/edpal_rinv_1/cell.yaml", tmp_path / "rinv.lef")
+    layers = lef_pins(out.read_text())
+    assert layers["Y"] == {"li1", "met1"}
+    assert "met1" not in layers.get("OBS", set())

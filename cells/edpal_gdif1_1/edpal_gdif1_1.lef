@@ -42,6 +42,9 @@ MACRO edpal_gdif1_1
     USE GROUND ;
     SHAPE ABUTMENT ;
     PORT
+      LAYER li1 ;
+        RECT 0.000 -0.085 1.380 0.085 ;
+        RECT 0.605 -0.085 0.775 0.610 ;
       LAYER met1 ;
         RECT 0.000 -0.240 1.380 0.240 ;
     END
@@ -51,16 +54,12 @@ MACRO edpal_gdif1_1
     USE POWER ;
     SHAPE ABUTMENT ;
     PORT
+      LAYER li1 ;
+        RECT 0.000 2.295 1.380 2.465 ;
       LAYER met1 ;
         RECT 0.000 2.140 1.380 2.620 ;
     END
   END VPWR
-  OBS
-    LAYER li1 ;
-      RECT 0.000 -0.085 1.380 0.085 ;
-      RECT 0.000 2.295 1.380 2.465 ;
-      RECT 0.605 -0.085 0.775 0.610 ;
-  END
 END edpal_gdif1_1
 
 END LIBRARY

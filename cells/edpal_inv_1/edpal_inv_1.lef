@@ -34,6 +34,9 @@ MACRO edpal_inv_1
     USE GROUND ;
     SHAPE ABUTMENT ;
     PORT
+      LAYER li1 ;
+        RECT 0.000 -0.085 1.380 0.085 ;
+        RECT 0.605 -0.085 0.775 0.610 ;
       LAYER met1 ;
         RECT 0.000 -0.240 1.380 0.240 ;
     END
@@ -43,17 +46,13 @@ MACRO edpal_inv_1
     USE POWER ;
     SHAPE ABUTMENT ;
     PORT
+      LAYER li1 ;
+        RECT 0.000 2.295 1.380 2.465 ;
+        RECT 0.605 1.185 0.775 2.465 ;
       LAYER met1 ;
         RECT 0.000 2.140 1.380 2.620 ;
     END
   END VPWR
-  OBS
-    LAYER li1 ;
-      RECT 0.000 -0.085 1.380 0.085 ;
-      RECT 0.000 2.295 1.380 2.465 ;
-      RECT 0.605 -0.085 0.775 0.610 ;
-      RECT 0.605 1.185 0.775 2.465 ;
-  END
 END edpal_inv_1
 
 END LIBRARY

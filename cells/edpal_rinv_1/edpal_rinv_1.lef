@@ -26,7 +26,12 @@ MACRO edpal_rinv_1
     PORT
       LAYER li1 ;
         RECT 0.145 1.185 0.345 2.125 ;
+        RECT 0.175 0.255 0.345 0.585 ;
         RECT 0.175 1.185 0.345 2.125 ;
+        RECT 1.200 1.360 1.370 1.690 ;
+      LAYER met1 ;
+        RECT 0.115 0.380 0.405 1.675 ;
+        RECT 0.115 1.385 1.430 1.675 ;
     END
   END Y
   PIN VGND
@@ -34,6 +39,9 @@ MACRO edpal_rinv_1
     USE GROUND ;
     SHAPE ABUTMENT ;
     PORT
+      LAYER li1 ;
+        RECT 0.000 -0.085 2.300 0.085 ;
+        RECT 0.605 -0.085 0.775 0.585 ;
       LAYER met1 ;
         RECT 0.000 -0.240 2.300 0.240 ;
     END
@@ -43,22 +51,13 @@ MACRO edpal_rinv_1
     USE POWER ;
     SHAPE ABUTMENT ;
     PORT
+      LAYER li1 ;
+        RECT 0.000 2.295 2.300 2.465 ;
+        RECT 0.605 1.185 0.775 2.465 ;
       LAYER met1 ;
         RECT 0.000 2.140 2.300 2.620 ;
     END
   END VPWR
-  OBS
-    LAYER li1 ;
-      RECT 0.000 -0.085 2.300 0.085 ;
-      RECT 0.000 2.295 2.300 2.465 ;
-      RECT 0.175 0.255 0.345 0.585 ;
-      RECT 0.605 -0.085 0.775 0.585 ;
-      RECT 0.605 1.185 0.775 2.465 ;
-      RECT 1.200 1.360 1.370 1.690 ;
-    LAYER met1 ;
-      RECT 0.115 0.380 0.405 1.675 ;
-      RECT 0.115 1.385 1.430 1.675 ;
-  END
 END edpal_rinv_1
 
 END LIBRARY

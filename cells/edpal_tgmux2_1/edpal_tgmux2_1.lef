@@ -50,6 +50,9 @@ MACRO edpal_tgmux2_1
     USE GROUND ;
     SHAPE ABUTMENT ;
     PORT
+      LAYER li1 ;
+        RECT 0.000 -0.085 4.140 0.085 ;
+        RECT 0.605 -0.085 0.775 0.585 ;
       LAYER met1 ;
         RECT 0.000 -0.240 4.140 0.240 ;
     END
@@ -59,16 +62,15 @@ MACRO edpal_tgmux2_1
     USE POWER ;
     SHAPE ABUTMENT ;
     PORT
+      LAYER li1 ;
+        RECT 0.000 2.295 4.140 2.465 ;
+        RECT 0.605 1.270 0.775 2.465 ;
       LAYER met1 ;
         RECT 0.000 2.140 4.140 2.620 ;
     END
   END VPWR
   OBS
     LAYER li1 ;
-      RECT 0.000 -0.085 4.140 0.085 ;
-      RECT 0.000 2.295 4.140 2.465 ;
-      RECT 0.605 -0.085 0.775 0.585 ;
-      RECT 0.605 1.270 0.775 2.465 ;
       RECT 1.035 0.275 1.205 0.605 ;
       RECT 1.035 0.275 1.235 2.080 ;
       RECT 1.035 0.715 1.410 1.045 ;

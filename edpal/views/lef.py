@@ -10,6 +10,7 @@ import yaml
 from edpal.tech import HEIGHT, ROW, gds_layer
 
 ROUTING_LAYERS = ("li1", "met1")
+CUTS = {"mcon": ("li1", "met1")}
 RAILS = {"VGND": "GROUND", "VPWR": "POWER"}
 DIRECTIONS = {"input": "INPUT", "output": "OUTPUT", "inout": "INOUT"}
 
@@ -36,10 +37,10 @@ def read_layout(gds_path, cell_name):
         raise LefError(f"{path}: no cell {cell_name}")
     cell = cells[cell_name].flatten()
     scale = library.unit / 1e-6
-    rects = {layer: [] for layer in ROUTING_LAYERS}
+    rects = {layer: [] for layer in ROUTING_LAYERS + tuple(CUTS)}
     labels = {layer: [] for layer in ROUTING_LAYERS}
     boundary = None
-    drawing = {gds_layer(layer): layer for layer in ROUTING_LAYERS}
+    drawing = {gds_layer(layer): layer for layer in ROUTING_LAYERS + tuple(CUTS)}
     text = {gds_layer(layer, "label"): layer for layer in ROUTING_LAYERS}
     for polygon in cell.polygons:
         key = (polygon.layer, polygon.datatype)
@@ -91,21 +92,54 @@ def _inside(box, x, y):
     return box[0] <= x <= box[2] and box[1] <= y <= box[3]
 
 
+def _overlap(a, b):
+    return a[0] < b[2] and b[0] < a[2] and a[1] < b[3] and b[1] < a[3]
+
+
+def nets(rects):
+    """Shapes of each layer grouped into nets, joined across layers by their cuts"""
+    shapes = [(layer, group) for layer in ROUTING_LAYERS for group in components(rects.get(layer, []))]
+    parent = list(range(len(shapes)))
+
+    def find(index):
+        while parent[index] != index:
+            parent[index] = parent[parent[index]]
+            index = parent[index]
+        return index
+
+    for cut, (lower, upper) in CUTS.items():
+        for box in rects.get(cut, []):
+            below = [i for i, (layer, group) in enumerate(shapes) if layer == lower and any(_overlap(box, r) for r in group)]
+            above = [i for i, (layer, group) in enumerate(shapes) if layer == upper and any(_overlap(box, r) for r in group)]
+            joined = below + above
+            for index in joined[1:]:
+                parent[find(index)] = find(joined[0])
+    grouped = {}
+    for index, (layer, group) in enumerate(shapes):
+        grouped.setdefault(find(index), {}).setdefault(layer, []).extend(group)
+    return list(grouped.values())
+
+
 def assign(rects, labels):
-    """Split each layer into labelled pin shapes and obstructions"""
-    pins, obstructions = {}, {}
+    """Split the routing layers into pin shapes, by net, and obstructions
+
+    A label names the whole net it lies on, so metal joined to a pin through a
+    cut is written under that pin and never as an obstruction.
+    """
     for layer in ROUTING_LAYERS:
-        for group in components(rects[layer]):
-            names = {name for name, x, y in labels[layer] if any(_inside(box, x, y) for box in group)}
-            if len(names) > 1:
-                raise LefError(f"{layer} shape carries several labels: {', '.join(sorted(names))}")
-            if names:
-                pins.setdefault(names.pop(), {}).setdefault(layer, []).extend(group)
-            else:
-                obstructions.setdefault(layer, []).extend(group)
         for name, x, y in labels[layer]:
             if not any(_inside(box, x, y) for box in rects[layer]):
                 raise LefError(f"label {name} lies on no {layer} shape")
+    pins, obstructions = {}, {}
+    for net in nets(rects):
+        names = {name for layer, group in net.items() for name, x, y in labels[layer]
+                 if any(_inside(box, x, y) for box in group)}
+        if len(names) > 1:
+            layers = "/".join(sorted(net))
+            raise LefError(f"{layers} shape carries several labels: {', '.join(sorted(names))}")
+        target = pins.setdefault(names.pop(), {}) if names else obstructions
+        for layer, group in net.items():
+            target.setdefault(layer, []).extend(group)
     return pins, obstructions
 
 
