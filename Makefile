@@ -8,7 +8,7 @@ STAGE := scripts/stage
 
 export OMP_NUM_THREADS := 1
 
-.PHONY: all setup tools gds lef extract driver lib verilog margin views test pytest pytest-build signoff clean
+.PHONY: all setup tools gds lef extract driver lib verilog margin views test pytest pytest-build signoff route-sample clean
 
 all: gds lef extract lib verilog
 
@@ -20,7 +20,7 @@ $(VENV)/installed: pyproject.toml
 	touch $@
 
 tools:
-	@for tool in magic netgen klayout ngspice yosys iverilog signoff; do \
+	@for tool in magic netgen klayout ngspice yosys iverilog openroad sta signoff; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
 	done
 
@@ -62,6 +62,9 @@ test: pytest
 	$(MAKE) --no-print-directory all
 	$(STAGE) pytest-build $(PY) -m pytest -q -m build
 	$(STAGE) signoff signoff run $(CONFIG)
+
+route-sample: setup
+	$(STAGE) route-sample $(PY) scripts/route_sample.py $(if $(ROUTE_LEF),--lef '$(ROUTE_LEF)')
 
 clean:
 	rm -rf build

@@ -187,33 +187,6 @@ library (edpal__ss_100C_1v60) {
             "0.17733, 0.2123, 0.27724, 0.39089, 0.60241, 1.01985, 2.05865");
         }
       }
-      internal_power () {
-        related_pin : A;
-        rise_power (energy_7x7) {
-          index_1 ("0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5");
-          index_2 ("0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15");
-          values ( \
-            "-0.0006576564, -0.0006572858, -0.0006592814, -0.000660057, -0.0006605628, -0.0006618281, -0.0006637583", \
-            "-0.0006587296, -0.0006579612, -0.0006574308, -0.0006572432, -0.000659194, -0.0006591874, -0.0006602104", \
-            "-0.0006522482, -0.000653409, -0.0006537386, -0.0006536018, -0.0006542118, -0.0006556629, -0.0006554027", \
-            "-0.0006525, -0.0006530423, -0.0006508639, -0.0006514049, -0.0006522932, -0.0006534573, -0.0006549954", \
-            "-0.0006509011, -0.0006540253, -0.000653653, -0.0006520734, -0.0006533281, -0.0006535507, -0.0006560911", \
-            "-0.0006539808, -0.0006553606, -0.0006555873, -0.0006555571, -0.0006551596, -0.0006560929, -0.0006577628", \
-            "-0.0006559437, -0.0006538257, -0.0006574629, -0.0006578397, -0.0006579912, -0.0006587996, -0.000660405");
-        }
-        fall_power (energy_7x7) {
-          index_1 ("0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5");
-          index_2 ("0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15");
-          values ( \
-            "0.0006586857, 0.0006575992, 0.0006585519, 0.0006575714, 0.0006561502, 0.0006467388, 0.0006209404", \
-            "0.0006593497, 0.0006582956, 0.0006558754, 0.0006544495, 0.0006530193, 0.0006427137, 0.0006161537", \
-            "0.0006489311, 0.0006565344, 0.0006557458, 0.0006508041, 0.0006470415, 0.0006383874, 0.0006110003", \
-            "0.0006487011, 0.0006511724, 0.0006545424, 0.0006526849, 0.0006456034, 0.0006357832, 0.0006095285", \
-            "0.0006530531, 0.0006538795, 0.0006502972, 0.0006478295, 0.0006446482, 0.0006342433, 0.0006085031", \
-            "0.0006515451, 0.0006442053, 0.0006486537, 0.0006455658, 0.0006420145, 0.000631298, 0.000604199", \
-            "0.0006411312, 0.000645051, 0.0006390161, 0.0006420569, 0.0006367101, 0.0006260536, 0.0005995489");
-        }
-      }
       timing () {
         related_pin : B;
         timing_sense : positive_unate;
@@ -265,6 +238,33 @@ library (edpal__ss_100C_1v60) {
             "0.544022, 0.635952, 0.855506, 1.35683, 2.640144, 5.786688, 14.10369", \
             "0.915458, 1.0099, 1.248302, 1.779212, 3.02862, 6.036084, 14.19234", \
             "1.56296, 1.654864, 1.8943, 2.472964, 3.769412, 6.696494, 14.54232");
+        }
+      }
+      internal_power () {
+        related_pin : A;
+        rise_power (energy_7x7) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15");
+          values ( \
+            "-0.0006576564, -0.0006572858, -0.0006592814, -0.000660057, -0.0006605628, -0.0006618281, -0.0006637583", \
+            "-0.0006587296, -0.0006579612, -0.0006574308, -0.0006572432, -0.000659194, -0.0006591874, -0.0006602104", \
+            "-0.0006522482, -0.000653409, -0.0006537386, -0.0006536018, -0.0006542118, -0.0006556629, -0.0006554027", \
+            "-0.0006525, -0.0006530423, -0.0006508639, -0.0006514049, -0.0006522932, -0.0006534573, -0.0006549954", \
+            "-0.0006509011, -0.0006540253, -0.000653653, -0.0006520734, -0.0006533281, -0.0006535507, -0.0006560911", \
+            "-0.0006539808, -0.0006553606, -0.0006555873, -0.0006555571, -0.0006551596, -0.0006560929, -0.0006577628", \
+            "-0.0006559437, -0.0006538257, -0.0006574629, -0.0006578397, -0.0006579912, -0.0006587996, -0.000660405");
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15");
+          values ( \
+            "0.0006586857, 0.0006575992, 0.0006585519, 0.0006575714, 0.0006561502, 0.0006467388, 0.0006209404", \
+            "0.0006593497, 0.0006582956, 0.0006558754, 0.0006544495, 0.0006530193, 0.0006427137, 0.0006161537", \
+            "0.0006489311, 0.0006565344, 0.0006557458, 0.0006508041, 0.0006470415, 0.0006383874, 0.0006110003", \
+            "0.0006487011, 0.0006511724, 0.0006545424, 0.0006526849, 0.0006456034, 0.0006357832, 0.0006095285", \
+            "0.0006530531, 0.0006538795, 0.0006502972, 0.0006478295, 0.0006446482, 0.0006342433, 0.0006085031", \
+            "0.0006515451, 0.0006442053, 0.0006486537, 0.0006455658, 0.0006420145, 0.000631298, 0.000604199", \
+            "0.0006411312, 0.000645051, 0.0006390161, 0.0006420569, 0.0006367101, 0.0006260536, 0.0005995489");
         }
       }
       internal_power () {
@@ -712,33 +712,6 @@ library (edpal__ss_100C_1v60) {
             "1.483828, 1.47736, 1.464317, 1.469639, 1.554505, 1.76628, 2.55883");
         }
       }
-      internal_power () {
-        related_pin : A0;
-        rise_power (energy_7x7) {
-          index_1 ("0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5");
-          index_2 ("0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15");
-          values ( \
-            "-0.003485963, -0.003485513, -0.003484076, -0.003482561, -0.003478654, -0.003476013, -0.003469407", \
-            "-0.003484468, -0.003484234, -0.003484357, -0.003484322, -0.003481895, -0.00348107, -0.003480056", \
-            "-0.003487175, -0.003486229, -0.003484752, -0.003483789, -0.003484257, -0.003483257, -0.003484978", \
-            "-0.003488597, -0.003488507, -0.003487558, -0.003486339, -0.003485575, -0.003486575, -0.00348848", \
-            "-0.003489111, -0.003489029, -0.003488793, -0.003488382, -0.00348805, -0.003488817, -0.003491203", \
-            "-0.003489548, -0.00348965, -0.003489621, -0.003489986, -0.003489887, -0.003490486, -0.003493008", \
-            "-0.003490312, -0.003490766, -0.003490913, -0.003490919, -0.003491395, -0.003492138, -0.003494708");
-        }
-        fall_power (energy_7x7) {
-          index_1 ("0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5");
-          index_2 ("0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15");
-          values ( \
-            "0.003486173, 0.00348615, 0.003484723, 0.003483357, 0.003479639, 0.003474195, 0.003459862", \
-            "0.003484771, 0.003484797, 0.003484922, 0.003485372, 0.003482894, 0.003479546, 0.003472765", \
-            "0.003487161, 0.003486667, 0.003485639, 0.003484721, 0.003484579, 0.003481743, 0.003478035", \
-            "0.003488418, 0.003489076, 0.003488248, 0.003486731, 0.003485429, 0.003484721, 0.003481228", \
-            "0.003488768, 0.003488641, 0.00348879, 0.003488232, 0.003487146, 0.003485798, 0.003483394", \
-            "0.00348813, 0.003487924, 0.003488192, 0.003488307, 0.003487421, 0.003485625, 0.003482884", \
-            "0.003489181, 0.003488302, 0.003487235, 0.003487197, 0.003486751, 0.003485172, 0.003482159");
-        }
-      }
       timing () {
         related_pin : A1;
         timing_sense : positive_unate;
@@ -792,6 +765,141 @@ library (edpal__ss_100C_1v60) {
             "1.483774, 1.477282, 1.463956, 1.467348, 1.550751, 1.76164, 2.55631");
         }
       }
+      timing () {
+        related_pin : S;
+        when : "!A0&A1";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15");
+          values ( \
+            "0.080841, 0.090954, 0.116399, 0.181877, 0.356147, 0.772055, 1.847682", \
+            "0.094915, 0.105163, 0.130817, 0.196449, 0.370576, 0.786184, 1.861256", \
+            "0.124026, 0.135237, 0.162734, 0.230892, 0.405238, 0.819871, 1.894136", \
+            "0.176549, 0.189567, 0.220278, 0.294045, 0.478842, 0.89805, 1.96961", \
+            "0.24015, 0.255003, 0.288954, 0.3696, 0.569506, 1.01155, 2.09134", \
+            "0.33353, 0.35124, 0.38949, 0.47635, 0.69518, 1.18158, 2.31828", \
+            "0.45338, 0.47505, 0.51829, 0.61, 0.83848, 1.36895, 2.61343");
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15");
+          values ( \
+            "0.0727231, 0.0921008, 0.1429574, 0.276235, 0.625385, 1.445736, 3.555562", \
+            "0.072114, 0.091249, 0.142257, 0.276064, 0.625371, 1.445743, 3.555557", \
+            "0.072705, 0.092117, 0.144432, 0.279538, 0.626706, 1.445734, 3.555542", \
+            "0.074253, 0.09423, 0.147876, 0.285667, 0.638663, 1.453716, 3.555528", \
+            "0.0772, 0.097345, 0.15115, 0.29177, 0.651634, 1.477304, 3.56811", \
+            "0.086122, 0.105686, 0.157424, 0.29637, 0.66355, 1.50948, 3.62156", \
+            "0.10279, 0.11992, 0.169, 0.3025, 0.66822, 1.53604, 3.69351");
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15");
+          values ( \
+            "0.107067, 0.116711, 0.138346, 0.18642, 0.306239, 0.593802, 1.341202", \
+            "0.119084, 0.128843, 0.150639, 0.198804, 0.318642, 0.606221, 1.353936", \
+            "0.147066, 0.157324, 0.179952, 0.228969, 0.34886, 0.636154, 1.383686", \
+            "0.198128, 0.209378, 0.233637, 0.285191, 0.408882, 0.698995, 1.44603", \
+            "0.257316, 0.270178, 0.297235, 0.352881, 0.482488, 0.78144, 1.53623", \
+            "0.33502, 0.35034, 0.38157, 0.44274, 0.58081, 0.89676, 1.67798", \
+            "0.41623, 0.43489, 0.47113, 0.53873, 0.68402, 1.01439, 1.84107");
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15");
+          values ( \
+            "0.0749042, 0.0840758, 0.106429, 0.169587, 0.350627, 0.796808, 1.953457", \
+            "0.072769, 0.082161, 0.105298, 0.169173, 0.350551, 0.796799, 1.953447", \
+            "0.070994, 0.080775, 0.105403, 0.170156, 0.350899, 0.796819, 1.95342", \
+            "0.069762, 0.080401, 0.106839, 0.173695, 0.35616, 0.800495, 1.953479", \
+            "0.072134, 0.083584, 0.111304, 0.179178, 0.362863, 0.810332, 1.96084", \
+            "0.079228, 0.092091, 0.120045, 0.18745, 0.37193, 0.82515, 1.98422", \
+            "0.09332, 0.1069, 0.13429, 0.20104, 0.38061, 0.83856, 2.01832");
+        }
+      }
+      timing () {
+        related_pin : S;
+        when : "A0&!A1";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15");
+          values ( \
+            "0.0502227, 0.0671649, 0.109163, 0.201047, 0.384247, 0.800712, 1.873002", \
+            "0.061408, 0.079334, 0.121644, 0.213412, 0.396446, 0.812939, 1.885476", \
+            "0.082898, 0.103501, 0.150735, 0.244592, 0.426434, 0.842367, 1.914686", \
+            "0.118471, 0.146085, 0.203938, 0.307877, 0.496215, 0.90789, 1.97717", \
+            "0.156491, 0.194464, 0.269754, 0.390254, 0.589272, 1.0153, 2.07363", \
+            "0.201579, 0.255954, 0.36157, 0.51227, 0.73848, 1.18852, 2.26859", \
+            "0.24335, 0.31831, 0.46511, 0.66045, 0.92934, 1.43584, 2.56738");
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15");
+          values ( \
+            "0.0494975, 0.0745106, 0.1380823, 0.281873, 0.624068, 1.440671, 3.546885", \
+            "0.052754, 0.0767767, 0.13882, 0.281657, 0.624023, 1.440658, 3.546851", \
+            "0.062724, 0.086938, 0.148565, 0.285804, 0.624676, 1.440674, 3.546852", \
+            "0.087594, 0.112803, 0.174842, 0.310217, 0.64115, 1.446625, 3.546849", \
+            "0.123719, 0.152834, 0.21984, 0.352016, 0.689185, 1.480722, 3.55729", \
+            "0.181489, 0.220694, 0.300166, 0.438023, 0.78659, 1.59199, 3.62525", \
+            "0.25974, 0.31386, 0.41965, 0.57199, 0.962, 1.79968, 3.82847");
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15");
+          values ( \
+            "0.036699, 0.0470118, 0.072254, 0.127066, 0.25386, 0.546449, 1.298102", \
+            "0.0483502, 0.059894, 0.086293, 0.141006, 0.267718, 0.560214, 1.311536", \
+            "0.070638, 0.084585, 0.115239, 0.174541, 0.301283, 0.593031, 1.343886", \
+            "0.108397, 0.128252, 0.169031, 0.237319, 0.375702, 0.669993, 1.41794", \
+            "0.154086, 0.182239, 0.235891, 0.320181, 0.473946, 0.78896, 1.5382", \
+            "0.221795, 0.262313, 0.33845, 0.44613, 0.63365, 0.98237, 1.77783", \
+            "0.30964, 0.36736, 0.47382, 0.61419, 0.84427, 1.25871, 2.11656");
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15");
+          values ( \
+            "0.0274189, 0.0412229, 0.0759723, 0.1529242, 0.344227, 0.79441, 1.952295", \
+            "0.0310934, 0.0447046, 0.0779013, 0.15306, 0.344219, 0.794412, 1.952317", \
+            "0.040017, 0.054034, 0.088285, 0.161048, 0.346889, 0.794413, 1.952294", \
+            "0.060215, 0.076548, 0.112219, 0.185912, 0.371572, 0.805516, 1.952311", \
+            "0.089129, 0.10798, 0.149925, 0.22557, 0.417865, 0.850564, 1.96979", \
+            "0.136411, 0.16252, 0.213312, 0.298744, 0.50775, 0.95683, 2.054", \
+            "0.20468, 0.24022, 0.30777, 0.40563, 0.65568, 1.13899, 2.26198");
+        }
+      }
+      internal_power () {
+        related_pin : A0;
+        rise_power (energy_7x7) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15");
+          values ( \
+            "-0.003485963, -0.003485513, -0.003484076, -0.003482561, -0.003478654, -0.003476013, -0.003469407", \
+            "-0.003484468, -0.003484234, -0.003484357, -0.003484322, -0.003481895, -0.00348107, -0.003480056", \
+            "-0.003487175, -0.003486229, -0.003484752, -0.003483789, -0.003484257, -0.003483257, -0.003484978", \
+            "-0.003488597, -0.003488507, -0.003487558, -0.003486339, -0.003485575, -0.003486575, -0.00348848", \
+            "-0.003489111, -0.003489029, -0.003488793, -0.003488382, -0.00348805, -0.003488817, -0.003491203", \
+            "-0.003489548, -0.00348965, -0.003489621, -0.003489986, -0.003489887, -0.003490486, -0.003493008", \
+            "-0.003490312, -0.003490766, -0.003490913, -0.003490919, -0.003491395, -0.003492138, -0.003494708");
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15");
+          values ( \
+            "0.003486173, 0.00348615, 0.003484723, 0.003483357, 0.003479639, 0.003474195, 0.003459862", \
+            "0.003484771, 0.003484797, 0.003484922, 0.003485372, 0.003482894, 0.003479546, 0.003472765", \
+            "0.003487161, 0.003486667, 0.003485639, 0.003484721, 0.003484579, 0.003481743, 0.003478035", \
+            "0.003488418, 0.003489076, 0.003488248, 0.003486731, 0.003485429, 0.003484721, 0.003481228", \
+            "0.003488768, 0.003488641, 0.00348879, 0.003488232, 0.003487146, 0.003485798, 0.003483394", \
+            "0.00348813, 0.003487924, 0.003488192, 0.003488307, 0.003487421, 0.003485625, 0.003482884", \
+            "0.003489181, 0.003488302, 0.003487235, 0.003487197, 0.003486751, 0.003485172, 0.003482159");
+        }
+      }
       internal_power () {
         related_pin : A1;
         rise_power (energy_7x7) {
@@ -817,59 +925,6 @@ library (edpal__ss_100C_1v60) {
             "0.002318532, 0.00231883, 0.002318649, 0.002318746, 0.002318627, 0.002318178, 0.002315816", \
             "0.002318345, 0.002317844, 0.002318167, 0.002318247, 0.002318056, 0.002317248, 0.002315118", \
             "0.002318717, 0.002318216, 0.002317091, 0.002317131, 0.002316588, 0.002315708, 0.002313354");
-        }
-      }
-      timing () {
-        related_pin : S;
-        timing_sense : non_unate;
-        timing_type : combinational;
-        cell_rise (delay_7x7) {
-          index_1 ("0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5");
-          index_2 ("0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15");
-          values ( \
-            "0.080841, 0.090954, 0.116399, 0.201047, 0.384247, 0.800712, 1.873002", \
-            "0.094915, 0.105163, 0.130817, 0.213412, 0.396446, 0.812939, 1.885476", \
-            "0.124026, 0.135237, 0.162734, 0.244592, 0.426434, 0.842367, 1.914686", \
-            "0.176549, 0.189567, 0.220278, 0.307877, 0.496215, 0.90789, 1.97717", \
-            "0.24015, 0.255003, 0.288954, 0.390254, 0.589272, 1.0153, 2.09134", \
-            "0.33353, 0.35124, 0.38949, 0.51227, 0.73848, 1.18852, 2.31828", \
-            "0.45338, 0.47505, 0.51829, 0.66045, 0.92934, 1.43584, 2.61343");
-        }
-        rise_transition (delay_7x7) {
-          index_1 ("0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5");
-          index_2 ("0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15");
-          values ( \
-            "0.0727231, 0.0921008, 0.1429574, 0.281873, 0.625385, 1.445736, 3.555562", \
-            "0.072114, 0.091249, 0.142257, 0.281657, 0.625371, 1.445743, 3.555557", \
-            "0.072705, 0.092117, 0.148565, 0.285804, 0.626706, 1.445734, 3.555542", \
-            "0.087594, 0.112803, 0.174842, 0.310217, 0.64115, 1.453716, 3.555528", \
-            "0.123719, 0.152834, 0.21984, 0.352016, 0.689185, 1.480722, 3.56811", \
-            "0.181489, 0.220694, 0.300166, 0.438023, 0.78659, 1.59199, 3.62525", \
-            "0.25974, 0.31386, 0.41965, 0.57199, 0.962, 1.79968, 3.82847");
-        }
-        cell_fall (delay_7x7) {
-          index_1 ("0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5");
-          index_2 ("0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15");
-          values ( \
-            "0.107067, 0.116711, 0.138346, 0.18642, 0.306239, 0.593802, 1.341202", \
-            "0.119084, 0.128843, 0.150639, 0.198804, 0.318642, 0.606221, 1.353936", \
-            "0.147066, 0.157324, 0.179952, 0.228969, 0.34886, 0.636154, 1.383686", \
-            "0.198128, 0.209378, 0.233637, 0.285191, 0.408882, 0.698995, 1.44603", \
-            "0.257316, 0.270178, 0.297235, 0.352881, 0.482488, 0.78896, 1.5382", \
-            "0.33502, 0.35034, 0.38157, 0.44613, 0.63365, 0.98237, 1.77783", \
-            "0.41623, 0.43489, 0.47382, 0.61419, 0.84427, 1.25871, 2.11656");
-        }
-        fall_transition (delay_7x7) {
-          index_1 ("0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5");
-          index_2 ("0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15");
-          values ( \
-            "0.0749042, 0.0840758, 0.106429, 0.169587, 0.350627, 0.796808, 1.953457", \
-            "0.072769, 0.082161, 0.105298, 0.169173, 0.350551, 0.796799, 1.953447", \
-            "0.070994, 0.080775, 0.105403, 0.170156, 0.350899, 0.796819, 1.95342", \
-            "0.069762, 0.080401, 0.112219, 0.185912, 0.371572, 0.805516, 1.953479", \
-            "0.089129, 0.10798, 0.149925, 0.22557, 0.417865, 0.850564, 1.96979", \
-            "0.136411, 0.16252, 0.213312, 0.298744, 0.50775, 0.95683, 2.054", \
-            "0.20468, 0.24022, 0.30777, 0.40563, 0.65568, 1.13899, 2.26198");
         }
       }
       internal_power () {

@@ -187,33 +187,6 @@ library (edpal__tt_025C_1v80) {
             "0.15317, 0.17693, 0.22275, 0.30647, 0.45944, 0.73512, 1.36447");
         }
       }
-      internal_power () {
-        related_pin : A;
-        rise_power (energy_7x7) {
-          index_1 ("0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5");
-          index_2 ("0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15");
-          values ( \
-            "-0.0006202578, -0.0006202383, -0.0006225655, -0.0006233997, -0.0006238993, -0.0006248073, -0.0006251581", \
-            "-0.0006195073, -0.0006212181, -0.0006199282, -0.0006198199, -0.0006219989, -0.0006212402, -0.0006205307", \
-            "-0.0006147274, -0.0006120171, -0.000612578, -0.000615057, -0.0006153716, -0.0006165839, -0.0006141861", \
-            "-0.0006151167, -0.0006094301, -0.0006127569, -0.000612535, -0.0006125608, -0.0006129853, -0.0006128501", \
-            "-0.0006152827, -0.0006142681, -0.0006103986, -0.0006134345, -0.0006120626, -0.0006125855, -0.0006134604", \
-            "-0.0006133422, -0.000618539, -0.0006135982, -0.0006105162, -0.0006136065, -0.0006126963, -0.0006139352", \
-            "-0.0006089602, -0.0006108488, -0.0006199646, -0.0006179016, -0.0006155759, -0.0006138026, -0.0006152574");
-        }
-        fall_power (energy_7x7) {
-          index_1 ("0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5");
-          index_2 ("0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15");
-          values ( \
-            "0.0006237966, 0.0006227156, 0.0006247608, 0.0006259677, 0.0006290971, 0.0006290256, 0.0006252892", \
-            "0.0006268343, 0.0006223014, 0.0006229129, 0.0006233321, 0.0006268233, 0.0006246296, 0.0006195181", \
-            "0.0006060325, 0.0006188386, 0.0006241862, 0.0006193013, 0.0006180322, 0.0006185819, 0.0006125343", \
-            "0.0006089323, 0.0006202684, 0.0006221533, 0.0006165291, 0.0006168845, 0.000615653, 0.0006106247", \
-            "0.0006176777, 0.0006180219, 0.0006169562, 0.0006172871, 0.0006158462, 0.0006141926, 0.0006103147", \
-            "0.0006101381, 0.000616262, 0.0006183581, 0.0006162022, 0.0006168331, 0.0006111788, 0.0006061072", \
-            "0.0006171527, 0.0006200227, 0.0006152312, 0.0006117478, 0.0006124693, 0.0006128079, 0.0006028418");
-        }
-      }
       timing () {
         related_pin : B;
         timing_sense : positive_unate;
@@ -265,6 +238,33 @@ library (edpal__tt_025C_1v80) {
             "0.517638, 0.590314, 0.7527, 1.090328, 1.922626, 3.960878, 9.507472", \
             "0.894564, 0.976544, 1.171184, 1.56302, 2.392382, 4.337288, 9.659664", \
             "1.542284, 1.627346, 1.839344, 2.306646, 3.243292, 5.141724, 10.20006");
+        }
+      }
+      internal_power () {
+        related_pin : A;
+        rise_power (energy_7x7) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15");
+          values ( \
+            "-0.0006202578, -0.0006202383, -0.0006225655, -0.0006233997, -0.0006238993, -0.0006248073, -0.0006251581", \
+            "-0.0006195073, -0.0006212181, -0.0006199282, -0.0006198199, -0.0006219989, -0.0006212402, -0.0006205307", \
+            "-0.0006147274, -0.0006120171, -0.000612578, -0.000615057, -0.0006153716, -0.0006165839, -0.0006141861", \
+            "-0.0006151167, -0.0006094301, -0.0006127569, -0.000612535, -0.0006125608, -0.0006129853, -0.0006128501", \
+            "-0.0006152827, -0.0006142681, -0.0006103986, -0.0006134345, -0.0006120626, -0.0006125855, -0.0006134604", \
+            "-0.0006133422, -0.000618539, -0.0006135982, -0.0006105162, -0.0006136065, -0.0006126963, -0.0006139352", \
+            "-0.0006089602, -0.0006108488, -0.0006199646, -0.0006179016, -0.0006155759, -0.0006138026, -0.0006152574");
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15");
+          values ( \
+            "0.0006237966, 0.0006227156, 0.0006247608, 0.0006259677, 0.0006290971, 0.0006290256, 0.0006252892", \
+            "0.0006268343, 0.0006223014, 0.0006229129, 0.0006233321, 0.0006268233, 0.0006246296, 0.0006195181", \
+            "0.0006060325, 0.0006188386, 0.0006241862, 0.0006193013, 0.0006180322, 0.0006185819, 0.0006125343", \
+            "0.0006089323, 0.0006202684, 0.0006221533, 0.0006165291, 0.0006168845, 0.000615653, 0.0006106247", \
+            "0.0006176777, 0.0006180219, 0.0006169562, 0.0006172871, 0.0006158462, 0.0006141926, 0.0006103147", \
+            "0.0006101381, 0.000616262, 0.0006183581, 0.0006162022, 0.0006168331, 0.0006111788, 0.0006061072", \
+            "0.0006171527, 0.0006200227, 0.0006152312, 0.0006117478, 0.0006124693, 0.0006128079, 0.0006028418");
         }
       }
       internal_power () {
@@ -712,33 +712,6 @@ library (edpal__tt_025C_1v80) {
             "1.481486, 1.473203, 1.453221, 1.407908, 1.323184, 1.30296, 1.61846");
         }
       }
-      internal_power () {
-        related_pin : A0;
-        rise_power (energy_7x7) {
-          index_1 ("0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5");
-          index_2 ("0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15");
-          values ( \
-            "-0.004337366, -0.004337101, -0.004334981, -0.004333294, -0.004328126, -0.004323235, -0.004310812", \
-            "-0.004335488, -0.004335241, -0.004335263, -0.004335457, -0.004332134, -0.004329934, -0.004325935", \
-            "-0.004339149, -0.004337814, -0.004335838, -0.004334556, -0.004334779, -0.004332569, -0.004332081", \
-            "-0.004341183, -0.004341054, -0.004339519, -0.00433758, -0.004336084, -0.004336412, -0.004336005", \
-            "-0.004341583, -0.004341831, -0.004341313, -0.004340265, -0.004339192, -0.004339133, -0.004339284", \
-            "-0.004341274, -0.00434181, -0.004342156, -0.00434271, -0.00434152, -0.004341021, -0.004341306", \
-            "-0.004341145, -0.004342032, -0.004342945, -0.004343283, -0.004343362, -0.004342674, -0.004342896");
-        }
-        fall_power (energy_7x7) {
-          index_1 ("0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5");
-          index_2 ("0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15");
-          values ( \
-            "0.004338102, 0.004338214, 0.00433649, 0.004334414, 0.004329741, 0.004323995, 0.004305391", \
-            "0.004335912, 0.004335889, 0.004336802, 0.004336949, 0.00433386, 0.004331201, 0.00432535", \
-            "0.004337983, 0.004338905, 0.004336749, 0.004336482, 0.004336777, 0.004334172, 0.004332245", \
-            "0.004340359, 0.004340407, 0.004339242, 0.004338354, 0.004337209, 0.004337745, 0.004336124", \
-            "0.004340256, 0.004340863, 0.004340426, 0.004339808, 0.004339032, 0.004339127, 0.004338946", \
-            "0.004341445, 0.004340225, 0.004340256, 0.004340232, 0.004339214, 0.004338877, 0.00433884", \
-            "0.004342787, 0.004342196, 0.004340553, 0.00433998, 0.004339268, 0.004339057, 0.004337832");
-        }
-      }
       timing () {
         related_pin : A1;
         timing_sense : positive_unate;
@@ -792,6 +765,141 @@ library (edpal__tt_025C_1v80) {
             "1.481505, 1.473223, 1.45321, 1.407849, 1.322599, 1.30043, 1.61736");
         }
       }
+      timing () {
+        related_pin : S;
+        when : "!A0&A1";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15");
+          values ( \
+            "0.0438427, 0.0494237, 0.0639004, 0.101752, 0.202186, 0.441372, 1.059402", \
+            "0.0542137, 0.060215, 0.07534, 0.113103, 0.212994, 0.451704, 1.069346", \
+            "0.072749, 0.080048, 0.09759, 0.139541, 0.241499, 0.477471, 1.093566", \
+            "0.097595, 0.106954, 0.129372, 0.181498, 0.298154, 0.543667, 1.15156", \
+            "0.118002, 0.129179, 0.154689, 0.215465, 0.359401, 0.635016, 1.25798", \
+            "0.134548, 0.147777, 0.176364, 0.241214, 0.40469, 0.75439, 1.44813", \
+            "0.13659, 0.15326, 0.18643, 0.25542, 0.42711, 0.82559, 1.69233");
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15");
+          values ( \
+            "0.0440856, 0.058012, 0.0948117, 0.188438, 0.4305691, 0.998035, 2.457407", \
+            "0.0449383, 0.0592213, 0.0963529, 0.1894879, 0.430639, 0.998035, 2.457381", \
+            "0.047421, 0.062328, 0.101037, 0.197296, 0.438117, 0.999599, 2.457358", \
+            "0.05004, 0.065798, 0.107428, 0.211154, 0.461545, 1.023641, 2.463071", \
+            "0.053058, 0.068782, 0.110502, 0.218588, 0.48865, 1.068802, 2.502753", \
+            "0.060553, 0.075824, 0.115329, 0.222027, 0.50227, 1.136099, 2.60578", \
+            "0.07495, 0.08968, 0.12781, 0.22894, 0.50637, 1.16595, 2.7546");
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15");
+          values ( \
+            "0.0692103, 0.075263, 0.088562, 0.116926, 0.184004, 0.341976, 0.752977", \
+            "0.080208, 0.086409, 0.099867, 0.128271, 0.195313, 0.353214, 0.763873", \
+            "0.103765, 0.110387, 0.124542, 0.153856, 0.221765, 0.379682, 0.790103", \
+            "0.14487, 0.152461, 0.168265, 0.199807, 0.270456, 0.431952, 0.84411", \
+            "0.192017, 0.200928, 0.218953, 0.253077, 0.327557, 0.494986, 0.91635", \
+            "0.258362, 0.269434, 0.290432, 0.328471, 0.40706, 0.58113, 1.02007", \
+            "0.34681, 0.35948, 0.38484, 0.42834, 0.51275, 0.69232, 1.15256");
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15");
+          values ( \
+            "0.0422399, 0.047151, 0.0598439, 0.0931688, 0.186398, 0.419303, 1.027559", \
+            "0.0405397, 0.04598, 0.05926, 0.092918, 0.186331, 0.419312, 1.027612", \
+            "0.03973, 0.045886, 0.060202, 0.094455, 0.187839, 0.419651, 1.027573", \
+            "0.04137, 0.048171, 0.063207, 0.09857, 0.19171, 0.424413, 1.029503", \
+            "0.045846, 0.052584, 0.068616, 0.103704, 0.196981, 0.431096, 1.038911", \
+            "0.052528, 0.061483, 0.078038, 0.112574, 0.204531, 0.43899, 1.05456", \
+            "0.066, 0.07221, 0.09153, 0.12764, 0.21517, 0.4448, 1.07041");
+        }
+      }
+      timing () {
+        related_pin : S;
+        when : "A0&!A1";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15");
+          values ( \
+            "0.0373728, 0.0503041, 0.081953, 0.133205, 0.233408, 0.470259, 1.084442", \
+            "0.0469874, 0.06089, 0.093458, 0.144341, 0.244474, 0.48132, 1.095136", \
+            "0.065799, 0.082056, 0.118534, 0.171584, 0.27152, 0.507437, 1.120686", \
+            "0.09628, 0.118552, 0.1652, 0.222608, 0.327339, 0.565683, 1.17493", \
+            "0.131698, 0.1615, 0.221583, 0.287028, 0.399556, 0.646913, 1.2596", \
+            "0.185231, 0.224537, 0.303968, 0.3817, 0.50805, 0.77626, 1.41158", \
+            "0.26151, 0.31085, 0.41302, 0.50929, 0.65344, 0.95812, 1.63956");
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15");
+          values ( \
+            "0.0359071, 0.0546746, 0.1029112, 0.1968725, 0.430008, 0.992141, 2.446312", \
+            "0.0397174, 0.0580563, 0.10463, 0.196858, 0.429995, 0.992123, 2.446382", \
+            "0.049646, 0.06823, 0.114769, 0.202908, 0.432826, 0.992565, 2.446323", \
+            "0.070888, 0.092262, 0.140036, 0.225329, 0.45289, 1.003979, 2.448736", \
+            "0.097886, 0.124044, 0.179383, 0.262435, 0.495179, 1.043907, 2.469199", \
+            "0.136998, 0.170922, 0.242051, 0.329864, 0.58012, 1.14357, 2.55248", \
+            "0.19142, 0.23384, 0.32359, 0.42751, 0.71105, 1.31121, 2.74625");
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15");
+          values ( \
+            "0.0213266, 0.0270623, 0.0405184, 0.0699948, 0.139422, 0.300189, 0.713192", \
+            "0.0279879, 0.0346872, 0.0497183, 0.080319, 0.149476, 0.310074, 0.722943", \
+            "0.037751, 0.04711, 0.066343, 0.100709, 0.173792, 0.334132, 0.746304", \
+            "0.048439, 0.062642, 0.09026, 0.134272, 0.217173, 0.387673, 0.800106", \
+            "0.05447, 0.074049, 0.112062, 0.169224, 0.269414, 0.457409, 0.88899", \
+            "0.051965, 0.079528, 0.132187, 0.2077, 0.33477, 0.55965, 1.02835", \
+            "0.03092, 0.06808, 0.14012, 0.24107, 0.40195, 0.68239, 1.22719");
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15");
+          values ( \
+            "0.0143924, 0.021541, 0.0395443, 0.0799833, 0.1809169, 0.417944, 1.027576", \
+            "0.0179559, 0.0251465, 0.0430351, 0.0818054, 0.18118, 0.417954, 1.027647", \
+            "0.026908, 0.034875, 0.053064, 0.091467, 0.188281, 0.419958, 1.027601", \
+            "0.044225, 0.054587, 0.075919, 0.115816, 0.214121, 0.440874, 1.033925", \
+            "0.066998, 0.080538, 0.107783, 0.152625, 0.258867, 0.488564, 1.067491", \
+            "0.104544, 0.122588, 0.159017, 0.212741, 0.34071, 0.588946, 1.16966", \
+            "0.16069, 0.18524, 0.23256, 0.30094, 0.45769, 0.75017, 1.3524");
+        }
+      }
+      internal_power () {
+        related_pin : A0;
+        rise_power (energy_7x7) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15");
+          values ( \
+            "-0.004337366, -0.004337101, -0.004334981, -0.004333294, -0.004328126, -0.004323235, -0.004310812", \
+            "-0.004335488, -0.004335241, -0.004335263, -0.004335457, -0.004332134, -0.004329934, -0.004325935", \
+            "-0.004339149, -0.004337814, -0.004335838, -0.004334556, -0.004334779, -0.004332569, -0.004332081", \
+            "-0.004341183, -0.004341054, -0.004339519, -0.00433758, -0.004336084, -0.004336412, -0.004336005", \
+            "-0.004341583, -0.004341831, -0.004341313, -0.004340265, -0.004339192, -0.004339133, -0.004339284", \
+            "-0.004341274, -0.00434181, -0.004342156, -0.00434271, -0.00434152, -0.004341021, -0.004341306", \
+            "-0.004341145, -0.004342032, -0.004342945, -0.004343283, -0.004343362, -0.004342674, -0.004342896");
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5");
+          index_2 ("0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15");
+          values ( \
+            "0.004338102, 0.004338214, 0.00433649, 0.004334414, 0.004329741, 0.004323995, 0.004305391", \
+            "0.004335912, 0.004335889, 0.004336802, 0.004336949, 0.00433386, 0.004331201, 0.00432535", \
+            "0.004337983, 0.004338905, 0.004336749, 0.004336482, 0.004336777, 0.004334172, 0.004332245", \
+            "0.004340359, 0.004340407, 0.004339242, 0.004338354, 0.004337209, 0.004337745, 0.004336124", \
+            "0.004340256, 0.004340863, 0.004340426, 0.004339808, 0.004339032, 0.004339127, 0.004338946", \
+            "0.004341445, 0.004340225, 0.004340256, 0.004340232, 0.004339214, 0.004338877, 0.00433884", \
+            "0.004342787, 0.004342196, 0.004340553, 0.00433998, 0.004339268, 0.004339057, 0.004337832");
+        }
+      }
       internal_power () {
         related_pin : A1;
         rise_power (energy_7x7) {
@@ -817,59 +925,6 @@ library (edpal__tt_025C_1v80) {
             "0.002706648, 0.002706898, 0.002707111, 0.002707093, 0.002707778, 0.00270817, 0.002708419", \
             "0.002707792, 0.002707006, 0.002706473, 0.002707148, 0.00270687, 0.002707209, 0.002707664", \
             "0.002708529, 0.002708104, 0.002707075, 0.002706247, 0.002706014, 0.00270575, 0.002705675");
-        }
-      }
-      timing () {
-        related_pin : S;
-        timing_sense : non_unate;
-        timing_type : combinational;
-        cell_rise (delay_7x7) {
-          index_1 ("0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5");
-          index_2 ("0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15");
-          values ( \
-            "0.0438427, 0.0503041, 0.081953, 0.133205, 0.233408, 0.470259, 1.084442", \
-            "0.0542137, 0.06089, 0.093458, 0.144341, 0.244474, 0.48132, 1.095136", \
-            "0.072749, 0.082056, 0.118534, 0.171584, 0.27152, 0.507437, 1.120686", \
-            "0.097595, 0.118552, 0.1652, 0.222608, 0.327339, 0.565683, 1.17493", \
-            "0.131698, 0.1615, 0.221583, 0.287028, 0.399556, 0.646913, 1.2596", \
-            "0.185231, 0.224537, 0.303968, 0.3817, 0.50805, 0.77626, 1.44813", \
-            "0.26151, 0.31085, 0.41302, 0.50929, 0.65344, 0.95812, 1.69233");
-        }
-        rise_transition (delay_7x7) {
-          index_1 ("0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5");
-          index_2 ("0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15");
-          values ( \
-            "0.0440856, 0.058012, 0.1029112, 0.1968725, 0.4305691, 0.998035, 2.457407", \
-            "0.0449383, 0.0592213, 0.10463, 0.196858, 0.430639, 0.998035, 2.457381", \
-            "0.049646, 0.06823, 0.114769, 0.202908, 0.438117, 0.999599, 2.457358", \
-            "0.070888, 0.092262, 0.140036, 0.225329, 0.461545, 1.023641, 2.463071", \
-            "0.097886, 0.124044, 0.179383, 0.262435, 0.495179, 1.068802, 2.502753", \
-            "0.136998, 0.170922, 0.242051, 0.329864, 0.58012, 1.14357, 2.60578", \
-            "0.19142, 0.23384, 0.32359, 0.42751, 0.71105, 1.31121, 2.7546");
-        }
-        cell_fall (delay_7x7) {
-          index_1 ("0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5");
-          index_2 ("0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15");
-          values ( \
-            "0.0692103, 0.075263, 0.088562, 0.116926, 0.184004, 0.341976, 0.752977", \
-            "0.080208, 0.086409, 0.099867, 0.128271, 0.195313, 0.353214, 0.763873", \
-            "0.103765, 0.110387, 0.124542, 0.153856, 0.221765, 0.379682, 0.790103", \
-            "0.14487, 0.152461, 0.168265, 0.199807, 0.270456, 0.431952, 0.84411", \
-            "0.192017, 0.200928, 0.218953, 0.253077, 0.327557, 0.494986, 0.91635", \
-            "0.258362, 0.269434, 0.290432, 0.328471, 0.40706, 0.58113, 1.02835", \
-            "0.34681, 0.35948, 0.38484, 0.42834, 0.51275, 0.69232, 1.22719");
-        }
-        fall_transition (delay_7x7) {
-          index_1 ("0.01, 0.03, 0.08, 0.2, 0.4, 0.8, 1.5");
-          index_2 ("0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15");
-          values ( \
-            "0.0422399, 0.047151, 0.0598439, 0.0931688, 0.186398, 0.419303, 1.027576", \
-            "0.0405397, 0.04598, 0.05926, 0.092918, 0.186331, 0.419312, 1.027647", \
-            "0.03973, 0.045886, 0.060202, 0.094455, 0.188281, 0.419958, 1.027601", \
-            "0.044225, 0.054587, 0.075919, 0.115816, 0.214121, 0.440874, 1.033925", \
-            "0.066998, 0.080538, 0.107783, 0.152625, 0.258867, 0.488564, 1.067491", \
-            "0.104544, 0.122588, 0.159017, 0.212741, 0.34071, 0.588946, 1.16966", \
-            "0.16069, 0.18524, 0.23256, 0.30094, 0.45769, 0.75017, 1.3524");
         }
       }
       internal_power () {

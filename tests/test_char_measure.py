@@ -117,7 +117,7 @@ def _through(folder, pass_points, output_points, pass_rising, output_rising):
 def test_driven_pass_input_gives_its_own_slew(tmp_path):
     # a 1 kohm, 1 fF driver: the pass input lags the source by about 0.7 ps at 50%
     values = _through(tmp_path, [(0, 0), (100, 0), (200, 1)], [(0, 0), (200, 0), (300, 1)], True, True)
-    slew = measure.input_slew(values, True)
+    slew = measure.input_slew(values, VDD, True)
     print(f"pass input slew {slew * 1e12:.2f} ps, 50% at {values['in50'] * 1e12:.2f} ps")
     assert slew == pytest.approx(60e-12, abs=1.5e-12)
     assert values["in50"] == pytest.approx(151e-12, abs=1.5e-12)
@@ -129,13 +129,85 @@ def test_undriven_pass_input_fails(tmp_path):
 
 
 def test_pass_input_slew_in_the_wrong_order_refused():
-    with pytest.raises(measure.MeasureError):
-        measure.input_slew({"in20": 2e-10, "in80": 1e-10}, True)
-    assert measure.input_slew({"in20": 2e-10, "in80": 1e-10}, False) == pytest.approx(1e-10)
+    with pytest.raises(measure.MeasureError, match="out of order"):
+        measure.input_slew({"in20": 2e-10, "in80": 1e-10, "vinend": VDD}, VDD, True)
+    assert measure.input_slew({"in20": 2e-10, "in80": 1e-10, "vinend": 0.0}, VDD, False) == pytest.approx(1e-10)
+
+
+@pytest.mark.parametrize("final, rising, settled", [
+    (0.901, True, True), (0.899, True, False), (0.099, False, True), (0.101, False, False),
+], ids=["rise just settled", "rise just short", "fall just settled", "fall just short"])
+def test_pass_input_must_settle_within_10_percent(final, rising, settled):
+    values = {"in20": 1e-10, "in80": 2e-10, "vinend": final * VDD}
+    if not rising:
+        values.update(in20=2e-10, in80=1e-10)
+    if settled:
+        assert measure.input_slew(values, VDD, rising) == pytest.approx(1e-10)
+    else:
+        with pytest.raises(measure.MeasureError, match="driven input ends at"):
+            measure.input_slew(values, VDD, rising)
+
+
+@pytest.mark.parametrize("values", [{"in20": 1e-10, "in80": 2e-10}, {"in20": 1e-10, "vinend": VDD}],
+                         ids=["no final level", "no 80% point"])
+def test_pass_input_without_a_figure_refused(values):
+    with pytest.raises(measure.MeasureError, match="no .* in the result"):
+        measure.input_slew(values, VDD, True)
+
+
+# A driven pass input that peaks at 80.01%, dips and crosses 80% again at 426.67 ps,
+# like B of edpal_gdif1_1 at ss with 150 fF behind it
+RINGING = [(0, 0), (100, 0), (160, 0.8001), (200, 0.75), (420, 0.75), (440, 0.9), (460, 1)]
+RINGING_20_PS = 100 + 60 * 0.2 / 0.8001
+RINGING_80_PS = 420 + 20 * 0.05 / 0.15
+
+
+@pytest.mark.parametrize("rising", [True, False], ids=["rise", "fall"])
+def test_ringing_pass_input_takes_its_last_crossing(tmp_path, rising):
+    points = RINGING if rising else [(time, 1 - share) for time, share in RINGING]
+    output = [(0, 0), (450, 0), (500, 1)] if rising else [(0, 1), (450, 1), (500, 0)]
+    meas, fields = measure.through_lines("a", "y", VDD, rising, rising, "tfi")
+    text = _simulate(tmp_path, [_pwl("Vpin_a", "a", points), _pwl("Vy", "y", output)], meas, fields, "tfi")
+    values = parse.parse(text, {KEY: fields})[KEY]
+    slew = measure.input_slew(values, VDD, rising)
+    print(f"ringing pass input: 20% at {values['in20'] * 1e12:.2f} ps, 80% at {values['in80'] * 1e12:.2f} ps, "
+          f"slew {slew * 1e12:.2f} ps")
+    # the falling copy mirrors the levels, so its 20% point is the late one
+    early, late = ("in20", "in80") if rising else ("in80", "in20")
+    assert values[early] == pytest.approx(RINGING_20_PS * 1e-12, abs=0.2e-12)
+    assert values[late] == pytest.approx(RINGING_80_PS * 1e-12, abs=0.2e-12)
+    assert slew == pytest.approx((RINGING_80_PS - RINGING_20_PS) * 1e-12, abs=0.3e-12)
+
+
+def test_pass_input_stuck_after_a_dip_refused(tmp_path):
+    points = RINGING[:4] + [(900, 0.75)]
+    meas, fields = measure.through_lines("a", "y", VDD, True, True, "tfi")
+    text = _simulate(tmp_path, [_pwl("Vpin_a", "a", points), _pwl("Vy", "y", [(0, 0), (450, 0), (500, 1)])],
+                     meas, fields, "tfi")
+    values = parse.parse(text, {KEY: fields})[KEY]
+    with pytest.raises(measure.MeasureError, match="driven input ends at 1.350 V"):
+        measure.input_slew(values, VDD, True)
+
+
+# a reduced swing's level at the settle time is returned, never judged here
+
+@pytest.mark.parametrize("settled", [0.7699, 0.7701])
+def test_reduced_fall_returns_its_settled_level(settled):
+    values = {"in50": 1e-10, "out50": 3e-10, "out80": 2e-10, "vend": settled - 0.05, "vset": settled}
+    edge = measure.timing(values, VDD, False, highest_low=0.77)
+    assert edge.settled == settled
+    assert edge.slew == pytest.approx(2e-10)
+    assert edge.delay == pytest.approx(2e-10)
+
+
+def test_reduced_fall_with_crossings_out_of_order_refused():
+    values = {"in50": 1e-10, "out50": 2e-10, "out80": 3e-10, "vend": 0.7, "vset": 0.7}
+    with pytest.raises(measure.MeasureError, match="out of order"):
+        measure.timing(values, VDD, False, highest_low=0.77)
 
 
 def test_missing_bench_result_fails():
-    fields = ["in20", "in50", "in80", "out20", "out50", "out80", "qvdd", "vend"]
+    fields = ["in20", "in50", "in80", "out20", "out50", "out80", "qvdd", "vend", "vinend"]
     expected = {("pass", 0, 0): fields, ("pass", 0, 1): fields}
     text = "RESULT pass 0 0 " + " ".join(["1e-10"] * len(fields)) + "\n"
     with pytest.raises(parse.ParseError, match="missing"):

@@ -13,7 +13,8 @@ module edpal_tgmux2_1 (X, A0, A1, S);
   specify
     (A0 => X) = (0.0488, 0.0553);
     (A1 => X) = (0.0540, 0.0522);
-    (S *> X) = (0.1185, 0.1245);
+    if (!A0 & A1) (S => X) = (0.0976, 0.1245);
+    if (A0 & !A1) (S => X) = (0.1185, 0.0663);
   endspecify
 endmodule
 `endcelldefine

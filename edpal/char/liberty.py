@@ -129,17 +129,22 @@ def cell_group(result):
             "      related_power_pin : VPWR;",
             "      related_ground_pin : VGND;",
         ]
-        for (pin, arc_output), arc in result.arcs.items():
+        for (pin, arc_output, when), arc in result.arcs.items():
             if arc_output != output:
                 continue
-            lines += ["      timing () {", f"        related_pin : {pin};",
-                      f"        timing_sense : {arc.sense};", "        timing_type : combinational;"]
+            lines += ["      timing () {", f"        related_pin : {pin};"]
+            if when:
+                lines.append(f'        when : "{when}";')
+            lines += [f"        timing_sense : {arc.sense};", "        timing_type : combinational;"]
             for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
                 lines += _table(name, "delay_7x7", getattr(arc, name), result.slews, result.loads, 8)
             lines.append("      }")
+        for (pin, arc_output), power in result.power.items():
+            if arc_output != output:
+                continue
             lines += ["      internal_power () {", f"        related_pin : {pin};"]
             for name in ("rise_power", "fall_power"):
-                lines += _table(name, "energy_7x7", getattr(arc, name), result.slews, result.loads, 8)
+                lines += _table(name, "energy_7x7", getattr(power, name), result.slews, result.loads, 8)
             lines.append("      }")
         lines.append("    }")
     lines.append("  }")

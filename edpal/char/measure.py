@@ -48,13 +48,18 @@ def arc_lines(pin, output, vdd, input_rising, output_rising, tstop_vector, sourc
 
 def through_lines(pin, output, vdd, input_rising, output_rising, tstop_vector, supply="Vvpwr", reduced=False,
                   settle_ns=None):
-    """meas lines of a pass input driven by the stated driver: its own edge and the output's"""
-    lines = edge_lines(pin, vdd, input_rising, "in", occurrence="1")
+    """meas lines of a pass input driven by the stated driver: its own edge and the output's
+
+    The driven input can ring back across a threshold as the pass device opens, so
+    each of its crossings is the last one, and its final level shows that it settled.
+    """
+    lines = edge_lines(pin, vdd, input_rising, "in")
     lines += edge_lines(output, vdd, output_rising, "out", reduced=reduced)
     lines.append(f"meas tran qvdd integ i({supply}) from=0 to=$&{tstop_vector}")
     lines.append(f"meas tran vend find v({output}) at=$&{tstop_vector}")
+    lines.append(f"meas tran vinend find v({pin}) at=$&{tstop_vector}")
     outputs = ["out50", "out80"] if reduced else ["out20", "out50", "out80"]
-    fields = ["in20", "in50", "in80"] + outputs + ["qvdd", "vend"]
+    fields = ["in20", "in50", "in80"] + outputs + ["qvdd", "vend", "vinend"]
     if reduced:
         lines += settle_lines(output, settle_ns, "in80")
         fields.append("vset")
@@ -83,7 +88,8 @@ def timing(values, vdd, output_rising, highest_low=None):
 
     A falling edge with a stated highest low stops short of the rails. It has no
     20% point, so its slew is that of the straight ramp through its 80% and 50%
-    points (twice their interval), and it must end at or below that low.
+    points (twice their interval). Its level at the settle time is returned as
+    it is, and the caller cuts the load limit where it misses the stated low.
     """
     reduced = highest_low is not None and not output_rising
     keys = ("in50", "out50", "out80", "vend", "vset") if reduced else ("in50", "out20", "out50", "out80", "vend")
@@ -93,7 +99,6 @@ def timing(values, vdd, output_rising, highest_low=None):
         raise MeasureError(f"no {missing.args[0]} in the result") from None
     in50, out50, out80, vend = found["in50"], found["out50"], found["out80"], found["vend"]
     if reduced:
-        # the level at the settle time is returned, and the caller limits the load where it misses
         if out50 <= out80:
             raise MeasureError("the 80% and 50% crossings are out of order for a fall edge")
         return Edge(delay=out50 - in50, slew=2 * (out50 - out80), settled=found["vset"])
@@ -119,31 +124,19 @@ def energy(values, vdd, load, charges_load, leakage_before, leakage_after, tstop
     return drawn - leak - load_energy
 
 
-def input_slew(values, rising):
-    """20% to 80% time of a driven input (s)"""
-    slew = values["in80"] - values["in20"] if rising else values["in20"] - values["in80"]
+def input_slew(values, vdd, rising):
+    """20% to 80% time of a driven input (s), once it has settled within 10% of its rail"""
+    target = vdd if rising else 0.0
+    try:
+        in20, in80, final = values["in20"], values["in80"], values["vinend"]
+    except KeyError as missing:
+        raise MeasureError(f"no {missing.args[0]} in the result") from None
+    if abs(final - target) > 0.1 * vdd:
+        raise MeasureError(f"the driven input ends at {final:.3f} V, not within 10% of {target:.2f} V")
+    slew = in80 - in20 if rising else in20 - in80
     if slew <= 0:
         raise MeasureError(f"the input's 20% and 80% crossings are out of order for a {_edge(rising)} edge")
     return slew
-
-
-def interpolate(samples, x):
-    """Value at x from (x, value) samples, linear between them and beyond the ends"""
-    ordered = sorted(samples)
-    if len(ordered) < 2:
-        raise MeasureError("interpolation needs two samples")
-    for (x0, _), (x1, _) in zip(ordered, ordered[1:]):
-        if x1 <= x0:
-            raise MeasureError(f"two samples share the input slew {x0:.4g}")
-    if x <= ordered[0][0]:
-        (x0, y0), (x1, y1) = ordered[0], ordered[1]
-    elif x >= ordered[-1][0]:
-        (x0, y0), (x1, y1) = ordered[-2], ordered[-1]
-    else:
-        for (x0, y0), (x1, y1) in zip(ordered, ordered[1:]):
-            if x0 <= x <= x1:
-                break
-    return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
 
 
 def pin_capacitance(values, vdd):

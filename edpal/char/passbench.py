@@ -104,7 +104,7 @@ def bench(cell_name, corner_name, build):
             for k, driver_slew in enumerate(deck.DRIVER_SLEWS_NS):
                 values = results[("pass", arc.ident, j * count + k)]
                 try:
-                    pass_slew = measure.input_slew(values, arc.input_rising)
+                    pass_slew = measure.input_slew(values, corner.vdd, arc.input_rising)
                     edge = measure.timing(values, corner.vdd, arc.output_rising,
                                           cell.highest_low(arc.output, corner.vdd) if arc.reduced else None)
                 except measure.MeasureError as error:
@@ -122,7 +122,7 @@ def limit_loads(result, cell_result, driver_result):
     The estimate is what static timing adds up: the driver's arc into the pass pin's
     capacitance, then the pass arc at the driver's output slew and the load.
     """
-    driver_arc = next(iter(driver_result.arcs.values()))
+    driver_arc = driver_result.arc("A", "Y")
     slew = deck.DRIVER_SLEWS_NS[PATH_SLEW_INDEX]
     by_output = {}
     for sample in result.samples:
@@ -135,7 +135,7 @@ def limit_loads(result, cell_result, driver_result):
         first_slew = driver_arc.rise_transition if sample.pass_rising else driver_arc.fall_transition
         delay1 = lookup(first, driver_result.slews, driver_result.loads, slew, pin_cap)
         slew1 = lookup(first_slew, driver_result.slews, driver_result.loads, slew, pin_cap)
-        arc = cell_result.arcs[(sample.pin, sample.output)]
+        arc = cell_result.arc(sample.pin, sample.output)
         second = arc.cell_rise if sample.output_rising else arc.cell_fall
         delay2 = lookup(second, cell_result.slews, cell_result.loads, slew1, sample.load)
         estimate = delay1 + delay2

@@ -34,10 +34,17 @@ class TimingArc:
     pin: str
     output: str
     sense: str
+    when: str = ""
     cell_rise: Table = None
     cell_fall: Table = None
     rise_transition: Table = None
     fall_transition: Table = None
+
+
+@dataclass
+class PowerArc:
+    pin: str
+    output: str
     rise_power: Table = None
     fall_power: Table = None
 
@@ -72,11 +79,19 @@ class CellResult:
     leakage: list = field(default_factory=list)
     caps: dict = field(default_factory=dict)
     arcs: dict = field(default_factory=dict)
+    power: dict = field(default_factory=dict)
     seconds: float = 0.0
     max_capacitance: dict = field(default_factory=dict)
     bench: object = None
     swing_limit: dict = field(default_factory=dict)
     settled: dict = field(default_factory=dict)
+
+    def arc(self, pin, output):
+        """The one timing arc from pin to output, for a pin that is unate there"""
+        found = [arc for (name, out, _), arc in self.arcs.items() if (name, out) == (pin, output)]
+        if len(found) != 1:
+            raise CharError(f"{self.cell.name}: {len(found)} timing arcs from {pin} to {output}, expected one")
+        return found[0]
 
 
 def run_folder(build, corner, cell):
@@ -117,14 +132,13 @@ def assemble(plan, results, vdd):
 
     leakage = {tuple(sorted(state.items())): power for state, power in result.leakage}
     energy_tables = {}
+    whens = arc_conditions(plan.arcs)
     for arc in plan.arcs:
-        key = (arc.pin, arc.output)
+        sense = "positive_unate" if arc.input_rising == arc.output_rising else "negative_unate"
+        when = whens[(arc.pin, arc.output, sense)]
+        key = (arc.pin, arc.output, when)
         if key not in result.arcs:
-            senses = {("positive" if a.input_rising == a.output_rising else "negative")
-                      for a in plan.arcs if (a.pin, a.output) == key}
-            sense = {"positive": "positive_unate", "negative": "negative_unate"}
-            timing = TimingArc(arc.pin, arc.output, sense[senses.pop()] if len(senses) == 1 else "non_unate")
-            result.arcs[key] = timing
+            result.arcs[key] = TimingArc(arc.pin, arc.output, sense, when)
         timing = result.arcs[key]
         before = {**arc.side, arc.pin: 0 if arc.input_rising else 1}
         after = {**arc.side, arc.pin: 1 if arc.input_rising else 0}
@@ -141,7 +155,7 @@ def assemble(plan, results, vdd):
                 # slowest side state wins
                 merged = [[max(a, b) for a, b in zip(row_a, row_b)] for row_a, row_b in zip(existing.values, table)]
                 setattr(timing, name, Table(merged))
-        energy_tables.setdefault((key, names[2]), []).append(energies)
+        energy_tables.setdefault((arc.pin, arc.output, names[2]), []).append(energies)
 
     # a reduced swing may drive only the loads at which it reaches its stated level in time
     for output in cell.outputs:
@@ -157,10 +171,43 @@ def assemble(plan, results, vdd):
             result.settled[output] = levels
 
     # energy is the mean over side states, so that a rise and a fall add up to one cycle
-    for ((pin, output), name), tables in energy_tables.items():
+    for (pin, output, name), tables in energy_tables.items():
         mean = [[sum(values) / len(values) for values in zip(*rows)] for rows in zip(*tables)]
-        setattr(result.arcs[(pin, output)], name, Table(mean))
+        power = result.power.setdefault((pin, output), PowerArc(pin, output))
+        setattr(power, name, Table(mean))
     return result
+
+
+def _state_term(state):
+    return "&".join(name if level else f"!{name}" for name, level in sorted(state.items()))
+
+
+def arc_conditions(arcs):
+    """when of each (pin, output, sense): empty for a unate pin, else the side states of that sense
+
+    A pin whose output follows it in one side state and inverts in another gets one
+    timing group for each sense, so that a hold check through it never takes the
+    slower sense's delay.
+    """
+    senses, states = {}, {}
+    for arc in arcs:
+        sense = "positive_unate" if arc.input_rising == arc.output_rising else "negative_unate"
+        senses.setdefault((arc.pin, arc.output), set()).add(sense)
+        terms = states.setdefault((arc.pin, arc.output, sense), [])
+        term = _state_term(arc.side)
+        if term not in terms:
+            terms.append(term)
+    conditions = {}
+    for (pin, output, sense), terms in states.items():
+        if len(senses[(pin, output)]) == 1:
+            conditions[(pin, output, sense)] = ""
+        elif any(not term for term in terms):
+            raise CharError(f"{pin} to {output} changes sense with no side input to tell the senses apart")
+        elif len(terms) == 1:
+            conditions[(pin, output, sense)] = terms[0]
+        else:
+            conditions[(pin, output, sense)] = "|".join(f"({term})" for term in sorted(terms))
+    return conditions
 
 
 def _point_error(cell, arc, detail, error):
@@ -280,7 +327,7 @@ def _bench_summary(result):
     for sample in bench.samples:
         if (sample.load, sample.driver_slew) != COMPARE_POINT:
             continue
-        arc = result.arcs[(sample.pin, sample.output)]
+        arc = result.arc(sample.pin, sample.output)
         table = arc.cell_rise if sample.output_rising else arc.cell_fall
         ideal = passbench.lookup(table, result.slews, result.loads, sample.pass_slew, sample.load)
         compare.append({

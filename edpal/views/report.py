@@ -98,7 +98,9 @@ def _through_section(summaries):
         "the inverter's input, and shows what the tables leave out.",
         "",
         "The slew at the pass input grows with the load behind the pass device, because the inverter charges that "
-        "load too. The table below is the first pass input's rising edge.",
+        "load too. The driven input can also ring back across a threshold as the pass device opens, so each of its "
+        "crossings is taken at the last time it passes, and a point whose input has not settled within 10% of its "
+        "rail is refused. The table below is the first pass input's rising edge.",
         "",
     ]
     for corner, cell, bench in benches:
@@ -155,7 +157,10 @@ def render(build):
         "",
         "Every cell is characterised on the netlist that `signoff extract` writes, with the kit's models from "
         "`libs.tech/combined`, in one ngspice session per cell and corner. Delays run from the input's 50% point "
-        "to the output's, slews from 20% to 80%, on a grid of 7 input slews by 7 loads.",
+        "to the output's, slews from 20% to 80%, on a grid of 7 input slews by 7 loads. Where several side states "
+        "sensitise an arc, its tables hold the slowest of them. An input that the output follows in some side states "
+        "and inverts in others (S of `edpal_tgmux2_1`) gets one timing group for each sense, with a `when` condition "
+        "on the side inputs, because a hold check must not take the slower sense's delay.",
         "",
         "## The stated driver",
         "",

@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from edpal.cell import CELLS, ROOT
-from edpal.char import config
+from edpal.char import config, logic
 
 CORNER = "tt_025C_1v80"
 POINT = (2, 2)  # slew 0.08 ns, load 0.004 pF per unit drive
@@ -115,6 +115,17 @@ def table_value(group, i, j):
         raise LibertyError(f"{group.kind} has no point ({i}, {j})") from None
 
 
+def verilog_condition(when):
+    """Verilog expression of a Liberty when string made of !, &, | and pin names"""
+    try:
+        function = logic.Function(when)
+    except logic.FunctionError as error:
+        raise LibertyError(f"unreadable when condition: {error}") from None
+    if not function.variables or set(function.tokens) & set("^*+'"):
+        raise LibertyError(f"when condition {when!r} uses an operator other than !, & and |")
+    return re.sub(r"\s*([&|])\s*", r" \1 ", when.strip())
+
+
 def specify_lines(cell_group, point=POINT):
     lines = []
     for pin in cell_group.find("pin"):
@@ -127,7 +138,9 @@ def specify_lines(cell_group, point=POINT):
             rise = table_value(tables["cell_rise"], *point)
             fall = table_value(tables["cell_fall"], *point)
             arrow = "*>" if sense == "non_unate" else "=>"
-            lines.append(f"    ({related} {arrow} {pin.args[0]}) = ({rise:.4f}, {fall:.4f});")
+            when = timing.attributes.get("when")
+            condition = f"if ({verilog_condition(when)}) " if when else ""
+            lines.append(f"    {condition}({related} {arrow} {pin.args[0]}) = ({rise:.4f}, {fall:.4f});")
     return lines
 
 

@@ -19,8 +19,9 @@ Other targets are not part of `make` or `make test`:
 |---|---|
 | `make views` | copies the built LEF, Liberty and Verilog to the committed `cells/` and `lib/`, and writes `doc/characterisation.md` |
 | `make driver` | measures the stated driver edge again and writes `tech/driver_waveform.yaml` |
+| `make route-sample` | places and routes a small block of every cell with OpenROAD in `build/route_sample/` and reports pins without an access point (`ROUTE_LEF='build/lef/*.lef'` routes the built LEFs) |
 
-The project needs these tools where the chip machine has them: Magic, Netgen, KLayout, ngspice, Yosys, Icarus Verilog, Python 3.11 and `signoff`, with the sky130A process kit under `$PDK_ROOT`. A missing tool stops the build with its name. `signoff` is the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` means the library is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which CI prints and which holds every part of the plan not built yet. No release is cut while that list holds a row.
+The project needs these tools where the chip machine has them: Magic, Netgen, KLayout, ngspice, Yosys, Icarus Verilog, OpenROAD, OpenSTA, Python 3.11 and `signoff`, with the sky130A process kit under `$PDK_ROOT`. A missing tool stops the build with its name. `signoff` is the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` means the library is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which CI prints and which holds every part of the plan not built yet. No release is cut while that list holds a row.
 
 ## Cells
 
@@ -32,7 +33,7 @@ The project needs these tools where the chip machine has them: Magic, Netgen, KL
 | `edpal_rinv_1` | Y = !A, the receiver of a weak low (high switching point, nfet keeper from Y to A) | 5 | 5.474 | `sky130_fd_sc_hd__inv_1`, 3.7536 |
 | `edpal_tapvpwrvgnd_1` | ties the n-well to VPWR and the substrate to VGND | 1 | 1.0948 | `sky130_fd_sc_hd__tapvpwrvgnd_1`, 1.2512 |
 
-The areas are the `area_um2` figures of `signoff run signoff/edpal.toml`. X of `edpal_tgmux2_1` is driven from A0 or A1 through a transmission gate, not from the rails, so its Liberty `max_capacitance` is small (2 fF at tt). Beyond that load, static timing of the path from the gate driving A0 or A1 reads more than 10% short, and the tools must buffer X. `doc/characterisation.md` gives the figures. Logic cells have no taps, so you must place `edpal_tapvpwrvgnd_1` in every row within the kit's tap distance. Ports follow the kit's order, with inputs first, then outputs, then VGND VNB VPB VPWR. The LEF abstracts carry only VGND and VPWR of the four supplies, and the signoff configuration states each cell's port order.
+The areas are the `area_um2` figures of `signoff run signoff/edpal.toml`. X of `edpal_tgmux2_1` is driven from A0 or A1 through a transmission gate, not from the rails, so its Liberty `max_capacitance` is small (2 fF at tt). Beyond that load, static timing of the path from the gate driving A0 or A1 reads more than 10% short, and the tools must buffer X. `doc/characterisation.md` gives the figures. Logic cells have no taps, so you must place `edpal_tapvpwrvgnd_1` in every row within the kit's tap distance. The schematics list the inputs, then the outputs, then VGND VNB VPB VPWR. This is not the kit's order, which puts the supplies before the outputs (`A0 A1 S VGND VNB VPB VPWR X`), so the signoff configuration states each cell's port order. The LEF abstracts carry only VGND and VPWR of the four supplies. Every piece of li1 or met1 that an mcon joins to a pin is written under that pin in the LEF, never as an obstruction, so the router can reach Y of `edpal_rinv_1` on its met1 strap.
 
 ## GDI cells
 
@@ -49,7 +50,7 @@ The check refuses any gdif1_1 whose Y reaches anything but one `edpal_rinv_1` in
 
 | view | path | source |
 |---|---|---|
-| schematic (CDL) | `cells/CELL/CELL.cdl` | written by hand, never from the layout |
+| schematic (CDL) | `cells/CELL/CELL.cdl` | written from the circuit, never derived from the layout |
 | layout source | `cells/CELL/CELL.py` | laygo2 objects on the templates of `edpal/tech` |
 | cell description | `cells/CELL/cell.yaml` | pin directions and the kit peer |
 | GDS | `build/gds/CELL.gds` | `make gds` |
@@ -65,7 +66,7 @@ laygo2 builds every cell as laygo2 objects. Its own GDS writer (through gdspy) w
 
 ## Characterisation
 
-`make lib` characterises every cell at the two corners of the configuration, tt_025C_1v80 (1.80 V, 25 C) and ss_100C_1v60 (1.60 V, 100 C). It runs one ngspice session for each cell and corner, with one thread, in its own folder under `build/char/`, and prints the time each took (about 13 s for `edpal_inv_1` and 60 to 70 s for the three-input `edpal_tgmux2_1` on one core). The tables have 7 input slews (0.01 to 1.5 ns) by 7 loads (0.5 to 150 fF for a drive of 1). Delays are taken at 50% and slews from 20% to 80%. Every input edge has the shape of an `edpal_inv_1` output inside a chain, which the Liberty files carry as `normalized_driver_waveform` and the signoff configuration as `[models] waveform`. `doc/characterisation.md` explains the pin capacitance and lists its figures. A cell whose input drives diffusion also gets a second bench, with a real `edpal_inv_1` in front of that input, which sets the `max_capacitance` of the output.
+`make lib` characterises every cell at the two corners of the configuration, tt_025C_1v80 (1.80 V, 25 C) and ss_100C_1v60 (1.60 V, 100 C). It runs one ngspice session for each cell and corner, with one thread, in its own folder under `build/char/`, and prints the time each took. The sessions run side by side on every core, and `doc/characterisation.md` lists the time of each session in the run that wrote the committed Liberty files. The tables have 7 input slews (0.01 to 1.5 ns) by 7 loads (0.5 to 150 fF for a drive of 1). Delays are taken at 50% and slews from 20% to 80%. S of `edpal_tgmux2_1` has one timing group for each sense, with a `when` condition on A0 and A1, because X follows S when A1 is high and A0 low and inverts it in the opposite case. Every input edge has the shape of an `edpal_inv_1` output inside a chain, which the Liberty files carry as `normalized_driver_waveform` and the signoff configuration as `[models] waveform`. `doc/characterisation.md` explains the pin capacitance and lists its figures. A cell whose input drives diffusion also gets a second bench, with a real `edpal_inv_1` in front of that input, which sets the `max_capacitance` of the output.
 
 ## Checks
 

@@ -2,7 +2,7 @@
 
 <!-- written by make views (edpal.views.report) from build/lib/*.char.yaml of the make lib run; do not edit -->
 
-Every cell is characterised on the netlist that `signoff extract` writes, with the kit's models from `libs.tech/combined`, in one ngspice session per cell and corner. Delays run from the input's 50% point to the output's, slews from 20% to 80%, on a grid of 7 input slews by 7 loads.
+Every cell is characterised on the netlist that `signoff extract` writes, with the kit's models from `libs.tech/combined`, in one ngspice session per cell and corner. Delays run from the input's 50% point to the output's, slews from 20% to 80%, on a grid of 7 input slews by 7 loads. Where several side states sensitise an arc, its tables hold the slowest of them. An input that the output follows in some side states and inverts in others (S of `edpal_tgmux2_1`) gets one timing group for each sense, with a `when` condition on the side inputs, because a hold check must not take the slower sense's delay.
 
 ## The stated driver
 
@@ -33,7 +33,7 @@ A pin's capacitance is the charge into it up to its 50% point over half the swin
 
 A pass input (A0 and A1 of `edpal_tgmux2_1`) drives diffusion, so its driver also charges whatever the pass device connects to it. The tables of such an arc are taken like every other arc, from an ideal source with the stated driver's edge at the pass input, so that they agree with signoff's re-simulation and hold no back-loading. A second bench puts a real `edpal_inv_1` in front of the pass input, with the stated edge at the inverter's input, and shows what the tables leave out.
 
-The slew at the pass input grows with the load behind the pass device, because the inverter charges that load too. The table below is the first pass input's rising edge.
+The slew at the pass input grows with the load behind the pass device, because the inverter charges that load too. The driven input can also ring back across a threshold as the pass device opens, so each of its crossings is taken at the last time it passes, and a point whose input has not settled within 10% of its rail is refused. The table below is the first pass input's rising edge.
 
 `edpal_gdif1_1` at tt_025C_1v80, slew at the pass input (ps):
 
@@ -57,7 +57,7 @@ The slew at the pass input grows with the load behind the pass device, because t
 
 | slew at the driver's input (ps) | load 0.5 fF | load 10.0 fF | load 150.0 fF |
 |---|---|---|---|
-| 20.0 | 47.9 | 69.1 | 79.8 |
+| 20.0 | 47.9 | 69.1 | 374.6 |
 | 80.0 | 71.3 | 123.6 | 394.3 |
 | 300.0 | 141.0 | 263.7 | 693.9 |
 | 1000.0 | 283.5 | 548.8 | 1471.3 |
@@ -124,10 +124,10 @@ The kit's sf section has the faster nfet and the slower pfet, which lowers the r
 
 | cell | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|
-| `edpal_gdif1_1` | 20.1 s | 20.2 s |
-| `edpal_inv_1` | 15.0 s | 13.1 s |
-| `edpal_rinv_1` | 16.6 s | 13.8 s |
-| `edpal_tapvpwrvgnd_1` | 7.7 s | 7.2 s |
-| `edpal_tgmux2_1` | 74.1 s | 68.2 s |
+| `edpal_gdif1_1` | 21.0 s | 22.1 s |
+| `edpal_inv_1` | 15.7 s | 16.1 s |
+| `edpal_rinv_1` | 16.0 s | 16.3 s |
+| `edpal_tapvpwrvgnd_1` | 8.4 s | 10.8 s |
+| `edpal_tgmux2_1` | 75.8 s | 71.5 s |
 
 Each time is one ngspice session, with the model load included.
