@@ -269,3 +269,182 @@ def test_weak_low_against_hand_calculation(sessions):
     # Expect the simulated level below the hand figure. The pfet keeps conducting below
     # threshold and DIBL lowers |Vt| at the real drain voltage, so the node creeps on.
     assert hand / HAND_FACTOR <= simulated <= hand * HAND_FACTOR
+
+
+# receiver inverter alone
+
+SWITCH_TOLERANCE = 0.005
+SWEEP_COLUMNS = ["v-sweep", "v(a)", "v(y)"]
+
+
+class SweepError(Exception):
+    pass
+
+
+def _inverter_devices(path):
+    """MN and MP of the receiver schematic as kit subcircuit calls, the keeper left out"""
+    path = Path(path)
+    if not path.is_file():
+        raise SweepError(f"{path}: no such file")
+    nodes = {"A", "Y", "VGND", "VNB", "VPB", "VPWR"}
+    devices = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words or words[0].upper() not in ("MN", "MP"):
+            continue
+        name = words[0].upper()
+        if name in devices:
+            raise SweepError(f"{path}: two devices {name}")
+        if len(words) != 8 or not words[6].upper().startswith("W=") or not words[7].upper().startswith("L="):
+            raise SweepError(f"{path}: {name} is not four nodes, a model, W= and L=")
+        if not set(words[1:5]) <= nodes:
+            raise SweepError(f"{path}: {name} reaches nodes {sorted(set(words[1:5]) - nodes)}")
+        devices[name] = "X" + " ".join(words)
+    if sorted(devices) != ["MN", "MP"]:
+        raise SweepError(f"{path}: devices {sorted(devices)}, expected MN and MP")
+    return [devices["MN"], devices["MP"]]
+
+
+def _inverter_deck():
+    pdk = os.environ.get("PDK_ROOT")
+    assert pdk, "PDK_ROOT is not set"
+    assert (Path(pdk) / margin.MODELS).is_file(), f"{Path(pdk) / margin.MODELS} is missing"
+    lines = [
+        f"* {margin.RECEIVER} inverter without its keeper, switching point at {TT.name}",
+        f'.lib "{pdk}/{margin.MODELS}" {TT.process}',
+        f".temp {TT.temp}",
+        f"Vvpwr VPWR 0 {TT.vdd}",
+        f"Vvpb VPB 0 {TT.vdd}",
+        "Vvgnd VGND 0 0",
+        "Vvnb VNB 0 0",
+        "Vin A 0 0",
+        *_inverter_devices(margin.cell_netlist(margin.RECEIVER)),
+        ".control",
+        "set num_threads=1",
+        f"dc Vin 0 {TT.vdd} 0.001",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata sweep.txt v(a) v(y)",
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def _read_sweep(path):
+    """Input and output levels of the wrdata file of the sweep"""
+    path = Path(path)
+    if not path.is_file():
+        raise SweepError(f"{path}: no such file")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if not lines or lines[0].split() != SWEEP_COLUMNS:
+        raise SweepError(f"{path}: the first line is not {' '.join(SWEEP_COLUMNS)}")
+    inputs, outputs = [], []
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split()
+        if len(words) != len(SWEEP_COLUMNS):
+            raise SweepError(f"{path}:{number}: {len(words)} values for {len(SWEEP_COLUMNS)} columns")
+        try:
+            _, level_in, level_out = (float(word) for word in words)
+        except ValueError:
+            raise SweepError(f"{path}:{number}: not a number: {line.strip()!r}") from None
+        inputs.append(level_in)
+        outputs.append(level_out)
+    if len(inputs) < 2:
+        raise SweepError(f"{path}: fewer than two sweep points")
+    return inputs, outputs
+
+
+def _switching_point(inputs, outputs):
+    """Input level where the output falls through the input, linear between sweep points"""
+    found = []
+    for a0, y0, a1, y1 in zip(inputs, outputs, inputs[1:], outputs[1:]):
+        d0, d1 = y0 - a0, y1 - a1
+        if d0 > 0 >= d1:
+            found.append(a0 + d0 / (d0 - d1) * (a1 - a0))
+    if len(found) != 1:
+        raise SweepError(f"the output falls through the input {len(found)} times, expected once")
+    return found[0]
+
+
+def test_switching_point_of_inverter_alone(sessions, tmp_path_factory):
+    results, _, _ = sessions
+    assert TT.name in results, f"the margin deck gave no result at {TT.name}"
+    folder = tmp_path_factory.mktemp("receiver_inverter")
+    print(f"\nmargin: sweeping the {margin.RECEIVER} inverter alone in {folder}", flush=True)
+    margin.session(_inverter_deck(), folder)
+    alone = _switching_point(*_read_sweep(folder / "sweep.txt"))
+    listed = results[TT.name].switching_point
+    print(f"margin: switching point at {TT.name} {alone:.4f} V for the inverter alone, {listed:.4f} V "
+          f"in the margin deck, difference {(alone - listed) * 1000:+.2f} mV", flush=True)
+    assert abs(alone - listed) <= SWITCH_TOLERANCE, "the switching points differ by more than 5 mV"
+
+
+def test_inverter_devices_of_the_receiver():
+    devices = _inverter_devices(margin.cell_netlist(margin.RECEIVER))
+    assert devices == ["XMN Y A VGND VNB sky130_fd_pr__special_nfet_01v8 W=0.37 L=0.15",
+                       "XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8 W=0.94 L=0.15"]
+
+
+RECEIVER_CDL = """\
+.SUBCKT edpal_rinv_1 A Y VGND VNB VPB VPWR
+MN Y A VGND VNB sky130_fd_pr__special_nfet_01v8 W=0.37 L=0.15
+MP Y A VPWR VPB sky130_fd_pr__pfet_01v8 W=0.94 L=0.15
+.ENDS
+"""
+
+
+@pytest.mark.parametrize("text, message", [
+    (RECEIVER_CDL.replace("MP Y A VPWR VPB sky130_fd_pr__pfet_01v8 W=0.94 L=0.15\n", ""), "expected MN and MP"),
+    (RECEIVER_CDL.replace(" L=0.15\nMP", "\nMP"), "MN is not four nodes"),
+    (RECEIVER_CDL.replace("MP Y A VPWR", "MP Y A VDD"), "MP reaches nodes"),
+    (RECEIVER_CDL + "MN Y A VGND VNB sky130_fd_pr__special_nfet_01v8 W=0.37 L=0.15\n", "two devices MN"),
+])
+def test_garbled_receiver_netlist_is_refused(tmp_path, text, message):
+    path = tmp_path / "edpal_rinv_1.cdl"
+    path.write_text(text)
+    with pytest.raises(SweepError, match=message):
+        _inverter_devices(path)
+
+
+SWEEP = """\
+ v-sweep         v(a)            v(y)
+ 8.00000000e-01  8.00000000e-01  1.00000000e+00
+ 9.00000000e-01  9.00000000e-01  6.00000000e-01
+"""
+
+
+def test_sweep_reads_the_switching_point(tmp_path):
+    path = tmp_path / "sweep.txt"
+    path.write_text(SWEEP)
+    assert _switching_point(*_read_sweep(path)) == pytest.approx(0.84)
+
+
+@pytest.mark.parametrize("text, message", [
+    (SWEEP.replace("v(y)", "v(out)"), "the first line"),
+    (SWEEP.replace(" 6.00000000e-01", ""), "2 values for 3 columns"),
+    (SWEEP.replace("6.00000000e-01", "6.0000000xe-01"), "not a number"),
+    (SWEEP.splitlines()[0] + "\n", "fewer than two"),
+    ("", "the first line"),
+])
+def test_garbled_sweep_is_refused(tmp_path, text, message):
+    path = tmp_path / "sweep.txt"
+    path.write_text(text)
+    with pytest.raises(SweepError, match=message):
+        _read_sweep(path)
+
+
+def test_missing_sweep_is_refused(tmp_path):
+    with pytest.raises(SweepError, match="no such file"):
+        _read_sweep(tmp_path / "sweep.txt")
+
+
+@pytest.mark.parametrize("outputs, message", [
+    ([1.8, 1.7, 1.6], "0 times"),
+    ([1.8, 0.0, 1.8, 0.0], "2 times"),
+])
+def test_switching_point_must_be_single(outputs, message):
+    with pytest.raises(SweepError, match=message):
+        _switching_point([0.0, 0.5, 1.0, 1.5][:len(outputs)], outputs)

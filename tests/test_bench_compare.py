@@ -1,0 +1,473 @@
+"""Stated-driver bench against OpenSTA and own decks"""
+
+import itertools
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+import yaml
+
+from edpal.char import deck
+from edpal.views.verilog import parse_liberty
+
+pytestmark = pytest.mark.build
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "bench_compare"
+CORNER = "tt_025C_1v80"
+LIBERTY = ROOT / "build" / "lib" / f"edpal__{CORNER}.lib"
+SUMMARY = ROOT / "build" / "lib" / f"edpal__{CORNER}.char.yaml"
+DRIVER_NETLIST = ROOT / "build" / "extracted" / "edpal_inv_1.spice"
+MUX_NETLIST = ROOT / "build" / "extracted" / "edpal_tgmux2_1.spice"
+WAVEFORM = ROOT / "tech" / "driver_waveform.yaml"
+MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
+MUX = "edpal_tgmux2_1"
+VDD = 1.8
+TEMP = 25
+SLEW_PS = 80.0
+RISE_AT_PS = 100.0
+FALL_AT_PS = 1300.0
+STOP_PS = 2600.0
+PATH_LIMIT = 0.10
+SLEW_LOAD_FF = 10.0
+SLEW_TOLERANCE = 0.05
+# The bench's first pass sample is A0 rising with A1 and S low, the only edge the summary keeps.
+SLEW_SIDE_A1 = 0
+
+
+class ReadError(Exception):
+    pass
+
+
+# stated edge
+
+def _stated_points():
+    assert WAVEFORM.is_file(), f"{WAVEFORM} is missing"
+    points = yaml.safe_load(WAVEFORM.read_text()).get("points")
+    assert points, f"{WAVEFORM}: no points"
+    return [(float(time), float(share)) for time, share in points]
+
+
+def _share_time(points, share):
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if v0 <= share <= v1 and v1 > v0:
+            return t0 + (share - v0) / (v1 - v0) * (t1 - t0)
+    raise ReadError(f"the stated edge never reaches share {share}")
+
+
+def _input_source(points):
+    """PWL of the driver input: a rising and a falling stated edge of SLEW_PS each"""
+    scale = SLEW_PS / (_share_time(points, 0.8) - _share_time(points, 0.2))
+    pairs = ["0 0"]
+    for start, rising in ((RISE_AT_PS, True), (FALL_AT_PS, False)):
+        pairs += [f"{start + time * scale:.4f}p {(share if rising else 1 - share) * VDD:.6g}" for time, share in points]
+    return f"Vin in 0 PWL({' '.join(pairs)})"
+
+
+# netlists and sessions
+
+def _ports(netlist, name):
+    assert netlist.is_file(), f"{netlist} is missing; run make to extract it"
+    found = re.findall(rf"^\.subckt\s+{name}\s+(.*)$", netlist.read_text(), re.I | re.M)
+    assert len(found) == 1, f"{netlist}: expected one .subckt {name}, found {len(found)}"
+    return found[0].split()
+
+
+def _instance(name, cell, ports, nodes):
+    rails = {"VGND": "VGND", "VNB": "VGND", "VPB": "VPWR", "VPWR": "VPWR"}
+    missing = [port for port in ports if port not in nodes and port not in rails]
+    assert not missing, f"{cell}: no node for ports {missing}"
+    return f"{name} {' '.join(nodes.get(port, rails.get(port)) for port in ports)} {cell}"
+
+
+def _pdk():
+    pdk = os.environ.get("PDK_ROOT")
+    assert pdk, "PDK_ROOT is not set"
+    assert (Path(pdk) / MODELS).is_file(), f"{Path(pdk) / MODELS} is missing"
+    return pdk
+
+
+def _deck(title, body, vectors):
+    lines = [
+        f"* {title}",
+        f'.lib "{_pdk()}/{MODELS}" tt',
+        f'.include "{DRIVER_NETLIST}"',
+        f'.include "{MUX_NETLIST}"',
+        f".temp {TEMP}",
+        f"Vvpwr VPWR 0 {VDD}",
+        "Vvgnd VGND 0 0",
+        _input_source(_stated_points()),
+        *body,
+        ".control",
+        "set num_threads=1",
+        f"tran 0.5p {STOP_PS:g}p 0 1p",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata wave.txt {' '.join(f'v({name})' for name in vectors)}",
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def _ngspice(text, folder):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    (folder / "deck.sp").write_text(text)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
+                          capture_output=True, text=True, timeout=600)
+    (folder / "run.log").write_text(done.stdout + done.stderr)
+    assert done.returncode == 0, f"ngspice exited {done.returncode}; see {folder / 'run.log'}"
+    return folder / "wave.txt"
+
+
+# waveform file
+
+def read_table(path, names):
+    """Columns of an ngspice wrdata file, by vector name"""
+    path = Path(path)
+    if not path.is_file():
+        raise ReadError(f"{path}: no such file")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if not lines:
+        raise ReadError(f"{path}: empty")
+    header = lines[0].split()
+    if header != ["time"] + list(names):
+        raise ReadError(f"{path}: columns {header}, expected time and {list(names)}")
+    columns = [[] for _ in header]
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split()
+        if len(words) != len(header):
+            raise ReadError(f"{path}:{number}: {len(words)} values for {len(header)} columns")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise ReadError(f"{path}:{number}: not a number: {line.strip()!r}") from None
+        for column, value in zip(columns, values):
+            column.append(value)
+    if len(columns[0]) < 2:
+        raise ReadError(f"{path}: fewer than two time points")
+    if any(t1 <= t0 for t0, t1 in zip(columns[0], columns[0][1:])):
+        raise ReadError(f"{path}: time does not rise")
+    return dict(zip(header, columns))
+
+
+def crossing(times, values, level, rising):
+    """Time of the one crossing of level in the given direction, linear between points"""
+    found = []
+    for t0, v0, t1, v1 in zip(times, values, times[1:], values[1:]):
+        if (v0 < level <= v1) if rising else (v0 > level >= v1):
+            found.append(t0 + (level - v0) / (v1 - v0) * (t1 - t0))
+    if len(found) != 1:
+        raise ReadError(f"{len(found)} {'rising' if rising else 'falling'} crossings of {level:.4g} V, expected one")
+    return found[0]
+
+
+# OpenSTA report
+
+ENDPOINT_ROW = re.compile(r"^\s*(?:\S+\s+)*?(-?\d+\.\d+)\s+([v^])\s+x \(out\)\s*$")
+ARRIVAL_ROW = re.compile(r"^\s*(-?\d+\.\d+)\s+data arrival time\s*$")
+
+
+def read_arrivals(text):
+    """Arrival time (ns) at port x for each edge, from report_checks paths from port in"""
+    if "No paths found" in text:
+        raise ReadError("OpenSTA found no path")
+    blocks = text.split("Startpoint:")[1:]
+    if not blocks:
+        raise ReadError("no path report")
+    arrivals = {}
+    for block in blocks:
+        if not block.lstrip().startswith("in (input port"):
+            raise ReadError(f"path does not start at port in: {block.splitlines()[0].strip()!r}")
+        if not re.search(r"^Endpoint: x \(output port", block, re.M):
+            raise ReadError("path does not end at port x")
+        rows = [ENDPOINT_ROW.match(line) for line in block.splitlines()]
+        rows = [row for row in rows if row]
+        if len(rows) != 1:
+            raise ReadError(f"{len(rows)} rows for port x in one path, expected one")
+        time, symbol = float(rows[0].group(1)), rows[0].group(2)
+        totals = [float(row.group(1)) for row in map(ARRIVAL_ROW.match, block.splitlines()) if row]
+        if not totals or totals[0] != time:
+            raise ReadError(f"data arrival time {totals[:1]} does not match the row for port x ({time})")
+        edge = "rise" if symbol == "^" else "fall"
+        if edge in arrivals:
+            raise ReadError(f"two paths end in a {edge} at x")
+        arrivals[edge] = time
+    if sorted(arrivals) != ["fall", "rise"]:
+        raise ReadError(f"paths end only in {sorted(arrivals)} at x")
+    return arrivals
+
+
+BENCH_VERILOG = """\
+module bench (in, s, a1, x);
+  input in, s, a1;
+  output x;
+  wire a0;
+  edpal_inv_1 driver (.A(in), .Y(a0));
+  edpal_tgmux2_1 mux (.A0(a0), .A1(a1), .S(s), .X(x));
+endmodule
+"""
+
+
+def _sta(folder, load_pf, a1):
+    assert shutil.which("sta"), "sta (OpenSTA) is not on PATH"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "bench.v").write_text(BENCH_VERILOG)
+    script = [
+        f"read_liberty {LIBERTY}",
+        "read_verilog bench.v",
+        "link_design bench",
+        "create_clock -name virtual -period 10",
+        "set_input_delay 0 -clock virtual [get_ports in]",
+        "set_output_delay 0 -clock virtual [get_ports x]",
+        f"set_input_transition {SLEW_PS / 1000:g} [get_ports in]",
+        "set_case_analysis 0 [get_ports s]",
+        f"set_case_analysis {a1} [get_ports a1]",
+        f"set_load {load_pf:g} [get_ports x]",
+        "report_checks -path_delay max -rise_to [get_ports x] -digits 5",
+        "report_checks -path_delay max -fall_to [get_ports x] -digits 5",
+        "",
+    ]
+    (folder / "run.tcl").write_text("\n".join(script))
+    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", "run.tcl"], cwd=folder,
+                          capture_output=True, text=True, timeout=120)
+    output = done.stdout + done.stderr
+    (folder / "sta.log").write_text(output)
+    assert done.returncode == 0, f"sta exited {done.returncode}; see {folder / 'sta.log'}"
+    problems = [line for line in output.splitlines() if line.startswith(("Error", "Warning"))]
+    assert not problems, f"sta: {problems[0]}; see {folder / 'sta.log'}"
+    try:
+        return {edge: time * 1000 for edge, time in read_arrivals(output).items()}
+    except ReadError as error:
+        raise AssertionError(f"{folder / 'sta.log'}: {error}") from None
+
+
+# built figures
+
+def _library():
+    assert LIBERTY.is_file(), f"{LIBERTY} is missing; run make lib first"
+    library = parse_liberty(LIBERTY.read_text())
+    time_unit = library.attributes.get("time_unit")
+    load_unit = library.attributes.get("capacitive_load_unit")
+    assert time_unit == "1ns", f"{LIBERTY}: time_unit {time_unit}, the OpenSTA report is read in ns"
+    assert load_unit == [["1", "pf"]], f"{LIBERTY}: capacitive_load_unit {load_unit}, set_load is written in pF"
+    return library
+
+
+def _max_capacitance():
+    cells = {group.args[0]: group for group in _library().find("cell")}
+    assert MUX in cells, f"{LIBERTY}: no cell {MUX}"
+    pins = [pin for pin in cells[MUX].find("pin") if pin.args == ["X"]]
+    assert len(pins) == 1, f"{LIBERTY}: {MUX} has {len(pins)} pins X"
+    value = pins[0].attributes.get("max_capacitance")
+    assert value is not None, f"{LIBERTY}: {MUX} pin X has no max_capacitance"
+    return float(value)
+
+
+def _loads():
+    """The written max_capacitance of X and the next bench load above it (pF)"""
+    limit = _max_capacitance()
+    loads = sorted(deck.BENCH_LOADS_PF)
+    index = [i for i, load in enumerate(loads) if abs(load - limit) < 1e-9]
+    assert index, f"max_capacitance {limit} pF of {MUX} X is not a bench load {loads}"
+    assert index[0] + 1 < len(loads), f"max_capacitance {limit} pF is the largest bench load"
+    return limit, loads[index[0] + 1]
+
+
+def _pass_slew_figure():
+    assert SUMMARY.is_file(), f"{SUMMARY} is missing; run make lib first"
+    summary = yaml.safe_load(SUMMARY.read_text())
+    try:
+        rows = summary["cells"][MUX]["bench"]["pass_slews"]
+    except (KeyError, TypeError):
+        raise AssertionError(f"{SUMMARY}: no cells.{MUX}.bench.pass_slews") from None
+    chosen = [row for row in rows if float(row["load_fF"]) == SLEW_LOAD_FF and float(row["driver_slew_ps"]) == SLEW_PS]
+    assert len(chosen) == 1, f"{SUMMARY}: {len(chosen)} pass_slews rows at {SLEW_LOAD_FF} fF and {SLEW_PS} ps"
+    return float(chosen[0]["pass_slew_ps"])
+
+
+# path through the stated driver
+
+@pytest.fixture(scope="module")
+def path_delays(tmp_path_factory):
+    """ngspice and OpenSTA path delays (ps) by (load, A1 level, edge of X)"""
+    limit, above = _loads()
+    cases = list(itertools.product((limit, above), (0, 1)))
+    driver_ports = _ports(DRIVER_NETLIST, "edpal_inv_1")
+    mux_ports = _ports(MUX_NETLIST, MUX)
+    # place one driver and mux for each load and A1 level, all on the same input
+    body = []
+    for index, (load, a1) in enumerate(cases):
+        rail = "VPWR" if a1 else "VGND"
+        body += [
+            _instance(f"Xdriver{index}", "edpal_inv_1", driver_ports, {"A": "in", "Y": f"a0_{index}"}),
+            _instance(f"Xmux{index}", MUX, mux_ports,
+                      {"A0": f"a0_{index}", "A1": rail, "S": "VGND", "X": f"x_{index}"}),
+            f"Cload{index} x_{index} 0 {load * 1000:g}f",
+        ]
+    vectors = ["in"] + [f"x_{index}" for index in range(len(cases))]
+    folder = tmp_path_factory.mktemp("bench_path")
+    print(f"\nbench: ngspice path deck, edpal_inv_1 into {MUX} A0, in {folder}", flush=True)
+    text = _deck(f"edpal_inv_1 into {MUX} A0 at {CORNER}, X at {limit * 1000:g} and {above * 1000:g} fF",
+                 body, vectors)
+    table = read_table(_ngspice(text, folder), [f"v({name})" for name in vectors])
+
+    # time X from the driver input, then ask OpenSTA for the same case
+    times, middle = table["time"], 0.5 * VDD
+    input_rise = crossing(times, table["v(in)"], middle, True)
+    input_fall = crossing(times, table["v(in)"], middle, False)
+    delays = {}
+    for index, (load, a1) in enumerate(cases):
+        x = table[f"v(x_{index})"]
+        simulated = {"rise": crossing(times, x, middle, True) - input_fall,
+                     "fall": crossing(times, x, middle, False) - input_rise}
+        print(f"bench: OpenSTA at X {load * 1000:g} fF, A1 = {a1}", flush=True)
+        estimated = _sta(folder / f"sta_{index}", load, a1)
+        for edge in ("rise", "fall"):
+            delays[(load, a1, edge)] = (simulated[edge] * 1e12, estimated[edge])
+    return limit, above, delays
+
+
+def _errors(delays, load):
+    rows = []
+    for (where, a1, edge), (simulated, estimated) in sorted(delays.items()):
+        if where != load:
+            continue
+        error = (estimated - simulated) / simulated
+        print(f"bench: X {edge} at {load * 1000:g} fF, A1 = {a1}: ngspice {simulated:.2f} ps, "
+              f"OpenSTA {estimated:.2f} ps, error {error * 100:+.1f}%", flush=True)
+        rows.append((a1, edge, error))
+    assert len(rows) == 4, f"{len(rows)} path figures at {load * 1000:g} fF"
+    return rows
+
+
+def test_path_within_limit_at_max_capacitance(path_delays):
+    limit, _, delays = path_delays
+    rows = _errors(delays, limit)
+    misses = [f"X {edge} with A1 = {a1}: {error * 100:+.1f}%" for a1, edge, error in rows if abs(error) > PATH_LIMIT]
+    assert not misses, f"OpenSTA misses the ngspice path by more than 10% at {limit * 1000:g} fF: " + ", ".join(misses)
+
+
+def test_path_misses_limit_at_next_load(path_delays):
+    _, above, delays = path_delays
+    rows = _errors(delays, above)
+    worst = max(rows, key=lambda row: abs(row[2]))
+    print(f"bench: worst error at {above * 1000:g} fF is {worst[2] * 100:+.1f}% (X {worst[1]}, A1 = {worst[0]})",
+          flush=True)
+    assert abs(worst[2]) > PATH_LIMIT, f"every path error at {above * 1000:g} fF is within 10%, so the limit is too low"
+
+
+# slew at the pass input
+
+@pytest.fixture(scope="module")
+def pass_edges(tmp_path_factory):
+    """20%-80% times (ps) of A0 behind edpal_inv_1, X at SLEW_LOAD_FF"""
+    # run the bench's first side state
+    rail = "VPWR" if SLEW_SIDE_A1 else "VGND"
+    body = [
+        _instance("Xdriver", "edpal_inv_1", _ports(DRIVER_NETLIST, "edpal_inv_1"), {"A": "in", "Y": "a0"}),
+        _instance("Xmux", MUX, _ports(MUX_NETLIST, MUX), {"A0": "a0", "A1": rail, "S": "VGND", "X": "x"}),
+        f"Cload x 0 {SLEW_LOAD_FF:g}f",
+    ]
+    folder = tmp_path_factory.mktemp("bench_slew")
+    print(f"\nbench: ngspice pass-input deck, X at {SLEW_LOAD_FF:g} fF, in {folder}", flush=True)
+    text = _deck(f"edpal_inv_1 into {MUX} A0 at {CORNER}, edge at A0", body, ["a0"])
+    table = read_table(_ngspice(text, folder), ["v(a0)"])
+
+    # Require one crossing of 20%, 50% and 80% in each direction. A0 kicks past the rail
+    # as each edge starts, but that bump stays outside the thresholds.
+    times, a0 = table["time"], table["v(a0)"]
+    low, middle, high = (share * VDD for share in (0.2, 0.5, 0.8))
+    crossing(times, a0, middle, True)
+    crossing(times, a0, middle, False)
+    return {"rise": (crossing(times, a0, high, True) - crossing(times, a0, low, True)) * 1e12,
+            "fall": (crossing(times, a0, low, False) - crossing(times, a0, high, False)) * 1e12}
+
+
+def test_pass_input_slew(pass_edges):
+    listed = _pass_slew_figure()
+    error = (pass_edges["rise"] - listed) / listed
+    print(f"bench: A0 20%-80% at {SLEW_LOAD_FF:g} fF behind, {SLEW_PS:g} ps at the driver input: "
+          f"rise {pass_edges['rise']:.1f} ps here, {listed:.1f} ps in {SUMMARY.name}, {error * 100:+.1f}%; "
+          f"fall {pass_edges['fall']:.1f} ps here, not in the summary", flush=True)
+    assert pass_edges["rise"] == pytest.approx(listed, rel=SLEW_TOLERANCE), "A0 rising slew differs by more than 5%"
+
+
+# parsing helpers on garbled input
+
+def _good_report():
+    path = CASES / "sta_report.txt"
+    assert path.is_file(), f"{path} is missing"
+    return path.read_text()
+
+
+def test_report_reads_both_edges():
+    assert read_arrivals(_good_report()) == {"rise": 0.08929, "fall": 0.08661}
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("0.08929 ^ x (out)", "0.08929 ^ mux/X"), "0 rows for port x"),
+    (lambda text: text.replace("0.08661   data arrival time", "0.0866   data arrival time", 1),
+     "does not match"),
+    (lambda text: text.replace("0.08929 ^ x (out)", "0.0892x ^ x (out)"), "0 rows for port x"),
+    (lambda text: text[:text.rindex("Startpoint:")], "paths end only in"),
+    (lambda text: text + text[text.rindex("Startpoint:") - 1:], "two paths end in a fall"),
+    (lambda text: text.replace("Endpoint: x (output", "Endpoint: y (output"), "does not end at port x"),
+    (lambda text: "No paths found.\n", "no path"),
+    (lambda text: "", "no path report"),
+])
+def test_garbled_report_is_refused(change, message):
+    with pytest.raises(ReadError, match=message):
+        read_arrivals(change(_good_report()))
+
+
+GOOD_TABLE = """\
+ time            v(in)           v(x)
+ 0.00000000e+00  0.00000000e+00  1.80000000e+00
+ 1.00000000e-10  9.00000000e-01  9.00000000e-01
+ 2.00000000e-10  1.80000000e+00  0.00000000e+00
+"""
+
+
+def test_table_and_crossing(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text(GOOD_TABLE)
+    table = read_table(path, ["v(in)", "v(x)"])
+    assert crossing(table["time"], table["v(in)"], 0.45, True) == pytest.approx(0.5e-10)
+    assert crossing(table["time"], table["v(x)"], 0.45, False) == pytest.approx(1.5e-10)
+
+
+@pytest.mark.parametrize("text, names, message", [
+    (GOOD_TABLE, ["v(in)", "v(y)"], "columns"),
+    (GOOD_TABLE.replace(" 9.00000000e-01\n", "\n", 1), ["v(in)", "v(x)"], "2 values for 3 columns"),
+    (GOOD_TABLE.replace("9.00000000e-01", "9.0000000xe-01", 1), ["v(in)", "v(x)"], "not a number"),
+    (GOOD_TABLE.replace(" 2.00000000e-10", " 1.00000000e-10"), ["v(in)", "v(x)"], "time does not rise"),
+    (GOOD_TABLE.splitlines()[0] + "\n", ["v(in)", "v(x)"], "fewer than two"),
+    ("", ["v(in)", "v(x)"], "empty"),
+])
+def test_garbled_table_is_refused(tmp_path, text, names, message):
+    path = tmp_path / "wave.txt"
+    path.write_text(text)
+    with pytest.raises(ReadError, match=message):
+        read_table(path, names)
+
+
+def test_missing_table_is_refused(tmp_path):
+    with pytest.raises(ReadError, match="no such file"):
+        read_table(tmp_path / "wave.txt", ["v(in)"])
+
+
+@pytest.mark.parametrize("values, rising, message", [
+    ([0.0, 0.0, 0.0], True, "0 rising crossings"),
+    ([0.0, 1.8, 0.0, 1.8], True, "2 rising crossings"),
+    ([1.8, 0.0, 1.8, 0.0], False, "2 falling crossings"),
+])
+def test_crossing_must_be_single(values, rising, message):
+    with pytest.raises(ReadError, match=message):
+        crossing(list(range(len(values))), values, 0.9, rising)
