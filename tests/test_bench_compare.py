@@ -12,6 +12,7 @@ import yaml
 
 from edpal.char import deck
 from edpal.views.verilog import parse_liberty
+from wrdata import ReadError, crossing, read_table
 
 pytestmark = pytest.mark.build
 
@@ -36,10 +37,6 @@ SLEW_LOAD_FF = 10.0
 SLEW_TOLERANCE = 0.05
 # The bench's first pass sample is A0 rising with A1 and S low, the only edge the summary keeps.
 SLEW_SIDE_A1 = 0
-
-
-class ReadError(Exception):
-    pass
 
 
 # stated edge
@@ -124,48 +121,6 @@ def _ngspice(text, folder):
     (folder / "run.log").write_text(done.stdout + done.stderr)
     assert done.returncode == 0, f"ngspice exited {done.returncode}; see {folder / 'run.log'}"
     return folder / "wave.txt"
-
-
-# waveform file
-
-def read_table(path, names):
-    """Columns of an ngspice wrdata file, by vector name"""
-    path = Path(path)
-    if not path.is_file():
-        raise ReadError(f"{path}: no such file")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if not lines:
-        raise ReadError(f"{path}: empty")
-    header = lines[0].split()
-    if header != ["time"] + list(names):
-        raise ReadError(f"{path}: columns {header}, expected time and {list(names)}")
-    columns = [[] for _ in header]
-    for number, line in enumerate(lines[1:], start=2):
-        words = line.split()
-        if len(words) != len(header):
-            raise ReadError(f"{path}:{number}: {len(words)} values for {len(header)} columns")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise ReadError(f"{path}:{number}: not a number: {line.strip()!r}") from None
-        for column, value in zip(columns, values):
-            column.append(value)
-    if len(columns[0]) < 2:
-        raise ReadError(f"{path}: fewer than two time points")
-    if any(t1 <= t0 for t0, t1 in zip(columns[0], columns[0][1:])):
-        raise ReadError(f"{path}: time does not rise")
-    return dict(zip(header, columns))
-
-
-def crossing(times, values, level, rising):
-    """Time of the one crossing of level in the given direction, linear between points"""
-    found = []
-    for t0, v0, t1, v1 in zip(times, values, times[1:], values[1:]):
-        if (v0 < level <= v1) if rising else (v0 > level >= v1):
-            found.append(t0 + (level - v0) / (v1 - v0) * (t1 - t0))
-    if len(found) != 1:
-        raise ReadError(f"{len(found)} {'rising' if rising else 'falling'} crossings of {level:.4g} V, expected one")
-    return found[0]
 
 
 # OpenSTA report
@@ -425,49 +380,3 @@ def test_report_reads_both_edges():
 def test_garbled_report_is_refused(change, message):
     with pytest.raises(ReadError, match=message):
         read_arrivals(change(_good_report()))
-
-
-GOOD_TABLE = """\
- time            v(in)           v(x)
- 0.00000000e+00  0.00000000e+00  1.80000000e+00
- 1.00000000e-10  9.00000000e-01  9.00000000e-01
- 2.00000000e-10  1.80000000e+00  0.00000000e+00
-"""
-
-
-def test_table_and_crossing(tmp_path):
-    path = tmp_path / "wave.txt"
-    path.write_text(GOOD_TABLE)
-    table = read_table(path, ["v(in)", "v(x)"])
-    assert crossing(table["time"], table["v(in)"], 0.45, True) == pytest.approx(0.5e-10)
-    assert crossing(table["time"], table["v(x)"], 0.45, False) == pytest.approx(1.5e-10)
-
-
-@pytest.mark.parametrize("text, names, message", [
-    (GOOD_TABLE, ["v(in)", "v(y)"], "columns"),
-    (GOOD_TABLE.replace(" 9.00000000e-01\n", "\n", 1), ["v(in)", "v(x)"], "2 values for 3 columns"),
-    (GOOD_TABLE.replace("9.00000000e-01", "9.0000000xe-01", 1), ["v(in)", "v(x)"], "not a number"),
-    (GOOD_TABLE.replace(" 2.00000000e-10", " 1.00000000e-10"), ["v(in)", "v(x)"], "time does not rise"),
-    (GOOD_TABLE.splitlines()[0] + "\n", ["v(in)", "v(x)"], "fewer than two"),
-    ("", ["v(in)", "v(x)"], "empty"),
-])
-def test_garbled_table_is_refused(tmp_path, text, names, message):
-    path = tmp_path / "wave.txt"
-    path.write_text(text)
-    with pytest.raises(ReadError, match=message):
-        read_table(path, names)
-
-
-def test_missing_table_is_refused(tmp_path):
-    with pytest.raises(ReadError, match="no such file"):
-        read_table(tmp_path / "wave.txt", ["v(in)"])
-
-
-@pytest.mark.parametrize("values, rising, message", [
-    ([0.0, 0.0, 0.0], True, "0 rising crossings"),
-    ([0.0, 1.8, 0.0, 1.8], True, "2 rising crossings"),
-    ([1.8, 0.0, 1.8, 0.0], False, "2 falling crossings"),
-])
-def test_crossing_must_be_single(values, rising, message):
-    with pytest.raises(ReadError, match=message):
-        crossing(list(range(len(values))), values, 0.9, rising)

@@ -68,9 +68,9 @@ def _touch(a, b):
     return a[0] <= b[2] and b[0] <= a[2] and a[1] <= b[3] and b[1] <= a[3]
 
 
-def components(rects):
-    """Groups of rectangles that overlap or touch"""
-    parent = list(range(len(rects)))
+def _partition(count, pairs):
+    """Index groups of count items, joined by the given index pairs"""
+    parent = list(range(count))
 
     def find(index):
         while parent[index] != index:
@@ -78,14 +78,18 @@ def components(rects):
             index = parent[index]
         return index
 
-    for i, first in enumerate(rects):
-        for j in range(i + 1, len(rects)):
-            if _touch(first, rects[j]):
-                parent[find(i)] = find(j)
+    for first, second in pairs:
+        parent[find(first)] = find(second)
     groups = {}
-    for index, box in enumerate(rects):
-        groups.setdefault(find(index), []).append(box)
+    for index in range(count):
+        groups.setdefault(find(index), []).append(index)
     return list(groups.values())
+
+
+def components(rects):
+    """Groups of rectangles that overlap or touch"""
+    pairs = [(i, j) for i in range(len(rects)) for j in range(i + 1, len(rects)) if _touch(rects[i], rects[j])]
+    return [[rects[index] for index in group] for group in _partition(len(rects), pairs)]
 
 
 def _inside(box, x, y):
@@ -99,25 +103,20 @@ def _overlap(a, b):
 def nets(rects):
     """Shapes of each layer grouped into nets, joined across layers by their cuts"""
     shapes = [(layer, group) for layer in ROUTING_LAYERS for group in components(rects.get(layer, []))]
-    parent = list(range(len(shapes)))
-
-    def find(index):
-        while parent[index] != index:
-            parent[index] = parent[parent[index]]
-            index = parent[index]
-        return index
-
-    for cut, (lower, upper) in CUTS.items():
+    pairs = []
+    for cut, layers in CUTS.items():
         for box in rects.get(cut, []):
-            below = [i for i, (layer, group) in enumerate(shapes) if layer == lower and any(_overlap(box, r) for r in group)]
-            above = [i for i, (layer, group) in enumerate(shapes) if layer == upper and any(_overlap(box, r) for r in group)]
-            joined = below + above
-            for index in joined[1:]:
-                parent[find(index)] = find(joined[0])
-    grouped = {}
-    for index, (layer, group) in enumerate(shapes):
-        grouped.setdefault(find(index), {}).setdefault(layer, []).extend(group)
-    return list(grouped.values())
+            joined = [index for index, (layer, group) in enumerate(shapes)
+                      if layer in layers and any(_overlap(box, rect) for rect in group)]
+            pairs += [(joined[0], index) for index in joined[1:]]
+    nets_found = []
+    for group in _partition(len(shapes), pairs):
+        net = {}
+        for index in group:
+            layer, boxes = shapes[index]
+            net.setdefault(layer, []).extend(boxes)
+        nets_found.append(net)
+    return nets_found
 
 
 def assign(rects, labels):

@@ -1,0 +1,47 @@
+"""ngspice wrdata files in the tests"""
+
+from pathlib import Path
+
+
+class ReadError(Exception):
+    pass
+
+
+def read_table(path, names, scale="time"):
+    """Columns of an ngspice wrdata file, by vector name, with a rising scale first"""
+    path = Path(path)
+    if not path.is_file():
+        raise ReadError(f"{path}: no such file")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if not lines:
+        raise ReadError(f"{path}: empty")
+    header = lines[0].split()
+    if header != [scale] + list(names):
+        raise ReadError(f"{path}: columns {header}, expected {scale} and {list(names)}")
+    columns = [[] for _ in header]
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split()
+        if len(words) != len(header):
+            raise ReadError(f"{path}:{number}: {len(words)} values for {len(header)} columns")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise ReadError(f"{path}:{number}: not a number: {line.strip()!r}") from None
+        for column, value in zip(columns, values):
+            column.append(value)
+    if len(columns[0]) < 2:
+        raise ReadError(f"{path}: fewer than two points")
+    if any(t1 <= t0 for t0, t1 in zip(columns[0], columns[0][1:])):
+        raise ReadError(f"{path}: {scale} does not rise")
+    return dict(zip(header, columns))
+
+
+def crossing(times, values, level, rising):
+    """Time of the one crossing of level in the given direction, linear between points"""
+    found = []
+    for t0, v0, t1, v1 in zip(times, values, times[1:], values[1:]):
+        if (v0 < level <= v1) if rising else (v0 > level >= v1):
+            found.append(t0 + (level - v0) / (v1 - v0) * (t1 - t0))
+    if len(found) != 1:
+        raise ReadError(f"{len(found)} {'rising' if rising else 'falling'} crossings of {level:.4g} V, expected one")
+    return found[0]
