@@ -212,3 +212,79 @@ def test_missing_bench_result_fails():
     text = "RESULT pass 0 0 " + " ".join(["1e-10"] * len(fields)) + "\n"
     with pytest.raises(parse.ParseError, match="missing"):
         parse.parse(text, expected)
+
+
+# reduced fall with a stated highest low
+
+def _reduced(out50, out80, settled=0.7):
+    return {"in50": 1e-10, "out50": out50, "out80": out80, "vend": settled, "vset": settled}
+
+
+def test_reduced_fall_slew_is_twice_the_50_to_80_interval():
+    edge = measure.timing(_reduced(out50=4e-10, out80=3.5e-10), VDD, False, highest_low=0.77)
+    print(f"reduced fall: delay {edge.delay * 1e12:.1f} ps, slew {edge.slew * 1e12:.1f} ps")
+    assert edge.delay == pytest.approx(3e-10)
+    assert edge.slew == pytest.approx(1e-10)
+
+
+@pytest.mark.parametrize("out50, out80", [(2e-10, 2.0001e-10), (2e-10, 2e-10)], ids=["80% after 50%", "equal"])
+def test_reduced_fall_crossing_order_refused(out50, out80):
+    with pytest.raises(measure.MeasureError, match="80% and 50% crossings are out of order"):
+        measure.timing(_reduced(out50, out80), VDD, False, highest_low=0.77)
+
+
+def test_reduced_fall_just_in_order_accepted():
+    edge = measure.timing(_reduced(out50=2.0001e-10, out80=2e-10), VDD, False, highest_low=0.77)
+    assert edge.slew == pytest.approx(2e-14)
+
+
+def test_reduced_fall_without_settle_level_refused():
+    values = _reduced(3e-10, 2e-10)
+    del values["vset"]
+    with pytest.raises(measure.MeasureError, match="no vset in the result"):
+        measure.timing(values, VDD, False, highest_low=0.77)
+
+
+def test_stated_low_leaves_a_rise_at_full_swing():
+    values = {"in50": 1e-10, "out20": 2e-10, "out50": 2.5e-10, "out80": 3e-10, "vend": VDD}
+    assert measure.timing(values, VDD, True, highest_low=0.77).slew == pytest.approx(1e-10)
+    del values["out20"]
+    with pytest.raises(measure.MeasureError, match="no out20 in the result"):
+        measure.timing(values, VDD, True, highest_low=0.77)
+
+
+# full swing end level and crossing order
+
+def _full(rising, final):
+    early, late = 2e-10, 3e-10
+    out20, out80 = (early, late) if rising else (late, early)
+    return {"in50": 1e-10, "out20": out20, "out50": 2.5e-10, "out80": out80, "vend": final * VDD}
+
+
+@pytest.mark.parametrize("final, rising, settled", [
+    (0.901, True, True), (0.899, True, False), (0.099, False, True), (0.101, False, False),
+], ids=["rise just inside", "rise just past", "fall just inside", "fall just past"])
+def test_full_swing_must_end_within_10_percent(final, rising, settled):
+    values = _full(rising, final)
+    if settled:
+        edge = measure.timing(values, VDD, rising)
+        assert edge.slew == pytest.approx(1e-10)
+        assert edge.settled == final * VDD
+    else:
+        with pytest.raises(measure.MeasureError, match="output ends at"):
+            measure.timing(values, VDD, rising)
+
+
+@pytest.mark.parametrize("rising", [True, False], ids=["rise", "fall"])
+def test_full_swing_crossings_out_of_order_refused(rising):
+    values = _full(rising, 1.0 if rising else 0.0)
+    values["out20"], values["out80"] = values["out80"], values["out20"]
+    with pytest.raises(measure.MeasureError, match="20% and 80% crossings are out of order"):
+        measure.timing(values, VDD, rising)
+
+
+@pytest.mark.parametrize("out50", [1.999e-10, 3.001e-10], ids=["before 20%", "after 80%"])
+def test_full_swing_middle_outside_the_interval_refused(out50):
+    values = dict(_full(True, 1.0), out50=out50)
+    with pytest.raises(measure.MeasureError, match="50% crossing lies outside"):
+        measure.timing(values, VDD, True)

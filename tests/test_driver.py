@@ -109,3 +109,84 @@ def test_bad_waveform_file_refused(tmp_path):
         waveform.load(path)
     with pytest.raises(waveform.WaveformError, match="no driver waveform"):
         waveform.load(tmp_path / "absent.yaml")
+
+
+# normalised edge and the wrdata reader
+
+def _ramp(vdd, rising, points=101):
+    times = [index / (points - 1) for index in range(points)]
+    values = [vdd * time if rising else vdd * (1 - time) for time in times]
+    return times, values
+
+
+@pytest.mark.parametrize("rising", [True, False], ids=["rise", "fall"])
+def test_normalised_ramp(rising):
+    edge, unit = driver.normalised_edge(*_ramp(1.8, rising), 1.8, rising)
+    print(f"ramp unit {unit:.4f}, first {edge[0]}, last {edge[-1]}")
+    assert unit == pytest.approx(0.6)
+    assert [share for _, share in edge] == list(driver.SHARES)
+    times = dict((share, time) for time, share in edge)
+    assert times[0.0] == pytest.approx(0.0, abs=1e-12)
+    assert times[0.2] == pytest.approx(0.19 / 0.6)
+    assert times[0.8] - times[0.2] == pytest.approx(1.0)
+    assert times[1.0] == pytest.approx(0.98 / 0.6)
+
+
+def test_normalised_edge_after_first_pulse():
+    times = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0]
+    values = [0.0, 1.0, 0.0, 0.0, 0.0, 1.0]
+    edge, unit = driver.normalised_edge(times, values, 1.0, True, after=2.5)
+    print(f"second edge unit {unit:.4f}")
+    assert unit == pytest.approx(0.6)
+    assert edge[0][0] == 0.0
+
+
+def test_normalised_edge_out_of_order_refused():
+    # the 80% point is crossed by a glitch before the edge itself
+    times = [0.0, 1.0, 2.0, 3.0]
+    values = [0.7, 0.9, 0.0, 1.0]
+    with pytest.raises(driver.DriverError, match="80% point comes before the 20% point"):
+        driver.normalised_edge(times, values, 1.0, True)
+
+
+@pytest.mark.parametrize(
+    "values, rising",
+    [([0.0, 0.5, 0.98, 0.985], True), ([1.0, 0.5, 0.02, 0.015], False), ([0.0, 0.5, 0.98, 0.985], False)],
+    ids=["rise short of 99%", "fall short of 1%", "wrong direction"],
+)
+def test_normalised_edge_short_refused(values, rising):
+    with pytest.raises(driver.DriverError, match="never"):
+        driver.normalised_edge([0.0, 1.0, 2.0, 3.0], values, 1.0, rising)
+
+
+def test_read_wrdata(tmp_path):
+    path = tmp_path / "chain.data"
+    path.write_text(" 0.000000e+00  0.000000e+00\n 1.000000e-10  9.000000e-01\n 2.000000e-10  1.800000e+00\n")
+    times, values = driver.read_wrdata(path)
+    assert list(times) == [0.0, 1e-10, 2e-10]
+    assert list(values) == [0.0, 0.9, 1.8]
+
+
+@pytest.mark.parametrize(
+    "text, message",
+    [
+        ("", "expected time and value columns"),
+        ("0.0\n1e-10\n", "expected time and value columns"),
+        ("0.0 0.0\n1e-10 x\n", "unreadable waveform"),
+        ("0.0 0.0\n1e-10\n", "unreadable waveform"),
+        ("0.0 0.0\n1e-10 nan\n", "not a finite number"),
+        ("0.0 0.0\n1e-10 inf\n", "not a finite number"),
+        ("0.0 0.0\n2e-10 0.9\n1e-10 1.8\n", "time falls"),
+    ],
+    ids=["empty", "one column", "text", "short row", "nan", "inf", "time order"],
+)
+def test_garbled_wrdata_refused(tmp_path, text, message):
+    path = tmp_path / "chain.data"
+    path.write_text(text)
+    with pytest.raises(driver.DriverError, match=message):
+        driver.read_wrdata(path)
+
+
+def test_missing_wrdata_refused(tmp_path):
+    with pytest.raises(driver.DriverError, match="ngspice wrote no waveform"):
+        driver.read_wrdata(tmp_path / "absent.data")

@@ -76,6 +76,49 @@ def test_check_needs_a_corner():
         margin.check({})
 
 
+# verdict against the stated highest low
+
+def _margins(weak_low=0.7, low=0.5, high=0.5, stated_low=0.77):
+    return margin.Margins("tt", weak_low, 0.9, 1.4, 1.5, low, high, stated_low)
+
+
+@pytest.mark.parametrize("weak_low, holds", [(0.7699, True), (0.77, True), (0.7701, False)])
+def test_weak_low_against_the_stated_low(weak_low, holds):
+    result = _margins(weak_low=weak_low)
+    assert result.holds is holds
+    assert margin.verdict(result) == ("pass" if holds else "miss stated low")
+
+
+@pytest.mark.parametrize("value, passes", [(0.0999, False), (0.1, True), (0.1001, True)])
+def test_verdict_at_the_limit_on_each_side(value, passes):
+    assert margin.verdict(_margins(low=value)) == ("pass" if passes else "miss low")
+    assert margin.verdict(_margins(high=value)) == ("pass" if passes else "miss high")
+
+
+def test_verdict_margin_at_the_limit_after_subtraction():
+    low = margin.margin_low(0.77, 0.87)
+    high = margin.margin_high(0.97, 0.87)
+    print(f"margins {low!r} and {high!r} V against {margin.LIMIT} V")
+    assert margin.verdict(_margins(low=low, high=high)) == "pass"
+
+
+def test_verdict_names_every_miss():
+    assert margin.verdict(_margins(weak_low=0.78, low=0.05, high=0.0999)) == "miss low and high and stated low"
+    assert margin.verdict(_margins(low=0.05, high=0.0999)) == "miss low and high"
+
+
+@pytest.mark.parametrize("weak_low, message", [(None, "weak low is None"), (float("nan"), "weak low is nan"),
+                                               ("0.7", "weak low is '0.7'")])
+def test_missing_weak_low_never_holds(weak_low, message):
+    with pytest.raises(margin.MarginError, match=message):
+        margin.verdict(_margins(weak_low=weak_low))
+
+
+def test_missing_stated_low_never_holds():
+    with pytest.raises(margin.MarginError, match="stated highest low is None"):
+        _margins(stated_low=None).holds
+
+
 # deck output
 
 GOOD = """\
@@ -189,6 +232,36 @@ def test_command_line_fails_on_a_missing_result(monkeypatch, tmp_path, capsys):
     assert "ss_100C_1v60: no result for weak_low" in capsys.readouterr().err
 
 
+def _weak_sample_ns(text):
+    line = next(line for line in text.splitlines() if line.startswith("meas tran weak_low"))
+    return float(line.split("at=")[1].rstrip("n"))
+
+
+def test_weak_low_sample_moves():
+    stated = _weak_sample_ns(margin.deck(TT)) - margin.edge_ns()
+    moved = _weak_sample_ns(margin.deck(TT, weak_ns=1.0)) - margin.edge_ns()
+    print(f"weak low sampled {stated:.4f} ns and {moved:.4f} ns after the edge")
+    assert stated == pytest.approx(margin.SETTLE_NS, abs=1e-5)
+    assert moved == pytest.approx(1.0, abs=1e-5)
+
+
+def test_moved_sample_is_printed_without_verdicts(monkeypatch, tmp_path, capsys):
+    _fake_sessions(monkeypatch)
+    assert margin.main(["--build", str(tmp_path), "--weak-low-ns", "1"]) == 0
+    out = capsys.readouterr().out
+    assert "weak low at 1 ns" in out
+    assert "miss" not in out and "against" not in out
+
+
+@pytest.mark.parametrize("extra", [["--weak-low-ns", "0"], ["--weak-low-ns", "-1"], ["--weak-low-ns", "1", "--out", "x"]],
+                         ids=["zero", "negative", "with out"])
+def test_moved_sample_refused(monkeypatch, tmp_path, capsys, extra):
+    _fake_sessions(monkeypatch)
+    with pytest.raises(SystemExit):
+        margin.main(["--build", str(tmp_path), *extra])
+    assert "--weak-low-ns needs a positive time" in capsys.readouterr().err
+
+
 def test_command_line_fails_without_models(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     assert margin.main(["--build", str(tmp_path)]) == 1
@@ -264,7 +337,7 @@ def test_weak_low_against_hand_calculation(sessions):
     hand = _hand_weak_low(vt0, gamma, TT.vdd)
     simulated = results[TT.name].weak_low
     print(f"\nmargin: |Vt0| {vt0:.3f} V, gamma {gamma:.3f} V^0.5, 2phiF {TWO_PHI_F} V", flush=True)
-    print(f"margin: weak low at tt by hand {hand:.3f} V, simulated {simulated:.3f} V "
+    print(f"margin: weak low at tt from the body-effect formula {hand:.3f} V, simulated {simulated:.3f} V "
           f"at {margin.SETTLE_NS} ns, ratio {hand / simulated:.2f}", flush=True)
 
     # Expect the simulated level below the hand figure. The pfet keeps conducting below

@@ -150,6 +150,9 @@ def cell(name, config_path=CONFIG):
         raise ConfigError(f"{path}: no cell description")
     data = yaml.safe_load(path.read_text()) or {}
     pins = data.get("pins") or {}
+    for pin, info in pins.items():
+        if not isinstance(info, dict) or info.get("direction") not in ("input", "output"):
+            raise ConfigError(f"{path}: pin {pin} is neither an input nor an output")
     inputs = [pin for pin, info in pins.items() if info.get("direction") == "input"]
     outputs = [pin for pin, info in pins.items() if info.get("direction") == "output"]
     function = data.get("function") or {}

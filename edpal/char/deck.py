@@ -113,6 +113,11 @@ def plan(cell, corner, driven=False):
                         for point in range(len(slews) * len(loads)):
                             result.expected[("arc", arc.ident, point)] = fields
 
+    # refuse an input that no output depends on
+    idle = [] if driven else [pin for pin in inputs if not any(arc.pin == pin for arc in result.arcs)]
+    if idle:
+        raise DeckError(f"{cell.name}: no output depends on {', '.join(idle)}; check the function in cell.yaml")
+
     for pin in [] if driven else inputs:
         sides = {tuple(sorted(arc.side.items())) for arc in result.arcs if arc.pin == pin} or {tuple()}
         for side in sorted(sides):

@@ -90,12 +90,22 @@ def read_wrdata(path):
     path = Path(path)
     if not path.is_file():
         raise DriverError(f"{path}: ngspice wrote no waveform")
+    if not path.read_text().strip():
+        raise DriverError(f"{path}: empty, expected time and value columns")
     try:
         data = np.loadtxt(path)
     except ValueError as error:
         raise DriverError(f"{path}: unreadable waveform ({error})") from None
     if data.ndim != 2 or data.shape[1] < 2:
         raise DriverError(f"{path}: expected time and value columns")
+
+    # refuse what ngspice prints for a failed point
+    rows = np.flatnonzero(~np.isfinite(data).all(axis=1))
+    if rows.size:
+        raise DriverError(f"{path}: line {rows[0] + 1} holds a value that is not a finite number")
+    steps = np.flatnonzero(np.diff(data[:, 0]) < 0)
+    if steps.size:
+        raise DriverError(f"{path}: time falls at line {steps[0] + 2}")
     return data[:, 0], data[:, 1]
 
 

@@ -14,6 +14,10 @@ THRESHOLDS = {
 DRIVER_NAME = "edpal_inv_1_edge"
 
 
+class LibertyError(Exception):
+    pass
+
+
 def _num(value):
     return f"{value:.7g}"
 
@@ -102,7 +106,9 @@ def cell_group(result):
             "      voltage_name : VPB;", "    }",
         ]
     for pin in cell.inputs:
-        cap = result.caps[pin]
+        cap = result.caps.get(pin)
+        if cap is None:
+            raise LibertyError(f"{cell.name}: no capacitance of input {pin}")
         lines += [
             f"    pin ({pin}) {{",
             "      direction : input;",

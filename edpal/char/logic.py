@@ -112,11 +112,3 @@ def sensitising_states(function, pin, inputs):
             states.append((side, "positive" if high else "negative"))
     return states
 
-
-def timing_sense(states):
-    senses = {sense for _, sense in states}
-    if senses == {"positive"}:
-        return "positive_unate"
-    if senses == {"negative"}:
-        return "negative_unate"
-    return "non_unate"

@@ -94,7 +94,7 @@ class Margins:
     @property
     def holds(self):
         """The weak low reaches the stated highest low within the settle time"""
-        return self.weak_low <= self.stated_low
+        return _level("weak low", self.weak_low) <= _level("stated highest low", self.stated_low)
 
 
 # read netlists
@@ -217,7 +217,7 @@ def edge_ns():
     return START_NS + RAMP_NS / 0.6 / 2
 
 
-def deck(corner, pdk=None):
+def deck(corner, pdk=None, weak_ns=None):
     pdk = pdk or os.environ.get("PDK_ROOT")
     if not pdk:
         raise MarginError("PDK_ROOT is not set")
@@ -231,7 +231,7 @@ def deck(corner, pdk=None):
     opened = open_keeper(receiver)
 
     vdd = corner.vdd
-    weak_at = edge_ns() + SETTLE_NS
+    weak_at = edge_ns() + (SETTLE_NS if weak_ns is None else weak_ns)
     rise_at = edge_ns() + RISE_SAMPLE_NS
     stop = rise_at + 0.1
 
@@ -359,10 +359,10 @@ def session(text, folder):
         raise MarginError(str(error)) from None
 
 
-def measure(corner, folder):
+def measure(corner, folder, weak_ns=None):
     """Run one corner's deck in its own folder"""
     try:
-        output = session(deck(corner), folder)
+        output = session(deck(corner, weak_ns=weak_ns), folder)
     except MarginError as error:
         raise MarginError(f"{corner.name}: {error}") from None
     try:
@@ -377,7 +377,7 @@ def measure(corner, folder):
     )
 
 
-def measure_all(build, corners=CORNERS):
+def measure_all(build, corners=CORNERS, weak_ns=None):
     """Results and errors of every corner, run at once with one ngspice process each"""
     if not corners:
         raise MarginError("no corner to run")
@@ -387,7 +387,7 @@ def measure_all(build, corners=CORNERS):
         corner, folder = job
         start = time.monotonic()
         try:
-            result = measure(corner, folder)
+            result = measure(corner, folder, weak_ns)
         except MarginError as error:
             return None, str(error)
         print(f"margin: {corner.name} in {time.monotonic() - start:.1f} s", flush=True)
@@ -407,14 +407,16 @@ def verdict(result, limit=LIMIT):
     return "pass" if not missed else "miss " + " and ".join(missed)
 
 
-def table(results, limit=LIMIT):
+def table(results, limit=LIMIT, verdicts=True):
     header = ("corner", "weak low", "stated highest low", "switching point", "low margin", "rising level",
               "held level", "high margin", f"against {limit:g} V")
+    header = header if verdicts else header[:-1]
     rows = [header]
     for result in results:
         levels = (result.weak_low, result.stated_low, result.switching_point, result.low, result.rising_level,
                   result.held_level, result.high)
-        rows.append((result.corner, *(f"{value:.3f}" for value in levels), verdict(result, limit)))
+        row = (result.corner, *(f"{value:.3f}" for value in levels))
+        rows.append(row + (verdict(result, limit),) if verdicts else row)
     widths = [max(len(row[index]) for row in rows) for index in range(len(header))]
     return "\n".join("  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows)
 
@@ -424,15 +426,22 @@ def main(argv=None):
     parser.add_argument("--build", default=str(ROOT / "build"))
     parser.add_argument("--limit", type=float, default=LIMIT)
     parser.add_argument("--out", help="write the figures as YAML here")
+    parser.add_argument("--weak-low-ns", type=float,
+                        help="sample the weak low this long after the edge instead of the stated settle time")
     args = parser.parse_args(argv)
-    results, errors = measure_all(args.build)
+    if args.weak_low_ns is not None and (args.out or args.weak_low_ns <= 0):
+        parser.error("--weak-low-ns needs a positive time and writes no figures, because the verdict "
+                     "belongs to the stated settle time")
+    results, errors = measure_all(args.build, weak_ns=args.weak_low_ns)
     for error in errors:
         print(f"margin: {error}", file=sys.stderr)
     if errors:
         return 1
-    print(f"margin: levels and margins in V, weak low at {SETTLE_NS:g} ns, rising level at {RISE_SAMPLE_NS:g} ns, "
+    weak_ns = SETTLE_NS if args.weak_low_ns is None else args.weak_low_ns
+    print(f"margin: levels and margins in V, weak low at {weak_ns:g} ns, rising level at {RISE_SAMPLE_NS:g} ns, "
           "held level from the operating point; the low margin is the switching point less the stated highest low")
-    print(table(results, args.limit))
+    # a weak low sampled off the settle time is only printed, never judged
+    print(table(results, args.limit, verdicts=args.weak_low_ns is None))
     if args.out:
         write_summary(results, args.out, args.limit)
         print(f"margin: wrote {args.out}")

@@ -53,6 +53,10 @@ def lookup(table, slews, loads, slew, load):
     i, u = bracket(slews, slew)
     j, v = bracket(loads, load)
     values = table.values
+    if len(values) != len(slews) or any(len(row) != len(loads) for row in values):
+        sizes = ", ".join(str(len(row)) for row in values)
+        raise BenchError(f"table of {len(values)} rows ({sizes} values) does not fit {len(slews)} slews "
+                         f"by {len(loads)} loads")
     low = values[i][j] + (values[i][j + 1] - values[i][j]) * v
     high = values[i + 1][j] + (values[i + 1][j + 1] - values[i + 1][j]) * v
     return low + (high - low) * u

@@ -406,7 +406,12 @@ def main(argv=None):
         corner = config.corner(corner_name)
         chosen = [result for result in results if result.corner.name == corner_name]
         path = out / f"edpal__{corner_name}.lib"
-        path.write_text(liberty.library(corner, chosen, waveform.load()))
+        try:
+            text = liberty.library(corner, chosen, waveform.load())
+        except liberty.LibertyError as error:
+            print(f"char: {error}", file=sys.stderr)
+            return 1
+        path.write_text(text)
         print(f"char: wrote {path}")
         summary = out / f"edpal__{corner_name}.char.yaml"
         summary.write_text(yaml.safe_dump(summarise(corner, chosen), sort_keys=False))

@@ -39,29 +39,43 @@ def read_layout(gds_path, cell_name):
     scale = library.unit / 1e-6
     rects = {layer: [] for layer in ROUTING_LAYERS + tuple(CUTS)}
     labels = {layer: [] for layer in ROUTING_LAYERS}
-    boundary = None
+    boundaries = []
     drawing = {gds_layer(layer): layer for layer in ROUTING_LAYERS + tuple(CUTS)}
+    drawing[gds_layer("prBoundary")] = "prBoundary"
     text = {gds_layer(layer, "label"): layer for layer in ROUTING_LAYERS}
-    for polygon in cell.polygons:
+
+    # take paths as polygons too, or metal drawn as a GDS path would drop out of the abstract
+    for polygon in cell.get_polygons():
         key = (polygon.layer, polygon.datatype)
-        points = [(_to_nm(x * scale), _to_nm(y * scale)) for x, y in polygon.points]
-        xs, ys = [x for x, _ in points], [y for _, y in points]
-        box = (min(xs), min(ys), max(xs), max(ys))
-        if key == gds_layer("prBoundary"):
-            boundary = box
         if key not in drawing:
             continue
-        if len(points) != 4 or len(set(xs)) != 2 or len(set(ys)) != 2:
+        points = [(_to_nm(x * scale), _to_nm(y * scale)) for x, y in polygon.points]
+        if not _is_rectangle(points):
             raise LefError(f"{path}: a {drawing[key]} shape is not a rectangle")
-        rects[drawing[key]].append(box)
+        xs, ys = [x for x, _ in points], [y for _, y in points]
+        box = (min(xs), min(ys), max(xs), max(ys))
+        if drawing[key] == "prBoundary":
+            boundaries.append(box)
+        else:
+            rects[drawing[key]].append(box)
     for label in cell.labels:
         key = (label.layer, label.texttype)
         if key in text:
             x, y = label.origin
             labels[text[key]].append((label.text, _to_nm(x * scale), _to_nm(y * scale)))
-    if boundary is None:
+    if not boundaries:
         raise LefError(f"{path}: {cell_name} has no prBoundary")
-    return boundary, rects, labels
+    if len(boundaries) > 1:
+        raise LefError(f"{path}: {cell_name} has {len(boundaries)} prBoundary shapes")
+    return boundaries[0], rects, labels
+
+
+def _is_rectangle(points):
+    """Four corners joined by horizontal and vertical edges"""
+    if len(points) != 4:
+        return False
+    edges = zip(points, points[1:] + points[:1])
+    return all((a[0] == b[0]) != (a[1] == b[1]) for a, b in edges)
 
 
 def _touch(a, b):
@@ -174,7 +188,7 @@ def load_pins(cell_yaml):
 
 def macro(cell_name, boundary, pins, obstructions, description):
     x0, y0, x1, y1 = boundary
-    if (x0, y0) != (0, 0) or y1 != HEIGHT or x1 % ROW["site_width"]:
+    if (x0, y0) != (0, 0) or y1 != HEIGHT or x1 <= 0 or x1 % ROW["site_width"]:
         raise LefError(f"{cell_name}: boundary {boundary} is not whole sites of the row")
     signal = description.get("pins", {})
     wanted = set(signal) | set(RAILS)

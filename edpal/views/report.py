@@ -10,23 +10,68 @@ from edpal.cell import ROOT
 from edpal.char import config, waveform
 
 OUT = ROOT / "doc" / "characterisation.md"
+BENCH_KEYS = ("pass_slews", "driven_against_ideal", "paths", "max_capacitance_fF")
+MARGIN_KEYS = ("settle_ns", "limit_V", "stated_highest_low_V", "corners")
 
 
 class ReportError(Exception):
     pass
 
 
+def _read_yaml(path):
+    try:
+        return yaml.safe_load(path.read_text())
+    except yaml.YAMLError as error:
+        reason = str(error).splitlines()[0]
+        raise ReportError(f"{path}: unreadable YAML ({reason})") from None
+
+
+def _summary_path(build, corner):
+    return Path(build) / "lib" / f"edpal__{corner.name}.char.yaml"
+
+
 def _summaries(build):
     summaries = []
     for corner in config.corners():
-        path = Path(build) / "lib" / f"edpal__{corner.name}.char.yaml"
+        path = _summary_path(build, corner)
         if not path.is_file():
             raise ReportError(f"{path}: no characterisation summary; run make lib")
-        data = yaml.safe_load(path.read_text()) or {}
-        if data.get("corner") != corner.name or not isinstance(data.get("cells"), dict):
+        data = _read_yaml(path)
+        if not isinstance(data, dict) or data.get("corner") != corner.name or not isinstance(data.get("cells"), dict):
             raise ReportError(f"{path}: not a summary of {corner.name}")
         summaries.append((corner, data["cells"]))
     return summaries
+
+
+def _check_sections(summaries, build):
+    """Stop on a cell whose summary lacks the swing or bench section that its description calls for"""
+    for corner, cells in summaries:
+        path = _summary_path(build, corner)
+        absent = [name for name in config.library_cells() if name not in cells]
+        if absent:
+            raise ReportError(f"{path}: no figures of {', '.join(absent)} at {corner.name}; run make lib for every cell")
+        for name, data in cells.items():
+            if not isinstance(data, dict):
+                raise ReportError(f"{path}: {name} at {corner.name} has no figures")
+            cell = config.cell(name)
+
+            # check the stated swing of each output
+            swing = data.get("swing") if isinstance(data.get("swing"), dict) else {}
+            missing = [output for output in cell.levels if output not in swing]
+            if missing:
+                raise ReportError(f"{path}: {name} at {corner.name} has no swing section for {', '.join(missing)}, "
+                                  "though signoff/edpal.toml states its levels")
+
+            # check the bench of a pass input
+            if not cell.through:
+                continue
+            bench = data.get("bench")
+            if not isinstance(bench, dict):
+                raise ReportError(f"{path}: {name} at {corner.name} has no bench section, "
+                                  f"though {', '.join(cell.through)} drives diffusion")
+            missing = [key for key in BENCH_KEYS if key not in bench]
+            if missing:
+                raise ReportError(f"{path}: the bench section of {name} at {corner.name} has no {', '.join(missing)}")
 
 
 def _swing_section(summaries, build):
@@ -57,9 +102,12 @@ def _swing_section(summaries, build):
     path = Path(build) / "margin" / "margins.yaml"
     if not path.is_file():
         raise ReportError(f"{path}: no receiver margins; run make margin")
-    margins = yaml.safe_load(path.read_text()) or {}
-    if "corners" not in margins:
-        raise ReportError(f"{path}: no corners")
+    margins = _read_yaml(path)
+    if not isinstance(margins, dict):
+        raise ReportError(f"{path}: not a margin summary")
+    missing = [key for key in MARGIN_KEYS if key not in margins]
+    if missing:
+        raise ReportError(f"{path}: no {', '.join(missing)}")
     lines += [
         "",
         "## Receiver margin",
@@ -111,7 +159,10 @@ def _through_section(summaries):
                   "| slew at the driver's input (ps) | " + " | ".join(f"load {load} fF" for load in loads) + " |",
                   "|---|" + "---|" * len(loads)]
         for slew in slews:
-            lines.append(f"| {slew} | " + " | ".join(str(values.get((load, slew), "")) for load in loads) + " |")
+            absent = [load for load in loads if (load, slew) not in values]
+            if absent:
+                raise ReportError(f"{cell} at {corner.name}: no pass-input slew at {slew} ps and {absent[0]} fF")
+            lines.append(f"| {slew} | " + " | ".join(str(values[(load, slew)]) for load in loads) + " |")
         lines.append("")
     lines += [
         "At one grid point (4 fF behind the pass device, 80 ps at the driver's input) the driven delay from the pass "
@@ -185,6 +236,7 @@ def render(build):
         "|---|---|---|---|---|---|---|---|---|",
     ]
     summaries = _summaries(build)
+    _check_sections(summaries, build)
     for corner, cells in summaries:
         for cell, data in cells.items():
             for pin, cap in (data.get("pins") or {}).items():
@@ -215,6 +267,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         text = render(args.build)
+    except KeyError as error:
+        print(f"report: a summary or margins row has no {error.args[0]}; run make lib and make margin again",
+              file=sys.stderr)
+        return 1
     except (ReportError, config.ConfigError) as error:
         print(f"report: {error}", file=sys.stderr)
         return 1

@@ -11,6 +11,7 @@ from edpal.char import config, logic
 
 CORNER = "tt_025C_1v80"
 POINT = (2, 2)  # slew 0.08 ns, load 0.004 pF per unit drive
+ARROWS = {"positive_unate": "=>", "negative_unate": "=>", "non_unate": "*>"}
 TOKEN = re.compile(r'\s*(?:(/\*.*?\*/)|("(?:[^"\\]|\\.)*")|([{}();:,])|([^\s{}();:,"]+))', re.S)
 
 
@@ -54,37 +55,40 @@ def parse_liberty(text):
     tokens = list(_tokens(text))
     position = 0
 
+    def peek():
+        if position >= len(tokens):
+            raise LibertyError("Liberty ends early, a brace or parenthesis is not closed")
+        return tokens[position][1]
+
     def take(expected=None):
         nonlocal position
-        if position >= len(tokens):
-            raise LibertyError("Liberty ends early")
-        token = tokens[position]
+        token = peek()
         position += 1
-        if expected and token[1] != expected:
-            raise LibertyError(f"expected {expected!r}, found {token[1]!r}")
+        if expected and token != expected:
+            raise LibertyError(f"expected {expected!r}, found {token!r}")
         return token
 
     def statement():
-        kind = take()[1]
+        kind = take()
         token = take()
-        if token[1] == ":":
+        if token == ":":
             value = []
-            while tokens[position][1] != ";":
-                value.append(take()[1])
+            while peek() != ";":
+                value.append(take())
             take(";")
             return ("attribute", kind, " ".join(value))
-        if token[1] != "(":
-            raise LibertyError(f"unexpected {token[1]!r} after {kind}")
+        if token != "(":
+            raise LibertyError(f"unexpected {token!r} after {kind}")
         args = []
-        while tokens[position][1] != ")":
+        while peek() != ")":
             item = take()
-            if item[1] != ",":
-                args.append(item[1])
+            if item != ",":
+                args.append(item)
         take(")")
         if position < len(tokens) and tokens[position][1] == "{":
             take("{")
             group = Group(kind, args)
-            while tokens[position][1] != "}":
+            while peek() != "}":
                 entry = statement()
                 if entry[0] == "attribute":
                     group.attributes[entry[1]] = entry[2]
@@ -101,18 +105,24 @@ def parse_liberty(text):
     entry = statement()
     if entry[0] != "group" or entry[1].kind != "library":
         raise LibertyError("the file holds no library group")
+    if position < len(tokens):
+        raise LibertyError(f"unexpected {tokens[position][1]!r} after the library group")
     return entry[1]
 
 
 def table_value(group, i, j):
     values = group.attributes.get("values")
-    if not values:
+    if not values or not isinstance(values, list):
         raise LibertyError(f"{group.kind} has no values")
-    rows = [[float(v) for v in row.split(",")] for row in values[0]]
     try:
-        return rows[i][j]
-    except IndexError:
-        raise LibertyError(f"{group.kind} has no point ({i}, {j})") from None
+        rows = [[float(v) for v in row.split(",")] for row in values[0]]
+    except ValueError:
+        raise LibertyError(f"{group.kind} has a value that is not a number") from None
+
+    # refuse negative indices, which Python would read from the far end of the table
+    if i < 0 or j < 0 or i >= len(rows) or j >= len(rows[i]):
+        raise LibertyError(f"{group.kind} has no point ({i}, {j})")
+    return rows[i][j]
 
 
 def verilog_condition(when):
@@ -123,21 +133,32 @@ def verilog_condition(when):
         raise LibertyError(f"unreadable when condition: {error}") from None
     if not function.variables or set(function.tokens) & set("^*+'"):
         raise LibertyError(f"when condition {when!r} uses an operator other than !, & and |")
+
+    # refuse Liberty's implied and (a space), which would not be Verilog
+    for before, after in zip(function.tokens, function.tokens[1:]):
+        if (before == ")" or before in function.variables) and (after in "(!" or after in function.variables):
+            raise LibertyError(f"when condition {when!r} joins {before} and {after} with no operator")
     return re.sub(r"\s*([&|])\s*", r" \1 ", when.strip())
 
 
 def specify_lines(cell_group, point=POINT):
     lines = []
+    name = cell_group.args[0]
     for pin in cell_group.find("pin"):
         for timing in pin.find("timing"):
             related = timing.attributes.get("related_pin")
+            if not related:
+                raise LibertyError(f"{name}: an arc to {pin.args[0]} has no related_pin")
             sense = timing.attributes.get("timing_sense")
+            if sense not in ARROWS:
+                found = f"an unknown timing_sense {sense}" if sense else "no timing_sense"
+                raise LibertyError(f"{name}: arc {related} to {pin.args[0]} has {found}")
             tables = {group.kind: group for group in timing.groups}
             if "cell_rise" not in tables or "cell_fall" not in tables:
-                raise LibertyError(f"{cell_group.args[0]}: arc {related} to {pin.args[0]} lacks a delay table")
+                raise LibertyError(f"{name}: arc {related} to {pin.args[0]} lacks a delay table")
             rise = table_value(tables["cell_rise"], *point)
             fall = table_value(tables["cell_fall"], *point)
-            arrow = "*>" if sense == "non_unate" else "=>"
+            arrow = ARROWS[sense]
             when = timing.attributes.get("when")
             condition = f"if ({verilog_condition(when)}) " if when else ""
             lines.append(f"    {condition}({related} {arrow} {pin.args[0]}) = ({rise:.4f}, {fall:.4f});")
@@ -147,6 +168,12 @@ def specify_lines(cell_group, point=POINT):
 def module(cell, cell_group, lib_name, point=POINT):
     ports = cell.outputs + cell.inputs
     specify = specify_lines(cell_group, point) if cell_group is not None else []
+
+    # require an arc to every output, since only a cell without outputs (a tap) has none
+    timed = {pin.args[0] for pin in cell_group.find("pin") if pin.find("timing")} if cell_group is not None else set()
+    untimed = [name for name in cell.outputs if name not in timed]
+    if untimed:
+        raise LibertyError(f"{cell.name}: no timing arcs to {', '.join(untimed)} in {lib_name}")
     if specify:
         header = (f"// {cell.name}: written by make verilog (edpal.views.verilog), body from cells/{cell.name}/cell.yaml, "
                   f"specify delays from {lib_name} at table point {point}")

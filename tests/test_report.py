@@ -1,0 +1,293 @@
+"""Characterisation report"""
+
+import shutil
+from pathlib import Path
+
+import pytest
+import yaml
+
+from edpal.char import config
+from edpal.views import report
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
+CAP = {"rise_threshold_fF": 1.6, "rise_full_fF": 2.1, "rise_written_fF": 1.62,
+       "fall_threshold_fF": 1.5, "fall_full_fF": 2.2, "fall_written_fF": 1.65}
+MARGINS = {
+    "settle_ns": 2,
+    "stated_highest_low_V": 0.77,
+    "limit_V": 0.1,
+    "corners": {"tt_025C_1v80": {"weak_low_V": 0.689, "switching_point_V": 0.873, "low_margin_V": 0.103,
+                                 "rising_level_V": 1.225, "high_margin_V": 0.352, "verdict": "pass"}},
+}
+
+
+def bench(output, errors=(3.0, -5.0), limit=2.0):
+    """Bench figures at loads 1, 2 and 4 fF, with the given errors at 2 fF"""
+    paths = [{"arc": f"B rise to {output}", "load_fF": 1.0, "error_pct": 1.0}]
+    paths += [{"arc": f"B {edge} to {output}", "load_fF": 2.0, "error_pct": error}
+              for edge, error in zip(("rise", "fall"), errors)]
+    paths += [{"arc": f"B rise to {output}", "load_fF": 4.0, "error_pct": -12.0}]
+    return {
+        "max_capacitance_fF": {output: limit},
+        "pass_slews": [{"load_fF": 0.5, "driver_slew_ps": 20.0, "pass_slew_ps": 39.0}],
+        "driven_against_ideal": [{"arc": f"B rise to {output}", "pass_slew_ps": 85.4, "driven_ps": 79.1,
+                                  "ideal_ps": 76.8, "difference_pct": 2.9}],
+        "paths": paths,
+    }
+
+
+def swing():
+    return {"Y": {"highest_low_V": 0.77, "settle_ns": 2.0, "level_at_settle_V": {0.5: 0.661, 10.0: 0.761},
+                  "load_limit_fF": 10.0}}
+
+
+def cells():
+    return {
+        "edpal_gdif1_1": {"seconds": 21.0, "pins": {"A": CAP, "B": CAP}, "swing": swing(), "bench": bench("Y")},
+        "edpal_inv_1": {"seconds": 5.0, "pins": {"A": CAP}},
+        "edpal_rinv_1": {"seconds": 6.0, "pins": {"A": CAP}},
+        "edpal_tapvpwrvgnd_1": {"seconds": 1.0, "pins": {}},
+        "edpal_tgmux2_1": {"seconds": 30.0, "pins": {"A0": CAP}, "bench": bench("X")},
+    }
+
+
+def write_build(build, per_corner=None, margins=MARGINS):
+    """Summaries of both corners and the receiver margins under a build folder"""
+    (build / "lib").mkdir(parents=True)
+    for corner in CORNERS:
+        figures = (per_corner or {}).get(corner, cells())
+        summary = build / "lib" / f"edpal__{corner}.char.yaml"
+        summary.write_text(yaml.safe_dump({"corner": corner, "cells": figures}, sort_keys=False))
+    if margins is not None:
+        (build / "margin").mkdir()
+        (build / "margin" / "margins.yaml").write_text(yaml.safe_dump(margins, sort_keys=False))
+    return build
+
+
+def without(corner, cell, section):
+    figures = cells()
+    del figures[cell][section]
+    return {corner: figures}
+
+
+# full report
+
+def test_render_every_section(tmp_path):
+    text = report.render(write_build(tmp_path))
+    for heading in ("## Pin capacitance", "## Through-arcs", "## Stated swing", "## Receiver margin", "## Run time"):
+        assert heading in text
+    for corner in CORNERS:
+        assert f"| `edpal_gdif1_1` | Y | {corner} | 0.77 | 2.0 | 0.5 fF: 0.661 V, 10.0 fF: 0.761 V | 10.0 |" in text
+    assert "| tt_025C_1v80 | 0.689 | 0.873 | 0.103 | 1.225 | 0.352 | pass |" in text
+    assert "| `edpal_tgmux2_1` | 30.0 s | 30.0 s |" in text
+
+
+def test_render_without_swing_or_pass_cells(tmp_path, monkeypatch):
+    # a library of gate-input cells states no swing and has no bench, so needs no margins either
+    names = ("edpal_inv_1", "edpal_tapvpwrvgnd_1")
+    monkeypatch.setattr(config, "library_cells", lambda: list(names))
+    figures = {name: data for name, data in cells().items() if name in names}
+    text = report.render(write_build(tmp_path, {corner: figures for corner in CORNERS}, margins=None))
+    assert "## Stated swing" not in text and "## Through-arcs" not in text
+    assert "| `edpal_inv_1` | 5.0 s | 5.0 s |" in text
+
+
+# sections that the cell description calls for
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("cell, section", [("edpal_gdif1_1", "swing"), ("edpal_gdif1_1", "bench"),
+                                           ("edpal_tgmux2_1", "bench")])
+def test_missing_section(tmp_path, corner, cell, section):
+    write_build(tmp_path, without(corner, cell, section))
+    message = f"edpal__{corner}.char.yaml: {cell} at {corner} has no {section} section"
+    with pytest.raises(report.ReportError, match=message):
+        report.render(tmp_path)
+
+
+@pytest.mark.parametrize("outputs", [{}, {"X": swing()["Y"]}], ids=["empty", "other output"])
+def test_swing_without_the_stated_output(tmp_path, outputs):
+    figures = cells()
+    figures["edpal_gdif1_1"]["swing"] = outputs
+    write_build(tmp_path, {"ss_100C_1v60": figures})
+    with pytest.raises(report.ReportError, match="edpal_gdif1_1 at ss_100C_1v60 has no swing section for Y"):
+        report.render(tmp_path)
+
+
+@pytest.mark.parametrize("key", report.BENCH_KEYS)
+def test_bench_without_a_figure(tmp_path, key):
+    figures = cells()
+    del figures["edpal_tgmux2_1"]["bench"][key]
+    write_build(tmp_path, {"tt_025C_1v80": figures})
+    with pytest.raises(report.ReportError, match=f"bench section of edpal_tgmux2_1 at tt_025C_1v80 has no {key}"):
+        report.render(tmp_path)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("cell", ["edpal_inv_1", "edpal_tgmux2_1"])
+def test_library_cell_absent(tmp_path, corner, cell):
+    figures = cells()
+    del figures[cell]
+    write_build(tmp_path, {corner: figures})
+    with pytest.raises(report.ReportError, match=f"no figures of {cell} at {corner}; run make lib for every cell"):
+        report.render(tmp_path)
+
+
+def test_pass_slew_point_absent(tmp_path):
+    figures = cells()
+    figures["edpal_tgmux2_1"]["bench"]["pass_slews"].append({"load_fF": 4.0, "driver_slew_ps": 80.0,
+                                                             "pass_slew_ps": 95.0})
+    write_build(tmp_path, {"tt_025C_1v80": figures})
+    with pytest.raises(report.ReportError, match="edpal_tgmux2_1 at tt_025C_1v80: no pass-input slew at 20.0 ps and 4.0 fF"):
+        report.render(tmp_path)
+
+
+@pytest.mark.parametrize("key", ["rise_full_fF", "load_limit_fF", "error_pct"])
+def test_row_without_a_key(tmp_path, capsys, key):
+    figures = cells()
+    if key == "rise_full_fF":
+        figures["edpal_inv_1"]["pins"]["A"] = {name: value for name, value in CAP.items() if name != key}
+    elif key == "load_limit_fF":
+        del figures["edpal_gdif1_1"]["swing"]["Y"][key]
+    else:
+        del figures["edpal_tgmux2_1"]["bench"]["paths"][-1][key]
+    write_build(tmp_path, {"tt_025C_1v80": figures})
+    out = tmp_path / "characterisation.md"
+    assert report.main(["--build", str(tmp_path), "--out", str(out)]) == 1
+    assert f"row has no {key}" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_cell_without_figures(tmp_path):
+    figures = cells()
+    figures["edpal_inv_1"] = None
+    write_build(tmp_path, {"tt_025C_1v80": figures})
+    with pytest.raises(report.ReportError, match="edpal_inv_1 at tt_025C_1v80 has no figures"):
+        report.render(tmp_path)
+
+
+def test_cell_without_description(tmp_path):
+    figures = cells()
+    figures["edpal_absent_1"] = {"seconds": 1.0, "pins": {}}
+    write_build(tmp_path, {"tt_025C_1v80": figures})
+    with pytest.raises(config.ConfigError, match="edpal_absent_1/cell.yaml: no cell description"):
+        report.render(tmp_path)
+
+
+# bench limits and worst errors
+
+@pytest.mark.parametrize("errors", [(3.0, -5.0), (-5.0, 3.0), (5.0, -3.0)], ids=["-5 last", "-5 first", "+5 first"])
+def test_worst_error_by_magnitude(tmp_path, errors):
+    figures = cells()
+    figures["edpal_tgmux2_1"]["bench"] = bench("X", errors=errors)
+    write_build(tmp_path, {"tt_025C_1v80": figures})
+    worst = max(errors, key=abs)
+    assert f"| `edpal_tgmux2_1` | tt_025C_1v80 | X | 2.0 | {worst}% | -12.0% at 4.0 fF |" in report.render(tmp_path)
+
+
+@pytest.mark.parametrize("limit, row", [
+    (None, "| none | no load passes | 1.0% at 1.0 fF |"),
+    (1.0, "| 1.0 | 1.0% | -5.0% at 2.0 fF |"),
+    (4.0, "| 4.0 | -12.0% | none beyond |"),
+], ids=["no load passes", "smallest load", "largest load"])
+def test_bench_limit_against_the_next_load(tmp_path, limit, row):
+    figures = cells()
+    figures["edpal_tgmux2_1"]["bench"] = bench("X", limit=limit)
+    write_build(tmp_path, {"tt_025C_1v80": figures})
+    assert f"| `edpal_tgmux2_1` | tt_025C_1v80 | X {row}" in report.render(tmp_path)
+
+
+# missing or garbled files
+
+def test_missing_summary(tmp_path):
+    write_build(tmp_path)
+    (tmp_path / "lib" / "edpal__ss_100C_1v60.char.yaml").unlink()
+    with pytest.raises(report.ReportError, match="edpal__ss_100C_1v60.char.yaml: no characterisation summary"):
+        report.render(tmp_path)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("corner: tt_025C_1v80\ncells: {edpal_inv_1: [\n", "unreadable YAML"),
+    ("- corner\n- cells\n", "not a summary of tt_025C_1v80"),
+    ("", "not a summary of tt_025C_1v80"),
+    ("corner: ss_100C_1v60\ncells: {}\n", "not a summary of tt_025C_1v80"),
+    ("corner: tt_025C_1v80\ncells: []\n", "not a summary of tt_025C_1v80"),
+], ids=["garbled", "list", "empty", "other corner", "cells not a mapping"])
+def test_garbled_summary(tmp_path, text, message):
+    write_build(tmp_path)
+    (tmp_path / "lib" / "edpal__tt_025C_1v80.char.yaml").write_text(text)
+    with pytest.raises(report.ReportError, match=f"edpal__tt_025C_1v80.char.yaml: {message}"):
+        report.render(tmp_path)
+
+
+def test_missing_margins(tmp_path):
+    write_build(tmp_path, margins=None)
+    with pytest.raises(report.ReportError, match="margins.yaml: no receiver margins; run make margin"):
+        report.render(tmp_path)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("corners: {tt_025C_1v80: [\n", "unreadable YAML"),
+    ("- corners\n", "not a margin summary"),
+    ("settle_ns: 2\nlimit_V: 0.1\nstated_highest_low_V: 0.77\n", "no corners"),
+    ("corners: {}\n", "no settle_ns, limit_V, stated_highest_low_V"),
+], ids=["garbled", "list", "no corners", "no figures"])
+def test_garbled_margins(tmp_path, text, message):
+    write_build(tmp_path)
+    (tmp_path / "margin" / "margins.yaml").write_text(text)
+    with pytest.raises(report.ReportError, match=f"margins.yaml: {message}"):
+        report.render(tmp_path)
+
+
+# command line
+
+def test_main_writes_the_report(tmp_path, capsys):
+    build = write_build(tmp_path / "build")
+    out = tmp_path / "characterisation.md"
+    assert report.main(["--build", str(build), "--out", str(out)]) == 0
+    assert out.read_text() == report.render(build)
+    assert f"report: wrote {out}" in capsys.readouterr().out
+
+
+def test_main_fails_on_a_missing_section(tmp_path, capsys):
+    build = write_build(tmp_path / "build", without("ss_100C_1v60", "edpal_gdif1_1", "swing"))
+    out = tmp_path / "characterisation.md"
+    assert report.main(["--build", str(build), "--out", str(out)]) == 1
+    assert "edpal_gdif1_1 at ss_100C_1v60 has no swing section" in capsys.readouterr().err
+    assert not out.exists()
+
+
+# summaries of the built library
+
+@pytest.fixture
+def built_copy(tmp_path):
+    build = ROOT / "build"
+    for corner in CORNERS:
+        name = f"edpal__{corner}.char.yaml"
+        assert (build / "lib" / name).is_file(), f"no {name} under build/lib; run make lib"
+    (tmp_path / "lib").mkdir()
+    for corner in CORNERS:
+        shutil.copy(build / "lib" / f"edpal__{corner}.char.yaml", tmp_path / "lib")
+
+    # make all runs no margin deck, so the receiver margins are written here
+    (tmp_path / "margin").mkdir()
+    (tmp_path / "margin" / "margins.yaml").write_text(yaml.safe_dump(MARGINS))
+    return tmp_path
+
+
+@pytest.mark.build
+def test_built_summaries_render(built_copy):
+    text = report.render(built_copy)
+    assert "## Stated swing" in text and "## Through-arcs" in text
+
+
+@pytest.mark.build
+@pytest.mark.parametrize("cell, section", [("edpal_gdif1_1", "swing"), ("edpal_gdif1_1", "bench"),
+                                           ("edpal_tgmux2_1", "bench")])
+def test_built_summary_without_a_section(built_copy, cell, section):
+    path = built_copy / "lib" / "edpal__ss_100C_1v60.char.yaml"
+    data = yaml.safe_load(path.read_text())
+    del data["cells"][cell][section]
+    path.write_text(yaml.safe_dump(data, sort_keys=False))
+    with pytest.raises(report.ReportError, match=f"{cell} at ss_100C_1v60 has no {section} section"):
+        report.render(built_copy)
