@@ -35,13 +35,20 @@ cover it. When a row names a test or a signoff check, you can repeat it with
        covered yet (Edpal architecture, section Delay model study).
    * - DR-2
      - serious
-     - With A low, a low on B leaves ``edpal_gdif1_1`` at a weak low that
-       1 ns after the edge is 0.79 V at tt, 0.74 V at ss and 0.91 V at the
-       kit's ``sf`` section, while ``edpal_inv_1`` switches near 0.8 V
-       (0.79 V at ``sf``). At ``sf`` the next inverter reads a 1, and a
-       B-path ring of gdif1_1 and inv_1 runs at about 70 ns instead of 2 to
-       3 ns. NLDM tables cannot show the slow tail either, so static timing
-       misses such a ring by about +86%.
+     - With A low, a low on B leaves ``edpal_gdif1_1`` at a weak low near
+       the switching point of ``edpal_inv_1``. The review gave 0.79 V at
+       tt, 0.74 V at ss and 0.91 V at the kit's ``sf`` section 1 ns after
+       the edge. The receiver margin deck of this repository
+       (``edpal.char.margin --weak-low-ns 1``, run on 2026-12-19) gives
+       0.731 V, 0.636 V and 0.808 V there, and 0.689 V, 0.587 V and
+       0.775 V at the stated 2 ns settle time (``make margin``,
+       ``doc/characterisation.md``). The review put the switching point of
+       ``edpal_inv_1`` near 0.8 V (0.79 V at ``sf``), so at ``sf`` the next
+       inverter reads a 1. The review also found that a
+       B-path ring of gdif1_1 and inv_1 then runs at about 70 ns instead of
+       2 to 3 ns, and that static timing misses such a ring by about +86%
+       because NLDM tables cannot show the slow tail. Those two figures
+       have not been repeated here.
      - A new receiver, ``edpal_rinv_1``, has a high switching point and an
        nfet keeper, and its switching point must clear gdif1_1's stated
        highest low by at least 0.1 V at every corner. The stated swing
@@ -130,7 +137,8 @@ cover it. When a row names a test or a signoff check, you can repeat it with
        The driver edge is taken from an inverter inside a chain in steady
        state, and the inv_1 ring decides between the two definitions.
      - Partly covered. ``edpal.char`` writes the charge up to the 50% point,
-       never below the full-swing charge over 1.35, and
+       never below the full-swing charge over 1.33, which keeps 1.5% inside
+       signoff's bound of 1.35, and
        ``doc/characterisation.md`` gives both figures. The driver edge comes
        from an ``edpal_inv_1`` chain at tt (``tech/driver_waveform.yaml``).
        The inv_1 ring that chooses between the two definitions is not built

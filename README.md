@@ -11,7 +11,7 @@ make        # builds the library (layout, LEF, extracted netlists, Liberty, Veri
 make test   # runs the unit tests, the build and one signoff run
 ```
 
-`make` creates the Python virtual environment `.venv` on first use (`make setup`). `make test` fails when any unit test fails or when `signoff run signoff/edpal.toml` fails.
+`make` creates the Python virtual environment `.venv` on first use (`make setup`). Every Python package it installs comes as a wheel for this machine, so no compiler is needed. `.ci/run` installs make and git when they are missing. `make test` fails when any unit test fails or when `signoff run signoff/edpal.toml` fails.
 
 Other targets are not part of `make` or `make test`:
 
@@ -33,7 +33,7 @@ The project needs these tools where the chip machine has them: Magic, Netgen, KL
 | `edpal_rinv_1` | Y = !A, the receiver of a weak low (high switching point, nfet keeper from Y to A) | 5 | 5.474 | `sky130_fd_sc_hd__inv_1`, 3.7536 |
 | `edpal_tapvpwrvgnd_1` | ties the n-well to VPWR and the substrate to VGND | 1 | 1.0948 | `sky130_fd_sc_hd__tapvpwrvgnd_1`, 1.2512 |
 
-The areas are the `area_um2` figures of `signoff run signoff/edpal.toml`. X of `edpal_tgmux2_1` is driven from A0 or A1 through a transmission gate, not from the rails, so its Liberty `max_capacitance` is small (2 fF at tt). Beyond that load, static timing of the path from the gate driving A0 or A1 reads more than 10% short, and the tools must buffer X. `doc/characterisation.md` gives the figures. Logic cells have no taps, so you must place `edpal_tapvpwrvgnd_1` in every row within the kit's tap distance. The schematics list the inputs, then the outputs, then VGND VNB VPB VPWR. This is not the kit's order, which puts the supplies before the outputs (`A0 A1 S VGND VNB VPB VPWR X`), so the signoff configuration states each cell's port order. The LEF abstracts carry only VGND and VPWR of the four supplies. Every piece of li1 or met1 that an mcon joins to a pin is written under that pin in the LEF, never as an obstruction, so the router can reach Y of `edpal_rinv_1` on its met1 strap.
+The areas are the `area_um2` figures of `signoff run signoff/edpal.toml`. X of `edpal_tgmux2_1` is driven from A0 or A1 through a transmission gate, not from the rails, so its Liberty `max_capacitance` is small (2 fF at tt). Beyond that load, static timing of the path from the gate driving A0 or A1 reads more than 10% short, and the tools must buffer X. `doc/characterisation.md` gives the figures. Logic cells have no taps, so you must place `edpal_tapvpwrvgnd_1` in every row within the kit's tap distance. The schematics list the inputs, then the outputs, then VGND VNB VPB VPWR. This is not the kit's order, which puts the supplies before the outputs (`A0 A1 S VGND VNB VPB VPWR X`), so the signoff configuration states each cell's port order. `tests/test_ports.py` (`edpal.check.ports`) compares the schematic, `cell.yaml` and the signoff configuration for every cell. The LEF abstracts carry only VGND and VPWR of the four supplies. Every piece of li1 or met1 that an mcon joins to a pin is written under that pin in the LEF, never as an obstruction, so the router can reach Y of `edpal_rinv_1` on its met1 strap.
 
 ## GDI cells
 
@@ -62,7 +62,7 @@ The check refuses any gdif1_1 whose Y reaches anything but one `edpal_rinv_1` in
 | characterisation report | `doc/characterisation.md` | `make views` |
 | template constants | `edpal/tech/edpal7t.yaml` | see `doc/template.md` |
 
-laygo2 builds every cell as laygo2 objects. Its own GDS writer (through gdspy) writes pin labels on layer 0, where Magic cannot read them as ports, so the project writes the same objects with gdstk (`edpal/tech/gds.py`).
+laygo2 builds every cell as laygo2 objects. Its own GDS writer (through gdspy, which the project does not install) writes pin labels on layer 0, where Magic cannot read them as ports, so the project writes the same objects with gdstk (`edpal/tech/gds.py`).
 
 ## Characterisation
 
