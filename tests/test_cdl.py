@@ -63,3 +63,29 @@ def test_command_line_exit_codes(capsys):
     assert cdl.main([str(CASES / "narrow_nfet.cdl"), str(CASES / "absent.cdl")]) == 1
     lines = capsys.readouterr().out.splitlines()
     assert len(lines) == len(CELL_NETLISTS) + 3
+
+
+def test_subcircuits_and_outside_lines(tmp_path):
+    path = tmp_path / "two.cdl"
+    path.write_text("* two cells\n.PARAM w=1\n.SUBCKT a A\n+ Y\nMN Y A 0 0 m W=1 L=1\n.ENDS\n.subckt b B\n.ends\n")
+    found, outside = cdl.subcircuits(path)
+    print(found, outside)
+    assert found == [("a", ["A", "Y"], [(5, "MN Y A 0 0 m W=1 L=1")]), ("b", ["B"], [])]
+    assert outside == [(2, ".PARAM w=1")]
+
+
+@pytest.mark.parametrize(
+    "text, message",
+    [
+        (".SUBCKT a A\n.SUBCKT b B\n.ENDS\n", ".SUBCKT inside a"),
+        (".SUBCKT\n.ENDS\n", ".SUBCKT without a name"),
+        (".ENDS\n", ".ENDS without a .SUBCKT"),
+        (".SUBCKT a A\n", "a has no .ENDS"),
+    ],
+    ids=["nested", "unnamed", "stray ends", "no ends"],
+)
+def test_bad_subcircuit_boundaries_fail(tmp_path, text, message):
+    path = tmp_path / "bad.cdl"
+    path.write_text(text)
+    with pytest.raises(cdl.CdlError, match=message):
+        cdl.subcircuits(path)

@@ -67,12 +67,14 @@ def test_continued_subckt_read(tmp_path):
 @pytest.mark.parametrize(
     "cdl, message",
     [
-        ("* mux\n.ENDS\n", "0 .SUBCKT lines"),
+        ("* mux\n.ENDS\n", ".ENDS without a .SUBCKT"),
+        ("* mux\n", "0 .SUBCKT lines"),
+        (".SUBCKT edpal_mux_1 A X\n", "edpal_mux_1 has no .ENDS"),
         (".SUBCKT edpal_mux_1 A X\n.ENDS\n.SUBCKT edpal_mux_1 A X\n.ENDS\n", "2 .SUBCKT lines"),
         (".SUBCKT edpal_other_1 A X\n.ENDS\n", "0 .SUBCKT lines"),
         ("+ A X\n", "continuation line with nothing to continue"),
     ],
-    ids=["none", "twice", "other cell", "garbled"],
+    ids=["stray ends", "none", "no ends", "twice", "other cell", "garbled"],
 )
 def test_bad_schematic_refused(tmp_path, cdl, message):
     folder = _cell(tmp_path, cdl, "pins: {}\n")

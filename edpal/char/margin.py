@@ -101,47 +101,20 @@ class Margins:
 
 def read_cdl(path):
     """Subcircuits of a CDL file, with kit M devices held as Device records"""
-    path = Path(path)
-    if not path.is_file():
-        raise MarginError(f"{path}: no such file")
-    subcircuits, current = [], None
-    for number, text in _logical_lines(path):
-        words = text.split()
-        card = words[0].upper()
-        if card == ".SUBCKT":
-            if current is not None:
-                raise MarginError(f"{path}:{number}: .SUBCKT inside {current.name}")
-            if len(words) < 2:
-                raise MarginError(f"{path}:{number}: .SUBCKT without a name")
-            current = Subcircuit(words[1], words[2:])
-            continue
-        if card == ".ENDS":
-            if current is None:
-                raise MarginError(f"{path}:{number}: .ENDS without a .SUBCKT")
-            subcircuits.append(current)
-            current = None
-            continue
-        if current is None:
-            if card.startswith("."):
-                continue
-            raise MarginError(f"{path}:{number}: {words[0]} lies outside a subcircuit")
-        if card.startswith("M"):
-            current.lines.append(_device(f"{path}:{number}", text))
-        else:
-            current.lines.append(text)
-
-    if current is not None:
-        raise MarginError(f"{path}: {current.name} has no .ENDS")
-    if not subcircuits:
-        raise MarginError(f"{path}: no .SUBCKT")
-    return subcircuits
-
-
-def _logical_lines(path):
     try:
-        return cdl.logical_lines(path)
+        found, outside = cdl.subcircuits(path)
     except cdl.CdlError as error:
         raise MarginError(str(error)) from None
+    for number, text in outside:
+        if not text.startswith("."):
+            raise MarginError(f"{path}:{number}: {text.split()[0]} lies outside a subcircuit")
+    if not found:
+        raise MarginError(f"{path}: no .SUBCKT")
+    subcircuits = []
+    for name, ports, body in found:
+        lines = [_device(f"{path}:{number}", text) if text[0].upper() == "M" else text for number, text in body]
+        subcircuits.append(Subcircuit(name, ports, lines))
+    return subcircuits
 
 
 def _device(where, text):

@@ -86,33 +86,42 @@ def check_device(where, nodes, model, sizes):
     return []
 
 
-def check_file(path):
-    """Problems with the device names of one CDL file"""
+def subcircuits(path):
+    """Each .SUBCKT as (name, ports, lines), and the lines outside any, a line being (number, text)"""
     path = Path(path)
     if not path.is_file():
         raise CdlError(f"{path}: no such file")
-    problems = []
-    subckt = None
-    seen_subckt = False
-
+    found, outside, current = [], [], None
     for number, text in logical_lines(path):
-        card = text.split()[0].upper()
-
-        # track subcircuit boundaries
+        words = text.split()
+        card = words[0].upper()
         if card == ".SUBCKT":
-            if subckt is not None:
-                raise CdlError(f"{path}:{number}: .SUBCKT inside {subckt}")
-            fields = text.split()
-            if len(fields) < 2:
+            if current is not None:
+                raise CdlError(f"{path}:{number}: .SUBCKT inside {current[0]}")
+            if len(words) < 2:
                 raise CdlError(f"{path}:{number}: .SUBCKT without a name")
-            subckt = fields[1]
-            seen_subckt = True
-            continue
-        if card == ".ENDS":
-            if subckt is None:
+            current = (words[1], words[2:], [])
+        elif card == ".ENDS":
+            if current is None:
                 raise CdlError(f"{path}:{number}: .ENDS without a .SUBCKT")
-            subckt = None
-            continue
+            found.append(current)
+            current = None
+        else:
+            (outside if current is None else current[2]).append((number, text))
+    if current is not None:
+        raise CdlError(f"{path}: {current[0]} has no .ENDS")
+    return found, outside
+
+
+def check_file(path):
+    """Problems with the device names of one CDL file"""
+    path = Path(path)
+    found, outside = subcircuits(path)
+    lines = sorted([(number, text, name) for name, _, body in found for number, text in body]
+                   + [(number, text, None) for number, text in outside])
+    problems = []
+    for number, text, subckt in lines:
+        card = text.split()[0].upper()
         if card in (".INCLUDE", ".INC", ".LIB"):
             problems.append(f"{path}:{number}: {card} is not followed, so its devices would go unchecked")
             continue
@@ -130,9 +139,7 @@ def check_file(path):
         name, nodes, model, sizes = parse_device(where, text)
         problems += check_device(f"{where}: {subckt}/{name}", nodes, model, sizes)
 
-    if subckt is not None:
-        raise CdlError(f"{path}: {subckt} has no .ENDS")
-    if not seen_subckt:
+    if not found:
         raise CdlError(f"{path}: no .SUBCKT")
     return problems
 

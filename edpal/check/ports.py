@@ -23,11 +23,10 @@ def schematic_ports(path, name):
     if not path.is_file():
         raise PortError(f"{path}: no schematic")
     try:
-        lines = cdl.logical_lines(path)
+        subcircuits, _ = cdl.subcircuits(path)
     except cdl.CdlError as error:
         raise PortError(str(error)) from None
-    found = [text.split()[2:] for _, text in lines
-             if text.split()[0].upper() == ".SUBCKT" and len(text.split()) > 1 and text.split()[1] == name]
+    found = [ports for subckt, ports, _ in subcircuits if subckt == name]
     if len(found) != 1:
         raise PortError(f"{path}: {len(found)} .SUBCKT lines for {name}, expected one")
     return found[0]
