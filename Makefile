@@ -8,7 +8,7 @@ STAGE := scripts/stage
 
 export OMP_NUM_THREADS := 1
 
-.PHONY: all setup tools gds lef extract driver lib verilog margin views test pytest pytest-build signoff route-sample clean
+.PHONY: all setup tools gds lef extract driver lib verilog margin ratio views test pytest pytest-build signoff route-sample clean
 
 all: gds lef extract lib verilog
 
@@ -45,7 +45,10 @@ verilog: lib
 margin: setup
 	$(STAGE) margin $(PY) -m edpal.char.margin --out build/margin/margins.yaml
 
-views: lef verilog margin
+ratio: setup
+	$(STAGE) ratio $(PY) -m edpal.char.ratio --out build/ratio/ratio.yaml
+
+views: lef verilog margin ratio
 	$(PY) -m edpal.build views
 	$(PY) -m edpal.views.report
 

@@ -23,7 +23,7 @@ def _plan(arcs=(), caps=()):
     plan = deck.Plan(cell=cell, corner=CORNER, slews=SLEWS, loads=LOADS, arcs=list(arcs), caps=list(caps))
     plan.states = [dict(zip(cell.inputs, levels)) for levels in itertools.product((0, 1), repeat=2)]
     points = len(SLEWS) * len(LOADS)
-    plan.tstops = {"arc": [5.0] * points, "arc reduced": [5.0] * points}
+    plan.tstops = {"arc": [5.0] * points, "arc stated": [5.0] * points}
     return plan
 
 
@@ -162,3 +162,39 @@ def test_reduced_point_without_its_settle_level_names_it():
     del points[0][1]["vset"]
     with pytest.raises(run.CharError, match="load 0.01 pF: no vset in the result"):
         run.assemble(plan, _results(plan, points), VDD)
+
+
+# transient length of an output with stated levels
+
+def _netlist(tmp_path):
+    path = tmp_path / "edpal_case_1.spice"
+    path.write_text(".subckt edpal_case_1 A Y VGND VNB VPB VPWR\n.ends\n")
+    return path
+
+
+@pytest.mark.parametrize("levels, stated", [({"Y": [0.05, "vdd - 0.05"]}, True), ({}, False)],
+                         ids=["restored with levels", "no levels"])
+def test_stated_levels_hold_the_transient_past_the_settle_time(tmp_path, monkeypatch, levels, stated):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    cell = config.Cell(name="edpal_case_1", function={"Y": "!A"}, inputs=["A"], outputs=["Y"], levels=levels,
+                       settle_ns=2.0 if levels else None)
+    plan = deck.plan(cell, CORNER)
+    deck.write(plan, _netlist(tmp_path), [(0.0, 0.0), (1.0, 1.0)], 1.0)
+    keys = {deck.stops_key(cell, arc) for arc in plan.arcs}
+    assert keys == ({"arc stated"} if stated else {"arc"})
+    shortest = min(plan.tstops[keys.pop()])
+    print(f"shortest transient {shortest:.3f} ns")
+    assert (shortest > 2.0) == stated
+
+
+@pytest.mark.parametrize("kohm", [None, 100.0], ids=["default", "slow output"])
+def test_settle_resistance_lengthens_the_transients(tmp_path, monkeypatch, kohm):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    cell = config.Cell(name="edpal_case_1", function={"Y": "!A"}, inputs=["A"], outputs=["Y"], settle_kohm=kohm)
+    plan = deck.plan(cell, CORNER)
+    deck.write(plan, _netlist(tmp_path), [(0.0, 0.0), (1.0, 1.0)], 1.0)
+    longest = max(plan.tstops["arc"])
+    expected = deck.settle_ns(plan.slews[-1], plan.loads[-1], 1.0, 1.0, kohm or deck.DRIVE_KOHM)
+    print(f"longest transient {longest:.2f} ns")
+    assert longest == pytest.approx(expected)
+    assert (longest > 50) == (kohm is not None)

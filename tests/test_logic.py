@@ -63,7 +63,7 @@ def test_mux_states():
 
 def _cell(function, inputs):
     return SimpleNamespace(name="edpal_test_1", inputs=inputs, outputs=["Y"], function={"Y": function}, through=[],
-                           levels={}, weak_from={}, drive=1, settle_ns=None)
+                           levels={}, weak_from={}, drive=1, settle_ns=None, settle_kohm=None)
 
 
 def test_every_input_planned():

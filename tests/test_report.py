@@ -10,6 +10,7 @@ from edpal.char import config
 from edpal.views import report
 
 ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "report"
 CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
 CAP = {"rise_threshold_fF": 1.6, "rise_full_fF": 2.1, "rise_written_fF": 1.62,
        "fall_threshold_fF": 1.5, "fall_full_fF": 2.2, "fall_written_fF": 1.65}
@@ -19,6 +20,22 @@ MARGINS = {
     "limit_V": 0.1,
     "corners": {"tt_025C_1v80": {"weak_low_V": 0.689, "switching_point_V": 0.873, "low_margin_V": 0.103,
                                  "rising_level_V": 1.225, "high_margin_V": 0.352, "verdict": "pass"}},
+}
+
+
+def ratio_row(inner_high, switching_point, pulled_low, stated, verdict="pass"):
+    return {"inner_high_V": inner_high, "switching_point_V": switching_point,
+            "high_margin_V": round(inner_high - switching_point, 3), "pulled_low_V": pulled_low,
+            "low_margin_V": round(switching_point - pulled_low, 3), "y_low_V": 0.0, "y_high_V": 1.8,
+            "stated": stated, "verdict": verdict}
+
+
+RATIO = {
+    "settle_ns": 2,
+    "limit_V": 0.1,
+    "corners": {"tt_025C_1v80": ratio_row(1.089, 0.721, 0.183, True),
+                "ss_100C_1v60": ratio_row(0.877, 0.692, 0.219, True),
+                "fs_025C_1v80": ratio_row(0.976, 0.818, 0.267, False, "miss high")},
 }
 
 
@@ -49,11 +66,12 @@ def cells():
         "edpal_rinv_1": {"seconds": 6.0, "pins": {"A": CAP}},
         "edpal_tapvpwrvgnd_1": {"seconds": 1.0, "pins": {}},
         "edpal_tgmux2_1": {"seconds": 30.0, "pins": {"A0": CAP}, "bench": bench("X")},
+        "edpal_npmux2_1": {"seconds": 25.0, "pins": {"A0": CAP, "A1": CAP, "S": CAP}, "bench": bench("Y")},
     }
 
 
-def write_build(build, per_corner=None, margins=MARGINS):
-    """Summaries of both corners and the receiver margins under a build folder"""
+def write_build(build, per_corner=None, margins=MARGINS, ratio=RATIO):
+    """Summaries of both corners, the receiver margins and the ratio figures under a build folder"""
     (build / "lib").mkdir(parents=True)
     for corner in CORNERS:
         figures = (per_corner or {}).get(corner, cells())
@@ -62,6 +80,9 @@ def write_build(build, per_corner=None, margins=MARGINS):
     if margins is not None:
         (build / "margin").mkdir()
         (build / "margin" / "margins.yaml").write_text(yaml.safe_dump(margins, sort_keys=False))
+    if ratio is not None:
+        (build / "ratio").mkdir()
+        (build / "ratio" / "ratio.yaml").write_text(yaml.safe_dump(ratio, sort_keys=False))
     return build
 
 
@@ -75,8 +96,10 @@ def without(corner, cell, section):
 
 def test_render_every_section(tmp_path):
     text = report.render(write_build(tmp_path))
-    for heading in ("## Pin capacitance", "## Through-arcs", "## Stated swing", "## Receiver margin", "## Run time"):
-        assert heading in text
+    headings = ("## Pin capacitance", "## Through-arcs", "## Stated swing", "## Receiver margin",
+                "## Pass multiplexer ratio", "## Run time")
+    places = [text.index(heading) for heading in headings]
+    assert places == sorted(places)
     for corner in CORNERS:
         assert f"| `edpal_gdif1_1` | Y | {corner} | 0.77 | 2.0 | 0.5 fF: 0.661 V, 10.0 fF: 0.761 V | 10.0 |" in text
     assert "| tt_025C_1v80 | 0.689 | 0.873 | 0.103 | 1.225 | 0.352 | pass |" in text
@@ -88,8 +111,9 @@ def test_render_without_swing_or_pass_cells(tmp_path, monkeypatch):
     names = ("edpal_inv_1", "edpal_tapvpwrvgnd_1")
     monkeypatch.setattr(config, "library_cells", lambda: list(names))
     figures = {name: data for name, data in cells().items() if name in names}
-    text = report.render(write_build(tmp_path, {corner: figures for corner in CORNERS}, margins=None))
+    text = report.render(write_build(tmp_path, {corner: figures for corner in CORNERS}, margins=None, ratio=None))
     assert "## Stated swing" not in text and "## Through-arcs" not in text
+    assert "## Pass multiplexer ratio" not in text
     assert "| `edpal_inv_1` | 5.0 s | 5.0 s |" in text
 
 
@@ -102,6 +126,33 @@ def test_missing_section(tmp_path, corner, cell, section):
     write_build(tmp_path, without(corner, cell, section))
     message = f"edpal__{corner}.char.yaml: {cell} at {corner} has no {section} section"
     with pytest.raises(report.ReportError, match=message):
+        report.render(tmp_path)
+
+
+def test_restored_output_with_levels_needs_no_swing(tmp_path):
+    # npmux2_1 states levels of Y, which is restored, while gdif1_1's weak Y still needs its section
+    figures = cells()
+    assert "swing" not in figures["edpal_npmux2_1"]
+    assert "Y of `edpal_npmux2_1`, reached within 2.0 ns" in report.render(write_build(tmp_path / "restored"))
+    del figures["edpal_gdif1_1"]["swing"]
+    write_build(tmp_path / "weak", {"tt_025C_1v80": figures})
+    with pytest.raises(report.ReportError, match="edpal_gdif1_1 at tt_025C_1v80 has no swing section for Y"):
+        report.render(tmp_path / "weak")
+
+
+def test_swing_follows_the_weak_arc_not_the_cell(tmp_path, monkeypatch):
+    # give npmux2_1's Y a weak arc from A0, so its swing section becomes due
+    described = config.cell
+
+    def weak_npmux(name, *args):
+        cell = described(name, *args)
+        if name == "edpal_npmux2_1":
+            cell.weak_from["Y"] = ["A0"]
+        return cell
+
+    monkeypatch.setattr(config, "cell", weak_npmux)
+    write_build(tmp_path)
+    with pytest.raises(report.ReportError, match="edpal_npmux2_1 at tt_025C_1v80 has no swing section for Y"):
         report.render(tmp_path)
 
 
@@ -154,7 +205,8 @@ def test_row_without_a_key(tmp_path, capsys, key):
     write_build(tmp_path, {"tt_025C_1v80": figures})
     out = tmp_path / "characterisation.md"
     assert report.main(["--build", str(tmp_path), "--out", str(out)]) == 1
-    assert f"row has no {key}" in capsys.readouterr().err
+    error = capsys.readouterr().err
+    assert f"row has no {key}" in error and "make ratio" in error
     assert not out.exists()
 
 
@@ -239,6 +291,92 @@ def test_garbled_margins(tmp_path, text, message):
         report.render(tmp_path)
 
 
+# pass multiplexer ratio
+
+def test_ratio_rows(tmp_path):
+    text = report.render(write_build(tmp_path))
+    section = text[text.index("## Pass multiplexer ratio"):text.index("## Run time")]
+    assert "| tt_025C_1v80 | 1.089 | 0.721 | 0.368 | 0.183 | 0.538 | 0.0 | 1.8 | pass |" in section
+    assert "| fs_025C_1v80 | 0.976 | 0.818 | 0.158 | 0.267 | 0.551 | 0.0 | 1.8 | miss high |" in section
+    assert "2 ns after the pass input's edge" in section and "at least 0.1 V at every corner" in section
+    assert "judged only at the configured corners, tt_025C_1v80 and ss_100C_1v60." in section
+
+
+def test_ratio_corners_in_any_order(tmp_path):
+    figures = dict(RATIO, corners=dict(reversed(RATIO["corners"].items())))
+    text = report.render(write_build(tmp_path, ratio=figures))
+    section = text[text.index("## Pass multiplexer ratio"):]
+    assert section.index("\n| fs_025C_1v80 |") < section.index("\n| ss_100C_1v60 |") < section.index("\n| tt_025C_1v80 |")
+
+
+def test_ratio_file_of_the_deck(tmp_path):
+    # the deck writes stated as yes or no and levels to three places
+    write_build(tmp_path, ratio=None)
+    (tmp_path / "ratio").mkdir()
+    shutil.copy(CASES / "ratio.yaml", tmp_path / "ratio")
+    text = report.render(tmp_path)
+    assert "| ff_n40C_1v95 | 1.246 | 0.74 | 0.506 | 0.16 | 0.579 | 0.0 | 1.95 | pass |" in text
+
+
+def test_pass_inputs_from_the_configuration(tmp_path):
+    text = report.render(write_build(tmp_path))
+    assert ("A pass input (A0 and A1 of `edpal_tgmux2_1`, A0 and A1 of `edpal_npmux2_1`, and B of `edpal_gdif1_1`) "
+            "drives diffusion") in text
+
+
+def test_missing_ratio(tmp_path):
+    write_build(tmp_path, ratio=None)
+    with pytest.raises(report.ReportError, match="ratio.yaml: no ratio figures of edpal_npmux2_1; run make ratio"):
+        report.render(tmp_path)
+
+
+def stated_at(*names):
+    rows = {name: ratio_row(1.0, 0.7, 0.2, name in names) for name in ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")}
+    return yaml.safe_dump({"settle_ns": 2, "limit_V": 0.1, "corners": rows}, sort_keys=False)
+
+
+def without_row_key(key):
+    figures = yaml.safe_load(yaml.safe_dump(RATIO))
+    del figures["corners"]["ss_100C_1v60"][key]
+    return yaml.safe_dump(figures)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("corners: {tt_025C_1v80: [\n", "unreadable YAML"),
+    ("- corners\n", "not a ratio summary"),
+    ("", "not a ratio summary"),
+    ("settle_ns: 2\nlimit_V: 0.1\n", "no corners"),
+    ("corners: {}\n", "no settle_ns, limit_V"),
+    ("settle_ns: 2\nlimit_V: 0.1\ncorners: {}\n", "corners holds no corner rows"),
+    ("settle_ns: 2\nlimit_V: 0.1\ncorners: [tt_025C_1v80]\n", "corners holds no corner rows"),
+    ("settle_ns: 2\nlimit_V: 0.1\ncorners: {tt_025C_1v80: 0.5}\n", "corner tt_025C_1v80 has no figures"),
+    (without_row_key("low_margin_V"), "corner ss_100C_1v60 has no low_margin_V"),
+    (without_row_key("stated"), "corner ss_100C_1v60 has no stated"),
+    (stated_at("tt_025C_1v80", "ss_100C_1v60").replace("stated: false", "stated: maybe"),
+     "corner ff_n40C_1v95 has stated 'maybe', not yes or no"),
+    (stated_at("tt_025C_1v80"), "stated levels judged at tt_025C_1v80, but the configured corners are "
+                                "tt_025C_1v80, ss_100C_1v60; run make ratio again"),
+    (stated_at("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95"), "stated levels judged at tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95,"),
+    (stated_at(), "stated levels judged at no corner,"),
+], ids=["garbled", "list", "empty", "no corners", "no figures", "no rows", "rows in a list", "row not a mapping",
+        "no low margin", "no stated", "stated neither yes nor no", "one corner short", "one corner over",
+        "no corner judged"])
+def test_garbled_ratio(tmp_path, text, message):
+    write_build(tmp_path)
+    (tmp_path / "ratio" / "ratio.yaml").write_text(text)
+    with pytest.raises(report.ReportError, match=f"ratio.yaml: {message}"):
+        report.render(tmp_path)
+
+
+def test_main_fails_on_a_garbled_ratio(tmp_path, capsys):
+    build = write_build(tmp_path / "build")
+    (build / "ratio" / "ratio.yaml").write_text(without_row_key("low_margin_V"))
+    out = tmp_path / "characterisation.md"
+    assert report.main(["--build", str(build), "--out", str(out)]) == 1
+    assert "corner ss_100C_1v60 has no low_margin_V" in capsys.readouterr().err
+    assert not out.exists()
+
+
 # command line
 
 def test_main_writes_the_report(tmp_path, capsys):
@@ -269,16 +407,18 @@ def built_copy(tmp_path):
     for corner in CORNERS:
         shutil.copy(build / "lib" / f"edpal__{corner}.char.yaml", tmp_path / "lib")
 
-    # make all runs no margin deck, so the receiver margins are written here
+    # make all runs neither the margin nor the ratio deck, so their figures are written here
     (tmp_path / "margin").mkdir()
     (tmp_path / "margin" / "margins.yaml").write_text(yaml.safe_dump(MARGINS))
+    (tmp_path / "ratio").mkdir()
+    (tmp_path / "ratio" / "ratio.yaml").write_text(yaml.safe_dump(RATIO))
     return tmp_path
 
 
 @pytest.mark.build
 def test_built_summaries_render(built_copy):
     text = report.render(built_copy)
-    assert "## Stated swing" in text and "## Through-arcs" in text
+    assert "## Stated swing" in text and "## Through-arcs" in text and "## Pass multiplexer ratio" in text
 
 
 @pytest.mark.build
@@ -291,3 +431,15 @@ def test_built_summary_without_a_section(built_copy, cell, section):
     path.write_text(yaml.safe_dump(data, sort_keys=False))
     with pytest.raises(report.ReportError, match=f"{cell} at ss_100C_1v60 has no {section} section"):
         report.render(built_copy)
+
+
+@pytest.mark.parametrize("names, said", [(None, True), (("edpal_inv_1", "edpal_tgmux2_1"), False)],
+                         ids=["with npmux2_1", "without npmux2_1"])
+def test_keeper_fight_named_only_with_its_cell(tmp_path, monkeypatch, names, said):
+    figures = cells()
+    if names:
+        monkeypatch.setattr(config, "library_cells", lambda: list(names))
+        figures = {name: data for name, data in figures.items() if name in names}
+    text = report.render(write_build(tmp_path, {corner: figures for corner in CORNERS}, margins=None, ratio=None)
+                         if names else write_build(tmp_path))
+    assert ("must also sink the keeper's current" in text) == said

@@ -58,3 +58,28 @@ def test_tgate_widths_stay_under_the_split_channel():
         templates.tgate.generate(name="t", params=dict(params, wp=480))
     with pytest.raises(ValueError):
         templates.tgate.generate(name="t", params=dict(params, pgate_to="nowhere"))
+
+
+def test_long_gates_widen_the_row():
+    row = dict(x=565, terms=["N", "VPWR", "Y"], gates=["Y", "N"])
+    _, gates, right = templates.mos_columns(row)
+    _, long_gates, long_right = templates.mos_columns(dict(row, lengths=[300, 500]))
+    assert long_gates == [gates[0], gates[1] + 150]
+    assert long_right == right + 150 + 350
+
+
+@pytest.mark.parametrize("lengths, message", [
+    ([145, 150], "below the minimum"),
+    ([150, 152], "off the 5 nm grid"),
+    ([300], "1 gate lengths for 2 gates"),
+])
+def test_garbled_gate_length_refused(lengths, message):
+    with pytest.raises(ValueError, match=message):
+        templates.mos_columns(dict(x=565, terms=["N", "VPWR", "Y"], gates=["Y", "N"], lengths=lengths))
+
+
+def test_long_gate_drawn_at_its_length():
+    params = dict(x=565, w=420, terms=["N", "VPWR", "Y"], gates=["Y", "N"], lengths=[300, 150])
+    shapes = templates.pmos.generate(name="p", params=params).params["shapes"]
+    polys = sorted((rect.xy[0][0], rect.xy[1][0]) for rect in shapes.elements.values() if rect.layer[0] == "poly")
+    assert [right - left for left, right in polys] == [300, 150]

@@ -41,6 +41,8 @@ class Cell:
     levels: dict = field(default_factory=dict)
     settle_ns: float = None
     dont_use: bool = False
+    inner_high: dict = field(default_factory=dict)
+    settle_kohm: float = None
 
     def highest_low(self, output, vdd):
         if output not in self.levels:
@@ -144,6 +146,32 @@ def _signoff_entry(name, path=CONFIG):
     return {}
 
 
+def _inner_levels(path, data, settle_ns):
+    """Lowest high of each inner node, reached within step_ns with its keeper held off"""
+    inner = data.get("inner") or {}
+    if not isinstance(inner, dict):
+        raise ConfigError(f"{path}: inner must map each inner node to its levels")
+    levels = {}
+    for node, entry in inner.items():
+        if not isinstance(entry, dict) or sorted(entry) != ["lowest_high"]:
+            raise ConfigError(f"{path}: inner node {node} needs exactly a lowest_high")
+        level_value(entry["lowest_high"], 0.0)
+        levels[node] = entry["lowest_high"]
+    if levels and settle_ns is None:
+        raise ConfigError(f"{path}: an inner level needs the cell's step_ns in the signoff configuration")
+    return levels
+
+
+def _settle_kohm(path, data):
+    """Output resistance that sets the cell's transient lengths, where the default is too small"""
+    value = data.get("settle_kohm")
+    if value is None:
+        return None
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+        raise ConfigError(f"{path}: settle_kohm must be a positive resistance in kohm, not {value!r}")
+    return float(value)
+
+
 def cell(name, config_path=CONFIG):
     path = CELLS / name / "cell.yaml"
     if not path.is_file():
@@ -160,6 +188,7 @@ def cell(name, config_path=CONFIG):
         if len(outputs) != 1:
             raise ConfigError(f"{name}: a bare function needs exactly one output")
         function = {outputs[0]: function}
+    stated = _signoff_entry(name, config_path)
     return Cell(
         name=name,
         function=function,
@@ -173,5 +202,7 @@ def cell(name, config_path=CONFIG):
         restored={pin: pins[pin].get("restored", True) for pin in outputs},
         weak_from={pin: list(pins[pin].get("weak_low_from", [])) for pin in outputs},
         dont_use=bool(data.get("dont_use", False)),
-        **_signoff_entry(name, config_path),
+        inner_high=_inner_levels(path, data, stated.get("settle_ns")),
+        settle_kohm=_settle_kohm(path, data),
+        **stated,
     )

@@ -128,8 +128,8 @@ def plan(cell, corner, driven=False):
     return result
 
 
-def settle_ns(slew, load, drive, waveform_end):
-    tau = DRIVE_KOHM / drive * (load + 0.003)
+def settle_ns(slew, load, drive, waveform_end, kohm=DRIVE_KOHM):
+    tau = kohm / drive * (load + 0.003)
     return START_NS + slew * waveform_end + 5 * tau + 0.05
 
 
@@ -220,7 +220,8 @@ def write(plan_, netlist, pairs, unit_span, driver_netlist=None):
 
     # pin capacitance
     slew, load = plan_.slews[CAP_POINT[0]], plan_.loads[CAP_POINT[1]]
-    tstop = settle_ns(slew, load, cell.drive, waveform_end)
+    kohm = cell.settle_kohm or DRIVE_KOHM
+    tstop = settle_ns(slew, load, cell.drive, waveform_end, kohm)
     lines += [f"alterparam sl={_fmt(slew)}", f"let tstop = {_fmt(tstop * 0.999)}e-9"]
     for run in plan_.caps:
         lines.append(f"* pin capacitance {run.ident}: {run.pin} {'rise' if run.rising else 'fall'}")
@@ -234,30 +235,29 @@ def write(plan_, netlist, pairs, unit_span, driver_netlist=None):
     points = list(itertools.product(range(len(plan_.slews)), range(len(plan_.loads))))
     slews = [plan_.slews[i] for i, _ in points]
     loads = [plan_.loads[j] for _, j in points]
-    tstops = [settle_ns(s, c, cell.drive, waveform_end) for s, c in zip(slews, loads)]
+    tstops = [settle_ns(s, c, cell.drive, waveform_end, kohm) for s, c in zip(slews, loads)]
     sweep = list(itertools.product(range(len(plan_.loads)), range(len(DRIVER_SLEWS_NS))))
     sweep_loads = [plan_.loads[j] for j, _ in sweep]
     sweep_slews = [DRIVER_SLEWS_NS[k] for _, k in sweep]
-    sweep_stops = [1.2 * settle_ns(u, c + 0.005, cell.drive, waveform_end) for u, c in zip(sweep_slews, sweep_loads)]
+    sweep_stops = [1.2 * settle_ns(u, c + 0.005, cell.drive, waveform_end, kohm) for u, c in zip(sweep_slews, sweep_loads)]
 
-    # a reduced swing runs at least its settle time past the input edge, where its level is stated
-    settle = cell.settle_ns or 0.0  # only reduced arcs use it, and config refuses levels without a settle time
-    reduced_stops = [max(t, START_NS + s * waveform_end + settle + 0.1) for s, t in zip(slews, tstops)]
-    reduced_sweep = [max(t, 1.2 * (START_NS + u * waveform_end) + settle + 0.3) for u, t in zip(sweep_slews, sweep_stops)]
-    plan_.tstops.update({"arc": tstops, "pass": sweep_stops, "arc reduced": reduced_stops, "pass reduced": reduced_sweep})
+    # an output with stated levels runs at least its settle time past the input edge, where the levels are stated
+    settle = cell.settle_ns or 0.0  # only such outputs use it, and config refuses levels without a settle time
+    stated_stops = [max(t, START_NS + s * waveform_end + settle + 0.1) for s, t in zip(slews, tstops)]
+    stated_sweep = [max(t, 1.2 * (START_NS + u * waveform_end) + settle + 0.3) for u, t in zip(sweep_slews, sweep_stops)]
+    plan_.tstops.update({"arc": tstops, "pass": sweep_stops, "arc stated": stated_stops, "pass stated": stated_sweep})
     for arc in plan_.arcs:
         lines.append(f"* arc {arc.ident}: {arc.label}")
         lines += _set_inputs(cell, arc.pin, arc.side, arc.input_rising)
-        suffix = " reduced" if arc.reduced else ""
         if arc.through:
             kind, count = "pass", len(sweep)
-            stops = plan_.tstops["pass" + suffix]
+            stops = plan_.tstops[stops_key(cell, arc)]
             values = (sweep_slews, sweep_loads, stops, [_max_step(u * waveform_end, t) for u, t in zip(sweep_slews, stops)])
             meas, fields = measure.through_lines(arc.pin, arc.output, vdd, arc.input_rising, arc.output_rising, "tfi",
                                                  reduced=arc.reduced, settle_ns=cell.settle_ns)
         else:
             kind, count = "arc", len(points)
-            stops = plan_.tstops["arc" + suffix]
+            stops = plan_.tstops[stops_key(cell, arc)]
             values = (slews, loads, stops, [_max_step(s * waveform_end, t) for s, t in zip(slews, stops)])
             meas, fields = measure.arc_lines(arc.pin, arc.output, vdd, arc.input_rising, arc.output_rising, "tfi",
                                              f"Vpin_{arc.pin}", reduced=arc.reduced, settle_ns=cell.settle_ns)
@@ -289,6 +289,12 @@ def write(plan_, netlist, pairs, unit_span, driver_netlist=None):
         ]
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def stops_key(cell, arc):
+    """Transient lengths of an arc: its output's stated settle time holds them up, if it has one"""
+    kind = "pass" if arc.through else "arc"
+    return f"{kind} stated" if arc.reduced or arc.output in cell.levels else kind
 
 
 def _max_step(edge, tstop):

@@ -45,6 +45,7 @@ SWEEP_STEP = 0.001
 
 NAMES = ("weak_low", "switching_point", "rising_level", "held_level")
 LINE = re.compile(r"^RESULT\s")
+END = ("quit", ".endc", ".end", "")
 
 
 class MarginError(Exception):
@@ -147,17 +148,18 @@ def subckt_text(path):
     return spice_text(read_cdl(path))
 
 
-def open_keeper(subcircuit, name=OPEN_RECEIVER):
-    """Copy of the receiver with the keeper gate on a port of its own, K"""
-    output = subcircuit.ports[1] if len(subcircuit.ports) > 1 else None
+def open_keeper(subcircuit, name=OPEN_RECEIVER, keeper=KEEPER, output=None):
+    """Copy of a cell with its keeper's gate on a port of its own, K (output: the gate's net, by default the second port)"""
+    if output is None:
+        output = subcircuit.ports[1] if len(subcircuit.ports) > 1 else None
     lines, found = [], 0
     for line in subcircuit.lines:
-        if isinstance(line, Device) and line.name.upper() == KEEPER and line.nodes[1] == output:
+        if isinstance(line, Device) and line.name.upper() == keeper and line.nodes[1] == output:
             line = replace(line, nodes=[line.nodes[0], KEEPER_GATE] + line.nodes[2:])
             found += 1
         lines.append(line)
     if found != 1:
-        raise MarginError(f"{subcircuit.name}: no keeper {KEEPER} with its gate on {output}")
+        raise MarginError(f"{subcircuit.name}: no keeper {keeper} with its gate on {output}")
     if KEEPER_GATE in subcircuit.ports:
         raise MarginError(f"{subcircuit.name}: already has a port {KEEPER_GATE}")
     return Subcircuit(name, subcircuit.ports + [KEEPER_GATE], lines)
@@ -252,10 +254,7 @@ def deck(corner, pdk=None, weak_ns=None):
         f"meas tran rising_level find v(rise_y) at={_fmt(rise_at)}n",
         'echo "RESULT weak_low = $&weak_low"',
         'echo "RESULT rising_level = $&rising_level"',
-        "quit",
-        ".endc",
-        ".end",
-        "",
+        *END,
     ]
     return "\n".join(lines)
 
@@ -390,7 +389,12 @@ def table(results, limit=LIMIT, verdicts=True):
                   result.held_level, result.high)
         row = (result.corner, *(f"{value:.3f}" for value in levels))
         rows.append(row + (verdict(result, limit),) if verdicts else row)
-    widths = [max(len(row[index]) for row in rows) for index in range(len(header))]
+    return aligned(rows)
+
+
+def aligned(rows):
+    """Rows of text cells in left-aligned columns"""
+    widths = [max(len(row[index]) for row in rows) for index in range(len(rows[0]))]
     return "\n".join("  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows)
 
 

@@ -225,7 +225,7 @@ def _grid_tables(plan, results, arc, vdd, charges_load, leak_before, leak_after)
             edge = measure.timing(values, vdd, arc.output_rising, plan.cell.highest_low(arc.output, vdd) if arc.reduced else None)
         except measure.MeasureError as error:
             raise _point_error(plan.cell, arc, f"slew {plan.slews[i]} ns, load {plan.loads[j]} pF", error) from None
-        stops = plan.tstops["arc reduced" if arc.reduced else "arc"]
+        stops = plan.tstops[deck.stops_key(plan.cell, arc)]
         energy = measure.energy(values, vdd, plan.loads[j] * 1e-12, charges_load,
                                 leak_before, leak_after, stops[point] * 1e-9)
         tables[0][i][j] = edge.delay * 1e9

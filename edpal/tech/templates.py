@@ -78,6 +78,7 @@ def mos_columns(params):
     terms, gates = params["terms"], params["gates"]
     if len(terms) != len(gates) + 1:
         raise ValueError("a device row has one more diffusion terminal than gates")
+    lengths = gate_lengths(params)
     cursor = params["x"]
     contacts, gate_x = [], []
     for index, term in enumerate(terms):
@@ -96,8 +97,20 @@ def mos_columns(params):
             cursor += rules["licon_diff_enclosure"] if index == len(terms) - 1 else rules["licon_gate_space"]
         if index < len(gates):
             gate_x.append(cursor)
-            cursor += rules["gate_length"]
+            cursor += lengths[index]
     return contacts, gate_x, cursor
+
+
+def gate_lengths(params):
+    """Drawn length of each gate in a device row, the rule minimum unless lengths is given"""
+    gates = params["gates"]
+    lengths = params.get("lengths") or [RULES["gate_length"]] * len(gates)
+    if len(lengths) != len(gates):
+        raise ValueError(f"{len(lengths)} gate lengths for {len(gates)} gates")
+    for length in lengths:
+        if length < RULES["gate_length"] or not on_grid(length):
+            raise ValueError(f"gate length {length} nm is below the minimum or off the 5 nm grid")
+    return list(lengths)
 
 
 def _licon_stack(low, high):
@@ -146,8 +159,8 @@ def _mos_shapes(kind, params):
     if left < KEEPOUT["diff_to_side"]:
         raise ValueError(f"{kind} diffusion at x = {left} is inside the side keep-out")
     shapes.add(rect(diff_layer, left, y0, right, y1))
-    for x in gate_x:
-        shapes.add(rect("poly", x, poly_low, x + RULES["gate_length"], poly_high))
+    for x, length in zip(gate_x, gate_lengths(params)):
+        shapes.add(rect("poly", x, poly_low, x + length, poly_high))
 
     end = RULES["licon_diff_enclosure_end"]
     for x, term in zip(contacts, params["terms"]):

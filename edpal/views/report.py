@@ -12,6 +12,10 @@ from edpal.char import config, waveform
 OUT = ROOT / "doc" / "characterisation.md"
 BENCH_KEYS = ("pass_slews", "driven_against_ideal", "paths", "max_capacitance_fF")
 MARGIN_KEYS = ("settle_ns", "limit_V", "stated_highest_low_V", "corners")
+RATIO_CELL = "edpal_npmux2_1"
+RATIO_KEYS = ("settle_ns", "limit_V", "corners")
+RATIO_ROW_KEYS = ("inner_high_V", "switching_point_V", "high_margin_V", "pulled_low_V", "low_margin_V", "y_low_V",
+                  "y_high_V", "stated", "verdict")
 
 
 class ReportError(Exception):
@@ -24,6 +28,29 @@ def _read_yaml(path):
     except yaml.YAMLError as error:
         reason = str(error).splitlines()[0]
         raise ReportError(f"{path}: unreadable YAML ({reason})") from None
+
+
+def _listed(items):
+    """Items joined with commas and a closing and"""
+    items = list(items)
+    if len(items) < 2:
+        return "".join(items)
+    if len(items) == 2:
+        return f"{items[0]} and {items[1]}"
+    return ", ".join(items[:-1]) + f", and {items[-1]}"
+
+
+def _deck_figures(path, absent, kind, keys):
+    """Figures that a deck wrote as YAML, refused when absent, garbled or short of a key"""
+    if not path.is_file():
+        raise ReportError(f"{path}: {absent}")
+    figures = _read_yaml(path)
+    if not isinstance(figures, dict):
+        raise ReportError(f"{path}: not {kind}")
+    missing = [key for key in keys if key not in figures]
+    if missing:
+        raise ReportError(f"{path}: no {', '.join(missing)}")
+    return figures
 
 
 def _summary_path(build, corner):
@@ -55,9 +82,10 @@ def _check_sections(summaries, build):
                 raise ReportError(f"{path}: {name} at {corner.name} has no figures")
             cell = config.cell(name)
 
-            # check the stated swing of each output
+            # check the settled level of each reduced output
+            # A restored output can state levels too, but only an output with a weak arc gets a swing section.
             swing = data.get("swing") if isinstance(data.get("swing"), dict) else {}
-            missing = [output for output in cell.levels if output not in swing]
+            missing = [output for output in cell.levels if cell.weak_from.get(output) and output not in swing]
             if missing:
                 raise ReportError(f"{path}: {name} at {corner.name} has no swing section for {', '.join(missing)}, "
                                   "though signoff/edpal.toml states its levels")
@@ -99,15 +127,19 @@ def _swing_section(summaries, build):
             limit = data["load_limit_fF"] if data["load_limit_fF"] is not None else "none"
             lines.append(f"| `{cell}` | {output} | {corner.name} | {data['highest_low_V']} | {data['settle_ns']} | "
                          f"{levels} | {limit} |")
-    path = Path(build) / "margin" / "margins.yaml"
-    if not path.is_file():
-        raise ReportError(f"{path}: no receiver margins; run make margin")
-    margins = _read_yaml(path)
-    if not isinstance(margins, dict):
-        raise ReportError(f"{path}: not a margin summary")
-    missing = [key for key in MARGIN_KEYS if key not in margins]
-    if missing:
-        raise ReportError(f"{path}: no {', '.join(missing)}")
+
+    # name the restored outputs that state levels
+    restored = []
+    for name in config.library_cells():
+        cell = config.cell(name)
+        restored += [f"{output} of `{name}`, reached within {cell.settle_ns} ns"
+                     for output in cell.levels if not cell.weak_from.get(output)]
+    if restored:
+        lines += ["", f"A restored output can state its levels too ({_listed(restored)}). They go into the Liberty "
+                  "`output_voltage` group, but a restored output needs no load limit."]
+
+    margins = _deck_figures(Path(build) / "margin" / "margins.yaml", "no receiver margins; run make margin",
+                            "a margin summary", MARGIN_KEYS)
     lines += [
         "",
         "## Receiver margin",
@@ -131,15 +163,79 @@ def _swing_section(summaries, build):
     return lines
 
 
+def _ratio_rows(path):
+    """Corner rows of the ratio deck's figures, refused if any key is missing"""
+    figures = _deck_figures(path, f"no ratio figures of {RATIO_CELL}; run make ratio", "a ratio summary", RATIO_KEYS)
+    rows = figures["corners"]
+    if not isinstance(rows, dict) or not rows:
+        raise ReportError(f"{path}: corners holds no corner rows")
+    for name, row in rows.items():
+        if not isinstance(row, dict):
+            raise ReportError(f"{path}: corner {name} has no figures")
+        missing = [key for key in RATIO_ROW_KEYS if key not in row]
+        if missing:
+            raise ReportError(f"{path}: corner {name} has no {', '.join(missing)}")
+        if not isinstance(row["stated"], bool):
+            raise ReportError(f"{path}: corner {name} has stated {row['stated']!r}, not yes or no")
+
+    # check that the stated levels were judged at the configured corners
+    judged = [name for name, row in rows.items() if row["stated"]]
+    configured = [corner.name for corner in config.corners()]
+    if sorted(judged) != sorted(configured):
+        raise ReportError(f"{path}: stated levels judged at {', '.join(judged) or 'no corner'}, but the configured "
+                          f"corners are {', '.join(configured)}; run make ratio again")
+    return figures, configured
+
+
+def _ratio_section(build):
+    if RATIO_CELL not in config.library_cells():
+        return []
+    figures, configured = _ratio_rows(Path(build) / "ratio" / "ratio.yaml")
+    settle, limit = figures["settle_ns"], figures["limit_V"]
+    lines = [
+        "",
+        "## Pass multiplexer ratio",
+        "",
+        f"`{RATIO_CELL}` passes A0 or A1 through an nfet to its inner node N, and an inverter (nfet fingers MNRA and MNRB, pfet MPR) restores "
+        "N to Y. The nfet passes a high only to about a threshold below the supply, so the pfet keeper MPK, gated by "
+        "Y, lifts N to VPWR once Y has fallen. The ratio deck (`make ratio`) runs the cell's schematic at all five of "
+        "the kit's corners. The inner high must rise past the switching point of the restoring inverter. It is taken "
+        f"with the keeper held off, {settle} ns after the pass input's edge, and the worse of the A0 and A1 paths "
+        "counts. The pass nfet, behind an `edpal_inv_1` that holds its input low, must also pull N below that point "
+        "against the keeper held on. This pulled-low level is read from the operating point, again on the worse of "
+        "the two paths. The switching point is that of the restoring inverter inside the cell, found by sweeping A0 "
+        "through the pass nfet with the keeper off, and `tests/test_ratio.py` requires it within 5 mV of a DC sweep "
+        f"of the restoring inverter alone at tt. Each margin must be at least {limit} V at every corner. Y low "
+        f"and Y high are the cell's own output, with no load, {settle} ns after an edge on A0.",
+        "",
+        "| corner | inner high (V) | switching point (V) | high margin (V) | pulled-low level (V) | low margin (V) | "
+        "Y low (V) | Y high (V) | result |",
+        "|---|---|---|---|---|---|---|---|---|",
+    ]
+    for name, row in figures["corners"].items():
+        lines.append(f"| {name} | {row['inner_high_V']} | {row['switching_point_V']} | {row['high_margin_V']} | "
+                     f"{row['pulled_low_V']} | {row['low_margin_V']} | {row['y_low_V']} | {row['y_high_V']} | "
+                     f"{row['verdict']} |")
+    lines += ["", "The stated levels (those of Y in `signoff/edpal.toml`, the lowest high of N in "
+              f"`cells/{RATIO_CELL}/cell.yaml`) are judged only at the configured corners, "
+              f"{_listed(configured)}."]
+    return lines
+
+
 def _through_section(summaries):
     benches = [(corner, cell, data["bench"]) for corner, cells in summaries for cell, data in cells.items() if "bench" in data]
     if not benches:
         return []
+    passes = []
+    for name in config.library_cells():
+        cell = config.cell(name)
+        if cell.through:
+            passes.append(f"{_listed(cell.through)} of `{name}`")
     lines = [
         "",
         "## Through-arcs",
         "",
-        "A pass input (A0 and A1 of `edpal_tgmux2_1`) drives diffusion, so its driver also charges whatever the "
+        f"A pass input ({_listed(passes)}) drives diffusion, so its driver also charges whatever the "
         "pass device connects to it. The tables of such an arc are taken like every other arc, from an ideal source "
         "with the stated driver's edge at the pass input, so that they agree with signoff's re-simulation and hold no "
         "back-loading. A second bench puts a real `edpal_inv_1` in front of the pass input, with the stated edge at "
@@ -175,6 +271,9 @@ def _through_section(summaries):
         for row in bench["driven_against_ideal"]:
             lines.append(f"| `{cell}` | {corner.name} | {row['arc']} | {row['pass_slew_ps']} | {row['driven_ps']} | "
                          f"{row['ideal_ps']} | {row['difference_pct']}% |")
+    if any(cell == RATIO_CELL for _, cell, _ in benches):
+        lines += ["", f"A falling pass input of `{RATIO_CELL}` must also sink the keeper's current until Y has risen, "
+                  "which the ideal source does without effort, so the driven fall is the slower one there."]
     lines += [
         "",
         "Static timing adds the driver's arc into the pass pin's capacitance and the pass arc at the driver's output "
@@ -245,6 +344,7 @@ def render(build):
                     f"{cap['rise_written_fF']} | {cap['fall_threshold_fF']} | {cap['fall_full_fF']} | {cap['fall_written_fF']} |")
     lines += _through_section(summaries)
     lines += _swing_section(summaries, build)
+    lines += _ratio_section(build)
     lines += [
         "",
         "## Run time",
@@ -268,7 +368,8 @@ def main(argv=None):
     try:
         text = render(args.build)
     except KeyError as error:
-        print(f"report: a summary or margins row has no {error.args[0]}; run make lib and make margin again",
+        print(f"report: a summary, margins or ratio row has no {error.args[0]}; "
+              "run make lib, make margin and make ratio again",
               file=sys.stderr)
         return 1
     except (ReportError, config.ConfigError) as error:

@@ -1,0 +1,23 @@
+// edpal_npmux2_1: written by make verilog (edpal.views.verilog), body from cells/edpal_npmux2_1/cell.yaml, specify delays from lib/edpal__tt_025C_1v80.lib at table point (2, 2)
+`timescale 1ns / 1ps
+`celldefine
+module edpal_npmux2_1 (Y, A0, A1, S);
+  output Y;
+  input A0;
+  input A1;
+  input S;
+
+  wire n;
+  
+  bufif0 (n, A0, S);
+  bufif1 (n, A1, S);
+  not (Y, n);
+
+  specify
+    (A0 => Y) = (0.3266, 0.3165);
+    (A1 => Y) = (0.3195, 0.3322);
+    if (!A0 & A1) (S => Y) = (0.3628, 0.4300);
+    if (A0 & !A1) (S => Y) = (0.2974, 0.4506);
+  endspecify
+endmodule
+`endcelldefine

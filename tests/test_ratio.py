@@ -1,0 +1,345 @@
+"""Ratio deck of edpal_npmux2_1"""
+
+import math
+import os
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from edpal.char import margin, ratio
+from edpal.char.margin import MarginError
+from wrdata import read_table
+
+CASES = Path(__file__).resolve().parent / "cases" / "ratio"
+TT = margin.CORNERS[0]
+NFET = "sky130_fd_pr__nfet_01v8"
+
+# Read the pass nfet's threshold at two source-to-body biases. The drain sits 0.75 V above the
+# source, near the pass device's own bias at the end of the edge, so that DIBL is counted.
+PROBE_VSB = 1.0
+PROBE_VDS = 0.75
+TWO_PHI_F = 0.8
+HAND_FACTOR = 1.25
+SWITCH_TOLERANCE = 0.005
+LOW_TOLERANCE = 0.01
+
+
+def _result(name="tt_025C_1v80", switching_point=0.7, highs=(1.0, 1.0), lows=(0.2, 0.2), y=(0.0, 1.8), stated=None):
+    return ratio.Ratio(name, switching_point, dict(zip(ratio.PATHS, highs)), dict(zip(ratio.PATHS, lows)),
+                       y[0], y[1], stated)
+
+
+def _all(**changes):
+    return [_result(corner.name, **changes.get(corner.name, {})) for corner in ratio.CORNERS]
+
+
+# judge
+
+@pytest.mark.parametrize("high, word", [(0.7999, "miss high"), (0.8, "pass"), (0.8001, "pass")])
+def test_high_margin_at_the_limit(high, word):
+    assert ratio.verdict(_result(highs=(high, 1.0))) == word
+
+
+@pytest.mark.parametrize("low, word", [(0.6001, "miss low"), (0.6, "pass"), (0.5999, "pass")])
+def test_low_margin_at_the_limit(low, word):
+    assert ratio.verdict(_result(lows=(0.2, low))) == word
+
+
+@pytest.mark.parametrize("highs, lows, word", [
+    ((0.75, 0.75), (0.2, 0.2), "miss high"),
+    ((1.2, 1.2), (0.65, 0.65), "miss low"),
+])
+def test_unequal_margins_name_the_short_side(highs, lows, word):
+    result = _result(highs=highs, lows=lows)
+    assert (result.high < result.low) == (word == "miss high")
+    assert ratio.verdict(result) == word
+
+
+@pytest.mark.parametrize("highs", [(0.9, 1.1), (1.1, 0.9)])
+def test_least_high_of_the_two_paths(highs):
+    assert _result(highs=highs).inner_high == 0.9
+
+
+@pytest.mark.parametrize("lows", [(0.1, 0.3), (0.3, 0.1)])
+def test_greatest_low_of_the_two_paths(lows):
+    assert _result(lows=lows).pulled_low == 0.3
+
+
+@pytest.mark.parametrize("levels, message", [
+    ({"A0": 1.0}, "expected a level for each of A0, A1"),
+    ({"A0": 1.0, "A1": None}, "through A1 is None"),
+    ({"A0": float("nan"), "A1": 1.0}, "through A0 is nan"),
+    ([1.0, 1.0], "expected a level"),
+])
+def test_missing_or_garbled_level_fails(levels, message):
+    result = _result()
+    result.highs = levels
+    with pytest.raises(MarginError, match=message):
+        ratio.verdict(result)
+
+
+def test_every_corner_is_checked():
+    verdicts = ratio.check(_all(ss_100C_1v60={"lows": (0.2, 0.61)}))
+    assert sorted(verdicts) == sorted(corner.name for corner in ratio.CORNERS)
+    assert [name for name, word in verdicts.items() if word != "pass"] == ["ss_100C_1v60"]
+
+
+def test_missing_corner_fails():
+    results = [result for result in _all() if result.corner != "fs_025C_1v80"]
+    with pytest.raises(MarginError, match="no ratio result for fs_025C_1v80"):
+        ratio.check(results)
+
+
+@pytest.mark.parametrize("extra", ["tt_025C_1v80", "nokit_corner"])
+def test_repeated_or_unknown_corner_fails(extra):
+    with pytest.raises(MarginError, match=f"unexpected or repeated ratio result for {extra}"):
+        ratio.check(_all() + [_result(extra)])
+
+
+@pytest.mark.parametrize("inner, y_low, y_high, word", [
+    (0.9999, 0.0, 1.8, f"miss stated {ratio.INNER} high"),
+    (1.0, 0.05, 1.75, "pass"),
+    (1.0, 0.0501, 1.8, f"miss stated {ratio.OUTPUT} low"),
+    (1.0, 0.0, 1.7499, f"miss stated {ratio.OUTPUT} high"),
+])
+def test_stated_levels_at_the_limit(inner, y_low, y_high, word):
+    stated = ratio.Stated(1.0, 0.05, 1.75)
+    assert ratio.verdict(_result(highs=(inner, 1.2), y=(y_low, y_high), stated=stated)) == word
+
+
+def test_stated_levels_come_from_the_configuration():
+    settle, stated = ratio.stated_levels(1.8)
+    assert settle > 0
+    assert stated.y_low < stated.inner_high < stated.y_high <= 1.8
+
+
+# deck output
+
+GOOD = """\
+RESULT low_A0 = 0.183
+RESULT low_A1 = 0.184
+switching_point     =  7.21e-01
+RESULT switching_point = 0.721
+RESULT high_A0 = 1.089
+RESULT high_A1 = 1.090
+RESULT y_low = 0.0001
+RESULT y_high = 1.7999
+"""
+
+
+def test_parse_reads_every_value():
+    values = margin.parse(GOOD, ratio.NAMES)
+    assert values["high_A1"] == 1.09 and values["switching_point"] == 0.721
+
+
+@pytest.mark.parametrize("text, message", [
+    (GOOD.replace("RESULT high_A1 = 1.090", "RESULT high_A1 ="), "no value for high_A1"),
+    (GOOD.replace("RESULT high_A1 = 1.090", "RESULT high_A1 = 1.o90"), "high_A1"),
+    (GOOD.replace("RESULT y_low = 0.0001", "RESULT y_low 0.0001"), "unreadable result"),
+    (GOOD.replace("RESULT y_high = 1.7999\n", ""), "no result for y_high"),
+    (GOOD + "RESULT low_A0 = 0.2\n", "repeated result low_A0"),
+])
+def test_garbled_result_fails(text, message):
+    with pytest.raises(MarginError, match=message):
+        margin.parse(text, ratio.NAMES)
+
+
+def test_keeper_gate_is_brought_out():
+    cell = margin._only(margin.read_cdl(margin.cell_netlist(ratio.CELL)), ratio.CELL)
+    opened = margin.open_keeper(cell, ratio.OPEN_CELL, ratio.KEEPER, ratio.OUTPUT)
+    keeper = [line for line in opened.lines if isinstance(line, margin.Device) and line.name == ratio.KEEPER]
+    assert opened.ports[-1] == margin.KEEPER_GATE
+    assert keeper[0].nodes[:3] == [ratio.INNER, margin.KEEPER_GATE, "VPWR"]
+
+
+def test_cell_without_its_keeper_is_refused():
+    cell = margin._only(margin.read_cdl(margin.cell_netlist(ratio.CELL)), ratio.CELL)
+    with pytest.raises(MarginError, match="no keeper MPK with its gate on S"):
+        margin.open_keeper(cell, ratio.OPEN_CELL, ratio.KEEPER, "S")
+
+
+def test_deck_holds_the_keepers():
+    text = ratio.deck(TT)
+    assert "Xhigh_a0 high_a0_in high_a0_other VGND high_a0_y VGND VGND VPWR VPWR VPWR edpal_npmux2_1_keeper" in text
+    assert "Xlow_a1 low_a1_other low_a1_in VPWR low_a1_y VGND VGND VPWR VPWR VGND edpal_npmux2_1_keeper" in text
+    assert "Xfall fall_a0 fall_a1 VGND fall_y VGND VGND VPWR VPWR edpal_npmux2_1\n" in text
+
+
+def _fake_sessions(monkeypatch, text):
+    monkeypatch.setattr(margin, "session", lambda deck_text, folder: text)
+
+
+def test_command_line_exits_zero_with_a_miss(monkeypatch, tmp_path, capsys):
+    _fake_sessions(monkeypatch, GOOD.replace("RESULT high_A0 = 1.089", "RESULT high_A0 = 0.8"))
+    assert ratio.main(["--build", str(tmp_path), "--out", str(tmp_path / "ratio.yaml")]) == 0
+    output = capsys.readouterr().out
+    assert "miss high" in output and "ratio: misses at tt_025C_1v80" in output
+    assert "verdict: miss high" in (tmp_path / "ratio.yaml").read_text()
+
+
+def test_command_line_fails_on_a_missing_result(monkeypatch, tmp_path, capsys):
+    _fake_sessions(monkeypatch, GOOD.replace("RESULT y_low = 0.0001\n", ""))
+    assert ratio.main(["--build", str(tmp_path)]) == 1
+    assert "no result for y_low" in capsys.readouterr().err
+
+
+def test_command_line_fails_without_models(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    assert ratio.main(["--build", str(tmp_path)]) == 1
+    assert "no such model library" in capsys.readouterr().err
+
+
+# simulation
+
+def _cdl_devices(name, wanted):
+    """Device lines of a cell schematic, by device name"""
+    cell = margin._only(margin.read_cdl(margin.cell_netlist(name)), name)
+    devices = {line.name: line for line in cell.lines if isinstance(line, margin.Device)}
+    missing = [device for device in wanted if device not in devices]
+    assert not missing, f"{name} has no {', '.join(missing)}"
+    return [devices[device] for device in wanted]
+
+
+def _call(device, nodes):
+    return f"X{device.name} {' '.join(nodes)} {device.model} {' '.join(device.parameters)}"
+
+
+def _header(title):
+    pdk = os.environ.get("PDK_ROOT")
+    assert pdk, "PDK_ROOT is not set"
+    assert (Path(pdk) / margin.MODELS).is_file(), f"{Path(pdk) / margin.MODELS} is missing"
+    return [f"* {title}", f'.lib "{pdk}/{margin.MODELS}" {TT.process}', f".temp {TT.temp}",
+            f"Vvpwr VPWR 0 {TT.vdd}", "Vvgnd VGND 0 0"]
+
+
+def _probe_deck():
+    (pass_nfet,) = _cdl_devices(ratio.CELL, ["MN0"])
+    lines = _header(f"{NFET} threshold against source-to-body voltage")
+    for name, source in (("flat", 0.0), ("biased", PROBE_VSB)):
+        lines += [
+            f"Vs_{name} s_{name} 0 {source}",
+            f"Vd_{name} d_{name} 0 {source + PROBE_VDS}",
+            f"Vg_{name} g_{name} 0 {source + 1.0}",
+            _call(pass_nfet, [f"d_{name}", f"g_{name}", f"s_{name}", "VGND"]).replace("XMN0", f"Xn_{name}"),
+        ]
+    lines += [".control", "set num_threads=1", "op"]
+    for name in ("flat", "biased"):
+        lines += [f"let vth_{name} = @m.xn_{name}.m{pass_nfet.model}[vth]", f'echo "RESULT vth_{name} = $&vth_{name}"']
+    return "\n".join(lines + ["quit", ".endc", ".end", ""])
+
+
+def _inverter_deck():
+    """Restoring inverter alone, N swept"""
+    devices = _cdl_devices(ratio.CELL, ["MNRA", "MNRB", "MPR"])
+    assert [device.nodes[:3] for device in devices] == [["Y", "N", "VGND"]] * 2 + [["Y", "N", "VPWR"]]
+    lines = _header(f"{ratio.CELL} restoring inverter alone")
+    lines += ["Vin n 0 0"] + [_call(device, ["y", "n", rail, rail])
+                              for device, rail in zip(devices, ("VGND", "VGND", "VPWR"))]
+    lines += [".control", "set num_threads=1", f"dc Vin 0 {TT.vdd} 0.001", "set wr_singlescale", "set wr_vecnames",
+              "wrdata sweep.txt v(n) v(y)", "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def _fight_deck():
+    """Keeper on against the pass nfet and the driver's nfet, each alone, over the same node voltage"""
+    (keeper,) = _cdl_devices(ratio.CELL, [ratio.KEEPER])
+    (pass_nfet,) = _cdl_devices(ratio.CELL, ["MN0"])
+    (driver_n,) = _cdl_devices(ratio.DRIVER, ["MN"])
+    lines = _header("keeper against the pull-down path, apart")
+    lines += [
+        "Vnode node 0 0",
+        _call(keeper, ["node", "VGND", "VPWR", "VPWR"]),
+        "Ecopy copy 0 node 0 1",
+        "Vsense copy down 0",
+        _call(pass_nfet, ["mid", "VPWR", "down", "VGND"]),
+        _call(driver_n, ["mid", "VPWR", "VGND", "VGND"]),
+        ".control", "set num_threads=1", f"dc Vnode 0 {TT.vdd} 0.001", "set wr_singlescale", "set wr_vecnames",
+        "wrdata fight.txt i(vnode) i(vsense)", "quit", ".endc", ".end", "",
+    ]
+    return "\n".join(lines)
+
+
+def _falling_through(inputs, outputs):
+    found = [a0 + (y0 - a0) / ((y0 - a0) - (y1 - a1)) * (a1 - a0)
+             for a0, y0, a1, y1 in zip(inputs, outputs, inputs[1:], outputs[1:]) if y0 - a0 > 0 >= y1 - a1]
+    assert len(found) == 1, f"the output falls through the input {len(found)} times"
+    return found[0]
+
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    """Five corner decks, then the probes at tt, two at a time"""
+    folder = tmp_path_factory.mktemp("ratio")
+    print(f"\nratio: running {len(ratio.CORNERS)} corners and three probes in {folder}", flush=True)
+    results, errors = ratio.measure_all(folder)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = {name: pool.submit(margin.session, text, folder / name)
+                for name, text in (("probe", _probe_deck()), ("inverter", _inverter_deck()), ("fight", _fight_deck()))}
+        outputs = {name: job.result() for name, job in jobs.items()}
+    return {result.corner: result for result in results}, errors, outputs, folder
+
+
+def test_five_corners(runs):
+    results, errors, _, _ = runs
+    assert errors == []
+    verdicts = ratio.check(list(results.values()))
+    print("\n" + ratio.table([results[corner.name] for corner in ratio.CORNERS]), flush=True)
+    missed = {name: word for name, word in verdicts.items() if word != "pass"}
+    assert not missed, f"ratio misses: {missed}"
+
+
+def test_stated_levels_are_judged_at_the_configured_corners(runs):
+    results = runs[0]
+    judged = [name for name, result in results.items() if result.stated is not None]
+    assert sorted(judged) == sorted(ratio.stated_corners())
+
+
+def test_switching_point_of_the_inverter_alone(runs):
+    results, _, _, folder = runs
+    sweep = read_table(folder / "inverter" / "sweep.txt", ["v(n)", "v(y)"], scale="v-sweep")
+    alone = _falling_through(sweep["v(n)"], sweep["v(y)"])
+    listed = results[TT.name].switching_point
+    print(f"\nratio: switching point at {TT.name} {alone:.4f} V for the restoring inverter alone, "
+          f"{listed:.4f} V through the pass nfet in the deck", flush=True)
+    assert abs(alone - listed) <= SWITCH_TOLERANCE
+
+
+def test_pulled_low_level_from_the_two_currents(runs):
+    results, _, _, folder = runs
+    table = read_table(folder / "fight" / "fight.txt", ["i(vnode)", "i(vsense)"], scale="v-sweep")
+    # Vnode sinks the keeper's current and Vsense feeds the pull-down path, so they balance at the level
+    net = [keeper - down for keeper, down in zip(table["i(vnode)"], table["i(vsense)"])]
+    crossings = [v0 + n0 / (n0 - n1) * (v1 - v0)
+                 for v0, n0, v1, n1 in zip(table["v-sweep"], net, table["v-sweep"][1:], net[1:]) if n0 * n1 < 0]
+    assert len(crossings) == 1, f"{len(crossings)} balance points"
+    listed = results[TT.name].lows["A0"]
+    print(f"\nratio: pulled-low level at {TT.name} {crossings[0]:.4f} V where the two currents meet, "
+          f"{listed:.4f} V in the deck", flush=True)
+    assert abs(crossings[0] - listed) <= LOW_TOLERANCE
+
+
+def test_inner_high_against_hand_calculation(runs):
+    results, _, outputs, _ = runs
+    thresholds = margin.parse(outputs["probe"], names=("vth_flat", "vth_biased"))
+    vt0 = thresholds["vth_flat"]
+    gamma = (thresholds["vth_biased"] - vt0) / (math.sqrt(TWO_PHI_F + PROBE_VSB) - math.sqrt(TWO_PHI_F))
+    level = TT.vdd - vt0
+    for _ in range(50):
+        level = TT.vdd - vt0 - gamma * (math.sqrt(TWO_PHI_F + level) - math.sqrt(TWO_PHI_F))
+    simulated = results[TT.name].highs["A0"]
+    print(f"\nratio: Vt0 {vt0:.3f} V, gamma {gamma:.3f} V^0.5; inner high at {TT.name} from the body-effect "
+          f"formula {level:.3f} V, simulated {simulated:.3f} V", flush=True)
+    # Expect the simulated level above the hand figure, because the pass nfet keeps charging N below threshold.
+    assert level <= simulated <= level * HAND_FACTOR
+
+
+def test_minimum_devices_miss_at_ss_and_fs(tmp_path):
+    chosen = [corner for corner in ratio.CORNERS if corner.process in ("ss", "fs")]
+    print(f"\nratio: minimum devices at {', '.join(corner.name for corner in chosen)} in {tmp_path}", flush=True)
+    results, errors = ratio.measure_all(tmp_path, chosen, netlist=CASES / "minimum.cdl")
+    assert errors == []
+    print(ratio.table(results), flush=True)
+    verdicts = {result.corner: ratio.verdict(result) for result in results}
+    assert verdicts["ss_100C_1v60"].startswith("miss high")
+    assert verdicts["fs_025C_1v80"].startswith("miss high and low")

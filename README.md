@@ -19,6 +19,8 @@ Other targets are not part of `make` or `make test`:
 |---|---|
 | `make views` | copies the built LEF, Liberty and Verilog to the committed `cells/` and `lib/`, and writes `doc/characterisation.md` |
 | `make driver` | measures the stated driver edge again and writes `tech/driver_waveform.yaml` |
+| `make margin` | runs the receiver margin deck of `edpal_gdif1_1` into `edpal_rinv_1` at all five corners of the kit |
+| `make ratio` | runs the ratio deck of `edpal_npmux2_1` at all five corners of the kit and writes `build/ratio/ratio.yaml` |
 | `make route-sample` | places and routes a small block of every cell with OpenROAD in `build/route_sample/` and reports pins without an access point (`ROUTE_LEF='build/lef/*.lef'` routes the built LEFs) |
 
 The project needs these tools where the chip machine has them: Magic, Netgen, KLayout, ngspice, Yosys, Icarus Verilog, OpenROAD, OpenSTA, Python 3.11 and `signoff`, with the sky130A process kit under `$PDK_ROOT`. A missing tool stops the build with its name. `signoff` is the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` means the library is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which CI prints and which holds every part of the plan not built yet. No release is cut while that list holds a row.
@@ -29,6 +31,7 @@ The project needs these tools where the chip machine has them: Magic, Netgen, KL
 |---|---|---|---|---|
 | `edpal_inv_1` | Y = !A | 3 | 3.2844 | `sky130_fd_sc_hd__inv_1`, 3.7536 |
 | `edpal_tgmux2_1` | X = S ? A1 : A0, two transmission gates and a select inverter, no output buffer | 9 | 9.8532 | `sky130_fd_sc_hd__mux2_1`, 11.2608 |
+| `edpal_npmux2_1` | Y = !(S ? A1 : A0), two nfet pass devices, a restoring inverter and a pfet keeper | 8 | 8.7584 | `sky130_fd_sc_hd__mux2i_1`, 10.0096 |
 | `edpal_gdif1_1` | Y = !A & B, modified GDI F1 (pfet source on B), weak low | 3 | 3.2844 | `sky130_fd_sc_hd__nor2b_1`, 6.256 |
 | `edpal_rinv_1` | Y = !A, the receiver of a weak low (high switching point, nfet keeper from Y to A) | 5 | 5.474 | `sky130_fd_sc_hd__inv_1`, 3.7536 |
 | `edpal_tapvpwrvgnd_1` | ties the n-well to VPWR and the substrate to VGND | 1 | 1.0948 | `sky130_fd_sc_hd__tapvpwrvgnd_1`, 1.2512 |
@@ -45,6 +48,12 @@ yosys -p "...; techmap -map lib/edpal_gdi_map.v; ...; write_json out.json"
 ```
 
 The check refuses any gdif1_1 whose Y reaches anything but one `edpal_rinv_1` input. The margin deck, `make margin`, prints the receiver's margins at all five corners of the kit.
+
+## The pass multiplexer
+
+`edpal_npmux2_1` passes A0 or A1 through an nfet to an inner node N, which a restoring inverter reads to drive Y. An nfet passes a high only to VDD less its body-affected threshold, so a pfet keeper gated by Y lifts N to VPWR once Y has fallen. Two limits size the cell. The passed high must clear the restoring inverter's switching point, which is why its pfet MPR has a 0.4 um channel against two nfet fingers, and the pass nfet behind an `edpal_inv_1` must pull N below that point against the keeper, which is why MPK has a 0.3 um channel. The ratio deck, `make ratio`, prints both margins at all five corners of the kit on the schematic, and the unit tests require 0.1 V at each. Y is restored, and its stated levels (`levels` and `step_ns` in `signoff/edpal.toml`) are carried by an `output_voltage` group. The stated lowest high of N with the keeper held off is in `cell.yaml` (`inner`), because signoff's `levels` names ports only.
+
+The cell is slow. Y falls only as fast as the restoring nfets can pull it with N near the switching point, until the keeper has lifted N, and that is worst at ss. In the Liberty files of this commit (`make lib`, read at a 50 ps input slew and 10 fF), A0 to Y takes 445 ps to a falling Y and 441 ps to a rising Y at tt, against 101 ps and 224 ps for the kit's mux2i_1, and 2040 ps and 617 ps at ss, against 208 ps and 362 ps. The stated-driver bench cuts the `max_capacitance` of Y to 10 fF at ss.
 
 ## Where each view lies
 
