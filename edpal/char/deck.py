@@ -294,7 +294,7 @@ def write(plan_, netlist, pairs, unit_span, driver_netlist=None):
 def stops_key(cell, arc):
     """Transient lengths of an arc: its output's stated settle time holds them up, if it has one"""
     kind = "pass" if arc.through else "arc"
-    return f"{kind} stated" if arc.reduced or arc.output in cell.levels else kind
+    return f"{kind} stated" if arc.output in cell.levels else kind
 
 
 def _max_step(edge, tstop):

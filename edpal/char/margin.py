@@ -427,18 +427,25 @@ def main(argv=None):
 
 def write_summary(results, path, limit=LIMIT):
     """Five-corner figures as YAML, for the characterisation report"""
-    lines = [f"# receiver margins of {RECEIVER} behind {SOURCE}, written by make margin (edpal.char.margin)",
-             f"settle_ns: {SETTLE_NS:g}", f"stated_highest_low_V: {STATED_LOW:g}", f"limit_V: {limit:g}", "corners:"]
-    for result in results:
-        lines += [
-            f"  {result.corner}:",
-            f"    weak_low_V: {result.weak_low:.3f}",
-            f"    switching_point_V: {result.switching_point:.3f}",
-            f"    low_margin_V: {result.low:.3f}",
-            f"    rising_level_V: {result.rising_level:.3f}",
-            f"    high_margin_V: {result.high:.3f}",
-            f"    verdict: {verdict(result, limit)}",
-        ]
+    top = {"settle_ns": f"{SETTLE_NS:g}", "stated_highest_low_V": f"{STATED_LOW:g}", "limit_V": f"{limit:g}"}
+    rows = {result.corner: {
+        "weak_low_V": f"{result.weak_low:.3f}",
+        "switching_point_V": f"{result.switching_point:.3f}",
+        "low_margin_V": f"{result.low:.3f}",
+        "rising_level_V": f"{result.rising_level:.3f}",
+        "high_margin_V": f"{result.high:.3f}",
+        "verdict": verdict(result, limit),
+    } for result in results}
+    write_corners(path, f"receiver margins of {RECEIVER} behind {SOURCE}, written by make margin (edpal.char.margin)",
+                  top, rows)
+
+
+def write_corners(path, title, top, rows):
+    """A title line, the top figures, then each corner's figures, as YAML"""
+    lines = [f"# {title}", *(f"{key}: {value}" for key, value in top.items()), "corners:"]
+    for corner, figures in rows.items():
+        lines.append(f"  {corner}:")
+        lines += [f"    {key}: {value}" for key, value in figures.items()]
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines) + "\n")
 

@@ -287,23 +287,19 @@ def table(results, limit=LIMIT):
 def write_summary(results, path, limit=LIMIT):
     """Five-corner figures as YAML, for the characterisation report"""
     settle, _ = stated_levels(0.0)
-    lines = [f"# ratio deck of {CELL}, written by make ratio (edpal.char.ratio)",
-             f"settle_ns: {settle:g}", f"limit_V: {limit:g}", "corners:"]
-    for result in results:
-        lines += [
-            f"  {result.corner}:",
-            f"    inner_high_V: {result.inner_high:.3f}",
-            f"    switching_point_V: {result.switching_point:.3f}",
-            f"    high_margin_V: {result.high:.3f}",
-            f"    pulled_low_V: {result.pulled_low:.3f}",
-            f"    low_margin_V: {result.low:.3f}",
-            f"    y_low_V: {result.y_low:.3f}",
-            f"    y_high_V: {result.y_high:.3f}",
-            f"    stated: {'yes' if result.stated else 'no'}",
-            f"    verdict: {verdict(result, limit)}",
-        ]
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
-    Path(path).write_text("\n".join(lines) + "\n")
+    rows = {result.corner: {
+        "inner_high_V": f"{result.inner_high:.3f}",
+        "switching_point_V": f"{result.switching_point:.3f}",
+        "high_margin_V": f"{result.high:.3f}",
+        "pulled_low_V": f"{result.pulled_low:.3f}",
+        "low_margin_V": f"{result.low:.3f}",
+        "y_low_V": f"{result.y_low:.3f}",
+        "y_high_V": f"{result.y_high:.3f}",
+        "stated": "yes" if result.stated else "no",
+        "verdict": verdict(result, limit),
+    } for result in results}
+    margin.write_corners(path, f"ratio deck of {CELL}, written by make ratio (edpal.char.ratio)",
+                         {"settle_ns": f"{settle:g}", "limit_V": f"{limit:g}"}, rows)
 
 
 def main(argv=None):
