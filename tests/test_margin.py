@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from edpal.char import margin
-from wrdata import ReadError, read_table
+from wrdata import ReadError, read_table, switching_point
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "margin"
@@ -41,14 +41,14 @@ def test_high_margin_at_the_limit(level, passes):
     assert margin.check({"tt": (0.5, high)}) == {"tt": passes}
 
 
-def test_weak_low_on_either_side_of_the_switching_point():
+def test_weak_low_on_either_side_of_theswitching_point():
     assert margin.margin_low(0.6, 0.9) == pytest.approx(0.3)
     assert margin.margin_low(0.95, 0.9) == pytest.approx(-0.05)
     assert margin.check({"below": (margin.margin_low(0.6, 0.9), 0.5),
                          "above": (margin.margin_low(0.95, 0.9), 0.5)}) == {"below": True, "above": False}
 
 
-def test_rising_level_on_either_side_of_the_switching_point():
+def test_rising_level_on_either_side_of_theswitching_point():
     assert margin.margin_high(1.4, 0.9) == pytest.approx(0.5)
     assert margin.margin_high(0.2, 0.9) == pytest.approx(-0.7)
     assert margin.check({"above": (0.5, margin.margin_high(1.4, 0.9)),
@@ -413,25 +413,13 @@ def _read_sweep(path):
     return table["v(a)"], table["v(y)"]
 
 
-def _switching_point(inputs, outputs):
-    """Input level where the output falls through the input, linear between sweep points"""
-    found = []
-    for a0, y0, a1, y1 in zip(inputs, outputs, inputs[1:], outputs[1:]):
-        d0, d1 = y0 - a0, y1 - a1
-        if d0 > 0 >= d1:
-            found.append(a0 + d0 / (d0 - d1) * (a1 - a0))
-    if len(found) != 1:
-        raise SweepError(f"the output falls through the input {len(found)} times, expected once")
-    return found[0]
-
-
 def test_switching_point_of_inverter_alone(sessions, tmp_path_factory):
     results, _, _ = sessions
     assert TT.name in results, f"the margin deck gave no result at {TT.name}"
     folder = tmp_path_factory.mktemp("receiver_inverter")
     print(f"\nmargin: sweeping the {margin.RECEIVER} inverter alone in {folder}", flush=True)
     margin.session(_inverter_deck(), folder)
-    alone = _switching_point(*_read_sweep(folder / "sweep.txt"))
+    alone = switching_point(*_read_sweep(folder / "sweep.txt"))
     listed = results[TT.name].switching_point
     print(f"margin: switching point at {TT.name} {alone:.4f} V for the inverter alone, {listed:.4f} V "
           f"in the margin deck, difference {(alone - listed) * 1000:+.2f} mV", flush=True)
@@ -472,10 +460,10 @@ SWEEP = """\
 """
 
 
-def test_sweep_reads_the_switching_point(tmp_path):
+def test_sweep_reads_theswitching_point(tmp_path):
     path = tmp_path / "sweep.txt"
     path.write_text(SWEEP)
-    assert _switching_point(*_read_sweep(path)) == pytest.approx(0.84)
+    assert switching_point(*_read_sweep(path)) == pytest.approx(0.84)
 
 
 def test_sweep_with_other_columns_is_refused(tmp_path):
@@ -490,5 +478,5 @@ def test_sweep_with_other_columns_is_refused(tmp_path):
     ([1.8, 0.0, 1.8, 0.0], "2 times"),
 ])
 def test_switching_point_must_be_single(outputs, message):
-    with pytest.raises(SweepError, match=message):
-        _switching_point([0.0, 0.5, 1.0, 1.5][:len(outputs)], outputs)
+    with pytest.raises(ReadError, match=message):
+        switching_point([0.0, 0.5, 1.0, 1.5][:len(outputs)], outputs)

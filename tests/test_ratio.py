@@ -9,7 +9,7 @@ import pytest
 
 from edpal.char import margin, ratio
 from edpal.char.margin import MarginError
-from wrdata import read_table
+from wrdata import read_table, switching_point
 
 CASES = Path(__file__).resolve().parent / "cases" / "ratio"
 TT = margin.CORNERS[0]
@@ -260,13 +260,6 @@ def _fight_deck():
     return "\n".join(lines)
 
 
-def _falling_through(inputs, outputs):
-    found = [a0 + (y0 - a0) / ((y0 - a0) - (y1 - a1)) * (a1 - a0)
-             for a0, y0, a1, y1 in zip(inputs, outputs, inputs[1:], outputs[1:]) if y0 - a0 > 0 >= y1 - a1]
-    assert len(found) == 1, f"the output falls through the input {len(found)} times"
-    return found[0]
-
-
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
     """Five corner decks, then the probes at tt, two at a time"""
@@ -298,7 +291,7 @@ def test_stated_levels_are_judged_at_the_configured_corners(runs):
 def test_switching_point_of_the_inverter_alone(runs):
     results, _, _, folder = runs
     sweep = read_table(folder / "inverter" / "sweep.txt", ["v(n)", "v(y)"], scale="v-sweep")
-    alone = _falling_through(sweep["v(n)"], sweep["v(y)"])
+    alone = switching_point(sweep["v(n)"], sweep["v(y)"])
     listed = results[TT.name].switching_point
     print(f"\nratio: switching point at {TT.name} {alone:.4f} V for the restoring inverter alone, "
           f"{listed:.4f} V through the pass nfet in the deck", flush=True)

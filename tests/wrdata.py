@@ -45,3 +45,15 @@ def crossing(times, values, level, rising):
     if len(found) != 1:
         raise ReadError(f"{len(found)} {'rising' if rising else 'falling'} crossings of {level:.4g} V, expected one")
     return found[0]
+
+
+def switching_point(inputs, outputs):
+    """Input level where a swept inverter's output falls through its input, linear between points"""
+    found = []
+    for a0, y0, a1, y1 in zip(inputs, outputs, inputs[1:], outputs[1:]):
+        d0, d1 = y0 - a0, y1 - a1
+        if d0 > 0 >= d1:
+            found.append(a0 + d0 / (d0 - d1) * (a1 - a0))
+    if len(found) != 1:
+        raise ReadError(f"the output falls through the input {len(found)} times, expected once")
+    return found[0]

@@ -182,9 +182,11 @@ def _fmt(value):
     return f"{value:.6g}"
 
 
-def _fall(name, node, vdd):
+def ramp(name, node, vdd, rising):
+    """PWL source of one input edge, 20% to 80% in RAMP_NS"""
     end = START_NS + RAMP_NS / 0.6
-    return f"{name} {node} 0 PWL(0 {_fmt(vdd)} {_fmt(START_NS)}n {_fmt(vdd)} {_fmt(end)}n 0)"
+    low, high = ("0", _fmt(vdd)) if rising else (_fmt(vdd), "0")
+    return f"{name} {node} 0 PWL(0 {low} {_fmt(START_NS)}n {low} {_fmt(end)}n {high})"
 
 
 def edge_ns():
@@ -192,12 +194,18 @@ def edge_ns():
     return START_NS + RAMP_NS / 0.6 / 2
 
 
-def deck(corner, pdk=None, weak_ns=None):
+def model_kit(pdk=None):
+    """The PDK root that holds the kit's model library, from PDK_ROOT unless given"""
     pdk = pdk or os.environ.get("PDK_ROOT")
     if not pdk:
         raise MarginError("PDK_ROOT is not set")
     if not (Path(pdk) / MODELS).is_file():
         raise MarginError(f"{Path(pdk) / MODELS}: no such model library")
+    return pdk
+
+
+def deck(corner, pdk=None, weak_ns=None):
+    pdk = model_kit(pdk)
 
     # load the cells
     source = _only(read_cdl(cell_netlist(SOURCE)), SOURCE)
@@ -222,7 +230,7 @@ def deck(corner, pdk=None, weak_ns=None):
         "Vvgnd VGND 0 0",
         "",
         "* weak low, keeper off",
-        _fall("Vweak", "weak_b", vdd),
+        ramp("Vweak", "weak_b", vdd, rising=False),
         f"Xweak_source VGND weak_b weak_y VGND VGND VPWR VPWR {SOURCE}",
         f"Xweak_receiver weak_y weak_out VGND VGND VPWR VPWR VGND {OPEN_RECEIVER}",
         "",
@@ -231,7 +239,7 @@ def deck(corner, pdk=None, weak_ns=None):
         f"Xsweep_receiver sweep_in sweep_out VGND VGND VPWR VPWR VGND {OPEN_RECEIVER}",
         "",
         "* rising input against the keeper, held on as while the input is low",
-        _fall("Vrise", "rise_in", vdd),
+        ramp("Vrise", "rise_in", vdd, rising=False),
         f"Xrise_driver rise_in rise_b VGND VGND VPWR VPWR {DRIVER}",
         f"Xrise_source VGND rise_b rise_y VGND VGND VPWR VPWR {SOURCE}",
         f"Xrise_receiver rise_y rise_out VGND VGND VPWR VPWR VPWR {OPEN_RECEIVER}",

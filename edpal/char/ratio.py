@@ -1,11 +1,10 @@
 """Ratio deck of the nMOS pass multiplexer"""
 
 import argparse
-import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from . import config, margin
@@ -43,7 +42,6 @@ class Ratio:
     y_low: float
     y_high: float
     stated: Stated = None
-    notes: list = field(default_factory=list)
 
     @property
     def inner_high(self):
@@ -94,12 +92,6 @@ def stated_corners(path=margin.CONFIG):
 
 # write the deck
 
-def _ramp(name, node, vdd, rising):
-    start, end = margin.START_NS, margin.START_NS + margin.RAMP_NS / 0.6
-    low, high = ("0", margin._fmt(vdd)) if rising else (margin._fmt(vdd), "0")
-    return f"{name} {node} 0 PWL(0 {low} {margin._fmt(start)}n {low} {margin._fmt(end)}n {high})"
-
-
 def _cell(instance, a0, a1, select, output, keeper_gate=None):
     if keeper_gate is None:
         return f"X{instance} {a0} {a1} {select} {output} VGND VGND VPWR VPWR {CELL}"
@@ -112,11 +104,7 @@ def _inputs(path, selected, other):
 
 
 def deck(corner, pdk=None, netlist=None):
-    pdk = pdk or os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise MarginError("PDK_ROOT is not set")
-    if not (Path(pdk) / margin.MODELS).is_file():
-        raise MarginError(f"{Path(pdk) / margin.MODELS}: no such model library")
+    pdk = margin.model_kit(pdk)
     settle, _ = stated_levels(corner.vdd)
 
     # load the cells
@@ -147,7 +135,7 @@ def deck(corner, pdk=None, netlist=None):
         lines += [
             "",
             f"* {path} rises behind {DRIVER}, the other input held low, keeper off",
-            _ramp(f"Vhigh_{tag}", f"high_{tag}_drive", vdd, rising=False),
+            margin.ramp(f"Vhigh_{tag}", f"high_{tag}_drive", vdd, rising=False),
             f"Xhigh_{tag}_driver high_{tag}_drive high_{tag}_in VGND VGND VPWR VPWR {DRIVER}",
             f"Xhigh_{tag}_hold VPWR high_{tag}_other VGND VGND VPWR VPWR {DRIVER}",
             _cell(f"high_{tag}", a0, a1, select, f"high_{tag}_y", "VPWR"),
@@ -169,11 +157,11 @@ def deck(corner, pdk=None, netlist=None):
     lines += [
         "",
         f"* {OUTPUT} levels of the cell itself, A0 selected",
-        _ramp("Vfall", "fall_drive", vdd, rising=False),
+        margin.ramp("Vfall", "fall_drive", vdd, rising=False),
         f"Xfall_driver fall_drive fall_a0 VGND VGND VPWR VPWR {DRIVER}",
         f"Xfall_hold VPWR fall_a1 VGND VGND VPWR VPWR {DRIVER}",
         _cell("fall", "fall_a0", "fall_a1", "VGND", "fall_y"),
-        _ramp("Vrise", "rise_drive", vdd, rising=True),
+        margin.ramp("Vrise", "rise_drive", vdd, rising=True),
         f"Xrise_driver rise_drive rise_a0 VGND VGND VPWR VPWR {DRIVER}",
         f"Xrise_hold VGND rise_a1 VGND VGND VPWR VPWR {DRIVER}",
         _cell("rise", "rise_a0", "rise_a1", "VGND", "rise_y"),
