@@ -8,7 +8,9 @@ STAGE := scripts/stage
 
 export OMP_NUM_THREADS := 1
 
-.PHONY: all setup tools gds lef extract driver lib verilog margin ratio views test pytest pytest-build signoff route-sample clean
+KIT_CONFIG := signoff/kit.toml
+
+.PHONY: all setup tools gds lef extract driver lib verilog margin ratio speed sizing views test pytest pytest-build signoff route-sample clean
 
 all: gds lef extract lib verilog
 
@@ -32,6 +34,7 @@ lef: gds
 
 extract: gds tools
 	$(STAGE) extract signoff extract $(CONFIG)
+	$(STAGE) kit-extract signoff extract $(KIT_CONFIG)
 
 driver: extract
 	$(PY) -m edpal.char.driver
@@ -45,10 +48,19 @@ verilog: lib
 margin: setup
 	$(STAGE) margin $(PY) -m edpal.char.margin --out build/margin/margins.yaml
 
-ratio: setup
+ratio: extract
 	$(STAGE) ratio $(PY) -m edpal.char.ratio --out build/ratio/ratio.yaml
+	$(STAGE) ratio-extracted $(PY) -m edpal.char.ratio --netlist build/extracted/edpal_npmux2_1.spice \
+	  --out build/ratio/extracted.yaml
 
-views: lef verilog margin ratio
+speed: extract
+	$(STAGE) speed $(PY) -m edpal.char.speed --out build/speed/speed.yaml
+
+sizing: extract
+	$(STAGE) sizing $(PY) -m edpal.char.sizing --out build/sizing/sizing.yaml \
+	  --confirm build/extracted/edpal_npmux2_1.spice --confirmed-out build/sizing/extracted.yaml
+
+views: lef verilog margin ratio sizing speed
 	$(PY) -m edpal.build views
 	$(PY) -m edpal.views.report
 

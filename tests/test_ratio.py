@@ -9,6 +9,7 @@ import pytest
 
 from edpal.char import margin, ratio
 from edpal.char.margin import MarginError
+from pending import listed
 from wrdata import read_table, switching_point
 
 CASES = Path(__file__).resolve().parent / "cases" / "ratio"
@@ -25,9 +26,12 @@ SWITCH_TOLERANCE = 0.005
 LOW_TOLERANCE = 0.01
 
 
-def _result(name="tt_025C_1v80", switching_point=0.7, highs=(1.0, 1.0), lows=(0.2, 0.2), y=(0.0, 1.8), stated=None):
+LOOSE = ratio.Stated(0.0, 0.05, 1.75)
+
+
+def _result(name="tt_025C_1v80", switching_point=0.7, highs=(1.0, 1.0), lows=(0.2, 0.2), y=(0.0, 1.8), stated=LOOSE):
     return ratio.Ratio(name, switching_point, dict(zip(ratio.PATHS, highs)), dict(zip(ratio.PATHS, lows)),
-                       y[0], y[1], stated)
+                       y[0], y[1], stated, 0.01)
 
 
 def _all(**changes):
@@ -108,10 +112,122 @@ def test_stated_levels_at_the_limit(inner, y_low, y_high, word):
     assert ratio.verdict(_result(highs=(inner, 1.2), y=(y_low, y_high), stated=stated)) == word
 
 
+def test_result_without_stated_levels_fails():
+    with pytest.raises(MarginError, match="no stated levels to judge"):
+        ratio.verdict(_result(stated=None))
+
+
 def test_stated_levels_come_from_the_configuration():
     settle, stated = ratio.stated_levels(1.8)
     assert settle > 0
     assert stated.y_low < stated.inner_high < stated.y_high <= 1.8
+
+
+# Y's load from the Liberty files
+
+LIBERTY = """\
+library (cut) {
+  cell (edpal_inv_1) {
+    pin (Y) {
+      max_capacitance : 0.5;
+    }
+  }
+  cell (edpal_npmux2_1) {
+    pin (A0) {
+      capacitance : 0.002;
+    }
+    pin (Y) {
+      direction : output;
+      max_capacitance : 0.025;
+      timing () {
+        related_pin : A0;
+      }
+    }
+  }
+}
+"""
+
+
+def test_max_capacitance_of_the_cell_own_pin():
+    assert ratio.max_capacitance(LIBERTY) == 0.025
+
+
+@pytest.mark.parametrize("text, message", [
+    (LIBERTY.replace("edpal_npmux2_1", "nokit_cell"), "no cell edpal_npmux2_1"),
+    (LIBERTY.replace("pin (Y) {\n      direction", "pin (X) {\n      direction"), "has no pin Y"),
+    (LIBERTY.replace("      max_capacitance : 0.025;\n", ""), "0 max_capacitance lines"),
+    (LIBERTY.replace("max_capacitance : 0.025;", "max_capacitance : 0.025;\n      max_capacitance : 0.03;"),
+     "2 max_capacitance lines"),
+    (LIBERTY.replace("0.025", "0,025"), "is not a number"),
+    (LIBERTY.replace("0.025", "0"), "is not positive"),
+])
+def test_garbled_max_capacitance_fails(text, message):
+    with pytest.raises(MarginError, match=message):
+        ratio.max_capacitance(text)
+
+
+def _config(tmp_path, limits):
+    """A signoff configuration whose corners name Liberty files with the given Y limits"""
+    lines = []
+    for corner, limit in zip(ratio.CORNERS, limits):
+        lib = tmp_path / f"{corner.name}.lib"
+        if limit is not None:
+            lib.write_text(LIBERTY.replace("0.025", str(limit)))
+        lines += ["[[corner]]", f'name = "{corner.name}"', f'process = "{corner.process}"', f"vdd = {corner.vdd}",
+                  f"temp = {corner.temp}", f'lib = ["{lib}"]', ""]
+    path = tmp_path / "edpal.toml"
+    path.write_text("\n".join(lines))
+    return path
+
+
+@pytest.mark.parametrize("limits", [(0.15, 0.01), (0.01, 0.15)])
+def test_corners_without_a_liberty_take_the_greatest_limit(tmp_path, limits):
+    loads = ratio.output_loads(path=_config(tmp_path, limits))
+    assert [loads[corner.name] for corner in ratio.CORNERS] == [limits[0], limits[1], 0.15, 0.15, 0.15]
+
+
+def test_missing_liberty_fails(tmp_path):
+    with pytest.raises(MarginError, match="no such Liberty file"):
+        ratio.output_loads(path=_config(tmp_path, (0.15, None)))
+
+
+def test_committed_liberty_limits_are_read():
+    loads = ratio.output_loads()
+    assert sorted(loads) == sorted(corner.name for corner in ratio.CORNERS)
+    assert all(load > 0 for load in loads.values())
+
+
+# keeper of an extracted netlist
+
+EXTRACTED = """\
+* extracted
+.subckt edpal_npmux2_1 A0 A1 S Y VGND VNB VPB VPWR
+X0 Y__label2xt1 n__a_110_47t4 VGND VNB sky130_fd_pr__nfet_01v8 w=0.44 l=0.15
+X4 n__a_110_47t2 Y__label2xt3 VPWR__label6xt2 VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.3
+X7 Y__label2xt0 n VPWR__label6xt0 VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.4
+Rw19 Y Y__label2xt3 439.416
+.ends
+"""
+
+
+def test_extracted_keeper_gate_is_brought_out(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text(EXTRACTED)
+    opened = ratio.open_keeper(margin._only(margin.read_cdl(path), ratio.CELL))
+    assert opened.ports[-1] == margin.KEEPER_GATE
+    assert "X4 n__a_110_47t2 K VPWR__label6xt2 VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.3" in opened.lines
+    assert "Rw19 Y Y__label2xt3 439.416" in opened.lines
+
+
+@pytest.mark.parametrize("change, count", [
+    (lambda text: text.replace("X4 n__a_110_47t2 Y__label2xt3", "X4 n__a_110_47t2 S"), 0),
+    (lambda text: text.replace("Rw19", "X9 n__b Y__c VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.3\nRw19"), 2),
+])
+def test_extracted_netlist_needs_one_keeper(tmp_path, change, count):
+    path = tmp_path / "cell.spice"
+    path.write_text(change(EXTRACTED))
+    with pytest.raises(MarginError, match=f"{count} pfets from N"):
+        ratio.open_keeper(margin._only(margin.read_cdl(path), ratio.CELL))
 
 
 # deck output
@@ -160,10 +276,11 @@ def test_cell_without_its_keeper_is_refused():
 
 
 def test_deck_holds_the_keepers():
-    text = ratio.deck(TT)
+    text = ratio.deck(TT, 0.025)
     assert "Xhigh_a0 high_a0_in high_a0_other VGND high_a0_y VGND VGND VPWR VPWR VPWR edpal_npmux2_1_keeper" in text
     assert "Xlow_a1 low_a1_other low_a1_in VPWR low_a1_y VGND VGND VPWR VPWR VGND edpal_npmux2_1_keeper" in text
-    assert "Xfall fall_a0 fall_a1 VGND fall_y VGND VGND VPWR VPWR edpal_npmux2_1\n" in text
+    assert "Xfall fall_a0 fall_a1 VGND fall_y VGND VGND VPWR VPWR edpal_npmux2_1\nCfall fall_y 0 0.025p" in text
+    assert "Crise rise_y 0 0.025p" in text
 
 
 def _fake_sessions(monkeypatch, text):
@@ -273,19 +390,37 @@ def runs(tmp_path_factory):
     return {result.corner: result for result in results}, errors, outputs, folder
 
 
+def _against_pending(results, netlist):
+    """Misses of the five corners, each of which must stand in signoff/pending with its verdict"""
+    verdicts = ratio.check(results)
+    print("\n" + ratio.table(sorted(results, key=lambda result: result.corner)), flush=True)
+    missed = {name: word for name, word in verdicts.items() if word != "pass"}
+    rows = listed(f"ratio:{ratio.CELL}/{netlist}/")
+    assert sorted(missed) == sorted(rows), f"ratio misses {missed} against signoff/pending rows {sorted(rows)}"
+    for name, word in missed.items():
+        assert rows[name].startswith(word + ":"), f"signoff/pending gives another verdict for {name}"
+
+
 def test_five_corners(runs):
     results, errors, _, _ = runs
     assert errors == []
-    verdicts = ratio.check(list(results.values()))
-    print("\n" + ratio.table([results[corner.name] for corner in ratio.CORNERS]), flush=True)
-    missed = {name: word for name, word in verdicts.items() if word != "pass"}
-    assert not missed, f"ratio misses: {missed}"
+    _against_pending(list(results.values()), "schematic")
 
 
-def test_stated_levels_are_judged_at_the_configured_corners(runs):
+@pytest.mark.build
+def test_extracted_netlist_at_five_corners(tmp_path):
+    assert ratio.EXTRACTED.is_file(), f"{ratio.EXTRACTED} is missing; run make extract"
+    print(f"\nratio: {ratio.EXTRACTED.name} at {len(ratio.CORNERS)} corners in {tmp_path}", flush=True)
+    results, errors = ratio.measure_all(tmp_path, netlist=ratio.EXTRACTED)
+    assert errors == []
+    _against_pending(results, "extracted")
+
+
+def test_stated_levels_are_judged_at_every_corner(runs):
     results = runs[0]
-    judged = [name for name, result in results.items() if result.stated is not None]
-    assert sorted(judged) == sorted(ratio.stated_corners())
+    assert sorted(results) == sorted(["tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95", "sf_025C_1v80", "fs_025C_1v80"])
+    assert all(isinstance(result.stated, ratio.Stated) for result in results.values())
+    assert all(result.load_pf > 0 for result in results.values())
 
 
 def test_switching_point_of_the_inverter_alone(runs):

@@ -1,6 +1,7 @@
 """Ratio deck of the nMOS pass multiplexer"""
 
 import argparse
+import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -13,6 +14,7 @@ from .margin import MarginError
 CELL = "edpal_npmux2_1"
 DRIVER = margin.DRIVER
 KEEPER = "MPK"
+PFET = "sky130_fd_pr__pfet_01v8"
 OUTPUT = "Y"
 INNER = "N"
 OPEN_CELL = f"{CELL}_keeper"
@@ -20,6 +22,8 @@ CORNERS = margin.CORNERS
 LIMIT = margin.LIMIT
 STOP_AFTER_NS = 0.2
 SWEEP_STEP = margin.SWEEP_STEP
+
+EXTRACTED = margin.ROOT / "build" / "extracted" / f"{CELL}.spice"
 
 # selected input and the select level that passes it
 PATHS = {"A0": "VGND", "A1": "VPWR"}
@@ -42,6 +46,7 @@ class Ratio:
     y_low: float
     y_high: float
     stated: Stated = None
+    load_pf: float = None
 
     @property
     def inner_high(self):
@@ -82,12 +87,51 @@ def stated_levels(vdd, path=margin.CONFIG):
         raise MarginError(str(error)) from None
 
 
-def stated_corners(path=margin.CONFIG):
-    """Names of the corners at which the stated levels must hold"""
+def max_capacitance(text, cell=CELL, pin=OUTPUT):
+    """max_capacitance (pF) of one output pin in the text of a Liberty file"""
+    start = re.search(rf"^\s*cell\s*\(\s*\"?{re.escape(cell)}\"?\s*\)\s*{{", text, re.MULTILINE)
+    if not start:
+        raise MarginError(f"no cell {cell}")
+    following = re.search(r"^\s*cell\s*\(", text[start.end():], re.MULTILINE)
+    body = text[start.end():start.end() + following.start()] if following else text[start.end():]
+    group = re.search(rf"^\s*pin\s*\(\s*\"?{re.escape(pin)}\"?\s*\)\s*{{", body, re.MULTILINE)
+    if not group:
+        raise MarginError(f"{cell} has no pin {pin}")
+    following = re.search(r"^\s*(pin|timing|internal_power)\s*\(", body[group.end():], re.MULTILINE)
+    pin_text = body[group.end():group.end() + following.start()] if following else body[group.end():]
+    found = re.findall(r"^\s*max_capacitance\s*:\s*([^;\s]+)\s*;", pin_text, re.MULTILINE)
+    if len(found) != 1:
+        raise MarginError(f"{cell} pin {pin} has {len(found)} max_capacitance lines")
     try:
-        return [corner.name for corner in config.corners(path)]
+        value = float(found[0])
+    except ValueError:
+        raise MarginError(f"{cell} pin {pin}: max_capacitance {found[0]!r} is not a number") from None
+    if not value > 0:
+        raise MarginError(f"{cell} pin {pin}: max_capacitance {found[0]} is not positive")
+    return value
+
+
+def output_loads(corners=CORNERS, path=margin.CONFIG):
+    """Y's load at each corner: its own Liberty's max_capacitance, else the greatest of those written"""
+    try:
+        configured = {corner.name: corner.lib for corner in config.corners(path)}
     except config.ConfigError as error:
         raise MarginError(str(error)) from None
+    written = {}
+    for name, libs in configured.items():
+        if len(libs) != 1:
+            raise MarginError(f"corner {name} names {len(libs)} Liberty files, expected one")
+        lib = margin.ROOT / libs[0]
+        if not lib.is_file():
+            raise MarginError(f"{lib}: no such Liberty file")
+        try:
+            written[name] = max_capacitance(lib.read_text())
+        except MarginError as error:
+            raise MarginError(f"{lib}: {error}") from None
+    if not written:
+        raise MarginError(f"{path}: no corner with a Liberty file")
+    largest = max(written.values())
+    return {corner.name: written.get(corner.name, largest) for corner in corners}
 
 
 # write the deck
@@ -98,19 +142,45 @@ def _cell(instance, a0, a1, select, output, keeper_gate=None):
     return f"X{instance} {a0} {a1} {select} {output} VGND VGND VPWR VPWR {keeper_gate} {OPEN_CELL}"
 
 
+def _base(node):
+    """Net of an extracted node (Y__label2xt3 is a piece of Y)"""
+    return node.split("__", 1)[0].upper()
+
+
+def open_keeper(subcircuit):
+    """Copy of the cell with the keeper's gate on a port of its own, from a schematic or an extracted netlist"""
+    if any(isinstance(line, margin.Device) for line in subcircuit.lines):
+        return margin.open_keeper(subcircuit, OPEN_CELL, KEEPER, OUTPUT)
+    lines, found = [], 0
+    for line in subcircuit.lines:
+        words = line.split() if isinstance(line, str) else []
+        # an extracted keeper: a pfet whose gate is a piece of Y and whose drain or source is a piece of N
+        if (len(words) >= 6 and words[0][0].upper() == "X" and words[5] == PFET
+                and _base(words[2]) == OUTPUT and INNER in (_base(words[1]), _base(words[3]))):
+            words[2] = margin.KEEPER_GATE
+            line = " ".join(words)
+            found += 1
+        lines.append(line)
+    if found != 1:
+        raise MarginError(f"{subcircuit.name}: {found} pfets from N with their gate on {OUTPUT}, expected one keeper")
+    if margin.KEEPER_GATE in subcircuit.ports:
+        raise MarginError(f"{subcircuit.name}: already has a port {margin.KEEPER_GATE}")
+    return margin.Subcircuit(OPEN_CELL, subcircuit.ports + [margin.KEEPER_GATE], lines)
+
+
 def _inputs(path, selected, other):
     """A0 and A1 nodes in port order, the selected one first named"""
     return (selected, other) if path == "A0" else (other, selected)
 
 
-def deck(corner, pdk=None, netlist=None):
+def deck(corner, load_pf, pdk=None, netlist=None):
     pdk = margin.model_kit(pdk)
     settle, _ = stated_levels(corner.vdd)
 
     # load the cells
     cell = margin._only(margin.read_cdl(netlist or margin.cell_netlist(CELL)), CELL)
     driver = margin._only(margin.read_cdl(margin.cell_netlist(DRIVER)), DRIVER)
-    opened = margin.open_keeper(cell, OPEN_CELL, KEEPER, OUTPUT)
+    opened = open_keeper(cell)
 
     vdd = corner.vdd
     half = margin._fmt(vdd / 2)
@@ -156,15 +226,17 @@ def deck(corner, pdk=None, netlist=None):
         ]
     lines += [
         "",
-        f"* {OUTPUT} levels of the cell itself, A0 selected",
+        f"* {OUTPUT} levels of the cell itself, A0 selected, with {OUTPUT}'s max_capacitance on it",
         margin.ramp("Vfall", "fall_drive", vdd, rising=False),
         f"Xfall_driver fall_drive fall_a0 VGND VGND VPWR VPWR {DRIVER}",
         f"Xfall_hold VPWR fall_a1 VGND VGND VPWR VPWR {DRIVER}",
         _cell("fall", "fall_a0", "fall_a1", "VGND", "fall_y"),
+        f"Cfall fall_y 0 {margin._fmt(load_pf)}p",
         margin.ramp("Vrise", "rise_drive", vdd, rising=True),
         f"Xrise_driver rise_drive rise_a0 VGND VGND VPWR VPWR {DRIVER}",
         f"Xrise_hold VGND rise_a1 VGND VGND VPWR VPWR {DRIVER}",
         _cell("rise", "rise_a0", "rise_a1", "VGND", "rise_y"),
+        f"Crise rise_y 0 {margin._fmt(load_pf)}p",
         "",
         ".control",
         "set num_threads=1",
@@ -197,13 +269,14 @@ def verdict(result, limit=LIMIT):
     """pass, or the margins and stated levels that a corner misses"""
     missed = [side for side, value in (("high", result.high), ("low", result.low)) if not margin.meets(value, limit)]
     stated = result.stated
-    if stated is not None:
-        if round(result.inner_high - stated.inner_high, 6) < 0:
-            missed.append(f"stated {INNER} high")
-        if round(stated.y_low - margin._level(f"{OUTPUT} low", result.y_low), 6) < 0:
-            missed.append(f"stated {OUTPUT} low")
-        if round(margin._level(f"{OUTPUT} high", result.y_high) - stated.y_high, 6) < 0:
-            missed.append(f"stated {OUTPUT} high")
+    if not isinstance(stated, Stated):
+        raise MarginError(f"{result.corner}: no stated levels to judge")
+    if round(result.inner_high - stated.inner_high, 6) < 0:
+        missed.append(f"stated {INNER} high")
+    if round(stated.y_low - margin._level(f"{OUTPUT} low", result.y_low), 6) < 0:
+        missed.append(f"stated {OUTPUT} low")
+    if round(margin._level(f"{OUTPUT} high", result.y_high) - stated.y_high, 6) < 0:
+        missed.append(f"stated {OUTPUT} high")
     return "pass" if not missed else "miss " + " and ".join(missed)
 
 
@@ -224,33 +297,32 @@ def check(results, corners=CORNERS, limit=LIMIT):
 
 # run corners
 
-def measure(corner, folder, judged=(), netlist=None):
-    """Run one corner's deck in its own folder"""
+def measure(corner, folder, load_pf, netlist=None):
+    """Run one corner's deck in its own folder and judge its stated levels"""
     try:
-        output = margin.session(deck(corner, netlist=netlist), folder)
+        output = margin.session(deck(corner, load_pf, netlist=netlist), folder)
         values = margin.parse(output, NAMES)
     except MarginError as error:
         raise MarginError(f"{corner.name}: {error}; see {Path(folder) / 'run.log'}") from None
     result = Ratio(
         corner.name, values["switching_point"],
         {path: values[f"high_{path}"] for path in PATHS}, {path: values[f"low_{path}"] for path in PATHS},
-        values["y_low"], values["y_high"],
+        values["y_low"], values["y_high"], stated_levels(corner.vdd)[1], load_pf,
     )
-    if corner.name in judged:
-        result.stated = stated_levels(corner.vdd)[1]
     return result
 
 
-def measure_all(build, corners=CORNERS, netlist=None):
+def measure_all(build, corners=CORNERS, netlist=None, loads=None):
     """Results and errors of every corner, one ngspice process each"""
     if not corners:
         raise MarginError("no corner to run")
-    judged = stated_corners()
+    loads = loads or output_loads(corners)
+    folder = Path(build) / "ratio" / ("schematic" if netlist is None else Path(netlist).stem)
 
     def attempt(corner):
         start = time.monotonic()
         try:
-            result = measure(corner, Path(build) / "ratio" / corner.name, judged, netlist)
+            result = measure(corner, folder / corner.name, loads[corner.name], netlist)
         except MarginError as error:
             return None, str(error)
         print(f"ratio: {corner.name} in {time.monotonic() - start:.1f} s", flush=True)
@@ -263,16 +335,16 @@ def measure_all(build, corners=CORNERS, netlist=None):
 
 def table(results, limit=LIMIT):
     header = ("corner", "inner high", "switching point", "high margin", "pulled low", "low margin",
-              f"{OUTPUT} low", f"{OUTPUT} high", f"against {limit:g} V")
+              f"{OUTPUT} load (fF)", f"{OUTPUT} low", f"{OUTPUT} high", f"against {limit:g} V")
     rows = [header]
     for result in results:
-        levels = (result.inner_high, result.switching_point, result.high, result.pulled_low, result.low,
-                  result.y_low, result.y_high)
-        rows.append((result.corner, *(f"{value:.3f}" for value in levels), verdict(result, limit)))
+        levels = (result.inner_high, result.switching_point, result.high, result.pulled_low, result.low)
+        rows.append((result.corner, *(f"{value:.3f}" for value in levels), f"{result.load_pf * 1000:g}",
+                     f"{result.y_low:.3f}", f"{result.y_high:.3f}", verdict(result, limit)))
     return margin.aligned(rows)
 
 
-def write_summary(results, path, limit=LIMIT):
+def write_summary(results, path, limit=LIMIT, netlist=None):
     """Five-corner figures as YAML, for the characterisation report"""
     settle, _ = stated_levels(0.0)
     rows = {result.corner: {
@@ -283,20 +355,31 @@ def write_summary(results, path, limit=LIMIT):
         "low_margin_V": f"{result.low:.3f}",
         "y_low_V": f"{result.y_low:.3f}",
         "y_high_V": f"{result.y_high:.3f}",
-        "stated": "yes" if result.stated else "no",
+        "y_load_fF": f"{result.load_pf * 1000:g}",
         "verdict": verdict(result, limit),
     } for result in results}
-    margin.write_corners(path, f"ratio deck of {CELL}, written by make ratio (edpal.char.ratio)",
-                         {"settle_ns": f"{settle:g}", "limit_V": f"{limit:g}"}, rows)
+    source = "schematic" if netlist is None else f"netlist {_relative(netlist)}"
+    margin.write_corners(path, f"ratio deck of {CELL} on its {source}, written by make ratio (edpal.char.ratio)",
+                         {"netlist": "schematic" if netlist is None else "extracted",
+                          "settle_ns": f"{settle:g}", "limit_V": f"{limit:g}"}, rows)
+
+
+def _relative(path):
+    path = Path(path).resolve()
+    return path.relative_to(margin.ROOT) if path.is_relative_to(margin.ROOT) else path
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=f"pass against restorer and keeper in {CELL}")
     parser.add_argument("--build", default=str(margin.ROOT / "build"))
     parser.add_argument("--out", help="write the figures as YAML here")
+    parser.add_argument("--netlist", help=f"run this netlist of {CELL} (default: its schematic), such as {_relative(EXTRACTED)}")
     args = parser.parse_args(argv)
+    if args.netlist and not Path(args.netlist).is_file():
+        print(f"ratio: {args.netlist}: no such netlist (make extract)", file=sys.stderr)
+        return 1
     try:
-        results, errors = measure_all(args.build)
+        results, errors = measure_all(args.build, netlist=args.netlist)
         for error in errors:
             print(f"ratio: {error}", file=sys.stderr)
         if errors:
@@ -306,12 +389,13 @@ def main(argv=None):
     except MarginError as error:
         print(f"ratio: {error}", file=sys.stderr)
         return 1
-    print(f"ratio: levels and margins in V; inner high and {OUTPUT} levels {settle:g} ns after the pass input's edge, "
-          "pulled-low level from the operating point with the keeper on; stated levels judged at "
-          + ", ".join(stated_corners()))
+    source = "schematic" if args.netlist is None else args.netlist
+    print(f"ratio: {source}; levels and margins in V; inner high and {OUTPUT} levels {settle:g} ns after the pass "
+          f"input's edge, {OUTPUT} loaded by its max_capacitance; pulled-low level from the operating point with the "
+          "keeper on; stated levels judged at every corner")
     print(table(results))
     if args.out:
-        write_summary(results, args.out)
+        write_summary(results, args.out, netlist=args.netlist)
         print(f"ratio: wrote {args.out}")
     missed = [name for name, word in verdicts.items() if word != "pass"]
     if missed:

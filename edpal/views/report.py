@@ -7,15 +7,23 @@ from pathlib import Path
 import yaml
 
 from edpal.cell import ROOT
-from edpal.char import config, waveform
+from edpal.char import config, margin, waveform
 
 OUT = ROOT / "doc" / "characterisation.md"
 BENCH_KEYS = ("pass_slews", "driven_against_ideal", "paths", "max_capacitance_fF")
 MARGIN_KEYS = ("settle_ns", "limit_V", "stated_highest_low_V", "corners")
 RATIO_CELL = "edpal_npmux2_1"
-RATIO_KEYS = ("settle_ns", "limit_V", "corners")
+RATIO_KEYS = ("netlist", "settle_ns", "limit_V", "corners")
 RATIO_ROW_KEYS = ("inner_high_V", "switching_point_V", "high_margin_V", "pulled_low_V", "low_margin_V", "y_low_V",
-                  "y_high_V", "stated", "verdict")
+                  "y_high_V", "y_load_fF", "verdict")
+RATIO_NETLISTS = {"schematic": "ratio.yaml", "extracted": "extracted.yaml"}
+SIZING_KEYS = ("kit", "kit_ps", "chosen", "points")
+SIZING_POINT_KEYS = ("label", "sites", "worst_ratio", "least_high_V", "least_low_V", "holds", "stated_missed")
+TIMED = ("tt_025C_1v80", "ss_100C_1v60")
+SPEED_KEYS = ("slew_ps", "load_fF", "rows")
+SPEED_ROW_KEYS = ("cell", "arc", "corner", "edge", "cell_ps", "kit_ps", "ratio")
+# A0's Liberty capacitance before the resizing, from lib/*.lib as make lib wrote them at commit c8b0f9e
+A0_BEFORE_FF = {"tt_025C_1v80": 6.5927, "ss_100C_1v60": 6.9349}
 
 
 class ReportError(Exception):
@@ -163,9 +171,11 @@ def _swing_section(summaries, build):
     return lines
 
 
-def _ratio_rows(path):
-    """Corner rows of the ratio deck's figures, refused if any key is missing"""
+def _ratio_rows(path, netlist):
+    """Corner rows of the ratio deck's figures, refused if a key or a corner is missing"""
     figures = _deck_figures(path, f"no ratio figures of {RATIO_CELL}; run make ratio", "a ratio summary", RATIO_KEYS)
+    if figures["netlist"] != netlist:
+        raise ReportError(f"{path}: figures of the {figures['netlist']} netlist, expected the {netlist}")
     rows = figures["corners"]
     if not isinstance(rows, dict) or not rows:
         raise ReportError(f"{path}: corners holds no corner rows")
@@ -175,50 +185,170 @@ def _ratio_rows(path):
         missing = [key for key in RATIO_ROW_KEYS if key not in row]
         if missing:
             raise ReportError(f"{path}: corner {name} has no {', '.join(missing)}")
-        if not isinstance(row["stated"], bool):
-            raise ReportError(f"{path}: corner {name} has stated {row['stated']!r}, not yes or no")
 
-    # check that the stated levels were judged at the configured corners
-    judged = [name for name, row in rows.items() if row["stated"]]
-    configured = [corner.name for corner in config.corners()]
-    if sorted(judged) != sorted(configured):
-        raise ReportError(f"{path}: stated levels judged at {', '.join(judged) or 'no corner'}, but the configured "
-                          f"corners are {', '.join(configured)}; run make ratio again")
-    return figures, configured
+    # check that the deck ran every corner of the kit
+    wanted = [corner.name for corner in margin.CORNERS]
+    if sorted(rows) != sorted(wanted):
+        raise ReportError(f"{path}: corners {', '.join(rows)}, but the deck runs {', '.join(wanted)}; "
+                          "run make ratio again")
+    return figures
+
+
+def _ratio_table(figures):
+    lines = [
+        "| corner | inner high (V) | switching point (V) | high margin (V) | pulled-low level (V) | low margin (V) | "
+        "Y load (fF) | Y low (V) | Y high (V) | result |",
+        "|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for name, row in figures["corners"].items():
+        lines.append(f"| {name} | {row['inner_high_V']} | {row['switching_point_V']} | {row['high_margin_V']} | "
+                     f"{row['pulled_low_V']} | {row['low_margin_V']} | {row['y_load_fF']} | {row['y_low_V']} | "
+                     f"{row['y_high_V']} | {row['verdict']} |")
+    return lines
 
 
 def _ratio_section(build):
     if RATIO_CELL not in config.library_cells():
         return []
-    figures, configured = _ratio_rows(Path(build) / "ratio" / "ratio.yaml")
-    settle, limit = figures["settle_ns"], figures["limit_V"]
+    tables = {netlist: _ratio_rows(Path(build) / "ratio" / name, netlist) for netlist, name in RATIO_NETLISTS.items()}
+    settle, limit = tables["schematic"]["settle_ns"], tables["schematic"]["limit_V"]
     lines = [
         "",
         "## Pass multiplexer ratio",
         "",
-        f"`{RATIO_CELL}` passes A0 or A1 through an nfet to its inner node N, and an inverter (nfet fingers MNRA and MNRB, pfet MPR) restores "
-        "N to Y. The nfet passes a high only to about a threshold below the supply, so the pfet keeper MPK, gated by "
-        "Y, lifts N to VPWR once Y has fallen. The ratio deck (`make ratio`) runs the cell's schematic at all five of "
-        "the kit's corners. The inner high must rise past the switching point of the restoring inverter. It is taken "
+        f"`{RATIO_CELL}` passes A0 or A1 through an nfet to its inner node N, and an inverter (nfet fingers MNRA, MNRB "
+        "and MNRC, pfet MPR) restores N to Y. The nfet passes a high only to about a threshold below the supply, so "
+        "the pfet keeper MPK, gated by Y, lifts N to VPWR once Y has fallen. The ratio deck (`make ratio`) runs the "
+        "cell at all five of the kit's corners, once on its schematic and once on the netlist from `signoff extract`. "
+        "The inner high must rise past the switching point of the restoring inverter. It is taken "
         f"with the keeper held off, {settle} ns after the pass input's edge, and the worse of the A0 and A1 paths "
         "counts. The pass nfet, behind an `edpal_inv_1` that holds its input low, must also pull N below that point "
         "against the keeper held on. This pulled-low level is read from the operating point, again on the worse of "
         "the two paths. The switching point is that of the restoring inverter inside the cell, found by sweeping A0 "
         "through the pass nfet with the keeper off, and `tests/test_ratio.py` requires it within 5 mV of a DC sweep "
         f"of the restoring inverter alone at tt. Each margin must be at least {limit} V at every corner. Y low "
-        f"and Y high are the cell's own output, with no load, {settle} ns after an edge on A0.",
+        f"and Y high are the cell's own output {settle} ns after an edge on A0, with Y's Liberty `max_capacitance` "
+        "on it. A corner with no Liberty file takes the greatest limit written.",
         "",
-        "| corner | inner high (V) | switching point (V) | high margin (V) | pulled-low level (V) | low margin (V) | "
-        "Y low (V) | Y high (V) | result |",
-        "|---|---|---|---|---|---|---|---|---|",
+        "The stated levels (those of Y in `signoff/edpal.toml`, the lowest high of N in "
+        f"`cells/{RATIO_CELL}/cell.yaml`) are judged at every corner.",
+        "",
+        "On the schematic:",
+        "",
+        *_ratio_table(tables["schematic"]),
+        "",
+        "On the extracted netlist:",
+        "",
+        *_ratio_table(tables["extracted"]),
     ]
-    for name, row in figures["corners"].items():
-        lines.append(f"| {name} | {row['inner_high_V']} | {row['switching_point_V']} | {row['high_margin_V']} | "
-                     f"{row['pulled_low_V']} | {row['low_margin_V']} | {row['y_low_V']} | {row['y_high_V']} | "
-                     f"{row['verdict']} |")
-    lines += ["", "The stated levels (those of Y in `signoff/edpal.toml`, the lowest high of N in "
-              f"`cells/{RATIO_CELL}/cell.yaml`) are judged only at the configured corners, "
-              f"{_listed(configured)}."]
+    return lines
+
+
+def _sizing_points(path, absent):
+    figures = _deck_figures(path, absent, "a sizing summary", SIZING_KEYS)
+    points = figures["points"]
+    if not isinstance(points, dict) or not points:
+        raise ReportError(f"{path}: points holds no points")
+    keys = SIZING_POINT_KEYS + tuple(f"{corner} {edge}_ps" for corner in TIMED for edge in ("fall", "rise"))
+    for name, point in points.items():
+        missing = [key for key in keys if not isinstance(point, dict) or key not in point]
+        if missing:
+            raise ReportError(f"{path}: point {name} has no {', '.join(missing)}")
+    if figures["chosen"] not in points:
+        raise ReportError(f"{path}: the chosen point {figures['chosen']} is not among the points")
+    kit = figures["kit_ps"]
+    wanted = [f"{corner} {edge}" for corner in TIMED for edge in ("fall", "rise")]
+    if not isinstance(kit, dict) or sorted(kit) != sorted(wanted):
+        raise ReportError(f"{path}: kit_ps must hold {', '.join(wanted)}")
+    return figures
+
+
+def _sizing_table(figures):
+    lines = [
+        "| point | sites | A0 to Y fall, tt (ps) | rise, tt (ps) | fall, ss (ps) | rise, ss (ps) | worst against the kit | "
+        "least high margin (V) | least low margin (V) | holds | stated levels missed |",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    points = sorted(figures["points"].values(), key=lambda point: (point["holds"] is not True, point["worst_ratio"]))
+    for point in points:
+        delays = " | ".join(str(point[f"{corner} {edge}_ps"]) for corner in TIMED for edge in ("fall", "rise"))
+        missed = ", ".join(point["stated_missed"] or []) or "none"
+        lines.append(f"| {point['label']} | {point['sites']} | {delays} | {point['worst_ratio']} | "
+                     f"{point['least_high_V']} | {point['least_low_V']} | {'yes' if point['holds'] else 'no'} | "
+                     f"{missed} |")
+    return lines
+
+
+def _sizing_section(build, summaries):
+    if RATIO_CELL not in config.library_cells():
+        return []
+    swept = _sizing_points(Path(build) / "sizing" / "sizing.yaml", f"no sizing sweep of {RATIO_CELL}; run make sizing")
+    confirmed = _sizing_points(Path(build) / "sizing" / "extracted.yaml",
+                               f"no extracted sizing points of {RATIO_CELL}; run make sizing")
+    chosen = swept["points"][swept["chosen"]]
+    kit = swept["kit_ps"]
+    after = {corner.name: cells[RATIO_CELL]["pins"]["A0"] for corner, cells in summaries if RATIO_CELL in cells}
+    capacitance = [f"{max(pins['rise_written_fF'], pins['fall_written_fF'])} fF at {name} (before, "
+                   f"{A0_BEFORE_FF[name]} fF)" for name, pins in after.items() if name in A0_BEFORE_FF]
+    if len(capacitance) != len(A0_BEFORE_FF):
+        raise ReportError(f"the A0 capacitance of {RATIO_CELL} is not in the summaries of {', '.join(A0_BEFORE_FF)}")
+    lines = [
+        "",
+        "## Pass multiplexer sizing",
+        "",
+        f"The sizing sweep (`make sizing`) runs a fixed list of points on `{RATIO_CELL}`'s schematic. Each point sets "
+        "the pass nfets, the restoring nfet fingers, MPR and the keeper MPK. It prints A0 to Y for both edges of Y at "
+        "tt_025C_1v80 and ss_100C_1v60 (A1 and S low, the stated driver edge at 50 ps from 20% to 80%, 10 fF on Y, "
+        "50% to 50%), and the least high and low margin of the ratio deck over the five corners. Every run is one "
+        f"ngspice session with one thread. The kit's `{swept['kit']}`, extracted by `signoff extract signoff/kit.toml`, "
+        f"runs the same deck: {kit['tt_025C_1v80 fall']} ps and {kit['tt_025C_1v80 rise']} ps at tt, "
+        f"{kit['ss_100C_1v60 fall']} ps and {kit['ss_100C_1v60 rise']} ps at ss, for a falling and a rising Y.",
+        "",
+        "A point holds when both margins are at least 0.1 V at every corner and it fits the cell's sites. Of the "
+        "holding points, the one whose slowest delay is the least multiple of the kit's is chosen, and fewer sites "
+        f"break a tie. The chosen point is {chosen['label']}, which is the drawn cell. Points with four restoring "
+        "fingers need a tenth site, over the area goal, and are listed to show what it would buy. The stated levels "
+        "are judged here with Y at the deck's 10 fF. With Y's Liberty limit on it they are judged in the ratio section.",
+        "",
+        *_sizing_table(swept),
+        "",
+        "The chosen point and the next two holding points are run again on the extracted netlist of the drawn cell. "
+        "For the other two points, every device of the extracted netlist is set to that point's sizes, and fingers "
+        "that the drawn cell lacks are met by widening the drawn ones, so the wiring stays that of the drawn cell. "
+        "Y carries its Liberty `max_capacitance` here.",
+        "",
+        *_sizing_table(confirmed),
+        "",
+        f"Wider pass nfets load the gate that drives A0 or A1. A0's Liberty capacitance is {_listed(capacitance)}.",
+    ]
+    return lines
+
+
+def _speed_section(build):
+    path = Path(build) / "speed" / "speed.yaml"
+    figures = _deck_figures(path, "no delays against the kit; run make speed", "a delay summary", SPEED_KEYS)
+    rows = figures["rows"]
+    if not isinstance(rows, list) or not rows:
+        raise ReportError(f"{path}: rows holds no rows")
+    for index, row in enumerate(rows, start=1):
+        missing = [key for key in SPEED_ROW_KEYS if not isinstance(row, dict) or key not in row]
+        if missing:
+            raise ReportError(f"{path}: row {index} has no {', '.join(missing)}")
+    lines = [
+        "",
+        "## Delay against the kit",
+        "",
+        "`make speed` runs every pair of `tech/kit_pairs.yaml` on the extracted netlists of both cells, the kit's "
+        "from `signoff extract signoff/kit.toml`. Each input gets the stated driver edge from an ideal source, "
+        f"{figures['slew_ps']} ps from 20% to 80%, with {figures['load_fF']} fF on the output, and the delay runs "
+        "from 50% to 50%.",
+        "",
+        "| cell | arc | corner | output edge | Edpal (ps) | kit (ps) | Edpal over kit |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for row in rows:
+        lines.append(f"| `{row['cell']}` | {row['arc']} | {row['corner']} | {row['edge']} | {row['cell_ps']} | "
+                     f"{row['kit_ps']} | {row['ratio']} |")
     return lines
 
 
@@ -345,6 +475,8 @@ def render(build):
     lines += _through_section(summaries)
     lines += _swing_section(summaries, build)
     lines += _ratio_section(build)
+    lines += _sizing_section(build, summaries)
+    lines += _speed_section(build)
     lines += [
         "",
         "## Run time",
