@@ -288,3 +288,69 @@ def test_full_swing_middle_outside_the_interval_refused(out50):
     values = dict(_full(True, 1.0), out50=out50)
     with pytest.raises(measure.MeasureError, match="50% crossing lies outside"):
         measure.timing(values, VDD, True)
+
+
+# level at the settle time of an output that states its levels
+
+SETTLE_NS = 0.5
+EDGE_END_PS = 140
+# the output creeps from 90% at 200 ps to the rail at 1000 ps, so it is at 95.5% at 640 ps
+CREEP = [(0, 0), (150, 0), (200, 0.9), (1000, 1.0)]
+
+
+@pytest.mark.parametrize("rising", [True, False], ids=["rise", "fall"])
+def test_settle_level_read_its_settle_time_after_the_edge(tmp_path, rising):
+    output = CREEP if rising else [(time, 1 - share) for time, share in CREEP]
+    edge = [(0, 1), (100, 1), (EDGE_END_PS, 0)] if rising else [(0, 0), (100, 0), (EDGE_END_PS, 1)]
+    meas, fields = measure.arc_lines("a", "y", VDD, not rising, rising, "tfi", "Vpin_a", settle_ns=SETTLE_NS,
+                                     stated=True)
+    meas = [f"let tedge = {EDGE_END_PS}e-12"] + meas
+    text = _simulate(tmp_path, [_pwl("Vpin_a", "a", edge), _pwl("Vy", "y", output)], meas, fields, "tfi")
+    values = parse.parse(text, {KEY: fields})[KEY]
+    level = (0.955 if rising else 0.045) * VDD
+    print(f"level at {EDGE_END_PS + SETTLE_NS * 1e3:.0f} ps: {values['vset']:.5f} V, expected {level:.5f} V")
+    assert fields[-1] == "vset"
+    assert values["vset"] == pytest.approx(level, abs=1e-4)
+    assert measure.timing(values, VDD, rising, stated=True).settled == values["vset"]
+
+
+@pytest.mark.parametrize("stated, reduced", [(False, False), (True, False), (False, True)],
+                         ids=["not stated", "stated", "reduced"])
+def test_settle_level_read_only_where_levels_are_stated(stated, reduced):
+    lines, fields = measure.arc_lines("a", "y", VDD, True, False, "tfi", "Vpin_a", reduced=reduced, settle_ns=2.0,
+                                      stated=stated)
+    read = stated or reduced
+    assert ("vset" in fields) == read
+    assert ("let tset = tedge + 2e-9" in lines) == read
+
+
+def test_stated_levels_without_a_settle_time_refused():
+    with pytest.raises(measure.MeasureError, match="need a settle time"):
+        measure.arc_lines("a", "y", VDD, True, True, "tfi", "Vpin_a", stated=True)
+
+
+@pytest.mark.parametrize("level", [1.7499, 1.75, 1.7501])
+def test_stated_rise_returns_its_settled_level(level):
+    values = dict(_full(True, 1.0), vset=level)
+    edge = measure.timing(values, VDD, True, stated=True)
+    assert edge.settled == level
+    assert edge.slew == pytest.approx(1e-10)
+
+
+@pytest.mark.parametrize("level", [0.7699, 0.77, 0.7701])
+def test_stated_full_swing_fall_returns_its_settled_level(level):
+    values = dict(_full(False, 0.0), vset=level)
+    assert measure.timing(values, VDD, False, stated=True).settled == level
+
+
+@pytest.mark.parametrize("rising", [True, False], ids=["rise", "fall"])
+def test_stated_edge_without_its_settle_level_refused(rising):
+    with pytest.raises(measure.MeasureError, match="no vset in the result"):
+        measure.timing(_full(rising, 1.0 if rising else 0.0), VDD, rising, stated=True)
+
+
+@pytest.mark.parametrize("final, rising", [(0.899, True), (0.101, False)], ids=["rise", "fall"])
+def test_stated_edge_must_still_end_within_10_percent(final, rising):
+    values = dict(_full(rising, final), vset=1.76 if rising else 0.01)
+    with pytest.raises(measure.MeasureError, match="output ends at"):
+        measure.timing(values, VDD, rising, stated=True)

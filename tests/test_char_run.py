@@ -11,24 +11,30 @@ CORNER = config.Corner("tt_025C_1v80", "tt", VDD, 25)
 SLEWS = (0.01,)
 LOADS = (0.001, 0.01)
 STATED_LOW = 0.77
+STATED_HIGH = 1.75
 
 
-def _cell():
+def _cell(levels=True):
+    stated = {"levels": {"Y": [STATED_LOW, "vdd - 0.05"]}, "settle_ns": 2.0} if levels else {}
     return config.Cell(name="edpal_case_1", function={"Y": "A|(A&B)"}, inputs=["A", "B"], outputs=["Y"],
-                       weak_from={"Y": ["A"]}, levels={"Y": [STATED_LOW, "vdd - 0.05"]}, settle_ns=2.0)
+                       weak_from={"Y": ["A"]}, **stated)
 
 
-def _plan(arcs=(), caps=()):
-    cell = _cell()
-    plan = deck.Plan(cell=cell, corner=CORNER, slews=SLEWS, loads=LOADS, arcs=list(arcs), caps=list(caps))
+def _plan(arcs=(), caps=(), cell=None, slews=SLEWS):
+    cell = cell or _cell()
+    plan = deck.Plan(cell=cell, corner=CORNER, slews=slews, loads=LOADS, arcs=list(arcs), caps=list(caps))
     plan.states = [dict(zip(cell.inputs, levels)) for levels in itertools.product((0, 1), repeat=2)]
-    points = len(SLEWS) * len(LOADS)
+    points = len(slews) * len(LOADS)
     plan.tstops = {"arc": [5.0] * points, "arc stated": [5.0] * points}
     return plan
 
 
-def _point(delay_ns, slew_ns, rising, settled=None):
-    """Result fields of one point with the given delay and 20% to 80% slew"""
+def _point(delay_ns, slew_ns, rising, settled=None, level=None):
+    """Result fields of one point with the given delay and 20% to 80% slew
+
+    settled gives a reduced fall that stays at that level. A full swing reads
+    level at its settle time, or its rail when level is None.
+    """
     in50 = 1e-10
     out50 = in50 + delay_ns * 1e-9
     half = slew_ns * 1e-9 / 2
@@ -37,7 +43,8 @@ def _point(delay_ns, slew_ns, rising, settled=None):
         return dict(values, out80=out50 - half, vend=settled, vset=settled)
     early, late = out50 - half, out50 + half
     out20, out80 = (early, late) if rising else (late, early)
-    return dict(values, out20=out20, out80=out80, vend=VDD if rising else 0.0)
+    rail = VDD if rising else 0.0
+    return dict(values, out20=out20, out80=out80, vend=rail, vset=rail if level is None else level)
 
 
 def _results(plan, points):
@@ -123,9 +130,9 @@ def _assemble_levels(rows):
 @pytest.mark.parametrize("rows", [[(0.60, 0.70), (0.65, 0.68)], [(0.65, 0.68), (0.60, 0.70)]],
                          ids=["higher first", "higher last"])
 def test_highest_settled_level_of_each_load_is_kept(rows):
-    plan, result = _assemble_levels(rows)
-    assert plan.settled == {("Y", 0.001): pytest.approx(0.65), ("Y", 0.01): pytest.approx(0.70)}
-    assert result.settled["Y"] == {0.001: pytest.approx(0.65), 0.01: pytest.approx(0.70)}
+    _, result = _assemble_levels(rows)
+    assert result.settled_low["Y"] == {0.001: pytest.approx(0.65), 0.01: pytest.approx(0.70)}
+    assert result.settled_high == {}
 
 
 @pytest.mark.parametrize("levels, limit", [
@@ -148,12 +155,27 @@ def test_swing_limit_takes_the_worst_side_state(rows):
     assert result.swing_limit == {"Y": 0.001}
 
 
-def test_full_swing_output_has_no_swing_limit():
-    arcs = [deck.Arc(0, "A", "Y", {"B": 1}, False, False)]
-    plan = _plan(arcs)
-    result = run.assemble(plan, _results(plan, [[_point(0.3, 0.2, False)] * 2]), VDD)
+def test_output_without_stated_levels_has_no_swing_limit():
+    # the deck reads no settle level where no levels are stated
+    arcs = [deck.Arc(0, "B", "Y", {"A": 0}, False, False), deck.Arc(1, "B", "Y", {"A": 0}, True, True)]
+    plan = _plan(arcs, cell=_cell(levels=False))
+    points = [[_point(0.3, 0.2, rising) for _ in LOADS] for rising in (False, True)]
+    for row in points:
+        for values in row:
+            del values["vset"]
+    result = run.assemble(plan, _results(plan, points), VDD)
     assert result.swing_limit == {}
-    assert result.settled == {}
+    assert (result.settled_low, result.settled_high) == ({}, {})
+
+
+@pytest.mark.parametrize("levels, limit", [((0.0, STATED_LOW), 0.01), ((0.0, 0.7701), 0.001)],
+                         ids=["at the level", "just past"])
+def test_full_swing_fall_of_a_stated_output_is_limited(levels, limit):
+    plan = _plan([deck.Arc(0, "B", "Y", {"A": 0}, False, False)])
+    points = [[_point(0.3, 0.2, False, level=level) for level in levels]]
+    result = run.assemble(plan, _results(plan, points), VDD)
+    print(f"full-swing fall settled {levels} V against {STATED_LOW} V: limit {result.swing_limit}")
+    assert result.swing_limit == {"Y": limit}
 
 
 def test_reduced_point_without_its_settle_level_names_it():
@@ -162,6 +184,133 @@ def test_reduced_point_without_its_settle_level_names_it():
     del points[0][1]["vset"]
     with pytest.raises(run.CharError, match="load 0.01 pF: no vset in the result"):
         run.assemble(plan, _results(plan, points), VDD)
+
+
+@pytest.mark.parametrize("rising", [True, False], ids=["rise", "fall"])
+def test_stated_point_without_its_settle_level_names_it(rising):
+    plan = _plan([deck.Arc(0, "B", "Y", {"A": 0}, rising, rising)])
+    points = [[_point(0.3, 0.2, rising) for _ in LOADS]]
+    del points[0][1]["vset"]
+    edge = "rise" if rising else "fall"
+    with pytest.raises(run.CharError, match=rf"B {edge} to Y \(A=0\) at slew 0.01 ns, load 0.01 pF: no vset in the result"):
+        run.assemble(plan, _results(plan, points), VDD)
+
+
+# stated levels on both edges
+
+def _rising_arcs(count, start=0):
+    return [deck.Arc(start + ident, "B", "Y", {"A": 0}, True, True) for ident in range(count)]
+
+
+def _assemble_both(lows, highs, rising_first=False):
+    """Assembled result of one reduced fall and one rise, each with its settled levels at the two loads"""
+    fall = [_point(0.3, 0.2, False, settled=level) for level in lows]
+    rise = [_point(0.3, 0.2, True, level=level) for level in highs]
+    if rising_first:
+        arcs = _rising_arcs(1) + [deck.Arc(1, "A", "Y", {"B": 1}, False, False, reduced=True)]
+        points = [rise, fall]
+    else:
+        arcs = _reduced_arcs(1) + _rising_arcs(1, start=1)
+        points = [fall, rise]
+    plan = _plan(arcs)
+    return run.assemble(plan, _results(plan, points), VDD)
+
+
+@pytest.mark.parametrize("rows", [[(1.78, 1.77), (1.77, 1.78)], [(1.77, 1.78), (1.78, 1.77)]],
+                         ids=["lower last", "lower first"])
+def test_lowest_settled_high_of_each_load_is_kept(rows):
+    plan = _plan(_rising_arcs(len(rows)))
+    points = [[_point(0.3, 0.2, True, level=level) for level in levels] for levels in rows]
+    result = run.assemble(plan, _results(plan, points), VDD)
+    assert result.settled_high["Y"] == {0.001: pytest.approx(1.77), 0.01: pytest.approx(1.77)}
+    assert result.settled_low == {}
+
+
+@pytest.mark.parametrize("rising, rows, kept", [
+    (True, [(1.78, 1.77), (1.77, 1.78)], 1.77),
+    (True, [(1.77, 1.78), (1.78, 1.77)], 1.77),
+    (False, [(0.60, 0.70), (0.70, 0.60)], 0.70),
+    (False, [(0.70, 0.60), (0.60, 0.70)], 0.70),
+], ids=["rise, fast slew lower at the light load", "rise, slow slew lower at the light load",
+        "fall, fast slew higher at the heavy load", "fall, slow slew higher at the heavy load"])
+def test_slowest_level_over_the_input_slews_is_kept(rising, rows, kept):
+    # one arc at two input slews, each row giving the levels at the two loads
+    plan = _plan(_rising_arcs(1) if rising else _reduced_arcs(1), slews=(0.01, 1.5))
+    if rising:
+        points = [_point(0.3, 0.2, True, level=level) for row in rows for level in row]
+    else:
+        points = [_point(0.3, 0.2, False, settled=level) for row in rows for level in row]
+    result = run.assemble(plan, _results(plan, [points]), VDD)
+    levels = (result.settled_high if rising else result.settled_low)["Y"]
+    print(f"kept {levels} V from {rows}")
+    assert levels == {0.001: pytest.approx(kept), 0.01: pytest.approx(kept)}
+
+
+@pytest.mark.parametrize("highs, limit", [
+    ((1.76, 1.7501), 0.01),
+    ((1.76, STATED_HIGH), 0.01),
+    ((1.76, 1.7499), 0.001),
+    ((1.7499, 1.76), None),
+    ((1.7499, 1.7499), None),
+], ids=["just inside", "at the level", "just past", "light load misses", "both miss"])
+def test_swing_limit_against_the_stated_high(highs, limit):
+    result = _assemble_both((0.70, 0.70), highs)
+    print(f"settled highs {highs} V against {STATED_HIGH} V: limit {limit} pF")
+    assert result.swing_limit == {"Y": limit}
+
+
+@pytest.mark.parametrize("rising_first", [False, True], ids=["fall arc first", "rise arc first"])
+@pytest.mark.parametrize("lows, highs, limit", [
+    ((0.70, 0.70), (1.76, 1.7499), 0.001),
+    ((0.70, 0.7701), (1.76, 1.76), 0.001),
+    ((0.70, STATED_LOW), (1.76, STATED_HIGH), 0.01),
+    ((0.7701, 0.70), (1.76, 1.76), None),
+    ((0.70, 0.70), (1.7499, 1.76), None),
+], ids=["rise cuts", "fall cuts", "both at their levels", "fall misses the light load",
+        "rise misses the light load"])
+def test_swing_limit_cut_by_either_edge(rising_first, lows, highs, limit):
+    result = _assemble_both(lows, highs, rising_first)
+    print(f"lows {lows} V, highs {highs} V: limit {limit} pF")
+    assert result.settled_low["Y"] == {load: pytest.approx(level) for load, level in zip(LOADS, lows)}
+    assert result.settled_high["Y"] == {load: pytest.approx(level) for load, level in zip(LOADS, highs)}
+    assert result.swing_limit == {"Y": limit}
+
+
+def test_swing_limit_stops_at_the_first_miss():
+    # the heaviest load is back within the levels, but a lighter one missed first
+    assert run.swing_limit({1: 0.1, 2: 0.8, 3: 0.1}, {1: 1.76, 2: 1.76, 3: 1.76}, STATED_LOW, STATED_HIGH) == 1
+    assert run.swing_limit({1: 0.1, 2: 0.1, 3: 0.1}, {1: 1.76, 2: 1.70, 3: 1.76}, STATED_LOW, STATED_HIGH) == 1
+
+
+def test_only_the_stated_output_is_limited():
+    cell = config.Cell(name="edpal_case_1", function={"Y": "!A", "Z": "A"}, inputs=["A", "B"], outputs=["Y", "Z"],
+                       levels={"Y": [STATED_LOW, "vdd - 0.05"]}, settle_ns=2.0)
+    arcs = [deck.Arc(0, "A", "Y", {"B": 0}, True, False), deck.Arc(1, "A", "Z", {"B": 0}, True, True)]
+    plan = _plan(arcs, cell=cell)
+    points = [[_point(0.3, 0.2, False, level=0.5) for _ in LOADS], [_point(0.3, 0.2, True, level=0.5) for _ in LOADS]]
+    del points[1][0]["vset"], points[1][1]["vset"]
+    result = run.assemble(plan, _results(plan, points), VDD)
+    assert result.swing_limit == {"Y": 0.01}
+    assert result.settled_high == {}
+
+
+# summary of the stated levels
+
+@pytest.mark.parametrize("highs, limit", [((1.76, 1.7499), 1.0), ((1.7499, 1.76), None)], ids=["cut", "none"])
+def test_summary_gives_both_levels_and_the_limit(highs, limit):
+    result = _assemble_both((0.70, 0.7654), highs)
+    swing = run.summarise(CORNER, [result])["cells"]["edpal_case_1"]["swing"]
+    print(f"swing summary {swing}")
+    assert swing == {"Y": {"highest_low_V": STATED_LOW, "lowest_high_V": STATED_HIGH, "settle_ns": 2.0,
+                           "low_at_settle_V": {1.0: 0.7, 10.0: 0.765},
+                           "high_at_settle_V": {1.0: round(highs[0], 3), 10.0: round(highs[1], 3)},
+                           "load_limit_fF": limit}}
+
+
+def test_summary_of_an_output_without_stated_levels_has_no_swing():
+    plan = _plan([deck.Arc(0, "B", "Y", {"A": 0}, True, True)], cell=_cell(levels=False))
+    result = run.assemble(plan, _results(plan, [[_point(0.3, 0.2, True) for _ in LOADS]]), VDD)
+    assert "swing" not in run.summarise(CORNER, [result])["cells"]["edpal_case_1"]
 
 
 # transient length of an output with stated levels
@@ -185,6 +334,26 @@ def test_stated_levels_hold_the_transient_past_the_settle_time(tmp_path, monkeyp
     shortest = min(plan.tstops[keys.pop()])
     print(f"shortest transient {shortest:.3f} ns")
     assert (shortest > 2.0) == stated
+
+
+@pytest.mark.parametrize("levels", [{"Y": [0.05, "vdd - 0.05"]}, {}], ids=["stated", "not stated"])
+def test_every_arc_of_a_stated_output_reads_its_settle_level(tmp_path, monkeypatch, levels):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    path = tmp_path / "edpal_case_2.spice"
+    path.write_text(".subckt edpal_case_2 A B Y Z VGND VNB VPB VPWR\n.ends\n")
+    cell = config.Cell(name="edpal_case_2", function={"Y": "!(A&B)", "Z": "A&B"}, inputs=["A", "B"],
+                       outputs=["Y", "Z"], levels=levels, settle_ns=2.0 if levels else None)
+    plan = deck.plan(cell, CORNER)
+    text = deck.write(plan, path, [(0.0, 0.0), (1.0, 1.0)], 1.0)
+    reading = {arc.output: set() for arc in plan.arcs}
+    for (kind, ident, _), fields in plan.expected.items():
+        if kind == "arc":
+            reading[plan.arcs[ident].output].add("vset" in fields)
+    stated = sum(arc.output in levels for arc in plan.arcs)
+    print(f"{stated} of {len(plan.arcs)} arcs read a settle level")
+    assert reading == {"Y": {bool(levels)}, "Z": {False}}
+    assert text.count("meas tran vset find v(Y)") == stated
+    assert "meas tran vset find v(Z)" not in text
 
 
 @pytest.mark.parametrize("kohm", [None, 100.0], ids=["default", "slow output"])

@@ -54,9 +54,10 @@ def bench(output, errors=(3.0, -5.0), limit=2.0):
     }
 
 
-def swing():
-    return {"Y": {"highest_low_V": 0.77, "settle_ns": 2.0, "level_at_settle_V": {0.5: 0.661, 10.0: 0.761},
-                  "load_limit_fF": 10.0}}
+def swing(highest_low=0.77, limit=10.0):
+    return {"Y": {"highest_low_V": highest_low, "lowest_high_V": 1.75, "settle_ns": 2.0,
+                  "low_at_settle_V": {0.5: 0.661, 10.0: 0.761}, "high_at_settle_V": {0.5: 1.79, 10.0: 1.752},
+                  "load_limit_fF": limit}}
 
 
 def cells():
@@ -66,7 +67,8 @@ def cells():
         "edpal_rinv_1": {"seconds": 6.0, "pins": {"A": CAP}},
         "edpal_tapvpwrvgnd_1": {"seconds": 1.0, "pins": {}},
         "edpal_tgmux2_1": {"seconds": 30.0, "pins": {"A0": CAP}, "bench": bench("X")},
-        "edpal_npmux2_1": {"seconds": 25.0, "pins": {"A0": CAP, "A1": CAP, "S": CAP}, "bench": bench("Y")},
+        "edpal_npmux2_1": {"seconds": 25.0, "pins": {"A0": CAP, "A1": CAP, "S": CAP}, "bench": bench("Y"),
+                           "swing": swing(0.05, None)},
     }
 
 
@@ -101,7 +103,9 @@ def test_render_every_section(tmp_path):
     places = [text.index(heading) for heading in headings]
     assert places == sorted(places)
     for corner in CORNERS:
-        assert f"| `edpal_gdif1_1` | Y | {corner} | 0.77 | 2.0 | 0.5 fF: 0.661 V, 10.0 fF: 0.761 V | 10.0 |" in text
+        assert (f"| `edpal_gdif1_1` | Y | {corner} | 0.77 | 1.75 | 2.0 | 0.5 fF: 0.661 V, 10.0 fF: 0.761 V | "
+                "0.5 fF: 1.79 V, 10.0 fF: 1.752 V | 10.0 |") in text
+        assert f"| `edpal_npmux2_1` | Y | {corner} | 0.05 | 1.75 | 2.0 |" in text
     assert "| tt_025C_1v80 | 0.689 | 0.873 | 0.103 | 1.225 | 0.352 | pass |" in text
     assert "| `edpal_tgmux2_1` | 30.0 s | 30.0 s |" in text
 
@@ -121,7 +125,7 @@ def test_render_without_swing_or_pass_cells(tmp_path, monkeypatch):
 
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("cell, section", [("edpal_gdif1_1", "swing"), ("edpal_gdif1_1", "bench"),
-                                           ("edpal_tgmux2_1", "bench")])
+                                           ("edpal_tgmux2_1", "bench"), ("edpal_npmux2_1", "swing")])
 def test_missing_section(tmp_path, corner, cell, section):
     write_build(tmp_path, without(corner, cell, section))
     message = f"edpal__{corner}.char.yaml: {cell} at {corner} has no {section} section"
@@ -129,31 +133,43 @@ def test_missing_section(tmp_path, corner, cell, section):
         report.render(tmp_path)
 
 
-def test_restored_output_with_levels_needs_no_swing(tmp_path):
-    # npmux2_1 states levels of Y, which is restored, while gdif1_1's weak Y still needs its section
+def test_every_output_with_levels_is_limited(tmp_path):
+    text = report.render(write_build(tmp_path))
+    assert ("every output that states levels (Y of `edpal_npmux2_1` within 2.0 ns and Y of `edpal_gdif1_1` within "
+            "2.0 ns) is limited to the loads at which it reaches them within its settle time") in text
+    assert "needs no load limit" not in text
+
+
+def test_restored_output_with_levels_needs_its_swing(tmp_path):
+    # npmux2_1's Y is restored, yet its stated levels call for a swing section as gdif1_1's weak Y does
     figures = cells()
-    assert "swing" not in figures["edpal_npmux2_1"]
-    assert "Y of `edpal_npmux2_1`, reached within 2.0 ns" in report.render(write_build(tmp_path / "restored"))
-    del figures["edpal_gdif1_1"]["swing"]
-    write_build(tmp_path / "weak", {"tt_025C_1v80": figures})
-    with pytest.raises(report.ReportError, match="edpal_gdif1_1 at tt_025C_1v80 has no swing section for Y"):
-        report.render(tmp_path / "weak")
-
-
-def test_swing_follows_the_weak_arc_not_the_cell(tmp_path, monkeypatch):
-    # give npmux2_1's Y a weak arc from A0, so its swing section becomes due
-    described = config.cell
-
-    def weak_npmux(name, *args):
-        cell = described(name, *args)
-        if name == "edpal_npmux2_1":
-            cell.weak_from["Y"] = ["A0"]
-        return cell
-
-    monkeypatch.setattr(config, "cell", weak_npmux)
-    write_build(tmp_path)
+    del figures["edpal_npmux2_1"]["swing"]
+    write_build(tmp_path, {"tt_025C_1v80": figures})
     with pytest.raises(report.ReportError, match="edpal_npmux2_1 at tt_025C_1v80 has no swing section for Y"):
         report.render(tmp_path)
+
+
+@pytest.mark.parametrize("stated", [True, False], ids=["stated", "not stated"])
+def test_swing_follows_the_stated_levels(tmp_path, monkeypatch, stated):
+    # drop the stated levels of npmux2_1's Y, so its swing section is no longer due
+    described = config.cell
+
+    def npmux(name, *args):
+        cell = described(name, *args)
+        if name == "edpal_npmux2_1" and not stated:
+            cell.levels = {}
+        return cell
+
+    monkeypatch.setattr(config, "cell", npmux)
+    figures = cells()
+    del figures["edpal_npmux2_1"]["swing"]
+    write_build(tmp_path, {corner: figures for corner in CORNERS})
+    if stated:
+        with pytest.raises(report.ReportError, match="edpal_npmux2_1 at tt_025C_1v80 has no swing section for Y"):
+            report.render(tmp_path)
+    else:
+        text = report.render(tmp_path)
+        assert "every output that states levels (Y of `edpal_gdif1_1` within 2.0 ns) is limited" in text
 
 
 @pytest.mark.parametrize("outputs", [{}, {"X": swing()["Y"]}], ids=["empty", "other output"])
@@ -193,12 +209,13 @@ def test_pass_slew_point_absent(tmp_path):
         report.render(tmp_path)
 
 
-@pytest.mark.parametrize("key", ["rise_full_fF", "load_limit_fF", "error_pct"])
+@pytest.mark.parametrize("key", ["rise_full_fF", "load_limit_fF", "lowest_high_V", "low_at_settle_V",
+                                 "high_at_settle_V", "error_pct"])
 def test_row_without_a_key(tmp_path, capsys, key):
     figures = cells()
     if key == "rise_full_fF":
         figures["edpal_inv_1"]["pins"]["A"] = {name: value for name, value in CAP.items() if name != key}
-    elif key == "load_limit_fF":
+    elif key in swing()["Y"]:
         del figures["edpal_gdif1_1"]["swing"]["Y"][key]
     else:
         del figures["edpal_tgmux2_1"]["bench"]["paths"][-1][key]
@@ -423,7 +440,7 @@ def test_built_summaries_render(built_copy):
 
 @pytest.mark.build
 @pytest.mark.parametrize("cell, section", [("edpal_gdif1_1", "swing"), ("edpal_gdif1_1", "bench"),
-                                           ("edpal_tgmux2_1", "bench")])
+                                           ("edpal_tgmux2_1", "bench"), ("edpal_npmux2_1", "swing")])
 def test_built_summary_without_a_section(built_copy, cell, section):
     path = built_copy / "lib" / "edpal__ss_100C_1v60.char.yaml"
     data = yaml.safe_load(path.read_text())

@@ -61,7 +61,6 @@ class Plan:
     expected: dict = field(default_factory=dict)
     tstops: dict = field(default_factory=dict)
     sweeps: dict = field(default_factory=dict)
-    settled: dict = field(default_factory=dict)
 
 
 def subckt_ports(netlist, name):
@@ -109,7 +108,7 @@ def plan(cell, corner, driven=False):
                             result.expected[("pass", arc.ident, point)] = fields
                     else:
                         fields = measure.arc_lines(pin, output, 1.0, rising, output_rising, "t", "v", reduced=reduced,
-                                                   settle_ns=cell.settle_ns)[1]
+                                                   settle_ns=cell.settle_ns, stated=output in cell.levels)[1]
                         for point in range(len(slews) * len(loads)):
                             result.expected[("arc", arc.ident, point)] = fields
 
@@ -260,7 +259,8 @@ def write(plan_, netlist, pairs, unit_span, driver_netlist=None):
             stops = plan_.tstops[stops_key(cell, arc)]
             values = (slews, loads, stops, [_max_step(s * waveform_end, t) for s, t in zip(slews, stops)])
             meas, fields = measure.arc_lines(arc.pin, arc.output, vdd, arc.input_rising, arc.output_rising, "tfi",
-                                             f"Vpin_{arc.pin}", reduced=arc.reduced, settle_ns=cell.settle_ns)
+                                             f"Vpin_{arc.pin}", reduced=arc.reduced, settle_ns=cell.settle_ns,
+                                             stated=arc.output in cell.levels)
         lines += [
             "compose sl_v values " + " ".join(_fmt(v) for v in values[0]),
             "compose cl_v values " + " ".join(_fmt(v) for v in values[1]),

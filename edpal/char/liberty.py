@@ -53,7 +53,7 @@ def _swing_name(cell_name, output):
 
 
 def swing_groups(corner, results):
-    """output_voltage groups of every reduced-swing output"""
+    """output_voltage groups of every output that states its levels"""
     lines = []
     for result in sorted(results, key=lambda r: r.cell.name):
         cell = result.cell
@@ -72,7 +72,7 @@ def swing_groups(corner, results):
 
 
 def _max_capacitance(result, output):
-    """Largest table load, cut by the stated-driver bench and by a reduced swing's settle time"""
+    """Largest table load, cut by the stated-driver bench and by the loads at which stated levels are reached"""
     limits = [result.loads[-1]]
     for source in (result.max_capacitance, result.swing_limit):
         if output in source:

@@ -24,15 +24,19 @@ def edge_lines(node, vdd, rising, prefix, occurrence="last", reduced=False):
 
 
 def settle_lines(output, settle_ns, edge_end="tedge"):
-    """meas line of a reduced swing's level its settle time after the input edge ends"""
+    """meas lines of an output's level its settle time after the input edge ends"""
     if settle_ns is None:
-        raise MeasureError("a reduced swing needs a settle time")
+        raise MeasureError("a reduced swing or stated levels need a settle time")
     return [f"let tset = {edge_end} + {settle_ns:.6g}e-9", f"meas tran vset find v({output}) at=$&tset"]
 
 
 def arc_lines(pin, output, vdd, input_rising, output_rising, tstop_vector, source, supply="Vvpwr", reduced=False,
-              settle_ns=None):
-    """meas lines of a timing point, and the result fields they fill"""
+              settle_ns=None, stated=False):
+    """meas lines of a timing point, and the result fields they fill
+
+    A reduced swing, or an output that states its levels, is also read at its
+    settle time (vset).
+    """
     lines = [f"meas tran in50 when v({pin})={MIDDLE * vdd:.6g} cross=1"]
     lines += edge_lines(output, vdd, output_rising, "out", reduced=reduced)
     lines.append(f"meas tran qvdd integ i({supply}) from=0 to=$&{tstop_vector}")
@@ -40,7 +44,7 @@ def arc_lines(pin, output, vdd, input_rising, output_rising, tstop_vector, sourc
     lines.append(f"meas tran vend find v({output}) at=$&{tstop_vector}")
     outputs = ["out50", "out80"] if reduced else ["out20", "out50", "out80"]
     fields = ["in50"] + outputs + ["qvdd", "qin", "vend"]
-    if reduced:
+    if reduced or stated:
         lines += settle_lines(output, settle_ns)
         fields.append("vset")
     return lines, fields
@@ -83,16 +87,19 @@ class Edge:
     settled: float
 
 
-def timing(values, vdd, output_rising, highest_low=None):
+def timing(values, vdd, output_rising, highest_low=None, stated=False):
     """Delay and 20% to 80% slew of one point, in seconds
 
     A falling edge with a stated highest low stops short of the rails. It has no
     20% point, so its slew is that of the straight ramp through its 80% and 50%
-    points (twice their interval). Its level at the settle time is returned as
-    it is, and the caller cuts the load limit where it misses the stated low.
+    points (twice their interval). The settled level of such an edge, or of any
+    edge of an output that states its levels, is the level at the settle time.
+    It is returned as it is, and the caller cuts the load limit where it misses.
     """
     reduced = highest_low is not None and not output_rising
-    keys = ("in50", "out50", "out80", "vend", "vset") if reduced else ("in50", "out20", "out50", "out80", "vend")
+    keys = ("in50", "out50", "out80", "vend") if reduced else ("in50", "out20", "out50", "out80", "vend")
+    if reduced or stated:
+        keys += ("vset",)
     try:
         found = {key: values[key] for key in keys}
     except KeyError as missing:
@@ -112,7 +119,7 @@ def timing(values, vdd, output_rising, highest_low=None):
     first, last = (out20, out80) if output_rising else (out80, out20)
     if not first <= out50 <= last:
         raise MeasureError("the 50% crossing lies outside the 20% to 80% interval")
-    return Edge(delay=out50 - in50, slew=slew, settled=vend)
+    return Edge(delay=out50 - in50, slew=slew, settled=found["vset"] if stated else vend)
 
 
 def energy(values, vdd, load, charges_load, leakage_before, leakage_after, tstop):

@@ -84,7 +84,8 @@ class CellResult:
     max_capacitance: dict = field(default_factory=dict)
     bench: object = None
     swing_limit: dict = field(default_factory=dict)
-    settled: dict = field(default_factory=dict)
+    settled_low: dict = field(default_factory=dict)
+    settled_high: dict = field(default_factory=dict)
 
     def arc(self, pin, output):
         """The one timing arc from pin to output, for a pin that is unate there"""
@@ -145,7 +146,7 @@ def assemble(plan, results, vdd):
         leak_before = leakage[tuple(sorted(before.items()))]
         leak_after = leakage[tuple(sorted(after.items()))]
         charges_load = arc.output_rising and cell.restored.get(arc.output, True)
-        delays, slews, energies = _grid_tables(plan, results, arc, vdd, charges_load, leak_before, leak_after)
+        delays, slews, energies, levels = _grid_tables(plan, results, arc, vdd, charges_load, leak_before, leak_after)
         names = ("cell_rise", "rise_transition", "rise_power") if arc.output_rising else ("cell_fall", "fall_transition", "fall_power")
         for name, table in zip(names[:2], (delays, slews)):
             existing = getattr(timing, name)
@@ -157,18 +158,20 @@ def assemble(plan, results, vdd):
                 setattr(timing, name, Table(merged))
         energy_tables.setdefault((arc.pin, arc.output, names[2]), []).append(energies)
 
-    # a reduced swing may drive only the loads at which it reaches its stated level in time
+        # keep the slowest settled level of each load
+        if arc.output in cell.levels:
+            kept = (result.settled_high if arc.output_rising else result.settled_low).setdefault(arc.output, {})
+            slowest = min if arc.output_rising else max
+            for row in levels:
+                for load, level in zip(plan.loads, row):
+                    kept[load] = slowest(kept.get(load, level), level)
+
+    # limit an output that states levels to the loads at which it reaches them in time
     for output in cell.outputs:
-        levels = {load: level for (name, load), level in plan.settled.items() if name == output}
-        if levels:
-            highest = cell.highest_low(output, vdd)
-            reached = None
-            for load in sorted(levels):
-                if levels[load] > highest:
-                    break
-                reached = load
-            result.swing_limit[output] = reached
-            result.settled[output] = levels
+        if output in cell.levels:
+            result.swing_limit[output] = swing_limit(result.settled_low.get(output, {}),
+                                                     result.settled_high.get(output, {}),
+                                                     cell.highest_low(output, vdd), cell.lowest_high(output, vdd))
 
     # energy is the mean over side states, so that a rise and a fall add up to one cycle
     for (pin, output, name), tables in energy_tables.items():
@@ -176,6 +179,16 @@ def assemble(plan, results, vdd):
         power = result.power.setdefault((pin, output), PowerArc(pin, output))
         setattr(power, name, Table(mean))
     return result
+
+
+def swing_limit(lows, highs, highest_low, lowest_high):
+    """Largest load, counted up from the lightest, before the first that misses a stated level, or None"""
+    reached = None
+    for load in sorted(set(lows) | set(highs)):
+        if lows.get(load, highest_low) > highest_low or highs.get(load, lowest_high) < lowest_high:
+            break
+        reached = load
+    return reached
 
 
 def _state_term(state):
@@ -215,14 +228,17 @@ def _point_error(cell, arc, detail, error):
 
 
 def _grid_tables(plan, results, arc, vdd, charges_load, leak_before, leak_after):
-    """Delay, slew and energy tables of an arc driven by an ideal source"""
+    """Delay, slew, energy and settled level tables of an arc driven by an ideal source"""
+    cell = plan.cell
     size = (len(plan.slews), len(plan.loads))
-    tables = [[[0.0] * size[1] for _ in range(size[0])] for _ in range(3)]
+    tables = [[[0.0] * size[1] for _ in range(size[0])] for _ in range(4)]
     for point in range(size[0] * size[1]):
         i, j = divmod(point, size[1])
         values = results[("arc", arc.ident, point)]
         try:
-            edge = measure.timing(values, vdd, arc.output_rising, plan.cell.highest_low(arc.output, vdd) if arc.reduced else None)
+            edge = measure.timing(values, vdd, arc.output_rising,
+                                  cell.highest_low(arc.output, vdd) if arc.reduced else None,
+                                  stated=arc.output in cell.levels)
         except measure.MeasureError as error:
             raise _point_error(plan.cell, arc, f"slew {plan.slews[i]} ns, load {plan.loads[j]} pF", error) from None
         stops = plan.tstops[deck.stops_key(plan.cell, arc)]
@@ -231,9 +247,7 @@ def _grid_tables(plan, results, arc, vdd, charges_load, leak_before, leak_after)
         tables[0][i][j] = edge.delay * 1e9
         tables[1][i][j] = edge.slew * 1e9
         tables[2][i][j] = energy * 1e12
-        if arc.reduced:
-            level = plan.settled.setdefault((arc.output, plan.loads[j]), edge.settled)
-            plan.settled[(arc.output, plan.loads[j])] = max(level, edge.settled)
+        tables[3][i][j] = edge.settled
     return tables
 
 
@@ -294,20 +308,25 @@ def summarise(corner, results):
                 "fall_written_fF": round(cap.fall * 1e15, 4),
             }
         cells[result.cell.name] = {"seconds": round(result.seconds, 1), "pins": pins}
-        if result.settled:
+        if result.swing_limit:
             cells[result.cell.name]["swing"] = {
                 output: {
-                    "highest_low_V": result.cell.highest_low(output, corner.vdd),
+                    "highest_low_V": round(result.cell.highest_low(output, corner.vdd), 6),
+                    "lowest_high_V": round(result.cell.lowest_high(output, corner.vdd), 6),
                     "settle_ns": result.cell.settle_ns,
-                    "level_at_settle_V": {round(load * 1e3, 2): round(level, 3) for load, level in levels.items()},
-                    "load_limit_fF": None if result.swing_limit.get(output) is None
-                    else round(result.swing_limit[output] * 1e3, 2),
+                    "low_at_settle_V": _levels_by_load(result.settled_low.get(output, {})),
+                    "high_at_settle_V": _levels_by_load(result.settled_high.get(output, {})),
+                    "load_limit_fF": None if limit is None else round(limit * 1e3, 2),
                 }
-                for output, levels in result.settled.items()
+                for output, limit in result.swing_limit.items()
             }
         if result.bench is not None:
             cells[result.cell.name]["bench"] = _bench_summary(result)
     return {"corner": corner.name, "cells": cells}
+
+
+def _levels_by_load(levels):
+    return {round(load * 1e3, 2): round(level, 3) for load, level in sorted(levels.items())}
 
 
 REPORT_LOADS_PF = (0.0005, 0.01, 0.15)

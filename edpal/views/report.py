@@ -82,10 +82,9 @@ def _check_sections(summaries, build):
                 raise ReportError(f"{path}: {name} at {corner.name} has no figures")
             cell = config.cell(name)
 
-            # check the settled level of each reduced output
-            # A restored output can state levels too, but only an output with a weak arc gets a swing section.
+            # check the settled levels of each output that states them
             swing = data.get("swing") if isinstance(data.get("swing"), dict) else {}
-            missing = [output for output in cell.levels if cell.weak_from.get(output) and output not in swing]
+            missing = [output for output in cell.levels if output not in swing]
             if missing:
                 raise ReportError(f"{path}: {name} at {corner.name} has no swing section for {', '.join(missing)}, "
                                   "though signoff/edpal.toml states its levels")
@@ -106,37 +105,42 @@ def _swing_section(summaries, build):
     swings = [(corner, cell, data["swing"]) for corner, cells in summaries for cell, data in cells.items() if "swing" in data]
     if not swings:
         return []
+
+    # name every output that states levels
+    stated = []
+    for name in config.library_cells():
+        cell = config.cell(name)
+        stated += [f"{output} of `{name}` within {cell.settle_ns} ns" for output in cell.levels]
     lines = [
         "",
         "## Stated swing",
         "",
-        "`edpal_gdif1_1` passes B to Y through its pfet when A is low, so a low B gives Y a weak low near the "
-        "pfet's body-affected threshold, which keeps creeping down. The cell states its swing once, in "
-        "`signoff/edpal.toml` (`levels` and `step_ns`), and the Liberty files carry it as an `output_voltage` group. "
-        "The highest low must be reached within the settle time after the input edge ends. The falling B arc "
-        "stops above 20% of the supply, so its table slew is that of the straight ramp through the edge's 80% and "
-        "50% points (twice their interval). The level reached at the settle time rises with the load, and the "
-        "Liberty `max_capacitance` of Y is cut to the largest table load that still reaches the stated level.",
+        "An output can state its swing in `signoff/edpal.toml` (`levels` and `step_ns`), as a highest low and a "
+        "lowest high that it must reach within the settle time after the input edge ends. The Liberty files carry "
+        "the levels as an `output_voltage` group. Every arc into such an output reads the output's level at the "
+        "settle time, and at each load the highest level of the falling arcs and the lowest level of the rising arcs "
+        "are kept over every side state and input slew. A heavier load settles more slowly, so every output that "
+        f"states levels ({_listed(stated)}) is limited to the loads at which it reaches them within its settle time. "
+        "Its Liberty `max_capacitance` is the largest table load, counted up from the lightest, below the first load "
+        "at which the low lies above the highest low or the high lies below the lowest high. Where the lightest load "
+        "already misses, the lightest load is written.",
         "",
-        "| cell | output | corner | stated highest low (V) | settle time (ns) | " + "level at the settle time by load | load limit (fF) |",
-        "|---|---|---|---|---|---|---|",
+        "`edpal_gdif1_1` passes B to Y through its pfet when A is low, so a low B gives Y a weak low near the "
+        "pfet's body-affected threshold, which keeps creeping down. The falling B arc stops above 20% of the supply, "
+        "so its table slew is that of the straight ramp through the edge's 80% and 50% points (twice their "
+        "interval).",
+        "",
+        "| cell | output | corner | stated highest low (V) | stated lowest high (V) | settle time (ns) | "
+        "low at the settle time by load | high at the settle time by load | load limit (fF) |",
+        "|---|---|---|---|---|---|---|---|---|",
     ]
     for corner, cell, swing in swings:
         for output, data in swing.items():
-            levels = ", ".join(f"{load} fF: {level} V" for load, level in data["level_at_settle_V"].items())
+            lows = ", ".join(f"{load} fF: {level} V" for load, level in data["low_at_settle_V"].items())
+            highs = ", ".join(f"{load} fF: {level} V" for load, level in data["high_at_settle_V"].items())
             limit = data["load_limit_fF"] if data["load_limit_fF"] is not None else "none"
-            lines.append(f"| `{cell}` | {output} | {corner.name} | {data['highest_low_V']} | {data['settle_ns']} | "
-                         f"{levels} | {limit} |")
-
-    # name the restored outputs that state levels
-    restored = []
-    for name in config.library_cells():
-        cell = config.cell(name)
-        restored += [f"{output} of `{name}`, reached within {cell.settle_ns} ns"
-                     for output in cell.levels if not cell.weak_from.get(output)]
-    if restored:
-        lines += ["", f"A restored output can state its levels too ({_listed(restored)}). They go into the Liberty "
-                  "`output_voltage` group, but a restored output needs no load limit."]
+            lines.append(f"| `{cell}` | {output} | {corner.name} | {data['highest_low_V']} | {data['lowest_high_V']} | "
+                         f"{data['settle_ns']} | {lows} | {highs} | {limit} |")
 
     margins = _deck_figures(Path(build) / "margin" / "margins.yaml", "no receiver margins; run make margin",
                             "a margin summary", MARGIN_KEYS)
@@ -280,7 +284,7 @@ def _through_section(summaries):
         "slew. It leaves out the driver's share of charging the load behind the pass device, so it reads short as the "
         "load grows. The Liberty `max_capacitance` of a pass output is the largest bench load at which that sum stays "
         "within 10% of the driven path (80 ps at the driver's input), at each corner. Where no load passes, the "
-        "smallest table load is written. A reduced swing can cut the limit further (see Stated swing).",
+        "smallest table load is written. Stated levels can cut the limit further (see Stated swing).",
         "",
         "| cell | corner | output | bench limit (fF) | worst error at that load | worst error at the next load |",
         "|---|---|---|---|---|---|",

@@ -75,7 +75,7 @@ laygo2 builds every cell as laygo2 objects. Its own GDS writer (through gdspy, w
 
 ## Characterisation
 
-`make lib` characterises every cell at the two corners of the configuration, tt_025C_1v80 (1.80 V, 25 C) and ss_100C_1v60 (1.60 V, 100 C). It runs one ngspice session for each cell and corner, with one thread, in its own folder under `build/char/`, and prints the time each took. The sessions run side by side on every core, and `doc/characterisation.md` lists the time of each session in the run that wrote the committed Liberty files. The tables have 7 input slews (0.01 to 1.5 ns) by 7 loads (0.5 to 150 fF for a drive of 1). Delays are taken at 50% and slews from 20% to 80%. S of `edpal_tgmux2_1` has one timing group for each sense, with a `when` condition on A0 and A1, because X follows S when A1 is high and A0 low and inverts it in the opposite case. Every input edge has the shape of an `edpal_inv_1` output inside a chain, which the Liberty files carry as `normalized_driver_waveform` and the signoff configuration as `[models] waveform`. `doc/characterisation.md` explains the pin capacitance and lists its figures. A cell whose input drives diffusion also gets a second bench, with a real `edpal_inv_1` in front of that input, which sets the `max_capacitance` of the output.
+`make lib` characterises every cell at the two corners of the configuration, tt_025C_1v80 (1.80 V, 25 C) and ss_100C_1v60 (1.60 V, 100 C). It runs one ngspice session for each cell and corner, with one thread, in its own folder under `build/char/`, and prints the time each took. The sessions run side by side on every core, and `doc/characterisation.md` lists the time of each session in the run that wrote the committed Liberty files. The tables have 7 input slews (0.01 to 1.5 ns) by 7 loads (0.5 to 150 fF for a drive of 1). Delays are taken at 50% and slews from 20% to 80%. S of `edpal_tgmux2_1` has one timing group for each sense, with a `when` condition on A0 and A1, because X follows S when A1 is high and A0 low and inverts it in the opposite case. Every input edge has the shape of an `edpal_inv_1` output inside a chain, which the Liberty files carry as `normalized_driver_waveform` and the signoff configuration as `[models] waveform`. `doc/characterisation.md` explains the pin capacitance and lists its figures. A cell whose input drives diffusion also gets a second bench, with a real `edpal_inv_1` in front of that input, which sets the `max_capacitance` of the output. An output that states its levels in `signoff/edpal.toml` is also limited to the loads at which it reaches them within its settle time. Every arc into such an output reads its level the settle time after the input edge ends. Counting up from the lightest table load, the `max_capacitance` of the output is the last load before one at which a falling arc stays above the highest low or a rising arc stays below the lowest high, and never less than the lightest load.
 
 ## Checks
 
