@@ -348,11 +348,14 @@ def _probe_deck():
 
 def _inverter_deck():
     """Restoring inverter alone, N swept"""
-    devices = _cdl_devices(ratio.CELL, ["MNRA", "MNRB", "MPR"])
-    assert [device.nodes[:3] for device in devices] == [["Y", "N", "VGND"]] * 2 + [["Y", "N", "VPWR"]]
+    cell = margin._only(margin.read_cdl(margin.cell_netlist(ratio.CELL)), ratio.CELL)
+    fingers = sorted(line.name for line in cell.lines if isinstance(line, margin.Device) and line.name.startswith("MNR"))
+    assert len(fingers) >= 2, f"{ratio.CELL} has restoring fingers {fingers}"
+    devices = _cdl_devices(ratio.CELL, fingers + ["MPR"])
+    assert [device.nodes[:3] for device in devices] == [["Y", "N", "VGND"]] * len(fingers) + [["Y", "N", "VPWR"]]
     lines = _header(f"{ratio.CELL} restoring inverter alone")
     lines += ["Vin n 0 0"] + [_call(device, ["y", "n", rail, rail])
-                              for device, rail in zip(devices, ("VGND", "VGND", "VPWR"))]
+                              for device, rail in zip(devices, ("VGND",) * len(fingers) + ("VPWR",))]
     lines += [".control", "set num_threads=1", f"dc Vin 0 {TT.vdd} 0.001", "set wr_singlescale", "set wr_vecnames",
               "wrdata sweep.txt v(n) v(y)", "quit", ".endc", ".end", ""]
     return "\n".join(lines)

@@ -23,19 +23,46 @@ MARGINS = {
 }
 
 
-def ratio_row(inner_high, switching_point, pulled_low, stated, verdict="pass"):
+def ratio_row(inner_high, switching_point, pulled_low, verdict="pass"):
     return {"inner_high_V": inner_high, "switching_point_V": switching_point,
             "high_margin_V": round(inner_high - switching_point, 3), "pulled_low_V": pulled_low,
             "low_margin_V": round(switching_point - pulled_low, 3), "y_low_V": 0.0, "y_high_V": 1.8,
-            "stated": stated, "verdict": verdict}
+            "y_load_fF": 25, "verdict": verdict}
 
 
+RATIO_CORNERS = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95", "sf_025C_1v80", "fs_025C_1v80")
 RATIO = {
+    "netlist": "schematic",
     "settle_ns": 2,
     "limit_V": 0.1,
-    "corners": {"tt_025C_1v80": ratio_row(1.089, 0.721, 0.183, True),
-                "ss_100C_1v60": ratio_row(0.877, 0.692, 0.219, True),
-                "fs_025C_1v80": ratio_row(0.976, 0.818, 0.267, False, "miss high")},
+    "corners": {"tt_025C_1v80": ratio_row(1.089, 0.721, 0.183),
+                "ss_100C_1v60": ratio_row(0.877, 0.692, 0.219),
+                "ff_n40C_1v95": ratio_row(1.246, 0.740, 0.160),
+                "sf_025C_1v80": ratio_row(1.195, 0.625, 0.128),
+                "fs_025C_1v80": ratio_row(0.976, 0.818, 0.267)},
+}
+RATIO_EXTRACTED = dict(RATIO, netlist="extracted",
+                       corners=dict(RATIO["corners"], fs_025C_1v80=ratio_row(0.917, 0.818, 0.270, "miss high")))
+
+
+def sizing_point(label, ratio_value, holds=True, missed=()):
+    delays = {f"{corner} {edge}_ps": 100.0 * ratio_value for corner in CORNERS for edge in ("fall", "rise")}
+    return {"label": label, "sites": 9, **delays, "worst_ratio": ratio_value, "least_high_V": 0.15,
+            "least_low_V": 0.4, "holds": holds, "stated_missed": list(missed)}
+
+
+SIZING = {
+    "kit": "sky130_fd_sc_hd__mux2i_1",
+    "kit_ps": {f"{corner} {edge}": 100.0 for corner in CORNERS for edge in ("fall", "rise")},
+    "chosen": "b",
+    "points": {"a": sizing_point("slow point", 6.5), "b": sizing_point("chosen point", 5.5),
+               "c": sizing_point("thin point", 5.0, holds=False, missed=["stated N high at fs_025C_1v80"])},
+}
+SPEED = {
+    "slew_ps": 50,
+    "load_fF": 10,
+    "rows": [{"cell": "edpal_npmux2_1", "arc": "A0 to Y (A1=0, S=0)", "corner": "tt_025C_1v80", "edge": "Y fall",
+              "cell_ps": 250.0, "kit_ps": 121.0, "ratio": 2.07, "within": "no"}],
 }
 
 
@@ -72,8 +99,9 @@ def cells():
     }
 
 
-def write_build(build, per_corner=None, margins=MARGINS, ratio=RATIO):
-    """Summaries of both corners, the receiver margins and the ratio figures under a build folder"""
+def write_build(build, per_corner=None, margins=MARGINS, ratio=RATIO, extracted=RATIO_EXTRACTED, sizing=SIZING,
+                confirmed=SIZING, speed=SPEED):
+    """Summaries of both corners and the deck figures under a build folder; None leaves a file out"""
     (build / "lib").mkdir(parents=True)
     for corner in CORNERS:
         figures = (per_corner or {}).get(corner, cells())
@@ -82,9 +110,12 @@ def write_build(build, per_corner=None, margins=MARGINS, ratio=RATIO):
     if margins is not None:
         (build / "margin").mkdir()
         (build / "margin" / "margins.yaml").write_text(yaml.safe_dump(margins, sort_keys=False))
-    if ratio is not None:
-        (build / "ratio").mkdir()
-        (build / "ratio" / "ratio.yaml").write_text(yaml.safe_dump(ratio, sort_keys=False))
+    files = {"ratio/ratio.yaml": ratio, "ratio/extracted.yaml": extracted, "sizing/sizing.yaml": sizing,
+             "sizing/extracted.yaml": confirmed, "speed/speed.yaml": speed}
+    for name, figures in files.items():
+        if figures is not None:
+            (build / name).parent.mkdir(exist_ok=True)
+            (build / name).write_text(yaml.safe_dump(figures, sort_keys=False))
     return build
 
 
@@ -99,7 +130,7 @@ def without(corner, cell, section):
 def test_render_every_section(tmp_path):
     text = report.render(write_build(tmp_path))
     headings = ("## Pin capacitance", "## Through-arcs", "## Stated swing", "## Receiver margin",
-                "## Pass multiplexer ratio", "## Run time")
+                "## Pass multiplexer ratio", "## Pass multiplexer sizing", "## Delay against the kit", "## Run time")
     places = [text.index(heading) for heading in headings]
     assert places == sorted(places)
     for corner in CORNERS:
@@ -115,9 +146,10 @@ def test_render_without_swing_or_pass_cells(tmp_path, monkeypatch):
     names = ("edpal_inv_1", "edpal_tapvpwrvgnd_1")
     monkeypatch.setattr(config, "library_cells", lambda: list(names))
     figures = {name: data for name, data in cells().items() if name in names}
-    text = report.render(write_build(tmp_path, {corner: figures for corner in CORNERS}, margins=None, ratio=None))
+    text = report.render(write_build(tmp_path, {corner: figures for corner in CORNERS}, margins=None, ratio=None,
+                                     extracted=None, sizing=None, confirmed=None))
     assert "## Stated swing" not in text and "## Through-arcs" not in text
-    assert "## Pass multiplexer ratio" not in text
+    assert "## Pass multiplexer ratio" not in text and "## Pass multiplexer sizing" not in text
     assert "| `edpal_inv_1` | 5.0 s | 5.0 s |" in text
 
 
@@ -312,27 +344,29 @@ def test_garbled_margins(tmp_path, text, message):
 
 def test_ratio_rows(tmp_path):
     text = report.render(write_build(tmp_path))
-    section = text[text.index("## Pass multiplexer ratio"):text.index("## Run time")]
-    assert "| tt_025C_1v80 | 1.089 | 0.721 | 0.368 | 0.183 | 0.538 | 0.0 | 1.8 | pass |" in section
-    assert "| fs_025C_1v80 | 0.976 | 0.818 | 0.158 | 0.267 | 0.551 | 0.0 | 1.8 | miss high |" in section
+    section = text[text.index("## Pass multiplexer ratio"):text.index("## Pass multiplexer sizing")]
+    schematic = section[section.index("On the schematic:"):section.index("On the extracted netlist:")]
+    extracted = section[section.index("On the extracted netlist:"):]
+    assert "| tt_025C_1v80 | 1.089 | 0.721 | 0.368 | 0.183 | 0.538 | 25 | 0.0 | 1.8 | pass |" in schematic
+    assert "| fs_025C_1v80 | 0.976 | 0.818 | 0.158 | 0.267 | 0.551 | 25 | 0.0 | 1.8 | pass |" in schematic
+    assert "| fs_025C_1v80 | 0.917 | 0.818 | 0.099 | 0.27 | 0.548 | 25 | 0.0 | 1.8 | miss high |" in extracted
     assert "2 ns after the pass input's edge" in section and "at least 0.1 V at every corner" in section
-    assert "judged only at the configured corners, tt_025C_1v80 and ss_100C_1v60." in section
+    assert "are judged at every corner." in section
 
 
 def test_ratio_corners_in_any_order(tmp_path):
     figures = dict(RATIO, corners=dict(reversed(RATIO["corners"].items())))
     text = report.render(write_build(tmp_path, ratio=figures))
-    section = text[text.index("## Pass multiplexer ratio"):]
+    section = text[text.index("## Pass multiplexer ratio"):text.index("On the extracted netlist:")]
     assert section.index("\n| fs_025C_1v80 |") < section.index("\n| ss_100C_1v60 |") < section.index("\n| tt_025C_1v80 |")
 
 
 def test_ratio_file_of_the_deck(tmp_path):
-    # the deck writes stated as yes or no and levels to three places
-    write_build(tmp_path, ratio=None)
-    (tmp_path / "ratio").mkdir()
+    # the deck writes its figures with three decimals and the load in fF
+    write_build(tmp_path)
     shutil.copy(CASES / "ratio.yaml", tmp_path / "ratio")
     text = report.render(tmp_path)
-    assert "| ff_n40C_1v95 | 1.246 | 0.74 | 0.506 | 0.16 | 0.579 | 0.0 | 1.95 | pass |" in text
+    assert "| ff_n40C_1v95 | 1.246 | 0.74 | 0.506 | 0.16 | 0.579 | 25 | 0.0 | 1.95 | pass |" in text
 
 
 def test_pass_inputs_from_the_configuration(tmp_path):
@@ -341,15 +375,22 @@ def test_pass_inputs_from_the_configuration(tmp_path):
             "drives diffusion") in text
 
 
-def test_missing_ratio(tmp_path):
-    write_build(tmp_path, ratio=None)
-    with pytest.raises(report.ReportError, match="ratio.yaml: no ratio figures of edpal_npmux2_1; run make ratio"):
+@pytest.mark.parametrize("name", ["ratio", "extracted"])
+def test_missing_ratio(tmp_path, name):
+    write_build(tmp_path, **{name: None})
+    with pytest.raises(report.ReportError, match=f"{name}.yaml: no ratio figures of edpal_npmux2_1; run make ratio"):
         report.render(tmp_path)
 
 
-def stated_at(*names):
-    rows = {name: ratio_row(1.0, 0.7, 0.2, name in names) for name in ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")}
-    return yaml.safe_dump({"settle_ns": 2, "limit_V": 0.1, "corners": rows}, sort_keys=False)
+def test_ratio_of_the_other_netlist_is_refused(tmp_path):
+    write_build(tmp_path, extracted=RATIO)
+    with pytest.raises(report.ReportError, match="extracted.yaml: figures of the schematic netlist, expected the extracted"):
+        report.render(tmp_path)
+
+
+def with_corners(*names):
+    rows = {name: ratio_row(1.0, 0.7, 0.2) for name in names}
+    return yaml.safe_dump(dict(RATIO, corners=rows), sort_keys=False)
 
 
 def without_row_key(key):
@@ -362,22 +403,19 @@ def without_row_key(key):
     ("corners: {tt_025C_1v80: [\n", "unreadable YAML"),
     ("- corners\n", "not a ratio summary"),
     ("", "not a ratio summary"),
-    ("settle_ns: 2\nlimit_V: 0.1\n", "no corners"),
-    ("corners: {}\n", "no settle_ns, limit_V"),
-    ("settle_ns: 2\nlimit_V: 0.1\ncorners: {}\n", "corners holds no corner rows"),
-    ("settle_ns: 2\nlimit_V: 0.1\ncorners: [tt_025C_1v80]\n", "corners holds no corner rows"),
-    ("settle_ns: 2\nlimit_V: 0.1\ncorners: {tt_025C_1v80: 0.5}\n", "corner tt_025C_1v80 has no figures"),
+    ("netlist: schematic\nsettle_ns: 2\nlimit_V: 0.1\n", "no corners"),
+    ("corners: {}\n", "no netlist, settle_ns, limit_V"),
+    ("netlist: schematic\nsettle_ns: 2\nlimit_V: 0.1\ncorners: {}\n", "corners holds no corner rows"),
+    ("netlist: schematic\nsettle_ns: 2\nlimit_V: 0.1\ncorners: [tt_025C_1v80]\n", "corners holds no corner rows"),
+    ("netlist: schematic\nsettle_ns: 2\nlimit_V: 0.1\ncorners: {tt_025C_1v80: 0.5}\n",
+     "corner tt_025C_1v80 has no figures"),
     (without_row_key("low_margin_V"), "corner ss_100C_1v60 has no low_margin_V"),
-    (without_row_key("stated"), "corner ss_100C_1v60 has no stated"),
-    (stated_at("tt_025C_1v80", "ss_100C_1v60").replace("stated: false", "stated: maybe"),
-     "corner ff_n40C_1v95 has stated 'maybe', not yes or no"),
-    (stated_at("tt_025C_1v80"), "stated levels judged at tt_025C_1v80, but the configured corners are "
-                                "tt_025C_1v80, ss_100C_1v60; run make ratio again"),
-    (stated_at("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95"), "stated levels judged at tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95,"),
-    (stated_at(), "stated levels judged at no corner,"),
+    (without_row_key("y_load_fF"), "corner ss_100C_1v60 has no y_load_fF"),
+    (with_corners(*RATIO_CORNERS[:4]), "corners tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95, sf_025C_1v80, but the deck runs tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95, sf_025C_1v80, "
+                                       "fs_025C_1v80; run make ratio again"),
+    (with_corners(*RATIO_CORNERS, "nokit_corner"), "corners .*nokit_corner, but the deck runs"),
 ], ids=["garbled", "list", "empty", "no corners", "no figures", "no rows", "rows in a list", "row not a mapping",
-        "no low margin", "no stated", "stated neither yes nor no", "one corner short", "one corner over",
-        "no corner judged"])
+        "no low margin", "no load", "one corner short", "one corner over"])
 def test_garbled_ratio(tmp_path, text, message):
     write_build(tmp_path)
     (tmp_path / "ratio" / "ratio.yaml").write_text(text)
@@ -392,6 +430,59 @@ def test_main_fails_on_a_garbled_ratio(tmp_path, capsys):
     assert report.main(["--build", str(build), "--out", str(out)]) == 1
     assert "corner ss_100C_1v60 has no low_margin_V" in capsys.readouterr().err
     assert not out.exists()
+
+
+# pass multiplexer sizing and the kit
+
+def test_sizing_rows_and_chosen_point(tmp_path):
+    text = report.render(write_build(tmp_path))
+    section = text[text.index("## Pass multiplexer sizing"):text.index("## Delay against the kit")]
+    assert "The chosen point is chosen point, which is the drawn cell." in section
+    assert "| chosen point | 9 | 550.0 | 550.0 | 550.0 | 550.0 | 5.5 | 0.15 | 0.4 | yes | none |" in section
+    assert "| thin point | 9 | 500.0 | 500.0 | 500.0 | 500.0 | 5.0 | 0.15 | 0.4 | no | stated N high at fs_025C_1v80 |" in section
+    # holding points first, the least ratio leading
+    assert section.index("| chosen point |") < section.index("| slow point |") < section.index("| thin point |")
+    assert "100.0 ps and 100.0 ps at tt" in section
+    assert "A0's Liberty capacitance is 1.65 fF at tt_025C_1v80 (before, 6.5927 fF) and 1.65 fF at ss_100C_1v60" in section
+
+
+def test_speed_rows(tmp_path):
+    text = report.render(write_build(tmp_path))
+    section = text[text.index("## Delay against the kit"):text.index("## Run time")]
+    assert "| `edpal_npmux2_1` | A0 to Y (A1=0, S=0) | tt_025C_1v80 | Y fall | 250.0 | 121.0 | 2.07 |" in section
+
+
+def _sizing_without(key):
+    figures = yaml.safe_load(yaml.safe_dump(SIZING))
+    del figures["points"]["a"][key]
+    return figures
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"sizing": None}, "sizing.yaml: no sizing sweep of edpal_npmux2_1; run make sizing"),
+    ({"confirmed": None}, "extracted.yaml: no extracted sizing points"),
+    ({"sizing": dict(SIZING, chosen="z")}, "the chosen point z is not among the points"),
+    ({"sizing": dict(SIZING, points={})}, "points holds no points"),
+    ({"sizing": _sizing_without("worst_ratio")}, "point a has no worst_ratio"),
+    ({"sizing": _sizing_without("ss_100C_1v60 rise_ps")}, "point a has no ss_100C_1v60 rise_ps"),
+    ({"sizing": dict(SIZING, kit_ps={"tt_025C_1v80 fall": 1.0})}, "kit_ps must hold"),
+    ({"speed": None}, "speed.yaml: no delays against the kit; run make speed"),
+    ({"speed": dict(SPEED, rows=[])}, "rows holds no rows"),
+    ({"speed": dict(SPEED, rows=[{"cell": "edpal_npmux2_1"}])}, "row 1 has no arc"),
+], ids=["no sweep", "no extracted points", "chosen absent", "no points", "no ratio", "no delay", "kit short",
+        "no speed", "no speed rows", "speed row short"])
+def test_garbled_sizing_or_speed(tmp_path, changes, message):
+    write_build(tmp_path, **changes)
+    with pytest.raises(report.ReportError, match=message):
+        report.render(tmp_path)
+
+
+def test_sizing_without_the_a0_capacitance(tmp_path):
+    figures = cells()
+    del figures["edpal_npmux2_1"]["pins"]["A0"]
+    write_build(tmp_path, {"ss_100C_1v60": figures})
+    with pytest.raises(report.ReportError, match="A0 capacitance of edpal_npmux2_1"):
+        report.render(tmp_path)
 
 
 # command line
@@ -424,11 +515,12 @@ def built_copy(tmp_path):
     for corner in CORNERS:
         shutil.copy(build / "lib" / f"edpal__{corner}.char.yaml", tmp_path / "lib")
 
-    # make all runs neither the margin nor the ratio deck, so their figures are written here
-    (tmp_path / "margin").mkdir()
-    (tmp_path / "margin" / "margins.yaml").write_text(yaml.safe_dump(MARGINS))
-    (tmp_path / "ratio").mkdir()
-    (tmp_path / "ratio" / "ratio.yaml").write_text(yaml.safe_dump(RATIO))
+    # make all runs none of the margin, ratio, sizing and speed decks, so their figures are written here
+    files = {"margin/margins.yaml": MARGINS, "ratio/ratio.yaml": RATIO, "ratio/extracted.yaml": RATIO_EXTRACTED,
+             "sizing/sizing.yaml": SIZING, "sizing/extracted.yaml": SIZING, "speed/speed.yaml": SPEED}
+    for name, figures in files.items():
+        (tmp_path / name).parent.mkdir(exist_ok=True)
+        (tmp_path / name).write_text(yaml.safe_dump(figures))
     return tmp_path
 
 
@@ -457,6 +549,7 @@ def test_keeper_fight_named_only_with_its_cell(tmp_path, monkeypatch, names, sai
     if names:
         monkeypatch.setattr(config, "library_cells", lambda: list(names))
         figures = {name: data for name, data in figures.items() if name in names}
-    text = report.render(write_build(tmp_path, {corner: figures for corner in CORNERS}, margins=None, ratio=None)
+    text = report.render(write_build(tmp_path, {corner: figures for corner in CORNERS}, margins=None, ratio=None,
+                                     extracted=None, sizing=None, confirmed=None)
                          if names else write_build(tmp_path))
     assert ("must also sink the keeper's current" in text) == said

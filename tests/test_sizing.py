@@ -236,3 +236,42 @@ def test_extracted_netlist_without_a_keeper_is_refused():
     cell = margin.Subcircuit(sizing.CELL, [], [line for line in EXTRACTED if not line.startswith("X4")])
     with pytest.raises(MarginError, match="no extracted MPK device"):
         sizing.resized(cell, DRAWN, DRAWN)
+
+
+# choice on the extracted netlist
+
+POINTS = [sizing.Point(0.44, 1, 0.44, 3, 0.42, length, 0.42, 0.2) for length in (0.2, 0.25, 0.3, 0.35, 0.4, 0.5)]
+
+
+def _extracted_run(failing):
+    """A stand-in for the extracted runs, where the points in failing miss the high margin"""
+    calls = []
+
+    def run(points):
+        calls.append(list(points))
+        return [_outcome(point, highs={"fs_025C_1v80": 0.75} if point in failing else None) for point in points]
+
+    return run, calls
+
+
+def test_first_point_that_holds_on_the_extracted_netlist_is_chosen():
+    order = [_outcome(point) for point in POINTS]
+    run, calls = _extracted_run({POINTS[0]})
+    chosen, shown = sizing.choose(order, run)
+    assert chosen.point == POINTS[1]
+    assert [outcome.point for outcome in shown] == POINTS[1:4]
+    assert calls == [POINTS[:3], POINTS[3:5]]
+
+
+def test_chosen_point_follows_the_ranking_not_the_extracted_figures():
+    order = [_outcome(point) for point in POINTS]
+    run, _ = _extracted_run(set())
+    chosen, shown = sizing.choose(order, run)
+    assert chosen.point == POINTS[0] and len(shown) == 3
+
+
+def test_no_point_that_holds_on_the_extracted_netlist_fails():
+    order = [_outcome(point) for point in POINTS]
+    run, _ = _extracted_run(set(POINTS))
+    with pytest.raises(MarginError, match="holds both margins on the extracted netlist"):
+        sizing.choose(order, run)

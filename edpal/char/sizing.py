@@ -369,6 +369,24 @@ def confirm(points, build, netlist, workers=3):
     return outcomes
 
 
+def choose(order, run, group=3):
+    """First point of the schematic ranking that still holds on the extracted netlist, and the two after it
+
+    run measures a list of points on the extracted netlist. Points are run three at a time down the
+    ranking until one holds, so the extracted figures of the chosen point's two followers are known too.
+    """
+    confirmed = []
+    for start in range(0, len(order), group):
+        confirmed += run([outcome.point for outcome in order[start:start + group]])
+        holding = [index for index, outcome in enumerate(confirmed) if outcome.holds]
+        if holding:
+            first = holding[0]
+            if first + 2 >= len(confirmed) and start + group < len(order):
+                confirmed += run([outcome.point for outcome in order[start + group:start + group + 2]])
+            return confirmed[first], confirmed[first:first + 3]
+    raise MarginError("no point of the schematic ranking holds both margins on the extracted netlist")
+
+
 # report
 
 def table(outcomes):
@@ -417,24 +435,29 @@ def main(argv=None):
               f"{speed.LOAD_PF * 1000:g} fF, delays in ps from a {speed.SLEW_NS * 1000:g} ps stated edge")
         print(table(outcomes))
         order = ranked(outcomes)
-        chosen = best(outcomes)
-        print(f"sizing: best point {chosen.point.label}, worst delay {chosen.worst_ratio:.2f} times {KIT}'s")
+        leader = best(outcomes)
+        print(f"sizing: best point on the schematic {leader.point.label}, worst delay {leader.worst_ratio:.2f} "
+              f"times {KIT}'s")
+        chosen = leader
+        if args.confirm:
+            chosen, shown = choose(order, lambda points: confirm(points, args.build, args.confirm))
+            print(f"sizing: extracted netlist {args.confirm}, points other than the drawn one resized from it, "
+                  "Y loaded by its max_capacitance")
+            print(table(shown))
+            print(f"sizing: chosen point {chosen.point.label}, the first of the schematic ranking that holds on "
+                  f"the extracted netlist, worst delay {chosen.worst_ratio:.2f} times {KIT}'s")
+            if args.confirmed_out:
+                write_summary(shown, args.confirmed_out, f"chosen point of {CELL} and the two after it in the ranking, "
+                              "on its extracted netlist, written by make sizing (edpal.char.sizing)", chosen)
+                print(f"sizing: wrote {args.confirmed_out}")
         if args.out:
             write_summary(outcomes, args.out, f"sizing sweep of {CELL} on its schematic, written by make sizing "
-                          "(edpal.char.sizing)", chosen)
+                          "(edpal.char.sizing)", next(outcome for outcome in outcomes if outcome.point == chosen.point))
             print(f"sizing: wrote {args.out}")
         if args.confirm:
             drawn = drawn_point()
             if drawn != chosen.point:
-                raise MarginError(f"the schematic is drawn at {drawn.label}, not at the chosen {chosen.point.label}")
-            confirmed = confirm([outcome.point for outcome in order[:3]], args.build, args.confirm)
-            print(f"sizing: extracted netlist {args.confirm}, the next two points resized from the drawn one, "
-                  "Y loaded by its max_capacitance")
-            print(table(confirmed))
-            if args.confirmed_out:
-                write_summary(confirmed, args.confirmed_out, f"chosen and next two points of {CELL} on its extracted "
-                              "netlist, written by make sizing (edpal.char.sizing)", confirmed[0])
-                print(f"sizing: wrote {args.confirmed_out}")
+                raise MarginError(f"the cell is drawn at {drawn.label}, not at the chosen {chosen.point.label}")
     except MarginError as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1

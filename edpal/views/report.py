@@ -291,7 +291,9 @@ def _sizing_section(build, summaries):
                                f"no extracted sizing points of {RATIO_CELL}; run make sizing")
     chosen = swept["points"][swept["chosen"]]
     kit = swept["kit_ps"]
-    after = {corner.name: cells[RATIO_CELL]["pins"]["A0"] for corner, cells in summaries if RATIO_CELL in cells}
+    after = {corner.name: (cells[RATIO_CELL].get("pins") or {}).get("A0") for corner, cells in summaries
+             if RATIO_CELL in cells}
+    after = {name: pins for name, pins in after.items() if pins}
     capacitance = [f"{max(pins['rise_written_fF'], pins['fall_written_fF'])} fF at {name} (before, "
                    f"{A0_BEFORE_FF[name]} fF)" for name, pins in after.items() if name in A0_BEFORE_FF]
     if len(capacitance) != len(A0_BEFORE_FF):

@@ -1,4 +1,5 @@
-# ratio deck of edpal_npmux2_1, written by make ratio (edpal.char.ratio)
+# ratio deck of edpal_npmux2_1 on its schematic, written by make ratio (edpal.char.ratio)
+netlist: schematic
 settle_ns: 2
 limit_V: 0.1
 corners:
@@ -10,7 +11,7 @@ corners:
     low_margin_V: 0.538
     y_low_V: 0.000
     y_high_V: 1.800
-    stated: yes
+    y_load_fF: 25
     verdict: pass
   ss_100C_1v60:
     inner_high_V: 0.877
@@ -20,7 +21,7 @@ corners:
     low_margin_V: 0.473
     y_low_V: 0.000
     y_high_V: 1.600
-    stated: yes
+    y_load_fF: 1.5
     verdict: pass
   ff_n40C_1v95:
     inner_high_V: 1.246
@@ -30,7 +31,7 @@ corners:
     low_margin_V: 0.579
     y_low_V: 0.000
     y_high_V: 1.950
-    stated: no
+    y_load_fF: 25
     verdict: pass
   sf_025C_1v80:
     inner_high_V: 1.195
@@ -40,7 +41,7 @@ corners:
     low_margin_V: 0.497
     y_low_V: 0.000
     y_high_V: 1.800
-    stated: no
+    y_load_fF: 25
     verdict: pass
   fs_025C_1v80:
     inner_high_V: 0.976
@@ -50,5 +51,5 @@ corners:
     low_margin_V: 0.550
     y_low_V: 0.000
     y_high_V: 1.800
-    stated: no
+    y_load_fF: 25
     verdict: pass
