@@ -7,7 +7,7 @@ MACRO edpal_npmux2_1
   CLASS CORE ;
   FOREIGN edpal_npmux2_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 3.680 BY 2.380 ;
+  SIZE 4.140 BY 2.380 ;
   SYMMETRY X Y ;
   SITE edpal7t ;
   PIN A0
@@ -15,8 +15,8 @@ MACRO edpal_npmux2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.175 0.300 0.345 0.630 ;
-        RECT 0.175 0.300 0.345 0.900 ;
+        RECT 1.985 0.310 2.155 0.640 ;
+        RECT 1.985 0.310 2.155 0.935 ;
     END
   END A0
   PIN A1
@@ -24,8 +24,8 @@ MACRO edpal_npmux2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.035 0.300 1.205 0.630 ;
-        RECT 1.035 0.300 1.205 0.930 ;
+        RECT 2.845 0.310 3.015 0.640 ;
+        RECT 2.845 0.310 3.075 0.935 ;
     END
   END A1
   PIN S
@@ -33,8 +33,7 @@ MACRO edpal_npmux2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.375 0.760 1.705 0.930 ;
-        RECT 1.455 0.425 1.625 0.930 ;
+        RECT 3.735 0.765 3.995 1.275 ;
     END
   END S
   PIN Y
@@ -42,12 +41,15 @@ MACRO edpal_npmux2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.490 1.440 3.340 1.610 ;
-        RECT 2.905 0.310 3.075 0.640 ;
-        RECT 3.170 1.285 3.340 2.125 ;
+        RECT 0.145 0.310 0.345 2.080 ;
+        RECT 0.175 0.310 0.345 0.640 ;
+        RECT 0.175 1.750 0.345 2.080 ;
+        RECT 1.035 0.310 1.205 0.640 ;
+        RECT 1.035 0.310 1.205 0.960 ;
+        RECT 1.035 0.790 1.370 0.960 ;
+        RECT 1.200 0.790 1.370 1.570 ;
       LAYER met1 ;
-        RECT 2.845 0.380 3.135 1.500 ;
-        RECT 2.845 1.270 3.400 1.500 ;
+        RECT 0.115 0.380 1.265 0.610 ;
     END
   END Y
   PIN VGND
@@ -56,11 +58,12 @@ MACRO edpal_npmux2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0.000 -0.085 3.680 0.085 ;
-        RECT 2.430 -0.085 2.600 0.545 ;
-        RECT 3.335 -0.085 3.505 0.620 ;
+        RECT 0.000 -0.085 4.140 0.085 ;
+        RECT 0.605 -0.085 0.775 0.620 ;
+        RECT 1.465 -0.085 1.635 0.620 ;
+        RECT 3.795 -0.085 3.965 0.545 ;
       LAYER met1 ;
-        RECT 0.000 -0.240 3.680 0.240 ;
+        RECT 0.000 -0.240 4.140 0.240 ;
     END
   END VGND
   PIN VPWR
@@ -69,28 +72,31 @@ MACRO edpal_npmux2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0.000 2.295 3.680 2.465 ;
-        RECT 0.545 1.770 0.715 2.465 ;
-        RECT 2.445 1.815 2.615 2.465 ;
+        RECT 0.000 2.295 4.140 2.465 ;
+        RECT 0.755 1.770 0.925 2.465 ;
+        RECT 2.845 1.770 3.015 2.465 ;
       LAYER met1 ;
-        RECT 0.000 2.140 3.680 2.620 ;
+        RECT 0.000 2.140 4.140 2.620 ;
     END
   END VPWR
   OBS
     LAYER li1 ;
-      RECT 0.195 1.070 0.525 1.240 ;
-      RECT 0.605 0.300 0.775 0.630 ;
-      RECT 0.605 0.460 0.865 0.630 ;
-      RECT 0.695 0.460 0.865 1.270 ;
-      RECT 0.695 1.100 2.805 1.270 ;
-      RECT 1.125 1.100 1.295 1.830 ;
-      RECT 1.125 1.750 1.295 2.080 ;
-      RECT 2.000 0.275 2.170 0.605 ;
-      RECT 2.015 1.795 2.185 2.125 ;
-      RECT 2.555 0.865 2.885 1.270 ;
+      RECT 0.535 0.870 0.865 1.040 ;
+      RECT 1.345 1.750 1.515 2.080 ;
+      RECT 2.130 1.105 2.460 1.275 ;
+      RECT 2.415 0.310 2.585 0.640 ;
+      RECT 2.415 1.105 2.585 2.080 ;
+      RECT 2.415 1.105 3.535 1.275 ;
+      RECT 2.415 1.750 2.585 2.080 ;
+      RECT 3.365 0.275 3.535 0.605 ;
+      RECT 3.365 0.275 3.535 1.275 ;
     LAYER met1 ;
-      RECT 0.215 1.040 2.245 1.270 ;
-      RECT 1.940 0.380 2.245 2.000 ;
+      RECT 0.555 0.840 0.845 1.360 ;
+      RECT 0.555 1.130 2.615 1.360 ;
+      RECT 1.285 1.770 1.575 2.000 ;
+      RECT 1.315 1.130 1.545 2.000 ;
+      RECT 2.355 0.380 2.645 0.610 ;
+      RECT 2.385 0.380 2.615 1.360 ;
   END
 END edpal_npmux2_1
 

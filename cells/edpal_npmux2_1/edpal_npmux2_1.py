@@ -3,38 +3,31 @@
 from edpal.cell import CellLayout
 from edpal.tech import templates
 
-SITES = 8
+# MPR and MPK sizes still open in the sizing sweep (nm)
+MPR_WIDTH = 420
+MPR_LENGTH = 300
+MPK_LENGTH = 250
+
+SITES = 9
 WIDTH = SITES * 460
-PASS_X = 135
-KEEPER_X = 505
-STRIP_X = 1960
-SELECT_PFET_X = 1975
-RESTORE_NFET_X = 2450
-RESTORE_PFET_X = 2465
-KEEPER_LENGTH = 300
-RESTORE_LENGTH = 400
-PFET_LICONS = (1875, 2085)
-S_RUN = (730, 880)
-S_JOG = (1325, 1475)
-N_BAR = (750, 900)
-N_BLOCK_TOP = 1175
-Y_BAR = (1500, 1650)
-N_LINE = (1100, 1270)
-Y_LINE = (1440, 1610)
-S_LICON = (1455, 760)
-SB_LICON = (275, 1070)
-N_LICON = (2635, 865)
-Y_LICON = (1570, 1440)
-A0_TOP = 900
-A1_TOP = 930
+RESTORE_X = 135
+PASS_X = 1945
+SELECT_X = 3325
+GATE_BAR = (750, 900)
+N_LICON = (615, 870)
+SB_LICON = (2210, 1105)
+S_LICON = (3735, 935)
+Y_LICON_Y = 1320
+N_RUN = (1130, 1360)
+PFET_PSDM_FLOOR = 1600
+SIDE_PSDM = 500
 PSDM_FLOOR = 2190
 
 
-def poly_contact(cell, x, y, poly_x=50, poly_y=50):
-    """Licon on a poly pad, wrapped in npc"""
+def poly_contact(cell, x, y):
+    """Licon on a poly pad that reaches 80 past it above and below"""
     cell.shape("licon1", x, y, x + 170, y + 170)
-    cell.shape("poly", x - poly_x, y - poly_y, x + 170 + poly_x, y + 170 + poly_y)
-    cell.shape("npc", x - 100, y - 100, x + 270, y + 270)
+    cell.shape("poly", x - 50, y - 80, x + 220, y + 250)
 
 
 def mcon(cell, x, y):
@@ -44,102 +37,112 @@ def mcon(cell, x, y):
 def layout():
     cell = CellLayout("edpal_npmux2_1", sites=SITES, npc=True, psdm_notch=(0, 1075, WIDTH, PSDM_FLOOR))
 
-    # place the pass strip, MN0 (A0 to N) and MN1 (N to A1)
-    pass_row = cell.place(templates.nmos, "MNP", x=PASS_X, w=420, terms=["A0", "N", "A1"], gates=["SB", "S"],
-                          poly_to=S_RUN[1])
-    sb_gate, s_gate = pass_row.gate_x
-    a0, pass_n, a1 = pass_row.contact_x
+    # place the restoring fingers MNRA, MNRB and MNRC, drains on Y in the first and third columns
+    restore = cell.place(templates.nmos, "MNR", x=RESTORE_X, w=440, terms=["Y", "VGND", "Y", "VGND"],
+                         gates=["N", "N", "N"], poly_to=GATE_BAR[1])
+    first_y, _, second_y, _ = restore.contact_x
+    cell.shape("poly", restore.gate_x[0], GATE_BAR[0], restore.gate_x[-1] + 150, GATE_BAR[1])
 
-    # place MNI and the fingers MNRA and MNRB on one strip around a shared VGND contact
-    # The fingers' wider diffusion starts 75 past the S column (poly.4) and 250 before the first N
-    # gate (poly.7), so their row has no contact of its own on the left.
-    mni = cell.place(templates.nmos, "MNI", x=STRIP_X, w=370, terms=["SB", "VGND"], gates=["S"],
-                     poly_to=S_JOG[1], licon_range={"VGND": (295, 465)})
-    mnr = cell.place(templates.nmos, "MNR", x=RESTORE_NFET_X, w=440, terms=[None, "Y", "VGND"], gates=["N", "N"],
-                     poly_to=N_BAR[1])
-    select_gate = mni.gate_x[0]
-    n_gate, n2_gate = mnr.gate_x
-    output = mnr.contact_x[1]
-
-    # place MPI on the S column and MPR on the first N column
-    # MPI sits 15 nm right of MNI, with a jog in the S column, so the keeper gate licon keeps 235
-    # from both pfets. MPR shares MPI's VPWR contact, like the fingers below.
-    mpi = cell.place(templates.pmos, "MPI", x=SELECT_PFET_X, w=420, terms=["SB", "VPWR"], gates=["S"],
-                     poly_to=S_JOG[0], licon_range={"SB": PFET_LICONS, "VPWR": PFET_LICONS})
-    mpr = cell.place(templates.pmos, "MPR", x=RESTORE_PFET_X, w=840, terms=[None, "Y"], gates=["N"],
-                     lengths=[RESTORE_LENGTH], poly_to=N_BLOCK_TOP)
-    restore_gate = mpr.gate_x[0]
-
-    # place the keeper MPK over the pass strip, far enough in for its psdm to clear the side
-    mpk = cell.place(templates.pmos, "MPK", x=KEEPER_X, w=420, terms=["VPWR", "N"], gates=["Y"],
-                     lengths=[KEEPER_LENGTH], poly_to=Y_BAR[0])
-    keeper_gate = mpk.gate_x[0]
+    # place MPR over the first finger and the keeper MPK on the same diffusion
+    # MPR's VPWR contact serves both. MPK's gate stays 75 clear of MPR's wider diffusion (poly.4),
+    # so MPK's row starts 250 before its gate with no contact of its own (poly.7).
+    mpr_bottom = 2145 - MPR_WIDTH
+    mpr = cell.place(templates.pmos, "MPR", x=RESTORE_X, w=MPR_WIDTH, terms=["Y", "VPWR"], gates=["N"],
+                     lengths=[MPR_LENGTH], poly_to=mpr_bottom - 130)
+    keeper_gate = mpr.right + 75
+    mpk = cell.place(templates.pmos, "MPK", x=keeper_gate - 250, w=420, terms=[None, "N"], gates=["Y"],
+                     lengths=[MPK_LENGTH], poly_to=Y_LICON_Y + 80)
     keeper_n = mpk.contact_x[1]
 
-    # run S from the select column to MN1 and contact it in the gap between the strips
-    cell.shape("poly", s_gate, S_RUN[0], select_gate + 150, S_RUN[1])
-    x, y = S_LICON
-    poly_contact(cell, x, y, poly_x=80)
-    cell.pin("S", x - 80, y, x + 250, y + 170)
-    cell.pin("S", x, 425, x + 170, y + 170)
+    # place the pass strip, MN0 (A0 to N) and MN1 (N to A1)
+    pass_row = cell.place(templates.nmos, "MNP", x=PASS_X, w=440, terms=["A0", "N", "A1"], gates=["SB", "S"],
+                          poly_to=GATE_BAR[1])
+    a0, pass_n, a1 = pass_row.contact_x
+    sb_gate, s_gate = pass_row.gate_x
 
-    # contact MN0's gate above the A0 pin
-    # SB then runs on met1, because the N and Y lines cross both the select inverter's drains
-    # and its S column.
-    x, y = SB_LICON
-    cell.shape("poly", sb_gate, S_RUN[1], sb_gate + 150, y + 220)
-    poly_contact(cell, x, y, poly_x=80)
-    cell.li1(x - 80, y, x + 250, y + 170, net="SB")
-    sb_drain = mni.contact_x[0]
-    sb_pfet = mpi.contact_x[0]
-    mcon(cell, x, y)
-    mcon(cell, sb_drain, 410)
-    mcon(cell, sb_pfet, 1800)
-    cell.shape("met1", x - 60, y - 30, sb_pfet + 230, y + 200)
-    cell.shape("met1", sb_drain - 60, 380, sb_pfet + 230, 2000)
+    # place MNI at the right and MPI over the pass strip, its gate on MN1's S column
+    mni = cell.place(templates.nmos, "MNI", x=SELECT_X, w=370, terms=["SB", "VGND"], gates=["S"],
+                     poly_to=GATE_BAR[1], licon_range={"VGND": (295, 465)})
+    mpi = cell.place(templates.pmos, "MPI", x=pass_n - 40, w=420, terms=["SB", "VPWR"], gates=["S"],
+                     poly_to=GATE_BAR[0])
+    select_gate = mni.gate_x[0]
 
-    # join the N poly and contact it below MPR
+    # join the N gates in the channel and contact them under MPR
+    # MPR's gate comes down on its right edge only, to keep N away from the Y pin beside it.
     x, y = N_LICON
-    cell.shape("poly", x - 50, y - 80, restore_gate + RESTORE_LENGTH, N_BLOCK_TOP)
-    cell.shape("poly", n_gate, N_BAR[0], n2_gate + 150, N_BAR[1])
-    cell.shape("licon1", x, y, x + 170, y + 170)
-    cell.shape("npc", x - 100, y - 100, x + 270, y + 270)
-    cell.li1(x - 80, y, x + 250, N_LINE[1], net="N")
+    poly_contact(cell, x, y)
+    mpr_gate = mpr.gate_x[0] + MPR_LENGTH
+    cell.shape("poly", mpr_gate - 150, y, mpr_gate, mpr_bottom - 130)
+    cell.li1(x - 80, y, x + 250, y + 170, net="N")
 
-    # carry N from the pass strip to the N licon and the keeper drain
-    bottom = pass_row.pins["N"][0].xy[0][1]
-    cell.li1(pass_n, bottom, pass_n + 170, 630, net="N")
-    cell.li1(pass_n, 460, pass_n + 260, 630, net="N")
-    cell.li1(pass_n + 90, 460, pass_n + 260, N_LINE[1], net="N")
-    cell.li1(pass_n + 90, N_LINE[0], N_LICON[0] + 170, N_LINE[1], net="N")
-    cell.li1(keeper_n, N_LINE[0], keeper_n + 170, mpk.pins["N"][0].xy[0][1] + 80, net="N")
+    # carry N on met1 from the pass strip to the N licon and the keeper drain
+    # The pass strip's N contact is boxed in by the A0 and A1 pins and by the SB run above it,
+    # so N leaves it on met1. The run stays above track 2 to keep A0's second crossing free.
+    mcon(cell, x, y)
+    mcon(cell, pass_n, 410)
+    mcon(cell, keeper_n, 1800)
+    low, high = N_RUN
+    cell.shape("met1", x - 60, y - 30, x + 230, high)
+    cell.shape("met1", x - 60, low, pass_n + 200, high)
+    cell.shape("met1", pass_n - 60, 380, pass_n + 230, 610)
+    cell.shape("met1", pass_n - 30, 380, pass_n + 200, high)
+    cell.shape("met1", keeper_n - 60, 1770, keeper_n + 230, 2000)
+    cell.shape("met1", keeper_n - 30, low, keeper_n + 200, 2000)
 
-    # bring the keeper gate down to its licon between the keeper and MPI
-    x, y = Y_LICON
-    cell.shape("poly", keeper_gate, Y_BAR[0], x, Y_BAR[1])
-    poly_contact(cell, x, y, poly_y=80)
+    # contact the keeper gate under MPK, clear of MPR's diffusion (licon.9)
+    y_licon = mpr.right + 235
+    poly_contact(cell, y_licon, Y_LICON_Y)
 
-    # draw the Y pin from the keeper gate to the MPR drain and join the finger drain on met1
-    restore_y = mpr.contact_x[1]
-    cell.pin("Y", x - 80, Y_LINE[0], restore_y + 170, Y_LINE[1])
-    mcon(cell, output, 410)
-    mcon(cell, restore_y, 1300)
-    cell.shape("met1", output - 60, 380, output + 230, 1500)
-    cell.shape("met1", output - 60, 1270, restore_y + 230, 1500)
+    # draw the Y pin from the first finger drain to MPR's drain
+    bottom = restore.pins["Y"][0].xy[0][1]
+    top = mpr.pins["Y"][0].xy[1][1]
+    cell.pin("Y", first_y - 30, bottom, first_y + 170, top)
+
+    # bring the third column's drain to the keeper gate licon, and join it to the pin on met1
+    cell.li1(second_y, bottom, second_y + 170, 960, net="Y")
+    cell.li1(second_y, 790, y_licon + 170, 960, net="Y")
+    cell.li1(y_licon, 790, y_licon + 170, Y_LICON_Y + 250, net="Y")
+    mcon(cell, first_y, 410)
+    mcon(cell, second_y, 410)
+    cell.shape("met1", first_y - 60, 380, second_y + 230, 610)
+
+    # run S from MN1 to MNI in the channel and contact it at the right side
+    x, y = S_LICON
+    cell.shape("poly", s_gate, GATE_BAR[0], x + 220, GATE_BAR[1])
+    poly_contact(cell, x, y)
+    cell.pin("S", x, 765, x + 260, 1275)
+
+    # contact MN0's gate above the A0 pin and run SB on li1 to MPI's and MNI's drains
+    x, y = SB_LICON
+    poly_contact(cell, x, y)
+    cell.shape("poly", sb_gate, GATE_BAR[0], sb_gate + 150, y + 250)
+    cell.li1(x - 80, y, x + 250, y + 170, net="SB")
+    sb_top = mpi.pins["SB"][0].xy[1][1]
+    cell.li1(pass_n, y, pass_n + 170, sb_top, net="SB")
+    select_sb = mni.contact_x[0]
+    cell.li1(pass_n, y, select_sb + 170, y + 170, net="SB")
+    cell.li1(select_sb, mni.pins["SB"][0].xy[0][1], select_sb + 170, y + 170, net="SB")
 
     # extend the data pins up to track 2
     bottom = pass_row.pins["A0"][0].xy[0][1]
-    cell.pin("A0", a0, bottom, a0 + 170, A0_TOP)
-    cell.pin("A1", a1, bottom, a1 + 170, A1_TOP)
+    cell.pin("A0", a0, bottom, a0 + 170, 935)
+    cell.pin("A1", a1, bottom, a1 + 230, 935)
 
-    # draw psdm around the pfets only
-    # At the left side psdm starts at 2.19, clear of the tap's and tgmux2's (psdm.1, psdm.2), and
-    # the keeper's piece stays 380 in from the side. At the right side it comes down to the usual
-    # 1.075 beyond the N licon. Every poly licon keeps 110 from it (licon.9).
+    # cover every poly licon with npc, merged with the strip
+    # The N and Y pieces are drawn as one, because the gap between them would be under 0.27 (npc.2).
+    n_x, n_y = N_LICON
+    cell.shape("npc", n_x - 100, 695, y_licon + 270, n_y + 270)
+    cell.shape("npc", y_licon - 100, 695, y_licon + 270, Y_LICON_Y + 270)
+    cell.shape("npc", SB_LICON[0] - 100, 695, SB_LICON[0] + 270, SB_LICON[1] + 270)
+    cell.shape("npc", S_LICON[0] - 100, 695, S_LICON[0] + 270, S_LICON[1] + 270)
+
+    # draw psdm around the pfets only, 110 clear of every poly licon (licon.9)
+    # At the left side it comes down to the usual 1.075 for 0.5 um, so it merges with any
+    # neighbour's psdm there over at least 0.38 (psdm.1, psdm.2).
     margin = 125
-    for left, row in ((KEEPER_X, mpk), (SELECT_PFET_X, mpi), (RESTORE_PFET_X, mpr)):
-        cell.shape("psdm", left - margin, row.diff_y[0] - margin, row.right + margin, PSDM_FLOOR)
-    cell.shape("psdm", N_LICON[0] + 170 + 110, 1075, WIDTH, PSDM_FLOOR)
+    cell.shape("psdm", 0, 1075, SIDE_PSDM, PSDM_FLOOR)
+    cell.shape("psdm", 0, mpr.diff_y[0] - margin, mpr.right + margin, PSDM_FLOOR)
+    cell.shape("psdm", 0, PFET_PSDM_FLOOR, mpi.right + margin, PSDM_FLOOR)
 
     cell.rail_pins()
     cell.body_labels()

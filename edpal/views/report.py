@@ -196,7 +196,7 @@ def _ratio_section(build):
         "",
         "## Pass multiplexer ratio",
         "",
-        f"`{RATIO_CELL}` passes A0 or A1 through an nfet to its inner node N, and an inverter (nfet fingers MNRA and MNRB, pfet MPR) restores "
+        f"`{RATIO_CELL}` passes A0 or A1 through an nfet to its inner node N, and an inverter (nfet fingers MNRA, MNRB and MNRC, pfet MPR) restores "
         "N to Y. The nfet passes a high only to about a threshold below the supply, so the pfet keeper MPK, gated by "
         "Y, lifts N to VPWR once Y has fallen. The ratio deck (`make ratio`) runs the cell's schematic at all five of "
         "the kit's corners. The inner high must rise past the switching point of the restoring inverter. It is taken "

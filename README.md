@@ -31,7 +31,7 @@ The project needs these tools where the chip machine has them: Magic, Netgen, KL
 |---|---|---|---|---|
 | `edpal_inv_1` | Y = !A | 3 | 3.2844 | `sky130_fd_sc_hd__inv_1`, 3.7536 |
 | `edpal_tgmux2_1` | X = S ? A1 : A0, two transmission gates and a select inverter, no output buffer | 9 | 9.8532 | `sky130_fd_sc_hd__mux2_1`, 11.2608 |
-| `edpal_npmux2_1` | Y = !(S ? A1 : A0), two nfet pass devices, a restoring inverter and a pfet keeper | 8 | 8.7584 | `sky130_fd_sc_hd__mux2i_1`, 10.0096 |
+| `edpal_npmux2_1` | Y = !(S ? A1 : A0), two nfet pass devices, a restoring inverter and a pfet keeper | 9 | 9.8532 | `sky130_fd_sc_hd__mux2i_1`, 10.0096 |
 | `edpal_gdif1_1` | Y = !A & B, modified GDI F1 (pfet source on B), weak low | 3 | 3.2844 | `sky130_fd_sc_hd__nor2b_1`, 6.256 |
 | `edpal_rinv_1` | Y = !A, the receiver of a weak low (high switching point, nfet keeper from Y to A) | 5 | 5.474 | `sky130_fd_sc_hd__inv_1`, 3.7536 |
 | `edpal_tapvpwrvgnd_1` | ties the n-well to VPWR and the substrate to VGND | 1 | 1.0948 | `sky130_fd_sc_hd__tapvpwrvgnd_1`, 1.2512 |
@@ -51,7 +51,7 @@ The check refuses any gdif1_1 whose Y reaches anything but one `edpal_rinv_1` in
 
 ## The pass multiplexer
 
-`edpal_npmux2_1` passes A0 or A1 through an nfet to an inner node N, which a restoring inverter reads to drive Y. An nfet passes a high only to VDD less its body-affected threshold, so a pfet keeper gated by Y lifts N to VPWR once Y has fallen. Two limits size the cell. The passed high must clear the restoring inverter's switching point, which is why its pfet MPR has a 0.4 um channel against two nfet fingers, and the pass nfet behind an `edpal_inv_1` must pull N below that point against the keeper, which is why MPK has a 0.3 um channel. The ratio deck, `make ratio`, prints both margins at all five corners of the kit on the schematic, and the unit tests require 0.1 V at each. Y is restored, and its stated levels (`levels` and `step_ns` in `signoff/edpal.toml`) are carried by an `output_voltage` group. The stated lowest high of N with the keeper held off is in `cell.yaml` (`inner`), because signoff's `levels` names ports only.
+`edpal_npmux2_1` passes A0 or A1 through an nfet to an inner node N, which a restoring inverter reads to drive Y. An nfet passes a high only to VDD less its body-affected threshold, so a pfet keeper gated by Y lifts N to VPWR once Y has fallen. Two limits size the cell. The passed high must clear the switching point that the restoring pfet MPR sets against three nfet fingers, and the pass nfet behind an `edpal_inv_1` must pull N below that point against the keeper MPK. A sizing sweep is still choosing MPR's width and length and MPK's length, so the layout takes them from the constants `MPR_WIDTH`, `MPR_LENGTH` and `MPK_LENGTH` at the top of `cells/edpal_npmux2_1/edpal_npmux2_1.py`, and you must give the schematic the same sizes. The layout stays DRC and LVS clean for MPR from 0.42 to 0.84 um wide and 0.2 to 0.5 um long, and for MPK from 0.2 to 0.4 um long. The ratio deck, `make ratio`, prints both margins at all five corners of the kit on the schematic, and the unit tests require 0.1 V at each. Y is restored, and its stated levels (`levels` and `step_ns` in `signoff/edpal.toml`) are carried by an `output_voltage` group. The stated lowest high of N with the keeper held off is in `cell.yaml` (`inner`), because signoff's `levels` names ports only.
 
 The cell is slow. Y falls only as fast as the restoring nfets can pull it with N near the switching point, until the keeper has lifted N, and that is worst at ss. In the Liberty files of this commit (`make lib`, read at a 50 ps input slew and 10 fF), A0 to Y takes 445 ps to a falling Y and 441 ps to a rising Y at tt, against 101 ps and 224 ps for the kit's mux2i_1, and 2040 ps and 617 ps at ss, against 208 ps and 362 ps. The stated-driver bench cuts the `max_capacitance` of Y to 10 fF at ss.
 
