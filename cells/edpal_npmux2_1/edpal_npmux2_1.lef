@@ -46,8 +46,8 @@ MACRO edpal_npmux2_1
         RECT 0.175 1.750 0.345 2.080 ;
         RECT 1.035 0.310 1.205 0.640 ;
         RECT 1.035 0.310 1.205 0.960 ;
-        RECT 1.035 0.790 1.370 0.960 ;
-        RECT 1.200 0.790 1.370 1.570 ;
+        RECT 1.035 0.790 1.430 0.960 ;
+        RECT 1.260 0.790 1.430 1.570 ;
       LAYER met1 ;
         RECT 0.115 0.380 1.265 0.610 ;
     END
@@ -73,7 +73,7 @@ MACRO edpal_npmux2_1
     PORT
       LAYER li1 ;
         RECT 0.000 2.295 4.140 2.465 ;
-        RECT 0.755 1.770 0.925 2.465 ;
+        RECT 0.815 1.430 0.985 2.465 ;
         RECT 2.845 1.770 3.015 2.465 ;
       LAYER met1 ;
         RECT 0.000 2.140 4.140 2.620 ;
@@ -82,7 +82,7 @@ MACRO edpal_npmux2_1
   OBS
     LAYER li1 ;
       RECT 0.535 0.870 0.865 1.040 ;
-      RECT 1.345 1.750 1.515 2.080 ;
+      RECT 1.405 1.750 1.575 2.080 ;
       RECT 2.130 1.105 2.460 1.275 ;
       RECT 2.415 0.310 2.585 0.640 ;
       RECT 2.415 1.105 2.585 2.080 ;
@@ -93,8 +93,8 @@ MACRO edpal_npmux2_1
     LAYER met1 ;
       RECT 0.555 0.840 0.845 1.360 ;
       RECT 0.555 1.130 2.615 1.360 ;
-      RECT 1.285 1.770 1.575 2.000 ;
-      RECT 1.315 1.130 1.545 2.000 ;
+      RECT 1.345 1.770 1.635 2.000 ;
+      RECT 1.375 1.130 1.605 2.000 ;
       RECT 2.355 0.380 2.645 0.610 ;
       RECT 2.385 0.380 2.615 1.360 ;
   END

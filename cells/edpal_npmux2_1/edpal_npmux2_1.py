@@ -1,7 +1,7 @@
 """edpal_npmux2_1 layout"""
 
 from edpal.cell import CellLayout
-from edpal.tech import templates
+from edpal.tech import ZONES, templates
 
 # MPR and MPK sizes still open in the sizing sweep (nm)
 MPR_WIDTH = 420
@@ -20,6 +20,7 @@ S_LICON = (3735, 935)
 Y_LICON_Y = 1320
 N_RUN = (1130, 1360)
 PFET_PSDM_FLOOR = 1600
+SOURCE_BOTTOM = 1450
 SIDE_PSDM = 500
 PSDM_FLOOR = 2190
 
@@ -44,15 +45,25 @@ def layout():
     cell.shape("poly", restore.gate_x[0], GATE_BAR[0], restore.gate_x[-1] + 150, GATE_BAR[1])
 
     # place MPR over the first finger and the keeper MPK on the same diffusion
-    # MPR's VPWR contact serves both. MPK's gate stays 75 clear of MPR's wider diffusion (poly.4),
-    # so MPK's row starts 250 before its gate with no contact of its own (poly.7).
-    mpr_bottom = 2145 - MPR_WIDTH
-    mpr = cell.place(templates.pmos, "MPR", x=RESTORE_X, w=MPR_WIDTH, terms=["Y", "VPWR"], gates=["N"],
+    # Both rows leave out the shared VPWR column, which is drawn below.
+    mpr_bottom = ZONES["pdiff_top"] - MPR_WIDTH
+    mpr = cell.place(templates.pmos, "MPR", x=RESTORE_X, w=MPR_WIDTH, terms=["Y", None], gates=["N"],
                      lengths=[MPR_LENGTH], poly_to=mpr_bottom - 130)
-    keeper_gate = mpr.right + 75
+    source = mpr.gate_x[0] + MPR_LENGTH + 115
+    keeper_gate = source + 285
     mpk = cell.place(templates.pmos, "MPK", x=keeper_gate - 250, w=420, terms=[None, "N"], gates=["Y"],
                      lengths=[MPK_LENGTH], poly_to=Y_LICON_Y + 80)
     keeper_n = mpk.contact_x[1]
+
+    # contact VPWR for both on a column that reaches down to SOURCE_BOTTOM
+    # The column keeps 75 from both gates' end caps (poly.4), so a narrow MPR still gets a second
+    # source licon.
+    source_bottom = min(mpr_bottom, SOURCE_BOTTOM)
+    cell.shape("diff", source - 40, source_bottom, source + 210, ZONES["pdiff_top"])
+    for bottom in (source_bottom + 60, 1915):
+        cell.shape("licon1", source, bottom, source + 170, bottom + 170)
+    cell.li1(source, source_bottom - 20, source + 170, 2465, net="VPWR")
+    column_right = source + 210
 
     # place the pass strip, MN0 (A0 to N) and MN1 (N to A1)
     pass_row = cell.place(templates.nmos, "MNP", x=PASS_X, w=440, terms=["A0", "N", "A1"], gates=["SB", "S"],
@@ -68,11 +79,12 @@ def layout():
     select_gate = mni.gate_x[0]
 
     # join the N gates in the channel and contact them under MPR
-    # MPR's gate comes down on its right edge only, to keep N away from the Y pin beside it.
+    # MPR's gate comes down on its right side only, away from the Y pin, but always over the
+    # whole pad so that no gap narrower than poly.2 opens between pad and end cap.
     x, y = N_LICON
     poly_contact(cell, x, y)
     mpr_gate = mpr.gate_x[0] + MPR_LENGTH
-    cell.shape("poly", mpr_gate - 150, y, mpr_gate, mpr_bottom - 130)
+    cell.shape("poly", min(mpr_gate - 150, x - 50), y, mpr_gate, mpr_bottom - 130)
     cell.li1(x - 80, y, x + 250, y + 170, net="N")
 
     # carry N on met1 from the pass strip to the N licon and the keeper drain
@@ -90,7 +102,7 @@ def layout():
     cell.shape("met1", keeper_n - 30, low, keeper_n + 200, 2000)
 
     # contact the keeper gate under MPK, clear of MPR's diffusion (licon.9)
-    y_licon = mpr.right + 235
+    y_licon = column_right + 235
     poly_contact(cell, y_licon, Y_LICON_Y)
 
     # draw the Y pin from the first finger drain to MPR's drain
@@ -141,7 +153,7 @@ def layout():
     # neighbour's psdm there over at least 0.38 (psdm.1, psdm.2).
     margin = 125
     cell.shape("psdm", 0, 1075, SIDE_PSDM, PSDM_FLOOR)
-    cell.shape("psdm", 0, mpr.diff_y[0] - margin, mpr.right + margin, PSDM_FLOOR)
+    cell.shape("psdm", 0, source_bottom - margin, column_right + margin, PSDM_FLOOR)
     cell.shape("psdm", 0, PFET_PSDM_FLOOR, mpi.right + margin, PSDM_FLOOR)
 
     cell.rail_pins()
