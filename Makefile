@@ -10,7 +10,7 @@ export OMP_NUM_THREADS := 1
 
 KIT_CONFIG := signoff/kit.toml
 
-.PHONY: all setup tools gds lef extract driver lib verilog margin ratio speed sizing views test pytest pytest-build signoff route-sample clean
+.PHONY: all setup tools gds lef extract driver lib verilog margin ratio speed sizing copy-views views test pytest pytest-build signoff route-sample clean
 
 all: gds lef extract lib verilog
 
@@ -60,8 +60,11 @@ sizing: extract
 	$(STAGE) sizing $(PY) -m edpal.char.sizing --out build/sizing/sizing.yaml \
 	  --confirm build/extracted/edpal_npmux2_1.spice --confirmed-out build/sizing/extracted.yaml
 
-views: lef verilog margin ratio sizing speed
+# Copy the views first: the ratio and sizing decks load Y with the committed max_capacitance.
+copy-views: lef verilog
 	$(PY) -m edpal.build views
+
+views: copy-views margin ratio sizing speed
 	$(PY) -m edpal.views.report
 
 pytest: setup

@@ -85,14 +85,17 @@ cover it. When a row names a test or a signoff check, you can repeat it with
        margins are printed. The plan also notes that the kit's ``sf`` and
        ``fs`` sections are named against their letters.
      - ``tests/test_ratio.py`` runs the ratio deck (``edpal.char.ratio``,
-       ``make ratio``) on the cell's schematic at all five corners and
-       requires 0.1 V on both margins at each. The same test runs the deck
+       ``make ratio``) at all five corners, on the cell's schematic in the
+       unit tests and on its extracted netlist in the build tests, and
+       requires 0.1 V on both margins at each. A stated level that a corner
+       misses must stand in ``signoff/pending``. The same test runs the deck
        on the minimum devices of the finding (``tests/cases/ratio/minimum.cdl``)
        and requires it to miss. There the high margin at 2 ns is 5 mV at ss
        and -61 mV at ``fs``, and the low margin at ``fs`` is -26 mV. The
-       cell now has nfet_01v8 pass devices of 0.42 um, a 0.44 um restoring
-       nfet, a restoring pfet 0.5 um long and a keeper 0.3 um long. The
-       table is in ``doc/characterisation.md``.
+       sizing sweep (``make sizing``) set the cell to 0.44 um pass nfets,
+       three 0.44 um restoring nfet fingers, a restoring pfet of
+       0.42/0.25 um and a keeper of 0.42/0.3 um. The tables are in
+       ``doc/characterisation.md``.
    * - DR-5
      - serious
      - If one chain swing is stated for every corner, ``sf`` sets k while

@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "scripts" / "route_sample.tcl"
 TOP = "edpal_route_sample"
 SLICES = 6
-CELLS = ["edpal_inv_1", "edpal_tgmux2_1", "edpal_gdif1_1", "edpal_rinv_1", "edpal_tapvpwrvgnd_1"]
+CELLS = ["edpal_inv_1", "edpal_tgmux2_1", "edpal_npmux2_1", "edpal_gdif1_1", "edpal_rinv_1", "edpal_tapvpwrvgnd_1"]
 
 
 def slice_instances(k):
@@ -28,6 +28,7 @@ def slice_instances(k):
         (f"x_{k}", "edpal_inv_1", {"A": f"mux_{k}_x", "Y": f"x_{k}_y"}),
         (f"gdi_{k}", "edpal_gdif1_1", {"A": f"a_{k}_y", "B": f"x_{k}_y", "Y": f"gdi_{k}_y"}),
         (f"rx_{k}", "edpal_rinv_1", {"A": f"gdi_{k}_y", "Y": f"out[{k}]"}),
+        (f"np_{k}", "edpal_npmux2_1", {"A0": f"b_{k}_y", "A1": f"a_{k}_y", "S": f"s_{k}_y", "Y": f"nout[{k}]"}),
     ]
 
 
@@ -36,10 +37,11 @@ def netlist():
     instances = [item for k in range(SLICES) for item in slice_instances(k)]
     wires = sorted({net for _, _, pins in instances for net in pins.values() if "[" not in net and net != "sel"})
     lines = [
-        f"module {TOP} (in, sel, out);",
+        f"module {TOP} (in, sel, out, nout);",
         f"  input [{SLICES - 1}:0] in;",
         "  input sel;",
         f"  output [{SLICES - 1}:0] out;",
+        f"  output [{SLICES - 1}:0] nout;",
         "",
     ]
     lines += [f"  wire {wire};" for wire in wires]

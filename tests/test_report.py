@@ -47,12 +47,13 @@ RATIO_EXTRACTED = dict(RATIO, netlist="extracted",
 
 def sizing_point(label, ratio_value, holds=True, missed=()):
     delays = {f"{corner} {edge}_ps": 100.0 * ratio_value for corner in CORNERS for edge in ("fall", "rise")}
-    return {"label": label, "sites": 9, **delays, "worst_ratio": ratio_value, "least_high_V": 0.15,
+    return {"label": label, "sites": 9, **delays, "over_kit_limit": 1, "worst_ratio": ratio_value, "least_high_V": 0.15,
             "least_low_V": 0.4, "holds": holds, "stated_missed": list(missed)}
 
 
 SIZING = {
     "kit": "sky130_fd_sc_hd__mux2i_1",
+    "kit_limit": 2,
     "kit_ps": {f"{corner} {edge}": 100.0 for corner in CORNERS for edge in ("fall", "rise")},
     "chosen": "b",
     "points": {"a": sizing_point("slow point", 6.5), "b": sizing_point("chosen point", 5.5),
@@ -438,10 +439,12 @@ def test_sizing_rows_and_chosen_point(tmp_path):
     text = report.render(write_build(tmp_path))
     section = text[text.index("## Pass multiplexer sizing"):text.index("## Delay against the kit")]
     assert "The chosen point is chosen point, which is the drawn cell." in section
-    assert "| chosen point | 9 | 550.0 | 550.0 | 550.0 | 550.0 | 5.5 | 0.15 | 0.4 | yes | none |" in section
-    assert "| thin point | 9 | 500.0 | 500.0 | 500.0 | 500.0 | 5.0 | 0.15 | 0.4 | no | stated N high at fs_025C_1v80 |" in section
-    # holding points first, the least ratio leading
-    assert section.index("| chosen point |") < section.index("| slow point |") < section.index("| thin point |")
+    assert "| chosen point | 9 | 550.0 | 550.0 | 550.0 | 550.0 | 1 | 5.5 | 0.15 | 0.4 | yes | none |" in section
+    assert "| thin point | 9 | 500.0 | 500.0 | 500.0 | 500.0 | 1 | 5.0 | 0.15 | 0.4 | no | stated N high at fs_025C_1v80 |" in section
+    # holding points first, the least ratio leading, and the extracted points in the file's order
+    schematic, extracted = section.split("On the extracted netlist, the chosen point")
+    assert schematic.index("| chosen point |") < schematic.index("| slow point |") < schematic.index("| thin point |")
+    assert extracted.index("| slow point |") < extracted.index("| chosen point |") < extracted.index("| thin point |")
     assert "100.0 ps and 100.0 ps at tt" in section
     assert "A0's Liberty capacitance is 1.65 fF at tt_025C_1v80 (before, 6.5927 fF) and 1.65 fF at ss_100C_1v60" in section
 

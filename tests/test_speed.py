@@ -10,6 +10,7 @@ from edpal.char import margin, speed
 from edpal.char.margin import MarginError
 from edpal.views.verilog import parse_liberty
 from pending import listed
+from wrdata import crossing, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
 TT = margin.CORNERS[0]
@@ -156,8 +157,8 @@ def test_npmux2_1_against_twice_the_kit(tmp_path):
 
 def _interpolated(group, slew, load):
     """Bilinear value of a delay table at one slew (ns) and load (pF)"""
-    rows = [float(value) for value in group.attributes["index_1"][0].split(",")]
-    columns = [float(value) for value in group.attributes["index_2"][0].split(",")]
+    rows = [float(value) for value in group.attributes["index_1"][0][0].split(",")]
+    columns = [float(value) for value in group.attributes["index_2"][0][0].split(",")]
     table = [[float(value) for value in row.split(",")] for row in group.attributes["values"][0]]
 
     def bracket(axis, value):
@@ -202,24 +203,63 @@ def _table_delays(cell, pin, output):
     return found
 
 
+def _ramp_deck(pair, netlist):
+    """An own deck of the kit cell: a straight 0-to-100% ramp with the same 20% to 80% time, read by wrdata"""
+    arc = pair.arcs[0]
+    subcircuit = speed.netlist_subcircuit(netlist, pair.kit)
+    end_ps = speed.SLEW_NS * 1000 / 0.6
+    nodes = {pair.kit_pin(name): "VPWR" if level else "VGND" for name, level in arc.side}
+    nodes.update(speed.SUPPLIES)
+    nodes.update({pair.kit_pin(arc.pin): "a", pair.kit_pin(arc.output): "y"})
+    lines = [
+        f"* {pair.kit} straight-ramp deck at {TT.name}",
+        f'.lib "{os.environ["PDK_ROOT"]}/{margin.MODELS}" {TT.process}',
+        margin.spice_text([subcircuit]),
+        f".temp {TT.temp}",
+        f"Vvpwr VPWR 0 {TT.vdd}",
+        "Vvgnd VGND 0 0",
+        f"Va a 0 PWL(0 0 200p 0 {200 + end_ps:.3f}p {TT.vdd} 3000p {TT.vdd} {3000 + end_ps:.3f}p 0)",
+        f"Xcut {' '.join(nodes[port] for port in subcircuit.ports)} {pair.kit}",
+        f"Cload y 0 {speed.LOAD_PF}p",
+        ".control", "set num_threads=1", "tran 1p 6n 0 1p", "set wr_singlescale", "set wr_vecnames",
+        "wrdata ramp.txt v(a) v(y)", "quit", ".endc", ".end", "",
+    ]
+    return "\n".join(lines)
+
+
 @pytest.mark.build
-def test_delays_against_liberty_tables(tmp_path):
+def test_delays_against_a_second_simulation(tmp_path):
     edpal_lib = ROOT / "build" / "lib" / f"edpal__{TT.name}.lib"
-    kit_lib = Path(os.environ.get("PDK_ROOT", "")) / "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
     assert edpal_lib.is_file(), f"{edpal_lib} is missing; run make lib"
-    assert kit_lib.is_file(), f"{kit_lib} is missing"
     pairs = [pair for pair in speed.read_pairs() if pair.cell in ("edpal_inv_1", "edpal_npmux2_1")]
     rows = speed.compare(pairs, tmp_path, corners=(TT,))
     print("\n" + speed.table(rows), flush=True)
-    for row in rows:
-        pair = next(pair for pair in pairs if pair.cell == row.pair)
+    for pair in pairs:
         arc = pair.arcs[0]
-        edge = row.edge.split()[1]
-        own = _table_delays(_cell_group(edpal_lib, pair.cell), arc.pin, arc.output)[edge]
-        kit = _table_delays(_cell_group(kit_lib, pair.kit), pair.kit_pin(arc.pin), pair.kit_pin(arc.output))[edge]
-        print(f"speed: {row.pair} {row.edge}: deck {row.cell_ps:.1f} ps, own Liberty {own:.1f} ps; "
-              f"{pair.kit} deck {row.kit_ps:.1f} ps, kit Liberty {kit:.1f} ps", flush=True)
-        # The own Liberty comes from the same extraction and edge, so it must agree closely.
-        assert row.cell_ps == pytest.approx(own, rel=0.05)
-        # The kit's tables come from its own extraction and a straight ramp, so they agree more loosely.
-        assert row.kit_ps == pytest.approx(kit, rel=0.25)
+        follows = speed.sense(arc, pair.function[arc.output])
+
+        # the Edpal cell against the characteriser's own tables, from the same extraction and edge
+        own = _table_delays(_cell_group(edpal_lib, pair.cell), arc.pin, arc.output)
+
+        # the kit cell against a deck of the test's own, with a straight ramp and wrdata crossings
+        folder = tmp_path / f"ramp_{pair.kit}"
+        margin.session(_ramp_deck(pair, ROOT / "build" / "extracted" / f"{pair.kit}.spice"), folder)
+        wave = read_table(folder / "ramp.txt", ["v(a)", "v(y)"])
+        half = TT.vdd / 2
+        ramp = {}
+        for rising, start, stop in ((True, 0.0, 2.9e-9), (False, 2.9e-9, 6e-9)):
+            times = [t for t in wave["time"] if start <= t <= stop]
+            first = wave["time"].index(times[0])
+            inputs = wave["v(a)"][first:first + len(times)]
+            outputs = wave["v(y)"][first:first + len(times)]
+            output_rising = rising == follows
+            edge = "rise" if output_rising else "fall"
+            ramp[edge] = (crossing(times, outputs, half, output_rising) - crossing(times, inputs, half, rising)) * 1e12
+
+        for row in (row for row in rows if row.pair == pair.cell):
+            edge = row.edge.split()[1]
+            print(f"speed: {row.pair} {row.edge}: deck {row.cell_ps:.1f} ps, own Liberty {own[edge]:.1f} ps; "
+                  f"{pair.kit} deck {row.kit_ps:.1f} ps, straight-ramp deck {ramp[edge]:.1f} ps", flush=True)
+            assert row.cell_ps == pytest.approx(own[edge], rel=0.05)
+            # the ramp and the stated edge differ in shape, so the two kit figures agree more loosely
+            assert row.kit_ps == pytest.approx(ramp[edge], rel=0.15)

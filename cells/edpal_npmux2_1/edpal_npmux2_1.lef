@@ -46,8 +46,8 @@ MACRO edpal_npmux2_1
         RECT 0.175 1.750 0.345 2.080 ;
         RECT 1.035 0.310 1.205 0.640 ;
         RECT 1.035 0.310 1.205 0.960 ;
-        RECT 1.035 0.790 1.430 0.960 ;
-        RECT 1.260 0.790 1.430 1.570 ;
+        RECT 1.035 0.790 1.380 0.960 ;
+        RECT 1.210 0.790 1.380 1.570 ;
       LAYER met1 ;
         RECT 0.115 0.380 1.265 0.610 ;
     END
@@ -73,7 +73,7 @@ MACRO edpal_npmux2_1
     PORT
       LAYER li1 ;
         RECT 0.000 2.295 4.140 2.465 ;
-        RECT 0.815 1.430 0.985 2.465 ;
+        RECT 0.765 1.430 0.935 2.465 ;
         RECT 2.845 1.770 3.015 2.465 ;
       LAYER met1 ;
         RECT 0.000 2.140 4.140 2.620 ;

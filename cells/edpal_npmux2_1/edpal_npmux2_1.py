@@ -3,10 +3,10 @@
 from edpal.cell import CellLayout
 from edpal.tech import ZONES, templates
 
-# MPR and MPK sizes still open in the sizing sweep (nm)
+# MPR and MPK as the sizing sweep chose them (nm)
 MPR_WIDTH = 420
-MPR_LENGTH = 300
-MPK_LENGTH = 250
+MPR_LENGTH = 250
+MPK_LENGTH = 300
 
 SITES = 9
 WIDTH = SITES * 460

@@ -53,10 +53,13 @@ class Point:
 
 # Pass nfets of one 0.44 finger, the most the ndiff zone holds, and three or four restoring fingers.
 # Four fingers take a tenth site, over the area goal, and are run to show what that site would buy.
+# Keepers shorter than 0.3 um are left out: with MPK 0.42/0.2 a falling pass input behind edpal_inv_1
+# sinks so much keeper current that static timing reads 9.7% short at ss at the smallest load, and the
+# stated-driver bench cuts Y's max_capacitance there to 0.5 fF.
 POINTS = tuple(Point(0.44, 1, 0.44, fingers, mpr_w, mpr_l, 0.42, mpk_l)
                for fingers, (mpr_w, mpr_l), mpk_l in itertools.product(
                    (3, 4), ((0.42, 0.2), (0.42, 0.25), (0.42, 0.3), (0.55, 0.3), (0.64, 0.35), (0.84, 0.4), (0.84, 0.5)),
-                   (0.2, 0.25, 0.3, 0.4)))
+                   (0.3, 0.4)))
 SITES = 9
 
 
@@ -403,7 +406,7 @@ def table(outcomes):
 
 def write_summary(outcomes, path, title, chosen=None):
     """Every point's figures as YAML, for the characterisation report"""
-    lines = [f"# {title}", f"kit: {KIT}", "kit_ps:"]
+    lines = [f"# {title}", f"kit: {KIT}", f"kit_limit: {speed.KIT_LIMIT:g}", "kit_ps:"]
     kit = outcomes[0].kit if outcomes else {}
     lines += [f"  {corner} {edge}: {kit[(corner, edge)]:.1f}" for corner, edge in sorted(kit)]
     if chosen is not None:
@@ -413,7 +416,8 @@ def write_summary(outcomes, path, title, chosen=None):
         point = outcome.point
         lines += [f"  {point.folder}:", f"    label: {point.label}", f"    sites: {point.sites}"]
         lines += [f"    {corner} {edge}_ps: {outcome.delays[(corner, edge)]:.1f}" for corner, edge in sorted(outcome.delays)]
-        lines += [f"    worst_ratio: {outcome.worst_ratio:.3f}", f"    least_high_V: {outcome.least_high:.3f}",
+        lines += [f"    over_kit_limit: {len(outcome.over)}", f"    worst_ratio: {outcome.worst_ratio:.3f}",
+                  f"    least_high_V: {outcome.least_high:.3f}",
                   f"    least_low_V: {outcome.least_low:.3f}", f"    holds: {'yes' if outcome.holds else 'no'}",
                   f"    stated_missed: [{', '.join(outcome.misses)}]"]
     Path(path).parent.mkdir(parents=True, exist_ok=True)

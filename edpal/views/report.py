@@ -17,8 +17,9 @@ RATIO_KEYS = ("netlist", "settle_ns", "limit_V", "corners")
 RATIO_ROW_KEYS = ("inner_high_V", "switching_point_V", "high_margin_V", "pulled_low_V", "low_margin_V", "y_low_V",
                   "y_high_V", "y_load_fF", "verdict")
 RATIO_NETLISTS = {"schematic": "ratio.yaml", "extracted": "extracted.yaml"}
-SIZING_KEYS = ("kit", "kit_ps", "chosen", "points")
-SIZING_POINT_KEYS = ("label", "sites", "worst_ratio", "least_high_V", "least_low_V", "holds", "stated_missed")
+SIZING_KEYS = ("kit", "kit_limit", "kit_ps", "chosen", "points")
+SIZING_POINT_KEYS = ("label", "sites", "over_kit_limit", "worst_ratio", "least_high_V", "least_low_V", "holds",
+                     "stated_missed")
 TIMED = ("tt_025C_1v80", "ss_100C_1v60")
 SPEED_KEYS = ("slew_ps", "load_fF", "rows")
 SPEED_ROW_KEYS = ("cell", "arc", "corner", "edge", "cell_ps", "kit_ps", "ratio")
@@ -267,19 +268,23 @@ def _sizing_points(path, absent):
     return figures
 
 
-def _sizing_table(figures):
+def _sizing_table(figures, ranked=True):
+    """Rows of the points, ranked as the sweep ranks them or in the order the file gives"""
     lines = [
-        "| point | sites | A0 to Y fall, tt (ps) | rise, tt (ps) | fall, ss (ps) | rise, ss (ps) | worst against the kit | "
-        "least high margin (V) | least low margin (V) | holds | stated levels missed |",
-        "|---|---|---|---|---|---|---|---|---|---|---|",
+        "| point | sites | A0 to Y fall, tt (ps) | rise, tt (ps) | fall, ss (ps) | rise, ss (ps) | "
+        f"delays over {figures['kit_limit']} times the kit | worst against the kit | least high margin (V) | "
+        "least low margin (V) | holds | stated levels missed |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
-    points = sorted(figures["points"].values(), key=lambda point: (point["holds"] is not True, point["worst_ratio"]))
+    points = list(figures["points"].values())
+    if ranked:
+        points.sort(key=lambda point: (point["holds"] is not True, point["over_kit_limit"], point["worst_ratio"]))
     for point in points:
         delays = " | ".join(str(point[f"{corner} {edge}_ps"]) for corner in TIMED for edge in ("fall", "rise"))
         missed = ", ".join(point["stated_missed"] or []) or "none"
-        lines.append(f"| {point['label']} | {point['sites']} | {delays} | {point['worst_ratio']} | "
-                     f"{point['least_high_V']} | {point['least_low_V']} | {'yes' if point['holds'] else 'no'} | "
-                     f"{missed} |")
+        lines.append(f"| {point['label']} | {point['sites']} | {delays} | {point['over_kit_limit']} | "
+                     f"{point['worst_ratio']} | {point['least_high_V']} | {point['least_low_V']} | "
+                     f"{'yes' if point['holds'] else 'no'} | {missed} |")
     return lines
 
 
@@ -310,20 +315,26 @@ def _sizing_section(build, summaries):
         f"runs the same deck: {kit['tt_025C_1v80 fall']} ps and {kit['tt_025C_1v80 rise']} ps at tt, "
         f"{kit['ss_100C_1v60 fall']} ps and {kit['ss_100C_1v60 rise']} ps at ss, for a falling and a rising Y.",
         "",
-        "A point holds when both margins are at least 0.1 V at every corner and it fits the cell's sites. Of the "
-        "holding points, the one whose slowest delay is the least multiple of the kit's is chosen, and fewer sites "
-        f"break a tie. The chosen point is {chosen['label']}, which is the drawn cell. Points with four restoring "
-        "fingers need a tenth site, over the area goal, and are listed to show what it would buy. The stated levels "
-        "are judged here with Y at the deck's 10 fF. With Y's Liberty limit on it they are judged in the ratio section.",
+        "A point holds when both margins are at least 0.1 V at every corner and it fits the cell's sites. The "
+        f"holding points are ranked by how many of the four delays exceed {swept['kit_limit']} times the kit's, then "
+        "by the slowest delay as a multiple of the kit's, then by sites, and the table below is in that order. The "
+        "ranking is run again on the extracted netlist of the drawn cell, three points at a time, and the first "
+        "point that still holds there is chosen. For a point other than the drawn one, every device of the extracted "
+        "netlist is set to that point's sizes, and fingers that the drawn cell lacks are met by widening the drawn "
+        "ones, so the wiring stays that of the drawn cell. On the extracted netlist Y carries its Liberty "
+        "`max_capacitance`, and on the schematic it carries the deck's 10 fF. The stated levels with Y's limit on "
+        "it are judged in the ratio section.",
+        "",
+        f"The chosen point is {chosen['label']}, which is the drawn cell. Across the holding points the falling Y at "
+        "ss changes little, because it is set by how slowly the pass nfet lifts N past the restoring nfets' "
+        "threshold, while MPR trades the rising Y against the high margin at fs. Points with four restoring fingers "
+        "need a tenth site, over the area goal, and are listed to show what it would buy.",
         "",
         *_sizing_table(swept),
         "",
-        "The chosen point and the next two holding points are run again on the extracted netlist of the drawn cell. "
-        "For the other two points, every device of the extracted netlist is set to that point's sizes, and fingers "
-        "that the drawn cell lacks are met by widening the drawn ones, so the wiring stays that of the drawn cell. "
-        "Y carries its Liberty `max_capacitance` here.",
+        "On the extracted netlist, the chosen point and the two after it in the ranking:",
         "",
-        *_sizing_table(confirmed),
+        *_sizing_table(confirmed, ranked=False),
         "",
         f"Wider pass nfets load the gate that drives A0 or A1. A0's Liberty capacitance is {_listed(capacitance)}.",
     ]

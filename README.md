@@ -17,10 +17,12 @@ Other targets are not part of `make` or `make test`:
 
 | target | what it does |
 |---|---|
-| `make views` | copies the built LEF, Liberty and Verilog to the committed `cells/` and `lib/`, and writes `doc/characterisation.md` |
+| `make views` | copies the built LEF, Liberty and Verilog to the committed `cells/` and `lib/`, runs the margin, ratio, sizing and speed decks, and writes `doc/characterisation.md` |
 | `make driver` | measures the stated driver edge again and writes `tech/driver_waveform.yaml` |
 | `make margin` | runs the receiver margin deck of `edpal_gdif1_1` into `edpal_rinv_1` at all five corners of the kit |
-| `make ratio` | runs the ratio deck of `edpal_npmux2_1` at all five corners of the kit and writes `build/ratio/ratio.yaml` |
+| `make ratio` | runs the ratio deck of `edpal_npmux2_1` at all five corners of the kit, on its schematic (`build/ratio/ratio.yaml`) and on its extracted netlist (`build/ratio/extracted.yaml`) |
+| `make sizing` | runs the sizing sweep of `edpal_npmux2_1` on its schematic, confirms the chosen point on the extracted netlist and writes `build/sizing/` |
+| `make speed` | compares the delay of every cell in `tech/kit_pairs.yaml` with its kit peer's, both extracted, and writes `build/speed/speed.yaml` |
 | `make route-sample` | places and routes a small block of every cell with OpenROAD in `build/route_sample/` and reports pins without an access point (`ROUTE_LEF='build/lef/*.lef'` routes the built LEFs) |
 
 The project needs these tools where the chip machine has them: Magic, Netgen, KLayout, ngspice, Yosys, Icarus Verilog, OpenROAD, OpenSTA, Python 3.11 and `signoff`, with the sky130A process kit under `$PDK_ROOT`. A missing tool stops the build with its name. `signoff` is the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` means the library is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which CI prints and which holds every part of the plan not built yet. No release is cut while that list holds a row.
@@ -51,9 +53,19 @@ The check refuses any gdif1_1 whose Y reaches anything but one `edpal_rinv_1` in
 
 ## The pass multiplexer
 
-`edpal_npmux2_1` passes A0 or A1 through an nfet to an inner node N, which a restoring inverter reads to drive Y. An nfet passes a high only to VDD less its body-affected threshold, so a pfet keeper gated by Y lifts N to VPWR once Y has fallen. Two limits size the cell. The passed high must clear the switching point that the restoring pfet MPR sets against three nfet fingers, and the pass nfet behind an `edpal_inv_1` must pull N below that point against the keeper MPK. A sizing sweep is still choosing MPR's width and length and MPK's length, so the layout takes them from the constants `MPR_WIDTH`, `MPR_LENGTH` and `MPK_LENGTH` at the top of `cells/edpal_npmux2_1/edpal_npmux2_1.py`, and you must give the schematic the same sizes. The layout stays DRC and LVS clean for MPR from 0.42 to 0.84 um wide and 0.2 to 0.5 um long, and for MPK from 0.2 to 0.4 um long. The ratio deck, `make ratio`, prints both margins at all five corners of the kit on the schematic, and the unit tests require 0.1 V at each. Y is restored, and its stated levels (`levels` and `step_ns` in `signoff/edpal.toml`) are carried by an `output_voltage` group. The stated lowest high of N with the keeper held off is in `cell.yaml` (`inner`), because signoff's `levels` names ports only.
+`edpal_npmux2_1` passes A0 or A1 through an nfet to an inner node N, which a restoring inverter reads to drive Y. An nfet passes a high only to VDD less its body-affected threshold, so a pfet keeper gated by Y lifts N to VPWR once Y has fallen. Two limits size the cell. The passed high must clear the switching point that the restoring pfet MPR sets against three nfet fingers, and the pass nfet behind an `edpal_inv_1` must pull N below that point against the keeper MPK. The ratio deck, `make ratio`, prints both margins at all five corners of the kit, on the schematic and on the netlist from `signoff extract`, and the tests require 0.1 V at each. Y is restored, and its stated levels (`levels` and `step_ns` in `signoff/edpal.toml`) are carried by an `output_voltage` group. The ratio deck judges them at every corner with Y's Liberty `max_capacitance` on it. The stated lowest high of N with the keeper held off is in `cell.yaml` (`inner`), because signoff's `levels` names ports only.
 
-The cell is slow. Y falls only as fast as the restoring nfets can pull it with N near the switching point, until the keeper has lifted N, and that is worst at ss. In the Liberty files of this commit (`make lib`, read at a 50 ps input slew and 10 fF), A0 to Y takes 445 ps to a falling Y and 441 ps to a rising Y at tt, against 101 ps and 224 ps for the kit's mux2i_1, and 2040 ps and 617 ps at ss, against 208 ps and 362 ps. The stated-driver bench cuts the `max_capacitance` of Y to 10 fF at ss.
+| device | role | W / L (um) |
+|---|---|---|
+| MN0, MN1 | pass nfets from A0 and A1 to N | 0.44 / 0.15 |
+| MNRA, MNRB, MNRC | restoring nfet fingers | 0.44 / 0.15 each |
+| MPR | restoring pfet | 0.42 / 0.25 |
+| MPK | keeper from VPWR to N, gated by Y | 0.42 / 0.3 |
+| MNI, MPI | select inverter | 0.37 / 0.15, 0.42 / 0.15 |
+
+The sizes come from `make sizing`, which runs a fixed list of points on the schematic and prints A0 to Y for both edges of Y at tt and ss beside the least margins over five corners. It ranks the points that hold both margins in 9 sites, fewest delays over twice the kit's `sky130_fd_sc_hd__mux2i_1` first, and takes the first that still holds on the extracted netlist. `doc/characterisation.md` lists every point and the reason for the choice. The layout takes MPR's width and length and MPK's length from constants at the top of `cells/edpal_npmux2_1/edpal_npmux2_1.py`, which must agree with the schematic, and it stays DRC and LVS clean for MPR from 0.42 to 0.84 um wide and 0.2 to 0.5 um long and for MPK from 0.2 to 0.4 um long. Keepers shorter than 0.3 um are left out of the sweep, because a falling pass input must sink the keeper's current and, with a 0.2 um keeper, static timing through an `edpal_inv_1` read 9.7% short at ss at the smallest load.
+
+The cell is slow on a falling Y. Y falls only as fast as the restoring nfets can pull it with N near the switching point, until the keeper has lifted N, and that is worst at ss, where N stalls near 0.78 V. `make speed` gives A0 to Y on both extracted netlists (50 ps stated edge, 10 fF) as 308 ps for a falling Y and 471 ps for a rising Y at tt, against 121 ps and 244 ps for the kit's mux2i_1, and 1428 ps and 642 ps at ss, against 179 ps and 339 ps. Both rises are within twice the kit's delay. Both falls are not, and stand in `signoff/pending`. Y's `max_capacitance` is 10 fF at tt and 4 fF at ss, the largest table loads at which Y still reaches its stated levels within 2 ns.
 
 ## Where each view lies
 
@@ -64,7 +76,7 @@ The cell is slow. Y falls only as fast as the restoring nfets can pull it with N
 | cell description | `cells/CELL/cell.yaml` | pin directions and the kit peer |
 | GDS | `build/gds/CELL.gds` | `make gds` |
 | LEF abstract | `cells/CELL/CELL.lef`, site in `tech/edpal7t.lef` | `make lef` writes `build/lef/`, and `make views` copies it to `cells/` |
-| extracted netlist | `build/extracted/CELL.spice` | `make extract`, by `signoff extract` |
+| extracted netlist | `build/extracted/CELL.spice` | `make extract`, by `signoff extract`; the kit peers of `tech/kit_pairs.yaml` are extracted there too, by `signoff extract signoff/kit.toml` |
 | Liberty | `lib/edpal__tt_025C_1v80.lib`, `lib/edpal__ss_100C_1v60.lib` | `make lib` writes `build/lib/` from the extracted netlists |
 | Verilog | `cells/CELL/CELL.v` | `make verilog`, with the body from `cell.yaml` and the `specify` delays from the tt Liberty |
 | driver edge | `tech/driver_waveform.yaml` | `make driver` |

@@ -17,9 +17,9 @@ A pin's capacitance is the charge into it up to its 50% point over half the swin
 | `edpal_gdif1_1` | A | tt_025C_1v80 | 1.6109 | 2.1672 | 1.6294 | 1.5611 | 2.1666 | 1.629 |
 | `edpal_gdif1_1` | B | tt_025C_1v80 | 0.5936 | 2.612 | 1.9639 | 1.4363 | 2.1441 | 1.6121 |
 | `edpal_inv_1` | A | tt_025C_1v80 | 1.6077 | 2.1692 | 1.6309 | 1.5593 | 2.1681 | 1.6302 |
-| `edpal_npmux2_1` | A0 | tt_025C_1v80 | 1.3053 | 3.6542 | 2.7475 | 0.3883 | 8.7683 | 6.5927 |
-| `edpal_npmux2_1` | A1 | tt_025C_1v80 | 1.321 | 3.6442 | 2.74 | 0.4346 | 8.6586 | 6.5102 |
-| `edpal_npmux2_1` | S | tt_025C_1v80 | 1.7008 | 2.5165 | 1.8921 | 1.8901 | 2.5175 | 1.8929 |
+| `edpal_npmux2_1` | A0 | tt_025C_1v80 | 1.3236 | 3.1829 | 2.3932 | 0.3939 | 8.2021 | 6.167 |
+| `edpal_npmux2_1` | A1 | tt_025C_1v80 | 1.3513 | 3.2084 | 2.4123 | 0.4339 | 8.1628 | 6.1374 |
+| `edpal_npmux2_1` | S | tt_025C_1v80 | 1.5827 | 2.4794 | 1.8642 | 1.8005 | 2.4802 | 1.8648 |
 | `edpal_rinv_1` | A | tt_025C_1v80 | 2.7272 | 5.2429 | 3.942 | 1.9217 | 3.9628 | 2.9796 |
 | `edpal_tgmux2_1` | A0 | tt_025C_1v80 | 1.4278 | 3.1555 | 2.3726 | 1.0901 | 3.1556 | 2.3726 |
 | `edpal_tgmux2_1` | A1 | tt_025C_1v80 | 1.4072 | 3.1377 | 2.3592 | 1.076 | 3.1381 | 2.3595 |
@@ -27,9 +27,9 @@ A pin's capacitance is the charge into it up to its 50% point over half the swin
 | `edpal_gdif1_1` | A | ss_100C_1v60 | 1.5858 | 2.1338 | 1.6044 | 1.5241 | 2.1335 | 1.6041 |
 | `edpal_gdif1_1` | B | ss_100C_1v60 | 0.6396 | 2.837 | 2.1331 | 1.3995 | 2.2437 | 1.687 |
 | `edpal_inv_1` | A | ss_100C_1v60 | 1.583 | 2.1359 | 1.606 | 1.5226 | 2.135 | 1.6053 |
-| `edpal_npmux2_1` | A0 | ss_100C_1v60 | 1.0627 | 3.5055 | 2.6357 | 0.4131 | 9.2234 | 6.9349 |
-| `edpal_npmux2_1` | A1 | ss_100C_1v60 | 1.0803 | 3.4912 | 2.6249 | 0.4541 | 9.0918 | 6.8359 |
-| `edpal_npmux2_1` | S | ss_100C_1v60 | 1.6558 | 2.4278 | 1.8254 | 1.8269 | 2.4232 | 1.8269 |
+| `edpal_npmux2_1` | A0 | ss_100C_1v60 | 1.0781 | 3.0478 | 2.2916 | 0.416 | 8.5455 | 6.4252 |
+| `edpal_npmux2_1` | A1 | ss_100C_1v60 | 1.1022 | 3.0765 | 2.3131 | 0.4517 | 8.491 | 6.3842 |
+| `edpal_npmux2_1` | S | ss_100C_1v60 | 1.5379 | 2.39 | 1.797 | 1.7302 | 2.3909 | 1.7977 |
 | `edpal_rinv_1` | A | ss_100C_1v60 | 2.5361 | 5.2299 | 3.9323 | 1.8751 | 3.921 | 2.9481 |
 | `edpal_tgmux2_1` | A0 | ss_100C_1v60 | 1.1877 | 3.2626 | 2.4531 | 1.0672 | 3.263 | 2.4534 |
 | `edpal_tgmux2_1` | A1 | ss_100C_1v60 | 1.1589 | 3.2447 | 2.4396 | 1.0426 | 3.2452 | 2.44 |
@@ -54,10 +54,10 @@ The slew at the pass input grows with the load behind the pass device, because t
 
 | slew at the driver's input (ps) | load 0.5 fF | load 10.0 fF | load 150.0 fF |
 |---|---|---|---|
-| 20.0 | 44.6 | 46.5 | 48.0 |
-| 80.0 | 54.2 | 55.8 | 57.4 |
-| 300.0 | 92.3 | 92.2 | 92.7 |
-| 1000.0 | 174.9 | 180.3 | 184.5 |
+| 20.0 | 41.3 | 42.4 | 42.4 |
+| 80.0 | 50.8 | 51.5 | 52.2 |
+| 300.0 | 88.9 | 88.4 | 89.0 |
+| 1000.0 | 168.9 | 168.0 | 167.3 |
 
 `edpal_tgmux2_1` at tt_025C_1v80, slew at the pass input (ps):
 
@@ -81,10 +81,10 @@ The slew at the pass input grows with the load behind the pass device, because t
 
 | slew at the driver's input (ps) | load 0.5 fF | load 10.0 fF | load 150.0 fF |
 |---|---|---|---|
-| 20.0 | 50.6 | 52.6 | 53.8 |
-| 80.0 | 60.2 | 61.5 | 62.6 |
-| 300.0 | 96.6 | 96.7 | 97.8 |
-| 1000.0 | 187.8 | 195.4 | 205.7 |
+| 20.0 | 47.7 | 49.1 | 49.4 |
+| 80.0 | 57.1 | 58.1 | 58.7 |
+| 300.0 | 94.0 | 94.0 | 94.8 |
+| 1000.0 | 186.3 | 193.4 | 197.8 |
 
 `edpal_tgmux2_1` at ss_100C_1v60, slew at the pass input (ps):
 
@@ -101,20 +101,20 @@ At one grid point (4 fF behind the pass device, 80 ps at the driver's input) the
 |---|---|---|---|---|---|---|
 | `edpal_gdif1_1` | tt_025C_1v80 | B rise to Y | 85.4 | 79.1 | 76.8 | 2.9% |
 | `edpal_gdif1_1` | tt_025C_1v80 | B fall to Y | 41.9 | 178.0 | 182.6 | -2.5% |
-| `edpal_npmux2_1` | tt_025C_1v80 | A0 rise to Y | 55.0 | 313.4 | 318.1 | -1.5% |
-| `edpal_npmux2_1` | tt_025C_1v80 | A0 fall to Y | 37.8 | 375.9 | 293.5 | 28.1% |
-| `edpal_npmux2_1` | tt_025C_1v80 | A1 rise to Y | 51.6 | 332.3 | 336.9 | -1.4% |
-| `edpal_npmux2_1` | tt_025C_1v80 | A1 fall to Y | 49.6 | 368.2 | 295.1 | 24.8% |
+| `edpal_npmux2_1` | tt_025C_1v80 | A0 rise to Y | 51.0 | 212.6 | 216.4 | -1.7% |
+| `edpal_npmux2_1` | tt_025C_1v80 | A0 fall to Y | 39.9 | 374.1 | 304.3 | 22.9% |
+| `edpal_npmux2_1` | tt_025C_1v80 | A1 rise to Y | 48.8 | 231.7 | 235.9 | -1.8% |
+| `edpal_npmux2_1` | tt_025C_1v80 | A1 fall to Y | 55.4 | 369.0 | 310.1 | 19.0% |
 | `edpal_tgmux2_1` | tt_025C_1v80 | A0 rise to X | 69.7 | 45.1 | 46.6 | -3.3% |
 | `edpal_tgmux2_1` | tt_025C_1v80 | A0 fall to X | 61.6 | 53.8 | 50.3 | 6.9% |
 | `edpal_tgmux2_1` | tt_025C_1v80 | A1 rise to X | 67.5 | 50.1 | 51.4 | -2.4% |
 | `edpal_tgmux2_1` | tt_025C_1v80 | A1 fall to X | 66.8 | 51.6 | 48.6 | 6.0% |
 | `edpal_gdif1_1` | ss_100C_1v60 | B rise to Y | 94.3 | 109.8 | 99.0 | 11.0% |
 | `edpal_gdif1_1` | ss_100C_1v60 | B fall to Y | 63.2 | 265.0 | 270.2 | -1.9% |
-| `edpal_npmux2_1` | ss_100C_1v60 | A0 rise to Y | 60.9 | 1482.0 | 1484.3 | -0.2% |
-| `edpal_npmux2_1` | ss_100C_1v60 | A0 fall to Y | 40.4 | 601.5 | 422.7 | 42.3% |
-| `edpal_npmux2_1` | ss_100C_1v60 | A1 rise to Y | 57.8 | 1504.2 | 1506.2 | -0.1% |
-| `edpal_npmux2_1` | ss_100C_1v60 | A1 fall to Y | 46.3 | 587.9 | 414.6 | 41.8% |
+| `edpal_npmux2_1` | ss_100C_1v60 | A0 rise to Y | 57.7 | 1034.2 | 1037.6 | -0.3% |
+| `edpal_npmux2_1` | ss_100C_1v60 | A0 fall to Y | 41.4 | 577.4 | 425.6 | 35.7% |
+| `edpal_npmux2_1` | ss_100C_1v60 | A1 rise to Y | 55.4 | 1064.2 | 1067.2 | -0.3% |
+| `edpal_npmux2_1` | ss_100C_1v60 | A1 fall to Y | 48.9 | 568.7 | 422.1 | 34.7% |
 | `edpal_tgmux2_1` | ss_100C_1v60 | A0 rise to X | 76.9 | 95.4 | 89.8 | 6.2% |
 | `edpal_tgmux2_1` | ss_100C_1v60 | A0 fall to X | 69.2 | 97.4 | 85.8 | 13.5% |
 | `edpal_tgmux2_1` | ss_100C_1v60 | A1 rise to X | 74.1 | 101.5 | 94.3 | 7.6% |
@@ -122,27 +122,29 @@ At one grid point (4 fF behind the pass device, 80 ps at the driver's input) the
 
 A falling pass input of `edpal_npmux2_1` must also sink the keeper's current until Y has risen, which the ideal source does without effort, so the driven fall is the slower one there.
 
-Static timing adds the driver's arc into the pass pin's capacitance and the pass arc at the driver's output slew. It leaves out the driver's share of charging the load behind the pass device, so it reads short as the load grows. The Liberty `max_capacitance` of a pass output is the largest bench load at which that sum stays within 10% of the driven path (80 ps at the driver's input), at each corner. Where no load passes, the smallest table load is written. A reduced swing can cut the limit further (see Stated swing).
+Static timing adds the driver's arc into the pass pin's capacitance and the pass arc at the driver's output slew. It leaves out the driver's share of charging the load behind the pass device, so it reads short as the load grows. The Liberty `max_capacitance` of a pass output is the largest bench load at which that sum stays within 10% of the driven path (80 ps at the driver's input), at each corner. Where no load passes, the smallest table load is written. Stated levels can cut the limit further (see Stated swing).
 
 | cell | corner | output | bench limit (fF) | worst error at that load | worst error at the next load |
 |---|---|---|---|---|---|
 | `edpal_gdif1_1` | tt_025C_1v80 | Y | none | no load passes | 12.3% at 0.5 fF |
-| `edpal_npmux2_1` | tt_025C_1v80 | Y | 150.0 | -8.6% | none beyond |
+| `edpal_npmux2_1` | tt_025C_1v80 | Y | 150.0 | -7.1% | none beyond |
 | `edpal_tgmux2_1` | tt_025C_1v80 | X | 2.0 | -9.4% | -11.6% at 2.5 fF |
 | `edpal_gdif1_1` | ss_100C_1v60 | Y | none | no load passes | 11.4% at 0.5 fF |
-| `edpal_npmux2_1` | ss_100C_1v60 | Y | 10.0 | -9.1% | -10.6% at 25.0 fF |
+| `edpal_npmux2_1` | ss_100C_1v60 | Y | 150.0 | -9.7% | none beyond |
 | `edpal_tgmux2_1` | ss_100C_1v60 | X | 3.0 | -8.7% | -11.9% at 4.0 fF |
 
 ## Stated swing
 
-`edpal_gdif1_1` passes B to Y through its pfet when A is low, so a low B gives Y a weak low near the pfet's body-affected threshold, which keeps creeping down. The cell states its swing once, in `signoff/edpal.toml` (`levels` and `step_ns`), and the Liberty files carry it as an `output_voltage` group. The highest low must be reached within the settle time after the input edge ends. The falling B arc stops above 20% of the supply, so its table slew is that of the straight ramp through the edge's 80% and 50% points (twice their interval). The level reached at the settle time rises with the load, and the Liberty `max_capacitance` of Y is cut to the largest table load that still reaches the stated level.
+An output can state its swing in `signoff/edpal.toml` (`levels` and `step_ns`), as a highest low and a lowest high that it must reach within the settle time after the input edge ends. The Liberty files carry the levels as an `output_voltage` group. Every arc into such an output reads the output's level at the settle time, and at each load the highest level of the falling arcs and the lowest level of the rising arcs are kept over every side state and input slew. A heavier load settles more slowly, so every output that states levels (Y of `edpal_npmux2_1` within 2.0 ns and Y of `edpal_gdif1_1` within 2.0 ns) is limited to the loads at which it reaches them within its settle time. Its Liberty `max_capacitance` is the largest table load, counted up from the lightest, below the first load at which the low lies above the highest low or the high lies below the lowest high. Where the lightest load already misses, the lightest load is written.
 
-| cell | output | corner | stated highest low (V) | settle time (ns) | level at the settle time by load | load limit (fF) |
-|---|---|---|---|---|---|---|
-| `edpal_gdif1_1` | Y | tt_025C_1v80 | 0.77 | 2.0 | 0.5 fF: 0.661 V, 1.5 fF: 0.685 V, 4.0 fF: 0.719 V, 10.0 fF: 0.761 V, 25.0 fF: 0.819 V, 60.0 fF: 0.906 V, 150.0 fF: 1.069 V | 10.0 |
-| `edpal_gdif1_1` | Y | ss_100C_1v60 | 0.77 | 2.0 | 0.5 fF: 0.567 V, 1.5 fF: 0.595 V, 4.0 fF: 0.635 V, 10.0 fF: 0.687 V, 25.0 fF: 0.757 V, 60.0 fF: 0.856 V, 150.0 fF: 1.022 V | 25.0 |
+`edpal_gdif1_1` passes B to Y through its pfet when A is low, so a low B gives Y a weak low near the pfet's body-affected threshold, which keeps creeping down. The falling B arc stops above 20% of the supply, so its table slew is that of the straight ramp through the edge's 80% and 50% points (twice their interval).
 
-A restored output can state its levels too (Y of `edpal_npmux2_1`, reached within 2.0 ns). They go into the Liberty `output_voltage` group, but a restored output needs no load limit.
+| cell | output | corner | stated highest low (V) | stated lowest high (V) | settle time (ns) | low at the settle time by load | high at the settle time by load | load limit (fF) |
+|---|---|---|---|---|---|---|---|---|
+| `edpal_gdif1_1` | Y | tt_025C_1v80 | 0.77 | 1.75 | 2.0 | 0.5 fF: 0.661 V, 1.5 fF: 0.685 V, 4.0 fF: 0.719 V, 10.0 fF: 0.761 V, 25.0 fF: 0.819 V, 60.0 fF: 0.906 V, 150.0 fF: 1.069 V | 0.5 fF: 1.8 V, 1.5 fF: 1.8 V, 4.0 fF: 1.8 V, 10.0 fF: 1.8 V, 25.0 fF: 1.8 V, 60.0 fF: 1.795 V, 150.0 fF: 1.503 V | 10.0 |
+| `edpal_npmux2_1` | Y | tt_025C_1v80 | 0.05 | 1.75 | 2.0 | 0.5 fF: 0.0 V, 1.5 fF: 0.0 V, 4.0 fF: 0.0 V, 10.0 fF: 0.0 V, 25.0 fF: 0.0 V, 60.0 fF: 0.0 V, 150.0 fF: 0.717 V | 0.5 fF: 1.8 V, 1.5 fF: 1.8 V, 4.0 fF: 1.8 V, 10.0 fF: 1.8 V, 25.0 fF: 1.712 V, 60.0 fF: 1.033 V, 150.0 fF: 0.418 V | 10.0 |
+| `edpal_gdif1_1` | Y | ss_100C_1v60 | 0.77 | 1.55 | 2.0 | 0.5 fF: 0.567 V, 1.5 fF: 0.595 V, 4.0 fF: 0.635 V, 10.0 fF: 0.687 V, 25.0 fF: 0.757 V, 60.0 fF: 0.856 V, 150.0 fF: 1.022 V | 0.5 fF: 1.6 V, 1.5 fF: 1.6 V, 4.0 fF: 1.6 V, 10.0 fF: 1.6 V, 25.0 fF: 1.6 V, 60.0 fF: 1.581 V, 150.0 fF: 1.17 V | 25.0 |
+| `edpal_npmux2_1` | Y | ss_100C_1v60 | 0.05 | 1.55 | 2.0 | 0.5 fF: 0.0 V, 1.5 fF: 0.0 V, 4.0 fF: 0.0 V, 10.0 fF: 0.083 V, 25.0 fF: 0.926 V, 60.0 fF: 1.224 V, 150.0 fF: 1.404 V | 0.5 fF: 1.6 V, 1.5 fF: 1.6 V, 4.0 fF: 1.6 V, 10.0 fF: 1.595 V, 25.0 fF: 1.35 V, 60.0 fF: 0.664 V, 150.0 fF: 0.262 V | 4.0 |
 
 ## Receiver margin
 
@@ -160,27 +162,105 @@ The kit's sf section has the faster nfet and the slower pfet, which lowers the r
 
 ## Pass multiplexer ratio
 
-`edpal_npmux2_1` passes A0 or A1 through an nfet to its inner node N, and an inverter (nfet fingers MNRA and MNRB, pfet MPR) restores N to Y. The nfet passes a high only to about a threshold below the supply, so the pfet keeper MPK, gated by Y, lifts N to VPWR once Y has fallen. The ratio deck (`make ratio`) runs the cell's schematic at all five of the kit's corners. The inner high must rise past the switching point of the restoring inverter. It is taken with the keeper held off, 2 ns after the pass input's edge, and the worse of the A0 and A1 paths counts. The pass nfet, behind an `edpal_inv_1` that holds its input low, must also pull N below that point against the keeper held on. This pulled-low level is read from the operating point, again on the worse of the two paths. The switching point is that of the restoring inverter inside the cell, found by sweeping A0 through the pass nfet with the keeper off, and `tests/test_ratio.py` requires it within 5 mV of a DC sweep of the restoring inverter alone at tt. Each margin must be at least 0.1 V at every corner. Y low and Y high are the cell's own output, with no load, 2 ns after an edge on A0.
+`edpal_npmux2_1` passes A0 or A1 through an nfet to its inner node N, and an inverter (nfet fingers MNRA, MNRB and MNRC, pfet MPR) restores N to Y. The nfet passes a high only to about a threshold below the supply, so the pfet keeper MPK, gated by Y, lifts N to VPWR once Y has fallen. The ratio deck (`make ratio`) runs the cell at all five of the kit's corners, once on its schematic and once on the netlist from `signoff extract`. The inner high must rise past the switching point of the restoring inverter. It is taken with the keeper held off, 2 ns after the pass input's edge, and the worse of the A0 and A1 paths counts. The pass nfet, behind an `edpal_inv_1` that holds its input low, must also pull N below that point against the keeper held on. This pulled-low level is read from the operating point, again on the worse of the two paths. The switching point is that of the restoring inverter inside the cell, found by sweeping A0 through the pass nfet with the keeper off, and `tests/test_ratio.py` requires it within 5 mV of a DC sweep of the restoring inverter alone at tt. Each margin must be at least 0.1 V at every corner. Y low and Y high are the cell's own output 2 ns after an edge on A0, with Y's Liberty `max_capacitance` on it. A corner with no Liberty file takes the greatest limit written.
 
-| corner | inner high (V) | switching point (V) | high margin (V) | pulled-low level (V) | low margin (V) | Y low (V) | Y high (V) | result |
-|---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1.07 | 0.72 | 0.35 | 0.183 | 0.537 | 0.0 | 1.8 | pass |
-| ss_100C_1v60 | 0.852 | 0.693 | 0.158 | 0.219 | 0.474 | 0.0 | 1.6 | pass |
-| ff_n40C_1v95 | 1.23 | 0.738 | 0.492 | 0.16 | 0.578 | 0.0 | 1.95 | pass |
-| sf_025C_1v80 | 1.177 | 0.628 | 0.548 | 0.128 | 0.5 | 0.0 | 1.8 | pass |
-| fs_025C_1v80 | 0.954 | 0.813 | 0.142 | 0.267 | 0.545 | 0.0 | 1.8 | pass |
+The stated levels (those of Y in `signoff/edpal.toml`, the lowest high of N in `cells/edpal_npmux2_1/cell.yaml`) are judged at every corner.
 
-The stated levels (those of Y in `signoff/edpal.toml`, the lowest high of N in `cells/edpal_npmux2_1/cell.yaml`) are judged only at the configured corners, tt_025C_1v80 and ss_100C_1v60.
+On the schematic:
+
+| corner | inner high (V) | switching point (V) | high margin (V) | pulled-low level (V) | low margin (V) | Y load (fF) | Y low (V) | Y high (V) | result |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 1.078 | 0.72 | 0.358 | 0.179 | 0.541 | 10 | 0.0 | 1.8 | pass |
+| ss_100C_1v60 | 0.869 | 0.698 | 0.172 | 0.211 | 0.486 | 4 | 0.0 | 1.6 | pass |
+| ff_n40C_1v95 | 1.23 | 0.733 | 0.497 | 0.157 | 0.576 | 10 | 0.0 | 1.95 | pass |
+| sf_025C_1v80 | 1.177 | 0.615 | 0.561 | 0.125 | 0.49 | 10 | 0.0 | 1.8 | pass |
+| fs_025C_1v80 | 0.969 | 0.823 | 0.146 | 0.259 | 0.565 | 10 | 0.0 | 1.8 | miss stated N high |
+
+On the extracted netlist:
+
+| corner | inner high (V) | switching point (V) | high margin (V) | pulled-low level (V) | low margin (V) | Y load (fF) | Y low (V) | Y high (V) | result |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 1.059 | 0.72 | 0.339 | 0.188 | 0.531 | 10 | 0.0 | 1.799 | pass |
+| ss_100C_1v60 | 0.831 | 0.697 | 0.133 | 0.216 | 0.482 | 4 | 0.0 | 1.6 | pass |
+| ff_n40C_1v95 | 1.216 | 0.733 | 0.483 | 0.171 | 0.562 | 10 | 0.0 | 1.95 | pass |
+| sf_025C_1v80 | 1.159 | 0.615 | 0.544 | 0.134 | 0.481 | 10 | 0.0 | 1.798 | pass |
+| fs_025C_1v80 | 0.936 | 0.823 | 0.112 | 0.267 | 0.556 | 10 | 0.0 | 1.8 | miss stated N high |
+
+## Pass multiplexer sizing
+
+The sizing sweep (`make sizing`) runs a fixed list of points on `edpal_npmux2_1`'s schematic. Each point sets the pass nfets, the restoring nfet fingers, MPR and the keeper MPK. It prints A0 to Y for both edges of Y at tt_025C_1v80 and ss_100C_1v60 (A1 and S low, the stated driver edge at 50 ps from 20% to 80%, 10 fF on Y, 50% to 50%), and the least high and low margin of the ratio deck over the five corners. Every run is one ngspice session with one thread. The kit's `sky130_fd_sc_hd__mux2i_1`, extracted by `signoff extract signoff/kit.toml`, runs the same deck: 121.0 ps and 244.4 ps at tt, 178.7 ps and 339.2 ps at ss, for a falling and a rising Y.
+
+A point holds when both margins are at least 0.1 V at every corner and it fits the cell's sites. Of the holding points, the one whose slowest delay is the least multiple of the kit's is chosen, and fewer sites break a tie. The chosen point is pass 1x0.44, restore 3x0.44, MPR 0.42/0.25, MPK 0.42/0.3, which is the drawn cell. Points with four restoring fingers need a tenth site, over the area goal, and are listed to show what it would buy. The stated levels are judged here with Y at the deck's 10 fF. With Y's Liberty limit on it they are judged in the ratio section.
+
+| point | sites | A0 to Y fall, tt (ps) | rise, tt (ps) | fall, ss (ps) | rise, ss (ps) | worst against the kit | least high margin (V) | least low margin (V) | holds | stated levels missed |
+|---|---|---|---|---|---|---|---|---|---|---|
+| pass 1x0.44, restore 3x0.44, MPR 0.42/0.25, MPK 0.42/0.3 | 9 | 232.7 | 384.2 | 1080.2 | 522.3 | 6.044 | 0.146 | 0.486 | yes | stated N high at fs_025C_1v80 |
+| pass 1x0.44, restore 3x0.44, MPR 0.42/0.2, MPK 0.42/0.3 | 9 | 229.8 | 310.3 | 1081.0 | 433.7 | 6.048 | 0.118 | 0.502 | yes | stated N high at fs_025C_1v80 |
+| pass 1x0.44, restore 3x0.44, MPR 0.42/0.3, MPK 0.42/0.3 | 9 | 235.9 | 428.4 | 1081.6 | 589.4 | 6.051 | 0.158 | 0.475 | yes | stated N high at fs_025C_1v80 |
+| pass 1x0.44, restore 3x0.44, MPR 0.42/0.25, MPK 0.42/0.4 | 9 | 233.9 | 383.6 | 1095.6 | 516.6 | 6.13 | 0.146 | 0.518 | yes | stated N high at fs_025C_1v80 |
+| pass 1x0.44, restore 3x0.44, MPR 0.42/0.3, MPK 0.42/0.4 | 9 | 237.1 | 427.5 | 1096.1 | 582.5 | 6.133 | 0.158 | 0.51 | yes | stated N high at fs_025C_1v80 |
+| pass 1x0.44, restore 3x0.44, MPR 0.42/0.2, MPK 0.42/0.4 | 9 | 231.0 | 310.0 | 1097.9 | 429.3 | 6.142 | 0.118 | 0.535 | yes | stated N high at fs_025C_1v80 |
+| pass 1x0.44, restore 3x0.44, MPR 0.55/0.3, MPK 0.42/0.3 | 9 | 244.7 | 380.7 | 1124.9 | 502.4 | 6.294 | 0.156 | 0.479 | yes | stated N high at fs_025C_1v80 |
+| pass 1x0.44, restore 3x0.44, MPR 0.55/0.3, MPK 0.42/0.4 | 9 | 245.8 | 379.4 | 1139.2 | 495.6 | 6.374 | 0.156 | 0.516 | yes | stated N high at fs_025C_1v80 |
+| pass 1x0.44, restore 3x0.44, MPR 0.64/0.35, MPK 0.42/0.3 | 9 | 256.9 | 384.0 | 1170.1 | 522.1 | 6.547 | 0.162 | 0.471 | yes | stated N high at fs_025C_1v80 |
+| pass 1x0.44, restore 3x0.44, MPR 0.64/0.35, MPK 0.42/0.4 | 9 | 258.0 | 382.0 | 1183.7 | 514.0 | 6.623 | 0.162 | 0.513 | yes | stated N high at fs_025C_1v80 |
+| pass 1x0.44, restore 3x0.44, MPR 0.84/0.4, MPK 0.42/0.3 | 9 | 280.2 | 361.1 | 1261.0 | 505.8 | 7.055 | 0.16 | 0.467 | yes | stated N high at fs_025C_1v80 |
+| pass 1x0.44, restore 3x0.44, MPR 0.84/0.4, MPK 0.42/0.4 | 9 | 281.3 | 358.4 | 1274.0 | 496.5 | 7.128 | 0.16 | 0.515 | yes | stated N high at fs_025C_1v80 |
+| pass 1x0.44, restore 3x0.44, MPR 0.84/0.5, MPK 0.42/0.3 | 9 | 296.5 | 429.1 | 1321.6 | 606.5 | 7.394 | 0.17 | 0.456 | yes | stated N high at fs_025C_1v80 |
+| pass 1x0.44, restore 3x0.44, MPR 0.84/0.5, MPK 0.42/0.4 | 9 | 297.6 | 425.6 | 1334.0 | 594.7 | 7.464 | 0.17 | 0.505 | yes | stated N high at fs_025C_1v80 |
+| pass 1x0.44, restore 4x0.44, MPR 0.42/0.25, MPK 0.42/0.3 | 10 | 212.6 | 398.5 | 999.2 | 544.4 | 5.591 | 0.15 | 0.475 | no | stated N high at fs_025C_1v80 |
+| pass 1x0.44, restore 4x0.44, MPR 0.42/0.3, MPK 0.42/0.3 | 10 | 215.5 | 443.9 | 1000.4 | 613.4 | 5.597 | 0.162 | 0.464 | no | stated N high at fs_025C_1v80 |
+| pass 1x0.44, restore 4x0.44, MPR 0.42/0.2, MPK 0.42/0.3 | 10 | 210.0 | 322.6 | 1000.6 | 453.3 | 5.598 | 0.123 | 0.49 | no | stated N high at fs_025C_1v80 |
+| pass 1x0.44, restore 4x0.44, MPR 0.42/0.25, MPK 0.42/0.4 | 10 | 213.5 | 397.4 | 1011.2 | 537.7 | 5.658 | 0.15 | 0.506 | no | stated N high at fs_025C_1v80 |
+| pass 1x0.44, restore 4x0.44, MPR 0.42/0.3, MPK 0.42/0.4 | 10 | 216.4 | 442.4 | 1011.8 | 605.4 | 5.661 | 0.162 | 0.499 | no | stated N high at fs_025C_1v80 |
+| pass 1x0.44, restore 4x0.44, MPR 0.42/0.2, MPK 0.42/0.4 | 10 | 210.9 | 321.9 | 1013.6 | 448.0 | 5.671 | 0.123 | 0.522 | no | stated N high at fs_025C_1v80 |
+| pass 1x0.44, restore 4x0.44, MPR 0.55/0.3, MPK 0.42/0.3 | 10 | 223.2 | 394.6 | 1037.2 | 523.6 | 5.803 | 0.16 | 0.468 | no | stated N high at fs_025C_1v80 |
+| pass 1x0.44, restore 4x0.44, MPR 0.55/0.3, MPK 0.42/0.4 | 10 | 224.1 | 392.9 | 1048.6 | 515.9 | 5.867 | 0.16 | 0.504 | no | stated N high at fs_025C_1v80 |
+| pass 1x0.44, restore 4x0.44, MPR 0.64/0.35, MPK 0.42/0.3 | 10 | 234.1 | 397.9 | 1076.0 | 543.6 | 6.021 | 0.165 | 0.461 | no | stated N high at fs_025C_1v80 |
+| pass 1x0.44, restore 4x0.44, MPR 0.64/0.35, MPK 0.42/0.4 | 10 | 235.0 | 395.5 | 1086.9 | 534.6 | 6.081 | 0.165 | 0.502 | no | stated N high at fs_025C_1v80 |
+| pass 1x0.44, restore 4x0.44, MPR 0.84/0.4, MPK 0.42/0.3 | 10 | 254.8 | 374.0 | 1154.6 | 526.3 | 6.46 | 0.163 | 0.457 | no | stated N high at fs_025C_1v80 |
+| pass 1x0.44, restore 4x0.44, MPR 0.84/0.4, MPK 0.42/0.4 | 10 | 255.8 | 370.9 | 1165.0 | 516.1 | 6.518 | 0.163 | 0.504 | no | stated N high at fs_025C_1v80 |
+| pass 1x0.44, restore 4x0.44, MPR 0.84/0.5, MPK 0.42/0.3 | 10 | 269.6 | 443.5 | 1207.5 | 629.4 | 6.756 | 0.173 | 0.446 | no | stated N high at fs_025C_1v80 |
+| pass 1x0.44, restore 4x0.44, MPR 0.84/0.5, MPK 0.42/0.4 | 10 | 270.5 | 439.4 | 1217.4 | 616.5 | 6.811 | 0.173 | 0.494 | no | stated N high at fs_025C_1v80 |
+
+The chosen point and the next two holding points are run again on the extracted netlist of the drawn cell. For the other two points, every device of the extracted netlist is set to that point's sizes, and fingers that the drawn cell lacks are met by widening the drawn ones, so the wiring stays that of the drawn cell. Y carries its Liberty `max_capacitance` here.
+
+| point | sites | A0 to Y fall, tt (ps) | rise, tt (ps) | fall, ss (ps) | rise, ss (ps) | worst against the kit | least high margin (V) | least low margin (V) | holds | stated levels missed |
+|---|---|---|---|---|---|---|---|---|---|---|
+| pass 1x0.44, restore 3x0.44, MPR 0.42/0.3, MPK 0.42/0.3 | 9 | 311.5 | 523.6 | 1421.8 | 721.1 | 7.955 | 0.127 | 0.47 | yes | stated N high at fs_025C_1v80 |
+| pass 1x0.44, restore 3x0.44, MPR 0.42/0.25, MPK 0.42/0.3 | 9 | 308.1 | 471.1 | 1427.8 | 642.2 | 7.989 | 0.112 | 0.481 | yes | stated N high at fs_025C_1v80 |
+| pass 1x0.44, restore 3x0.44, MPR 0.42/0.2, MPK 0.42/0.3 | 9 | 305.5 | 383.6 | 1441.7 | 537.8 | 8.066 | 0.079 | 0.498 | no | stated N high at fs_025C_1v80 |
+
+Wider pass nfets load the gate that drives A0 or A1. A0's Liberty capacitance is 6.167 fF at tt_025C_1v80 (before, 6.5927 fF) and 6.4252 fF at ss_100C_1v60 (before, 6.9349 fF).
+
+## Delay against the kit
+
+`make speed` runs every pair of `tech/kit_pairs.yaml` on the extracted netlists of both cells, the kit's from `signoff extract signoff/kit.toml`. Each input gets the stated driver edge from an ideal source, 50 ps from 20% to 80%, with 10 fF on the output, and the delay runs from 50% to 50%.
+
+| cell | arc | corner | output edge | Edpal (ps) | kit (ps) | Edpal over kit |
+|---|---|---|---|---|---|---|
+| `edpal_inv_1` | A to Y | tt_025C_1v80 | Y fall | 94.8 | 69.6 | 1.36 |
+| `edpal_inv_1` | A to Y | tt_025C_1v80 | Y rise | 108.4 | 132.9 | 0.82 |
+| `edpal_inv_1` | A to Y | ss_100C_1v60 | Y fall | 144.1 | 97.4 | 1.48 |
+| `edpal_inv_1` | A to Y | ss_100C_1v60 | Y rise | 132.2 | 174.0 | 0.76 |
+| `edpal_tgmux2_1` | A0 to X (A1=0, S=0) | tt_025C_1v80 | X fall | 78.6 | 335.9 | 0.23 |
+| `edpal_tgmux2_1` | A0 to X (A1=0, S=0) | tt_025C_1v80 | X rise | 81.0 | 206.4 | 0.39 |
+| `edpal_tgmux2_1` | A0 to X (A1=0, S=0) | ss_100C_1v60 | X fall | 130.2 | 558.1 | 0.23 |
+| `edpal_tgmux2_1` | A0 to X (A1=0, S=0) | ss_100C_1v60 | X rise | 146.1 | 317.2 | 0.46 |
+| `edpal_npmux2_1` | A0 to Y (A1=0, S=0) | tt_025C_1v80 | Y fall | 308.1 | 121.0 | 2.55 |
+| `edpal_npmux2_1` | A0 to Y (A1=0, S=0) | tt_025C_1v80 | Y rise | 471.1 | 244.4 | 1.93 |
+| `edpal_npmux2_1` | A0 to Y (A1=0, S=0) | ss_100C_1v60 | Y fall | 1427.8 | 178.7 | 7.99 |
+| `edpal_npmux2_1` | A0 to Y (A1=0, S=0) | ss_100C_1v60 | Y rise | 642.2 | 339.2 | 1.89 |
 
 ## Run time
 
 | cell | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|
-| `edpal_gdif1_1` | 22.9 s | 23.2 s |
-| `edpal_inv_1` | 16.4 s | 16.8 s |
-| `edpal_npmux2_1` | 104.0 s | 122.2 s |
-| `edpal_rinv_1` | 16.9 s | 16.9 s |
-| `edpal_tapvpwrvgnd_1` | 8.6 s | 9.3 s |
-| `edpal_tgmux2_1` | 75.9 s | 71.4 s |
+| `edpal_gdif1_1` | 28.5 s | 31.0 s |
+| `edpal_inv_1` | 16.6 s | 18.0 s |
+| `edpal_npmux2_1` | 141.1 s | 151.9 s |
+| `edpal_rinv_1` | 18.3 s | 21.8 s |
+| `edpal_tapvpwrvgnd_1` | 10.2 s | 10.9 s |
+| `edpal_tgmux2_1` | 96.7 s | 100.6 s |
 
 Each time is one ngspice session, with the model load included.
