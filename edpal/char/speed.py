@@ -83,8 +83,7 @@ def read_pairs(path=PAIRS):
         arcs = [_arc(f"{where} ({cell})", text, function) for text in entry.get("arcs") or []]
         if not arcs:
             raise MarginError(f"{where}: no arcs")
-        pairs.append(Pair(cell, kit, "", arcs, {str(key): str(value) for key, value in pins.items()}))
-        pairs[-1].function = function
+        pairs.append(Pair(cell, kit, function, arcs, {str(key): str(value) for key, value in pins.items()}))
     names = [pair.cell for pair in pairs]
     repeated = sorted({name for name in names if names.count(name) > 1})
     if repeated:

@@ -336,7 +336,9 @@ def _sizing_section(build, summaries):
         "",
         *_sizing_table(confirmed, ranked=False),
         "",
-        f"Wider pass nfets load the gate that drives A0 or A1. A0's Liberty capacitance is {_listed(capacitance)}.",
+        f"The gate that drives A0 or A1 sees the pass nfet's diffusion and, through it, N. A0's Liberty capacitance "
+        f"is {_listed(capacitance)}. The pass nfet widened from 0.42 to 0.44 um, while the gate area on N fell "
+        "from 0.47 to 0.30 um2 with the shorter and narrower MPR.",
     ]
     return lines
 
