@@ -8,13 +8,14 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from edpal.tech import DEVICES
+
 from . import config, margin
 from .margin import MarginError
 
 CELL = "edpal_npmux2_1"
 DRIVER = margin.DRIVER
 KEEPER = "MPK"
-PFET = "sky130_fd_pr__pfet_01v8"
 OUTPUT = "Y"
 INNER = "N"
 OPEN_CELL = f"{CELL}_keeper"
@@ -147,16 +148,37 @@ def _base(node):
     return node.split("__", 1)[0].upper()
 
 
+def extracted_device(line):
+    """Words of an extracted fet line of the cell, else None"""
+    words = line.split() if isinstance(line, str) else []
+    fets = (DEVICES["nfet"], DEVICES["special_nfet"], DEVICES["pfet"])
+    if len(words) < 6 or words[0][0].upper() != "X" or words[5] not in fets:
+        return None
+    return words
+
+
+def extracted_role(words):
+    """Role of an extracted fet by its nets: pass, restore (nfet finger), MPR, MPK, or None"""
+    kind = "pfet" if words[5] == DEVICES["pfet"] else "nfet"
+    gate = _base(words[2])
+    ends = {_base(words[1]), _base(words[3])}
+    if gate == INNER:
+        return "MPR" if kind == "pfet" else "restore"
+    if kind == "pfet" and gate == OUTPUT and INNER in ends:
+        return KEEPER
+    if kind == "nfet" and INNER in ends and ends & set(PATHS):
+        return "pass"
+    return None
+
+
 def open_keeper(subcircuit):
     """Copy of the cell with the keeper's gate on a port of its own, from a schematic or an extracted netlist"""
     if any(isinstance(line, margin.Device) for line in subcircuit.lines):
         return margin.open_keeper(subcircuit, OPEN_CELL, KEEPER, OUTPUT)
     lines, found = [], 0
     for line in subcircuit.lines:
-        words = line.split() if isinstance(line, str) else []
-        # an extracted keeper: a pfet whose gate is a piece of Y and whose drain or source is a piece of N
-        if (len(words) >= 6 and words[0][0].upper() == "X" and words[5] == PFET
-                and _base(words[2]) == OUTPUT and INNER in (_base(words[1]), _base(words[3]))):
+        words = extracted_device(line)
+        if words and extracted_role(words) == KEEPER:
             words[2] = margin.KEEPER_GATE
             line = " ".join(words)
             found += 1

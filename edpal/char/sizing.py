@@ -293,29 +293,6 @@ def drawn_point(path=None):
     return Point(size("MN0")[0], len(passes), widths.pop(), len(fingers), *size("MPR"), *size("MPK"))
 
 
-def _device_words(line):
-    words = line.split()
-    if len(words) < 6 or words[0][0].upper() != "X" or words[5] not in (DEVICES["nfet"], DEVICES["special_nfet"],
-                                                                          DEVICES["pfet"]):
-        return None
-    return words
-
-
-def _role(words):
-    kind = "pfet" if words[5] == DEVICES["pfet"] else "nfet"
-    gate = ratio._base(words[2])
-    ends = {ratio._base(words[1]), ratio._base(words[3])}
-    if kind == "nfet" and gate == ratio.INNER:
-        return "restore"
-    if kind == "pfet" and gate == ratio.INNER:
-        return "MPR"
-    if kind == "pfet" and gate == ratio.OUTPUT and ratio.INNER in ends:
-        return "MPK"
-    if kind == "nfet" and ratio.INNER in ends and ends & {"A0", "A1"}:
-        return "pass"
-    return None
-
-
 def resized(subcircuit, drawn, point):
     """Extracted subcircuit with its devices set to another point's sizes, wiring as drawn
 
@@ -330,8 +307,8 @@ def resized(subcircuit, drawn, point):
     }
     lines, seen = [], set()
     for line in subcircuit.lines:
-        words = _device_words(line) if isinstance(line, str) else None
-        role = _role(words) if words else None
+        words = ratio.extracted_device(line)
+        role = ratio.extracted_role(words) if words else None
         if role:
             seen.add(role)
             factor, width, length = scale[role]
