@@ -15,9 +15,9 @@ MACRO edpal_rinv_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.240 0.765 2.155 0.935 ;
+        RECT 0.240 0.765 2.175 0.935 ;
         RECT 0.240 0.795 0.570 0.965 ;
-        RECT 1.935 0.255 2.155 0.935 ;
+        RECT 1.955 0.255 2.175 0.935 ;
     END
   END A
   PIN Y
@@ -41,7 +41,7 @@ MACRO edpal_rinv_1
     PORT
       LAYER li1 ;
         RECT 0.000 -0.085 2.300 0.085 ;
-        RECT 0.605 -0.085 0.775 0.585 ;
+        RECT 0.615 -0.085 0.785 0.585 ;
       LAYER met1 ;
         RECT 0.000 -0.240 2.300 0.240 ;
     END

@@ -5,32 +5,35 @@ from edpal.tech import templates
 
 SITES = 5
 A_COLUMN = 400
-VGND_LICON = 605
-KEEPER = (880, 1880)
-A_LICON = 1935
-DIFF_RIGHT = 2145
-STEP = 625
+MN_WIDTH = 360
+MN_LENGTH = 160
+KEEPER_LENGTH = 1015
+STEP = A_COLUMN + MN_LENGTH + 75
+KEEPER = (STEP + 250, STEP + 250 + KEEPER_LENGTH)
+A_LICON = KEEPER[1] + 55
+DIFF_RIGHT = A_LICON + 170 + 40
 A_PAD_LICON = 320
 KEEPER_LICON = (1200, 1440, 1370, 1610)
+NPC = (695, 745, 1065)
 
 
 def layout():
     # psdm covers only the pfet, so the keeper's licon at the right sits outside it (licon.9)
-    cell = CellLayout("edpal_rinv_1", sites=SITES, npc=True, psdm_notch=(940, 1075, SITES * 460, 2190))
+    cell = CellLayout("edpal_rinv_1", sites=SITES, psdm_notch=(940, 1075, SITES * 460, 2190))
 
     # input inverter MN/MP on the A column
-    nmos = cell.place(templates.nmos, "MN", x=135, w=370, terms=["Y", "VGND"], gates=["A"],
+    nmos = cell.place(templates.nmos, "MN", x=135, w=MN_WIDTH, terms=["Y", "VGND"], gates=["A"], lengths=[MN_LENGTH],
                       licon_range={"Y": (335, 505), "VGND": (335, 505)})
     pmos = cell.place(templates.pmos, "MP", x=135, w=940, terms=["Y", "VPWR"], gates=["A"])
 
-    # keeper MK, 1 um long, on a 0.42 um step of the same diffusion beyond the VGND contact
+    # keeper MK on a 0.42 um step of the same diffusion beyond the VGND contact
     cell.shape("diff", STEP, 235, DIFF_RIGHT, 655)
     cell.shape("poly", KEEPER[0], 105, KEEPER[1], 785)
     cell.shape("licon1", A_LICON, 335, A_LICON + 170, 505)
 
     # input contact in the channel, left of the A column to keep 190 from the keeper's diffusion
     cell.shape("licon1", A_PAD_LICON, 795, A_PAD_LICON + 170, 965)
-    cell.shape("poly", A_PAD_LICON - 50, 715, A_COLUMN + 150, 1045)
+    cell.shape("poly", A_PAD_LICON - 50, 715, A_COLUMN + MN_LENGTH, 1045)
     cell.pin("A", A_PAD_LICON - 80, 765, A_LICON + 220, 935)
     cell.li1(A_PAD_LICON - 80, 795, A_PAD_LICON + 250, 965, net="A")
     cell.li1(A_LICON, 255, A_LICON + 220, 935, net="A")
@@ -51,6 +54,13 @@ def layout():
         cell.shape("mcon", mx, my, mx + 170, my + 170)
     cell.shape("met1", nx - 60, 380, nx + 230, 1675)
     cell.shape("met1", nx - 60, 1385, x1 + 60, 1675)
+
+    # npc strip, lifted over the keeper so that it keeps 0.09 from the 0.42 um gate (npc.4)
+    low, lifted, top = NPC
+    width = SITES * 460
+    cell.shape("npc", 0, low, KEEPER[0] - 90, top)
+    cell.shape("npc", KEEPER[0] - 90, lifted, KEEPER[1] + 90, top)
+    cell.shape("npc", KEEPER[1] + 90, low, width, top)
 
     cell.rail_pins()
     cell.body_labels()

@@ -8,7 +8,7 @@ module edpal_rinv_1 (Y, A);
   not (Y, A);
 
   specify
-    (A => Y) = (0.0982, 0.0930);
+    (A => Y) = (0.0986, 0.1023);
   endspecify
 endmodule
 `endcelldefine

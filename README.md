@@ -21,6 +21,7 @@ Other targets are not part of `make` or `make test`:
 | `make driver` | measures the stated driver edge again and writes `tech/driver_waveform.yaml` |
 | `make margin` | runs the receiver margin deck of `edpal_gdif1_1` into `edpal_rinv_1` at all five corners of the kit |
 | `make ratio` | runs the ratio deck of `edpal_npmux2_1` at all five corners of the kit, on its schematic (`build/ratio/ratio.yaml`) and on its extracted netlist (`build/ratio/extracted.yaml`) |
+| `make receiver` | runs the fixed sizing points of `edpal_rinv_1` on the margin deck, five corners each, and checks that the drawn cell is the chosen point (`build/receiver/receiver.yaml`) |
 | `make sizing` | runs the sizing sweep of `edpal_npmux2_1` on its schematic, confirms the chosen point on the extracted netlist and writes `build/sizing/` |
 | `make speed` | compares the delay of every cell in `tech/kit_pairs.yaml` with its kit peer's, both extracted, and writes `build/speed/speed.yaml` |
 | `make route-sample` | places and routes a small block of every cell with OpenROAD in `build/route_sample/` and reports pins without an access point (`ROUTE_LEF='build/lef/*.lef'` routes the built LEFs) |
@@ -42,14 +43,14 @@ The areas are the `area_um2` figures of `signoff run signoff/edpal.toml`. X of `
 
 ## GDI cells
 
-`edpal_gdif1_1` pulls Y low through its pfet from B, so Y only falls to about 0.7 V and keeps creeping down. Its stated swing is a highest low of 0.77 V and a lowest high of VDD - 0.05 V, reached within 2 ns, and only `edpal_rinv_1` may read it. Both cells are `dont_use` in the Liberty files, so a mapper never picks them. To place them, you map the OR-NOT gates of your design onto the pair before technology mapping, and then check the netlist:
+`edpal_gdif1_1` pulls Y low through its pfet from B, so Y only falls to about 0.7 V and keeps creeping down. Its stated swing is a highest low of 0.78 V and a lowest high of VDD - 0.05 V, reached within 2 ns, and only `edpal_rinv_1` may read it. Both cells are `dont_use` in the Liberty files, so a mapper never picks them. To place them, you map the OR-NOT gates of your design onto the pair before technology mapping, and then check the netlist:
 
 ```
 yosys -p "...; techmap -map lib/edpal_gdi_map.v; ...; write_json out.json"
 .venv/bin/python -m edpal.check.gdi out.json
 ```
 
-The check refuses any gdif1_1 whose Y reaches anything but one `edpal_rinv_1` input. The margin deck, `make margin`, prints the receiver's margins at all five corners of the kit.
+The check refuses any gdif1_1 whose Y reaches anything but one `edpal_rinv_1` input. The margin deck, `make margin`, prints the receiver's margins at all five corners of the kit. Within its 5 sites the receiver holds 0.1 V on both sides at tt, ss and fs only. At ff the input held against the keeper stays just under the switching point, and at sf the switching point lies under the weak low, so the pair must not be used where those corners matter. `make receiver` runs the sizing points behind that choice, and `signoff/pending` lists both corners with their figures.
 
 ## The pass multiplexer
 

@@ -58,7 +58,7 @@ The nfet of a transmission gate is 0.37 um wide (`sky130_fd_pr__special_nfet_01v
 
 ## Cells that leave the template
 
-`edpal_rinv_1` holds three devices whose gates all need contacts. Its psdm covers only the pfet (to x = 0.94 um), so the keeper's poly licon above the channel keeps 0.11 from it (licon.9). The keeper is a 1 um long `sky130_fd_pr__nfet_01v8` of 0.42 um, on a step of the shared diffusion that starts 0.075 past the input gate's poly and 0.255 before the keeper gate (poly.4 and poly.7). Its output joins the keeper gate on a short met1 strip along track 4, which the LEF carries as an obstruction.
+`edpal_rinv_1` holds three devices whose gates all need contacts. Its psdm covers only the pfet (to x = 0.94 um), so the keeper's poly licon above the channel keeps 0.11 from it (licon.9). The input nfet is a `sky130_fd_pr__special_nfet_01v8` of 0.36 by 0.16 um. The keeper is a 1.015 um long `sky130_fd_pr__nfet_01v8` of 0.42 um, on a step of the shared diffusion that starts 0.075 past the input gate's poly and 0.25 before the keeper gate (poly.4 and poly.7), and its A contact ends the diffusion at the side keep-out, so a longer keeper needs a sixth site. The keeper's diffusion reaches y = 0.655, so the npc strip is lifted to 0.745 over the keeper to keep 0.09 from its gate (npc.4). It stays at 0.695 over the input contact and for 0.31 um at the right side, where it merges with the neighbour's strip. Its output joins the keeper gate on a short met1 strip along track 4, which the LEF carries as an obstruction.
 
 `edpal_npmux2_1` has four poly licons in its channel, so its psdm covers only the pfets, 0.125 around each and up to the row-edge strip, and every poly licon keeps 0.11 from it (licon.9). Over the first 0.5 um at the left side the psdm also comes down to y = 1.075, so that it merges with any neighbour's psdm along at least 0.38 (psdm.1, psdm.2). MPR and the keeper MPK share one VPWR contact column between their gates. The column keeps 0.075 from both gates' end caps (poly.4) and reaches down to y = 1.45, so that a narrow MPR still has two source licons. The keeper gate licon sits 0.235 past the column, so it moves with MPR's length. The inner node N leaves the pass strip on met1, which the LEF carries as an obstruction, and the two Y drain columns of the restoring fingers join on a met1 strip along track 1 that the LEF writes under the Y pin.
 
