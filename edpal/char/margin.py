@@ -204,12 +204,15 @@ def model_kit(pdk=None):
     return pdk
 
 
-def deck(corner, pdk=None, weak_ns=None):
+def deck(corner, pdk=None, weak_ns=None, receiver=None):
+    """Deck of one corner, the receiver read from a CDL file of its own when given"""
     pdk = model_kit(pdk)
 
     # load the cells
     source = _only(read_cdl(cell_netlist(SOURCE)), SOURCE)
-    receiver = _only(read_cdl(cell_netlist(RECEIVER)), RECEIVER)
+    receiver_path = cell_netlist(RECEIVER) if receiver is None else Path(receiver)
+    receiver_title = [] if receiver is None else [f"* {RECEIVER} from {receiver_path}"]
+    receiver = _only(read_cdl(receiver_path), RECEIVER)
     driver = _only(read_cdl(cell_netlist(DRIVER)), DRIVER)
     opened = open_keeper(receiver)
 
@@ -222,6 +225,7 @@ def deck(corner, pdk=None, weak_ns=None):
     # The real keeper would pull the weak low on to 0 and hide a poor level.
     lines = [
         f"* {SOURCE} into {RECEIVER}, input margins at {corner.name}",
+        *receiver_title,
         f'.lib "{pdk}/{MODELS}" {corner.process}',
         spice_text([source, driver, opened]),
         f".temp {_fmt(corner.temp)}",
@@ -339,10 +343,10 @@ def session(text, folder):
         raise MarginError(str(error)) from None
 
 
-def measure(corner, folder, weak_ns=None):
+def measure(corner, folder, weak_ns=None, receiver=None):
     """Run one corner's deck in its own folder"""
     try:
-        output = session(deck(corner, weak_ns=weak_ns), folder)
+        output = session(deck(corner, weak_ns=weak_ns, receiver=receiver), folder)
     except MarginError as error:
         raise MarginError(f"{corner.name}: {error}") from None
     try:
@@ -357,7 +361,7 @@ def measure(corner, folder, weak_ns=None):
     )
 
 
-def measure_all(build, corners=CORNERS, weak_ns=None):
+def measure_all(build, corners=CORNERS, weak_ns=None, receiver=None):
     """Results and errors of every corner, run at once with one ngspice process each"""
     if not corners:
         raise MarginError("no corner to run")
@@ -367,7 +371,7 @@ def measure_all(build, corners=CORNERS, weak_ns=None):
         corner, folder = job
         start = time.monotonic()
         try:
-            result = measure(corner, folder, weak_ns)
+            result = measure(corner, folder, weak_ns, receiver)
         except MarginError as error:
             return None, str(error)
         print(f"margin: {corner.name} in {time.monotonic() - start:.1f} s", flush=True)
