@@ -17,7 +17,7 @@ TAP_CELLS := $(patsubst cells/%/cell.yaml,%,$(shell grep -l '^class: welltap' ce
 FEOL_RULES = $(or $(KLAYOUT_PYTHON),$(error set PYTHON_EXE to a Python with the klayout module)) scripts/feol_rules.py \
   --pending signoff/pending $(addprefix --no-poly ,$(TAP_CELLS)) $(CELL_NAMES:%=build/gds/%.gds)
 
-.PHONY: all setup tools gds lef extract driver lib verilog margin ratio speed sizing copy-views views test pytest pytest-build feol-rules signoff route-sample clean
+.PHONY: all setup tools gds lef extract driver lib verilog margin receiver ratio speed sizing copy-views views test pytest pytest-build feol-rules signoff route-sample clean
 
 all: gds lef extract lib verilog
 
@@ -55,6 +55,9 @@ verilog: lib
 margin: setup
 	$(STAGE) margin $(PY) -m edpal.char.margin --out build/margin/margins.yaml
 
+receiver: setup
+	$(STAGE) receiver $(PY) -m edpal.char.receiver --out build/receiver/receiver.yaml --check-drawn
+
 ratio: extract
 	$(STAGE) ratio $(PY) -m edpal.char.ratio --out build/ratio/ratio.yaml
 	$(STAGE) ratio-extracted $(PY) -m edpal.char.ratio --netlist build/extracted/edpal_npmux2_1.spice \
@@ -71,7 +74,7 @@ sizing: extract
 copy-views: lef verilog
 	$(PY) -m edpal.build views
 
-views: copy-views margin ratio sizing speed
+views: copy-views margin receiver ratio sizing speed
 	$(PY) -m edpal.views.report
 
 pytest: setup

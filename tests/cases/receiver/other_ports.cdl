@@ -1,0 +1,6 @@
+* receiver with its supplies in the kit's order
+.SUBCKT edpal_rinv_1 A VGND VNB VPB VPWR Y
+MN Y A VGND VNB sky130_fd_pr__special_nfet_01v8 W=0.37 L=0.15
+MP Y A VPWR VPB sky130_fd_pr__pfet_01v8 W=0.94 L=0.15
+MK A Y VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=1
+.ENDS
