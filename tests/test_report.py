@@ -9,7 +9,7 @@ import pytest
 import yaml
 
 from edpal import config
-from edpal.char import margin, ratio
+from edpal.char import margin, ratio, receiver
 from edpal.views import report
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -80,6 +80,47 @@ SIZING = {
     "points": {"a": sizing_point("slow point", 6.5), "b": sizing_point("chosen point", 5.5),
                "c": sizing_point("thin point", 5.0, holds=False, missed=["stated N high at fs_025C_1v80"])},
 }
+
+
+def receiver_corner(switching_point=0.9, rising_level=1.2, weak_low=0.7):
+    low, high = round(switching_point - STATED_LOW, 6), round(rising_level - switching_point, 6)
+    result = margin.Margins("", weak_low, switching_point, rising_level, None, low, high, STATED_LOW)
+    return {"weak_low_V": weak_low, "switching_point_V": switching_point, "low_margin_V": low,
+            "rising_level_V": rising_level, "high_margin_V": high, "verdict": margin.verdict(result)}
+
+
+def receiver_point(point, corners=None, **levels):
+    """Figures of a sweep point, every corner at levels unless corners gives its own"""
+    rows = {name: receiver_corner(**{**levels, **(corners or {}).get(name, {})}) for name in RATIO_CORNERS}
+    margins = [row[key] for row in rows.values() for key in ("low_margin_V", "high_margin_V")]
+    return {"label": point.label, "sites": point.sites, "least_margin_V": min(margins),
+            "eligible": point.sites <= receiver.SITES,
+            "holds_required": all(rows[name]["verdict"] == "pass" for name in CORNERS),
+            "missed": [name for name, row in rows.items() if row["verdict"] != "pass"], "corners": rows}
+
+
+DRAWN_RX, CHOSEN_RX, WIDE_RX = receiver.POINTS[0], receiver.POINTS[1], receiver.POINTS[12]
+
+
+def receiver_figures(**points):
+    """Sweep figures: the second point leads, the first misses ff's low margin, and the points over 5 sites
+    have the greatest margins; points maps a folder to figures of its own"""
+    figures = {}
+    for point in receiver.POINTS:
+        if point.sites > receiver.SITES:
+            figures[point.folder] = receiver_point(point, switching_point=1.0, rising_level=1.4)
+        elif point == CHOSEN_RX:
+            figures[point.folder] = receiver_point(point, switching_point=0.95)
+        elif point == DRAWN_RX:
+            figures[point.folder] = receiver_point(point, {"ff_n40C_1v95": {"switching_point": 0.85}})
+        else:
+            figures[point.folder] = receiver_point(point)
+    figures.update(points)
+    return {"sites_limit": 5, "limit_V": 0.1, "stated_highest_low_V": STATED_LOW, "required": list(CORNERS),
+            "chosen": CHOSEN_RX.folder, "points": figures}
+
+
+RECEIVER = receiver_figures()
 SPEED = {
     "slew_ps": 50,
     "load_fF": 10,
@@ -123,7 +164,7 @@ def cells():
 
 
 def write_build(build, per_corner=None, margins=MARGINS, ratio=RATIO, extracted=RATIO_EXTRACTED, sizing=SIZING,
-                confirmed=SIZING, speed=SPEED):
+                confirmed=SIZING, speed=SPEED, receiver=RECEIVER):
     """Summaries of both corners and the deck figures under a build folder; None leaves a file out"""
     (build / "lib").mkdir(parents=True)
     for corner in CORNERS:
@@ -134,7 +175,7 @@ def write_build(build, per_corner=None, margins=MARGINS, ratio=RATIO, extracted=
         (build / "margin").mkdir()
         (build / "margin" / "margins.yaml").write_text(yaml.safe_dump(margins, sort_keys=False))
     files = {"ratio/ratio.yaml": ratio, "ratio/extracted.yaml": extracted, "sizing/sizing.yaml": sizing,
-             "sizing/extracted.yaml": confirmed, "speed/speed.yaml": speed}
+             "sizing/extracted.yaml": confirmed, "speed/speed.yaml": speed, "receiver/receiver.yaml": receiver}
     for name, figures in files.items():
         if figures is not None:
             (build / name).parent.mkdir(exist_ok=True)
@@ -892,7 +933,8 @@ def built_copy(tmp_path):
 
     # make all runs none of the margin, ratio, sizing and speed decks, so their figures are written here
     files = {"margin/margins.yaml": MARGINS, "ratio/ratio.yaml": RATIO, "ratio/extracted.yaml": RATIO_EXTRACTED,
-             "sizing/sizing.yaml": SIZING, "sizing/extracted.yaml": SIZING, "speed/speed.yaml": SPEED}
+             "sizing/sizing.yaml": SIZING, "sizing/extracted.yaml": SIZING, "speed/speed.yaml": SPEED,
+             "receiver/receiver.yaml": RECEIVER}
     for name, figures in files.items():
         (tmp_path / name).parent.mkdir(exist_ok=True)
         (tmp_path / name).write_text(yaml.safe_dump(figures))
@@ -958,3 +1000,248 @@ def test_ratio_row_whose_margin_is_not_its_levels(tmp_path, key, offset, refused
         return
     with pytest.raises(report.ReportError, match=f"corner tt_025C_1v80 gives {key}"):
         report.render(tmp_path)
+
+
+# receiver sizing
+
+def _receiver_text(tmp_path, **changes):
+    write_build(tmp_path, receiver=receiver_figures(**changes))
+    return section(report.render(tmp_path), "## Receiver sizing", "## Pass multiplexer ratio")
+
+
+def test_receiver_sizing_follows_the_margin_table(tmp_path):
+    text = report.render(write_build(tmp_path))
+    headings = ("## Receiver margin", "## Receiver sizing", "## Pass multiplexer ratio")
+    places = [text.index(heading) for heading in headings]
+    assert places == sorted(places)
+    rows = section(text, "## Receiver sizing", "## Pass multiplexer ratio")
+    print(rows)
+    assert "| MN 0.37/0.15, MP 1x0.94, MK 0.42/1.025 | 5 | 0.180 | 0.250 | none | yes |" in rows
+    assert "| MN 0.37/0.15, MP 1x0.94, MK 0.42/1 | 5 | 0.080 | 0.300 | ff_n40C_1v95 (low) | no |" in rows
+    assert "| MN 0.42/0.5, MP 2x0.94, MK 0.42/1.64 | 7 | 0.230 | 0.400 | none | no |" in rows
+    assert rows.count("\n| MN ") == len(receiver.POINTS)
+    assert "meets both margins and the stated low at tt_025C_1v80 and ss_100C_1v60" in rows
+    assert "Points wider than 5 sites are never chosen" in rows
+
+
+@pytest.mark.parametrize("ff, sf, least_low", [(0.88, 0.89, "0.110"), (0.89, 0.88, "0.110"), (0.9, 0.9, "0.130")],
+                         ids=["ff least", "sf least", "equal"])
+def test_receiver_least_low_of_the_corners(tmp_path, ff, sf, least_low):
+    point = receiver_point(DRAWN_RX, {"ff_n40C_1v95": {"switching_point": ff}, "sf_025C_1v80": {"switching_point": sf}})
+    text = _receiver_text(tmp_path, **{DRAWN_RX.folder: point})
+    assert f"| {DRAWN_RX.label} | 5 | {least_low} | 0.300 | none | no |" in text
+
+
+@pytest.mark.parametrize("tt, fs, least_high", [(1.01, 1.02, "0.110"), (1.02, 1.01, "0.110")],
+                         ids=["tt least", "fs least"])
+def test_receiver_least_high_of_the_corners(tmp_path, tt, fs, least_high):
+    point = receiver_point(DRAWN_RX, {"tt_025C_1v80": {"rising_level": tt}, "fs_025C_1v80": {"rising_level": fs}})
+    text = _receiver_text(tmp_path, **{DRAWN_RX.folder: point})
+    assert f"| {DRAWN_RX.label} | 5 | 0.130 | {least_high} | none | no |" in text
+
+
+def test_missing_receiver_sweep(tmp_path):
+    write_build(tmp_path, receiver=None)
+    with pytest.raises(report.ReportError, match="receiver.yaml: no receiver sizing sweep; run make receiver"):
+        report.render(tmp_path)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("points: {a: [\n", "unreadable YAML"),
+    ("- points\n", "not a receiver sizing summary"),
+    ("", "not a receiver sizing summary"),
+    ("points: {}\n", "no sites_limit, limit_V, stated_highest_low_V, required, chosen"),
+    ("sites_limit: 5\nlimit_V: 0.1\nstated_highest_low_V: 0.77\nrequired: [tt_025C_1v80, ss_100C_1v60]\n"
+     "chosen: a\npoints: {}\n", "points holds no points"),
+], ids=["garbled", "list", "empty", "no figures", "no points"])
+def test_garbled_receiver_sweep(tmp_path, text, message):
+    write_build(tmp_path)
+    (tmp_path / "receiver" / "receiver.yaml").write_text(text)
+    with pytest.raises(report.ReportError, match=f"receiver.yaml: {message}"):
+        report.render(tmp_path)
+
+
+def test_repeated_receiver_point(tmp_path):
+    write_build(tmp_path)
+    path = tmp_path / "receiver" / "receiver.yaml"
+    text = path.read_text()
+    start = text.index(f"  {DRAWN_RX.folder}:\n")
+    end = text.index(f"  {receiver.POINTS[1].folder}:\n")
+    path.write_text(text + text[start:end])
+    line = text.count("\n") + 1
+    with pytest.raises(report.ReportError,
+                       match=re.escape(f"unreadable YAML (repeated key {DRAWN_RX.folder} on line {line})")):
+        report.render(tmp_path)
+
+
+def test_missing_and_unknown_receiver_points(tmp_path):
+    figures = receiver_figures()
+    figures["points"]["mn0.5-0.15_mp1x0.94_mk1"] = figures["points"].pop(WIDE_RX.folder)
+    write_build(tmp_path, receiver=figures)
+    with pytest.raises(report.ReportError, match=re.escape(
+            f"no point {WIDE_RX.folder}; unknown point mn0.5-0.15_mp1x0.94_mk1; run make receiver again")):
+        report.render(tmp_path)
+    del figures["points"]["mn0.5-0.15_mp1x0.94_mk1"]
+    (tmp_path / "receiver" / "receiver.yaml").write_text(yaml.safe_dump(figures))
+    with pytest.raises(report.ReportError, match=re.escape(f"no point {WIDE_RX.folder}; run make receiver again")):
+        report.render(tmp_path)
+
+
+def _receiver_with(key, value, corner=None, point=DRAWN_RX):
+    figures = receiver_figures()
+    row = figures["points"][point.folder]
+    if corner:
+        row = row["corners"][corner]
+    if value is KeyError:
+        del row[key]
+    else:
+        row[key] = value
+    return figures
+
+
+@pytest.mark.parametrize("value", ["0.1x", None, float("nan"), True, [0.1]],
+                         ids=["text", "empty", "nan", "true", "list"])
+@pytest.mark.parametrize("key", ["weak_low_V", "switching_point_V", "low_margin_V", "rising_level_V", "high_margin_V"])
+def test_garbled_receiver_figure(tmp_path, key, value):
+    write_build(tmp_path, receiver=_receiver_with(key, value, "ss_100C_1v60"))
+    with pytest.raises(report.ReportError, match=re.escape(
+            f"receiver.yaml: point {DRAWN_RX.folder}: {key} of corner ss_100C_1v60 is") + ".*, not a number"):
+        report.render(tmp_path)
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("least_margin_V", "0.08 V", "least_margin_V is '0.08 V', not a number"),
+    ("least_margin_V", None, "least_margin_V is None, not a number"),
+    ("eligible", "maybe", "eligible is 'maybe', not yes or no"),
+    ("holds_required", 1, "holds_required is 1, not yes or no"),
+    ("missed", "ff_n40C_1v95", "lists missed 'ff_n40C_1v95'"),
+    ("sites", "5 sites", "in '5 sites' sites, but the sweep runs"),
+    ("label", "MN 0.37/0.15", "reads 'MN 0.37/0.15' in 5 sites, but the sweep runs"),
+    ("least_margin_V", KeyError, "has no least_margin_V"),
+    ("corners", KeyError, "has no corners"),
+    ("corners", {}, "corners holds no corner rows"),
+], ids=["least text", "least empty", "eligible", "holds", "missed", "sites", "label", "no least", "no corners",
+        "empty corners"])
+def test_garbled_receiver_point(tmp_path, key, value, message):
+    write_build(tmp_path, receiver=_receiver_with(key, value))
+    with pytest.raises(report.ReportError, match=re.escape(f"point {DRAWN_RX.folder}") + ".*" + re.escape(message)):
+        report.render(tmp_path)
+
+
+@pytest.mark.parametrize("absent", RATIO_CORNERS)
+def test_receiver_point_without_a_corner(tmp_path, absent):
+    figures = receiver_figures()
+    del figures["points"][DRAWN_RX.folder]["corners"][absent]
+    write_build(tmp_path, receiver=figures)
+    with pytest.raises(report.ReportError, match=f"point {DRAWN_RX.folder}: corners .* run make receiver again"):
+        report.render(tmp_path)
+
+
+@pytest.mark.parametrize("offset, refused", [(0.000001, False), (0.000002, True), (-0.000002, True)],
+                         ids=["1 uV", "2 uV", "-2 uV"])
+def test_receiver_least_margin_not_the_least(tmp_path, offset, refused):
+    least = RECEIVER["points"][DRAWN_RX.folder]["least_margin_V"]
+    write_build(tmp_path, receiver=_receiver_with("least_margin_V", round(least + offset, 6)))
+    if not refused:
+        report.render(tmp_path)
+        return
+    with pytest.raises(report.ReportError, match="gives least_margin_V .* but the least of its margins is 0.080000 V"):
+        report.render(tmp_path)
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("verdict", "pass", refused_verdict("ff_n40C_1v95", "pass", "miss low")),
+    ("low_margin_V", 0.1, "corner ff_n40C_1v95 gives low_margin_V 0.100000 V, but switching_point_V less "
+                          "stated_highest_low_V is 0.080000 V"),
+    ("high_margin_V", 0.3, "corner ff_n40C_1v95 gives high_margin_V 0.300000 V, but rising_level_V less "
+                           "switching_point_V is 0.350000 V"),
+], ids=["verdict", "low margin", "high margin"])
+def test_receiver_corner_against_its_levels(tmp_path, key, value, message):
+    write_build(tmp_path, receiver=_receiver_with(key, value, "ff_n40C_1v95"))
+    with pytest.raises(report.ReportError, match=re.escape(message) if key != "verdict" else message):
+        report.render(tmp_path)
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("eligible", False, "reads eligible False, but it takes 5 sites"),
+    ("holds_required", False, "reads holds_required False, but its verdicts at tt_025C_1v80 and ss_100C_1v60"),
+    ("missed", [], "lists missed [], but its verdicts miss at ff_n40C_1v95"),
+    ("missed", ["ff_n40C_1v95", "sf_025C_1v80"], "but its verdicts miss at ff_n40C_1v95"),
+], ids=["eligible", "holds", "no miss", "extra miss"])
+def test_receiver_judgements_against_the_figures(tmp_path, key, value, message):
+    write_build(tmp_path, receiver=_receiver_with(key, value))
+    with pytest.raises(report.ReportError, match=re.escape(message)):
+        report.render(tmp_path)
+
+
+def test_wide_point_written_as_eligible_is_refused(tmp_path):
+    write_build(tmp_path, receiver=_receiver_with("eligible", True, point=WIDE_RX))
+    with pytest.raises(report.ReportError, match="reads eligible True, but it takes 6 sites"):
+        report.render(tmp_path)
+
+
+@pytest.mark.parametrize("chosen, message", [
+    ("z", "the chosen point z is not among the points"),
+    (DRAWN_RX.folder, f"{DRAWN_RX.folder} is chosen, but the ranking of the written figures puts {CHOSEN_RX.folder} "
+                      "first"),
+    (WIDE_RX.folder, f"{WIDE_RX.folder} is chosen, but the ranking of the written figures puts {CHOSEN_RX.folder} "
+                     "first"),
+], ids=["absent", "lesser margin", "over the sites"])
+def test_receiver_chosen_point_ranked_again(tmp_path, chosen, message):
+    write_build(tmp_path, receiver=dict(receiver_figures(), chosen=chosen))
+    with pytest.raises(report.ReportError, match=re.escape(message)):
+        report.render(tmp_path)
+
+
+def test_receiver_chosen_follows_the_greater_least_margin(tmp_path):
+    # lift the drawn point past the leader, so the leader's choice no longer holds, and then choose it
+    lifted = receiver_point(DRAWN_RX, switching_point=0.96)
+    write_build(tmp_path, receiver=receiver_figures(**{DRAWN_RX.folder: lifted}))
+    with pytest.raises(report.ReportError, match=re.escape(f"puts {DRAWN_RX.folder} first")):
+        report.render(tmp_path)
+    (tmp_path / "receiver" / "receiver.yaml").write_text(
+        yaml.safe_dump(dict(receiver_figures(**{DRAWN_RX.folder: lifted}), chosen=DRAWN_RX.folder)))
+    assert f"| {DRAWN_RX.label} | 5 | 0.190 | 0.240 | none | yes |" in report.render(tmp_path)
+
+
+def test_receiver_choice_without_a_point_that_holds(tmp_path):
+    missing = {point.folder: receiver_point(point, {"tt_025C_1v80": {"weak_low": 0.771}})
+               for point in receiver.POINTS if point.sites <= receiver.SITES}
+    write_build(tmp_path, receiver=receiver_figures(**missing))
+    with pytest.raises(report.ReportError, match=f"no point of at most 5 sites .*, yet {CHOSEN_RX.folder} is chosen"):
+        report.render(tmp_path)
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("stated_highest_low_V", 0.771, "stated_highest_low_V is 0.771 V, but the configuration states 0.77 V; "
+                                    "run make receiver again"),
+    ("limit_V", 0.08, "limit_V is 0.08 V, but the sweep ranks its points against 0.1 V"),
+    ("limit_V", "0.1 V", "limit_V is '0.1 V', not a number"),
+    ("sites_limit", 6, "sites_limit is 6, but the sweep allows 5"),
+    ("required", ["tt_025C_1v80"], "required is ['tt_025C_1v80'], but the deck requires tt_025C_1v80, ss_100C_1v60"),
+], ids=["stated low", "limit", "garbled limit", "sites", "required"])
+def test_receiver_top_figures(tmp_path, key, value, message):
+    write_build(tmp_path, receiver=dict(receiver_figures(), **{key: value}))
+    with pytest.raises(report.ReportError, match=re.escape(message)):
+        report.render(tmp_path)
+
+
+def test_receiver_summary_from_the_writer(tmp_path):
+    # margins a few tenths of a microvolt apart, which the writer rounds to the same figure
+    def outcome(point, switching_point, rising_level=1.2):
+        results = [margin.Margins(corner.name, 0.7, switching_point, rising_level, rising_level,
+                                  margin.margin_low(STATED_LOW, switching_point),
+                                  margin.margin_high(rising_level, switching_point)) for corner in margin.CORNERS]
+        return receiver.Outcome(point, results)
+
+    outcomes = [outcome(point, 0.9) for point in receiver.POINTS]
+    outcomes[1] = outcome(CHOSEN_RX, 0.9200004)
+    outcomes[2] = outcome(receiver.POINTS[2], 0.9200001)
+    chosen = receiver.best(outcomes)
+    print(f"receiver: chosen {chosen.point.label}")
+    write_build(tmp_path, receiver=None)
+    receiver.write_summary(outcomes, tmp_path / "receiver" / "receiver.yaml", chosen)
+    text = section(report.render(tmp_path), "## Receiver sizing", "## Pass multiplexer ratio")
+    assert chosen.point == CHOSEN_RX
+    assert f"| {CHOSEN_RX.label} | 5 | 0.150 | 0.280 | none | yes |" in text
+    assert f"| {receiver.POINTS[2].label} | 5 | 0.150 | 0.280 | none | no |" in text

@@ -9,7 +9,7 @@ import yaml
 
 from edpal import config
 from edpal.cell import ROOT
-from edpal.char import margin, ratio, waveform
+from edpal.char import margin, ratio, receiver, waveform
 
 OUT = ROOT / "doc" / "characterisation.md"
 EDGES = ("rise", "fall")
@@ -21,6 +21,8 @@ RATIO_KEYS = ("netlist", "settle_ns", "limit_V", "corners")
 RATIO_ROW_KEYS = ("inner_high_V", "switching_point_V", "high_margin_V", "pulled_low_V", "low_margin_V", "y_low_V",
                   "y_high_V", "y_load_fF", "stated_inner_high_V", "stated_y_low_V", "stated_y_high_V", "verdict")
 RATIO_NETLISTS = {"schematic": "ratio.yaml", "extracted": "extracted.yaml"}
+RECEIVER_KEYS = ("sites_limit", "limit_V", "stated_highest_low_V", "required", "chosen", "points")
+RECEIVER_POINT_KEYS = ("label", "sites", "least_margin_V", "eligible", "holds_required", "missed", "corners")
 SIZING_KEYS = ("kit", "kit_limit", "kit_ps", "chosen", "points")
 SIZING_POINT_KEYS = ("label", "sites", "over_kit_limit", "worst_ratio", "least_high_V", "least_low_V", "holds",
                      "stated_missed")
@@ -282,6 +284,129 @@ def _swing_section(summaries, build):
         lines.append(f"| {name} | " + " | ".join(_volts(value) for value in levels) + f" | {row['verdict']} |")
     lines += ["", "The kit's sf section has the faster nfet and the slower pfet, which lowers the receiver's switching "
               "point and raises the weak low at once, and fs the reverse."]
+    lines += _receiver_section(build)
+    return lines
+
+
+def _flag(where, value):
+    if not isinstance(value, bool):
+        raise ReportError(f"{where} is {value!r}, not yes or no")
+    return value
+
+
+def _receiver_point(path, name, row, stated_low, limit):
+    """One point of the receiver sweep as an outcome, every written judgement checked against its figures"""
+    where = f"{path}: point {name}"
+    missing = [key for key in RECEIVER_POINT_KEYS if not isinstance(row, dict) or key not in row]
+    if missing:
+        raise ReportError(f"{where} has no {', '.join(missing)}")
+    point = receiver.POINTS[[point.folder for point in receiver.POINTS].index(name)]
+    if row["label"] != point.label or row["sites"] != point.sites or isinstance(row["sites"], bool):
+        raise ReportError(f"{where} reads {row['label']!r} in {row['sites']!r} sites, but the sweep runs "
+                          f"{point.label!r} in {point.sites}; run make receiver again")
+
+    # judge every corner again from its levels
+    rows = _corner_rows(where, row, MARGIN_ROW_KEYS, "receiver")
+    results = []
+    for corner, figures in rows.items():
+        _difference(where, corner, figures, "low_margin_V", _level(figures, "switching_point_V"),
+                    ("stated_highest_low_V", stated_low))
+        _difference(where, corner, figures, "high_margin_V", _level(figures, "rising_level_V"),
+                    _level(figures, "switching_point_V"))
+        result = margin.Margins(str(corner), figures["weak_low_V"], figures["switching_point_V"],
+                                figures["rising_level_V"], None, figures["low_margin_V"], figures["high_margin_V"],
+                                stated_low)
+        try:
+            recomputed = margin.verdict(result, limit)
+        except margin.MarginError as error:
+            raise ReportError(f"{where}: corner {corner}: {error}") from None
+        _agree(where, corner, figures["verdict"], recomputed)
+        results.append(result)
+    outcome = receiver.Outcome(point, results)
+
+    # check the point's own figures against its corners
+    least = _number(where, "least_margin_V", row["least_margin_V"])
+    if abs(least - outcome.least) > MICROVOLT_SLACK:
+        raise ReportError(f"{where} gives least_margin_V {least:.6f} V, but the least of its margins is "
+                          f"{outcome.least:.6f} V")
+    if _flag(f"{where}: eligible", row["eligible"]) != outcome.eligible:
+        raise ReportError(f"{where} reads eligible {row['eligible']}, but it takes {point.sites} sites")
+    if _flag(f"{where}: holds_required", row["holds_required"]) != outcome.holds:
+        raise ReportError(f"{where} reads holds_required {row['holds_required']}, but its verdicts at "
+                          f"{' and '.join(margin.REQUIRED)} say otherwise")
+    missed = row["missed"]
+    if not isinstance(missed, list) or sorted(map(str, missed)) != sorted(outcome.missed):
+        raise ReportError(f"{where} lists missed {missed!r}, but its verdicts miss at "
+                          f"{', '.join(outcome.missed) or 'no corner'}")
+    return outcome
+
+
+def _receiver_figures(build):
+    """The receiver sweep's points, each judged again, and the chosen one ranked again"""
+    path = Path(build) / "receiver" / "receiver.yaml"
+    figures = _deck_figures(path, "no receiver sizing sweep; run make receiver", "a receiver sizing summary",
+                            RECEIVER_KEYS)
+    for key in ("limit_V", "stated_highest_low_V"):
+        figures[key] = _number(path, key, figures[key])
+    _stated(path, "stated_highest_low_V", figures["stated_highest_low_V"], margin.STATED_LOW, "receiver")
+    if round(figures["limit_V"] - margin.LIMIT, 6) != 0:
+        raise ReportError(f"{path}: limit_V is {figures['limit_V']:g} V, but the sweep ranks its points against "
+                          f"{margin.LIMIT:g} V; run make receiver again")
+    if figures["sites_limit"] != receiver.SITES or isinstance(figures["sites_limit"], bool):
+        raise ReportError(f"{path}: sites_limit is {figures['sites_limit']!r}, but the sweep allows {receiver.SITES}")
+    if figures["required"] != list(margin.REQUIRED):
+        raise ReportError(f"{path}: required is {figures['required']!r}, but the deck requires "
+                          f"{', '.join(margin.REQUIRED)}")
+
+    # check that the file holds every point of the sweep
+    points = figures["points"]
+    if not isinstance(points, dict) or not points:
+        raise ReportError(f"{path}: points holds no points")
+    names = [str(name) for name in points]
+    wanted = [point.folder for point in receiver.POINTS]
+    if sorted(names) != sorted(wanted):
+        absent = [name for name in wanted if name not in names]
+        unknown = [name for name in names if name not in wanted]
+        raise ReportError(f"{path}: " + "; ".join(
+            [f"no point {', '.join(absent)}"] * bool(absent) + [f"unknown point {', '.join(unknown)}"] * bool(unknown))
+            + "; run make receiver again")
+
+    outcomes = {name: _receiver_point(path, name, row, figures["stated_highest_low_V"], figures["limit_V"])
+                for name, row in points.items()}
+    if figures["chosen"] not in outcomes:
+        raise ReportError(f"{path}: the chosen point {figures['chosen']} is not among the points")
+    try:
+        best = receiver.best(list(outcomes.values()))
+    except margin.MarginError as error:
+        raise ReportError(f"{path}: {error}, yet {figures['chosen']} is chosen") from None
+    if best.point.folder != figures["chosen"]:
+        raise ReportError(f"{path}: {figures['chosen']} is chosen, but the ranking of the written figures "
+                          f"puts {best.point.folder} first")
+    return figures, outcomes
+
+
+def _receiver_section(build):
+    figures, outcomes = _receiver_figures(build)
+    required = _listed(margin.REQUIRED)
+    lines = [
+        "",
+        "## Receiver sizing",
+        "",
+        f"The receiver sizing sweep (`make receiver`) runs a fixed list of `{receiver.CELL}` schematics through the "
+        "margin deck at all five corners. Each point sets MN, the MP fingers and the length of the 0.42 um keeper "
+        "MK, and its width in sites is that of the ndiff row from the template rules. A point can be chosen only if "
+        f"it fits the cell's {figures['sites_limit']} sites and meets both margins and the stated low at {required}. "
+        "Among those, the greatest least margin over the five corners wins, then fewer sites. Points wider than "
+        f"{figures['sites_limit']} sites are never chosen, and are listed to show what more area would buy.",
+        "",
+        "| point | sites | least low margin (V) | least high margin (V) | corners missed | chosen |",
+        "|---|---|---|---|---|---|",
+    ]
+    for name, outcome in outcomes.items():
+        missed = ", ".join(f"{corner} ({word.removeprefix('miss ')})" for corner, word in outcome.missed.items())
+        lines.append(f"| {outcome.point.label} | {outcome.point.sites} | {_volts(outcome.least_low)} | "
+                     f"{_volts(outcome.least_high)} | {missed or 'none'} | "
+                     f"{'yes' if name == figures['chosen'] else 'no'} |")
     return lines
 
 
