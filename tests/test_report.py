@@ -20,6 +20,12 @@ CAP = {"rise_threshold_fF": 1.6, "rise_full_fF": 2.1, "rise_written_fF": 1.62,
 STATED_LOW = 0.77
 
 
+@pytest.fixture(autouse=True)
+def stated_low(monkeypatch):
+    """Judge the fixtures against their own stated highest low, whatever the configuration states now"""
+    monkeypatch.setattr(margin, "STATED_LOW", STATED_LOW)
+
+
 def margin_row(weak_low, switching_point, rising_level, verdict):
     return {"weak_low_V": weak_low, "switching_point_V": switching_point,
             "low_margin_V": round(switching_point - STATED_LOW, 3), "rising_level_V": rising_level,
@@ -806,7 +812,7 @@ def test_file_of_the_deck(tmp_path, case, folder, start, end, rows):
 def _margins(name, switching_point, rising_level, weak_low=0.7):
     low = margin.margin_low(margin.STATED_LOW, switching_point)
     return margin.Margins(name, weak_low, switching_point, rising_level, 1.5, low,
-                          margin.margin_high(rising_level, switching_point))
+                          margin.margin_high(rising_level, switching_point), margin.STATED_LOW)
 
 
 def _ratio(corner, inner_high, switching_point, pulled_low=0.2, y_high=None):

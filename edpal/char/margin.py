@@ -42,6 +42,7 @@ RAMP_NS = 0.08  # 20% to 80%
 RISE_SAMPLE_NS = 3.0
 CONFIG = ROOT / "signoff" / "edpal.toml"
 SWEEP_STEP = 0.001
+WORKERS = 2
 
 NAMES = ("weak_low", "switching_point", "rising_level", "held_level")
 LINE = re.compile(r"^RESULT\s")
@@ -362,7 +363,7 @@ def measure(corner, folder, weak_ns=None, receiver=None):
 
 
 def measure_all(build, corners=CORNERS, weak_ns=None, receiver=None):
-    """Results and errors of every corner, run at once with one ngspice process each"""
+    """Results and errors of every corner, two ngspice processes at a time, each in a folder of its own"""
     if not corners:
         raise MarginError("no corner to run")
     folders = [Path(build) / "margin" / corner.name for corner in corners]
@@ -377,7 +378,7 @@ def measure_all(build, corners=CORNERS, weak_ns=None, receiver=None):
         print(f"margin: {corner.name} in {time.monotonic() - start:.1f} s", flush=True)
         return result, None
 
-    with ThreadPoolExecutor(max_workers=len(corners)) as pool:
+    with ThreadPoolExecutor(max_workers=min(WORKERS, len(corners))) as pool:
         outcomes = list(pool.map(attempt, zip(corners, folders)))
     results = [result for result, _ in outcomes if result is not None]
     errors = [error for _, error in outcomes if error is not None]
