@@ -3,12 +3,13 @@
 import math
 import os
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import replace
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import pytest
 
 from edpal.char import margin
+from edpal.pending import PENDING, PendingError, listed
 from wrdata import ReadError, read_table, switching_point
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -507,3 +508,398 @@ def test_sweep_with_other_columns_is_refused(tmp_path):
 def test_switching_point_must_be_single(outputs, message):
     with pytest.raises(ReadError, match=message):
         switching_point([0.0, 0.5, 1.0, 1.5][:len(outputs)], outputs)
+
+
+# keeper against the source's pfet
+
+LINEAR_VDS = 0.05
+BALANCE_STEP = 0.001
+BISECTIONS = 60
+# The square law is exact at each device's two probe points and a few percent off in current between them,
+# which moves the level by under 1%.
+FIGHT_FACTOR = 1.01
+# The deck also has edpal_inv_1's pfet in series with B and the receiver's own devices on the node. The
+# receiver's devices add only leakage, far under a millivolt, which leaves 5 mV for them and the solver. No
+# tolerance covers the driver's drop, and a difference it makes stands as a miss.
+BENCH_TOLERANCE = 0.005
+PROBE_NAMES = ("keeper_saturated", "keeper_linear", "pfet_saturated", "pfet_linear")
+
+# Cell nets of each device other than its drain on the fight node.
+KEEPER_RAILS = {"Y": "VPWR", "VGND": "VGND", "VNB": "VGND"}
+PFET_RAILS = {"A": "VGND", "B": "VPWR", "VPB": "VPWR"}
+
+
+@dataclass(frozen=True)
+class SquareLaw:
+    beta: float
+    overdrive: float
+
+
+def _fight_devices(source_path=None, receiver_path=None):
+    """The source's MP (gate A, source B, drain Y) and the receiver's keeper (gate Y, source VGND, drain A)"""
+    source = margin._only(margin.read_cdl(source_path or margin.cell_netlist(margin.SOURCE)), margin.SOURCE)
+    receiver = margin._only(margin.read_cdl(receiver_path or margin.cell_netlist(margin.RECEIVER)), margin.RECEIVER)
+    found = []
+    for cell, name, nodes in ((source, "MP", ["Y", "A", "B", "VPB"]),
+                              (receiver, margin.KEEPER, ["A", "Y", "VGND", "VNB"])):
+        devices = [line for line in cell.lines if isinstance(line, margin.Device) and line.name.upper() == name]
+        if len(devices) != 1:
+            raise margin.MarginError(f"{cell.name}: {len(devices)} devices {name}, expected one")
+        if devices[0].nodes != nodes:
+            raise margin.MarginError(f"{cell.name}: {name} joins {devices[0].nodes}, expected {nodes}")
+        found.append(devices[0])
+    return found
+
+
+def _placed(device, nets, name):
+    return f"X{name} {' '.join(nets[node] for node in device.nodes)} {device.model} {' '.join(device.parameters)}"
+
+
+def _keeper_call(keeper, name, drain):
+    return _placed(keeper, {**KEEPER_RAILS, "A": drain}, name)
+
+
+def _pfet_call(pfet, name, drain):
+    return _placed(pfet, {**PFET_RAILS, "Y": drain}, name)
+
+
+def _fight_header(title):
+    return [f"* {title}", f'.lib "{margin.model_kit()}/{margin.MODELS}" {TT.process}', f".temp {TT.temp}",
+            f"Vvpwr VPWR 0 {TT.vdd}", "Vvgnd VGND 0 0"]
+
+
+def _fight_probe_deck():
+    pfet, keeper = _fight_devices()
+    lines = _fight_header(f"{margin.SOURCE} MP and {margin.RECEIVER} {margin.KEEPER} apart, gates fully on")
+    drains = {"keeper_saturated": (keeper, TT.vdd), "keeper_linear": (keeper, LINEAR_VDS),
+              "pfet_saturated": (pfet, 0.0), "pfet_linear": (pfet, TT.vdd - LINEAR_VDS)}
+    for name, (device, level) in drains.items():
+        place = _keeper_call if device is keeper else _pfet_call
+        lines += [f"Vd_{name} d_{name} 0 {margin._fmt(level)}", place(device, name, f"d_{name}")]
+    lines += [".control", "set num_threads=1", "op"]
+
+    # Take each current in the direction the device conducts, so that a reversed one is refused.
+    for name in drains:
+        sign = "-" if name.startswith("keeper") else ""
+        lines += [f"let {name} = {sign}i(vd_{name})", f'echo "RESULT {name} = $&{name}"']
+    return "\n".join(lines + ["quit", ".endc", ".end", ""])
+
+
+def _fight_bench_deck():
+    pfet, keeper = _fight_devices()
+    lines = _fight_header(f"{margin.SOURCE} MP against {margin.RECEIVER} {margin.KEEPER} on one node")
+    lines += [_pfet_call(pfet, "pfet", "held"), _keeper_call(keeper, "keeper", "held"),
+              ".control", "set num_threads=1", "op", "let bench_level = v(held)",
+              'echo "RESULT bench_level = $&bench_level"', "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def _current(name, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise margin.MarginError(f"{name} current is {value!r}")
+    if value <= 0:
+        raise margin.MarginError(f"{name} current is {value!r}, so the device does not conduct")
+    return float(value)
+
+
+def _square_law(saturated, linear, vds=LINEAR_VDS, vdd=TT.vdd):
+    """Beta and overdrive through the current at |Vds| = vdd and the current at a small |Vds|"""
+    saturated = _current("saturation", saturated)
+    linear = _current("linear", linear)
+
+    # solve Ilin / Isat = (2 Vov Vds - Vds^2) / Vov^2 for the root above Vds
+    ratio = linear / saturated
+    if ratio >= 1:
+        raise margin.MarginError(f"linear current {linear!r} A is not below the saturation current {saturated!r} A")
+    overdrive = vds * (1 + math.sqrt(1 - ratio)) / ratio
+    if overdrive > vdd:
+        raise margin.MarginError(f"overdrive {overdrive:.3f} V lies above the {vdd} V drain, so that is not saturated")
+    return SquareLaw(2 * saturated / overdrive**2, overdrive)
+
+
+def _region(law, vds):
+    return "linear" if vds < law.overdrive else "saturated"
+
+
+def _law_current(law, vds):
+    if _region(law, vds) == "linear":
+        return law.beta * (law.overdrive * vds - vds**2 / 2)
+    return law.beta * law.overdrive**2 / 2
+
+
+def _balance(net, low, high, step=BALANCE_STEP):
+    """The one level between low and high where net changes sign"""
+    count = max(1, round((high - low) / step))
+    levels = [low + (high - low) * index / count for index in range(count + 1)]
+    signs = [net(level) > 0 for level in levels]
+    brackets = [index for index in range(count) if signs[index] != signs[index + 1]]
+    if len(brackets) != 1:
+        raise margin.MarginError(f"net current changes sign {len(brackets)} times from {low} to {high} V, not once")
+
+    # bisect the one step that holds the change
+    below, above = levels[brackets[0]], levels[brackets[0] + 1]
+    for _ in range(BISECTIONS):
+        middle = (below + above) / 2
+        if (net(middle) > 0) == signs[brackets[0]]:
+            below = middle
+        else:
+            above = middle
+    return (below + above) / 2
+
+
+def _hand_level(keeper, pfet, vdd=TT.vdd):
+    """Fight node level at which the keeper sinks what the pfet sources"""
+    return _balance(lambda level: _law_current(pfet, vdd - level) - _law_current(keeper, level), 0.0, vdd)
+
+
+def _within_factor(level, reference, factor):
+    level = margin._level("level", level)
+    reference = margin._level("reference level", reference)
+    return reference / factor <= level <= reference * factor
+
+
+def _within_volts(level, reference, tolerance):
+    return abs(margin._level("level", level) - margin._level("reference level", reference)) <= tolerance
+
+
+def _listed_miss(check, agrees, detail, path=PENDING):
+    """Reason of a miss at tt listed in signoff/pending, refusing an unlisted miss and a row nothing misses"""
+    prefix = f"margin:{margin.RECEIVER}/{check}/"
+    rows = listed(prefix, path)
+    if sorted(rows) != ([] if agrees else [TT.name]):
+        found = ", ".join(prefix + corner for corner in sorted(rows)) or "no row"
+        raise margin.MarginError(f"{'agrees' if agrees else 'miss'}: {detail}; signoff/pending lists {found}")
+    return rows.get(TT.name)
+
+
+def _judge(check, agrees, detail):
+    reason = _listed_miss(check, agrees, detail)
+    print(f"margin: {f'MISS {detail}, listed: {reason}' if reason else f'pass {detail}'}", flush=True)
+
+
+@pytest.fixture(scope="module")
+def fight(sessions, tmp_path_factory):
+    """Square laws of the keeper and MP, and the level of the two-device bench, one session at a time"""
+    folder = tmp_path_factory.mktemp("keeper_fight")
+    print(f"\nmargin: probing {margin.SOURCE} MP and {margin.RECEIVER} {margin.KEEPER} in {folder}", flush=True)
+    probe = margin.parse(margin.session(_fight_probe_deck(), folder / "probe"), names=PROBE_NAMES)
+    bench = margin.parse(margin.session(_fight_bench_deck(), folder / "bench"), names=("bench_level",))
+    keeper = _square_law(probe["keeper_saturated"], probe["keeper_linear"])
+    pfet = _square_law(probe["pfet_saturated"], probe["pfet_linear"])
+    return keeper, pfet, bench["bench_level"]
+
+
+def test_rising_level_against_hand_calculation(sessions, fight):
+    results, _, _ = sessions
+    assert TT.name in results, f"the margin deck gave no result at {TT.name}"
+    keeper, pfet, _ = fight
+    hand = _hand_level(keeper, pfet)
+    deck = results[TT.name].rising_level
+    print(f"\nmargin: {margin.KEEPER} beta {keeper.beta * 1e6:.2f} uA/V^2, overdrive {keeper.overdrive:.3f} V, "
+          f"{_region(keeper, hand)}; MP beta {pfet.beta * 1e6:.2f} uA/V^2, overdrive {pfet.overdrive:.3f} V, "
+          f"{_region(pfet, TT.vdd - hand)}", flush=True)
+    print(f"margin: rising level at {TT.name} from the two currents {hand:.4f} V, deck {deck:.4f} V, "
+          f"ratio {hand / deck:.3f} against a factor of {FIGHT_FACTOR}", flush=True)
+
+    # Halve and double each beta. A deck level moved that far must fail the comparison.
+    for name in ("keeper", "pfet"):
+        for scale in (0.5, 2.0):
+            if name == "keeper":
+                varied = _hand_level(replace(keeper, beta=keeper.beta * scale), pfet)
+            else:
+                varied = _hand_level(keeper, replace(pfet, beta=pfet.beta * scale))
+            print(f"margin: {name} beta times {scale:g} gives {varied:.4f} V, ratio {varied / hand:.3f}", flush=True)
+            assert not _within_factor(varied, hand, FIGHT_FACTOR), f"{name} beta times {scale:g} stays in the band"
+
+    detail = f"hand rising level {hand:.4f} V against the deck's {deck:.4f} V at {TT.name}, ratio {hand / deck:.3f}"
+    _judge("hand", _within_factor(hand, deck, FIGHT_FACTOR), detail)
+
+
+def test_held_level_against_two_device_bench(sessions, fight):
+    results, _, _ = sessions
+    assert TT.name in results, f"the margin deck gave no result at {TT.name}"
+    keeper, pfet, bench = fight
+    hand = _hand_level(keeper, pfet)
+    deck = results[TT.name].held_level
+    print(f"\nmargin: held level at {TT.name} on the two-device bench {bench:.4f} V, deck {deck:.4f} V, "
+          f"difference {(deck - bench) * 1000:+.1f} mV against {BENCH_TOLERANCE * 1000:g} mV; "
+          f"hand level {hand:.4f} V, ratio to the bench {hand / bench:.4f}", flush=True)
+
+    # check the hand figure on the same two devices
+    assert _within_factor(hand, bench, FIGHT_FACTOR), f"hand level {hand:.4f} V against the bench's {bench:.4f} V"
+
+    detail = f"held level {bench:.4f} V on the bench against the deck's {deck:.4f} V at {TT.name}"
+    _judge("bench", _within_volts(deck, bench, BENCH_TOLERANCE), detail)
+
+
+def test_fight_decks_take_the_schematic_devices():
+    pfet, keeper = _fight_devices()
+    probe, bench = _fight_probe_deck(), _fight_bench_deck()
+    sizes = {name: f"{device.model} {' '.join(device.parameters)}"
+             for name, device in (("keeper", keeper), ("pfet", pfet))}
+    calls = [line for line in probe.splitlines() if line.startswith("X")]
+    assert calls == [f"Xkeeper_saturated d_keeper_saturated VPWR VGND VGND {sizes['keeper']}",
+                     f"Xkeeper_linear d_keeper_linear VPWR VGND VGND {sizes['keeper']}",
+                     f"Xpfet_saturated d_pfet_saturated VGND VPWR VPWR {sizes['pfet']}",
+                     f"Xpfet_linear d_pfet_linear VGND VPWR VPWR {sizes['pfet']}"]
+    assert [line for line in bench.splitlines() if line.startswith("X")] == [
+        f"Xpfet held VGND VPWR VPWR {sizes['pfet']}", f"Xkeeper held VPWR VGND VGND {sizes['keeper']}"]
+    for text in (probe, bench):
+        assert f'/{margin.MODELS}" {TT.process}' in text and f".temp {TT.temp}" in text
+        assert "set num_threads=1" in text
+
+
+def test_fight_devices_of_a_changed_schematic_are_refused(tmp_path):
+    with pytest.raises(margin.MarginError, match="MK joins"):
+        _fight_devices(receiver_path=CASES / "keeper_tied.cdl")
+    source = tmp_path / "edpal_gdif1_1.cdl"
+    text = margin.cell_netlist(margin.SOURCE).read_text()
+    source.write_text(text.replace("MP Y A B VPB", "MP Y A VPWR VPB"))
+    with pytest.raises(margin.MarginError, match="MP joins"):
+        _fight_devices(source_path=source)
+    source.write_text(text.replace(".ENDS", "MP Y A B VPB sky130_fd_pr__pfet_01v8 W=0.94 L=0.15\n.ENDS"))
+    with pytest.raises(margin.MarginError, match="2 devices MP"):
+        _fight_devices(source_path=source)
+
+
+# square law and balance
+
+def _currents(beta, overdrive, vds=LINEAR_VDS):
+    return beta * overdrive**2 / 2, beta * (overdrive * vds - vds**2 / 2)
+
+
+@pytest.mark.parametrize("beta, overdrive", [(8e-5, 1.17), (1.9e-4, 1.34), (3e-4, 0.3)])
+def test_square_law_gives_back_its_beta_and_overdrive(beta, overdrive):
+    law = _square_law(*_currents(beta, overdrive))
+    assert law.beta == pytest.approx(beta, rel=1e-9)
+    assert law.overdrive == pytest.approx(overdrive, rel=1e-9)
+
+
+@pytest.mark.parametrize("saturated, linear, message", [
+    (None, 1e-5, "saturation current is None"),
+    (float("nan"), 1e-5, "saturation current is nan"),
+    (1e-4, None, "linear current is None"),
+    (1e-4, float("nan"), "linear current is nan"),
+    (1e-4, float("inf"), "linear current is inf"),
+    (1e-4, "1e-5", "linear current is '1e-5'"),
+    (-1e-4, 1e-5, "does not conduct"),
+    (1e-4, 0.0, "does not conduct"),
+    (1e-4, 1e-4, "not below the saturation current"),
+    (1e-4, 1e-6, "lies above"),
+])
+def test_garbled_currents_are_refused(saturated, linear, message):
+    with pytest.raises(margin.MarginError, match=message):
+        _square_law(saturated, linear)
+
+
+def test_region_on_either_side_of_the_overdrive():
+    law = SquareLaw(2e-4, 1.0)
+    assert _region(law, 0.999) == "linear"
+    assert _law_current(law, 0.999) == pytest.approx(2e-4 * (0.999 - 0.999**2 / 2), rel=1e-12)
+    assert _region(law, 1.0) == "saturated"
+    assert _region(law, 1.001) == "saturated"
+    assert _law_current(law, 1.001) == 2e-4 / 2
+
+
+@pytest.mark.parametrize("net", [lambda level: 0.9 - level, lambda level: level - 0.9], ids=["falling", "rising"])
+def test_balance_finds_one_crossing(net):
+    assert _balance(net, 0.0, 1.8) == pytest.approx(0.9, abs=1e-9)
+
+
+@pytest.mark.parametrize("net, times", [
+    (lambda level: 1.0, "0 times"),
+    (lambda level: -1.0, "0 times"),
+    (lambda level: (level - 0.5) * (level - 1.2), "2 times"),
+    (lambda level: (1.2 - level) * (level - 0.5), "2 times"),
+], ids=["above", "below", "up then down", "down then up"])
+def test_balance_refuses_no_crossing_or_two(net, times):
+    with pytest.raises(margin.MarginError, match=times):
+        _balance(net, 0.0, 1.8)
+
+
+def test_hand_level_of_a_saturated_keeper_against_a_linear_pfet():
+    keeper, pfet = SquareLaw(8e-5, 1.2), SquareLaw(2e-4, 1.3)
+
+    # solve beta_p (Vov_p x - x^2 / 2) = beta_k Vov_k^2 / 2 for the pfet's drop x
+    sunk = keeper.beta * keeper.overdrive**2 / 2
+    drop = pfet.overdrive - math.sqrt(pfet.overdrive**2 - 2 * sunk / pfet.beta)
+    level = _hand_level(keeper, pfet)
+    assert level == pytest.approx(TT.vdd - drop, abs=1e-9)
+    assert (_region(keeper, level), _region(pfet, TT.vdd - level)) == ("saturated", "linear")
+
+
+@pytest.mark.parametrize("level, inside", [
+    (1.2 * 1.01 * (1 - 1e-6), True), (1.2 * 1.01 * (1 + 1e-6), False),
+    (1.2 / 1.01 * (1 + 1e-6), True), (1.2 / 1.01 * (1 - 1e-6), False),
+])
+def test_factor_band_on_each_side(level, inside):
+    assert _within_factor(level, 1.2, 1.01) is inside
+
+
+@pytest.mark.parametrize("level, inside", [(1.2049, True), (1.2051, False), (1.1951, True), (1.1949, False)])
+def test_tolerance_on_each_side(level, inside):
+    assert _within_volts(level, 1.2, 0.005) is inside
+
+
+@pytest.mark.parametrize("level, reference", [(None, 1.2), (1.2, float("nan")), ("1.2", 1.2)])
+def test_garbled_level_against_the_band_is_refused(level, reference):
+    with pytest.raises(margin.MarginError):
+        _within_factor(level, reference, 1.01)
+    with pytest.raises(margin.MarginError):
+        _within_volts(level, reference, 0.005)
+
+
+PROBE = """\
+RESULT keeper_saturated = 5.67409e-05
+RESULT keeper_linear = 4.7476e-06
+RESULT pfet_saturated = 0.000173359
+RESULT pfet_linear = 1.26694e-05
+"""
+
+
+def test_probe_output_gives_two_square_laws():
+    currents = margin.parse(PROBE, names=PROBE_NAMES)
+    keeper = _square_law(currents["keeper_saturated"], currents["keeper_linear"])
+    pfet = _square_law(currents["pfet_saturated"], currents["pfet_linear"])
+    assert keeper.overdrive == pytest.approx(1.1696, abs=1e-4)
+    assert pfet.overdrive == pytest.approx(1.3429, abs=1e-4)
+
+
+@pytest.mark.parametrize("text, message", [
+    (PROBE.replace("RESULT pfet_linear = 1.26694e-05\n", ""), "no result for pfet_linear"),
+    (PROBE.replace("1.26694e-05", ""), "no value for pfet_linear"),
+    (PROBE.replace("1.26694e-05", "nan"), "pfet_linear is nan"),
+    (PROBE.replace("1.26694e-05", "1.2e-5x"), "is not a number"),
+    ("", "no result for"),
+])
+def test_garbled_probe_output_is_refused(text, message):
+    with pytest.raises(margin.MarginError, match=message):
+        margin.parse(text, names=PROBE_NAMES)
+
+
+@pytest.mark.parametrize("rows, agrees, reason", [
+    ("", True, None),
+    ("margin:edpal_rinv_1/bench/tt_025C_1v80  the driver's pfet\n", False, "the driver's pfet"),
+])
+def test_listed_miss_is_read(tmp_path, rows, agrees, reason):
+    path = tmp_path / "pending"
+    path.write_text("# open items\n" + rows)
+    assert _listed_miss("bench", agrees, "levels", path) == reason
+
+
+@pytest.mark.parametrize("rows, agrees, message", [
+    ("", False, "miss: levels; signoff/pending lists no row"),
+    ("margin:edpal_rinv_1/bench/tt_025C_1v80  stale\n", True, "agrees: levels"),
+    ("margin:edpal_rinv_1/bench/ss_100C_1v60  other corner\n", False, "lists margin:edpal_rinv_1/bench/ss_100C_1v60"),
+    ("margin:edpal_rinv_1/hand/tt_025C_1v80  other check\n", False, "lists no row"),
+], ids=["unlisted miss", "stale row", "other corner", "other check"])
+def test_unlisted_miss_or_stale_row_fails(tmp_path, rows, agrees, message):
+    path = tmp_path / "pending"
+    path.write_text("# open items\n" + rows)
+    with pytest.raises(margin.MarginError, match=message):
+        _listed_miss("bench", agrees, "levels", path)
+
+
+def test_missing_pending_list_fails(tmp_path):
+    with pytest.raises(PendingError, match="no pending list"):
+        _listed_miss("bench", True, "levels", tmp_path / "pending")
