@@ -2,7 +2,6 @@
 
 import math
 import os
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -323,14 +322,17 @@ def _probe_deck():
 
 @pytest.fixture(scope="module")
 def sessions(tmp_path_factory):
-    """Five corner decks and the pfet probe, all at once"""
+    """Five corner decks and the pfet probe, one session at a time"""
     folder = tmp_path_factory.mktemp("margin")
     print(f"\nmargin: running {len(margin.CORNERS)} corners and the {PFET} probe in {folder}", flush=True)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        corners = pool.submit(margin.measure_all, folder)
-        probe = pool.submit(margin.session, _probe_deck(), folder / "probe")
-        results, errors = corners.result()
-        probe_output = probe.result()
+
+    # Run one corner per call, because measure_all starts every corner it is given at once.
+    results, errors = [], []
+    for corner in margin.CORNERS:
+        found, failed = margin.measure_all(folder, corners=(corner,))
+        results += found
+        errors += failed
+    probe_output = margin.session(_probe_deck(), folder / "probe")
     return {result.corner: result for result in results}, errors, probe_output
 
 
@@ -349,6 +351,26 @@ def test_five_corners(sessions):
         assert result.holds, f"{name}: the weak low {result.weak_low:.3f} V misses the stated {result.stated_low} V"
 
 
+@dataclass(frozen=True)
+class BodyEffect:
+    vt0: float
+    gamma: float
+
+    def shift(self, vsb):
+        """Rise of |Vt| at a source-to-body voltage vsb"""
+        return self.gamma * (math.sqrt(TWO_PHI_F + vsb) - math.sqrt(TWO_PHI_F))
+
+
+def _body_effect(output):
+    """|Vt0| and gamma of the pfet from the threshold probe's output"""
+    thresholds = margin.parse(output, names=("vth_flat", "vth_biased"))
+    vt0 = thresholds["vth_flat"]
+    gamma = (thresholds["vth_biased"] - vt0) / (math.sqrt(TWO_PHI_F + PROBE_VSB) - math.sqrt(TWO_PHI_F))
+    if vt0 <= 0 or gamma < 0:
+        raise margin.MarginError(f"|Vt0| {vt0!r} V and gamma {gamma!r} V^0.5 are not those of a working pfet")
+    return BodyEffect(vt0, gamma)
+
+
 def _hand_weak_low(vt0, gamma, vdd):
     """Level where the pfet turns off, y = |Vt0| + gamma (sqrt(2phiF + vdd - y) - sqrt(2phiF))"""
     level = vt0
@@ -359,12 +381,10 @@ def _hand_weak_low(vt0, gamma, vdd):
 
 def test_weak_low_against_hand_calculation(sessions):
     results, _, probe_output = sessions
-    thresholds = margin.parse(probe_output, names=("vth_flat", "vth_biased"))
-    vt0 = thresholds["vth_flat"]
-    gamma = (thresholds["vth_biased"] - vt0) / (math.sqrt(TWO_PHI_F + PROBE_VSB) - math.sqrt(TWO_PHI_F))
-    hand = _hand_weak_low(vt0, gamma, TT.vdd)
+    body = _body_effect(probe_output)
+    hand = _hand_weak_low(body.vt0, body.gamma, TT.vdd)
     simulated = results[TT.name].weak_low
-    print(f"\nmargin: |Vt0| {vt0:.3f} V, gamma {gamma:.3f} V^0.5, 2phiF {TWO_PHI_F} V", flush=True)
+    print(f"\nmargin: |Vt0| {body.vt0:.3f} V, gamma {body.gamma:.3f} V^0.5, 2phiF {TWO_PHI_F} V", flush=True)
     print(f"margin: weak low at tt from the body-effect formula {hand:.3f} V, simulated {simulated:.3f} V "
           f"at {margin.SETTLE_NS} ns, ratio {hand / simulated:.2f}", flush=True)
 
@@ -510,23 +530,30 @@ def test_switching_point_must_be_single(outputs, message):
         switching_point([0.0, 0.5, 1.0, 1.5][:len(outputs)], outputs)
 
 
-# keeper against the source's pfet
+# keeper against the driver's pfet and the source's MP
 
 LINEAR_VDS = 0.05
 BALANCE_STEP = 0.001
+# Scan B in coarser steps, because its solve runs again for every node level tried. The bisection that follows
+# still ends far below a microvolt.
+B_STEP = 0.01
 BISECTIONS = 60
-# The square law is exact at each device's two probe points and a few percent off in current between them,
-# which moves the level by under 1%.
-FIGHT_FACTOR = 1.01
-# The deck also has edpal_inv_1's pfet in series with B and the receiver's own devices on the node. The
-# receiver's devices add only leakage, far under a millivolt, which leaves 5 mV for them and the solver. No
-# tolerance covers the driver's drop, and a difference it makes stands as a miss.
-BENCH_TOLERANCE = 0.005
-PROBE_NAMES = ("keeper_saturated", "keeper_linear", "pfet_saturated", "pfet_linear")
+# Square-law currents run 2.9 to 5.5% above the kit's at the solved biases, at most 6.1% in level if they add.
+FIGHT_FACTOR = 1.061
+# The bench leaves out the off nfets of the driver and of gdif1_1, which leak under 2 pA at tt, and the receiver's
+# gates, which draw none. Across the node's 70 uA/V that is far under a microvolt, so the tolerance is ngspice's own
+# convergence tolerance at a node below VDD, at the default reltol and vntol that neither deck changes.
+RELTOL = 1e-3
+VNTOL = 1e-6
+BENCH_TOLERANCE = RELTOL * TT.vdd + VNTOL
+PROBE_NAMES = ("keeper_saturated", "keeper_linear", "pfet_saturated", "pfet_linear",
+               "driver_saturated", "driver_linear")
+BENCH_NAMES = ("bench_level", "bench_b")
 
-# Cell nets of each device other than its drain on the fight node.
+# Cell nets of each device other than its drain. The probe holds MP's source B at VPWR, on its body.
 KEEPER_RAILS = {"Y": "VPWR", "VGND": "VGND", "VNB": "VGND"}
 PFET_RAILS = {"A": "VGND", "B": "VPWR", "VPB": "VPWR"}
+DRIVER_RAILS = {"A": "VGND", "VPWR": "VPWR", "VPB": "VPWR"}
 
 
 @dataclass(frozen=True)
@@ -535,12 +562,15 @@ class SquareLaw:
     overdrive: float
 
 
-def _fight_devices(source_path=None, receiver_path=None):
-    """The source's MP (gate A, source B, drain Y) and the receiver's keeper (gate Y, source VGND, drain A)"""
+def _fight_devices(source_path=None, receiver_path=None, driver_path=None):
+    """The driver's MP (gate A, source VPWR, drain Y onto B), the source's MP (gate A, source B, drain Y)
+    and the receiver's keeper (gate Y, source VGND, drain A)"""
+    driver = margin._only(margin.read_cdl(driver_path or margin.cell_netlist(margin.DRIVER)), margin.DRIVER)
     source = margin._only(margin.read_cdl(source_path or margin.cell_netlist(margin.SOURCE)), margin.SOURCE)
     receiver = margin._only(margin.read_cdl(receiver_path or margin.cell_netlist(margin.RECEIVER)), margin.RECEIVER)
     found = []
-    for cell, name, nodes in ((source, "MP", ["Y", "A", "B", "VPB"]),
+    for cell, name, nodes in ((driver, "MP", ["Y", "A", "VPWR", "VPB"]),
+                              (source, "MP", ["Y", "A", "B", "VPB"]),
                               (receiver, margin.KEEPER, ["A", "Y", "VGND", "VNB"])):
         devices = [line for line in cell.lines if isinstance(line, margin.Device) and line.name.upper() == name]
         if len(devices) != 1:
@@ -559,8 +589,12 @@ def _keeper_call(keeper, name, drain):
     return _placed(keeper, {**KEEPER_RAILS, "A": drain}, name)
 
 
-def _pfet_call(pfet, name, drain):
-    return _placed(pfet, {**PFET_RAILS, "Y": drain}, name)
+def _pfet_call(pfet, name, drain, source="VPWR"):
+    return _placed(pfet, {**PFET_RAILS, "B": source, "Y": drain}, name)
+
+
+def _driver_call(driver, name, drain):
+    return _placed(driver, {**DRIVER_RAILS, "Y": drain}, name)
 
 
 def _fight_header(title):
@@ -569,12 +603,16 @@ def _fight_header(title):
 
 
 def _fight_probe_deck():
-    pfet, keeper = _fight_devices()
-    lines = _fight_header(f"{margin.SOURCE} MP and {margin.RECEIVER} {margin.KEEPER} apart, gates fully on")
-    drains = {"keeper_saturated": (keeper, TT.vdd), "keeper_linear": (keeper, LINEAR_VDS),
-              "pfet_saturated": (pfet, 0.0), "pfet_linear": (pfet, TT.vdd - LINEAR_VDS)}
-    for name, (device, level) in drains.items():
-        place = _keeper_call if device is keeper else _pfet_call
+    driver, pfet, keeper = _fight_devices()
+    lines = _fight_header(f"{margin.DRIVER} MP, {margin.SOURCE} MP and {margin.RECEIVER} {margin.KEEPER} apart, "
+                          "gates fully on")
+    drains = {"keeper_saturated": (keeper, _keeper_call, TT.vdd),
+              "keeper_linear": (keeper, _keeper_call, LINEAR_VDS),
+              "pfet_saturated": (pfet, _pfet_call, 0.0),
+              "pfet_linear": (pfet, _pfet_call, TT.vdd - LINEAR_VDS),
+              "driver_saturated": (driver, _driver_call, 0.0),
+              "driver_linear": (driver, _driver_call, TT.vdd - LINEAR_VDS)}
+    for name, (device, place, level) in drains.items():
         lines += [f"Vd_{name} d_{name} 0 {margin._fmt(level)}", place(device, name, f"d_{name}")]
     lines += [".control", "set num_threads=1", "op"]
 
@@ -586,11 +624,13 @@ def _fight_probe_deck():
 
 
 def _fight_bench_deck():
-    pfet, keeper = _fight_devices()
-    lines = _fight_header(f"{margin.SOURCE} MP against {margin.RECEIVER} {margin.KEEPER} on one node")
-    lines += [_pfet_call(pfet, "pfet", "held"), _keeper_call(keeper, "keeper", "held"),
-              ".control", "set num_threads=1", "op", "let bench_level = v(held)",
-              'echo "RESULT bench_level = $&bench_level"', "quit", ".endc", ".end", ""]
+    driver, pfet, keeper = _fight_devices()
+    lines = _fight_header(f"{margin.DRIVER} MP onto B, {margin.SOURCE} MP from B against "
+                          f"{margin.RECEIVER} {margin.KEEPER}")
+    lines += [_driver_call(driver, "driver", "b"), _pfet_call(pfet, "pfet", "held", source="b"),
+              _keeper_call(keeper, "keeper", "held"), ".control", "set num_threads=1", "op",
+              "let bench_level = v(held)", 'echo "RESULT bench_level = $&bench_level"',
+              "let bench_b = v(b)", 'echo "RESULT bench_b = $&bench_b"', "quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -617,14 +657,27 @@ def _square_law(saturated, linear, vds=LINEAR_VDS, vdd=TT.vdd):
     return SquareLaw(2 * saturated / overdrive**2, overdrive)
 
 
-def _region(law, vds):
-    return "linear" if vds < law.overdrive else "saturated"
+def _laws(currents):
+    """Square laws of the driver's pfet, MP and the keeper from the probe currents"""
+    return tuple(_square_law(currents[f"{name}_saturated"], currents[f"{name}_linear"])
+                 for name in ("driver", "pfet", "keeper"))
 
 
-def _law_current(law, vds):
-    if _region(law, vds) == "linear":
-        return law.beta * (law.overdrive * vds - vds**2 / 2)
-    return law.beta * law.overdrive**2 / 2
+def _region(law, vds, overdrive=None):
+    overdrive = law.overdrive if overdrive is None else overdrive
+    if overdrive <= 0:
+        return "off"
+    return "linear" if vds < overdrive else "saturated"
+
+
+def _law_current(law, vds, overdrive=None):
+    overdrive = law.overdrive if overdrive is None else overdrive
+    region = _region(law, vds, overdrive)
+    if region == "off":
+        return 0.0
+    if region == "linear":
+        return law.beta * (overdrive * vds - vds**2 / 2)
+    return law.beta * overdrive**2 / 2
 
 
 def _balance(net, low, high, step=BALANCE_STEP):
@@ -647,9 +700,32 @@ def _balance(net, low, high, step=BALANCE_STEP):
     return (below + above) / 2
 
 
-def _hand_level(keeper, pfet, vdd=TT.vdd):
-    """Fight node level at which the keeper sinks what the pfet sources"""
-    return _balance(lambda level: _law_current(pfet, vdd - level) - _law_current(keeper, level), 0.0, vdd)
+def _source_overdrive(pfet, body, b, vdd=TT.vdd):
+    """MP's overdrive with its source at b, under its n-well at vdd"""
+    return pfet.overdrive - (vdd - b) - body.shift(vdd - b)
+
+
+def _source_b(driver, pfet, body, level, vdd=TT.vdd):
+    """Level of B at which the driver's pfet sources what MP passes on to the node at level"""
+    def net(b):
+        return _law_current(driver, vdd - b) - _law_current(pfet, b - level, _source_overdrive(pfet, body, b, vdd))
+
+    return _balance(net, level, vdd, B_STEP)
+
+
+def _hand_point(driver, pfet, keeper, body, vdd=TT.vdd):
+    """Levels of B and of the node at which the keeper sinks what the two pfets in series source"""
+    def net(level):
+        if level >= vdd:
+            return -_law_current(keeper, level)
+        return _law_current(driver, vdd - _source_b(driver, pfet, body, level, vdd)) - _law_current(keeper, level)
+
+    level = _balance(net, 0.0, vdd)
+    return _source_b(driver, pfet, body, level, vdd), level
+
+
+def _hand_level(driver, pfet, keeper, body, vdd=TT.vdd):
+    return _hand_point(driver, pfet, keeper, body, vdd)[1]
 
 
 def _within_factor(level, reference, factor):
@@ -679,71 +755,81 @@ def _judge(check, agrees, detail):
 
 @pytest.fixture(scope="module")
 def fight(sessions, tmp_path_factory):
-    """Square laws of the keeper and MP, and the level of the two-device bench, one session at a time"""
+    """Square laws of the three devices, MP's body effect and the three-device bench, one session at a time"""
+    _, _, probe_output = sessions
+    body = _body_effect(probe_output)
     folder = tmp_path_factory.mktemp("keeper_fight")
-    print(f"\nmargin: probing {margin.SOURCE} MP and {margin.RECEIVER} {margin.KEEPER} in {folder}", flush=True)
+    print(f"\nmargin: probing {margin.DRIVER} MP, {margin.SOURCE} MP and {margin.RECEIVER} {margin.KEEPER} "
+          f"in {folder}", flush=True)
     probe = margin.parse(margin.session(_fight_probe_deck(), folder / "probe"), names=PROBE_NAMES)
-    bench = margin.parse(margin.session(_fight_bench_deck(), folder / "bench"), names=("bench_level",))
-    keeper = _square_law(probe["keeper_saturated"], probe["keeper_linear"])
-    pfet = _square_law(probe["pfet_saturated"], probe["pfet_linear"])
-    return keeper, pfet, bench["bench_level"]
+    bench = margin.parse(margin.session(_fight_bench_deck(), folder / "bench"), names=BENCH_NAMES)
+    return _laws(probe), body, bench
 
 
 def test_rising_level_against_hand_calculation(sessions, fight):
     results, _, _ = sessions
     assert TT.name in results, f"the margin deck gave no result at {TT.name}"
-    keeper, pfet, _ = fight
-    hand = _hand_level(keeper, pfet)
+    (driver, pfet, keeper), body, _ = fight
+    b, hand = _hand_point(driver, pfet, keeper, body)
     deck = results[TT.name].rising_level
-    print(f"\nmargin: {margin.KEEPER} beta {keeper.beta * 1e6:.2f} uA/V^2, overdrive {keeper.overdrive:.3f} V, "
-          f"{_region(keeper, hand)}; MP beta {pfet.beta * 1e6:.2f} uA/V^2, overdrive {pfet.overdrive:.3f} V, "
-          f"{_region(pfet, TT.vdd - hand)}", flush=True)
-    print(f"margin: rising level at {TT.name} from the two currents {hand:.4f} V, deck {deck:.4f} V, "
-          f"ratio {hand / deck:.3f} against a factor of {FIGHT_FACTOR}", flush=True)
+    overdrive = _source_overdrive(pfet, body, b)
+    print(f"\nmargin: {margin.DRIVER} MP beta {driver.beta * 1e6:.2f} uA/V^2, overdrive {driver.overdrive:.3f} V, "
+          f"{_region(driver, TT.vdd - b)}", flush=True)
+    print(f"margin: {margin.SOURCE} MP beta {pfet.beta * 1e6:.2f} uA/V^2, overdrive {overdrive:.3f} V with its "
+          f"|Vt| up {body.shift(TT.vdd - b) * 1000:.1f} mV at Vsb {TT.vdd - b:.3f} V, "
+          f"{_region(pfet, b - hand, overdrive)}", flush=True)
+    print(f"margin: {margin.KEEPER} beta {keeper.beta * 1e6:.2f} uA/V^2, overdrive {keeper.overdrive:.3f} V, "
+          f"{_region(keeper, hand)}", flush=True)
+    print(f"margin: rising level at {TT.name} from the three currents {hand:.4f} V with B at {b:.4f} V, deck "
+          f"{deck:.4f} V, ratio {hand / deck:.4f} against a factor of {FIGHT_FACTOR}", flush=True)
 
     # Halve and double each beta. A deck level moved that far must fail the comparison.
-    for name in ("keeper", "pfet"):
+    laws = {"driver": driver, "pfet": pfet, "keeper": keeper}
+    for name in laws:
         for scale in (0.5, 2.0):
-            if name == "keeper":
-                varied = _hand_level(replace(keeper, beta=keeper.beta * scale), pfet)
-            else:
-                varied = _hand_level(keeper, replace(pfet, beta=pfet.beta * scale))
-            print(f"margin: {name} beta times {scale:g} gives {varied:.4f} V, ratio {varied / hand:.3f}", flush=True)
-            assert not _within_factor(varied, hand, FIGHT_FACTOR), f"{name} beta times {scale:g} stays in the band"
+            varied = {**laws, name: replace(laws[name], beta=laws[name].beta * scale)}
+            level = _hand_level(varied["driver"], varied["pfet"], varied["keeper"], body)
+            print(f"margin: {name} beta times {scale:g} gives {level:.4f} V, ratio {level / hand:.4f}", flush=True)
+            assert not _within_factor(level, hand, FIGHT_FACTOR), f"{name} beta times {scale:g} stays in the band"
 
-    detail = f"hand rising level {hand:.4f} V against the deck's {deck:.4f} V at {TT.name}, ratio {hand / deck:.3f}"
+    detail = f"hand rising level {hand:.4f} V against the deck's {deck:.4f} V at {TT.name}, ratio {hand / deck:.4f}"
     _judge("hand", _within_factor(hand, deck, FIGHT_FACTOR), detail)
 
 
-def test_held_level_against_two_device_bench(sessions, fight):
+def test_held_level_against_three_device_bench(sessions, fight):
     results, _, _ = sessions
     assert TT.name in results, f"the margin deck gave no result at {TT.name}"
-    keeper, pfet, bench = fight
-    hand = _hand_level(keeper, pfet)
+    (driver, pfet, keeper), body, bench = fight
+    b, hand = _hand_point(driver, pfet, keeper, body)
+    level = bench["bench_level"]
     deck = results[TT.name].held_level
-    print(f"\nmargin: held level at {TT.name} on the two-device bench {bench:.4f} V, deck {deck:.4f} V, "
-          f"difference {(deck - bench) * 1000:+.1f} mV against {BENCH_TOLERANCE * 1000:g} mV; "
-          f"hand level {hand:.4f} V, ratio to the bench {hand / bench:.4f}", flush=True)
+    print(f"\nmargin: held level at {TT.name} on the three-device bench {level:.6f} V with B at "
+          f"{bench['bench_b']:.4f} V, deck {deck:.6f} V, difference {(deck - level) * 1e6:+.1f} uV against "
+          f"{BENCH_TOLERANCE * 1e6:.0f} uV; hand level {hand:.4f} V with B at {b:.4f} V, ratio to the bench "
+          f"{hand / level:.4f}", flush=True)
 
-    # check the hand figure on the same two devices
-    assert _within_factor(hand, bench, FIGHT_FACTOR), f"hand level {hand:.4f} V against the bench's {bench:.4f} V"
+    # check the hand figure on the same three devices
+    assert _within_factor(hand, level, FIGHT_FACTOR), f"hand level {hand:.4f} V against the bench's {level:.4f} V"
 
-    detail = f"held level {bench:.4f} V on the bench against the deck's {deck:.4f} V at {TT.name}"
-    _judge("bench", _within_volts(deck, bench, BENCH_TOLERANCE), detail)
+    detail = f"held level {level:.6f} V on the bench against the deck's {deck:.6f} V at {TT.name}"
+    _judge("bench", _within_volts(deck, level, BENCH_TOLERANCE), detail)
 
 
 def test_fight_decks_take_the_schematic_devices():
-    pfet, keeper = _fight_devices()
+    driver, pfet, keeper = _fight_devices()
     probe, bench = _fight_probe_deck(), _fight_bench_deck()
     sizes = {name: f"{device.model} {' '.join(device.parameters)}"
-             for name, device in (("keeper", keeper), ("pfet", pfet))}
+             for name, device in (("driver", driver), ("pfet", pfet), ("keeper", keeper))}
     calls = [line for line in probe.splitlines() if line.startswith("X")]
     assert calls == [f"Xkeeper_saturated d_keeper_saturated VPWR VGND VGND {sizes['keeper']}",
                      f"Xkeeper_linear d_keeper_linear VPWR VGND VGND {sizes['keeper']}",
                      f"Xpfet_saturated d_pfet_saturated VGND VPWR VPWR {sizes['pfet']}",
-                     f"Xpfet_linear d_pfet_linear VGND VPWR VPWR {sizes['pfet']}"]
+                     f"Xpfet_linear d_pfet_linear VGND VPWR VPWR {sizes['pfet']}",
+                     f"Xdriver_saturated d_driver_saturated VGND VPWR VPWR {sizes['driver']}",
+                     f"Xdriver_linear d_driver_linear VGND VPWR VPWR {sizes['driver']}"]
     assert [line for line in bench.splitlines() if line.startswith("X")] == [
-        f"Xpfet held VGND VPWR VPWR {sizes['pfet']}", f"Xkeeper held VPWR VGND VGND {sizes['keeper']}"]
+        f"Xdriver b VGND VPWR VPWR {sizes['driver']}", f"Xpfet held VGND b VPWR {sizes['pfet']}",
+        f"Xkeeper held VPWR VGND VGND {sizes['keeper']}"]
     for text in (probe, bench):
         assert f'/{margin.MODELS}" {TT.process}' in text and f".temp {TT.temp}" in text
         assert "set num_threads=1" in text
@@ -761,8 +847,18 @@ def test_fight_devices_of_a_changed_schematic_are_refused(tmp_path):
     with pytest.raises(margin.MarginError, match="2 devices MP"):
         _fight_devices(source_path=source)
 
+    # change the driver
+    driver = tmp_path / "edpal_inv_1.cdl"
+    text = margin.cell_netlist(margin.DRIVER).read_text()
+    driver.write_text(text.replace("MP Y A VPWR VPB", "MP Y VGND VPWR VPB"))
+    with pytest.raises(margin.MarginError, match="edpal_inv_1: MP joins"):
+        _fight_devices(driver_path=driver)
+    driver.write_text(text.replace("MP Y A VPWR VPB", "MPD Y A VPWR VPB"))
+    with pytest.raises(margin.MarginError, match="edpal_inv_1: 0 devices MP"):
+        _fight_devices(driver_path=driver)
 
-# square law and balance
+
+# square law, body effect and balance
 
 def _currents(beta, overdrive, vds=LINEAR_VDS):
     return beta * overdrive**2 / 2, beta * (overdrive * vds - vds**2 / 2)
@@ -801,6 +897,52 @@ def test_region_on_either_side_of_the_overdrive():
     assert _law_current(law, 1.001) == 2e-4 / 2
 
 
+def test_region_at_a_lowered_overdrive():
+    law = SquareLaw(2e-4, 1.0)
+    assert _region(law, 0.5, 0.501) == "linear"
+    assert _region(law, 0.5, 0.499) == "saturated"
+    assert _law_current(law, 0.5, 0.499) == pytest.approx(2e-4 * 0.499**2 / 2, rel=1e-12)
+    assert _region(law, 0.5, 1e-9) == "saturated"
+    assert _region(law, 0.5, 0.0) == "off"
+    assert _law_current(law, 0.5, -0.1) == 0.0
+
+
+def test_threshold_shift_against_source_to_body_voltage():
+    body = BodyEffect(0.73, 0.4)
+    assert body.shift(0.0) == 0.0
+    assert body.shift(0.24) == pytest.approx(0.4 * (math.sqrt(TWO_PHI_F + 0.24) - math.sqrt(TWO_PHI_F)), rel=1e-12)
+    overdrive = _source_overdrive(SquareLaw(2e-4, 1.34), body, TT.vdd - 0.24)
+    assert overdrive == pytest.approx(1.34 - 0.24 - body.shift(0.24), rel=1e-12)
+
+
+THRESHOLDS = """\
+RESULT vth_flat = 0.733749
+RESULT vth_biased = 0.880215
+"""
+
+
+def test_threshold_probe_gives_vt0_and_gamma():
+    body = _body_effect(THRESHOLDS)
+    assert body.vt0 == 0.733749
+    assert body.gamma == pytest.approx(0.146466 / (math.sqrt(TWO_PHI_F + PROBE_VSB) - math.sqrt(TWO_PHI_F)))
+
+
+@pytest.mark.parametrize("text, message", [
+    (THRESHOLDS.replace("RESULT vth_biased = 0.880215\n", ""), "no result for vth_biased"),
+    (THRESHOLDS.replace("0.880215", "nan"), "vth_biased is nan"),
+    (THRESHOLDS.replace("0.880215", "0.733748"), "not those of a working pfet"),
+    (THRESHOLDS.replace("0.733749", "0"), "not those of a working pfet"),
+    ("", "no result for"),
+], ids=["missing", "nan", "falling threshold", "no threshold", "empty"])
+def test_garbled_threshold_probe_is_refused(text, message):
+    with pytest.raises(margin.MarginError, match=message):
+        _body_effect(text)
+
+
+def test_threshold_probe_at_an_equal_threshold():
+    assert _body_effect(THRESHOLDS.replace("0.880215", "0.733749")).gamma == 0.0
+
+
 @pytest.mark.parametrize("net", [lambda level: 0.9 - level, lambda level: level - 0.9], ids=["falling", "rising"])
 def test_balance_finds_one_crossing(net):
     assert _balance(net, 0.0, 1.8) == pytest.approx(0.9, abs=1e-9)
@@ -817,15 +959,41 @@ def test_balance_refuses_no_crossing_or_two(net, times):
         _balance(net, 0.0, 1.8)
 
 
-def test_hand_level_of_a_saturated_keeper_against_a_linear_pfet():
-    keeper, pfet = SquareLaw(8e-5, 1.2), SquareLaw(2e-4, 1.3)
+def test_hand_point_of_a_saturated_keeper_against_two_linear_pfets():
+    driver, pfet, keeper = SquareLaw(2e-4, 1.3), SquareLaw(1.5e-4, 1.25), SquareLaw(8e-5, 1.1)
+    body = BodyEffect(0.7, 0.4)
 
-    # solve beta_p (Vov_p x - x^2 / 2) = beta_k Vov_k^2 / 2 for the pfet's drop x
-    sunk = keeper.beta * keeper.overdrive**2 / 2
-    drop = pfet.overdrive - math.sqrt(pfet.overdrive**2 - 2 * sunk / pfet.beta)
-    level = _hand_level(keeper, pfet)
-    assert level == pytest.approx(TT.vdd - drop, abs=1e-9)
-    assert (_region(keeper, level), _region(pfet, TT.vdd - level)) == ("saturated", "linear")
+    # Solve the driver's drop x from its linear current, then MP's drop at its overdrive less x and the shift.
+    current = keeper.beta * keeper.overdrive**2 / 2
+    drop = driver.overdrive - math.sqrt(driver.overdrive**2 - 2 * current / driver.beta)
+    overdrive = pfet.overdrive - drop - body.shift(drop)
+    level = TT.vdd - drop - (overdrive - math.sqrt(overdrive**2 - 2 * current / pfet.beta))
+
+    b, found = _hand_point(driver, pfet, keeper, body)
+    assert b == pytest.approx(TT.vdd - drop, abs=1e-9)
+    assert found == pytest.approx(level, abs=1e-9)
+    assert _source_overdrive(pfet, body, b) == pytest.approx(overdrive, abs=1e-9)
+    assert (_region(driver, drop), _region(pfet, b - found, overdrive), _region(keeper, found)) == \
+        ("linear", "linear", "saturated")
+
+
+def test_hand_point_of_a_saturated_source_pfet_against_a_linear_keeper():
+    driver, pfet, keeper = SquareLaw(2e-4, 1.3), SquareLaw(1e-4, 1.2), SquareLaw(1e-3, 1.2)
+    body = BodyEffect(0.7, 0.0)
+
+    # Set MP's saturated current, beta_p (Vov_p - x)^2 / 2, equal to the driver's linear one and take the lower root.
+    square = (pfet.beta + driver.beta) / 2
+    slope = -(pfet.beta * pfet.overdrive + driver.beta * driver.overdrive)
+    constant = pfet.beta * pfet.overdrive**2 / 2
+    drop = (-slope - math.sqrt(slope**2 - 4 * square * constant)) / (2 * square)
+    current = driver.beta * (driver.overdrive * drop - drop**2 / 2)
+    level = keeper.overdrive - math.sqrt(keeper.overdrive**2 - 2 * current / keeper.beta)
+
+    b, found = _hand_point(driver, pfet, keeper, body)
+    assert b == pytest.approx(TT.vdd - drop, abs=1e-9)
+    assert found == pytest.approx(level, abs=1e-9)
+    assert (_region(driver, drop), _region(pfet, b - found, pfet.overdrive - drop), _region(keeper, found)) == \
+        ("linear", "saturated", "linear")
 
 
 @pytest.mark.parametrize("level, inside", [
@@ -841,6 +1009,12 @@ def test_tolerance_on_each_side(level, inside):
     assert _within_volts(level, 1.2, 0.005) is inside
 
 
+@pytest.mark.parametrize("scale, inside", [(1 - 1e-3, True), (1 + 1e-3, False)])
+def test_bench_tolerance_on_each_side(scale, inside):
+    assert _within_volts(1.2 + BENCH_TOLERANCE * scale, 1.2, BENCH_TOLERANCE) is inside
+    assert _within_volts(1.2 - BENCH_TOLERANCE * scale, 1.2, BENCH_TOLERANCE) is inside
+
+
 @pytest.mark.parametrize("level, reference", [(None, 1.2), (1.2, float("nan")), ("1.2", 1.2)])
 def test_garbled_level_against_the_band_is_refused(level, reference):
     with pytest.raises(margin.MarginError):
@@ -850,31 +1024,62 @@ def test_garbled_level_against_the_band_is_refused(level, reference):
 
 
 PROBE = """\
-RESULT keeper_saturated = 5.67409e-05
-RESULT keeper_linear = 4.7476e-06
+RESULT keeper_saturated = 5.58963e-05
+RESULT keeper_linear = 4.68412e-06
 RESULT pfet_saturated = 0.000173359
 RESULT pfet_linear = 1.26694e-05
+RESULT driver_saturated = 0.000173359
+RESULT driver_linear = 1.26694e-05
 """
 
 
-def test_probe_output_gives_two_square_laws():
-    currents = margin.parse(PROBE, names=PROBE_NAMES)
-    keeper = _square_law(currents["keeper_saturated"], currents["keeper_linear"])
-    pfet = _square_law(currents["pfet_saturated"], currents["pfet_linear"])
-    assert keeper.overdrive == pytest.approx(1.1696, abs=1e-4)
+def test_probe_output_gives_three_square_laws():
+    driver, pfet, keeper = _laws(margin.parse(PROBE, names=PROBE_NAMES))
+    assert keeper.overdrive == pytest.approx(1.1678, abs=1e-4)
     assert pfet.overdrive == pytest.approx(1.3429, abs=1e-4)
+    assert driver == pfet
+
+
+def test_laws_keep_each_device_apart():
+    currents = margin.parse(PROBE.replace("driver_linear = 1.26694e-05", "driver_linear = 1.3e-05"), names=PROBE_NAMES)
+    driver, pfet, _ = _laws(currents)
+    assert driver.overdrive < pfet.overdrive
 
 
 @pytest.mark.parametrize("text, message", [
     (PROBE.replace("RESULT pfet_linear = 1.26694e-05\n", ""), "no result for pfet_linear"),
-    (PROBE.replace("1.26694e-05", ""), "no value for pfet_linear"),
-    (PROBE.replace("1.26694e-05", "nan"), "pfet_linear is nan"),
-    (PROBE.replace("1.26694e-05", "1.2e-5x"), "is not a number"),
+    (PROBE.replace("RESULT driver_saturated = 0.000173359\n", ""), "no result for driver_saturated"),
+    (PROBE.replace("pfet_linear = 1.26694e-05", "pfet_linear = "), "no value for pfet_linear"),
+    (PROBE.replace("driver_linear = 1.26694e-05", "driver_linear = nan"), "driver_linear is nan"),
+    (PROBE.replace("pfet_linear = 1.26694e-05", "pfet_linear = 1.2e-5x"), "is not a number"),
     ("", "no result for"),
 ])
 def test_garbled_probe_output_is_refused(text, message):
     with pytest.raises(margin.MarginError, match=message):
         margin.parse(text, names=PROBE_NAMES)
+
+
+def test_reversed_probe_current_is_refused():
+    currents = margin.parse(PROBE.replace("driver_saturated = 0.000173359", "driver_saturated = -0.000173359"),
+                            names=PROBE_NAMES)
+    with pytest.raises(margin.MarginError, match="does not conduct"):
+        _laws(currents)
+
+
+BENCH = """\
+RESULT bench_level = 1.23
+RESULT bench_b = 1.56
+"""
+
+
+@pytest.mark.parametrize("text, message", [
+    (BENCH.replace("RESULT bench_b = 1.56\n", ""), "no result for bench_b"),
+    (BENCH.replace("1.23", "nan"), "bench_level is nan"),
+    (BENCH + "RESULT bench_level = 1.23\n", "repeated result bench_level"),
+])
+def test_garbled_bench_output_is_refused(text, message):
+    with pytest.raises(margin.MarginError, match=message):
+        margin.parse(text, names=BENCH_NAMES)
 
 
 @pytest.mark.parametrize("rows, agrees, reason", [
