@@ -196,8 +196,8 @@ def test_keeper_gate_is_brought_out():
     receiver = margin.read_cdl(margin.cell_netlist("edpal_rinv_1"))[0]
     text = margin.spice_text([margin.open_keeper(receiver)])
     assert text.splitlines()[0] == ".subckt edpal_rinv_1_keeper A Y VGND VNB VPB VPWR K"
-    assert "XMK A K VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=1" in text
-    assert "XMN Y A VGND VNB sky130_fd_pr__special_nfet_01v8 W=0.37 L=0.15" in text
+    assert "XMK A K VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=1.015" in text
+    assert "XMN Y A VGND VNB sky130_fd_pr__special_nfet_01v8 W=0.36 L=0.16" in text
 
 
 @pytest.mark.parametrize("path, message", [
@@ -250,7 +250,15 @@ def test_command_line_exits_zero_with_misses(monkeypatch, tmp_path, capsys):
     rows = [line for line in capsys.readouterr().out.splitlines() if line.split()[0] in
             [corner.name for corner in margin.CORNERS]]
     assert len(rows) == len(margin.CORNERS)
-    assert all(row.endswith("miss high") for row in rows)
+
+    # the faked deck gives every corner the same levels, so every row carries the verdict of those levels
+    values = margin.parse(GOOD)
+    faked = margin.Margins("any", values["weak_low"], values["switching_point"], values["rising_level"],
+                           values["held_level"], margin.margin_low(margin.STATED_LOW, values["switching_point"]),
+                           margin.margin_high(values["rising_level"], values["switching_point"]), margin.STATED_LOW)
+    word = margin.verdict(faked)
+    assert "high" in word
+    assert all(row.endswith(word) for row in rows)
 
 
 def test_command_line_fails_on_a_missing_result(monkeypatch, tmp_path, capsys):
@@ -349,6 +357,17 @@ def test_five_corners(sessions):
         assert margin.meets(result.low), f"{name}: low margin {result.low:.3f} V is under {margin.LIMIT} V"
         assert margin.meets(result.high), f"{name}: high margin {result.high:.3f} V is under {margin.LIMIT} V"
         assert result.holds, f"{name}: the weak low {result.weak_low:.3f} V misses the stated {result.stated_low} V"
+
+
+def test_misses_stand_in_pending(sessions):
+    results, errors, _ = sessions
+    assert errors == []
+    missed = {name: margin.verdict(result) for name, result in results.items() if margin.verdict(result) != "pass"}
+    rows = {key: reason for key, reason in listed("margin:").items() if "/" not in key}
+    print(f"\nmargin: misses {missed} against signoff/pending rows {sorted(rows)}", flush=True)
+    assert sorted(missed) == sorted(rows), f"margin misses {sorted(missed)} against signoff/pending rows {sorted(rows)}"
+    for name, word in missed.items():
+        assert rows[name].startswith(word + ":"), f"signoff/pending gives another verdict for {name}: {rows[name]!r}"
 
 
 @dataclass(frozen=True)
@@ -476,7 +495,7 @@ def test_switching_point_of_inverter_alone(sessions, tmp_path_factory):
 
 def test_inverter_devices_of_the_receiver():
     devices = _inverter_devices(margin.cell_netlist(margin.RECEIVER))
-    assert devices == ["XMN Y A VGND VNB sky130_fd_pr__special_nfet_01v8 W=0.37 L=0.15",
+    assert devices == ["XMN Y A VGND VNB sky130_fd_pr__special_nfet_01v8 W=0.36 L=0.16",
                        "XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8 W=0.94 L=0.15"]
 
 

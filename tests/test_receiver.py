@@ -56,6 +56,12 @@ def test_sites_at_a_boundary(point, width, sites):
 
 # ranking
 
+@pytest.fixture(autouse=True)
+def stated_low(monkeypatch):
+    """Judge the cases against their own stated highest low, whatever the configuration states now"""
+    monkeypatch.setattr(margin, "STATED_LOW", 0.77)
+
+
 def _outcome(point=DRAWN, switching_point=0.9, rising_level=1.2, weak_low=0.7, **corners):
     """Margins at every corner; a corner's keyword gives its own switching point, rising level and weak low"""
     results = []
@@ -65,7 +71,7 @@ def _outcome(point=DRAWN, switching_point=0.9, rising_level=1.2, weak_low=0.7, *
         results.append(margin.Margins(
             corner.name, levels["weak_low"], levels["switching_point"], levels["rising_level"], levels["rising_level"],
             margin.margin_low(margin.STATED_LOW, levels["switching_point"]),
-            margin.margin_high(levels["rising_level"], levels["switching_point"])))
+            margin.margin_high(levels["rising_level"], levels["switching_point"]), margin.STATED_LOW))
     return receiver.Outcome(point, results)
 
 
@@ -111,6 +117,17 @@ def test_point_missing_a_required_corner_is_never_chosen(corner, miss):
     assert not missing.holds and holding.holds
     assert receiver.best([missing, holding]) is holding
     assert receiver.best([holding, missing]) is holding
+
+
+@pytest.mark.parametrize("weak_low, keeps", [(0.77, True), (0.7701, False)])
+def test_stated_low_kept_everywhere_goes_first_in_both_orders(weak_low, keeps):
+    kept = _outcome(DRAWN, ff={"rising_level": 0.95})
+    other = _outcome(LONGER, sf={"weak_low": weak_low})
+    assert kept.keeps_stated and other.keeps_stated is keeps
+    assert other.least > kept.least and other.holds
+    leader = other if keeps else kept
+    assert receiver.best([kept, other]) is leader
+    assert receiver.best([other, kept]) is leader
 
 
 def test_point_just_holding_a_required_corner_can_be_chosen():

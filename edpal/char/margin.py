@@ -359,6 +359,7 @@ def measure(corner, folder, weak_ns=None, receiver=None):
         corner.name, values["weak_low"], values["switching_point"], values["rising_level"], values["held_level"],
         margin_low(STATED_LOW, values["switching_point"]),
         margin_high(values["rising_level"], values["switching_point"]),
+        STATED_LOW,
     )
 
 

@@ -251,6 +251,11 @@ class Outcome:
         return min(self.least_low, self.least_high)
 
     @property
+    def keeps_stated(self):
+        """The weak low meets the stated highest low at every corner"""
+        return all(result.holds for result in self.corners().values())
+
+    @property
     def eligible(self):
         return self.point.sites <= SITES
 
@@ -262,9 +267,13 @@ class Outcome:
 
 
 def ranked(outcomes):
-    """Points that can be chosen, best first: greatest least margin, then fewer sites, then the label"""
+    """Points that can be chosen, best first: the stated low met at every corner, greatest least margin, fewer
+    sites, then the label"""
+    # A receiver whose load lifts the weak low over the stated level makes gdif1_1's stated swing false at that
+    # corner, which no margin of the receiver can make up, so such points follow every point that keeps it.
     chosen = [outcome for outcome in outcomes if outcome.eligible and outcome.holds]
-    return sorted(chosen, key=lambda outcome: (-outcome.least, outcome.point.sites, outcome.point.label))
+    return sorted(chosen, key=lambda outcome: (not outcome.keeps_stated, -outcome.least, outcome.point.sites,
+                                               outcome.point.label))
 
 
 def best(outcomes):

@@ -396,7 +396,9 @@ def _receiver_section(build):
         "margin deck at all five corners. Each point sets MN, the MP fingers and the length of the 0.42 um keeper "
         "MK, and its width in sites is that of the ndiff row from the template rules. A point can be chosen only if "
         f"it fits the cell's {figures['sites_limit']} sites and meets both margins and the stated low at {required}. "
-        "Among those, the greatest least margin over the five corners wins, then fewer sites. Points wider than "
+        "Among those, the points whose weak low meets the stated low at all five corners come first, because a "
+        "receiver that lifts the weak low over it makes the source's stated swing false. Then the greatest least "
+        "margin over the five corners wins, then fewer sites. Points wider than "
         f"{figures['sites_limit']} sites are never chosen, and are listed to show what more area would buy.",
         "",
         "| point | sites | least low margin (V) | least high margin (V) | corners missed | chosen |",
