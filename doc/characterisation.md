@@ -20,7 +20,7 @@ A pin's capacitance is the charge into it up to its 50% point over half the swin
 | `edpal_npmux2_1` | A0 | tt_025C_1v80 | 1.3236 | 3.1829 | 2.3932 | 0.3939 | 8.2021 | 6.167 |
 | `edpal_npmux2_1` | A1 | tt_025C_1v80 | 1.3513 | 3.2084 | 2.4123 | 0.4339 | 8.1628 | 6.1374 |
 | `edpal_npmux2_1` | S | tt_025C_1v80 | 1.5827 | 2.4794 | 1.8642 | 1.8005 | 2.4802 | 1.8648 |
-| `edpal_rinv_1` | A | tt_025C_1v80 | 2.7272 | 5.2429 | 3.942 | 1.9217 | 3.9628 | 2.9796 |
+| `edpal_rinv_1` | A | tt_025C_1v80 | 2.7412 | 5.3845 | 4.0485 | 1.9347 | 3.9946 | 3.0034 |
 | `edpal_tgmux2_1` | A0 | tt_025C_1v80 | 1.4278 | 3.1555 | 2.3726 | 1.0901 | 3.1556 | 2.3726 |
 | `edpal_tgmux2_1` | A1 | tt_025C_1v80 | 1.4072 | 3.1377 | 2.3592 | 1.076 | 3.1381 | 2.3595 |
 | `edpal_tgmux2_1` | S | tt_025C_1v80 | 2.0819 | 3.5221 | 2.6482 | 2.0848 | 3.5222 | 2.6483 |
@@ -30,7 +30,7 @@ A pin's capacitance is the charge into it up to its 50% point over half the swin
 | `edpal_npmux2_1` | A0 | ss_100C_1v60 | 1.0781 | 3.0478 | 2.2916 | 0.416 | 8.5455 | 6.4252 |
 | `edpal_npmux2_1` | A1 | ss_100C_1v60 | 1.1022 | 3.0765 | 2.3131 | 0.4517 | 8.491 | 6.3842 |
 | `edpal_npmux2_1` | S | ss_100C_1v60 | 1.5379 | 2.39 | 1.797 | 1.7302 | 2.3909 | 1.7977 |
-| `edpal_rinv_1` | A | ss_100C_1v60 | 2.5361 | 5.2299 | 3.9323 | 1.8751 | 3.921 | 2.9481 |
+| `edpal_rinv_1` | A | ss_100C_1v60 | 2.5552 | 5.3673 | 4.0356 | 1.8858 | 3.9498 | 2.9698 |
 | `edpal_tgmux2_1` | A0 | ss_100C_1v60 | 1.1877 | 3.2626 | 2.4531 | 1.0672 | 3.263 | 2.4534 |
 | `edpal_tgmux2_1` | A1 | ss_100C_1v60 | 1.1589 | 3.2447 | 2.4396 | 1.0426 | 3.2452 | 2.44 |
 | `edpal_tgmux2_1` | S | ss_100C_1v60 | 2.0466 | 3.4032 | 2.5588 | 2.0255 | 3.4033 | 2.5589 |
@@ -165,24 +165,47 @@ An output can state its swing in `signoff/edpal.toml` (`levels` and `step_ns`), 
 
 | cell | output | corner | stated highest low (V) | stated lowest high (V) | settle time (ns) | low at the settle time by load | high at the settle time by load | load limit (fF) |
 |---|---|---|---|---|---|---|---|---|
-| `edpal_gdif1_1` | Y | tt_025C_1v80 | 0.77 | 1.75 | 2.0 | 0.5 fF: 0.661 V, 1.5 fF: 0.685 V, 4.0 fF: 0.719 V, 10.0 fF: 0.761 V, 25.0 fF: 0.819 V, 60.0 fF: 0.906 V, 150.0 fF: 1.069 V | 0.5 fF: 1.8 V, 1.5 fF: 1.8 V, 4.0 fF: 1.8 V, 10.0 fF: 1.8 V, 25.0 fF: 1.8 V, 60.0 fF: 1.795 V, 150.0 fF: 1.503 V | 10.0 |
+| `edpal_gdif1_1` | Y | tt_025C_1v80 | 0.78 | 1.75 | 2.0 | 0.5 fF: 0.661 V, 1.5 fF: 0.685 V, 4.0 fF: 0.719 V, 10.0 fF: 0.761 V, 25.0 fF: 0.819 V, 60.0 fF: 0.906 V, 150.0 fF: 1.069 V | 0.5 fF: 1.8 V, 1.5 fF: 1.8 V, 4.0 fF: 1.8 V, 10.0 fF: 1.8 V, 25.0 fF: 1.8 V, 60.0 fF: 1.795 V, 150.0 fF: 1.503 V | 10.0 |
 | `edpal_npmux2_1` | Y | tt_025C_1v80 | 0.05 | 1.75 | 2.0 | 0.5 fF: 0.0 V, 1.5 fF: 0.0 V, 4.0 fF: 0.0 V, 10.0 fF: 0.0 V, 25.0 fF: 0.0 V, 60.0 fF: 0.0 V, 150.0 fF: 0.717 V | 0.5 fF: 1.8 V, 1.5 fF: 1.8 V, 4.0 fF: 1.8 V, 10.0 fF: 1.8 V, 25.0 fF: 1.712 V, 60.0 fF: 1.033 V, 150.0 fF: 0.418 V | 10.0 |
-| `edpal_gdif1_1` | Y | ss_100C_1v60 | 0.77 | 1.55 | 2.0 | 0.5 fF: 0.567 V, 1.5 fF: 0.595 V, 4.0 fF: 0.635 V, 10.0 fF: 0.687 V, 25.0 fF: 0.757 V, 60.0 fF: 0.856 V, 150.0 fF: 1.022 V | 0.5 fF: 1.6 V, 1.5 fF: 1.6 V, 4.0 fF: 1.6 V, 10.0 fF: 1.6 V, 25.0 fF: 1.6 V, 60.0 fF: 1.581 V, 150.0 fF: 1.17 V | 25.0 |
+| `edpal_gdif1_1` | Y | ss_100C_1v60 | 0.78 | 1.55 | 2.0 | 0.5 fF: 0.567 V, 1.5 fF: 0.595 V, 4.0 fF: 0.635 V, 10.0 fF: 0.687 V, 25.0 fF: 0.757 V, 60.0 fF: 0.856 V, 150.0 fF: 1.022 V | 0.5 fF: 1.6 V, 1.5 fF: 1.6 V, 4.0 fF: 1.6 V, 10.0 fF: 1.6 V, 25.0 fF: 1.6 V, 60.0 fF: 1.581 V, 150.0 fF: 1.17 V | 25.0 |
 | `edpal_npmux2_1` | Y | ss_100C_1v60 | 0.05 | 1.55 | 2.0 | 0.5 fF: 0.0 V, 1.5 fF: 0.0 V, 4.0 fF: 0.0 V, 10.0 fF: 0.083 V, 25.0 fF: 0.926 V, 60.0 fF: 1.224 V, 150.0 fF: 1.404 V | 0.5 fF: 1.6 V, 1.5 fF: 1.6 V, 4.0 fF: 1.6 V, 10.0 fF: 1.595 V, 25.0 fF: 1.35 V, 60.0 fF: 0.664 V, 150.0 fF: 0.262 V | 4.0 |
 
 ## Receiver margin
 
-`edpal_rinv_1` receives the weak low. Its switching point sits above the stated highest low, and its keeper pulls the input to VGND once Y has risen, which ends the static current. The margin deck (`make margin`) runs the two schematics at all five of the kit's corners. The weak low is taken 2 ns after B falls, with the keeper's gate held at VGND so that the keeper cannot pull the level down and hide it. The rising level is taken with the keeper held on, B driven by an `edpal_inv_1`, as the input must climb past the switching point against it. Each margin must be at least 0.1 V, and the measured weak low must reach the stated 0.77 V.
+`edpal_rinv_1` receives the weak low. Its switching point sits above the stated highest low, and its keeper pulls the input to VGND once Y has risen, which ends the static current. The margin deck (`make margin`) runs the two schematics at all five of the kit's corners. The weak low is taken 2 ns after B falls, with the keeper's gate held at VGND so that the keeper cannot pull the level down and hide it. The rising level is taken with the keeper held on, B driven by an `edpal_inv_1`, as the input must climb past the switching point against it. Each margin must be at least 0.1 V, and the measured weak low must reach the stated 0.78 V.
 
 | corner | weak low (V) | switching point (V) | low margin (V) | rising level (V) | high margin (V) | result |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 | 0.689 | 0.873 | 0.103 | 1.225 | 0.352 | pass |
-| ss_100C_1v60 | 0.587 | 0.881 | 0.111 | 1.253 | 0.373 | pass |
-| ff_n40C_1v95 | 0.751 | 0.855 | 0.085 | 0.853 | -0.002 | miss low and high |
-| sf_025C_1v80 | 0.775 | 0.721 | -0.049 | 0.934 | 0.214 | miss low and stated low |
-| fs_025C_1v80 | 0.588 | 1.025 | 0.255 | 1.360 | 0.335 | pass |
+| tt_025C_1v80 | 0.687 | 0.889 | 0.109 | 1.237 | 0.348 | pass |
+| ss_100C_1v60 | 0.587 | 0.885 | 0.105 | 1.263 | 0.378 | pass |
+| ff_n40C_1v95 | 0.753 | 0.883 | 0.103 | 0.870 | -0.013 | miss high |
+| sf_025C_1v80 | 0.779 | 0.751 | -0.029 | 0.957 | 0.207 | miss low |
+| fs_025C_1v80 | 0.588 | 1.029 | 0.249 | 1.368 | 0.340 | pass |
 
 The kit's sf section has the faster nfet and the slower pfet, which lowers the receiver's switching point and raises the weak low at once, and fs the reverse.
+
+## Receiver sizing
+
+The receiver sizing sweep (`make receiver`) runs a fixed list of `edpal_rinv_1` schematics through the margin deck at all five corners. Each point sets MN, the MP fingers and the length of the 0.42 um keeper MK, and its width in sites is that of the ndiff row from the template rules. A point can be chosen only if it fits the cell's 5 sites and meets both margins and the stated low at tt_025C_1v80 and ss_100C_1v60. Among those, the points whose weak low meets the stated low at all five corners come first, because a receiver that lifts the weak low over it makes the source's stated swing false. Then the greatest least margin over the five corners wins, then fewer sites. Points wider than 5 sites are never chosen, and are listed to show what more area would buy.
+
+| point | sites | least low margin (V) | least high margin (V) | corners missed | chosen |
+|---|---|---|---|---|---|
+| MN 0.37/0.15, MP 1x0.94, MK 0.42/1 | 5 | -0.059 | -0.002 | tt_025C_1v80 (low), ff_n40C_1v95 (low and high), sf_025C_1v80 (low) | no |
+| MN 0.37/0.15, MP 1x0.94, MK 0.42/1.025 | 5 | -0.059 | 0.027 | tt_025C_1v80 (low), ff_n40C_1v95 (low and high), sf_025C_1v80 (low) | no |
+| MN 0.37/0.155, MP 1x0.94, MK 0.42/1.02 | 5 | -0.045 | 0.008 | tt_025C_1v80 (low), ff_n40C_1v95 (low and high), sf_025C_1v80 (low) | no |
+| MN 0.37/0.16, MP 1x0.94, MK 0.42/1.015 | 5 | -0.030 | -0.011 | ff_n40C_1v95 (high), sf_025C_1v80 (low) | no |
+| MN 0.37/0.165, MP 1x0.94, MK 0.42/1.01 | 5 | -0.015 | -0.029 | ff_n40C_1v95 (high), sf_025C_1v80 (low and stated low) | no |
+| MN 0.37/0.17, MP 1x0.94, MK 0.42/1.005 | 5 | 0.001 | -0.046 | ff_n40C_1v95 (high), sf_025C_1v80 (low and stated low) | no |
+| MN 0.37/0.18, MP 1x0.94, MK 0.42/0.995 | 5 | 0.029 | -0.075 | ff_n40C_1v95 (high), sf_025C_1v80 (low and stated low) | no |
+| MN 0.36/0.155, MP 1x0.94, MK 0.42/1.02 | 5 | -0.045 | 0.006 | ff_n40C_1v95 (low and high), sf_025C_1v80 (low) | no |
+| MN 0.36/0.16, MP 1x0.94, MK 0.42/1.015 | 5 | -0.029 | -0.013 | ff_n40C_1v95 (high), sf_025C_1v80 (low) | yes |
+| MN 0.37/0.15, MP 2x0.6, MK 0.42/1.025 | 5 | -0.055 | 0.001 | ff_n40C_1v95 (high), sf_025C_1v80 (low and stated low) | no |
+| MN 0.37/0.16, MP 2x0.6, MK 0.42/1.015 | 5 | -0.027 | -0.035 | ff_n40C_1v95 (high), sf_025C_1v80 (low and stated low) | no |
+| MN 0.37/0.15, MP 2x0.94, MK 0.42/1.025 | 5 | -0.008 | -0.035 | ff_n40C_1v95 (high), sf_025C_1v80 (low and stated low) | no |
+| MN 0.37/0.18, MP 1x0.94, MK 0.42/1.455 | 6 | 0.029 | 0.412 | sf_025C_1v80 (low and stated low) | no |
+| MN 0.37/0.18, MP 2x0.94, MK 0.42/1.455 | 6 | 0.073 | 0.358 | sf_025C_1v80 (low and stated low) | no |
+| MN 0.37/0.18, MP 3x0.94, MK 0.42/1.455 | 6 | 0.098 | 0.327 | sf_025C_1v80 (low and stated low) | no |
+| MN 0.42/0.5, MP 2x0.94, MK 0.42/1.64 | 7 | 0.114 | 0.403 | sf_025C_1v80 (stated low) | no |
 
 ## Pass multiplexer ratio
 
@@ -282,11 +305,11 @@ The gate that drives A0 or A1 sees the pass nfet's diffusion and, through it, N.
 
 | cell | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|
-| `edpal_gdif1_1` | 18.8 s | 17.8 s |
-| `edpal_inv_1` | 12.7 s | 12.5 s |
-| `edpal_npmux2_1` | 96.2 s | 101.1 s |
-| `edpal_rinv_1` | 13.5 s | 12.3 s |
-| `edpal_tapvpwrvgnd_1` | 8.5 s | 8.4 s |
-| `edpal_tgmux2_1` | 58.3 s | 59.8 s |
+| `edpal_gdif1_1` | 16.7 s | 16.1 s |
+| `edpal_inv_1` | 12.9 s | 11.7 s |
+| `edpal_npmux2_1` | 77.5 s | 82.7 s |
+| `edpal_rinv_1` | 13.6 s | 11.7 s |
+| `edpal_tapvpwrvgnd_1` | 8.8 s | 7.4 s |
+| `edpal_tgmux2_1` | 50.0 s | 53.7 s |
 
 Each time is one ngspice session, with the model load included.
