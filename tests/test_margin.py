@@ -223,6 +223,86 @@ def test_receiver_without_keeper_is_refused():
         margin.open_keeper(margin.read_cdl(margin.cell_netlist("edpal_inv_1"))[0])
 
 
+# keeper of an extracted netlist
+
+EXTRACTED = """\
+* edpal_rinv_1, extracted
+.subckt edpal_rinv_1 A Y VGND VNB VPB VPWR
+X0 VGND__label2xt1 A__label0xt1 Y__label1xt0 VNB__label5xt1 sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.16
+X1 VPWR__label3xt0 A__label0xt2 Y__label1xt1 VPB__label4xt0 sky130_fd_pr__pfet_01v8 w=0.94 l=0.15
+X2 A__label0xt0 Y__label1xt2 VGND__label2xt0 VNB__label5xt0 sky130_fd_pr__nfet_01v8 w=0.42 l=1.015
+Rw5 Y__label1xn0 Y__label1xt2 421.575
+Cw15 A__label0xt2 Y__label1xt2 4.209e-17
+.ends edpal_rinv_1
+"""
+KEEPER_LINE = "X2 A__label0xt0 Y__label1xt2 VGND__label2xt0 VNB__label5xt0 sky130_fd_pr__nfet_01v8 w=0.42 l=1.015"
+
+
+def _extracted(tmp_path, text=EXTRACTED):
+    path = tmp_path / "edpal_rinv_1.spice"
+    path.write_text(text)
+    return margin._only(margin.read_cdl(path), margin.RECEIVER)
+
+
+@pytest.mark.parametrize("keeper, opened", [
+    (KEEPER_LINE, "X2 A__label0xt0 K VGND__label2xt0 VNB__label5xt0 sky130_fd_pr__nfet_01v8 w=0.42 l=1.015"),
+    ("X2 VGND__label2xt0 Y__label1xt2 A__label0xt0 VNB__label5xt0 sky130_fd_pr__nfet_01v8 w=0.42 l=1.015",
+     "X2 VGND__label2xt0 K A__label0xt0 VNB__label5xt0 sky130_fd_pr__nfet_01v8 w=0.42 l=1.015"),
+], ids=["drain on A", "source on A"])
+def test_extracted_keeper_gate_is_brought_out(tmp_path, keeper, opened):
+    receiver = margin.open_receiver(_extracted(tmp_path, EXTRACTED.replace(KEEPER_LINE, keeper)))
+    print(f"extracted keeper {keeper!r} opened as {opened!r}")
+    assert receiver.name == margin.OPEN_RECEIVER
+    assert receiver.ports == ["A", "Y", "VGND", "VNB", "VPB", "VPWR", margin.KEEPER_GATE]
+    assert opened in receiver.lines
+    assert [line for line in receiver.lines if " K " in line] == [opened]
+
+    # leave the inverter and the parasitics as they are
+    assert "Rw5 Y__label1xn0 Y__label1xt2 421.575" in receiver.lines
+    assert "Cw15 A__label0xt2 Y__label1xt2 4.209e-17" in receiver.lines
+    assert any(line.startswith("X0 VGND__label2xt1 A__label0xt1 Y__label1xt0") for line in receiver.lines)
+
+
+@pytest.mark.parametrize("keeper, count", [
+    ("X2 A__label0xt0 A__label0xt3 VGND__label2xt0 VNB__label5xt0 sky130_fd_pr__nfet_01v8 w=0.42 l=1.015", 0),
+    ("X2 A__label0xt0 Y__label1xt2 VPWR__label3xt1 VNB__label5xt0 sky130_fd_pr__nfet_01v8 w=0.42 l=1.015", 0),
+    ("X2 A__label0xt0 Y__label1xt2 VGND__label2xt0 VPB__label4xt1 sky130_fd_pr__pfet_01v8 w=0.42 l=1.015", 0),
+    ("X2 Y__label1xt3 Y__label1xt2 VGND__label2xt0 VNB__label5xt0 sky130_fd_pr__nfet_01v8 w=0.42 l=1.015", 0),
+    (KEEPER_LINE + "\nX3 VGND__label2xt2 Y__label1xt3 A__label0xt3 VNB__label5xt0 sky130_fd_pr__nfet_01v8 "
+     "w=0.42 l=1.015", 2),
+], ids=["gate on A", "other end on VPWR", "pfet", "drain on Y", "two keepers"])
+def test_extracted_netlist_needs_one_keeper(tmp_path, keeper, count):
+    receiver = _extracted(tmp_path, EXTRACTED.replace(KEEPER_LINE, keeper))
+    with pytest.raises(margin.MarginError, match=f"edpal_rinv_1: {count} nfets with the gate on Y between A and "
+                                                 "VGND, expected one keeper"):
+        margin.open_receiver(receiver)
+
+
+def test_extracted_receiver_with_a_port_k_is_refused(tmp_path):
+    receiver = _extracted(tmp_path, EXTRACTED.replace("VPB VPWR\n", "VPB VPWR K\n", 1))
+    with pytest.raises(margin.MarginError, match="already has a port K"):
+        margin.open_receiver(receiver)
+
+
+def test_schematic_receiver_keeps_its_keeper_by_name():
+    receiver = margin.open_receiver(margin.read_cdl(margin.cell_netlist(margin.RECEIVER))[0])
+    assert "XMK A K VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=1.015" in margin.spice_text([receiver])
+    with pytest.raises(margin.MarginError, match="no keeper MK"):
+        margin.open_receiver(margin.read_cdl(CASES / "keeper_tied.cdl")[0])
+
+
+def test_deck_of_an_extracted_receiver(tmp_path):
+    path = tmp_path / "edpal_rinv_1.spice"
+    path.write_text(EXTRACTED)
+    text = margin.deck(TT, receiver=path)
+    lines = text.splitlines()
+    assert lines[1:3] == [f"* edpal_rinv_1 from {path}", "* edpal_gdif1_1 and edpal_inv_1 from their schematics"]
+    assert ".subckt edpal_rinv_1_keeper A Y VGND VNB VPB VPWR K" in lines
+    assert "X2 A__label0xt0 K VGND__label2xt0 VNB__label5xt0 sky130_fd_pr__nfet_01v8 w=0.42 l=1.015" in lines
+    assert "XMK A K VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=1.015" not in lines
+    assert "XMP Y A B VPB sky130_fd_pr__pfet_01v8 W=0.94 L=0.15" in lines
+
+
 # deck and command line
 
 def test_deck_holds_the_keeper_gates():
@@ -297,6 +377,75 @@ def test_moved_sample_refused(monkeypatch, tmp_path, capsys, extra):
     assert "--weak-low-ns needs a positive time" in capsys.readouterr().err
 
 
+def test_command_line_runs_the_extracted_receiver(monkeypatch, tmp_path, capsys):
+    netlist = tmp_path / "edpal_rinv_1.spice"
+    netlist.write_text(EXTRACTED)
+    folders = []
+
+    def fake(text, folder):
+        assert "X2 A__label0xt0 K VGND__label2xt0" in text
+        folders.append(Path(folder))
+        return GOOD
+
+    monkeypatch.setattr(margin, "session", fake)
+    out = tmp_path / "margin" / "extracted.yaml"
+    assert margin.main(["--build", str(tmp_path), "--netlist", str(netlist), "--out", str(out)]) == 0
+    assert sorted(folders) == sorted(tmp_path / "margin" / "extracted" / corner.name for corner in margin.CORNERS)
+    printed = capsys.readouterr().out
+    assert f"margin: edpal_rinv_1 from {netlist}; edpal_gdif1_1 and edpal_inv_1 from their schematics" in printed
+    lines = out.read_text().splitlines()
+    print("\n".join(lines[:3]))
+    assert lines[0] == (f"# receiver margins of edpal_rinv_1 from {netlist} behind the schematics of edpal_gdif1_1 "
+                        "and edpal_inv_1, written by make margin (edpal.char.margin)")
+    assert lines[1] == "netlist: extracted"
+
+
+def test_command_line_writes_the_schematic_netlist(monkeypatch, tmp_path):
+    folders = []
+
+    def fake(text, folder):
+        assert "XMK A K VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=1.015" in text
+        folders.append(Path(folder))
+        return GOOD
+
+    monkeypatch.setattr(margin, "session", fake)
+    out = tmp_path / "margins.yaml"
+    assert margin.main(["--build", str(tmp_path), "--out", str(out)]) == 0
+    assert sorted(folders) == sorted(tmp_path / "margin" / corner.name for corner in margin.CORNERS)
+    lines = out.read_text().splitlines()
+    assert lines[0] == "# receiver margins of edpal_rinv_1 behind edpal_gdif1_1, written by make margin (edpal.char.margin)"
+    assert lines[1] == "netlist: schematic"
+
+
+def test_command_line_fails_without_the_netlist(monkeypatch, tmp_path, capsys):
+    _fake_sessions(monkeypatch)
+    out = tmp_path / "extracted.yaml"
+    assert margin.main(["--build", str(tmp_path), "--netlist", str(tmp_path / "absent.spice"), "--out", str(out)]) == 1
+    assert "absent.spice: no such netlist (make extract)" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_command_line_fails_on_an_extracted_netlist_without_a_keeper(monkeypatch, tmp_path, capsys):
+    folders = []
+    monkeypatch.setattr(margin, "session", lambda text, folder: folders.append(folder) or GOOD)
+    netlist = tmp_path / "edpal_rinv_1.spice"
+    netlist.write_text(EXTRACTED.replace("X2 A__label0xt0 Y__label1xt2", "X2 A__label0xt0 A__label0xt3"))
+    out = tmp_path / "extracted.yaml"
+    assert margin.main(["--build", str(tmp_path), "--netlist", str(netlist), "--out", str(out)]) == 1
+    assert "0 nfets with the gate on Y between A and VGND" in capsys.readouterr().err
+    assert folders == [] and not out.exists()
+
+
+def test_command_line_refuses_a_schematic_as_the_netlist(monkeypatch, tmp_path, capsys):
+    folders = []
+    monkeypatch.setattr(margin, "session", lambda text, folder: folders.append(folder) or GOOD)
+    out = tmp_path / "extracted.yaml"
+    netlist = margin.cell_netlist(margin.RECEIVER)
+    assert margin.main(["--build", str(tmp_path), "--netlist", str(netlist), "--out", str(out)]) == 1
+    assert "0 nfets with the gate on Y between A and VGND" in capsys.readouterr().err
+    assert folders == [] and not out.exists()
+
+
 def test_command_line_fails_without_models(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     assert margin.main(["--build", str(tmp_path)]) == 1
@@ -365,6 +514,25 @@ def test_misses_stand_in_pending(sessions):
     missed = {name: margin.verdict(result) for name, result in results.items() if margin.verdict(result) != "pass"}
     rows = {key: reason for key, reason in listed("margin:").items() if "/" not in key}
     print(f"\nmargin: misses {missed} against signoff/pending rows {sorted(rows)}", flush=True)
+    assert sorted(missed) == sorted(rows), f"margin misses {sorted(missed)} against signoff/pending rows {sorted(rows)}"
+    for name, word in missed.items():
+        assert rows[name].startswith(word + ":"), f"signoff/pending gives another verdict for {name}: {rows[name]!r}"
+
+
+@pytest.mark.build
+def test_extracted_receiver_misses_stand_in_pending(tmp_path):
+    assert margin.EXTRACTED.is_file(), f"{margin.EXTRACTED} is missing; run make extract"
+    print(f"\nmargin: {margin.EXTRACTED.name} at {len(margin.CORNERS)} corners in {tmp_path}", flush=True)
+    results, errors = margin.measure_all(tmp_path, receiver=margin.EXTRACTED, run="extracted")
+    assert errors == []
+    results = {result.corner: result for result in results}
+    assert sorted(results) == sorted(corner.name for corner in margin.CORNERS)
+    print("\n" + margin.table([results[corner.name] for corner in margin.CORNERS]), flush=True)
+
+    # every miss of the extracted receiver must be listed with its verdict
+    missed = {name: margin.verdict(result) for name, result in results.items() if margin.verdict(result) != "pass"}
+    rows = listed("margin:extracted/")
+    print(f"margin: extracted misses {missed} against signoff/pending rows {sorted(rows)}", flush=True)
     assert sorted(missed) == sorted(rows), f"margin misses {sorted(missed)} against signoff/pending rows {sorted(rows)}"
     for name, word in missed.items():
         assert rows[name].startswith(word + ":"), f"signoff/pending gives another verdict for {name}: {rows[name]!r}"

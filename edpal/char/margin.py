@@ -11,6 +11,7 @@ from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from edpal import config, netlist
+from edpal.tech import DEVICES
 
 from . import deck, parse as results, spice
 
@@ -36,6 +37,9 @@ DRIVER = "edpal_inv_1"
 KEEPER = "MK"
 KEEPER_GATE = "K"
 OPEN_RECEIVER = "edpal_rinv_1_keeper"
+INPUT = "A"
+OUTPUT = "Y"
+EXTRACTED = ROOT / "build" / "extracted" / f"{RECEIVER}.spice"
 
 START_NS = 0.1
 RAMP_NS = 0.08  # 20% to 80%
@@ -166,6 +170,46 @@ def open_keeper(subcircuit, name=OPEN_RECEIVER, keeper=KEEPER, output=None):
     return Subcircuit(name, subcircuit.ports + [KEEPER_GATE], lines)
 
 
+def _net(node):
+    """Net of an extracted node (Y__label1xt2 is a piece of Y)"""
+    return node.split("__", 1)[0].upper()
+
+
+def _extracted_keeper(line):
+    """Words of an extracted nfet with its gate on Y, one end on A and the other on VGND, else None"""
+    words = line.split() if isinstance(line, str) else []
+    if len(words) < 6 or words[0][0].upper() != "X" or words[5] not in (DEVICES["nfet"], DEVICES["special_nfet"]):
+        return None
+    if _net(words[2]) != OUTPUT or {_net(words[1]), _net(words[3])} != {INPUT, "VGND"}:
+        return None
+    return words
+
+
+def open_extracted_keeper(subcircuit, name=OPEN_RECEIVER):
+    """Copy of an extracted receiver with its keeper's gate on a port of its own, K"""
+    lines, found = [], 0
+    for line in subcircuit.lines:
+        words = _extracted_keeper(line)
+        if words:
+            words[2] = KEEPER_GATE
+            line = " ".join(words)
+            found += 1
+        lines.append(line)
+    if found != 1:
+        raise MarginError(f"{subcircuit.name}: {found} nfets with the gate on {OUTPUT} between {INPUT} and VGND, "
+                          "expected one keeper")
+    if KEEPER_GATE in subcircuit.ports:
+        raise MarginError(f"{subcircuit.name}: already has a port {KEEPER_GATE}")
+    return Subcircuit(name, subcircuit.ports + [KEEPER_GATE], lines)
+
+
+def open_receiver(subcircuit):
+    """The receiver with its keeper's gate on K, from a schematic (M lines) or an extracted netlist (X lines)"""
+    if any(isinstance(line, Device) for line in subcircuit.lines):
+        return open_keeper(subcircuit)
+    return open_extracted_keeper(subcircuit)
+
+
 def cell_netlist(name):
     return CELLS / name / f"{name}.cdl"
 
@@ -206,16 +250,17 @@ def model_kit(pdk=None):
 
 
 def deck(corner, pdk=None, weak_ns=None, receiver=None):
-    """Deck of one corner, the receiver read from a CDL file of its own when given"""
+    """Deck of one corner, the receiver read from a schematic or extracted netlist of its own when given"""
     pdk = model_kit(pdk)
 
     # load the cells
     source = _only(read_cdl(cell_netlist(SOURCE)), SOURCE)
     receiver_path = cell_netlist(RECEIVER) if receiver is None else Path(receiver)
-    receiver_title = [] if receiver is None else [f"* {RECEIVER} from {receiver_path}"]
+    receiver_title = [] if receiver is None else [f"* {RECEIVER} from {receiver_path}",
+                                                  f"* {SOURCE} and {DRIVER} from their schematics"]
     receiver = _only(read_cdl(receiver_path), RECEIVER)
     driver = _only(read_cdl(cell_netlist(DRIVER)), DRIVER)
-    opened = open_keeper(receiver)
+    opened = open_receiver(receiver)
 
     vdd = corner.vdd
     weak_at = edge_ns() + (SETTLE_NS if weak_ns is None else weak_ns)
@@ -363,11 +408,14 @@ def measure(corner, folder, weak_ns=None, receiver=None):
     )
 
 
-def measure_all(build, corners=CORNERS, weak_ns=None, receiver=None):
-    """Results and errors of every corner, two ngspice processes at a time, each in a folder of its own"""
+def measure_all(build, corners=CORNERS, weak_ns=None, receiver=None, run=None):
+    """Results and errors of every corner, two ngspice processes at a time, each in a folder of its own
+    (under margin/run when a run name is given)"""
     if not corners:
         raise MarginError("no corner to run")
-    folders = [Path(build) / "margin" / corner.name for corner in corners]
+    base = Path(build) / "margin" if run is None else Path(build) / "margin" / run
+    folders = [base / corner.name for corner in corners]
+    label = "" if run is None else f"{run} "
 
     def attempt(job):
         corner, folder = job
@@ -376,7 +424,7 @@ def measure_all(build, corners=CORNERS, weak_ns=None, receiver=None):
             result = measure(corner, folder, weak_ns, receiver)
         except MarginError as error:
             return None, str(error)
-        print(f"margin: {corner.name} in {time.monotonic() - start:.1f} s", flush=True)
+        print(f"margin: {label}{corner.name} in {time.monotonic() - start:.1f} s", flush=True)
         return result, None
 
     with ThreadPoolExecutor(max_workers=min(WORKERS, len(corners))) as pool:
@@ -419,22 +467,41 @@ def main(argv=None):
     parser.add_argument("--out", help="write the figures as YAML here")
     parser.add_argument("--weak-low-ns", type=float,
                         help="sample the weak low this long after the edge instead of the stated settle time")
+    parser.add_argument("--netlist", help=f"run this extracted netlist of {RECEIVER} (default: its schematic), "
+                                          f"such as {_relative(EXTRACTED)}")
     args = parser.parse_args(argv)
     if args.weak_low_ns is not None and (args.out or args.weak_low_ns <= 0):
         parser.error("--weak-low-ns needs a positive time and writes no figures, because the verdict "
                      "belongs to the stated settle time")
-    results, errors = measure_all(args.build, weak_ns=args.weak_low_ns)
+    if args.netlist and not Path(args.netlist).is_file():
+        print(f"margin: {args.netlist}: no such netlist (make extract)", file=sys.stderr)
+        return 1
+
+    # Find the keeper before any run, so that a schematic given as --netlist is refused and never
+    # written up as extracted figures.
+    if args.netlist:
+        try:
+            open_extracted_keeper(_only(read_cdl(args.netlist), RECEIVER))
+        except MarginError as error:
+            print(f"margin: {args.netlist}: {error}", file=sys.stderr)
+            return 1
+
+    # run the extracted receiver in folders of its own
+    run = None if args.netlist is None else "extracted"
+    results, errors = measure_all(args.build, weak_ns=args.weak_low_ns, receiver=args.netlist, run=run)
     for error in errors:
         print(f"margin: {error}", file=sys.stderr)
     if errors:
         return 1
     weak_ns = SETTLE_NS if args.weak_low_ns is None else args.weak_low_ns
+    if args.netlist:
+        print(f"margin: {RECEIVER} from {args.netlist}; {SOURCE} and {DRIVER} from their schematics")
     print(f"margin: levels and margins in V, weak low at {weak_ns:g} ns, rising level at {RISE_SAMPLE_NS:g} ns, "
           "held level from the operating point; the low margin is the switching point less the stated highest low")
     # a weak low sampled off the settle time is only printed, never judged
     print(table(results, args.limit, verdicts=args.weak_low_ns is None))
     if args.out:
-        write_summary(results, args.out, args.limit)
+        write_summary(results, args.out, args.limit, args.netlist)
         print(f"margin: wrote {args.out}")
     return 0
 
@@ -446,12 +513,18 @@ def volts(value):
     return f"{_level('level', value):.6f}"
 
 
-def write_summary(results, path, limit=LIMIT):
-    """Five-corner figures as YAML, for the characterisation report"""
+def _relative(path):
+    path = Path(path).resolve()
+    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+
+
+def write_summary(results, path, limit=LIMIT, netlist=None):
+    """Five-corner figures as YAML, for the characterisation report (netlist: the receiver's extracted netlist)"""
     stated = {result.stated_low for result in results}
     if len(stated) != 1:
         raise MarginError(f"the corners were judged against {len(stated)} stated highest lows, expected one")
-    top = {"settle_ns": f"{SETTLE_NS:g}", "stated_highest_low_V": volts(stated.pop()), "limit_V": f"{limit:g}"}
+    top = {"netlist": "schematic" if netlist is None else "extracted", "settle_ns": f"{SETTLE_NS:g}",
+           "stated_highest_low_V": volts(stated.pop()), "limit_V": f"{limit:g}"}
     rows = {result.corner: {
         "weak_low_V": volts(result.weak_low),
         "switching_point_V": volts(result.switching_point),
@@ -460,8 +533,11 @@ def write_summary(results, path, limit=LIMIT):
         "high_margin_V": volts(result.high),
         "verdict": verdict(result, limit),
     } for result in results}
-    write_corners(path, f"receiver margins of {RECEIVER} behind {SOURCE}, written by make margin (edpal.char.margin)",
-                  top, rows)
+    if netlist is None:
+        title = f"receiver margins of {RECEIVER} behind {SOURCE}"
+    else:
+        title = f"receiver margins of {RECEIVER} from {_relative(netlist)} behind the schematics of {SOURCE} and {DRIVER}"
+    write_corners(path, f"{title}, written by make margin (edpal.char.margin)", top, rows)
 
 
 def write_corners(path, title, top, rows):
