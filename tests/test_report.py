@@ -33,6 +33,7 @@ def margin_row(weak_low, switching_point, rising_level, verdict):
 
 
 MARGINS = {
+    "netlist": "schematic",
     "settle_ns": 2,
     "stated_highest_low_V": STATED_LOW,
     "limit_V": 0.1,
@@ -42,6 +43,12 @@ MARGINS = {
                 "sf_025C_1v80": margin_row(0.775, 0.721, 0.934, "miss low and stated low"),
                 "fs_025C_1v80": margin_row(0.588, 1.025, 1.360, "pass")},
 }
+MARGINS_EXTRACTED = dict(MARGINS, netlist="extracted", corners={
+    "tt_025C_1v80": margin_row(0.708, 0.888, 1.258, "pass"),
+    "ss_100C_1v60": margin_row(0.613, 0.884, 1.269, "pass"),
+    "ff_n40C_1v95": margin_row(0.762, 0.882, 0.952, "miss high"),
+    "sf_025C_1v80": margin_row(0.794, 0.750, 1.004, "miss low and stated low"),
+    "fs_025C_1v80": margin_row(0.605, 1.028, 1.381, "pass")})
 
 # supply of each corner, and N's lowest high and Y's highest low and lowest high there
 SUPPLIES = {"tt_025C_1v80": 1.8, "ss_100C_1v60": 1.6, "ff_n40C_1v95": 1.95, "sf_025C_1v80": 1.8, "fs_025C_1v80": 1.8}
@@ -170,18 +177,16 @@ def cells():
 
 
 def write_build(build, per_corner=None, margins=MARGINS, ratio=RATIO, extracted=RATIO_EXTRACTED, sizing=SIZING,
-                confirmed=SIZING, speed=SPEED, receiver=RECEIVER):
+                confirmed=SIZING, speed=SPEED, receiver=RECEIVER, extracted_margins=MARGINS_EXTRACTED):
     """Summaries of both corners and the deck figures under a build folder; None leaves a file out"""
     (build / "lib").mkdir(parents=True)
     for corner in CORNERS:
         figures = (per_corner or {}).get(corner, cells())
         summary = build / "lib" / f"edpal__{corner}.char.yaml"
         summary.write_text(yaml.safe_dump({"corner": corner, "cells": figures}, sort_keys=False))
-    if margins is not None:
-        (build / "margin").mkdir()
-        (build / "margin" / "margins.yaml").write_text(yaml.safe_dump(margins, sort_keys=False))
-    files = {"ratio/ratio.yaml": ratio, "ratio/extracted.yaml": extracted, "sizing/sizing.yaml": sizing,
-             "sizing/extracted.yaml": confirmed, "speed/speed.yaml": speed, "receiver/receiver.yaml": receiver}
+    files = {"margin/margins.yaml": margins, "margin/extracted.yaml": extracted_margins, "ratio/ratio.yaml": ratio,
+             "ratio/extracted.yaml": extracted, "sizing/sizing.yaml": sizing, "sizing/extracted.yaml": confirmed,
+             "speed/speed.yaml": speed, "receiver/receiver.yaml": receiver}
     for name, figures in files.items():
         if figures is not None:
             (build / name).parent.mkdir(exist_ok=True)
@@ -430,10 +435,11 @@ def test_missing_margins(tmp_path):
 @pytest.mark.parametrize("text, message", [
     ("corners: {tt_025C_1v80: [\n", "unreadable YAML"),
     ("- corners\n", "not a margin summary"),
-    ("settle_ns: 2\nlimit_V: 0.1\nstated_highest_low_V: 0.77\n", "no corners"),
+    ("netlist: schematic\nsettle_ns: 2\nlimit_V: 0.1\nstated_highest_low_V: 0.77\n", "no corners"),
     ("corners: {}\n", "no settle_ns, limit_V, stated_highest_low_V"),
-    ("settle_ns: 2\nlimit_V: 0.1\nstated_highest_low_V: 0.77\ncorners: {}\n", "corners holds no corner rows"),
-    ("settle_ns: 2\nlimit_V: 0.1\nstated_highest_low_V: 0.77\ncorners: {tt_025C_1v80: 0.5}\n",
+    ("netlist: schematic\nsettle_ns: 2\nlimit_V: 0.1\nstated_highest_low_V: 0.77\ncorners: {}\n",
+     "corners holds no corner rows"),
+    ("netlist: schematic\nsettle_ns: 2\nlimit_V: 0.1\nstated_highest_low_V: 0.77\ncorners: {tt_025C_1v80: 0.5}\n",
      "corner tt_025C_1v80 has no figures"),
 ], ids=["garbled", "list", "no corners", "no figures", "no rows", "row not a mapping"])
 def test_garbled_margins(tmp_path, text, message):
@@ -441,6 +447,201 @@ def test_garbled_margins(tmp_path, text, message):
     (tmp_path / "margin" / "margins.yaml").write_text(text)
     with pytest.raises(report.ReportError, match=f"margins.yaml: {message}"):
         report.render(tmp_path)
+
+
+# receiver margin on the extracted netlist
+
+EXTRACTED_START = "The deck runs again with `edpal_rinv_1` read from the netlist"
+
+
+def test_extracted_margin_rows(tmp_path):
+    text = section(report.render(write_build(tmp_path)), "## Receiver margin", "## Receiver sizing")
+    schematic, extracted = text[:text.index(EXTRACTED_START)], text[text.index(EXTRACTED_START):]
+    print(extracted)
+    assert "| tt_025C_1v80 | 0.689 | 0.873 | 0.103 | 1.225 | 0.352 | pass |" in schematic
+    assert "| tt_025C_1v80 | 0.708 | 0.888 | 0.118 | 1.258 | 0.370 | pass |" in extracted
+    assert "| ff_n40C_1v95 | 0.762 | 0.882 | 0.112 | 0.952 | 0.070 | miss high |" in extracted
+    assert "| sf_025C_1v80 | 0.794 | 0.750 | -0.020 | 1.004 | 0.254 | miss low and stated low |" in extracted
+    assert extracted.count("\n| ") == 1 + len(RATIO_CORNERS)
+    assert "`edpal_gdif1_1` and `edpal_inv_1` stay on their schematics in that run." in extracted
+
+
+def test_missing_extracted_margins(tmp_path):
+    write_build(tmp_path, extracted_margins=None)
+    with pytest.raises(report.ReportError, match="margin/extracted.yaml: no receiver margins; run make margin"):
+        report.render(tmp_path)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("corners: {tt_025C_1v80: [\n", "unreadable YAML"),
+    ("- corners\n", "not a margin summary"),
+    ("", "not a margin summary"),
+    ("netlist: extracted\nsettle_ns: 2\nlimit_V: 0.1\nstated_highest_low_V: 0.77\n", "no corners"),
+    ("settle_ns: 2\nlimit_V: 0.1\nstated_highest_low_V: 0.77\ncorners: {}\n", "no netlist"),
+    ("netlist: extracted\nsettle_ns: 2\nlimit_V: 0.1\nstated_highest_low_V: 0.77\ncorners: {}\n",
+     "corners holds no corner rows"),
+    ("netlist: extracted\nsettle_ns: 2\nlimit_V: 0.1\nstated_highest_low_V: 0.77\ncorners: {tt_025C_1v80: 0.5}\n",
+     "corner tt_025C_1v80 has no figures"),
+], ids=["garbled", "list", "empty", "no corners", "no netlist", "no rows", "row not a mapping"])
+def test_garbled_extracted_margins(tmp_path, text, message):
+    write_build(tmp_path)
+    (tmp_path / "margin" / "extracted.yaml").write_text(text)
+    with pytest.raises(report.ReportError, match=f"extracted.yaml: {message}"):
+        report.render(tmp_path)
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"extracted_margins": MARGINS}, "extracted.yaml: figures of the schematic receiver, expected the extracted"),
+    ({"margins": MARGINS_EXTRACTED}, "margins.yaml: figures of the extracted receiver, expected the schematic"),
+], ids=["schematic as extracted", "extracted as schematic"])
+def test_margins_of_the_other_netlist_are_refused(tmp_path, changes, message):
+    write_build(tmp_path, **changes)
+    with pytest.raises(report.ReportError, match=message):
+        report.render(tmp_path)
+
+
+@pytest.mark.parametrize("corner, changes, recomputed", [
+    ("tt_025C_1v80", {"low_margin_V": -0.05}, "miss low"),
+    ("tt_025C_1v80", {"high_margin_V": -0.05}, "miss high"),
+    ("fs_025C_1v80", {"weak_low_V": 0.78}, "miss stated low"),
+    ("ss_100C_1v60", {"verdict": "miss high"}, "pass"),
+    ("ff_n40C_1v95", {"verdict": "pass"}, "miss high"),
+    ("ff_n40C_1v95", {"high_margin_V": 0.158}, "pass"),
+    ("sf_025C_1v80", {"verdict": "miss low"}, "miss low and stated low"),
+], ids=["pass beside a low margin of -0.05", "pass beside a high margin of -0.05", "pass above the stated low",
+        "miss high beside passing margins", "pass beside a high margin of 0.07", "a miss of a passing high margin",
+        "stated low left out"])
+def test_extracted_margin_verdict_against_its_figures(tmp_path, corner, changes, recomputed):
+    figures = margins_with(corner, MARGINS_EXTRACTED, **changes)
+    written = figures["corners"][corner]["verdict"]
+    print(f"extracted margins: {corner} with {changes} reads {written!r}, expected refused as {recomputed!r}")
+    write_build(tmp_path, extracted_margins=figures)
+    with pytest.raises(report.ReportError, match="extracted.yaml: " + refused_verdict(corner, written, recomputed)):
+        report.render(tmp_path)
+
+
+@pytest.mark.parametrize("side", ["low", "high"])
+@pytest.mark.parametrize("value, word", [(0.099, "miss {side}"), (0.1, "pass"), (0.101, "pass")],
+                         ids=["limit - 0.001", "limit", "limit + 0.001"])
+def test_extracted_margin_just_past_the_limit(tmp_path, side, value, word):
+    right = word.format(side=side)
+    wrong = f"miss {side}" if right == "pass" else "pass"
+    print(f"extracted margins: tt {side} margin {value} V against 0.1 V reads {right!r}, and {wrong!r} must be refused")
+    figures = margins_with("tt_025C_1v80", MARGINS_EXTRACTED, **{f"{side}_margin_V": value, "verdict": right})
+    write_build(tmp_path, extracted_margins=figures)
+    text = section(report.render(tmp_path), EXTRACTED_START, "## Receiver sizing")
+    assert re.search(rf"\| tt_025C_1v80 \|.* {re.escape(f'{value:.3f}')} \|(.*\|)? {right} \|$", text, re.MULTILINE)
+    (tmp_path / "margin" / "extracted.yaml").write_text(yaml.safe_dump(
+        margins_with("tt_025C_1v80", MARGINS_EXTRACTED, **{f"{side}_margin_V": value, "verdict": wrong})))
+    with pytest.raises(report.ReportError, match=refused_verdict("tt_025C_1v80", wrong, right)):
+        report.render(tmp_path)
+
+
+@pytest.mark.parametrize("weak_low, word", [(0.769, "pass"), (0.77, "pass"), (0.771, "miss stated low")],
+                         ids=["stated - 0.001", "stated", "stated + 0.001"])
+def test_extracted_margin_just_past_the_stated_low(tmp_path, weak_low, word):
+    write_build(tmp_path, extracted_margins=margins_with("tt_025C_1v80", MARGINS_EXTRACTED, weak_low_V=weak_low,
+                                                         verdict=word))
+    text = section(report.render(tmp_path), EXTRACTED_START, "## Receiver sizing")
+    assert re.search(rf"^\| tt_025C_1v80 \| {weak_low:.3f} \|.*\| {word} \|$", text, re.MULTILINE)
+
+
+@pytest.mark.parametrize("level", [0.769, 0.771], ids=["low under", "low over"])
+def test_extracted_stated_low_other_than_the_configuration(tmp_path, level):
+    write_build(tmp_path, extracted_margins=dict(MARGINS_EXTRACTED, stated_highest_low_V=level))
+    message = (f"extracted.yaml: stated_highest_low_V is {level:g} V, but the configuration states 0.77 V; "
+               "run make margin again")
+    with pytest.raises(report.ReportError, match=re.escape(message)):
+        report.render(tmp_path)
+
+
+@pytest.mark.parametrize("key, value, schematic", [
+    ("settle_ns", 1.999, 2), ("settle_ns", 2.001, 2), ("limit_V", 0.099, 0.1), ("limit_V", 0.101, 0.1),
+], ids=["settle under", "settle over", "limit under", "limit over"])
+def test_extracted_margins_run_otherwise_are_refused(tmp_path, key, value, schematic):
+    # verdicts at another limit are written as that limit gives them, so only the mismatch can refuse the file
+    figures = copy.deepcopy(MARGINS_EXTRACTED)
+    figures[key] = value
+    for name, row in figures["corners"].items():
+        result = margin.Margins(name, row["weak_low_V"], row["switching_point_V"], row["rising_level_V"], None,
+                                row["low_margin_V"], row["high_margin_V"], STATED_LOW)
+        row["verdict"] = margin.verdict(result, figures["limit_V"])
+    write_build(tmp_path, extracted_margins=figures)
+    message = (f"extracted.yaml: {key} is {value:g}, but the schematic figures give {schematic:g}; "
+               "run make margin again")
+    with pytest.raises(report.ReportError, match=re.escape(message)):
+        report.render(tmp_path)
+
+
+@pytest.mark.parametrize("offset, refused", [(0.000001, False), (0.000002, True), (-0.000002, True)],
+                         ids=["1 uV", "2 uV", "-2 uV"])
+@pytest.mark.parametrize("key", ["low_margin_V", "high_margin_V"])
+def test_extracted_margin_whose_margin_is_not_its_levels(tmp_path, key, offset, refused):
+    figures = margins_with("tt_025C_1v80", MARGINS_EXTRACTED)
+    row = figures["corners"]["tt_025C_1v80"]
+    row[key] = round(row[key] + offset, 6)
+    write_build(tmp_path, extracted_margins=figures)
+    if not refused:
+        report.render(tmp_path)
+        return
+    with pytest.raises(report.ReportError, match=f"extracted.yaml: corner tt_025C_1v80 gives {key}"):
+        report.render(tmp_path)
+
+
+@pytest.mark.parametrize("absent", RATIO_CORNERS)
+def test_extracted_margins_without_a_corner(tmp_path, absent):
+    kept = [name for name in RATIO_CORNERS if name != absent]
+    write_build(tmp_path, extracted_margins=corners_of(MARGINS_EXTRACTED, kept))
+    message = (f"margin/extracted.yaml: corners {', '.join(kept)}, but the deck runs {', '.join(RATIO_CORNERS)}; "
+               "run make margin again")
+    with pytest.raises(report.ReportError, match=re.escape(message)):
+        report.render(tmp_path)
+
+
+def test_extracted_margins_with_an_unknown_or_repeated_corner(tmp_path):
+    write_build(tmp_path, extracted_margins=corners_of(MARGINS_EXTRACTED, RATIO_CORNERS, "nokit_corner"))
+    with pytest.raises(report.ReportError, match="extracted.yaml: corners .*nokit_corner, but the deck runs"):
+        report.render(tmp_path)
+    text = (CASES / "margins_repeated_corner.yaml").read_text().replace("netlist: schematic", "netlist: extracted")
+    (tmp_path / "margin" / "extracted.yaml").write_text(text)
+    with pytest.raises(report.ReportError, match=r"extracted.yaml: unreadable YAML \(repeated key tt_025C_1v80 on line 42\)"):
+        report.render(tmp_path)
+
+
+@pytest.mark.parametrize("key, value", [("weak_low_V", "0.7x"), ("switching_point_V", None),
+                                        ("high_margin_V", float("nan")), ("verdict", 0)])
+def test_garbled_extracted_figure(tmp_path, key, value):
+    figures = copy.deepcopy(MARGINS_EXTRACTED)
+    figures["corners"]["ss_100C_1v60"][key] = value
+    write_build(tmp_path, extracted_margins=figures)
+    with pytest.raises(report.ReportError, match=r"extracted.yaml: .*(of )?corner ss_100C_1v60 is .*, not a (number|word)"):
+        report.render(tmp_path)
+
+
+def test_extracted_summary_from_the_writer(tmp_path):
+    # margins either side of the limit by a few tenths of a millivolt, as the writer gives them for the extracted cell
+    results = [_margins("tt_025C_1v80", 0.8696, 1.225), _margins("ss_100C_1v60", 0.8704, 1.225),
+               _margins("ff_n40C_1v95", 0.88, 0.9804), _margins("sf_025C_1v80", 0.88, 0.9796),
+               _margins("fs_025C_1v80", 1.0, 1.3, weak_low=0.7704)]
+    write_build(tmp_path, extracted_margins=None)
+    path = tmp_path / "margin" / "extracted.yaml"
+    margin.write_summary(results, path, netlist=ROOT / "build" / "extracted" / "edpal_rinv_1.spice")
+    print(path.read_text())
+    assert path.read_text().splitlines()[1] == "netlist: extracted"
+    text = section(report.render(tmp_path), EXTRACTED_START, "## Receiver sizing")
+    assert "| tt_025C_1v80 | 0.700 | 0.870 | 0.100 | 1.225 | 0.355 | miss low |" in text
+    assert "| ss_100C_1v60 | 0.700 | 0.870 | 0.100 | 1.225 | 0.355 | pass |" in text
+    assert "| sf_025C_1v80 | 0.700 | 0.880 | 0.110 | 0.980 | 0.100 | miss high |" in text
+    assert "| fs_025C_1v80 | 0.770 | 1.000 | 0.230 | 1.300 | 0.300 | miss stated low |" in text
+
+
+def test_main_fails_on_garbled_extracted_margins(tmp_path, capsys):
+    build = write_build(tmp_path / "build", extracted_margins=margins_with("tt_025C_1v80", MARGINS_EXTRACTED,
+                                                                           high_margin_V=-0.05))
+    out = tmp_path / "characterisation.md"
+    assert report.main(["--build", str(build), "--out", str(out)]) == 1
+    assert "extracted.yaml: corner tt_025C_1v80 reads 'pass', but its figures give 'miss high'" in capsys.readouterr().err
+    assert not out.exists()
 
 
 # pass multiplexer ratio
@@ -524,9 +725,9 @@ def test_main_fails_on_a_garbled_ratio(tmp_path, capsys):
 
 # verdicts judged again from the written figures
 
-def margins_with(corner, **changes):
+def margins_with(corner, base=MARGINS, **changes):
     """Margin figures with one corner changed, a changed margin moving the level that sets it"""
-    figures = copy.deepcopy(MARGINS)
+    figures = copy.deepcopy(base)
     row = figures["corners"][corner]
     row.update(changes)
     if "low_margin_V" in changes:
@@ -720,7 +921,7 @@ def test_unknown_corner(tmp_path, deck):
 
 
 @pytest.mark.parametrize("case, folder, name, corner, line", [
-    ("margins_repeated_corner.yaml", "margin", "margins.yaml", "tt_025C_1v80", 41),
+    ("margins_repeated_corner.yaml", "margin", "margins.yaml", "tt_025C_1v80", 42),
     ("ratio_repeated_corner.yaml", "ratio", "ratio.yaml", "fs_025C_1v80", 71),
     ("ratio_repeated_corner.yaml", "ratio", "extracted.yaml", "fs_025C_1v80", 71),
 ])
@@ -938,7 +1139,8 @@ def built_copy(tmp_path):
         shutil.copy(build / "lib" / f"edpal__{corner}.char.yaml", tmp_path / "lib")
 
     # make all runs none of the margin, ratio, sizing and speed decks, so their figures are written here
-    files = {"margin/margins.yaml": MARGINS, "ratio/ratio.yaml": RATIO, "ratio/extracted.yaml": RATIO_EXTRACTED,
+    files = {"margin/margins.yaml": MARGINS, "margin/extracted.yaml": MARGINS_EXTRACTED,
+             "ratio/ratio.yaml": RATIO, "ratio/extracted.yaml": RATIO_EXTRACTED,
              "sizing/sizing.yaml": SIZING, "sizing/extracted.yaml": SIZING, "speed/speed.yaml": SPEED,
              "receiver/receiver.yaml": RECEIVER}
     for name, figures in files.items():

@@ -14,7 +14,8 @@ from edpal.char import margin, ratio, receiver, waveform
 OUT = ROOT / "doc" / "characterisation.md"
 EDGES = ("rise", "fall")
 BENCH_KEYS = ("pass_slews", "driven_against_ideal", "paths", "max_capacitance_fF")
-MARGIN_KEYS = ("settle_ns", "limit_V", "stated_highest_low_V", "corners")
+MARGIN_KEYS = ("settle_ns", "limit_V", "stated_highest_low_V", "corners", "netlist")
+MARGIN_NETLISTS = {"schematic": "margins.yaml", "extracted": "extracted.yaml"}
 MARGIN_ROW_KEYS = ("weak_low_V", "switching_point_V", "low_margin_V", "rising_level_V", "high_margin_V", "verdict")
 RATIO_CELL = "edpal_npmux2_1"
 RATIO_KEYS = ("netlist", "settle_ns", "limit_V", "corners")
@@ -149,10 +150,11 @@ def _agree(path, name, written, recomputed):
         raise ReportError(f"{path}: corner {name} reads {written!r}, but its figures give {recomputed!r}")
 
 
-def _margin_figures(build):
-    """The margin deck's figures, each corner's verdict judged again from its margins and the stated low"""
-    path = Path(build) / "margin" / "margins.yaml"
+def _margin_rows(path, netlist):
+    """One margin summary, each corner's verdict judged again from its margins and the stated low"""
     figures = _deck_figures(path, "no receiver margins; run make margin", "a margin summary", MARGIN_KEYS)
+    if figures["netlist"] != netlist:
+        raise ReportError(f"{path}: figures of the {figures['netlist']} receiver, expected the {netlist}")
     for key in ("settle_ns", "limit_V", "stated_highest_low_V"):
         figures[key] = _number(path, key, figures[key])
     rows = _corner_rows(path, figures, MARGIN_ROW_KEYS, "margin")
@@ -172,6 +174,30 @@ def _margin_figures(build):
             raise ReportError(f"{path}: corner {name}: {error}") from None
         _agree(path, name, row["verdict"], recomputed)
     return figures
+
+
+def _margin_figures(build):
+    """The margin deck's figures on the schematic and on the extracted receiver, run at one settle time and limit"""
+    tables = {netlist: _margin_rows(Path(build) / "margin" / name, netlist) for netlist, name in MARGIN_NETLISTS.items()}
+
+    # the text states the settle time and limit once, for both tables
+    for key in ("settle_ns", "limit_V"):
+        schematic, extracted = tables["schematic"][key], tables["extracted"][key]
+        if extracted != schematic:
+            raise ReportError(f"{Path(build) / 'margin' / MARGIN_NETLISTS['extracted']}: {key} is {extracted:g}, but "
+                              f"the schematic figures give {schematic:g}; run make margin again")
+    return tables
+
+
+def _margin_table(figures):
+    lines = [
+        "| corner | weak low (V) | switching point (V) | low margin (V) | rising level (V) | high margin (V) | result |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for name, row in figures["corners"].items():
+        levels = (row[key] for key in MARGIN_ROW_KEYS if key != "verdict")
+        lines.append(f"| {name} | " + " | ".join(_volts(value) for value in levels) + f" | {row['verdict']} |")
+    return lines
 
 
 def _summary_path(build, corner):
@@ -263,27 +289,31 @@ def _swing_section(summaries, build):
             lines.append(f"| `{cell}` | {output} | {corner.name} | {data['highest_low_V']} | {data['lowest_high_V']} | "
                          f"{data['settle_ns']} | {lows} | {highs} | {limit} |")
 
-    margins = _margin_figures(build)
+    tables = _margin_figures(build)
+    margins = tables["schematic"]
     lines += [
         "",
         "## Receiver margin",
         "",
         "`edpal_rinv_1` receives the weak low. Its switching point sits above the stated highest low, and its "
         "keeper pulls the input to VGND once Y has risen, which ends the static current. The margin deck "
-        "(`make margin`) runs the two schematics at all five of the kit's corners. The weak low is taken "
+        "(`make margin`) runs the schematics at all five of the kit's corners. The weak low is taken "
         f"{margins['settle_ns']:g} ns after B falls, with the keeper's gate held at VGND so that the keeper cannot "
         "pull the level down and hide it. The rising level is taken with the keeper held on, B driven by an "
         "`edpal_inv_1`, as the input must climb past the switching point against it. Each margin must be at least "
         f"{margins['limit_V']:g} V, and the measured weak low must reach the stated {margins['stated_highest_low_V']:g} V.",
         "",
-        "| corner | weak low (V) | switching point (V) | low margin (V) | rising level (V) | high margin (V) | result |",
-        "|---|---|---|---|---|---|---|",
+        *_margin_table(margins),
+        "",
+        "The kit's sf section has the faster nfet and the slower pfet, which lowers the receiver's switching "
+        "point and raises the weak low at once, and fs the reverse.",
+        "",
+        f"The deck runs again with `{margin.RECEIVER}` read from the netlist that `signoff extract` writes, with its "
+        f"wire resistance and capacitance, and is judged in the same way. `{margin.SOURCE}` and `{margin.DRIVER}` stay "
+        "on their schematics in that run.",
+        "",
+        *_margin_table(tables["extracted"]),
     ]
-    for name, row in margins["corners"].items():
-        levels = (row[key] for key in MARGIN_ROW_KEYS if key != "verdict")
-        lines.append(f"| {name} | " + " | ".join(_volts(value) for value in levels) + f" | {row['verdict']} |")
-    lines += ["", "The kit's sf section has the faster nfet and the slower pfet, which lowers the receiver's switching "
-              "point and raises the weak low at once, and fs the reverse."]
     lines += _receiver_section(build)
     return lines
 

@@ -1,4 +1,5 @@
 # receiver margins of edpal_rinv_1 behind edpal_gdif1_1, a test case in the form that make margin writes
+netlist: schematic
 settle_ns: 2
 stated_highest_low_V: 0.770000
 limit_V: 0.1

@@ -1,4 +1,5 @@
 # receiver margins with tt_025C_1v80 given twice, the second row missing its high margin, a test case in the form that make margin writes
+netlist: schematic
 settle_ns: 2
 stated_highest_low_V: 0.770000
 limit_V: 0.1
