@@ -52,8 +52,10 @@ lib: extract
 verilog: lib
 	$(STAGE) verilog $(PY) -m edpal.views.verilog
 
-margin: setup
+margin: extract
 	$(STAGE) margin $(PY) -m edpal.char.margin --out build/margin/margins.yaml
+	$(STAGE) margin-extracted $(PY) -m edpal.char.margin --netlist build/extracted/edpal_rinv_1.spice \
+	  --out build/margin/extracted.yaml
 
 receiver: setup
 	$(STAGE) receiver $(PY) -m edpal.char.receiver --out build/receiver/receiver.yaml --check-drawn

@@ -19,7 +19,7 @@ Other targets are not part of `make` or `make test`:
 |---|---|
 | `make views` | copies the built LEF, Liberty and Verilog to the committed `cells/` and `lib/`, runs the margin deck, the receiver sizing points, the ratio, sizing and speed decks, and writes `doc/characterisation.md`, judging every margin and ratio verdict again from its figures and refusing a summary whose verdict, margins or corners disagree |
 | `make driver` | measures the stated driver edge again and writes `tech/driver_waveform.yaml` |
-| `make margin` | runs the receiver margin deck of `edpal_gdif1_1` into `edpal_rinv_1` at all five corners of the kit |
+| `make margin` | runs the receiver margin deck of `edpal_gdif1_1` into `edpal_rinv_1` at all five corners of the kit, on the schematics (`build/margin/margins.yaml`) and again with the receiver's extracted netlist, the source and driver staying on their schematics (`build/margin/extracted.yaml`) |
 | `make ratio` | runs the ratio deck of `edpal_npmux2_1` at all five corners of the kit, on its schematic (`build/ratio/ratio.yaml`) and on its extracted netlist (`build/ratio/extracted.yaml`) |
 | `make receiver` | runs the fixed sizing points of `edpal_rinv_1` on the margin deck, five corners each, and checks that the drawn cell is the chosen point (`build/receiver/receiver.yaml`) |
 | `make sizing` | runs the sizing sweep of `edpal_npmux2_1` on its schematic, confirms the chosen point on the extracted netlist and writes `build/sizing/` |
