@@ -479,16 +479,10 @@ def _probe_deck():
 
 @pytest.fixture(scope="module")
 def sessions(tmp_path_factory):
-    """Five corner decks and the pfet probe, one session at a time"""
+    """Five corner decks, two sessions at a time, then the pfet probe"""
     folder = tmp_path_factory.mktemp("margin")
     print(f"\nmargin: running {len(margin.CORNERS)} corners and the {PFET} probe in {folder}", flush=True)
-
-    # Run one corner per call, because measure_all starts every corner it is given at once.
-    results, errors = [], []
-    for corner in margin.CORNERS:
-        found, failed = margin.measure_all(folder, corners=(corner,))
-        results += found
-        errors += failed
+    results, errors = margin.measure_all(folder)
     probe_output = margin.session(_probe_deck(), folder / "probe")
     return {result.corner: result for result in results}, errors, probe_output
 

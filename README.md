@@ -50,7 +50,7 @@ yosys -p "...; techmap -map lib/edpal_gdi_map.v; ...; write_json out.json"
 .venv/bin/python -m edpal.check.gdi out.json
 ```
 
-The check refuses any gdif1_1 whose Y reaches anything but one `edpal_rinv_1` input. The margin deck, `make margin`, prints the receiver's margins at all five corners of the kit. Within its 5 sites the receiver holds 0.1 V on both sides at tt, ss and fs only. At ff the input held against the keeper stays just under the switching point, and at sf the switching point lies under the weak low, so the pair must not be used where those corners matter. `make receiver` runs the sizing points behind that choice, and `signoff/pending` lists both corners with their figures.
+The check refuses any gdif1_1 whose Y reaches anything but one `edpal_rinv_1` input. The margin deck, `make margin`, prints the receiver's margins at all five corners of the kit, on its schematic and on the netlist from `signoff extract`. Within its 5 sites the receiver holds 0.1 V on both sides at tt, ss and fs only. At ff the input held against the keeper stays just under the switching point, and at sf the switching point lies under the weak low, so the pair must not be used where those corners matter. `make receiver` runs the sizing points behind that choice, and `signoff/pending` lists both corners with their figures.
 
 ## The pass multiplexer
 

@@ -172,7 +172,7 @@ An output can state its swing in `signoff/edpal.toml` (`levels` and `step_ns`), 
 
 ## Receiver margin
 
-`edpal_rinv_1` receives the weak low. Its switching point sits above the stated highest low, and its keeper pulls the input to VGND once Y has risen, which ends the static current. The margin deck (`make margin`) runs the two schematics at all five of the kit's corners. The weak low is taken 2 ns after B falls, with the keeper's gate held at VGND so that the keeper cannot pull the level down and hide it. The rising level is taken with the keeper held on, B driven by an `edpal_inv_1`, as the input must climb past the switching point against it. Each margin must be at least 0.1 V, and the measured weak low must reach the stated 0.78 V.
+`edpal_rinv_1` receives the weak low. Its switching point sits above the stated highest low, and its keeper pulls the input to VGND once Y has risen, which ends the static current. The margin deck (`make margin`) runs the schematics at all five of the kit's corners. The weak low is taken 2 ns after B falls, with the keeper's gate held at VGND so that the keeper cannot pull the level down and hide it. The rising level is taken with the keeper held on, B driven by an `edpal_inv_1`, as the input must climb past the switching point against it. Each margin must be at least 0.1 V, and the measured weak low must reach the stated 0.78 V.
 
 | corner | weak low (V) | switching point (V) | low margin (V) | rising level (V) | high margin (V) | result |
 |---|---|---|---|---|---|---|
@@ -183,6 +183,16 @@ An output can state its swing in `signoff/edpal.toml` (`levels` and `step_ns`), 
 | fs_025C_1v80 | 0.588 | 1.029 | 0.249 | 1.368 | 0.340 | pass |
 
 The kit's sf section has the faster nfet and the slower pfet, which lowers the receiver's switching point and raises the weak low at once, and fs the reverse.
+
+The deck runs again with `edpal_rinv_1` read from the netlist that `signoff extract` writes, with its wire resistance and capacitance, and is judged in the same way. `edpal_gdif1_1` and `edpal_inv_1` stay on their schematics in that run.
+
+| corner | weak low (V) | switching point (V) | low margin (V) | rising level (V) | high margin (V) | result |
+|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 0.708 | 0.888 | 0.108 | 1.258 | 0.369 | pass |
+| ss_100C_1v60 | 0.613 | 0.884 | 0.104 | 1.269 | 0.384 | pass |
+| ff_n40C_1v95 | 0.772 | 0.882 | 0.102 | 0.952 | 0.071 | miss high |
+| sf_025C_1v80 | 0.794 | 0.750 | -0.030 | 1.004 | 0.254 | miss low and stated low |
+| fs_025C_1v80 | 0.605 | 1.028 | 0.248 | 1.381 | 0.353 | pass |
 
 ## Receiver sizing
 
