@@ -525,19 +525,24 @@ def write_summary(results, path, limit=LIMIT, netlist=None):
         raise MarginError(f"the corners were judged against {len(stated)} stated highest lows, expected one")
     top = {"netlist": "schematic" if netlist is None else "extracted", "settle_ns": f"{SETTLE_NS:g}",
            "stated_highest_low_V": volts(stated.pop()), "limit_V": f"{limit:g}"}
-    rows = {result.corner: {
+    rows = {result.corner: corner_figures(result, limit) for result in results}
+    if netlist is None:
+        title = f"receiver margins of {RECEIVER} behind {SOURCE}"
+    else:
+        title = f"receiver margins of {RECEIVER} from {_relative(netlist)} behind the schematics of {SOURCE} and {DRIVER}"
+    write_corners(path, f"{title}, written by make margin (edpal.char.margin)", top, rows)
+
+
+def corner_figures(result, limit=LIMIT):
+    """One corner's levels, margins and verdict, as the summaries write them"""
+    return {
         "weak_low_V": volts(result.weak_low),
         "switching_point_V": volts(result.switching_point),
         "low_margin_V": volts(result.low),
         "rising_level_V": volts(result.rising_level),
         "high_margin_V": volts(result.high),
         "verdict": verdict(result, limit),
-    } for result in results}
-    if netlist is None:
-        title = f"receiver margins of {RECEIVER} behind {SOURCE}"
-    else:
-        title = f"receiver margins of {RECEIVER} from {_relative(netlist)} behind the schematics of {SOURCE} and {DRIVER}"
-    write_corners(path, f"{title}, written by make margin (edpal.char.margin)", top, rows)
+    }
 
 
 def write_corners(path, title, top, rows):

@@ -348,13 +348,8 @@ def write_summary(outcomes, path, chosen):
                   f"    holds_required: {'yes' if outcome.holds else 'no'}",
                   f"    missed: [{', '.join(outcome.missed)}]", "    corners:"]
         for name, result in outcome.corners().items():
-            lines += [f"      {name}:",
-                      f"        weak_low_V: {margin.volts(result.weak_low)}",
-                      f"        switching_point_V: {margin.volts(result.switching_point)}",
-                      f"        low_margin_V: {margin.volts(result.low)}",
-                      f"        rising_level_V: {margin.volts(result.rising_level)}",
-                      f"        high_margin_V: {margin.volts(result.high)}",
-                      f"        verdict: {margin.verdict(result)}"]
+            lines.append(f"      {name}:")
+            lines += [f"        {key}: {value}" for key, value in margin.corner_figures(result).items()]
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines) + "\n")
 
