@@ -10,12 +10,15 @@ export OMP_NUM_THREADS := 1
 
 KIT_CONFIG := signoff/kit.toml
 
-# licon.9, npc.4 and n/psd.7 are coded in neither deck that signoff runs, so the project checks them itself
+# licon.9, npc.4 and n/psd.7 are coded in neither deck that signoff runs, so the project checks them itself.
+# The kit's sky130A.lydrc codes npc.4 and n/psdm.7 in a front-end section that is off by default and leaves
+# licon.9 out, so kit-feol runs it with that section on, on each cell alone, as a second source.
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 CELL_NAMES := $(patsubst cells/%/cell.yaml,%,$(wildcard cells/*/cell.yaml))
 TAP_CELLS := $(patsubst cells/%/cell.yaml,%,$(shell grep -l '^class: welltap' cells/*/cell.yaml))
 FEOL_RULES = $(or $(KLAYOUT_PYTHON),$(error set PYTHON_EXE to a Python with the klayout module)) scripts/feol_rules.py \
   --pending signoff/pending $(addprefix --no-poly ,$(TAP_CELLS)) $(CELL_NAMES:%=build/gds/%.gds)
+KIT_FEOL = $(PY) scripts/kit_feol.py $(addprefix --tap ,$(TAP_CELLS)) $(CELL_NAMES:%=build/gds/%.gds)
 
 .PHONY: all setup tools gds lef extract driver lib verilog margin receiver ratio speed sizing copy-views views test pytest pytest-build feol-rules signoff route-sample clean
 
@@ -87,6 +90,7 @@ pytest-build: all
 
 feol-rules: gds
 	$(STAGE) feol-rules $(FEOL_RULES)
+	$(STAGE) kit-feol $(KIT_FEOL)
 
 signoff: all tools
 	$(STAGE) signoff signoff run $(CONFIG)
@@ -95,6 +99,7 @@ test: pytest
 	$(MAKE) --no-print-directory all
 	$(STAGE) pytest-build $(PY) -m pytest -q -m build
 	$(STAGE) feol-rules $(FEOL_RULES)
+	$(STAGE) kit-feol $(KIT_FEOL)
 	$(STAGE) signoff signoff run $(CONFIG)
 
 route-sample: setup
