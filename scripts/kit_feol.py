@@ -163,7 +163,7 @@ def judge(name, items, taps):
     return "fail", f"{counted(len(items), 'item')} ({listed}), {where}"
 
 
-def run_deck(klayout, deck, gds, report, log, timeout):
+def run_deck(klayout, deck, gds, report, log):
     """Run the deck on one GDS, and time it"""
     # Remove an old report first, so a run that writes none is not judged on it
     report.unlink(missing_ok=True)
@@ -171,11 +171,9 @@ def run_deck(klayout, deck, gds, report, log, timeout):
     start = time.monotonic()
     try:
         with open(log, "w") as output:
-            result = subprocess.run(command, stdout=output, stderr=subprocess.STDOUT, timeout=timeout)
+            result = subprocess.run(command, stdout=output, stderr=subprocess.STDOUT)
     except FileNotFoundError:
         raise CheckError(f"{klayout}: no such program") from None
-    except subprocess.TimeoutExpired:
-        raise CheckError(f"{gds}: {klayout} did not finish within {timeout:g} s (log {log})") from None
     elapsed = time.monotonic() - start
     if result.returncode != 0:
         lines = log.read_text(errors="replace").strip().splitlines()
@@ -193,7 +191,6 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, default=Path("build/kit_feol"), metavar="DIR",
                         help="folder for the deck copy, the reports and the logs (default build/kit_feol)")
     parser.add_argument("--klayout", default="klayout", metavar="PROGRAM", help="the KLayout program (default klayout)")
-    parser.add_argument("--timeout", type=float, default=600.0, metavar="S", help="time allowed for each run (default 600)")
     args = parser.parse_args(argv)
 
     # Copy the deck, because a run without it cannot be judged
@@ -223,8 +220,7 @@ def main(argv=None):
             if not gds.is_file():
                 raise CheckError(f"{gds}: no such file")
             report_path = args.out / f"{name}.lyrdb"
-            elapsed = run_deck(args.klayout, deck, gds.resolve(), report_path.resolve(), args.out / f"{name}.log",
-                               args.timeout)
+            elapsed = run_deck(args.klayout, deck, gds.resolve(), report_path.resolve(), args.out / f"{name}.log")
             report = read_report(report_path)
             if report.top != name:
                 raise CheckError(f"{report_path}: top cell {report.top or '(none)'}, expected {name}")

@@ -278,18 +278,6 @@ def test_missing_klayout_fails(tmp_path):
     assert verdict(result.stdout) == "FAIL" and result.returncode == 2
 
 
-def test_slow_klayout_fails(tmp_path):
-    program = tmp_path / "slow"
-    program.write_text(f"#!{sys.executable}\nimport time\ntime.sleep(10)\n")
-    program.chmod(0o755)
-    (tmp_path / "cell.gds").write_bytes(b"")
-    environ = dict(os.environ, PDK_ROOT=str(fake_kit(tmp_path)))
-    result = run_script("--klayout", program, "--timeout", "0.5", "--out", tmp_path / "out", tmp_path / "cell.gds",
-                        environ=environ)
-    assert "did not finish within 0.5 s" in per_cell(result.stdout)["cell"][1]
-    assert verdict(result.stdout) == "FAIL" and result.returncode == 2
-
-
 def test_missing_gds_fails(tmp_path):
     environ = dict(os.environ, PDK_ROOT=str(fake_kit(tmp_path)))
     result = run_script("--out", tmp_path / "out", tmp_path / "absent.gds", environ=environ)

@@ -106,6 +106,6 @@ Neither deck that signoff runs codes these rules. The kit's `sky130A_mr.drc` lea
 
 The check is `scripts/feol_rules.py`. It runs on the Python named by `PYTHON_EXE` because it needs the `klayout` module. For each rule and cell it prints PASS, FAIL or N/A with the least spacing, to a drawn shape or to a side, and the least spacing to a side. A rule that fails on a cell is printed as MISS and leaves the run at `FEOL OPEN` when `signoff/pending` holds a row `rule:RULE/CELL` (for example `rule:npc.4/edpal_inv_1`). A listed row under which nothing fails, a row that cannot be read and a missing pending list fail the run. The check also fails on a GDS that is missing, unreadable, without a top cell or without exactly one rectangular prBoundary, on a cell without a layer that a rule reads, and on diff or tap under neither or both implants. A butted junction is refused, because its butting edge is exempt from n/psd.7 and the check does not separate it. The tap cell has no poly, so licon.9 and npc.4 are reported as not applicable for it (`--no-poly`). You can check one rule alone with `--rule`.
 
-`make feol-rules` and `make test` also run the kit's own deck, `$PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A.lydrc`, with its front-end section switched on, on each cell GDS alone (`scripts/kit_feol.py`, reports in `build/kit_feol/`). Any item in a report fails the run, except n/psdm.10a and n/psdm.10b (least nsdm and psdm area) on the tap cell, because its implant strips at the row edge are too small alone and merge with a neighbour's in a row, as those of the kit's own `sky130_fd_sc_hd__tapvpwrvgnd_1` do. Abutted rows are not checked by this run.
+`make feol-rules` and `make test` also run the kit's own deck, `$PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A.lydrc`, with its front-end section switched on, on each cell GDS alone (`scripts/kit_feol.py`, reports in `build/kit_feol/`). Any item in a report fails the run, except n/psdm.10a and n/psdm.10b (least nsdm and psdm area) on the tap cell, because its implant strips at the row edge are too small alone and merge with a neighbour's in a row, as those of the kit's own `sky130_fd_sc_hd__tapvpwrvgnd_1` do. Abutted rows are not checked by this run. The kit's deck codes npc.4 as a spacing, so npc drawn over a gate passes it and only the project's check finds that. It leaves licon.9 out and measures n/psdm.7 between diffusions of the two types, not from an implant edge, so for those two rules the project's check is the only source.
 
 `doc/design_review.rst` lists the faults found in the plan and the test or run that covers each.
