@@ -50,10 +50,10 @@ class CellLayout:
         self.design.append(Text(xy=[x, 0], layer=["pwell", "label"], text="VNB", name="label_VNB"))
 
     def write_gds(self, path):
-        return gds.write(self.design, path)
+        return gds.write(self.design, path, self.shapes())
 
     def shapes(self):
-        return gds.flatten(self.design)
+        return templates.lift_npc(gds.flatten(self.design), self.width)
 
 
 def cell_names():

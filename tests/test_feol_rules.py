@@ -673,7 +673,7 @@ def test_built_cells_against_the_pending_list():
     options = [argument for name in taps for argument in ("--no-poly", name)]
     result = run_check("--pending", PENDING, *options, *(ROOT / "build" / "gds" / f"{name}.gds" for name in cells))
     assert result.returncode == 0, result.stdout
-    assert "FEOL OPEN" in result.stdout
+    assert ("FEOL OPEN" if misses else "FEOL PASS") in result.stdout
     for rule in ("licon.9", "npc.4", "n/psd.7"):
         rows = per_cell(result.stdout, rule)
         assert sorted(rows) == cells, f"{rule} did not check every cell"

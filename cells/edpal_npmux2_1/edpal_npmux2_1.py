@@ -1,7 +1,7 @@
 """edpal_npmux2_1 layout"""
 
 from edpal.cell import CellLayout
-from edpal.tech import ZONES, templates
+from edpal.tech import GATE_CONTACT, ZONES, templates
 
 # MPR and MPK as the sizing sweep chose them (nm)
 MPR_WIDTH = 420
@@ -140,13 +140,14 @@ def layout():
     cell.pin("A0", a0, bottom, a0 + 170, 935)
     cell.pin("A1", a1, bottom, a1 + 230, 935)
 
-    # cover every poly licon with npc, merged with the strip
+    # cover every poly licon with npc, merged with the strip that the template lifts over the nfet gates
     # The N and Y pieces are drawn as one, because the gap between them would be under 0.27 (npc.2).
     n_x, n_y = N_LICON
-    cell.shape("npc", n_x - 100, 695, y_licon + 270, n_y + 270)
-    cell.shape("npc", y_licon - 100, 695, y_licon + 270, Y_LICON_Y + 270)
-    cell.shape("npc", SB_LICON[0] - 100, 695, SB_LICON[0] + 270, SB_LICON[1] + 270)
-    cell.shape("npc", S_LICON[0] - 100, 695, S_LICON[0] + 270, S_LICON[1] + 270)
+    low = GATE_CONTACT["npc_bottom"]
+    cell.shape("npc", n_x - 100, low, y_licon + 270, n_y + 270)
+    cell.shape("npc", y_licon - 100, low, y_licon + 270, Y_LICON_Y + 270)
+    cell.shape("npc", SB_LICON[0] - 100, low, SB_LICON[0] + 270, SB_LICON[1] + 270)
+    cell.shape("npc", S_LICON[0] - 100, low, S_LICON[0] + 270, S_LICON[1] + 270)
 
     # draw psdm around the pfets only, 110 clear of every poly licon (licon.9)
     # At the left side it comes down to the usual 1.075 for 0.5 um, so it merges with any

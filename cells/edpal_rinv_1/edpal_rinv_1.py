@@ -14,12 +14,11 @@ A_LICON = KEEPER[1] + 55
 DIFF_RIGHT = A_LICON + 170 + 40
 A_PAD_LICON = 320
 KEEPER_LICON = (1200, 1440, 1370, 1610)
-NPC = (695, 745, 1065)
 
 
 def layout():
     # psdm covers only the pfet, so the keeper's licon at the right sits outside it (licon.9)
-    cell = CellLayout("edpal_rinv_1", sites=SITES, psdm_notch=(940, 1075, SITES * 460, 2190))
+    cell = CellLayout("edpal_rinv_1", sites=SITES, npc=True, psdm_notch=(940, 1075, SITES * 460, 2190))
 
     # input inverter MN/MP on the A column
     nmos = cell.place(templates.nmos, "MN", x=135, w=MN_WIDTH, terms=["Y", "VGND"], gates=["A"], lengths=[MN_LENGTH],
@@ -54,13 +53,6 @@ def layout():
         cell.shape("mcon", mx, my, mx + 170, my + 170)
     cell.shape("met1", nx - 60, 380, nx + 230, 1675)
     cell.shape("met1", nx - 60, 1385, x1 + 60, 1675)
-
-    # npc strip, lifted over the keeper so that it keeps 0.09 from the 0.42 um gate (npc.4)
-    low, lifted, top = NPC
-    width = SITES * 460
-    cell.shape("npc", 0, low, KEEPER[0] - 90, top)
-    cell.shape("npc", KEEPER[0] - 90, lifted, KEEPER[1] + 90, top)
-    cell.shape("npc", KEEPER[1] + 90, low, width, top)
 
     cell.rail_pins()
     cell.body_labels()

@@ -17,7 +17,7 @@ MACRO edpal_tapvpwrvgnd_1
     PORT
       LAYER li1 ;
         RECT 0.000 -0.085 0.460 0.085 ;
-        RECT 0.145 -0.085 0.315 0.685 ;
+        RECT 0.145 -0.085 0.315 0.690 ;
       LAYER met1 ;
         RECT 0.000 -0.240 0.460 0.240 ;
     END
@@ -29,7 +29,7 @@ MACRO edpal_tapvpwrvgnd_1
     PORT
       LAYER li1 ;
         RECT 0.000 2.295 0.460 2.465 ;
-        RECT 0.145 1.695 0.315 2.465 ;
+        RECT 0.145 1.690 0.315 2.465 ;
       LAYER met1 ;
         RECT 0.000 2.140 0.460 2.620 ;
     END

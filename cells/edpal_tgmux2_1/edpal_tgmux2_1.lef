@@ -15,7 +15,7 @@ MACRO edpal_tgmux2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.985 0.275 2.155 1.600 ;
+        RECT 1.985 0.275 2.155 1.605 ;
     END
   END A0
   PIN A1
@@ -23,7 +23,7 @@ MACRO edpal_tgmux2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 3.365 0.275 3.565 1.600 ;
+        RECT 3.365 0.275 3.565 1.605 ;
     END
   END A1
   PIN S
@@ -40,9 +40,9 @@ MACRO edpal_tgmux2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.415 0.275 2.615 1.600 ;
+        RECT 2.415 0.275 2.615 1.605 ;
         RECT 2.415 0.765 3.135 0.935 ;
-        RECT 2.965 0.275 3.135 1.600 ;
+        RECT 2.965 0.275 3.135 1.605 ;
     END
   END X
   PIN VGND
@@ -64,7 +64,7 @@ MACRO edpal_tgmux2_1
     PORT
       LAYER li1 ;
         RECT 0.000 2.295 4.140 2.465 ;
-        RECT 0.605 1.270 0.775 2.465 ;
+        RECT 0.605 1.275 0.775 2.465 ;
       LAYER met1 ;
         RECT 0.000 2.140 4.140 2.620 ;
     END
@@ -74,7 +74,7 @@ MACRO edpal_tgmux2_1
       RECT 1.035 0.275 1.205 0.605 ;
       RECT 1.035 0.275 1.235 2.080 ;
       RECT 1.035 0.715 1.410 1.045 ;
-      RECT 1.035 1.270 1.205 1.600 ;
+      RECT 1.035 1.275 1.205 1.605 ;
       RECT 1.035 1.910 3.430 2.080 ;
       RECT 3.100 1.910 3.430 2.080 ;
   END

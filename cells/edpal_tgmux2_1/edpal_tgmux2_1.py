@@ -17,15 +17,15 @@ def layout():
 
     # select inverter, gate contact on the left
     nmos = cell.place(templates.nmos, "MNI", x=INV_X, w=370, terms=["VGND", "SB"], gates=["S"])
-    cell.place(templates.pmos, "MPI", x=INV_X, w=475, y1=SPLIT["pdiff_top"], terms=["VPWR", "SB"], gates=["S"])
+    cell.place(templates.pmos, "MPI", x=INV_X, w=470, y1=SPLIT["pdiff_top"], terms=["VPWR", "SB"], gates=["S"])
     inverter_gate = nmos.gate_x[0]
     cell.place(templates.gate_contact, "GS", licon_x=155, gate_x=inverter_gate, net="S")
     cell.pin("S", 145, 425, 325, 1275)
 
     # transmission gates; TG0 passes A0 while S is low, TG1 passes A1 while S is high
-    tg0 = cell.place(templates.tgate, "TG0", x=TG0_X, wn=370, wp=475, nets=("A0", "X"), pgate="S", pgate_to="band",
+    tg0 = cell.place(templates.tgate, "TG0", x=TG0_X, wn=370, wp=470, nets=("A0", "X"), pgate="S", pgate_to="band",
                      nrun=(SB_LICON[0] - 50, TG0_X), strap_widths={"X": (0, 30)})
-    tg1 = cell.place(templates.tgate, "TG1", x=TG1_X, wn=370, wp=475, nets=("X", "A1"), pgate="SB", pgate_to="contact",
+    tg1 = cell.place(templates.tgate, "TG1", x=TG1_X, wn=370, wp=470, nets=("X", "A1"), pgate="SB", pgate_to="contact",
                      nrun=(CONNECTOR[0], TG1_X), strap_widths={"A1": (30, 0)})
 
     # SB: inverter drain, TG0 nfet gate pad, route over the pfets to the TG1 pfet gate

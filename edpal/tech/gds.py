@@ -48,11 +48,11 @@ def flatten(design):
     return shapes
 
 
-def write(design, path):
-    """Write one design as a flat GDS cell with pin shapes and labels"""
+def write(design, path, shapes=None):
+    """Write one design as a flat GDS cell with pin shapes and labels, from its flattened shapes unless given"""
     library = gdstk.Library(unit=UNIT, precision=PRECISION)
     cell = library.new_cell(design.cellname if hasattr(design, "cellname") else design.name)
-    for layer, purpose, xy in flatten(design):
+    for layer, purpose, xy in flatten(design) if shapes is None else shapes:
         _rectangle(cell, xy, layer, purpose)
     for pin in design.pins.values():
         if not isinstance(pin, Pin):

@@ -276,6 +276,86 @@ def _boundary_shapes(params):
 boundary = _wrap("boundary", _boundary_shapes, lambda params: (params["sites"] * SITE, HEIGHT))
 
 
+# npc clear of the nfet gates
+
+def _box(xy):
+    (x0, y0), (x1, y1) = xy
+    return int(x0), int(y0), int(x1), int(y1)
+
+
+def _gates(shapes):
+    """Every poly-over-diffusion box, from rectangles only"""
+    poly = [_box(xy) for layer, purpose, xy in shapes if (layer, purpose) == ("poly", "drawing")]
+    diff = [_box(xy) for layer, purpose, xy in shapes if (layer, purpose) == ("diff", "drawing")]
+    gates = set()
+    for p in poly:
+        for d in diff:
+            box = (max(p[0], d[0]), max(p[1], d[1]), min(p[2], d[2]), min(p[3], d[3]))
+            if box[0] < box[2] and box[1] < box[3]:
+                gates.add(box)
+    return sorted(gates)
+
+
+def npc_lifts(shapes, width):
+    """x extent and lifted bottom of every npc lift over the nfet gates that end within npc.4 below it"""
+    space, least = RULES["npc_gate_space"], RULES["npc_width"]
+    npc = [_box(xy) for layer, purpose, xy in shapes if (layer, purpose) == ("npc", "drawing")]
+    lifts = []
+    for gate in _gates(shapes):
+        for piece in npc:
+            x_gap = max(piece[0] - gate[2], gate[0] - piece[2])
+            y_gap = max(piece[1] - gate[3], gate[1] - piece[3])
+            if x_gap >= space or y_gap >= space:
+                continue
+            if gate[3] > piece[1]:
+                raise ValueError(f"npc at {piece} lies within {space} nm beside or above the gate at {gate}")
+            lifts.append([gate[0] - space, gate[2] + space, gate[3] + space])
+
+    # merge lifts that would leave an npc tooth narrower than npc.1, and reach the side when near it
+    lifts.sort()
+    merged = []
+    for lift in lifts:
+        if merged and lift[0] - merged[-1][1] < least:
+            merged[-1][1] = max(merged[-1][1], lift[1])
+            merged[-1][2] = max(merged[-1][2], lift[2])
+        else:
+            merged.append(list(lift))
+    for lift in merged:
+        if lift[0] < least:
+            lift[0] = 0
+        if width - lift[1] < least:
+            lift[1] = width
+    return [tuple(lift) for lift in merged]
+
+
+def lift_npc(shapes, width):
+    """Shapes with each npc rectangle raised clear of the nfet gates below it (npc.4)
+
+    Only gates that end above npc_bottom less npc.4 need it, and the band stays at
+    npc_bottom elsewhere, so it still merges with a neighbour's band at either side.
+    """
+    lifts = npc_lifts(shapes, width)
+    if not lifts:
+        return shapes
+    least = RULES["npc_width"]
+    result = []
+    for layer, purpose, xy in shapes:
+        if (layer, purpose) != ("npc", "drawing"):
+            result.append((layer, purpose, xy))
+            continue
+        x0, y0, x1, y1 = _box(xy)
+        cuts = sorted({x0, x1} | {edge for lift in lifts for edge in lift[:2] if x0 < edge < x1})
+        for left, right in zip(cuts, cuts[1:]):
+            bottom = y0
+            for lift in lifts:
+                if lift[0] <= left and right <= lift[1]:
+                    bottom = max(bottom, lift[2])
+            if y1 - bottom < least:
+                raise ValueError(f"npc from x = {left} to {right} is {y1 - bottom} nm tall once lifted, under npc.1")
+            result.append((layer, purpose, np.array([[left, bottom], [right, y1]])))
+    return result
+
+
 # well and substrate taps
 
 def _tap_shapes(params):

@@ -11,7 +11,7 @@ make        # builds the library (layout, LEF, extracted netlists, Liberty, Veri
 make test   # runs the unit tests, the build and one signoff run
 ```
 
-`make` creates the Python virtual environment `.venv` on first use (`make setup`). Every Python package it installs comes as a wheel for this machine, so no compiler is needed. `.ci/run` installs make and git when they are missing. `make test` fails when any unit test fails, when the front-end rule check (licon.9, npc.4 and n/psd.7) fails or when `signoff run signoff/edpal.toml` fails.
+`make` creates the Python virtual environment `.venv` on first use (`make setup`). Every Python package it installs comes as a wheel for this machine, so no compiler is needed. `.ci/run` installs make and git when they are missing. `make test` fails when any unit test fails, when the front-end rule check (licon.9, npc.4 and n/psd.7) or the kit's front-end deck fails on a cell, or when `signoff run signoff/edpal.toml` fails.
 
 Other targets are not part of `make` or `make test`:
 

@@ -21,9 +21,9 @@ A pin's capacitance is the charge into it up to its 50% point over half the swin
 | `edpal_npmux2_1` | A1 | tt_025C_1v80 | 1.3513 | 3.2084 | 2.4123 | 0.4339 | 8.1628 | 6.1374 |
 | `edpal_npmux2_1` | S | tt_025C_1v80 | 1.5827 | 2.4794 | 1.8642 | 1.8005 | 2.4802 | 1.8648 |
 | `edpal_rinv_1` | A | tt_025C_1v80 | 2.7412 | 5.3845 | 4.0485 | 1.9347 | 3.9946 | 3.0034 |
-| `edpal_tgmux2_1` | A0 | tt_025C_1v80 | 1.4278 | 3.1555 | 2.3726 | 1.0901 | 3.1556 | 2.3726 |
-| `edpal_tgmux2_1` | A1 | tt_025C_1v80 | 1.4072 | 3.1377 | 2.3592 | 1.076 | 3.1381 | 2.3595 |
-| `edpal_tgmux2_1` | S | tt_025C_1v80 | 2.0819 | 3.5221 | 2.6482 | 2.0848 | 3.5222 | 2.6483 |
+| `edpal_tgmux2_1` | A0 | tt_025C_1v80 | 1.4258 | 3.1458 | 2.3653 | 1.0847 | 3.1459 | 2.3653 |
+| `edpal_tgmux2_1` | A1 | tt_025C_1v80 | 1.4054 | 3.128 | 2.3519 | 1.071 | 3.1283 | 2.3521 |
+| `edpal_tgmux2_1` | S | tt_025C_1v80 | 2.0756 | 3.5116 | 2.6403 | 2.0797 | 3.5116 | 2.6403 |
 | `edpal_gdif1_1` | A | ss_100C_1v60 | 1.5858 | 2.1338 | 1.6044 | 1.5241 | 2.1335 | 1.6041 |
 | `edpal_gdif1_1` | B | ss_100C_1v60 | 0.6396 | 2.837 | 2.1331 | 1.3995 | 2.2437 | 1.687 |
 | `edpal_inv_1` | A | ss_100C_1v60 | 1.583 | 2.1359 | 1.606 | 1.5226 | 2.135 | 1.6053 |
@@ -31,9 +31,9 @@ A pin's capacitance is the charge into it up to its 50% point over half the swin
 | `edpal_npmux2_1` | A1 | ss_100C_1v60 | 1.1022 | 3.0765 | 2.3131 | 0.4517 | 8.491 | 6.3842 |
 | `edpal_npmux2_1` | S | ss_100C_1v60 | 1.5379 | 2.39 | 1.797 | 1.7302 | 2.3909 | 1.7977 |
 | `edpal_rinv_1` | A | ss_100C_1v60 | 2.5552 | 5.3673 | 4.0356 | 1.8858 | 3.9498 | 2.9698 |
-| `edpal_tgmux2_1` | A0 | ss_100C_1v60 | 1.1877 | 3.2626 | 2.4531 | 1.0672 | 3.263 | 2.4534 |
-| `edpal_tgmux2_1` | A1 | ss_100C_1v60 | 1.1589 | 3.2447 | 2.4396 | 1.0426 | 3.2452 | 2.44 |
-| `edpal_tgmux2_1` | S | ss_100C_1v60 | 2.0466 | 3.4032 | 2.5588 | 2.0255 | 3.4033 | 2.5589 |
+| `edpal_tgmux2_1` | A0 | ss_100C_1v60 | 1.1857 | 3.252 | 2.4451 | 1.0618 | 3.2523 | 2.4454 |
+| `edpal_tgmux2_1` | A1 | ss_100C_1v60 | 1.1572 | 3.234 | 2.4316 | 1.0376 | 3.2345 | 2.432 |
+| `edpal_tgmux2_1` | S | ss_100C_1v60 | 2.0402 | 3.3923 | 2.5506 | 2.0201 | 3.3924 | 2.5507 |
 
 ## Through-arcs
 
@@ -71,14 +71,14 @@ The slew at the pass input grows with the load behind the pass device, because t
 
 | edge | slew at the driver's input (ps) | load 0.5 fF | load 10.0 fF | load 150.0 fF |
 |---|---|---|---|---|
-| rise | 20.0 | 39.1 | 96.7 | 1032.5 |
-| rise | 80.0 | 51.2 | 103.4 | 1016.4 |
-| rise | 300.0 | 93.5 | 143.2 | 992.7 |
-| rise | 1000.0 | 185.8 | 256.1 | 1064.2 |
-| fall | 20.0 | 29.3 | 74.4 | 765.7 |
-| fall | 80.0 | 42.7 | 93.8 | 780.8 |
-| fall | 300.0 | 84.7 | 165.3 | 848.4 |
-| fall | 1000.0 | 168.9 | 320.2 | 1153.9 |
+| rise | 20.0 | 39.0 | 96.5 | 1029.6 |
+| rise | 80.0 | 51.1 | 103.1 | 1013.5 |
+| rise | 300.0 | 93.4 | 142.8 | 989.7 |
+| rise | 1000.0 | 185.4 | 255.6 | 1061.0 |
+| fall | 20.0 | 29.2 | 74.1 | 763.6 |
+| fall | 80.0 | 42.6 | 93.6 | 778.7 |
+| fall | 300.0 | 84.6 | 165.3 | 846.4 |
+| fall | 1000.0 | 168.8 | 320.6 | 1153.6 |
 
 `edpal_gdif1_1` at ss_100C_1v60, slew at the pass input (ps):
 
@@ -110,14 +110,14 @@ The slew at the pass input grows with the load behind the pass device, because t
 
 | edge | slew at the driver's input (ps) | load 0.5 fF | load 10.0 fF | load 150.0 fF |
 |---|---|---|---|---|
-| rise | 20.0 | 46.6 | 100.8 | 939.3 |
-| rise | 80.0 | 58.5 | 109.1 | 935.2 |
-| rise | 300.0 | 104.1 | 149.7 | 932.3 |
-| rise | 1000.0 | 219.4 | 272.6 | 1038.1 |
-| fall | 20.0 | 41.5 | 76.4 | 693.4 |
-| fall | 80.0 | 53.4 | 95.2 | 704.1 |
-| fall | 300.0 | 93.2 | 154.2 | 754.4 |
-| fall | 1000.0 | 201.0 | 303.0 | 1057.5 |
+| rise | 20.0 | 46.4 | 100.4 | 934.2 |
+| rise | 80.0 | 58.4 | 108.7 | 930.1 |
+| rise | 300.0 | 103.8 | 149.3 | 927.0 |
+| rise | 1000.0 | 218.8 | 271.7 | 1032.6 |
+| fall | 20.0 | 41.4 | 75.5 | 685.2 |
+| fall | 80.0 | 53.2 | 94.4 | 695.9 |
+| fall | 300.0 | 93.1 | 153.9 | 746.3 |
+| fall | 1000.0 | 200.9 | 303.2 | 1053.2 |
 
 At one grid point (4 fF behind the pass device, 80 ps at the driver's input) the driven delay from the pass input's 50% point to the output's is compared with the table, read at the slew that the pass input showed.
 
@@ -129,20 +129,20 @@ At one grid point (4 fF behind the pass device, 80 ps at the driver's input) the
 | `edpal_npmux2_1` | tt_025C_1v80 | A0 fall to Y | 39.9 | 374.1 | 304.3 | 22.9% |
 | `edpal_npmux2_1` | tt_025C_1v80 | A1 rise to Y | 48.8 | 231.7 | 235.9 | -1.8% |
 | `edpal_npmux2_1` | tt_025C_1v80 | A1 fall to Y | 55.4 | 369.0 | 310.1 | 19.0% |
-| `edpal_tgmux2_1` | tt_025C_1v80 | A0 rise to X | 69.7 | 45.1 | 46.6 | -3.3% |
-| `edpal_tgmux2_1` | tt_025C_1v80 | A0 fall to X | 61.6 | 53.8 | 50.3 | 6.9% |
-| `edpal_tgmux2_1` | tt_025C_1v80 | A1 rise to X | 67.5 | 50.1 | 51.4 | -2.4% |
-| `edpal_tgmux2_1` | tt_025C_1v80 | A1 fall to X | 66.8 | 51.6 | 48.6 | 6.0% |
+| `edpal_tgmux2_1` | tt_025C_1v80 | A0 rise to X | 69.5 | 45.1 | 46.6 | -3.3% |
+| `edpal_tgmux2_1` | tt_025C_1v80 | A0 fall to X | 61.5 | 53.9 | 50.3 | 7.0% |
+| `edpal_tgmux2_1` | tt_025C_1v80 | A1 rise to X | 67.3 | 50.2 | 51.5 | -2.5% |
+| `edpal_tgmux2_1` | tt_025C_1v80 | A1 fall to X | 66.7 | 51.7 | 48.7 | 6.1% |
 | `edpal_gdif1_1` | ss_100C_1v60 | B rise to Y | 94.3 | 109.8 | 99.0 | 11.0% |
 | `edpal_gdif1_1` | ss_100C_1v60 | B fall to Y | 63.2 | 265.0 | 270.2 | -1.9% |
 | `edpal_npmux2_1` | ss_100C_1v60 | A0 rise to Y | 57.7 | 1034.2 | 1037.6 | -0.3% |
 | `edpal_npmux2_1` | ss_100C_1v60 | A0 fall to Y | 41.4 | 577.4 | 425.6 | 35.7% |
 | `edpal_npmux2_1` | ss_100C_1v60 | A1 rise to Y | 55.4 | 1064.2 | 1067.2 | -0.3% |
 | `edpal_npmux2_1` | ss_100C_1v60 | A1 fall to Y | 48.9 | 568.7 | 422.1 | 34.7% |
-| `edpal_tgmux2_1` | ss_100C_1v60 | A0 rise to X | 76.9 | 95.4 | 89.8 | 6.2% |
-| `edpal_tgmux2_1` | ss_100C_1v60 | A0 fall to X | 69.2 | 97.4 | 85.8 | 13.5% |
-| `edpal_tgmux2_1` | ss_100C_1v60 | A1 rise to X | 74.1 | 101.5 | 94.3 | 7.6% |
-| `edpal_tgmux2_1` | ss_100C_1v60 | A1 fall to X | 74.0 | 93.1 | 82.8 | 12.5% |
+| `edpal_tgmux2_1` | ss_100C_1v60 | A0 rise to X | 76.7 | 95.7 | 90.1 | 6.1% |
+| `edpal_tgmux2_1` | ss_100C_1v60 | A0 fall to X | 68.9 | 97.7 | 85.9 | 13.7% |
+| `edpal_tgmux2_1` | ss_100C_1v60 | A1 rise to X | 73.8 | 101.9 | 94.7 | 7.6% |
+| `edpal_tgmux2_1` | ss_100C_1v60 | A1 fall to X | 73.8 | 93.4 | 82.9 | 12.7% |
 
 A falling pass input of `edpal_npmux2_1` must also sink the keeper's current until Y has risen, which the ideal source does without effort, so the driven fall is the slower one there.
 
@@ -152,7 +152,7 @@ Static timing adds the driver's arc into the pass pin's capacitance and the pass
 |---|---|---|---|---|---|
 | `edpal_gdif1_1` | tt_025C_1v80 | Y | none | no load passes | 12.3% at 0.5 fF |
 | `edpal_npmux2_1` | tt_025C_1v80 | Y | 150.0 | -7.1% | none beyond |
-| `edpal_tgmux2_1` | tt_025C_1v80 | X | 2.0 | -9.4% | -11.6% at 2.5 fF |
+| `edpal_tgmux2_1` | tt_025C_1v80 | X | 2.0 | -9.5% | -11.6% at 2.5 fF |
 | `edpal_gdif1_1` | ss_100C_1v60 | Y | none | no load passes | 11.4% at 0.5 fF |
 | `edpal_npmux2_1` | ss_100C_1v60 | Y | 150.0 | -9.7% | none beyond |
 | `edpal_tgmux2_1` | ss_100C_1v60 | X | 3.0 | -8.7% | -11.9% at 4.0 fF |
@@ -302,10 +302,10 @@ The gate that drives A0 or A1 sees the pass nfet's diffusion and, through it, N.
 | `edpal_inv_1` | A to Y | tt_025C_1v80 | Y rise | 108.4 | 132.9 | 0.82 |
 | `edpal_inv_1` | A to Y | ss_100C_1v60 | Y fall | 144.1 | 97.4 | 1.48 |
 | `edpal_inv_1` | A to Y | ss_100C_1v60 | Y rise | 132.2 | 174.0 | 0.76 |
-| `edpal_tgmux2_1` | A0 to X (A1=0, S=0) | tt_025C_1v80 | X fall | 78.6 | 335.9 | 0.23 |
-| `edpal_tgmux2_1` | A0 to X (A1=0, S=0) | tt_025C_1v80 | X rise | 81.0 | 206.4 | 0.39 |
-| `edpal_tgmux2_1` | A0 to X (A1=0, S=0) | ss_100C_1v60 | X fall | 130.2 | 558.1 | 0.23 |
-| `edpal_tgmux2_1` | A0 to X (A1=0, S=0) | ss_100C_1v60 | X rise | 146.1 | 317.2 | 0.46 |
+| `edpal_tgmux2_1` | A0 to X (A1=0, S=0) | tt_025C_1v80 | X fall | 78.8 | 335.9 | 0.23 |
+| `edpal_tgmux2_1` | A0 to X (A1=0, S=0) | tt_025C_1v80 | X rise | 81.2 | 206.4 | 0.39 |
+| `edpal_tgmux2_1` | A0 to X (A1=0, S=0) | ss_100C_1v60 | X fall | 130.6 | 558.1 | 0.23 |
+| `edpal_tgmux2_1` | A0 to X (A1=0, S=0) | ss_100C_1v60 | X rise | 146.9 | 317.2 | 0.46 |
 | `edpal_npmux2_1` | A0 to Y (A1=0, S=0) | tt_025C_1v80 | Y fall | 308.1 | 121.0 | 2.55 |
 | `edpal_npmux2_1` | A0 to Y (A1=0, S=0) | tt_025C_1v80 | Y rise | 471.1 | 244.4 | 1.93 |
 | `edpal_npmux2_1` | A0 to Y (A1=0, S=0) | ss_100C_1v60 | Y fall | 1427.8 | 178.7 | 7.99 |
@@ -315,11 +315,11 @@ The gate that drives A0 or A1 sees the pass nfet's diffusion and, through it, N.
 
 | cell | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|
-| `edpal_gdif1_1` | 16.7 s | 16.1 s |
-| `edpal_inv_1` | 12.9 s | 11.7 s |
-| `edpal_npmux2_1` | 77.5 s | 82.7 s |
-| `edpal_rinv_1` | 13.6 s | 11.7 s |
-| `edpal_tapvpwrvgnd_1` | 8.8 s | 7.4 s |
-| `edpal_tgmux2_1` | 50.0 s | 53.7 s |
+| `edpal_gdif1_1` | 25.8 s | 23.0 s |
+| `edpal_inv_1` | 18.2 s | 19.1 s |
+| `edpal_npmux2_1` | 120.3 s | 142.8 s |
+| `edpal_rinv_1` | 18.4 s | 14.9 s |
+| `edpal_tapvpwrvgnd_1` | 11.3 s | 10.3 s |
+| `edpal_tgmux2_1` | 73.6 s | 71.6 s |
 
 Each time is one ngspice session, with the model load included.
