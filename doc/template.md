@@ -43,7 +43,7 @@ A gate contact either sits in the channel above its gate, where the ndiff below 
 
 ## npc over the nfet gates
 
-npc must keep 0.09 from every gate (npc.4), and the strip starts at y = 0.695, 0.1 below the gate licons (licon.15). An nfet gate that ends above 0.605 is therefore too close. Three ways were open, and the table gives the largest single-finger devices and the sites that the central cells need with each.
+npc must keep 0.09 from every gate (npc.4), and the strip starts at y = 0.695, 0.1 below the gate licons (licon.15). An nfet gate that ends above 0.605 is therefore too close. Three ways were open, and the table gives the largest single-finger devices and the sites that the central cells need with each. The first two rows are worked from the template numbers, and no cell was drawn that way.
 
 | way | largest nfet | largest pfet | sites |
 |---|---|---|---|
