@@ -56,23 +56,23 @@ verilog: lib
 	$(STAGE) verilog $(PY) -m edpal.views.verilog
 
 margin: extract
-	$(STAGE) margin $(PY) -m edpal.char.margin --out build/margin/margins.yaml
-	$(STAGE) margin-extracted $(PY) -m edpal.char.margin --netlist build/extracted/edpal_rinv_1.spice \
+	$(STAGE) margin $(PY) -m edpal.study.margin --out build/margin/margins.yaml
+	$(STAGE) margin-extracted $(PY) -m edpal.study.margin --netlist build/extracted/edpal_rinv_1.spice \
 	  --out build/margin/extracted.yaml
 
 receiver: setup
-	$(STAGE) receiver $(PY) -m edpal.char.receiver --out build/receiver/receiver.yaml --check-drawn
+	$(STAGE) receiver $(PY) -m edpal.study.receiver --out build/receiver/receiver.yaml --check-drawn
 
 ratio: extract
-	$(STAGE) ratio $(PY) -m edpal.char.ratio --out build/ratio/ratio.yaml
-	$(STAGE) ratio-extracted $(PY) -m edpal.char.ratio --netlist build/extracted/edpal_npmux2_1.spice \
+	$(STAGE) ratio $(PY) -m edpal.study.ratio --out build/ratio/ratio.yaml
+	$(STAGE) ratio-extracted $(PY) -m edpal.study.ratio --netlist build/extracted/edpal_npmux2_1.spice \
 	  --out build/ratio/extracted.yaml
 
 speed: extract
-	$(STAGE) speed $(PY) -m edpal.char.speed --out build/speed/speed.yaml
+	$(STAGE) speed $(PY) -m edpal.study.speed --out build/speed/speed.yaml
 
 sizing: extract
-	$(STAGE) sizing $(PY) -m edpal.char.sizing --out build/sizing/sizing.yaml \
+	$(STAGE) sizing $(PY) -m edpal.study.sizing --out build/sizing/sizing.yaml \
 	  --confirm build/extracted/edpal_npmux2_1.spice --confirmed-out build/sizing/extracted.yaml
 
 # Copy the views first: the ratio and sizing decks load Y with the committed max_capacitance.

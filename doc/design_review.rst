@@ -39,8 +39,9 @@ cover it. When a row names a test or a signoff check, you can repeat it with
        the switching point of ``edpal_inv_1``. The review gave 0.79 V at
        tt, 0.74 V at ss and 0.91 V at the kit's ``sf`` section 1 ns after
        the edge. The receiver margin deck of this repository
-       (``edpal.char.margin --weak-low-ns 1``, run on 2026-12-19) gives
-       0.731 V, 0.636 V and 0.808 V there, and 0.689 V, 0.587 V and
+       (``edpal.char.margin --weak-low-ns 1``, now ``edpal.study.margin``,
+       run on 2026-12-19) gives 0.731 V, 0.636 V and 0.808 V there, and
+       0.689 V, 0.587 V and
        0.775 V at the stated 2 ns settle time (``make margin``,
        ``doc/characterisation.md``). The review put the switching point of
        ``edpal_inv_1`` near 0.8 V (0.79 V at ``sf``), so at ``sf`` the next
@@ -55,7 +56,7 @@ cover it. When a row names a test or a signoff check, you can repeat it with
        carries a settle time. The gdif1_1 acceptance ring is driven through
        A with B tied high, and a second ring through B reports stretch rows.
      - Partly covered. ``tests/test_margin.py`` runs the receiver margin
-       deck (``edpal.char.margin``) at all five corners and asserts a low
+       deck (``edpal.study.margin``) at all five corners and asserts a low
        and a high margin of at least 0.1 V at tt and ss. The ff and sf
        corners miss and stand in ``signoff/pending`` with their numbers.
        The ``rings`` bench is not built yet.
@@ -84,7 +85,7 @@ cover it. When a row names a test or a signoff check, you can repeat it with
        against ss and ``fs``, the keeper may take a longer channel, and both
        margins are printed. The plan also notes that the kit's ``sf`` and
        ``fs`` sections are named against their letters.
-     - ``tests/test_ratio.py`` runs the ratio deck (``edpal.char.ratio``,
+     - ``tests/test_ratio.py`` runs the ratio deck (``edpal.study.ratio``,
        ``make ratio``) at all five corners, on the cell's schematic in the
        unit tests and on its extracted netlist in the build tests, and
        requires 0.1 V on both margins at each. A stated level that a corner

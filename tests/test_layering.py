@@ -92,6 +92,25 @@ def test_check_uses_char_nowhere():
     assert crossings(import_graph(PACKAGE), "edpal.check", "edpal.char") == []
 
 
+def test_char_uses_study_nowhere():
+    assert crossings(import_graph(PACKAGE), "edpal.char", "edpal.study") == []
+
+
+def test_study_builds_on_char():
+    graph = import_graph(PACKAGE)
+    studies = sorted(module for module in graph if module.startswith("edpal.study."))
+    used = crossings(graph, "edpal.study", "edpal.char")
+    print(f"layering: {len(studies)} study modules, {len(used)} imports of the characteriser", flush=True)
+    assert studies == [f"edpal.study.{name}" for name in ("margin", "ratio", "receiver", "sizing", "speed")]
+    assert ("edpal.study.margin", "edpal.char.spice") in used
+
+
+def test_char_holds_the_characteriser_alone():
+    modules = sorted(path.stem for path in (PACKAGE / "char").glob("*.py") if path.stem != "__init__")
+    assert modules == ["deck", "driver", "liberty", "logic", "measure", "parse", "passbench", "run", "spice",
+                       "waveform"]
+
+
 def test_no_import_circle():
     assert cycles(import_graph(PACKAGE)) == []
 
@@ -121,14 +140,23 @@ def test_longer_circle_is_found_once(tmp_path):
 @pytest.mark.parametrize("text", ["from edpal.check import cdl\n", "from ..check.cdl import read\n",
                                   "import edpal.check.cdl\n"])
 def test_cross_import_is_found(tmp_path, text):
-    root = _tree(tmp_path, {"char/__init__.py": "", "char/margin.py": text,
+    root = _tree(tmp_path, {"char/__init__.py": "", "char/deck.py": text,
                             "check/__init__.py": "", "check/cdl.py": ""})
-    assert crossings(import_graph(root), "edpal.char", "edpal.check") == [("edpal.char.margin", "edpal.check.cdl")]
+    assert crossings(import_graph(root), "edpal.char", "edpal.check") == [("edpal.char.deck", "edpal.check.cdl")]
     assert crossings(import_graph(root), "edpal.check", "edpal.char") == []
 
 
+@pytest.mark.parametrize("text", ["from edpal.study import margin\n", "from ..study.margin import Margins\n",
+                                  "import edpal.study.margin\n"])
+def test_characteriser_reaching_a_study_is_found(tmp_path, text):
+    root = _tree(tmp_path, {"char/__init__.py": "", "char/run.py": text,
+                            "study/__init__.py": "", "study/margin.py": "from edpal.char import run\n"})
+    assert crossings(import_graph(root), "edpal.char", "edpal.study") == [("edpal.char.run", "edpal.study.margin")]
+    assert crossings(import_graph(root), "edpal.study", "edpal.char") == [("edpal.study.margin", "edpal.char.run")]
+
+
 def test_sibling_package_name_is_not_a_crossing(tmp_path):
-    root = _tree(tmp_path, {"char/__init__.py": "", "char/margin.py": "from edpal import checklist\n",
+    root = _tree(tmp_path, {"char/__init__.py": "", "char/deck.py": "from edpal import checklist\n",
                             "checklist.py": "", "check/__init__.py": ""})
     assert crossings(import_graph(root), "edpal.char", "edpal.check") == []
 

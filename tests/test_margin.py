@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from edpal.char import margin
+from edpal.study import margin
 from edpal.pending import PENDING, PendingError, listed
 from wrdata import ReadError, read_table, switching_point
 
@@ -396,7 +396,7 @@ def test_command_line_runs_the_extracted_receiver(monkeypatch, tmp_path, capsys)
     lines = out.read_text().splitlines()
     print("\n".join(lines[:3]))
     assert lines[0] == (f"# receiver margins of edpal_rinv_1 from {netlist} behind the schematics of edpal_gdif1_1 "
-                        "and edpal_inv_1, written by make margin (edpal.char.margin)")
+                        "and edpal_inv_1, written by make margin (edpal.study.margin)")
     assert lines[1] == "netlist: extracted"
 
 
@@ -413,7 +413,7 @@ def test_command_line_writes_the_schematic_netlist(monkeypatch, tmp_path):
     assert margin.main(["--build", str(tmp_path), "--out", str(out)]) == 0
     assert sorted(folders) == sorted(tmp_path / "margin" / corner.name for corner in margin.CORNERS)
     lines = out.read_text().splitlines()
-    assert lines[0] == "# receiver margins of edpal_rinv_1 behind edpal_gdif1_1, written by make margin (edpal.char.margin)"
+    assert lines[0] == "# receiver margins of edpal_rinv_1 behind edpal_gdif1_1, written by make margin (edpal.study.margin)"
     assert lines[1] == "netlist: schematic"
 
 

@@ -9,8 +9,8 @@ from pathlib import Path
 import pytest
 import yaml
 
-from edpal.char import margin, ratio
-from edpal.char.margin import MarginError
+from edpal.study import margin, ratio
+from edpal.study.margin import MarginError
 from edpal.pending import listed
 from wrdata import crossing, read_table, switching_point
 

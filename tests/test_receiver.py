@@ -6,8 +6,8 @@ from pathlib import Path
 import pytest
 import yaml
 
-from edpal.char import margin, receiver
-from edpal.char.margin import MarginError
+from edpal.study import margin, receiver
+from edpal.study.margin import MarginError
 from edpal.check import cdl
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -281,7 +281,7 @@ def test_main_writes_every_point(monkeypatch, tmp_path, capsys):
     print(printed)
     assert "receiver: chosen point MN 0.37/0.15, MP 1x0.94, MK 0.42/1.025, least margin 0.180 V" in printed
     text = out.read_text()
-    assert text.splitlines()[0].endswith("written by make receiver (edpal.char.receiver)")
+    assert text.splitlines()[0].endswith("written by make receiver (edpal.study.receiver)")
     figures = yaml.safe_load(text)
     assert figures["chosen"] == LONGER.folder
     assert list(figures["points"]) == [point.folder for point in receiver.POINTS]

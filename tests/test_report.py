@@ -9,7 +9,7 @@ import pytest
 import yaml
 
 from edpal import config
-from edpal.char import margin, ratio, receiver
+from edpal.study import margin, ratio, receiver
 from edpal.views import report
 
 ROOT = Path(__file__).resolve().parent.parent

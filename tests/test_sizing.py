@@ -4,8 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from edpal.char import margin, ratio, sizing
-from edpal.char.margin import Device, MarginError
+from edpal.study import margin, ratio, sizing
+from edpal.study.margin import Device, MarginError
 
 TIMED = sizing.TIMED
 POINT = sizing.Point(0.44, 1, 0.44, 3, 0.42, 0.3, 0.42, 0.25)

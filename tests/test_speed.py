@@ -6,8 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from edpal.char import margin, speed
-from edpal.char.margin import MarginError
+from edpal.study import margin, speed
+from edpal.study.margin import MarginError
 from edpal.views.verilog import parse_liberty
 from edpal.pending import listed
 from wrdata import crossing, read_table

@@ -9,7 +9,8 @@ import yaml
 
 from edpal import config
 from edpal.cell import ROOT
-from edpal.char import margin, ratio, receiver, waveform
+from edpal.char import waveform
+from edpal.study import margin, ratio, receiver
 
 OUT = ROOT / "doc" / "characterisation.md"
 EDGES = ("rise", "fall")

@@ -11,8 +11,9 @@ import yaml
 
 from edpal import config
 from edpal.cell import ROOT
+from edpal.char import logic, waveform
 
-from . import logic, margin, waveform
+from . import margin
 from .margin import MarginError
 
 PAIRS = ROOT / "tech" / "kit_pairs.yaml"
@@ -281,7 +282,7 @@ def table(rows):
 
 def write_summary(rows, path):
     """Every comparison as YAML, for the characterisation report"""
-    lines = ["# delays of Edpal cells against their kit peers, written by make speed (edpal.char.speed)",
+    lines = ["# delays of Edpal cells against their kit peers, written by make speed (edpal.study.speed)",
              f"slew_ps: {SLEW_NS * 1000:g}", f"load_fF: {LOAD_PF * 1000:g}", "rows:"]
     for row in rows:
         lines += [f"  - cell: {row.pair}", f"    arc: {row.arc}", f"    corner: {row.corner}", f"    edge: {row.edge}",

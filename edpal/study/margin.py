@@ -11,9 +11,8 @@ from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from edpal import config, netlist
+from edpal.char import deck, parse as results, spice
 from edpal.tech import DEVICES
-
-from . import deck, parse as results, spice
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 CELLS = ROOT / "cells"
@@ -530,7 +529,7 @@ def write_summary(results, path, limit=LIMIT, netlist=None):
         title = f"receiver margins of {RECEIVER} behind {SOURCE}"
     else:
         title = f"receiver margins of {RECEIVER} from {_relative(netlist)} behind the schematics of {SOURCE} and {DRIVER}"
-    write_corners(path, f"{title}, written by make margin (edpal.char.margin)", top, rows)
+    write_corners(path, f"{title}, written by make margin (edpal.study.margin)", top, rows)
 
 
 def corner_figures(result, limit=LIMIT):

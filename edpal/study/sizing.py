@@ -247,7 +247,7 @@ def schematic_point(point, build, base):
     folder = Path(build) / "sizing" / point.folder
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / f"{CELL}.cdl"
-    netlist.write_text(cdl_text(sized(base, point), f"{CELL} at {point.label}, written by edpal.char.sizing"))
+    netlist.write_text(cdl_text(sized(base, point), f"{CELL} at {point.label}, written by edpal.study.sizing"))
     return measure_point(point, folder, netlist, {corner.name: speed.LOAD_PF for corner in margin.CORNERS})
 
 
@@ -429,11 +429,11 @@ def main(argv=None):
                   f"the extracted netlist, worst delay {chosen.worst_ratio:.2f} times {KIT}'s")
             if args.confirmed_out:
                 write_summary(shown, args.confirmed_out, f"chosen point of {CELL} and the two after it in the ranking, "
-                              "on its extracted netlist, written by make sizing (edpal.char.sizing)", chosen)
+                              "on its extracted netlist, written by make sizing (edpal.study.sizing)", chosen)
                 print(f"sizing: wrote {args.confirmed_out}")
         if args.out:
             write_summary(outcomes, args.out, f"sizing sweep of {CELL} on its schematic, written by make sizing "
-                          "(edpal.char.sizing)", next(outcome for outcome in outcomes if outcome.point == chosen.point))
+                          "(edpal.study.sizing)", next(outcome for outcome in outcomes if outcome.point == chosen.point))
             print(f"sizing: wrote {args.out}")
         if args.confirm:
             drawn = drawn_point()

@@ -396,7 +396,7 @@ def write_summary(results, path, limit=LIMIT, netlist=None):
             "verdict": word,
         }
     source = "schematic" if netlist is None else f"netlist {_relative(netlist)}"
-    margin.write_corners(path, f"ratio deck of {CELL} on its {source}, written by make ratio (edpal.char.ratio)",
+    margin.write_corners(path, f"ratio deck of {CELL} on its {source}, written by make ratio (edpal.study.ratio)",
                          {"netlist": "schematic" if netlist is None else "extracted",
                           "settle_ns": f"{settle:g}", "limit_V": f"{limit:g}"}, rows)
 

@@ -123,7 +123,7 @@ def schematic(point):
 
 
 def cdl_text(point, title=None):
-    title = title or f"{CELL} at {point.label}, written by edpal.char.receiver"
+    title = title or f"{CELL} at {point.label}, written by edpal.study.receiver"
     lines = [f"* {title}", f".SUBCKT {CELL} {' '.join(PORTS)}"]
     for device in schematic(point).lines:
         lines.append(f"{device.name} {' '.join(device.nodes)} {device.model} {' '.join(device.parameters)}")
@@ -336,7 +336,7 @@ def table(outcomes):
 def write_summary(outcomes, path, chosen):
     """Every point's figures as YAML, for the characterisation report"""
     lines = [f"# receiver sizing sweep of {CELL} behind {margin.SOURCE} on its schematic, written by make receiver "
-             "(edpal.char.receiver)",
+             "(edpal.study.receiver)",
              f"sites_limit: {SITES}", f"limit_V: {margin.LIMIT:g}",
              f"stated_highest_low_V: {margin.volts(margin.STATED_LOW)}",
              f"required: [{', '.join(margin.REQUIRED)}]", f"chosen: {chosen.point.folder}", "points:"]

@@ -82,6 +82,8 @@ The cell is slow on a falling Y. Y falls only as fast as the restoring nfets can
 | Verilog | `cells/CELL/CELL.v` | `make verilog`, with the body from `cell.yaml` and the `specify` delays from the tt Liberty |
 | driver edge | `tech/driver_waveform.yaml` | `make driver` |
 | characterisation report | `doc/characterisation.md` | `make views` |
+| Liberty characteriser | `edpal/char/` | deck writing, ngspice sessions, measurement, the driver edge and Liberty |
+| cell studies | `edpal/study/` | the margin, receiver, ratio, sizing and speed decks (`make margin`, `make receiver`, `make ratio`, `make sizing`, `make speed`) |
 | template constants | `edpal/tech/edpal7t.yaml` | see `doc/template.md` |
 
 laygo2 builds every cell as laygo2 objects. Its own GDS writer (through gdspy, which the project does not install) writes pin labels on layer 0, where Magic cannot read them as ports, so the project writes the same objects with gdstk (`edpal/tech/gds.py`).
