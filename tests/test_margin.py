@@ -9,7 +9,7 @@ import pytest
 
 from edpal.study import margin
 from edpal.pending import PENDING, PendingError, listed
-from wrdata import ReadError, read_table, switching_point
+from wrdata import ReadError, crossing, read_table, switching_point
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "margin"
@@ -21,9 +21,8 @@ TT = margin.CORNERS[0]
 PROBE_VSB = 0.7
 PROBE_VDS = 0.05
 # Assume the textbook 2phiF of an n-well near 1e17 cm^-3. Only the curvature of the
-# body-effect term depends on it, and the fit point lies close to the solution.
+# body-effect term depends on it.
 TWO_PHI_F = 0.8
-HAND_FACTOR = 1.3
 
 
 # measurement arithmetic
@@ -552,26 +551,244 @@ def _body_effect(output):
     return BodyEffect(vt0, gamma)
 
 
-def _hand_weak_low(vt0, gamma, vdd):
-    """Level where the pfet turns off, y = |Vt0| + gamma (sqrt(2phiF + vdd - y) - sqrt(2phiF))"""
-    level = vt0
-    for _ in range(50):
-        level = vt0 + gamma * (math.sqrt(TWO_PHI_F + vdd - level) - math.sqrt(TWO_PHI_F))
-    return level
+# weak low against a second simulation
+
+# schematic nodes of the devices that set the weak low
+WEAK_SOURCE = {"MN": ["Y", "A", "VGND", "VNB"], "MP": ["Y", "A", "B", "VPB"]}
+WEAK_RECEIVER = {"MN": ["Y", "A", "VGND", "VNB"], "MP": ["Y", "A", "VPWR", "VPB"],
+                 margin.KEEPER: ["A", "Y", "VGND", "VNB"]}
+
+# bench nets of the cell nets, A of gdif1_1 held at VGND
+SOURCE_NETS = {"A": "VGND", "B": "b", "Y": "y", "VGND": "VGND", "VNB": "VGND", "VPB": "VPWR", "VPWR": "VPWR"}
+RECEIVER_NETS = {"A": "y", "Y": "out", "VGND": "VGND", "VNB": "VGND", "VPB": "VPWR", "VPWR": "VPWR"}
+WEAK_VECTORS = ["v(b)", "v(y)"]
+RUN_PAST_READ_NS = 0.5
+
+# The two runs share devices, models, method and the 2 ps step, and agree below the microvolt the deck prints.
+# 10 uV leaves room for time points that the deck's other benches add, since a step half as long moves the level 14 uV.
+WEAK_TOLERANCE = 10e-6
+
+# Take the wrong edge as a read timed from the end of B's ramp, because the stated swing is worded from the end of
+# the input edge, and as a ramp that rises.
+WEAK_FAULTS = {
+    "read early": ("meas tran weak_low find v(weak_y) at=2.16667n", "meas tran weak_low find v(weak_y) at=1.66667n"),
+    "ramp rising": ("Vweak weak_b 0 PWL(0 1.8 0.1n 1.8 0.233333n 0)", "Vweak weak_b 0 PWL(0 0 0.1n 0 0.233333n 1.8)"),
+    "read after the ramp ends": ("meas tran weak_low find v(weak_y) at=2.16667n",
+                                 "meas tran weak_low find v(weak_y) at=2.23333n"),
+    "rise_y read": ("meas tran weak_low find v(weak_y)", "meas tran weak_low find v(rise_y)"),
+    "keeper free": ("Xweak_receiver weak_y weak_out VGND VGND VPWR VPWR VGND",
+                    "Xweak_receiver weak_y weak_out VGND VGND VPWR VPWR weak_out"),
+}
 
 
-def test_weak_low_against_hand_calculation(sessions):
-    results, _, probe_output = sessions
-    body = _body_effect(probe_output)
-    hand = _hand_weak_low(body.vt0, body.gamma, TT.vdd)
-    simulated = results[TT.name].weak_low
-    print(f"\nmargin: |Vt0| {body.vt0:.3f} V, gamma {body.gamma:.3f} V^0.5, 2phiF {TWO_PHI_F} V", flush=True)
-    print(f"margin: weak low at tt from the body-effect formula {hand:.3f} V, simulated {simulated:.3f} V "
-          f"at {margin.SETTLE_NS} ns, ratio {hand / simulated:.2f}", flush=True)
+def _cell_devices(path, name, expected):
+    """Device records of one cell by name, refusing a missing, added or rewired device"""
+    cell = margin._only(margin.read_cdl(path), name)
+    devices = {}
+    for line in cell.lines:
+        if isinstance(line, margin.Device):
+            if line.name.upper() in devices:
+                raise margin.MarginError(f"{name}: two devices {line.name}")
+            devices[line.name.upper()] = line
+    if sorted(devices) != sorted(expected):
+        raise margin.MarginError(f"{name}: devices {sorted(devices)}, expected {sorted(expected)}")
+    for device, nodes in expected.items():
+        if devices[device].nodes != nodes:
+            raise margin.MarginError(f"{name}: {device} joins {devices[device].nodes}, expected {nodes}")
+    return [devices[device] for device in expected]
 
-    # Expect the simulated level below the hand figure. The pfet keeps conducting below
-    # threshold and DIBL lowers |Vt| at the real drain voltage, so the node creeps on.
-    assert hand / HAND_FACTOR <= simulated <= hand * HAND_FACTOR
+
+def _weak_bench_lines(source_path=None, receiver_path=None):
+    source = _cell_devices(source_path or margin.cell_netlist(margin.SOURCE), margin.SOURCE, WEAK_SOURCE)
+    receiver = _cell_devices(receiver_path or margin.cell_netlist(margin.RECEIVER), margin.RECEIVER, WEAK_RECEIVER)
+    lines = [_placed(device, SOURCE_NETS, f"source_{device.name.lower()}") for device in source]
+
+    # hold the keeper's gate at VGND, as the deck holds it
+    for device in receiver:
+        nets = {**RECEIVER_NETS, "Y": "VGND"} if device.name.upper() == margin.KEEPER else RECEIVER_NETS
+        lines.append(_placed(device, nets, f"receiver_{device.name.lower()}"))
+    return lines
+
+
+def _weak_bench_deck():
+    stop = margin.edge_ns() + margin.SETTLE_NS + RUN_PAST_READ_NS
+    lines = _fight_header(f"{margin.SOURCE} weak low into the devices of {margin.RECEIVER}, keeper held off")
+    lines += [
+        ".option method=gear",
+        margin.ramp("Vb", "b", TT.vdd, rising=False),
+        *_weak_bench_lines(),
+        ".control",
+        "set num_threads=1",
+        f"tran 1p {margin._fmt(stop)}n 0 2p",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata weak.txt {' '.join(WEAK_VECTORS)}",
+        *margin.END,
+    ]
+    return "\n".join(lines)
+
+
+def _interpolated(times, values, at):
+    """Value at a time, linear between the two points around it"""
+    if not times[0] <= at <= times[-1]:
+        raise ReadError(f"{at:.6g} s lies outside the run, {times[0]:.6g} to {times[-1]:.6g} s")
+    index = next(index for index, time in enumerate(times) if time >= at)
+    if index == 0:
+        return values[0]
+    t0, t1, v0, v1 = times[index - 1], times[index], values[index - 1], values[index]
+    return v0 + (at - t0) / (t1 - t0) * (v1 - v0)
+
+
+def _weak_reading(path, vdd=TT.vdd, settle_ns=margin.SETTLE_NS):
+    """Time of B's falling 50% point and the level of Y the settle time after it"""
+    table = read_table(path, WEAK_VECTORS)
+    edge = crossing(table["time"], table["v(b)"], vdd / 2, rising=False)
+    return edge, _interpolated(table["time"], table["v(y)"], edge + settle_ns * 1e-9)
+
+
+@pytest.fixture(scope="module")
+def weak_bench(tmp_path_factory):
+    """B's falling 50% point and the weak low of the second simulation"""
+    folder = tmp_path_factory.mktemp("weak_bench")
+    print(f"\nmargin: weak low of the {margin.SOURCE} and {margin.RECEIVER} devices alone in {folder}", flush=True)
+    margin.session(_weak_bench_deck(), folder)
+    return _weak_reading(folder / "weak.txt")
+
+
+def test_weak_low_against_second_simulation(sessions, weak_bench):
+    results, _, _ = sessions
+    assert TT.name in results, f"the margin deck gave no result at {TT.name}"
+    edge, level = weak_bench
+    deck = results[TT.name].weak_low
+    print(f"\nmargin: weak low at {TT.name} {margin.SETTLE_NS:g} ns after B falls through 50% at {edge * 1e9:.4f} ns: "
+          f"second simulation {level:.6f} V, deck {deck:.6f} V, difference {(deck - level) * 1e6:+.2f} uV "
+          f"against {WEAK_TOLERANCE * 1e6:.0f} uV", flush=True)
+    detail = f"weak low {level:.6f} V on the second simulation against the deck's {deck:.6f} V at {TT.name}"
+    _judge("weak", _within_volts(deck, level, WEAK_TOLERANCE), detail)
+
+
+@pytest.mark.parametrize("fault", WEAK_FAULTS)
+def test_faulty_weak_low_is_refused(weak_bench, tmp_path, fault):
+    old, new = WEAK_FAULTS[fault]
+    text = margin.deck(TT)
+    assert text.count(old) == 1, f"the deck no longer holds {old!r}"
+    print(f"\nmargin: deck with {fault} ({new!r}) in {tmp_path}", flush=True)
+    deck = margin.parse(margin.session(text.replace(old, new), tmp_path))["weak_low"]
+    _, level = weak_bench
+    print(f"margin: {fault}: weak low {deck:.6f} V against the second simulation's {level:.6f} V, difference "
+          f"{(deck - level) * 1000:+.3f} mV", flush=True)
+    assert not _within_volts(deck, level, WEAK_TOLERANCE), f"{fault}: the deck's weak low stays within tolerance"
+
+
+def test_weak_bench_takes_the_schematic_devices():
+    assert _weak_bench_lines() == [
+        "Xsource_mn y VGND VGND VGND sky130_fd_pr__nfet_01v8 W=0.42 L=0.15",
+        "Xsource_mp y VGND b VPWR sky130_fd_pr__pfet_01v8 W=0.94 L=0.15",
+        "Xreceiver_mn out y VGND VGND sky130_fd_pr__special_nfet_01v8 W=0.36 L=0.16",
+        "Xreceiver_mp out y VPWR VPWR sky130_fd_pr__pfet_01v8 W=0.94 L=0.15",
+        "Xreceiver_mk y VGND VGND VGND sky130_fd_pr__nfet_01v8 W=0.42 L=1.015",
+    ]
+    text = _weak_bench_deck()
+    assert f'/{margin.MODELS}" {TT.process}' in text and f".temp {TT.temp}" in text
+    assert ".option method=gear" in text and "set num_threads=1" in text
+    assert margin.ramp("Vb", "b", TT.vdd, rising=False) in text.splitlines()
+
+
+@pytest.mark.parametrize("cell, old, new, message", [
+    ("source", "MN Y A VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15\n", "",
+     r"edpal_gdif1_1: devices \['MP'\], expected \['MN', 'MP'\]"),
+    ("source", "MP Y A B VPB", "MP Y A VPWR VPB", "edpal_gdif1_1: MP joins"),
+    ("source", ".ENDS", "MN Y A VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15\n.ENDS",
+     "edpal_gdif1_1: two devices MN"),
+    ("receiver", "MK A Y VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=1.015\n", "",
+     r"edpal_rinv_1: devices \['MN', 'MP'\], expected \['MK', 'MN', 'MP'\]"),
+    ("receiver", "MK A Y VGND VNB", "MK A A VGND VNB", "edpal_rinv_1: MK joins"),
+    ("receiver", "MP Y A VPWR VPB", "MP Y A VPWR VNB", "edpal_rinv_1: MP joins"),
+    ("receiver", ".ENDS", "MP2 Y A VPWR VPB sky130_fd_pr__pfet_01v8 W=0.94 L=0.15\n.ENDS",
+     r"expected \['MK', 'MN', 'MP'\]"),
+], ids=["source MN missing", "source MP on VPWR", "source MN twice", "keeper missing", "keeper gate on A",
+        "receiver MP on VNB", "receiver pfet added"])
+def test_weak_bench_refuses_a_changed_schematic(tmp_path, cell, old, new, message):
+    name = {"source": margin.SOURCE, "receiver": margin.RECEIVER}[cell]
+    text = margin.cell_netlist(name).read_text()
+    assert text.count(old) == 1, f"{name} no longer holds {old!r}"
+    path = tmp_path / f"{name}.cdl"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(margin.MarginError, match=message):
+        _weak_bench_lines(**{f"{cell}_path": path})
+
+
+TIMES = [0.0, 1e-10, 2e-10, 2e-9, 3e-9]
+FALLING_B = [1.8, 1.8, 0.0, 0.0, 0.0]
+CREEPING_Y = [1.8, 1.8, 1.0, 0.7, 0.6]
+
+
+def _weak_file(tmp_path, times=TIMES, b=FALLING_B, y=CREEPING_Y):
+    rows = [" time            v(b)            v(y)"]
+    rows += [f" {time:.8e}  {vb:.8e}  {vy:.8e}" for time, vb, vy in zip(times, b, y)]
+    path = tmp_path / "weak.txt"
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+def test_weak_reading_at_the_settle_time_after_the_crossing(tmp_path):
+    edge, level = _weak_reading(_weak_file(tmp_path), vdd=1.8, settle_ns=2.0)
+    assert edge == pytest.approx(1.5e-10, abs=1e-18)
+    assert level == pytest.approx(0.7 - 0.1 * 0.15, abs=1e-12)
+
+
+@pytest.mark.parametrize("at, level", [
+    (2e-9, 0.7), (2e-9 - 1e-12, 0.7 + 0.3 * 1e-12 / 1.8e-9), (2e-9 + 1e-12, 0.7 - 0.1 * 1e-12 / 1e-9),
+    (0.0, 1.8), (3e-9, 0.6),
+], ids=["on a point", "before it", "after it", "first point", "last point"])
+def test_interpolation_on_each_side_of_a_point(at, level):
+    assert _interpolated(TIMES, CREEPING_Y, at) == pytest.approx(level, abs=1e-12)
+
+
+@pytest.mark.parametrize("at", [-1e-15, 3e-9 + 1e-15], ids=["before the run", "after the run"])
+def test_interpolation_outside_the_run_fails(at):
+    with pytest.raises(ReadError, match="lies outside the run"):
+        _interpolated(TIMES, CREEPING_Y, at)
+
+
+def test_reading_past_the_run_fails(tmp_path):
+    with pytest.raises(ReadError, match="lies outside the run"):
+        _weak_reading(_weak_file(tmp_path), vdd=1.8, settle_ns=3.0)
+
+
+@pytest.mark.parametrize("b, message", [
+    ([1.8] * 5, "0 falling crossings"),
+    ([0.0, 0.0, 1.8, 1.8, 1.8], "0 falling crossings"),
+    ([1.8, 0.0, 0.0, 1.8, 0.0], "2 falling crossings"),
+], ids=["B stays high", "B rises", "B falls twice"])
+def test_reading_needs_one_falling_edge(tmp_path, b, message):
+    with pytest.raises(ReadError, match=message):
+        _weak_reading(_weak_file(tmp_path, b=b), vdd=1.8, settle_ns=2.0)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: None, "no such file"),
+    (lambda text: "", "empty"),
+    (lambda text: text.replace("v(y)", "v(weak_y)"), "columns"),
+    (lambda text: text.replace("7.00000000e-01", "7.0000000xe-01"), "not a number"),
+    (lambda text: text.replace("  7.00000000e-01", ""), "2 values for 3 columns"),
+    (lambda text: text.replace("2.00000000e-09", "1.00000000e-10"), "does not rise"),
+], ids=["missing", "empty", "other node", "garbled value", "short line", "time stands"])
+def test_garbled_or_missing_waveform_fails(tmp_path, change, message):
+    path = _weak_file(tmp_path)
+    text = change(path.read_text())
+    if text is None:
+        path.unlink()
+    else:
+        path.write_text(text)
+    with pytest.raises(ReadError, match=message):
+        _weak_reading(path, vdd=1.8, settle_ns=2.0)
+
+
+@pytest.mark.parametrize("scale, inside", [(1 - 1e-3, True), (1 + 1e-3, False)])
+def test_weak_tolerance_on_each_side(scale, inside):
+    assert _within_volts(0.7 + WEAK_TOLERANCE * scale, 0.7, WEAK_TOLERANCE) is inside
+    assert _within_volts(0.7 - WEAK_TOLERANCE * scale, 0.7, WEAK_TOLERANCE) is inside
 
 
 # receiver inverter alone
@@ -994,6 +1211,23 @@ def test_held_level_against_three_device_bench(sessions, fight):
 
     detail = f"held level {level:.6f} V on the bench against the deck's {deck:.6f} V at {TT.name}"
     _judge("bench", _within_volts(deck, level, BENCH_TOLERANCE), detail)
+
+
+def test_wide_keeper_is_refused(fight, tmp_path):
+    old = "XMK A K VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=1.015"
+    text = margin.deck(TT)
+    assert text.count(old) == 1, f"the deck no longer holds {old!r}"
+    print(f"\nmargin: deck with the keeper twice as wide in {tmp_path}", flush=True)
+    values = margin.parse(margin.session(text.replace(old, old.replace("W=0.42", "W=0.84")), tmp_path))
+    (driver, pfet, keeper), body, bench = fight
+    hand = _hand_level(driver, pfet, keeper, body)
+    rising, held = values["rising_level"], values["held_level"]
+    print(f"margin: wide keeper: rising level {rising:.4f} V against the hand {hand:.4f} V, ratio {hand / rising:.4f} "
+          f"against a factor of {FIGHT_FACTOR}; held level {held:.6f} V against the bench's "
+          f"{bench['bench_level']:.6f} V, difference {(held - bench['bench_level']) * 1000:+.1f} mV", flush=True)
+    assert not _within_factor(rising, hand, FIGHT_FACTOR), "the wide keeper's rising level stays in the hand band"
+    assert not _within_volts(held, bench["bench_level"], BENCH_TOLERANCE), \
+        "the wide keeper's held level stays within the bench tolerance"
 
 
 def test_fight_decks_take_the_schematic_devices():
