@@ -13,6 +13,7 @@ except ImportError:
 # The kit's Python runs this script, so the project's reader is found from the checkout
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from edpal.pending import PendingError, rows as pending_rows  # noqa: E402
+from edpal.rows import RowError, parse as parse_row, place as place_row, plan as plan_rows  # noqa: E402
 
 LAYERS = {
     "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
@@ -26,6 +27,21 @@ RULE_TEXT = {
 }
 SIDE_TEXT = {"licon.9": "psdm", "npc.4": "npc", "n/psd.7": "nsdm and psdm"}
 PENDING_PREFIX = "rule:"
+
+# Least areas in um2, judged on rows only because a cell's edge strips are partial alone. Where the kit's deck is
+# stricter than the Periphery Rules of the SkyWater SKY130 PDK documentation, its figure is taken so that it passes.
+ROW_LIMITS_UM2 = {
+    "n/psd.10a": (0.265, "Periphery Rules, and the kit's sky130A.lydrc n/psdm.10a"),
+    "n/psd.10b": (0.265, "the kit's sky130A.lydrc n/psdm.10b, over 0.255 in the Periphery Rules"),
+    "n/psd.11": (0.265, "Periphery Rules, not coded in the kit's deck"),
+}
+ROW_LAYERS = {"n/psd.10a": ("nsdm",), "n/psd.10b": ("psdm",), "n/psd.11": ("nsdm", "psdm")}
+ROW_TEXT = {
+    "n/psd.10a": "area of each nsdm 93/44 polygon",
+    "n/psd.10b": "area of each psdm 94/20 polygon",
+    "n/psd.11": "area of each hole in nsdm 93/44 or psdm 94/20",
+}
+HOLE_RULE = "n/psd.11"
 
 
 class CheckError(Exception):
@@ -42,6 +58,10 @@ def spacing_text(spacing_um):
 
 def box_text(box):
     return f"({box.left:.3f}, {box.bottom:.3f})-({box.right:.3f}, {box.top:.3f})"
+
+
+def area_text(area_um2):
+    return f"{area_um2:.4f} um2"
 
 
 def counted(count, noun):
@@ -112,6 +132,7 @@ class Cell:
         if len(shapes) != 1 or not shapes[0].is_box():
             raise CheckError(f"{self.path}: cell {self.name} has {counted(len(shapes), 'prBoundary shape')}, expected one rectangle")
         box = shapes[0].bbox()
+        self.boundary = (box.left, box.bottom, box.right, box.top)
         reach = self.search
         return [
             ("the left side", db.Region(db.Box(box.left - reach, box.bottom, box.left, box.top))),
@@ -245,8 +266,70 @@ def check_rule(cell, rule, no_poly):
     return "fail", least_um, f"{summary}, {len(violations)} under {LIMITS_UM[rule]:.3f} um: {listed}"
 
 
+# rows
+
+class RowShapes:
+    """Implants of one row, built from the cells it names"""
+
+    def __init__(self, row, cells):
+        self.row = row
+        self.cells = cells
+        missing = sorted({name for name, _ in row.members} - set(cells))
+        if missing:
+            raise CheckError(f"row {row.name}: {', '.join(missing)} was not read")
+        dbus = {cells[name].dbu for name, _ in row.members}
+        if len(dbus) != 1:
+            raise CheckError(f"row {row.name}: the cells have {len(dbus)} different database units")
+        self.dbu = dbus.pop()
+        try:
+            self.placed, self.width = place_row(row, {name: cells[name].boundary for name, _ in row.members})
+        except RowError as error:
+            raise CheckError(str(error)) from None
+        self.regions = {}
+
+    def region(self, layer):
+        """Merged shapes of one layer over the whole row, with the first cell's left side at x = 0"""
+        if layer not in self.regions:
+            merged = db.Region()
+            for name, mirrored, dx, dy in self.placed:
+                cell = self.cells[name]
+                shapes = cell.region(layer)
+                if shapes is None:
+                    raise CheckError(f"row {self.row.name}: cell {name} has no shapes on {layer_text(layer)}")
+                merged += shapes.transformed(db.Trans(db.Trans.M90 if mirrored else db.Trans.R0, dx, dy))
+            self.regions[layer] = merged.merged()
+        return self.regions[layer]
+
+
+def check_row(shapes, rule):
+    """Status, least area in um2 (None if nothing was measured) and message of one rule on one row"""
+    noun = "hole" if rule == HOLE_RULE else "polygon"
+    found = []
+    for layer in ROW_LAYERS[rule]:
+        region = shapes.region(layer)
+        measured = region.holes() if rule == HOLE_RULE else region
+        for polygon in measured.each():
+            found.append((polygon.area(), polygon.bbox().to_dtype(shapes.dbu), layer))
+    if not found:
+        return "pass", None, f"no {noun} in {' or '.join(ROW_LAYERS[rule])}"
+
+    # Sort by area, then by place, so the report does not follow drawing order
+    found.sort(key=lambda item: (item[0], item[1].left, item[1].bottom))
+    scale = shapes.dbu * shapes.dbu
+    limit_um2 = ROW_LIMITS_UM2[rule][0]
+    limit = round(limit_um2 / scale)
+    least, box, layer = found[0]
+    summary = f"least {area_text(least * scale)} at the {layer} {noun} at {box_text(box)} um, {counted(len(found), noun)}"
+    violations = [item for item in found if item[0] < limit]
+    if not violations:
+        return "pass", least * scale, summary
+    listed = "; ".join(f"{area_text(area * scale)} at the {layer} {noun} at {box_text(place)}"
+                       for area, place, layer in violations)
+    return "fail", least * scale, f"{summary}, {len(violations)} under {area_text(limit_um2)}: {listed}"
+
+
 def read_pending(path):
-    """Rule and cell of every rule: row of a pending list, in the form of signoff/pending"""
+    """Rule and cell or row of every rule: row of a pending list, in the form of signoff/pending"""
     try:
         keys = pending_rows(path)
     except PendingError as error:
@@ -255,24 +338,68 @@ def read_pending(path):
     for key in keys:
         if not key.startswith(PENDING_PREFIX):
             continue
-        rule, _, cell = key[len(PENDING_PREFIX):].rpartition("/")
-        if rule not in RULES or not cell:
-            raise CheckError(f"{path}: {key} is not {PENDING_PREFIX}RULE/CELL with RULE one of {', '.join(RULES)}")
-        rows[(rule, cell)] = key
+        rule, _, name = key[len(PENDING_PREFIX):].rpartition("/")
+        if rule not in RULES and rule not in ROW_LIMITS_UM2 or not name:
+            raise CheckError(f"{path}: {key} is not {PENDING_PREFIX}RULE/CELL with RULE one of {', '.join(RULES)}, "
+                             f"or {PENDING_PREFIX}RULE/ROW with RULE one of {', '.join(ROW_LIMITS_UM2)}")
+        if rule in ROW_LIMITS_UM2:
+            try:
+                parse_row(name)
+            except RowError as error:
+                raise CheckError(f"{path}: {key}: {error}") from None
+        rows[(rule, name)] = key
     return rows
 
 
+def judge_rows(rows, cells, row_rules, pending):
+    """Result of every row rule on every row, and the count of rows that could not be judged"""
+    results = {rule: {} for rule in row_rules}
+    errors = 0
+    built = {}
+    for rule in row_rules:
+        for row in rows:
+            try:
+                if row.name not in built:
+                    built[row.name] = RowShapes(row, cells)
+                status, area, message = check_row(built[row.name], rule)
+            except CheckError as error:
+                errors += 1
+                results[rule][row.name] = ("error", None)
+                print(f"feol: {rule} {row.name}: ERROR: {error}")
+                continue
+            key = (rule, row.name)
+            if status == "fail" and key in pending:
+                status = "miss"
+                message = f"{message}; listed as {pending[key]}"
+            results[rule][row.name] = (status, area)
+            print(f"feol: {rule} {row.name}: {status.upper()}: {message}")
+    return results, errors
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="licon.9, npc.4 and n/psd.7 on cell layouts, with the cell sides")
+    parser = argparse.ArgumentParser(description="licon.9, npc.4 and n/psd.7 on cell layouts, with the cell sides, "
+                                                 "and the implant areas on rows of abutted cells")
     parser.add_argument("gds", nargs="+", type=Path)
     parser.add_argument("--no-poly", action="append", default=[], metavar="CELL",
                         help="a cell without poly, such as a tap cell, where licon.9 and npc.4 do not apply (repeat for more)")
-    parser.add_argument("--rule", action="append", choices=list(RULES), metavar="RULE",
-                        help=f"check only this rule, one of {', '.join(RULES)} (repeat for more; all by default)")
+    parser.add_argument("--rows", action="store_true",
+                        help=f"also judge {', '.join(ROW_LIMITS_UM2)} on rows of the cells: every ordered pair and every "
+                             "tap between two logic cells, each cell as drawn or mirrored (MY)")
+    parser.add_argument("--tap", action="append", default=[], metavar="CELL",
+                        help="a tap cell, which the rows place between every two logic cells (repeat for more)")
+    parser.add_argument("--rule", action="append", choices=[*RULES, *ROW_LIMITS_UM2], metavar="RULE",
+                        help=f"check only this rule, one of {', '.join([*RULES, *ROW_LIMITS_UM2])} "
+                             "(repeat for more; all by default, the row rules with --rows)")
     parser.add_argument("--pending", type=Path, metavar="FILE",
-                        help="pending list whose rule:RULE/CELL rows name the misses that do not fail the run")
+                        help="pending list whose rule:RULE/CELL and rule:RULE/ROW rows name the misses that do not fail the run")
     args = parser.parse_args(argv)
-    rules = [rule for rule in RULES if rule in (args.rule or RULES)]
+    wanted = args.rule or [*RULES, *(ROW_LIMITS_UM2 if args.rows else ())]
+    rules = [rule for rule in RULES if rule in wanted]
+    row_rules = [rule for rule in ROW_LIMITS_UM2 if rule in wanted]
+    if row_rules and not args.rows:
+        parser.error(f"{', '.join(row_rules)} are judged on rows only, so they need --rows")
+    if args.rows and not row_rules:
+        parser.error(f"--rows needs one of {', '.join(ROW_LIMITS_UM2)}")
 
     # Read the listed misses first, because a run without them cannot be judged
     pending = {}
@@ -288,12 +415,15 @@ def main(argv=None):
     for rule in rules:
         print(f"feol: {rule}: {RULE_TEXT[rule]} >= {LIMITS_UM[rule]:.3f} um, overlap fails, "
               f"both cell sides carry {SIDE_TEXT[rule]} over the full prBoundary height")
+    for rule in row_rules:
+        limit, source = ROW_LIMITS_UM2[rule]
+        print(f"feol: {rule}: {ROW_TEXT[rule]} >= {area_text(limit)} ({source}), on rows only")
 
     # Check every rule on every cell
     no_poly = set(args.no_poly)
     errors = 0
     results = {rule: {} for rule in rules}
-    seen = set()
+    cells = {}
     for path in args.gds:
         try:
             cell = Cell(path)
@@ -301,11 +431,11 @@ def main(argv=None):
             errors += 1
             print(f"feol: error: {error}")
             continue
-        if cell.name in seen:
+        if cell.name in cells:
             errors += 1
             print(f"feol: error: {path}: cell {cell.name} was already checked from another file")
             continue
-        seen.add(cell.name)
+        cells[cell.name] = cell
         for rule in rules:
             try:
                 status, spacing, message = check_rule(cell, rule, no_poly)
@@ -322,46 +452,72 @@ def main(argv=None):
             print(f"feol: {rule} {cell.name}: {status.upper()}: {message}")
 
     # Refuse a stated exception that matched no checked cell
-    for name in sorted(no_poly - seen):
-        errors += 1
-        print(f"feol: error: --no-poly {name} names no checked cell")
+    for option, names in (("--no-poly", no_poly), ("--tap", set(args.tap))):
+        for name in sorted(names - set(cells)):
+            errors += 1
+            print(f"feol: error: {option} {name} names no checked cell")
+
+    # Judge the row rules on rows of the cells that were read
+    row_results = {rule: {} for rule in row_rules}
+    rows = []
+    if args.rows:
+        try:
+            rows = plan_rows(list(cells), [name for name in args.tap if name in cells])
+        except RowError as error:
+            errors += 1
+            print(f"feol: error: {error}")
+        taps = ", ".join(name for name in args.tap if name in cells) or "none"
+        print(f"feol: rows: {counted(len(rows), 'row')} of {counted(len(cells), 'cell')} (tap {taps}), "
+              "abutted on prBoundary, x from the left side of the first cell")
+        row_results, row_errors = judge_rows(rows, cells, row_rules, pending)
+        errors += row_errors
 
     # Fail a listed row under which nothing fails now
     stale = 0
     for (rule, name), key in sorted(pending.items()):
-        if rule not in rules:
+        judged, found, noun = (rules, results, "cell") if rule in RULES else (row_rules, row_results, "row")
+        if rule not in judged:
             print(f"feol: pending row {key} not judged, {rule} was not run")
             continue
-        status = results[rule].get(name, (None, None))[0]
+        status = found[rule].get(name, (None, None))[0]
         if status in ("miss", "error"):
             continue
         stale += 1
-        reason = "names no checked cell" if status is None else f"{rule} on {name} is {status.upper()} now"
+        reason = f"names no checked {noun}" if status is None else f"{rule} on {name} is {status.upper()} now"
         print(f"feol: stale pending row {key}: {reason}")
 
     # Summarise each rule, then the run
     failed = 0
     listed = 0
     unmeasured = 0
-    for rule in rules:
-        statuses = [status for status, _ in results[rule].values()]
+    for rule in [*rules, *row_rules]:
+        found = results[rule] if rule in RULES else row_results[rule]
+        statuses = [status for status, _ in found.values()]
         counts = {status: statuses.count(status) for status in ("pass", "n/a", "fail", "miss", "error")}
         failed += counts["fail"]
         listed += counts["miss"]
-        least = sorted((spacing, name) for name, (_, spacing) in results[rule].items() if spacing is not None)
-        if least:
-            least_text = f"least {spacing_text(least[0][0])} ({least[0][1]})"
+        least = sorted((value, name) for name, (_, value) in found.items() if value is not None)
+        if rule in RULES:
+            least_text = f"least {spacing_text(least[0][0])} ({least[0][1]})" if least else "nothing measured"
+            print(f"feol: {rule}: {counted(len(found), 'cell')}, {counts['pass']} pass, {counts['n/a']} not applicable, "
+                  f"{counts['fail']} fail, {counts['miss']} listed, {counts['error']} error, {least_text}")
         else:
+            # A row without holes is normal, so only the area rules must measure something
+            if least:
+                least_text = f"least {area_text(least[0][0])} ({least[0][1]})"
+            else:
+                least_text = "no hole in any row" if rule == HOLE_RULE and found else "nothing measured"
+            print(f"feol: {rule}: {counted(len(found), 'row')}, {counts['pass']} pass, {counts['fail']} fail, "
+                  f"{counts['miss']} listed, {counts['error']} error, {least_text}")
+        if least_text == "nothing measured":
             unmeasured += 1
-            least_text = "nothing measured"
-        print(f"feol: {rule}: {counted(len(results[rule]), 'cell')}, {counts['pass']} pass, {counts['n/a']} not applicable, "
-              f"{counts['fail']} fail, {counts['miss']} listed, {counts['error']} error, {least_text}")
     if errors or failed or stale or unmeasured:
         verdict = "FAIL"
     else:
         verdict = "OPEN" if listed else "PASS"
-    print(f"feol: {counted(len(args.gds), 'file')}, {counted(len(rules), 'rule')}, {failed} fail, {listed} listed, "
-          f"{stale} stale, {unmeasured} unmeasured, {errors} error: FEOL {verdict}")
+    judged_rows = f"{counted(len(rows), 'row')}, " if args.rows else ""
+    print(f"feol: {counted(len(args.gds), 'file')}, {judged_rows}{counted(len(rules) + len(row_rules), 'rule')}, "
+          f"{failed} fail, {listed} listed, {stale} stale, {unmeasured} unmeasured, {errors} error: FEOL {verdict}")
     if errors:
         return 2
     return 1 if failed or stale or unmeasured else 0

@@ -1,4 +1,4 @@
-"""licon.9, npc.4 and n/psd.7 on drawn cases and on the built cells"""
+"""licon.9, npc.4 and n/psd.7 on cells, and the implant areas on rows, on drawn cases and on the built cells"""
 
 import os
 import re
@@ -10,6 +10,7 @@ import pytest
 import yaml
 
 from edpal.pending import listed
+from edpal.rows import RowError, parse, plan
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "scripts" / "feol_rules.py"
@@ -25,19 +26,22 @@ NPC = (95, 20)
 BOUNDARY = (235, 4)
 PER_CELL = re.compile(r"^feol: (\S+) (\S+): (PASS|FAIL|N/A|MISS): (.*)$")
 LEAST = re.compile(r"least (overlap|\d+\.\d{3} um)")
+LEAST_AREA = re.compile(r"least (\d+\.\d{4} um2)")
+ROW_RULES = ("n/psd.10a", "n/psd.10b", "n/psd.11")
 
-# A rule: row of signoff/pending opens with the miss's least spacing
+# A rule: row of signoff/pending opens with the miss's least spacing, or its least area for a row rule
 LISTED_SPACING = re.compile(r"(\d+\.\d{3} um) against ")
+LISTED_AREA = re.compile(r"(\d+\.\d{4} um2) against ")
 
 
 def built_misses():
-    """Rule, cell and least spacing of every rule: row of the committed pending list"""
+    """Rule, cell or row and least figure of every rule: row of the committed pending list"""
     misses = {}
     for key, reason in listed("rule:").items():
-        rule, _, cell = key.rpartition("/")
-        match = LISTED_SPACING.match(reason)
-        assert match, f"signoff/pending row rule:{key} does not open with its least spacing: {reason}"
-        misses[rule, cell] = match.group(1)
+        rule, _, name = key.rpartition("/")
+        match = (LISTED_AREA if rule in ROW_RULES else LISTED_SPACING).match(reason)
+        assert match, f"signoff/pending row rule:{key} does not open with its least figure: {reason}"
+        misses[rule, name] = match.group(1)
     return misses
 
 
@@ -73,6 +77,12 @@ def summary(stdout, rule):
 def least(message):
     match = LEAST.search(message)
     assert match, f"no least spacing in: {message}"
+    return match.group(1)
+
+
+def least_area(message):
+    match = LEAST_AREA.search(message)
+    assert match, f"no least area in: {message}"
     return match.group(1)
 
 
@@ -662,6 +672,277 @@ def test_one_bad_file_fails_the_run(tmp_path):
     assert "FEOL FAIL" in result.stdout
 
 
+# rows
+
+def row_cell(tmp_path, name, shapes, width, height):
+    """One test cell whose prBoundary runs from (0, 0) to (width, height)"""
+    return write_gds(tmp_path / f"{name}.gds", name, shapes, boundary=(0.0, 0.0, width, height))
+
+
+def run_rows(paths, *options, rules=ROW_RULES):
+    arguments = [argument for rule in rules for argument in ("--rule", rule)]
+    return run_check("--rows", *arguments, *options, *paths)
+
+
+def strips(width, height, implant, other_height=2.0):
+    """The implant under test across the full cell width, height um tall, with the other implant above it"""
+    other = PSDM if implant == NSDM else NSDM
+    return [(implant, (0.0, 0.0, width, height)), (other, (0.0, height, width, round(height + other_height, 3)))]
+
+
+def test_plan_covers_pairs_flips_and_taps():
+    rows = plan(["a", "b", "tap"], ["tap"])
+    names = [row.name for row in rows]
+    assert len(names) == len(set(names)) == 9 * 4 + 4 * 8
+    assert {"a+a", "a+a:MY", "a:MY+a", "a:MY+a:MY", "tap+tap:MY", "b:MY+tap"} <= set(names)
+    assert {"a+tap+b", "a:MY+tap:MY+b", "b+tap:MY+b:MY", "a:MY+tap:MY+a:MY"} <= set(names)
+    assert not any("/" in name or " " in name for name in names)
+    assert all(parse(name).name == name for name in names)
+
+
+@pytest.mark.parametrize("name", ["edpal_inv_1", "a+b:R90", "a+:MY", "a+b c"])
+def test_unreadable_row_name_is_refused(name):
+    with pytest.raises(RowError):
+        parse(name)
+
+
+# implant areas on rows, both sides of the limit
+
+AREA_CASES = [(0.23, 0.575, "FAIL", "0.2645"), (0.25, 0.53, "PASS", "0.2650"), (0.225, 0.59, "PASS", "0.2655")]
+
+
+@pytest.mark.parametrize("rule, implant", [("n/psd.10a", NSDM), ("n/psd.10b", PSDM)])
+@pytest.mark.parametrize("width, height, status, area", AREA_CASES)
+def test_implant_area_on_a_row(tmp_path, rule, implant, width, height, status, area):
+    # Two copies side by side merge their strips into one polygon twice the cell's
+    path = row_cell(tmp_path, "half", strips(width, height, implant), width, height + 2.0)
+    result = run_rows([path], rules=[rule])
+    rows = per_cell(result.stdout, rule)
+    assert sorted(rows) == ["half+half", "half+half:MY", "half:MY+half", "half:MY+half:MY"]
+    layer = "nsdm" if implant == NSDM else "psdm"
+    for name, (found, message) in rows.items():
+        assert found == status and least_area(message) == f"{area} um2", f"{name}: {message}"
+        assert f"at the {layer} polygon at (0.000, 0.000)-({2 * width:.3f}, {height:.3f}) um" in message
+    if status == "FAIL":
+        assert f"1 under 0.2650 um2: {area} um2 at the {layer} polygon" in rows["half+half"][1]
+    assert result.returncode == (0 if status == "PASS" else 1)
+    assert ("FEOL PASS" if status == "PASS" else "FEOL FAIL") in result.stdout
+
+
+@pytest.mark.parametrize("implant", [NSDM, PSDM])
+@pytest.mark.parametrize("width, height, status, area", AREA_CASES)
+def test_hole_on_a_row(tmp_path, implant, width, height, status, area):
+    # A notch at each side of the cell, closed by the neighbour's notch into one hole twice the notch
+    full = round(2 * width + 0.5, 3)
+    top = round(0.4 + height, 3)
+    other = PSDM if implant == NSDM else NSDM
+    shapes = [(implant, (0.0, 0.0, full, 0.4)), (implant, (0.0, top, full, top + 0.4)),
+              (implant, (width, 0.4, round(full - width, 3), top)), (other, (0.0, top + 0.4, full, top + 1.4))]
+    path = row_cell(tmp_path, "notched", shapes, full, top + 1.4)
+    result = run_rows([path], rules=["n/psd.11"])
+    rows = per_cell(result.stdout, "n/psd.11")
+    assert len(rows) == 4
+    layer = "nsdm" if implant == NSDM else "psdm"
+    for name, (found, message) in rows.items():
+        assert found == status and least_area(message) == f"{area} um2", f"{name}: {message}"
+        assert (f"at the {layer} hole at ({full - width:.3f}, 0.400)-({full + width:.3f}, {top:.3f}) um, 1 hole"
+                in message)
+    assert result.returncode == (0 if status == "PASS" else 1)
+
+
+def test_row_without_holes_passes(tmp_path):
+    path = row_cell(tmp_path, "plain", strips(0.5, 0.6, NSDM), 0.5, 2.6)
+    result = run_rows([path], rules=["n/psd.11"])
+    assert per_cell(result.stdout, "n/psd.11")["plain+plain"] == ("PASS", "no hole in nsdm or psdm")
+    assert "feol: n/psd.11: 4 rows, 4 pass, 0 fail, 0 listed, 0 error, no hole in any row" in result.stdout
+    assert result.returncode == 0 and "FEOL PASS" in result.stdout
+
+
+# rows against the cell alone, the mirrored cell and the tap
+
+def test_cell_alone_is_not_judged_but_its_rows_are(tmp_path):
+    # 0.25 x 0.53 of each implant is 0.1325 um2 alone, under the limit, and 0.265 um2 with the neighbour's
+    path = row_cell(tmp_path, "narrow", [(NSDM, (0.0, 0.0, 0.25, 0.53)), (PSDM, (0.0, 0.53, 0.25, 1.06))], 0.25, 1.06)
+    result = run_rows([path])
+    for rule in ("n/psd.10a", "n/psd.10b"):
+        rows = per_cell(result.stdout, rule)
+        assert "narrow" not in rows
+        assert rows["narrow+narrow"] == ("PASS", f"least 0.2650 um2 at the {'nsdm' if rule == 'n/psd.10a' else 'psdm'} "
+                                         f"polygon at (0.000, {'0.000' if rule == 'n/psd.10a' else '0.530'})-"
+                                         f"(0.500, {'0.530' if rule == 'n/psd.10a' else '1.060'}) um, 1 polygon")
+    assert result.returncode == 0 and "FEOL PASS" in result.stdout
+
+
+def split_cell(tmp_path):
+    """nsdm with a full notch at the right side and a notch split by a bar at the left side"""
+    shapes = [(NSDM, (0.0, 0.0, 1.0, 0.4)), (NSDM, (0.0, 1.4, 1.0, 1.8)), (NSDM, (0.25, 0.4, 0.75, 1.4)),
+              (NSDM, (0.0, 0.7, 0.25, 1.1)), (PSDM, (0.0, 1.8, 1.0, 3.0))]
+    return row_cell(tmp_path, "split", shapes, 1.0, 3.0)
+
+
+def test_only_the_mirrored_row_fails(tmp_path):
+    # Drawn: the full notch meets the split one (0.4 um2). Mirrored first: two split notches meet as two 0.15 um2 holes
+    result = run_rows([split_cell(tmp_path)], rules=["n/psd.11"])
+    rows = per_cell(result.stdout, "n/psd.11")
+    assert {name: status for name, (status, _) in rows.items()} == {
+        "split+split": "PASS", "split+split:MY": "PASS", "split:MY+split": "FAIL", "split:MY+split:MY": "PASS"}
+    assert least_area(rows["split+split"][1]) == "0.4000 um2"
+    assert least_area(rows["split+split:MY"][1]) == "0.5000 um2"
+    message = rows["split:MY+split"][1]
+    assert "2 under 0.2650 um2: 0.1500 um2 at the nsdm hole at (0.750, 0.400)-(1.250, 0.700); " in message
+    assert "0.1500 um2 at the nsdm hole at (0.750, 1.100)-(1.250, 1.400)" in message
+    assert result.returncode == 1 and "FEOL FAIL" in result.stdout
+
+
+def tap_and_logic(tmp_path):
+    """A tap whose psdm leaves a 0.46 x 0.5 gap that only logic cells on both sides close, and one logic cell"""
+    tap = row_cell(tmp_path, "tap", [(NSDM, (0.0, 0.0, 0.46, 0.6)), (PSDM, (0.0, 0.6, 0.46, 1.0)),
+                                     (PSDM, (0.0, 1.5, 0.46, 2.0))], 0.46, 2.0)
+    logic = row_cell(tmp_path, "logic", [(NSDM, (0.0, 0.0, 1.0, 0.6)), (PSDM, (0.0, 0.6, 1.0, 2.0))], 1.0, 2.0)
+    return [logic, tap]
+
+
+def test_only_the_tap_between_two_cells_fails(tmp_path):
+    result = run_rows(tap_and_logic(tmp_path), "--tap", "tap")
+    assert "feol: rows: 24 rows of 2 cells (tap tap)" in result.stdout
+    for rule in ROW_RULES:
+        rows = per_cell(result.stdout, rule)
+        assert len(rows) == 24
+        for name, (status, message) in rows.items():
+            between = name.count("+") == 2
+            expected = "FAIL" if rule == "n/psd.11" and between else "PASS"
+            assert status == expected, f"{rule} {name}: {message}"
+            if expected == "FAIL":
+                assert least_area(message) == "0.2300 um2" and "at the psdm hole at (1.000, 1.000)-(1.460, 1.500)" in message
+    assert result.returncode == 1 and "FEOL FAIL" in result.stdout
+
+
+def test_pairs_alone_pass_without_the_tap_rows(tmp_path):
+    result = run_rows(tap_and_logic(tmp_path))
+    assert "feol: rows: 16 rows of 2 cells (tap none)" in result.stdout
+    assert result.returncode == 0 and "FEOL PASS" in result.stdout
+
+
+# least area, both orders
+
+@pytest.mark.parametrize("order", [(0.2, 0.4), (0.4, 0.2)])
+def test_least_polygon_in_a_row(tmp_path, order):
+    # Two nsdm islands clear of the sides, 0.5 um wide, each area as given
+    shapes = []
+    for index, area in enumerate(order):
+        bottom = index * 1.5
+        shapes.append((NSDM, (0.25, bottom, 0.75, round(bottom + area / 0.5, 3))))
+    shapes.append((PSDM, (0.0, 3.0, 1.0, 4.0)))
+    path = row_cell(tmp_path, "islands", shapes, 1.0, 4.0)
+    result = run_rows([path], rules=["n/psd.10a"])
+    status, message = per_cell(result.stdout, "n/psd.10a")["islands+islands"]
+    low = 0.0 if order[0] == 0.2 else 1.5
+    assert status == "FAIL" and least_area(message) == "0.2000 um2"
+    assert f"at the nsdm polygon at (0.250, {low:.3f})-(0.750, {low + 0.4:.3f}) um, 4 polygons, 2 under 0.2650 um2" in message
+    assert "0.4000 um2" not in message.split("under")[1]
+
+
+@pytest.mark.parametrize("order", [("near", "far"), ("far", "near")])
+def test_least_over_rows(tmp_path, order):
+    heights = {"near": 0.6, "far": 0.8}
+    widths = {"near": 0.25, "far": 0.5}
+    paths = [row_cell(tmp_path, name, strips(widths[name], heights[name], NSDM, round(2.8 - heights[name], 3)), widths[name], 2.8)
+             for name in order]
+    result = run_rows(paths, rules=["n/psd.10a"])
+    rows = per_cell(result.stdout, "n/psd.10a")
+    assert least_area(rows["near+far"][1]) == "0.5500 um2" and least_area(rows["far+far"][1]) == "0.8000 um2"
+    assert "feol: n/psd.10a: 16 rows, 16 pass, 0 fail, 0 listed, 0 error, least 0.3000 um2 (near+near)" in result.stdout
+
+
+# row inputs the check refuses
+
+def test_row_cell_without_implant_fails(tmp_path):
+    good = row_cell(tmp_path, "good", strips(0.5, 0.6, NSDM), 0.5, 2.6)
+    bare = row_cell(tmp_path, "bare", [(PSDM, (0.0, 0.0, 0.5, 2.6))], 0.5, 2.6)
+    result = run_rows([good, bare])
+    assert "feol: n/psd.10a good+bare: ERROR: row good+bare: cell bare has no shapes on nsdm 93/44" in result.stdout
+    assert "feol: n/psd.11 bare+bare:MY: ERROR: row bare+bare:MY: cell bare has no shapes on nsdm 93/44" in result.stdout
+    assert per_cell(result.stdout, "n/psd.10a")["good+good"][0] == "PASS"
+    assert per_cell(result.stdout, "n/psd.10b")["good+bare"][0] == "PASS"
+    assert result.returncode == 2 and "FEOL FAIL" in result.stdout
+
+
+@pytest.mark.parametrize("damage, refusal", [
+    ("absent", "absent.gds: no such file"),
+    ("garbled", "not a readable GDS"),
+    ("no boundary", "has no prBoundary 235/4, so its sides are unknown"),
+])
+def test_bad_row_input_fails(tmp_path, damage, refusal):
+    good = row_cell(tmp_path, "good", strips(0.5, 0.6, NSDM), 0.5, 2.6)
+    if damage == "absent":
+        bad = tmp_path / "absent.gds"
+    elif damage == "garbled":
+        bad = tmp_path / "garbled.gds"
+        bad.write_bytes(b"\x00\x06\x00\x02\x02\x58this is not a stream file")
+    else:
+        bad = write_gds(tmp_path / "open.gds", "open", strips(0.5, 0.6, NSDM), boundary=None)
+    result = run_rows([good, bad])
+    assert refusal in result.stdout
+    assert result.returncode == 2 and "FEOL FAIL" in result.stdout
+
+
+def test_unknown_tap_fails(tmp_path):
+    result = run_rows([row_cell(tmp_path, "good", strips(0.5, 0.6, NSDM), 0.5, 2.6)], "--tap", "notap")
+    assert "--tap notap names no checked cell" in result.stdout
+    assert result.returncode == 2 and "FEOL FAIL" in result.stdout
+
+
+def test_cells_of_different_heights_fail(tmp_path):
+    low = row_cell(tmp_path, "low", strips(0.5, 0.6, NSDM), 0.5, 2.6)
+    high = row_cell(tmp_path, "high", strips(0.5, 0.6, NSDM), 0.5, 3.0)
+    result = run_rows([low, high], rules=["n/psd.10a"])
+    assert "row low+high: the cells have 2 different prBoundary heights, so they cannot abut" in result.stdout
+    assert per_cell(result.stdout, "n/psd.10a")["low+low"][0] == "PASS"
+    assert result.returncode == 2 and "FEOL FAIL" in result.stdout
+
+
+@pytest.mark.parametrize("options", [["--rule", "n/psd.10a"], ["--rows", "--rule", "npc.4"]])
+def test_row_rule_and_rows_go_together(tmp_path, options):
+    path = row_cell(tmp_path, "good", strips(0.5, 0.6, NSDM), 0.5, 2.6)
+    result = run_check(*options, path)
+    assert result.returncode == 2 and "--rows" in result.stderr
+
+
+# pending rows of row rules
+
+def test_listed_row_miss_passes(tmp_path):
+    pending = pending_file(tmp_path, ["rule:n/psd.11/split:MY+split  0.1500 um2 against 0.2650 um2, two split notches meet"])
+    result = run_rows([split_cell(tmp_path)], "--pending", pending, rules=["n/psd.11"])
+    status, message = per_cell(result.stdout, "n/psd.11")["split:MY+split"]
+    assert status == "MISS" and message.endswith("listed as rule:n/psd.11/split:MY+split")
+    assert result.returncode == 0 and "FEOL OPEN" in result.stdout
+
+
+@pytest.mark.parametrize("row, reason", [
+    ("rule:n/psd.11/split+split", "n/psd.11 on split+split is PASS now"),
+    ("rule:n/psd.11/split+other", "names no checked row"),
+])
+def test_stale_row_of_a_row_rule_fails(tmp_path, row, reason):
+    pending = pending_file(tmp_path, ["rule:n/psd.11/split:MY+split  0.1500 um2 against 0.2650 um2", f"{row}  fixed since"])
+    result = run_rows([split_cell(tmp_path)], "--pending", pending, rules=["n/psd.11"])
+    assert per_cell(result.stdout, "n/psd.11")["split:MY+split"][0] == "MISS"
+    assert f"stale pending row {row}: {reason}" in result.stdout
+    assert result.returncode == 1 and "1 stale" in result.stdout and "FEOL FAIL" in result.stdout
+
+
+@pytest.mark.parametrize("text, refusal", [
+    ("rule:n/psd.10a/edpal_inv_1  a cell\n", "a row holds two cells or more"),
+    ("rule:n/psd.10a/a+b:R90  a turned cell\n", "b:R90 is not CELL or CELL:MY"),
+    ("rule:n/psd.12/a+b  unknown rule\n", "is not rule:RULE/CELL"),
+])
+def test_garbled_row_in_pending_fails(tmp_path, text, refusal):
+    pending = tmp_path / "pending"
+    pending.write_text("# open items\n" + text)
+    result = run_rows([split_cell(tmp_path)], "--pending", pending)
+    assert result.returncode == 2
+    assert refusal in result.stdout and "FEOL FAIL" in result.stdout
+
+
 # built library
 
 @pytest.mark.build
@@ -670,8 +951,8 @@ def test_built_cells_against_the_pending_list():
     taps = [name for name in cells if yaml.safe_load((ROOT / "cells" / name / "cell.yaml").read_text()).get("class") == "welltap"]
     assert cells and taps, "no cells or no tap cell found under cells/"
     misses = built_misses()
-    options = [argument for name in taps for argument in ("--no-poly", name)]
-    result = run_check("--pending", PENDING, *options, *(ROOT / "build" / "gds" / f"{name}.gds" for name in cells))
+    options = [argument for name in taps for argument in ("--no-poly", name, "--tap", name)]
+    result = run_check("--pending", PENDING, "--rows", *options, *(ROOT / "build" / "gds" / f"{name}.gds" for name in cells))
     assert result.returncode == 0, result.stdout
     assert ("FEOL OPEN" if misses else "FEOL PASS") in result.stdout
     for rule in ("licon.9", "npc.4", "n/psd.7"):
@@ -682,5 +963,18 @@ def test_built_cells_against_the_pending_list():
                 assert status == "MISS" and least(message) == misses[rule, name], f"{rule} {name}: {message}"
             elif name in taps and rule != "n/psd.7":
                 assert status == "N/A", f"{rule} {name}: {message}"
+            else:
+                assert status == "PASS", f"{rule} {name}: {message}"
+
+    # Every pair in four orientations and every tap between two logic cells in eight
+    logic = len(cells) - len(taps)
+    expected = sorted(row.name for row in plan(cells, taps))
+    assert len(expected) == len(cells) ** 2 * 4 + len(taps) * logic ** 2 * 8
+    for rule in ROW_RULES:
+        rows = per_cell(result.stdout, rule)
+        assert sorted(rows) == expected, f"{rule} did not judge every row"
+        for name, (status, message) in rows.items():
+            if (rule, name) in misses:
+                assert status == "MISS" and least_area(message) == misses[rule, name], f"{rule} {name}: {message}"
             else:
                 assert status == "PASS", f"{rule} {name}: {message}"
