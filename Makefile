@@ -11,16 +11,17 @@ export OMP_NUM_THREADS := 1
 KIT_CONFIG := signoff/kit.toml
 
 # licon.9, npc.4, n/psd.7, n/psd.10a, n/psd.10b and n/psd.11 are coded in neither deck that signoff runs, so the
-# project checks them itself, the area rules on rows of abutted cells. The kit's sky130A.lydrc codes npc.4 and
-# n/psdm.7 in a front-end section that is off by default and leaves licon.9 out, so kit-feol runs it with that
-# section on, on each cell alone, as a second source.
+# project checks them itself, the area rules on rows of abutted cells. The kit's sky130A.lydrc codes npc.4, n/psdm.7
+# and the implant areas in a front-end section that is off by default, so kit-feol runs it with that section on,
+# on each cell alone and on the same rows, as a second source.
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 CELL_NAMES := $(patsubst cells/%/cell.yaml,%,$(wildcard cells/*/cell.yaml))
 TAP_CELLS := $(patsubst cells/%/cell.yaml,%,$(shell grep -l '^class: welltap' cells/*/cell.yaml))
 FEOL_RULES = $(or $(KLAYOUT_PYTHON),$(error set PYTHON_EXE to a Python with the klayout module)) scripts/feol_rules.py \
   --pending signoff/pending $(addprefix --no-poly ,$(TAP_CELLS)) --rows $(addprefix --tap ,$(TAP_CELLS)) \
   $(CELL_NAMES:%=build/gds/%.gds)
-KIT_FEOL = $(PY) scripts/kit_feol.py $(addprefix --tap ,$(TAP_CELLS)) $(CELL_NAMES:%=build/gds/%.gds)
+KIT_FEOL = $(PY) scripts/kit_feol.py --pending signoff/pending --rows $(addprefix --tap ,$(TAP_CELLS)) \
+  $(CELL_NAMES:%=build/gds/%.gds)
 
 .PHONY: all setup tools gds lef extract driver lib verilog margin receiver ratio speed sizing copy-views views test pytest pytest-build feol-rules signoff route-sample clean
 
