@@ -169,3 +169,10 @@ def test_npc_too_thin_once_lifted_refused():
 def test_no_npc_leaves_shapes_alone():
     shapes = nfet(830, 655)
     assert templates.lift_npc(shapes, 1380) is shapes
+
+
+def test_tap_held_to_magics_tap_area(monkeypatch):
+    templates.tap.generate(name="t", params={})
+    monkeypatch.setitem(templates.RULES, "tap_min_area_nm2", 78000)
+    with pytest.raises(ValueError, match="tap area 77900 nm2 is below Magic's tap-area rule of 78000 nm2"):
+        templates.tap.generate(name="t", params={})

@@ -384,7 +384,7 @@ def _tap_shapes(params):
         shapes.add(li)
     area = TAP["width"] * (TAP["ptap_top"] - TAP["ptap_bottom"])
     if area < RULES["tap_min_area_nm2"]:
-        raise ValueError(f"tap area {area} nm2 is below nsd.10b")
+        raise ValueError(f"tap area {area} nm2 is below Magic's tap-area rule of {RULES['tap_min_area_nm2']} nm2")
     return shapes
 
 
