@@ -11,7 +11,7 @@ make        # builds the library (layout, LEF, extracted netlists, Liberty, Veri
 make test   # runs the unit tests, the build and one signoff run
 ```
 
-`make` creates the Python virtual environment `.venv` on first use (`make setup`). Every Python package it installs comes as a wheel for this machine, so no compiler is needed. `.ci/run` installs make and git when they are missing. `make test` fails when any unit test fails, when the front-end rule check (licon.9, npc.4 and n/psd.7) or the kit's front-end deck fails on a cell, or when `signoff run signoff/edpal.toml` fails.
+`make` creates the Python virtual environment `.venv` on first use (`make setup`). Every Python package it installs comes as a wheel for this machine, so no compiler is needed. `.ci/run` installs make and git when they are missing. `make test` fails when any unit test fails, when the front-end rule check (licon.9, npc.4 and n/psd.7 on each cell, the implant areas on rows of abutted cells) or the kit's front-end deck fails on a cell or a row, or when `signoff run signoff/edpal.toml` fails.
 
 Other targets are not part of `make` or `make test`:
 
@@ -94,7 +94,7 @@ laygo2 builds every cell as laygo2 objects. Its own GDS writer (through gdspy, w
 
 `make pytest` runs the unit tests alone. `tests/test_cdl.py` reads every committed CDL and refuses an nfet under 0.42 um that is not `sky130_fd_pr__special_nfet_01v8`, or one of 0.42 um or more that is not `sky130_fd_pr__nfet_01v8`. You can run the same rule on your own schematic with `.venv/bin/python -m edpal.check.cdl FILE`.
 
-`make feol-rules`, which `make test` runs after the build, checks three front-end rules of the SkyWater SKY130 PDK documentation (section Periphery Rules) on every cell GDS in `build/gds`:
+`make feol-rules`, which `make test` runs after the build, checks six front-end rules of the SkyWater SKY130 PDK documentation (section Periphery Rules) that neither deck run by signoff codes. Three are spacings, checked on every cell GDS in `build/gds`:
 
 | rule | least spacing | between |
 |---|---|---|
@@ -102,10 +102,26 @@ laygo2 builds every cell as laygo2 objects. Its own GDS writer (through gdspy, w
 | npc.4 | 0.09 um, and no overlap | npc and a gate (poly over diff) |
 | n/psd.7 | 0.13 um | nsdm or psdm and diff or tap of the other type |
 
-Neither deck that signoff runs codes these rules. The kit's `sky130A_mr.drc` leaves all three out. Magic ignores drawn npc, uses the implants only to type diffusion, and checks licon.9 only together with psdm.5a, as 0.235 um from a poly contact to p diffusion. In a row a neighbour's psdm, npc band and implants of both types reach the shared side, so the check treats the left and right sides of the cell's prBoundary as carrying all of them over the full cell height. The template fixes no implant height at a side (a logic cell's psdm starts at y = 1.075 um, the tap cell's at 0.19 um), so no shorter span holds for every neighbour.
+The kit's `sky130A_mr.drc` leaves all six out. Magic ignores drawn npc, uses the implants only to type diffusion, and checks licon.9 only together with psdm.5a, as 0.235 um from a poly contact to p diffusion. In a row a neighbour's psdm, npc band and implants of both types reach the shared side, so the spacing check treats the left and right sides of the cell's prBoundary as carrying all of them over the full cell height. The template fixes no implant height at a side (a logic cell's psdm starts at y = 1.075 um, the tap cell's at 0.19 um), so no shorter span holds for every neighbour.
 
-The check is `scripts/feol_rules.py`. It runs on the Python named by `PYTHON_EXE` because it needs the `klayout` module. For each rule and cell it prints PASS, FAIL or N/A with the least spacing, to a drawn shape or to a side, and the least spacing to a side. A rule that fails on a cell is printed as MISS and leaves the run at `FEOL OPEN` when `signoff/pending` holds a row `rule:RULE/CELL` (for example `rule:npc.4/edpal_inv_1`). A listed row under which nothing fails, a row that cannot be read and a missing pending list fail the run. The check also fails on a GDS that is missing, unreadable, without a top cell or without exactly one rectangular prBoundary, on a cell without a layer that a rule reads, and on diff or tap under neither or both implants. A butted junction is refused, because its butting edge is exempt from n/psd.7 and the check does not separate it. The tap cell has no poly, so licon.9 and npc.4 are reported as not applicable for it (`--no-poly`). You can check one rule alone with `--rule`.
+The other three are least areas of the implants, and they are judged on rows of abutted cells only, because a cell's implant strips at its sides and at the row edges are cut off where a neighbour's carry on:
 
-`make feol-rules` and `make test` also run the kit's own deck, `$PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A.lydrc`, with its front-end section switched on, on each cell GDS alone (`scripts/kit_feol.py`, reports in `build/kit_feol/`). Any item in a report fails the run, except n/psdm.10a and n/psdm.10b (least nsdm and psdm area) on the tap cell, because its implant strips at the row edge are too small alone and merge with a neighbour's in a row, as those of the kit's own `sky130_fd_sc_hd__tapvpwrvgnd_1` do. Abutted rows are not checked by this run. The kit's deck codes npc.4 as a spacing, so npc drawn over a gate passes it and only the project's check finds that. It leaves licon.9 out and measures n/psdm.7 between diffusions of the two types, not from an implant edge, so for those two rules the project's check is the only source.
+| rule | least area | of | source of the figure |
+|---|---|---|---|
+| n/psd.10a | 0.265 um2 | an nsdm polygon | Periphery Rules, and the kit's `sky130A.lydrc` (n/psdm.10a) |
+| n/psd.10b | 0.265 um2 | a psdm polygon | the kit's `sky130A.lydrc` (n/psdm.10b), taken over the 0.255 um2 of the Periphery Rules because the kit's deck must pass too |
+| n/psd.11 | 0.265 um2 | a hole in nsdm, or a hole in psdm | Periphery Rules, not coded in the kit's deck |
+
+An area exactly at the limit passes, as in the kit's deck. Each implant's holes are judged on their own, so a region under neither implant counts as a psdm hole only where psdm closes round it. The rows are built from the cell GDS, abutted on prBoundary. They hold every ordered pair of cells side by side (a cell beside itself and the tap included) and the tap cell between every ordered pair of logic cells, with each cell as drawn or mirrored about the vertical axis (MY), as a placer flips it within a row. A row is named by its cells from left to right, with `:MY` after a mirrored one, for example `edpal_inv_1+edpal_tapvpwrvgnd_1:MY+edpal_npmux2_1`, and places are given in um from the left side of its first cell. The six cells give 344 rows, and every row passes (make feol-rules, 2026-12-20):
+
+| rule | least area in a row | where |
+|---|---|---|
+| n/psd.10a | 0.3381 um2 | the tap's nsdm between its two psdm strips, beside a logic cell |
+| n/psd.10b | 0.3496 um2 | the top psdm strips of two tap cells side by side |
+| n/psd.11 | 0.3381 um2 | the psdm round that nsdm, with a logic cell on each side of the tap |
+
+The check is `scripts/feol_rules.py`, and `--rows` (with `--tap` naming the tap cell) adds the row rules. It runs on the Python named by `PYTHON_EXE` because it needs the `klayout` module. For each spacing rule and cell it prints PASS, FAIL or N/A with the least spacing, to a drawn shape or to a side, and the least spacing to a side. For each area rule and row it prints PASS or FAIL with the least area and its place, and every polygon or hole under the limit. A rule that fails is printed as MISS and leaves the run at `FEOL OPEN` when `signoff/pending` holds a row `rule:RULE/CELL` or `rule:RULE/ROW` (for example `rule:npc.4/edpal_inv_1` or `rule:n/psd.11/edpal_inv_1+edpal_tapvpwrvgnd_1+edpal_inv_1`), whose reason opens with the figure against the limit. A pending row under which nothing fails (or whose cell or row is not checked), a pending row that cannot be read and a missing pending list fail the run. The check also fails on a GDS that is missing, unreadable, without a top cell or without exactly one rectangular prBoundary, on a cell without a layer that a rule reads (every cell in a row needs nsdm and psdm), on cells of different heights in one row, and on diff or tap under neither or both implants. A butted junction is refused, because its butting edge is exempt from n/psd.7 and the check does not separate it. The tap cell has no poly, so licon.9 and npc.4 are reported as not applicable for it (`--no-poly`). You can check one rule alone with `--rule`.
+
+`make feol-rules` and `make test` also run the kit's own deck, `$PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A.lydrc`, with its front-end section switched on (`scripts/kit_feol.py`, reports in `build/kit_feol/`). It runs once on each cell GDS alone and once more on the same 344 rows, which are laid out well apart in one top cell of `build/kit_feol/edpal_rows.gds`. Each item of the rows report is given to the row whose prBoundary it lies within, give or take 1 um, and an item outside every row fails the run. Any item fails, with one exception. n/psdm.10a and n/psdm.10b (least nsdm and psdm area) are allowed on the tap cell alone, because its implant strips at the row edge are too small alone and merge with a neighbour's in a row, as those of the kit's own `sky130_fd_sc_hd__tapvpwrvgnd_1` do. Nothing is allowed in a row. An item in a row is a listed miss, and leaves the run at `KIT FEOL OPEN`, when `signoff/pending` holds `kit:CATEGORY/ROW` (for example `kit:n/psdm.10b/edpal_tapvpwrvgnd_1+edpal_tapvpwrvgnd_1`). A `kit:` row under which the deck no longer reports that category fails the run. No row had an item (make feol-rules, 2026-12-20). The kit's deck codes npc.4 as a spacing, so npc drawn over a gate passes it and only the project's check finds that. It leaves licon.9 and n/psd.11 out and measures n/psdm.7 between diffusions of the two types, not from an implant edge, so for those rules the project's check is the only source.
 
 `doc/design_review.rst` lists the faults found in the plan and the test or run that covers each.

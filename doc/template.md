@@ -21,7 +21,7 @@ Every Edpal cell sits on one row of the `edpal7t` site, 0.46 um wide and 2.38 um
 | n-well | y = 1.02 to 2.57, 0.19 past both sides | ndiff to n-well 0.34 (difftap.9) from ndiff at 0.68, n-well over pdiff 0.18 (difftap.8) from pdiff at 1.205, n-well width 0.84 (nwell.1) in the 1-site tap |
 | nsdm in logic cells | y = -0.19 to 1.075 | encloses ndiff by 0.125 (nsdm.5a) and keeps 0.13 from pdiff (n/psd.7) |
 | psdm in logic cells | y = 1.075 to 2.57 | encloses pdiff by 0.13 (n/psd.7, which also covers psdm.5a), and stays 0.11 from a poly licon at 0.965 (licon.9) |
-| row-edge implants | every cell, the tap included, has nsdm from 0.19 below to 0.19 above its bottom edge and psdm from 0.19 below to 0.19 above its top edge | where four cells meet at a corner, the same implant lies on both sides of the row edge, so no two implants of one kind touch at a point |
+| row-edge implants | every cell, the tap included, has nsdm from 0.19 below to 0.19 above its bottom edge and psdm from 0.19 below to 0.19 above its top edge | where four cells meet at a corner, the same implant lies on both sides of the row edge, so no two implants of one kind touch at a point. The strips merge with a neighbour's, so the implant areas (n/psd.10a, n/psd.10b) and implant holes (n/psd.11) are judged on rows of abutted cells, not on a cell alone |
 
 ## Device zones
 
@@ -79,7 +79,7 @@ The nfet of a transmission gate is 0.37 um wide (`sky130_fd_pr__special_nfet_01v
 
 ## Tap cell
 
-`edpal_tapvpwrvgnd_1` is one site wide. Its ptap runs from y = 0.32 to 0.73 and its ntap from 1.65 to 2.06, both 0.19 wide, so each keeps 0.13 from the row-edge strip of the other implant (n/psd.7). Each is 0.0779 um2, above the 0.0701 um2 of psd.10b and nsd.10b, and each licon has 0.12 of tap above and below it (licon.7). Between the row-edge strips, the tap's psdm runs from y = 0.19 to 1.455 and its nsdm from 1.455 to 2.19. The psdm overlaps the psdm of a logic cell beside it from 1.075 to 1.455, so the two merge, and the nsdm starts 0.38 above a logic cell's nsdm (nsdm.1).
+`edpal_tapvpwrvgnd_1` is one site wide. Its ptap runs from y = 0.32 to 0.73 and its ntap from 1.65 to 2.06, both 0.19 wide, so each keeps 0.13 from the row-edge strip of the other implant (n/psd.7). Each is 0.0779 um2, above the 0.07011 um2 that Magic's tap-area rule asks of a tap (its `sky130A.tech` labels the rule nsd.10b and psd.10b, but it is not the implant-area rule n/psd.10a or n/psd.10b of the Periphery Rules), and each licon has 0.12 of tap above and below it (licon.7). Between the row-edge strips, the tap's psdm runs from y = 0.19 to 1.455 and its nsdm from 1.455 to 2.19. The psdm overlaps the psdm of a logic cell beside it from 1.075 to 1.455, so the two merge, and the nsdm starts 0.38 above a logic cell's nsdm (nsdm.1). The nsdm between the two psdm strips stands alone beside a logic cell, and with a logic cell on both sides the psdm closes round it as a hole. Both are 0.46 x 0.735 (0.3381 um2), above the least area of n/psd.10a and of n/psd.11. The tap's row-edge strips are under the least implant area alone and pass only with a neighbour's.
 
 ## Departures from the starting values
 
@@ -90,5 +90,5 @@ The plan gave starting values for a few numbers. The values below were set from 
 | nsdm and psdm edge | y = 1.02 | y = 1.075 | the gate licon at 0.965 needs 0.11 to psdm (licon.9) |
 | ndiff bottom under a gate | 0.135 | 0.235 | poly end cap across a flipped neighbour (poly.2) |
 | pdiff top under a gate | 2.245 | 2.145 | as above |
-| tap diffusion | 0.17 x 0.47 | 0.19 x 0.41 | licon.7 needs 0.41 of height, and 0.19 of width keeps the area above psd.10b |
+| tap diffusion | 0.17 x 0.47 | 0.19 x 0.41 | licon.7 needs 0.41 of height, and 0.19 of width keeps the area above Magic's tap-area rule |
 | implant at the row edges | not stated | nsdm and psdm 0.19 either side of the edge in every cell | the abutment check with the tap diagonal to a logic cell |
