@@ -90,6 +90,28 @@ def test_weak_low_against_the_stated_low(weak_low, holds):
     assert margin.verdict(result) == ("pass" if holds else "miss stated low")
 
 
+@pytest.mark.parametrize("weak_low, holds", [(0.7700004, True), (0.7700006, False), (0.7699996, True),
+                                             (0.7699994, True)],
+                         ids=["stated + 0.4 uV", "stated + 0.6 uV", "stated - 0.4 uV", "stated - 0.6 uV"])
+def test_weak_low_within_a_microvolt_of_the_stated_low(weak_low, holds):
+    assert abs(abs(weak_low - 0.77) - 0.5e-6) > 0.05e-6
+    print(f"margin: weak low {weak_low!r} V against 0.77 V, {weak_low - 0.77!r} V apart")
+    result = _margins(weak_low=weak_low)
+    assert result.holds is holds
+    assert margin.verdict(result) == ("pass" if holds else "miss stated low")
+
+
+@pytest.mark.parametrize("value, passes", [(0.0999996, True), (0.0999994, False), (0.1000004, True),
+                                           (0.1000006, True)],
+                         ids=["limit - 0.4 uV", "limit - 0.6 uV", "limit + 0.4 uV", "limit + 0.6 uV"])
+def test_margin_within_a_microvolt_of_the_limit(value, passes):
+    assert abs(abs(value - margin.LIMIT) - 0.5e-6) > 0.05e-6
+    print(f"margin: {value!r} V against {margin.LIMIT} V, {value - margin.LIMIT!r} V apart")
+    assert margin.meets(value) is passes
+    assert margin.verdict(_margins(low=value)) == ("pass" if passes else "miss low")
+    assert margin.verdict(_margins(high=value)) == ("pass" if passes else "miss high")
+
+
 @pytest.mark.parametrize("value, passes", [(0.0999, False), (0.1, True), (0.1001, True)])
 def test_verdict_at_the_limit_on_each_side(value, passes):
     assert margin.verdict(_margins(low=value)) == ("pass" if passes else "miss low")

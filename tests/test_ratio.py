@@ -119,6 +119,24 @@ def test_stated_levels_at_the_limit(inner, y_low, y_high, word):
     assert ratio.verdict(_result(highs=(inner, 1.2), y=(y_low, y_high), stated=stated)) == word
 
 
+@pytest.mark.parametrize("key, value, word", [
+    ("inner", 1.0000004, "pass"), ("inner", 1.0000006, "pass"),
+    ("inner", 0.9999996, "pass"), ("inner", 0.9999994, f"miss stated {ratio.INNER} high"),
+    ("y_low", 0.0500004, "pass"), ("y_low", 0.0500006, f"miss stated {ratio.OUTPUT} low"),
+    ("y_low", 0.0499996, "pass"), ("y_low", 0.0499994, "pass"),
+    ("y_high", 1.7500004, "pass"), ("y_high", 1.7500006, "pass"),
+    ("y_high", 1.7499996, "pass"), ("y_high", 1.7499994, f"miss stated {ratio.OUTPUT} high"),
+], ids=[f"{name} {sign} {step} uV" for name in ("N high", "Y low", "Y high")
+        for sign, step in (("+", 0.4), ("+", 0.6), ("-", 0.4), ("-", 0.6))])
+def test_stated_levels_within_a_microvolt(key, value, word):
+    stated = ratio.Stated(1.0, 0.05, 1.75)
+    bar = {"inner": stated.inner_high, "y_low": stated.y_low, "y_high": stated.y_high}[key]
+    assert abs(abs(value - bar) - 0.5e-6) > 0.05e-6
+    print(f"ratio: {key} {value!r} V against {bar} V, {value - bar!r} V apart")
+    levels = {"inner": 1.2, "y_low": 0.0, "y_high": 1.8, key: value}
+    assert ratio.judge(0.5, 0.5, levels["inner"], levels["y_low"], levels["y_high"], stated) == word
+
+
 def test_result_without_stated_levels_fails():
     with pytest.raises(MarginError, match="no stated levels to judge"):
         ratio.verdict(_result(stated=None))

@@ -9,7 +9,7 @@ import pytest
 import yaml
 
 from edpal import config
-from edpal.study import margin, ratio, receiver
+from edpal.study import margin, ratio, receiver, sizing
 from edpal.views import report
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -79,10 +79,29 @@ RATIO_EXTRACTED = dict(RATIO, netlist="extracted", corners=dict(
     RATIO["corners"], fs_025C_1v80=ratio_row("fs_025C_1v80", 0.917, 0.818, 0.270, "miss high and stated N high")))
 
 
-def sizing_point(label, ratio_value, holds=True, missed=()):
-    delays = {f"{corner} {edge}_ps": 100.0 * ratio_value for corner in CORNERS for edge in ("fall", "rise")}
-    return {"label": label, "sites": 9, **delays, "over_kit_limit": 1, "worst_ratio": ratio_value, "least_high_V": 0.15,
-            "least_low_V": 0.4, "holds": holds, "stated_missed": list(missed)}
+def sizing_corner(corner, high=0.15, low=0.4, short=False):
+    """Ratio row of a sizing point, its inner high 50 mV over the stated one, or under it when short"""
+    inner = round(STATED[corner][0] + (-0.05 if short else 0.05), 6)
+    switching_point = round(inner - high, 6)
+    row = ratio_row(corner, inner, switching_point, round(switching_point - low, 6), None)
+    stated = ratio.Stated(row["stated_inner_high_V"], row["stated_y_low_V"], row["stated_y_high_V"])
+    row["verdict"] = ratio.judge(row["high_margin_V"], row["low_margin_V"], inner, row["y_low_V"], row["y_high_V"],
+                                 stated)
+    return row
+
+
+def sizing_point(label, ratio_value, highs=None, lows=None, short=(), sites=9):
+    """Figures of a sweep point, A0 to a falling Y at tt ratio_value times the kit's and the other delays 1.5 times"""
+    corners = {corner: sizing_corner(corner, (highs or {}).get(corner, 0.15), (lows or {}).get(corner, 0.4),
+                                     corner in short) for corner in RATIO_CORNERS}
+    delays = {f"{corner} {edge}_ps": 150.0 for corner in CORNERS for edge in ("fall", "rise")}
+    delays["tt_025C_1v80 fall_ps"] = round(100.0 * ratio_value, 1)
+    least_high = min(row["high_margin_V"] for row in corners.values())
+    least_low = min(row["low_margin_V"] for row in corners.values())
+    missed = [f"stated N high at {corner}" for corner in short]
+    return {"label": label, "sites": sites, **delays, "over_kit_limit": int(ratio_value > 2),
+            "worst_ratio": max(ratio_value, 1.5), "least_high_V": least_high, "least_low_V": least_low,
+            "holds": least_high >= 0.1 and least_low >= 0.1 and sites <= 9, "stated_missed": missed, "corners": corners}
 
 
 SIZING = {
@@ -91,7 +110,7 @@ SIZING = {
     "kit_ps": {f"{corner} {edge}": 100.0 for corner in CORNERS for edge in ("fall", "rise")},
     "chosen": "b",
     "points": {"a": sizing_point("slow point", 6.5), "b": sizing_point("chosen point", 5.5),
-               "c": sizing_point("thin point", 5.0, holds=False, missed=["stated N high at fs_025C_1v80"])},
+               "c": sizing_point("thin point", 5.0, highs={"ss_100C_1v60": 0.05}, short=["fs_025C_1v80"])},
 }
 
 
@@ -863,6 +882,60 @@ def test_margin_deck_just_past_the_stated_low(tmp_path, weak_low, word):
     assert f"| tt_025C_1v80 | {weak_low:.3f} |" in report.render(tmp_path)
 
 
+@pytest.mark.parametrize("changes, bar, word", [
+    ({"weak_low_V": 0.7700004}, 0.77, "pass"),
+    ({"weak_low_V": 0.7700006}, 0.77, "miss stated low"),
+    ({"weak_low_V": 0.7699996}, 0.77, "pass"),
+    ({"weak_low_V": 0.7699994}, 0.77, "pass"),
+    ({"low_margin_V": 0.0999996}, 0.1, "pass"),
+    ({"low_margin_V": 0.0999994}, 0.1, "miss low"),
+    ({"low_margin_V": 0.1000004}, 0.1, "pass"),
+    ({"low_margin_V": 0.1000006}, 0.1, "pass"),
+    ({"high_margin_V": 0.0999996}, 0.1, "pass"),
+    ({"high_margin_V": 0.0999994}, 0.1, "miss high"),
+    ({"high_margin_V": 0.1000004}, 0.1, "pass"),
+    ({"high_margin_V": 0.1000006}, 0.1, "pass"),
+], ids=[f"{name} {sign} {step} uV" for name in ("weak low", "low margin", "high margin")
+        for sign, step in (("+", 0.4), ("+", 0.6), ("-", 0.4), ("-", 0.6))])
+def test_margin_summary_within_a_microvolt(tmp_path, changes, bar, word):
+    (value,) = changes.values()
+    assert abs(abs(value - bar) - 0.5e-6) > 0.05e-6
+    wrong = "pass" if word != "pass" else "miss " + {"weak_low_V": "stated low", "low_margin_V": "low",
+                                                     "high_margin_V": "high"}[next(iter(changes))]
+    print(f"margins: tt with {changes} against {bar} V reads {word!r}, and {wrong!r} must be refused")
+    write_build(tmp_path, margins=margins_with("tt_025C_1v80", **changes, verdict=word))
+    text = section(report.render(tmp_path), "## Receiver margin", "The kit's sf section")
+    assert re.search(rf"^\| tt_025C_1v80 \|.*\| {word} \|$", text, re.MULTILINE)
+    (tmp_path / "margin" / "margins.yaml").write_text(
+        yaml.safe_dump(margins_with("tt_025C_1v80", **changes, verdict=wrong)))
+    with pytest.raises(report.ReportError, match="margins.yaml: " + refused_verdict("tt_025C_1v80", wrong, word)):
+        report.render(tmp_path)
+
+
+@pytest.mark.parametrize("key, value, word", [
+    ("inner_high_V", 1.0000004, "pass"), ("inner_high_V", 1.0000006, "pass"),
+    ("inner_high_V", 0.9999996, "pass"), ("inner_high_V", 0.9999994, "miss stated N high"),
+    ("y_low_V", 0.0500004, "pass"), ("y_low_V", 0.0500006, "miss stated Y low"),
+    ("y_low_V", 0.0499996, "pass"), ("y_low_V", 0.0499994, "pass"),
+    ("y_high_V", 1.7500004, "pass"), ("y_high_V", 1.7500006, "pass"),
+    ("y_high_V", 1.7499996, "pass"), ("y_high_V", 1.7499994, "miss stated Y high"),
+], ids=[f"{name} {sign} {step} uV" for name in ("N high", "Y low", "Y high")
+        for sign, step in (("+", 0.4), ("+", 0.6), ("-", 0.4), ("-", 0.6))])
+def test_ratio_summary_within_a_microvolt_of_a_stated_level(tmp_path, key, value, word):
+    bar = {"inner_high_V": 1.0, "y_low_V": 0.05, "y_high_V": 1.75}[key]
+    assert abs(abs(value - bar) - 0.5e-6) > 0.05e-6
+    wrong = "pass" if word != "pass" else "miss stated " + {"inner_high_V": "N high", "y_low_V": "Y low",
+                                                            "y_high_V": "Y high"}[key]
+    print(f"ratio: tt {key} {value!r} V against {bar} V reads {word!r}, and {wrong!r} must be refused")
+    write_build(tmp_path, ratio=ratio_with("tt_025C_1v80", **{key: value, "verdict": word}))
+    text = section(report.render(tmp_path), "On the schematic:", "On the extracted netlist:")
+    assert re.search(rf"^\| tt_025C_1v80 \|.*\| {word} \|$", text, re.MULTILINE)
+    (tmp_path / "ratio" / "ratio.yaml").write_text(
+        yaml.safe_dump(ratio_with("tt_025C_1v80", **{key: value, "verdict": wrong})))
+    with pytest.raises(report.ReportError, match="ratio.yaml: " + refused_verdict("tt_025C_1v80", wrong, word)):
+        report.render(tmp_path)
+
+
 def test_verdicts_follow_the_limit_of_the_file(tmp_path):
     # at 0.08 V the low margin of ff passes, so its written miss low no longer holds
     write_build(tmp_path, margins=dict(MARGINS, limit_V=0.08))
@@ -1059,8 +1132,8 @@ def test_sizing_rows_and_chosen_point(tmp_path):
     text = report.render(write_build(tmp_path))
     section = text[text.index("## Pass multiplexer sizing"):text.index("## Delay against the kit")]
     assert "The chosen point is chosen point, which is the drawn cell." in section
-    assert "| chosen point | 9 | 550.0 | 550.0 | 550.0 | 550.0 | 1 | 5.5 | 0.15 | 0.4 | yes | none |" in section
-    assert "| thin point | 9 | 500.0 | 500.0 | 500.0 | 500.0 | 1 | 5.0 | 0.15 | 0.4 | no | stated N high at fs_025C_1v80 |" in section
+    assert "| chosen point | 9 | 550.0 | 150.0 | 150.0 | 150.0 | 1 | 5.5 | 0.15 | 0.4 | yes | none |" in section
+    assert "| thin point | 9 | 500.0 | 150.0 | 150.0 | 150.0 | 1 | 5.0 | 0.05 | 0.4 | no | stated N high at fs_025C_1v80 |" in section
     # holding points first, the least ratio leading, and the extracted points in the file's order
     schematic, extracted = section.split("On the extracted netlist, the chosen point")
     assert schematic.index("| chosen point |") < schematic.index("| slow point |") < schematic.index("| thin point |")
@@ -1106,6 +1179,189 @@ def test_sizing_without_the_a0_capacitance(tmp_path):
     write_build(tmp_path, {"ss_100C_1v60": figures})
     with pytest.raises(report.ReportError, match="A0 capacitance of edpal_npmux2_1"):
         report.render(tmp_path)
+
+
+# sizing points judged again from their corners and delays
+
+def sizing_with(name, point=None, corner=None, **changes):
+    """Sizing figures with one point replaced by point, then one key of it, or of one of its corners, changed"""
+    figures = copy.deepcopy(SIZING)
+    if point is not None:
+        figures["points"][name] = copy.deepcopy(point)
+    row = figures["points"][name]
+    if corner:
+        row = row["corners"][corner]
+    for key, value in changes.items():
+        if value is KeyError:
+            del row[key]
+        else:
+            row[key] = value
+    return figures
+
+
+def _sizing_text(tmp_path, figures):
+    write_build(tmp_path, sizing=figures)
+    return section(report.render(tmp_path), "## Pass multiplexer sizing", "On the extracted netlist, the chosen")
+
+
+def _sizing_refused(tmp_path, figures, message, deck="sizing"):
+    write_build(tmp_path, **{deck: figures})
+    name = "sizing.yaml" if deck == "sizing" else "extracted.yaml"
+    with pytest.raises(report.ReportError, match=f"{name}: " + re.escape(message)):
+        report.render(tmp_path)
+
+
+@pytest.mark.parametrize("deck", ["sizing", "confirmed"])
+@pytest.mark.parametrize("figures, message", [
+    (sizing_with("b", sizing_point("chosen point", 5.5, highs={"ss_100C_1v60": 0.05}), "ss_100C_1v60",
+                 verdict="pass"),
+     "point b: corner ss_100C_1v60 reads 'pass', but its figures give 'miss high'"),
+    (sizing_with("b", corner="ss_100C_1v60", verdict="miss low"),
+     "point b: corner ss_100C_1v60 reads 'miss low', but its figures give 'pass'"),
+    (sizing_with("b", sizing_point("chosen point", 5.5, highs={"ss_100C_1v60": 0.05}), holds=True),
+     "point b reads holds yes, but least margins of 0.050000 V high and 0.400000 V low in 9 sites give no"),
+    (sizing_with("b", holds=False),
+     "point b reads holds no, but least margins of 0.150000 V high and 0.400000 V low in 9 sites give yes"),
+    (sizing_with("b", sizing_point("chosen point", 5.5, sites=10), holds=True),
+     "point b reads holds yes, but least margins of 0.150000 V high and 0.400000 V low in 10 sites give no"),
+    (sizing_with("b", stated_missed=["stated N high at fs_025C_1v80"]),
+     "point b lists stated_missed ['stated N high at fs_025C_1v80'], but its corners miss no stated level"),
+    (sizing_with("c", stated_missed=[]), "point c lists stated_missed [], but its corners miss stated N high at "
+                                         "fs_025C_1v80"),
+    (sizing_with("b", over_kit_limit=0), "point b reads over_kit_limit 0, but its delays put 1 of them over 2 "
+                                         "times the kit's"),
+    (sizing_with("b", over_kit_limit=2), "point b reads over_kit_limit 2, but its delays put 1 of them over 2 "
+                                         "times the kit's"),
+    (sizing_with("b", worst_ratio=5.51), "point b reads worst_ratio 5.51, but its delays give 5.4968 to 5.5033"),
+    (sizing_with("b", worst_ratio=5.49), "point b reads worst_ratio 5.49, but its delays give 5.4968 to 5.5033"),
+], ids=["pass of a missed corner", "miss of a passing corner", "holds under the limit", "not holding, all met",
+        "holds over the sites", "stated miss not given", "stated miss left out", "over counted short",
+        "over counted long", "worst ratio high", "worst ratio low"])
+def test_sizing_point_against_its_figures(tmp_path, deck, figures, message):
+    print(f"sizing: {message}")
+    _sizing_refused(tmp_path, figures, message, deck)
+
+
+@pytest.mark.parametrize("absent", ["ss_100C_1v60", "fs_025C_1v80"])
+def test_sizing_point_without_a_corner(tmp_path, absent):
+    figures = sizing_with("b")
+    del figures["points"]["b"]["corners"][absent]
+    kept = [name for name in RATIO_CORNERS if name != absent]
+    _sizing_refused(tmp_path, figures, f"point b: corners {', '.join(kept)}, but the deck runs "
+                                       f"{', '.join(RATIO_CORNERS)}; run make sizing again")
+
+
+@pytest.mark.parametrize("changes, corner, message", [
+    ({"corners": KeyError}, None, "point b has no corners"),
+    ({"least_low_V": KeyError}, None, "point b has no least_low_V"),
+    ({"stated_missed": KeyError}, None, "point b has no stated_missed"),
+    ({"y_high_V": KeyError}, "ss_100C_1v60", "point b: corner ss_100C_1v60 has no y_high_V"),
+    ({"verdict": KeyError}, "ss_100C_1v60", "point b: corner ss_100C_1v60 has no verdict"),
+    ({"corners": {}}, None, "point b: corners holds no corner rows"),
+], ids=["corners", "least low", "stated misses", "Y high of a corner", "verdict of a corner", "no corner rows"])
+def test_sizing_point_without_a_key(tmp_path, changes, corner, message):
+    _sizing_refused(tmp_path, sizing_with("b", corner=corner, **changes), message)
+
+
+@pytest.mark.parametrize("changes, corner, message", [
+    ({"high_margin_V": "0.1x"}, "ss_100C_1v60", "point b: high_margin_V of corner ss_100C_1v60 is '0.1x', not a number"),
+    ({"inner_high_V": None}, "fs_025C_1v80", "point b: inner_high_V of corner fs_025C_1v80 is None, not a number"),
+    ({"verdict": 0}, "tt_025C_1v80", "point b: the verdict of corner tt_025C_1v80 is 0, not a word"),
+    ({"least_high_V": "0.15 V"}, None, "point b: least_high_V is '0.15 V', not a number"),
+    ({"least_low_V": float("nan")}, None, "point b: least_low_V is nan, not a number"),
+    ({"ss_100C_1v60 rise_ps": None}, None, "point b: delay ss_100C_1v60 rise is None, not a number"),
+    ({"worst_ratio": "5.5x"}, None, "point b: worst_ratio is '5.5x', not a number"),
+    ({"over_kit_limit": True}, None, "point b reads over_kit_limit True, but its delays put 1 of them over"),
+    ({"sites": "9"}, None, "point b: sites is '9', not a count"),
+    ({"holds": "maybe"}, None, "point b: holds is 'maybe', not yes or no"),
+    ({"stated_missed": "none"}, None, "point b lists stated_missed 'none', but its corners miss no stated level"),
+], ids=["corner margin", "corner level", "corner verdict", "least high", "least low", "delay", "worst ratio",
+        "over", "sites", "holds", "stated misses"])
+def test_garbled_sizing_point(tmp_path, changes, corner, message):
+    _sizing_refused(tmp_path, sizing_with("b", corner=corner, **changes), message)
+
+
+def test_garbled_kit_delay_or_limit(tmp_path):
+    figures = copy.deepcopy(SIZING)
+    figures["kit_ps"]["ss_100C_1v60 fall"] = "100 ps"
+    _sizing_refused(tmp_path, figures, "kit_ps ss_100C_1v60 fall is '100 ps', not a number")
+    _sizing_refused(tmp_path / "limit", dict(SIZING, kit_limit=3),
+                    "kit_limit is 3, but the sweep counts delays over 2 times the kit's; run make sizing again")
+
+
+@pytest.mark.parametrize("offset, refused", [(0.000001, False), (0.000002, True), (-0.000002, True)],
+                         ids=["1 uV", "2 uV", "-2 uV"])
+@pytest.mark.parametrize("key, corner_key, least", [("least_high_V", "high_margin_V", 0.15),
+                                                    ("least_low_V", "low_margin_V", 0.4)])
+def test_sizing_least_margin_against_its_corners(tmp_path, key, corner_key, least, offset, refused):
+    written = round(least + offset, 6)
+    figures = sizing_with("b", **{key: written})
+    if not refused:
+        assert f"| chosen point | 9 | 550.0 |" in _sizing_text(tmp_path, figures)
+        return
+    _sizing_refused(tmp_path, figures, f"point b gives {key} {written:.6f} V, but the least {corner_key} of its "
+                                       f"corners is {least:.6f} V")
+
+
+@pytest.mark.parametrize("first, second", [(0.12, 0.14), (0.14, 0.12)], ids=["ss least", "fs least"])
+@pytest.mark.parametrize("side", ["high", "low"])
+def test_sizing_least_margin_of_the_corners_in_either_order(tmp_path, side, first, second):
+    margins = {"ss_100C_1v60": first, "fs_025C_1v80": second}
+    point = sizing_point("chosen point", 5.5, **{f"{side}s": margins})
+    assert point[f"least_{side}_V"] == 0.12
+    shown = "0.12 | 0.4" if side == "high" else "0.15 | 0.12"
+    assert f"| chosen point | 9 | 550.0 | 150.0 | 150.0 | 150.0 | 1 | 5.5 | {shown} | yes | none |" in \
+        _sizing_text(tmp_path, sizing_with("b", point))
+    _sizing_refused(tmp_path / "greater", sizing_with("b", point, **{f"least_{side}_V": 0.14}),
+                    f"point b gives least_{side}_V 0.140000 V, but the least {side}_margin_V of its corners is "
+                    "0.120000 V")
+
+
+@pytest.mark.parametrize("tt_fall, ss_rise", [(550.0, 600.0), (600.0, 550.0)], ids=["ss worst", "tt worst"])
+def test_sizing_worst_ratio_of_the_delays_in_either_order(tmp_path, tt_fall, ss_rise):
+    point = sizing_point("chosen point", 5.5)
+    point.update({"tt_025C_1v80 fall_ps": tt_fall, "ss_100C_1v60 rise_ps": ss_rise, "over_kit_limit": 2,
+                  "worst_ratio": 6.0})
+    assert "| chosen point | 9 |" in _sizing_text(tmp_path, sizing_with("b", point))
+    _sizing_refused(tmp_path / "lesser", sizing_with("b", point, worst_ratio=5.5),
+                    "point b reads worst_ratio 5.5, but its delays give 5.9965 to 6.0035 times the kit's")
+    _sizing_refused(tmp_path / "one over", sizing_with("b", point, over_kit_limit=1),
+                    "point b reads over_kit_limit 1, but its delays put 2 of them over 2 times the kit's")
+
+
+def test_sizing_summary_from_the_writer(tmp_path):
+    # least margins a few tenths of a microvolt either side of the limit, and delays exactly at the kit bar
+    corners = {corner.name: corner for corner in margin.CORNERS}
+    kit = {("tt_025C_1v80", "fall"): 121.0, ("tt_025C_1v80", "rise"): 244.4, ("ss_100C_1v60", "fall"): 178.7,
+           ("ss_100C_1v60", "rise"): 339.2}
+
+    def outcome(point, high, short=False, slower=1.0):
+        results = []
+        for name, corner in corners.items():
+            _, stated = ratio.stated_levels(corner.vdd)
+            inner = stated.inner_high + (-0.02 if short and name == "fs_025C_1v80" else 0.05)
+            results.append(_ratio(corner, inner, inner - (high if name == "ss_100C_1v60" else 0.2)))
+        delays = {key: round(value * 2 * slower, 1) for key, value in kit.items()}
+        return sizing.Outcome(point, delays, results, dict(kit))
+
+    outcomes = [outcome(sizing.POINTS[0], 0.0999996, short=True), outcome(sizing.POINTS[1], 0.1000004),
+                outcome(sizing.POINTS[2], 0.0999994, slower=1.1), outcome(sizing.POINTS[20], 0.15)]
+    holds = [item.holds for item in outcomes]
+    print(f"sizing: holds {holds}, least high {[item.least_high for item in outcomes]}")
+    assert holds == [True, True, False, False]
+    write_build(tmp_path, sizing=None, confirmed=None)
+    for name in ("sizing.yaml", "extracted.yaml"):
+        sizing.write_summary(outcomes, tmp_path / "sizing" / name, "test sweep", outcomes[1])
+    print("\n".join((tmp_path / "sizing" / "sizing.yaml").read_text().splitlines()[:24]))
+
+    text = section(report.render(tmp_path), "## Pass multiplexer sizing", "## Delay against the kit")
+    rows = [f"| {sizing.POINTS[1].label} | 9 | 242.0 | 488.8 | 357.4 | 678.4 | 0 | 2.0 | 0.1 | 0.55 | yes | none |",
+            f"| {sizing.POINTS[0].label} | 9 | 242.0 | 488.8 | 357.4 | 678.4 | 0 | 2.0 | 0.1 | 0.55 | yes | "
+            "stated N high at fs_025C_1v80 |",
+            f"| {sizing.POINTS[2].label} | 9 | 266.2 | 537.7 | 393.1 | 746.2 | 4 | 2.2 | 0.1 | 0.55 | no | none |",
+            f"| {sizing.POINTS[20].label} | 10 | 242.0 | 488.8 | 357.4 | 678.4 | 0 | 2.0 | 0.15 | 0.5 | no | none |"]
+    for row in rows:
+        assert text.count(row) == 2
 
 
 # command line

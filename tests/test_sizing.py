@@ -1,8 +1,10 @@
 """Sizing sweep of edpal_npmux2_1"""
 
+import re
 from pathlib import Path
 
 import pytest
+import yaml
 
 from edpal.study import margin, ratio, sizing
 from edpal.study.margin import Device, MarginError
@@ -130,6 +132,43 @@ def test_no_holding_point_fails():
 def test_missing_or_garbled_delays_fail(delays, message):
     with pytest.raises(MarginError, match=message):
         sizing.check_delays(delays, "point")
+
+
+# summary for the report
+
+@pytest.mark.parametrize("highs, lows", [
+    ({"ss_100C_1v60": 0.8500014, "fs_025C_1v80": 0.8600026}, {"tt_025C_1v80": 0.2999988, "sf_025C_1v80": 0.2899976}),
+    ({"ss_100C_1v60": 0.8600026, "fs_025C_1v80": 0.8500014}, {"tt_025C_1v80": 0.2899976, "sf_025C_1v80": 0.2999988}),
+], ids=["least first", "least second"])
+def test_summary_writes_every_corner_to_the_microvolt(tmp_path, highs, lows):
+    outcome = _outcome(highs=highs, lows=lows)
+    path = tmp_path / "sizing.yaml"
+    sizing.write_summary([outcome], path, "test sweep", outcome)
+    text = path.read_text()
+    print(text)
+
+    # every level and margin to the microvolt
+    figures = re.findall(r"^ *(\w+_V): (\S+)$", text, re.MULTILINE)
+    assert len(figures) == 2 + 10 * len(ratio.CORNERS)
+    assert [value for _, value in figures if not re.fullmatch(r"-?\d+\.\d{6}", value)] == []
+    point = yaml.safe_load(text)["points"][POINT.folder]
+    assert (point["least_high_V"], point["least_low_V"]) == (0.150001, 0.400001)
+
+    # each corner as the ratio deck writes it
+    assert list(point["corners"]) == [corner.name for corner in ratio.CORNERS]
+    for result in outcome.margins:
+        written = {key: yaml.safe_load(value) for key, value in ratio.corner_figures(result).items()}
+        assert point["corners"][result.corner] == written
+    assert point["corners"]["ss_100C_1v60"]["verdict"] == "miss stated N high"
+    assert point["corners"]["tt_025C_1v80"]["verdict"] == "pass"
+    assert point["stated_missed"] == ["stated N high at ss_100C_1v60", "stated N high at fs_025C_1v80"]
+
+
+def test_summary_of_a_point_short_of_a_corner_is_refused(tmp_path):
+    outcome = _outcome()
+    outcome.margins = outcome.margins[:-1]
+    with pytest.raises(MarginError, match="no ratio result for fs_025C_1v80"):
+        sizing.write_summary([outcome], tmp_path / "sizing.yaml", "test sweep", outcome)
 
 
 # a point's netlists and sessions

@@ -99,7 +99,8 @@ class Margins:
     @property
     def holds(self):
         """The weak low reaches the stated highest low within the settle time"""
-        return _level("weak low", self.weak_low) <= _level("stated highest low", self.stated_low)
+        weak_low = _level("weak low", self.weak_low)
+        return at_least(_level("stated highest low", self.stated_low), weak_low)
 
 
 # read netlists
@@ -357,9 +358,15 @@ def margin_high(level, switching_point):
     return _level("rising level", level) - _level("switching point", switching_point)
 
 
+def at_least(value, bar):
+    """A level or margin reaches its bar, their difference rounded to the microvolt"""
+    # Every verdict on a level or margin is taken here. Rounding the difference keeps float noise from failing
+    # a figure equal to its bar, and lets the report reach the same verdict from figures written to the microvolt.
+    return round(_level("level", value) - _level("bar", bar), 6) >= 0
+
+
 def meets(margin, limit=LIMIT):
-    # Round to a microvolt, so that float noise cannot fail a margin equal to the limit.
-    return round(_level("margin", margin), 6) >= limit
+    return at_least(_level("margin", margin), limit)
 
 
 def check(margins, limit=LIMIT):

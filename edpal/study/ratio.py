@@ -300,12 +300,12 @@ def judge(high, low, inner_high, y_low, y_high, stated, limit=LIMIT):
     missed = [side for side, value in (("high", high), ("low", low)) if not margin.meets(value, limit)]
     if not isinstance(stated, Stated):
         raise MarginError("no stated levels to judge")
-    inner_high = margin._level("inner high", inner_high)
-    if round(inner_high - margin._level(f"stated {INNER} high", stated.inner_high), 6) < 0:
+    level = margin._level
+    if not margin.at_least(level("inner high", inner_high), level(f"stated {INNER} high", stated.inner_high)):
         missed.append(f"stated {INNER} high")
-    if round(margin._level(f"stated {OUTPUT} low", stated.y_low) - margin._level(f"{OUTPUT} low", y_low), 6) < 0:
+    if not margin.at_least(level(f"stated {OUTPUT} low", stated.y_low), level(f"{OUTPUT} low", y_low)):
         missed.append(f"stated {OUTPUT} low")
-    if round(margin._level(f"{OUTPUT} high", y_high) - margin._level(f"stated {OUTPUT} high", stated.y_high), 6) < 0:
+    if not margin.at_least(level(f"{OUTPUT} high", y_high), level(f"stated {OUTPUT} high", stated.y_high)):
         missed.append(f"stated {OUTPUT} high")
     return "pass" if not missed else "miss " + " and ".join(missed)
 
@@ -377,28 +377,31 @@ def table(results, limit=LIMIT):
 def write_summary(results, path, limit=LIMIT, netlist=None):
     """Five-corner figures as YAML, for the characterisation report"""
     settle, _ = stated_levels(0.0)
-    volts = margin.volts
-    rows = {}
-    for result in results:
-        word = verdict(result, limit)
-        rows[result.corner] = {
-            "inner_high_V": volts(result.inner_high),
-            "switching_point_V": volts(result.switching_point),
-            "high_margin_V": volts(result.high),
-            "pulled_low_V": volts(result.pulled_low),
-            "low_margin_V": volts(result.low),
-            "y_low_V": volts(result.y_low),
-            "y_high_V": volts(result.y_high),
-            "y_load_fF": f"{result.load_pf * 1000:g}",
-            "stated_inner_high_V": volts(result.stated.inner_high),
-            "stated_y_low_V": volts(result.stated.y_low),
-            "stated_y_high_V": volts(result.stated.y_high),
-            "verdict": word,
-        }
+    rows = {result.corner: corner_figures(result, limit) for result in results}
     source = "schematic" if netlist is None else f"netlist {_relative(netlist)}"
     margin.write_corners(path, f"ratio deck of {CELL} on its {source}, written by make ratio (edpal.study.ratio)",
                          {"netlist": "schematic" if netlist is None else "extracted",
                           "settle_ns": f"{settle:g}", "limit_V": f"{limit:g}"}, rows)
+
+
+def corner_figures(result, limit=LIMIT):
+    """One corner's levels, margins, stated levels and verdict, as the summaries write them"""
+    word = verdict(result, limit)
+    volts = margin.volts
+    return {
+        "inner_high_V": volts(result.inner_high),
+        "switching_point_V": volts(result.switching_point),
+        "high_margin_V": volts(result.high),
+        "pulled_low_V": volts(result.pulled_low),
+        "low_margin_V": volts(result.low),
+        "y_low_V": volts(result.y_low),
+        "y_high_V": volts(result.y_high),
+        "y_load_fF": f"{result.load_pf * 1000:g}",
+        "stated_inner_high_V": volts(result.stated.inner_high),
+        "stated_y_low_V": volts(result.stated.y_low),
+        "stated_y_high_V": volts(result.stated.y_high),
+        "verdict": word,
+    }
 
 
 def _relative(path):

@@ -128,26 +128,24 @@ class Outcome:
     margins: list  # ratio results, one per corner
     kit: dict = None
 
-    def _corners(self):
+    def corners(self):
         ratio.check(self.margins)
         return self.margins
 
     @property
     def least_high(self):
-        return least([result.high for result in self._corners()], "high margin")
+        return least([result.high for result in self.corners()], "high margin")
 
     @property
     def least_low(self):
-        return least([result.low for result in self._corners()], "low margin")
+        return least([result.low for result in self.corners()], "low margin")
 
     @property
     def misses(self):
         """Stated levels missed, with the corner of each"""
         found = []
-        for result in self._corners():
-            word = ratio.verdict(result, LIMIT)
-            found += [f"{side} at {result.corner}" for side in word.removeprefix("miss ").split(" and ")
-                      if side.startswith("stated")]
+        for result in self.corners():
+            found += stated_misses(result.corner, ratio.verdict(result, LIMIT))
         return found
 
     @property
@@ -173,6 +171,11 @@ class Outcome:
     def over(self):
         """Delays over the kit bar, as (corner, edge) keys"""
         return [key for key, value in self.ratios.items() if round(value, 6) > speed.KIT_LIMIT]
+
+
+def stated_misses(corner, word):
+    """Stated levels that a corner's verdict misses, each named with the corner"""
+    return [f"{side} at {corner}" for side in word.removeprefix("miss ").split(" and ") if side.startswith("stated")]
 
 
 def least(values, name):
@@ -394,9 +397,12 @@ def write_summary(outcomes, path, title, chosen=None):
         lines += [f"  {point.folder}:", f"    label: {point.label}", f"    sites: {point.sites}"]
         lines += [f"    {corner} {edge}_ps: {outcome.delays[(corner, edge)]:.1f}" for corner, edge in sorted(outcome.delays)]
         lines += [f"    over_kit_limit: {len(outcome.over)}", f"    worst_ratio: {outcome.worst_ratio:.3f}",
-                  f"    least_high_V: {outcome.least_high:.3f}",
-                  f"    least_low_V: {outcome.least_low:.3f}", f"    holds: {'yes' if outcome.holds else 'no'}",
-                  f"    stated_missed: [{', '.join(outcome.misses)}]"]
+                  f"    least_high_V: {margin.volts(outcome.least_high)}",
+                  f"    least_low_V: {margin.volts(outcome.least_low)}", f"    holds: {'yes' if outcome.holds else 'no'}",
+                  f"    stated_missed: [{', '.join(outcome.misses)}]", "    corners:"]
+        for result in outcome.corners():
+            lines.append(f"      {result.corner}:")
+            lines += [f"        {key}: {value}" for key, value in ratio.corner_figures(result, LIMIT).items()]
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines) + "\n")
 

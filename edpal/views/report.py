@@ -10,7 +10,7 @@ import yaml
 from edpal import config
 from edpal.cell import ROOT
 from edpal.char import waveform
-from edpal.study import margin, ratio, receiver
+from edpal.study import margin, ratio, receiver, sizing, speed
 
 OUT = ROOT / "doc" / "characterisation.md"
 EDGES = ("rise", "fall")
@@ -27,7 +27,7 @@ RECEIVER_KEYS = ("sites_limit", "limit_V", "stated_highest_low_V", "required", "
 RECEIVER_POINT_KEYS = ("label", "sites", "least_margin_V", "eligible", "holds_required", "missed", "corners")
 SIZING_KEYS = ("kit", "kit_limit", "kit_ps", "chosen", "points")
 SIZING_POINT_KEYS = ("label", "sites", "over_kit_limit", "worst_ratio", "least_high_V", "least_low_V", "holds",
-                     "stated_missed")
+                     "stated_missed", "corners")
 TIMED = ("tt_025C_1v80", "ss_100C_1v60")
 SPEED_KEYS = ("slew_ps", "load_fF", "rows")
 SPEED_ROW_KEYS = ("cell", "arc", "corner", "edge", "cell_ps", "kit_ps", "ratio")
@@ -95,6 +95,8 @@ def _number(path, where, value):
 
 
 MICROVOLT_SLACK = 1.5e-6  # two levels and their margin, each rounded to the microvolt
+DELAY_SLACK_PS = 0.05  # delays are written to 0.1 ps
+RATIO_SLACK = 0.000501  # worst_ratio is written to 0.001, with room for float noise
 
 
 def _volts(value):
@@ -127,9 +129,13 @@ def _corner_rows(path, figures, keys, deck):
     return rows
 
 
+def _same(written, configured):
+    return margin.at_least(written, configured) and margin.at_least(configured, written)
+
+
 def _stated(path, where, written, configured, deck):
     """Refuse a stated level that the configuration no longer states"""
-    if round(written - configured, 6) != 0:
+    if not _same(written, configured):
         raise ReportError(f"{path}: {where} is {written:g} V, but the configuration states {configured:g} V; "
                           f"run make {deck} again")
 
@@ -380,7 +386,7 @@ def _receiver_figures(build):
     for key in ("limit_V", "stated_highest_low_V"):
         figures[key] = _number(path, key, figures[key])
     _stated(path, "stated_highest_low_V", figures["stated_highest_low_V"], margin.STATED_LOW, "receiver")
-    if round(figures["limit_V"] - margin.LIMIT, 6) != 0:
+    if not _same(figures["limit_V"], margin.LIMIT):
         raise ReportError(f"{path}: limit_V is {figures['limit_V']:g} V, but the sweep ranks its points against "
                           f"{margin.LIMIT:g} V; run make receiver again")
     if figures["sites_limit"] != receiver.SITES or isinstance(figures["sites_limit"], bool):
@@ -451,28 +457,34 @@ def _ratio_rows(path, netlist):
     for key in ("settle_ns", "limit_V"):
         figures[key] = _number(path, key, figures[key])
     rows = _corner_rows(path, figures, RATIO_ROW_KEYS, "ratio")
-    supplies = {corner.name: corner.vdd for corner in margin.CORNERS}
     for name, row in rows.items():
-        try:
-            _, configured = ratio.stated_levels(supplies[name])
-        except margin.MarginError as error:
-            raise ReportError(str(error)) from None
-
-        _difference(path, name, row, "high_margin_V", _level(row, "inner_high_V"), _level(row, "switching_point_V"))
-        _difference(path, name, row, "low_margin_V", _level(row, "switching_point_V"), _level(row, "pulled_low_V"))
-
-        # check the written stated levels against the configuration, then judge the row by them
-        stated = ratio.Stated(row["stated_inner_high_V"], row["stated_y_low_V"], row["stated_y_high_V"])
-        for key, level in (("stated_inner_high_V", configured.inner_high), ("stated_y_low_V", configured.y_low),
-                           ("stated_y_high_V", configured.y_high)):
-            _stated(path, f"{key} of corner {name}", row[key], level, "ratio")
-        try:
-            recomputed = ratio.judge(row["high_margin_V"], row["low_margin_V"], row["inner_high_V"], row["y_low_V"],
-                                     row["y_high_V"], stated, figures["limit_V"])
-        except margin.MarginError as error:
-            raise ReportError(f"{path}: corner {name}: {error}") from None
-        _agree(path, name, row["verdict"], recomputed)
+        _ratio_row(path, name, row, figures["limit_V"], "ratio")
     return figures
+
+
+def _ratio_row(path, name, row, limit, deck):
+    """Verdict of one ratio corner, judged again from its margins, levels and stated levels"""
+    supplies = {corner.name: corner.vdd for corner in margin.CORNERS}
+    try:
+        _, configured = ratio.stated_levels(supplies[name])
+    except margin.MarginError as error:
+        raise ReportError(str(error)) from None
+
+    _difference(path, name, row, "high_margin_V", _level(row, "inner_high_V"), _level(row, "switching_point_V"))
+    _difference(path, name, row, "low_margin_V", _level(row, "switching_point_V"), _level(row, "pulled_low_V"))
+
+    # check the written stated levels against the configuration, then judge the row by them
+    stated = ratio.Stated(row["stated_inner_high_V"], row["stated_y_low_V"], row["stated_y_high_V"])
+    for key, level in (("stated_inner_high_V", configured.inner_high), ("stated_y_low_V", configured.y_low),
+                       ("stated_y_high_V", configured.y_high)):
+        _stated(path, f"{key} of corner {name}", row[key], level, deck)
+    try:
+        recomputed = ratio.judge(row["high_margin_V"], row["low_margin_V"], row["inner_high_V"], row["y_low_V"],
+                                 row["y_high_V"], stated, limit)
+    except margin.MarginError as error:
+        raise ReportError(f"{path}: corner {name}: {error}") from None
+    _agree(path, name, row["verdict"], recomputed)
+    return recomputed
 
 
 def _ratio_table(figures):
@@ -527,6 +539,7 @@ def _ratio_section(build):
 
 
 def _sizing_points(path, absent):
+    """A sizing summary, every point judged again from its corners and delays"""
     figures = _deck_figures(path, absent, "a sizing summary", SIZING_KEYS)
     points = figures["points"]
     if not isinstance(points, dict) or not points:
@@ -542,7 +555,81 @@ def _sizing_points(path, absent):
     wanted = [f"{corner} {edge}" for corner in TIMED for edge in ("fall", "rise")]
     if not isinstance(kit, dict) or sorted(kit) != sorted(wanted):
         raise ReportError(f"{path}: kit_ps must hold {', '.join(wanted)}")
+    kit_limit = _number(path, "kit_limit", figures["kit_limit"])
+    if kit_limit != speed.KIT_LIMIT:
+        raise ReportError(f"{path}: kit_limit is {kit_limit:g}, but the sweep counts delays over "
+                          f"{speed.KIT_LIMIT:g} times the kit's; run make sizing again")
+    kit = _delays(path, "kit_ps", {key: kit[f"{key[0]} {key[1]}"] for key in _delay_keys()})
+    for name, point in points.items():
+        _sizing_point(path, name, point, kit, kit_limit)
     return figures
+
+
+def _delay_keys():
+    return [(corner, edge) for corner in TIMED for edge in ("fall", "rise")]
+
+
+def _delays(where, name, delays):
+    delays = {key: _number(where, f"{name} {key[0]} {key[1]}", value) for key, value in delays.items()}
+    try:
+        return sizing.check_delays(delays, f"{where}: {name}")
+    except margin.MarginError as error:
+        raise ReportError(str(error)) from None
+
+
+def _sizing_point(path, name, point, kit, kit_limit):
+    """Check one sizing point's least margins, holds, stated misses and delay ratios against its figures"""
+    where = f"{path}: point {name}"
+
+    # judge every corner again from its levels
+    rows = _corner_rows(where, point, RATIO_ROW_KEYS, "sizing")
+    verdicts = {str(corner): _ratio_row(where, str(corner), row, sizing.LIMIT, "sizing") for corner, row in rows.items()}
+
+    # check the least margins against the corners
+    least = {}
+    for key, margin_key in (("least_high_V", "high_margin_V"), ("least_low_V", "low_margin_V")):
+        least[key] = sizing.least([row[margin_key] for row in rows.values()], margin_key)
+        written = _number(where, key, point[key])
+        if abs(written - least[key]) > MICROVOLT_SLACK:
+            raise ReportError(f"{where} gives {key} {written:.6f} V, but the least {margin_key} of its corners is "
+                              f"{least[key]:.6f} V")
+
+    # judge holds from the least margins and the sites
+    sites = point["sites"]
+    if isinstance(sites, bool) or not isinstance(sites, int):
+        raise ReportError(f"{where}: sites is {sites!r}, not a count")
+    holds = (margin.meets(least["least_high_V"], sizing.LIMIT) and margin.meets(least["least_low_V"], sizing.LIMIT)
+             and sites <= sizing.SITES)
+    if _flag(f"{where}: holds", point["holds"]) != holds:
+        raise ReportError(f"{where} reads holds {_yes(point['holds'])}, but least margins of "
+                          f"{least['least_high_V']:.6f} V high and {least['least_low_V']:.6f} V low in {sites} sites "
+                          f"give {_yes(holds)}, against {sizing.LIMIT:g} V and {sizing.SITES} sites")
+
+    # check the stated misses against the corners
+    missed = [miss for corner, word in verdicts.items() for miss in sizing.stated_misses(corner, word)]
+    written = point["stated_missed"]
+    if not isinstance(written, list) or sorted(map(str, written)) != sorted(missed):
+        raise ReportError(f"{where} lists stated_missed {written!r}, but its corners miss "
+                          f"{', '.join(missed) or 'no stated level'}")
+
+    # check the delay ratios, each delay and kit delay known to the 0.1 ps they are written to
+    delays = _delays(where, "delay", {key: point[f"{key[0]} {key[1]}_ps"] for key in _delay_keys()})
+    lows = [(delays[key] - DELAY_SLACK_PS) / (kit[key] + DELAY_SLACK_PS) for key in _delay_keys()]
+    highs = [(delays[key] + DELAY_SLACK_PS) / (kit[key] - DELAY_SLACK_PS) for key in _delay_keys()]
+    fewest, most = sum(value > kit_limit for value in lows), sum(value > kit_limit for value in highs)
+    over = point["over_kit_limit"]
+    if isinstance(over, bool) or not isinstance(over, int) or not fewest <= over <= most:
+        counted = str(fewest) if fewest == most else f"{fewest} to {most}"
+        raise ReportError(f"{where} reads over_kit_limit {over!r}, but its delays put {counted} of them over "
+                          f"{kit_limit:g} times the kit's")
+    worst = _number(where, "worst_ratio", point["worst_ratio"])
+    if not max(lows) - RATIO_SLACK <= worst <= max(highs) + RATIO_SLACK:
+        raise ReportError(f"{where} reads worst_ratio {worst:g}, but its delays give {max(lows):.4f} to "
+                          f"{max(highs):.4f} times the kit's")
+
+
+def _yes(flag):
+    return "yes" if flag else "no"
 
 
 def _sizing_table(figures, ranked=True):
@@ -560,7 +647,7 @@ def _sizing_table(figures, ranked=True):
         delays = " | ".join(str(point[f"{corner} {edge}_ps"]) for corner in TIMED for edge in ("fall", "rise"))
         missed = ", ".join(point["stated_missed"] or []) or "none"
         lines.append(f"| {point['label']} | {point['sites']} | {delays} | {point['over_kit_limit']} | "
-                     f"{point['worst_ratio']} | {point['least_high_V']} | {point['least_low_V']} | "
+                     f"{point['worst_ratio']} | {round(point['least_high_V'], 3)} | {round(point['least_low_V'], 3)} | "
                      f"{'yes' if point['holds'] else 'no'} | {missed} |")
     return lines
 
