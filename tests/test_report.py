@@ -887,14 +887,14 @@ def test_margin_deck_just_past_the_stated_low(tmp_path, weak_low, word):
     ({"weak_low_V": 0.7700006}, 0.77, "miss stated low"),
     ({"weak_low_V": 0.7699996}, 0.77, "pass"),
     ({"weak_low_V": 0.7699994}, 0.77, "pass"),
-    ({"low_margin_V": 0.0999996}, 0.1, "pass"),
-    ({"low_margin_V": 0.0999994}, 0.1, "miss low"),
     ({"low_margin_V": 0.1000004}, 0.1, "pass"),
     ({"low_margin_V": 0.1000006}, 0.1, "pass"),
-    ({"high_margin_V": 0.0999996}, 0.1, "pass"),
-    ({"high_margin_V": 0.0999994}, 0.1, "miss high"),
+    ({"low_margin_V": 0.0999996}, 0.1, "pass"),
+    ({"low_margin_V": 0.0999994}, 0.1, "miss low"),
     ({"high_margin_V": 0.1000004}, 0.1, "pass"),
     ({"high_margin_V": 0.1000006}, 0.1, "pass"),
+    ({"high_margin_V": 0.0999996}, 0.1, "pass"),
+    ({"high_margin_V": 0.0999994}, 0.1, "miss high"),
 ], ids=[f"{name} {sign} {step} uV" for name in ("weak low", "low margin", "high margin")
         for sign, step in (("+", 0.4), ("+", 0.6), ("-", 0.4), ("-", 0.6))])
 def test_margin_summary_within_a_microvolt(tmp_path, changes, bar, word):
