@@ -172,7 +172,7 @@ An output can state its swing in `signoff/edpal.toml` (`levels` and `step_ns`), 
 
 ## Receiver margin
 
-`edpal_rinv_1` receives the weak low. Its switching point sits above the stated highest low, and its keeper pulls the input to VGND once Y has risen, which ends the static current. The margin deck (`make margin`) runs the schematics at all five of the kit's corners. The weak low is taken 2 ns after B falls, with the keeper's gate held at VGND so that the keeper cannot pull the level down and hide it. The rising level is taken with the keeper held on, B driven by an `edpal_inv_1`, as the input must climb past the switching point against it. Each margin must be at least 0.1 V, and the measured weak low must reach the stated 0.78 V.
+`edpal_rinv_1` receives the weak low. Its switching point sits above the stated highest low, and its keeper pulls the input to VGND once Y has risen, which ends the static current. The margin deck (`make margin`) runs the schematics at all five of the kit's corners. The weak low is taken 2 ns after B's 50% point, with the keeper's gate held at VGND so that the keeper cannot pull the level down and hide it. The Liberty arcs read a stated level the settle time after the input edge ends, later than this, so the deck reads the weak low where it is still higher. `tests/test_margin.py` repeats the tt weak low on a second simulation of the gdif1_1 and rinv_1 devices alone. The rising level is taken with the keeper held on, B driven by an `edpal_inv_1`, as the input must climb past the switching point against it. Each margin must be at least 0.1 V, and the measured weak low must reach the stated 0.78 V.
 
 | corner | weak low (V) | switching point (V) | low margin (V) | rising level (V) | high margin (V) | result |
 |---|---|---|---|---|---|---|
