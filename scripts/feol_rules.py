@@ -328,6 +328,13 @@ def check_row(shapes, rule):
     return "fail", least * scale, f"{summary}, {len(violations)} under {area_text(limit_um2)}: {listed}"
 
 
+def as_listed(status, message, key):
+    """A failure that a pending row lists becomes a miss"""
+    if status == "fail" and key is not None:
+        return "miss", f"{message}; listed as {key}"
+    return status, message
+
+
 def read_pending(path):
     """Rule and cell or row of every rule: row of a pending list, in the form of signoff/pending"""
     try:
@@ -367,10 +374,7 @@ def judge_rows(rows, cells, row_rules, pending):
                 results[rule][row.name] = ("error", None)
                 print(f"feol: {rule} {row.name}: ERROR: {error}")
                 continue
-            key = (rule, row.name)
-            if status == "fail" and key in pending:
-                status = "miss"
-                message = f"{message}; listed as {pending[key]}"
+            status, message = as_listed(status, message, pending.get((rule, row.name)))
             results[rule][row.name] = (status, area)
             print(f"feol: {rule} {row.name}: {status.upper()}: {message}")
     return results, errors
@@ -444,10 +448,7 @@ def main(argv=None):
                 results[rule][cell.name] = ("error", None)
                 print(f"feol: error: {error}")
                 continue
-            key = (rule, cell.name)
-            if status == "fail" and key in pending:
-                status = "miss"
-                message = f"{message}; listed as {pending[key]}"
+            status, message = as_listed(status, message, pending.get((rule, cell.name)))
             results[rule][cell.name] = (status, spacing)
             print(f"feol: {rule} {cell.name}: {status.upper()}: {message}")
 
