@@ -308,8 +308,9 @@ def _swing_section(summaries, build):
         f"{margins['settle_ns']:g} ns after B's 50% point, with the keeper's gate held at VGND so that the keeper "
         "cannot pull the level down and hide it. The Liberty arcs read a stated level the settle time after the input "
         "edge ends, later than this, so the deck reads the weak low where it is still higher. `tests/test_margin.py` "
-        "repeats the tt weak low on a second simulation of the gdif1_1 and rinv_1 devices alone. The rising level is taken with the keeper held on, B driven by an "
-        "`edpal_inv_1`, as the input must climb past the switching point against it. Each margin must be at least "
+        "repeats the tt weak low on a second simulation of the gdif1_1 and rinv_1 devices alone. The rising level "
+        "is taken with the keeper held on, B driven by an `edpal_inv_1`, as the input must climb past the switching "
+        "point against it. Each margin must be at least "
         f"{margins['limit_V']:g} V, and the measured weak low must reach the stated {margins['stated_highest_low_V']:g} V.",
         "",
         *_margin_table(margins),
