@@ -43,6 +43,7 @@ class Cell:
     dont_use: bool = False
     inner_high: dict = field(default_factory=dict)
     settle_kohm: float = None
+    receiver: str = ""
 
     def highest_low(self, output, vdd):
         if output not in self.levels:
@@ -172,6 +173,13 @@ def _settle_kohm(path, data):
     return float(value)
 
 
+def _receiver(path, data):
+    value = data.get("receiver", "")
+    if not isinstance(value, str):
+        raise ConfigError(f"{path}: receiver must name a cell, not {value!r}")
+    return value
+
+
 def cell(name, config_path=CONFIG):
     path = CELLS / name / "cell.yaml"
     if not path.is_file():
@@ -204,5 +212,6 @@ def cell(name, config_path=CONFIG):
         dont_use=bool(data.get("dont_use", False)),
         inner_high=_inner_levels(path, data, stated.get("settle_ns")),
         settle_kohm=_settle_kohm(path, data),
+        receiver=_receiver(path, data),
         **stated,
     )
