@@ -13,7 +13,7 @@ import yaml
 from edpal import config
 from edpal.cell import ROOT
 
-from . import deck, measure, parse, passbench, waveform
+from . import chains, deck, floor, measure, parse, passbench, waveform
 from .spice import CharError, run_folder, session
 
 
@@ -46,13 +46,9 @@ class PowerArc:
     fall_power: Table = None
 
 
-# signoff compares a pin capacitance with its full-swing charge within 1.35; the clamp
-# keeps 1.5% inside it because its deck and ours differ in step and tolerance
-SIGNOFF_CAP_FACTOR = 1.33
-
-
 @dataclass
 class PinCap:
+    """Charge into a pin up to its 50% point and over the full swing; the full swing is written"""
     rise_half: float = 0.0
     fall_half: float = 0.0
     rise_full: float = 0.0
@@ -60,11 +56,11 @@ class PinCap:
 
     @property
     def rise(self):
-        return max(self.rise_half, self.rise_full / SIGNOFF_CAP_FACTOR)
+        return self.rise_full
 
     @property
     def fall(self):
-        return max(self.fall_half, self.fall_full / SIGNOFF_CAP_FACTOR)
+        return self.fall_full
 
 
 @dataclass
@@ -83,6 +79,8 @@ class CellResult:
     swing_limit: dict = field(default_factory=dict)
     settled_low: dict = field(default_factory=dict)
     settled_high: dict = field(default_factory=dict)
+    chain_limit: dict = field(default_factory=dict)
+    floor: dict = field(default_factory=dict)
 
     def arc(self, pin, output):
         """The one timing arc from pin to output, for a pin that is unate there"""
@@ -298,7 +296,23 @@ def summarise(corner, results):
             }
         if result.bench is not None:
             cells[result.cell.name]["bench"] = _bench_summary(result)
+        if result.chain_limit:
+            cells[result.cell.name]["load_limit"] = {
+                output: {
+                    "chain_fF": result.chain_limit[output],
+                    "floor_fF": round(result.floor[output] * 1e3, 4),
+                    "swing_fF": None if output not in result.swing_limit or result.swing_limit[output] is None
+                    else round(result.swing_limit[output] * 1e3, 4),
+                    "written_fF": round(liberty_limit(result, output) * 1e3, 4),
+                }
+                for output in result.chain_limit
+            }
     return {"corner": corner.name, "cells": cells}
+
+
+def liberty_limit(result, output):
+    from .liberty import _max_capacitance
+    return _max_capacitance(result, output)
 
 
 def _levels_by_load(levels):
@@ -363,12 +377,39 @@ def bench_all(results, build):
                 continue
             cell_result = by_key[(bench.cell, bench.corner)]
             passbench.limit_loads(bench, cell_result, driver)
-            cell_result.max_capacitance.update(bench.max_capacitance)
             cell_result.bench = bench
             benches.append(bench)
-            print(f"char: {bench.cell} bench at {bench.corner}: max_capacitance "
+            print(f"char: {bench.cell} bench at {bench.corner}: paths within 10% up to "
                   + ", ".join(f"{pin} {value} pF" for pin, value in bench.max_capacitance.items()), flush=True)
     return benches, errors
+
+
+def reader_capacitance(results, cell, corner):
+    """Greatest pin capacitance (pF) of the one input of the cell that reads a pass output"""
+    found = [r for r in results if (r.cell.name, r.corner.name) == (cell, corner)]
+    if len(found) != 1:
+        raise CharError(f"the reader {cell} is not characterised at {corner}")
+    if len(found[0].caps) != 1:
+        raise CharError(f"the reader {cell} has inputs {sorted(found[0].caps)}, expected one")
+    cap = next(iter(found[0].caps.values()))
+    return max(cap.rise, cap.fall) * 1e12
+
+
+def apply_limits(results, limits):
+    """max_capacitance of every pass output: the chain bench's limit, never below its reader plus 1 fF of wire"""
+    for result in results:
+        if not result.cell.through:
+            continue
+        reader = result.cell.receiver or floor.DEFAULT_READER
+        least = reader_capacitance(results, reader, result.corner.name) + floor.FLOOR_WIRE_PF
+        for output in result.cell.outputs:
+            key = (result.corner.name, f"{result.cell.name}/{output}")
+            if key not in limits:
+                raise CharError(f"no chain limit of {key[1]} at {key[0]} in {chains.LIMITS}")
+            chain = 0.0 if limits[key] is None else limits[key] * 1e-3
+            result.max_capacitance[output] = max(chain, least)
+            result.chain_limit[output] = limits[key]
+            result.floor[output] = least
 
 
 def main(argv=None):
@@ -377,19 +418,28 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="characterise Edpal cells and write Liberty")
     parser.add_argument("--build", default=str(ROOT / "build"))
     parser.add_argument("--corner", action="append", help="corner name (default: every corner of the configuration)")
+    parser.add_argument("--waveform", help="driver edge to characterise with (default: tech/driver_waveform.yaml)")
+    parser.add_argument("--out", help="folder of the Liberty files (default: BUILD/lib)")
     parser.add_argument("cells", nargs="*")
     args = parser.parse_args(argv)
+    if args.waveform:
+        waveform.DRIVER = Path(args.waveform).resolve()
     cells = args.cells or config.library_cells()
     corners = args.corner or [corner.name for corner in config.corners()]
     results, errors = characterise_all(cells, corners, args.build)
     benches = []
     if not errors:
         benches, errors = bench_all(results, args.build)
+    if not errors:
+        try:
+            apply_limits(results, chains.read_limits())
+        except (CharError, chains.ChainError) as error:
+            errors.append(str(error))
     for error in errors:
         print(f"char: {error}", file=sys.stderr)
     if errors:
         return 1
-    out = Path(args.build) / "lib"
+    out = Path(args.out) if args.out else Path(args.build) / "lib"
     out.mkdir(parents=True, exist_ok=True)
     for corner_name in corners:
         corner = config.corner(corner_name)

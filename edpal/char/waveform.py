@@ -42,8 +42,8 @@ def span(pairs):
     return time_at(pairs, UPPER) - time_at(pairs, LOWER)
 
 
-def load(path=DRIVER):
-    path = Path(path)
+def load(path=None):
+    path = Path(path or DRIVER)
     if not path.is_file():
         raise WaveformError(f"{path}: no driver waveform")
     data = yaml.safe_load(path.read_text()) or {}
