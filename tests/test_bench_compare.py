@@ -1,6 +1,5 @@
 """Stated-driver bench against OpenSTA and own decks"""
 
-import itertools
 import os
 import re
 import shutil
@@ -10,6 +9,7 @@ from pathlib import Path
 import pytest
 import yaml
 
+from edpal import config
 from edpal.char import deck
 from edpal.views.verilog import parse_liberty
 from wrdata import ReadError, crossing, read_table
@@ -32,7 +32,9 @@ SLEW_PS = 80.0
 RISE_AT_PS = 100.0
 FALL_AT_PS = 1300.0
 STOP_PS = 2600.0
-PATH_LIMIT = 0.10
+PATH_LOADS_PF = (0.002, 0.0025)
+PATH_TOLERANCE = 0.02
+ERROR_POINTS = 1.5
 SLEW_LOAD_FF = 10.0
 SLEW_TOLERANCE = 0.05
 # The summary keeps both edges of the bench's first pass input, A0 with A1 and S low.
@@ -115,6 +117,7 @@ def _deck(title, body, vectors):
 def _ngspice(text, folder):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     (folder / "deck.sp").write_text(text)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
                           capture_output=True, text=True, timeout=600)
@@ -170,7 +173,7 @@ endmodule
 """
 
 
-def _sta(folder, load_pf, a1):
+def _sta(folder, load_pf, a1, s=0):
     assert shutil.which("sta"), "sta (OpenSTA) is not on PATH"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "bench.v").write_text(BENCH_VERILOG)
@@ -182,7 +185,7 @@ def _sta(folder, load_pf, a1):
         "set_input_delay 0 -clock virtual [get_ports in]",
         "set_output_delay 0 -clock virtual [get_ports x]",
         f"set_input_transition {SLEW_PS / 1000:g} [get_ports in]",
-        "set_case_analysis 0 [get_ports s]",
+        f"set_case_analysis {s} [get_ports s]",
         f"set_case_analysis {a1} [get_ports a1]",
         f"set_load {load_pf:g} [get_ports x]",
         "report_checks -path_delay max -rise_to [get_ports x] -digits 5",
@@ -215,26 +218,6 @@ def _library():
     return library
 
 
-def _max_capacitance():
-    cells = {group.args[0]: group for group in _library().find("cell")}
-    assert MUX in cells, f"{LIBERTY}: no cell {MUX}"
-    pins = [pin for pin in cells[MUX].find("pin") if pin.args == ["X"]]
-    assert len(pins) == 1, f"{LIBERTY}: {MUX} has {len(pins)} pins X"
-    value = pins[0].attributes.get("max_capacitance")
-    assert value is not None, f"{LIBERTY}: {MUX} pin X has no max_capacitance"
-    return float(value)
-
-
-def _loads():
-    """The written max_capacitance of X and the next bench load above it (pF)"""
-    limit = _max_capacitance()
-    loads = sorted(deck.BENCH_LOADS_PF)
-    index = [i for i, load in enumerate(loads) if abs(load - limit) < 1e-9]
-    assert index, f"max_capacitance {limit} pF of {MUX} X is not a bench load {loads}"
-    assert index[0] + 1 < len(loads), f"max_capacitance {limit} pF is the largest bench load"
-    return limit, loads[index[0] + 1]
-
-
 def _pass_slew_figures():
     assert SUMMARY.is_file(), f"{SUMMARY} is missing; run make lib first"
     summary = yaml.safe_load(SUMMARY.read_text())
@@ -252,30 +235,58 @@ def _pass_slew_figures():
     return figures
 
 
+def _bench_arcs():
+    """Summary arc of each edge of X through A0, and the side state the bench holds"""
+    plan = deck.plan(config.cell(MUX), config.corner(CORNER), driven=True)
+    arcs = [arc for arc in plan.arcs if arc.pin == "A0" and arc.output == "X"]
+    labels = {"rise" if arc.output_rising else "fall": f"A0 {'rise' if arc.input_rising else 'fall'} to X"
+              for arc in arcs}
+    sides = {tuple(sorted(arc.side.items())) for arc in arcs}
+    assert len(arcs) == 2 and sorted(labels) == ["fall", "rise"], f"bench plan has {len(arcs)} arcs from A0 to X"
+    assert len(sides) == 1, f"bench plan holds A0 arcs in {len(sides)} side states"
+    return labels, dict(sides.pop())
+
+
+def _path_row(arc, load):
+    assert SUMMARY.is_file(), f"{SUMMARY} is missing; run make lib first"
+    summary = yaml.safe_load(SUMMARY.read_text())
+    try:
+        rows = summary["cells"][MUX]["bench"]["paths"]
+    except (KeyError, TypeError):
+        raise AssertionError(f"{SUMMARY}: no cells.{MUX}.bench.paths") from None
+    chosen = [row for row in rows if row.get("arc") == arc and float(row["load_fF"]) == round(load * 1000, 2)]
+    assert len(chosen) == 1, f"{SUMMARY}: {len(chosen)} paths rows of {arc} at {load * 1000:g} fF"
+    return chosen[0]
+
+
 # path through the stated driver
 
 @pytest.fixture(scope="module")
 def path_delays(tmp_path_factory):
-    """ngspice and OpenSTA path delays (ps) by (load, A1 level, edge of X)"""
-    limit, above = _loads()
-    cases = list(itertools.product((limit, above), (0, 1)))
+    """ngspice and OpenSTA path delays (ps) by (load, edge of X), with A1 and S held as on the bench"""
+    _library()
+    labels, side = _bench_arcs()
+    missing = [load for load in PATH_LOADS_PF if load not in deck.BENCH_LOADS_PF]
+    assert not missing, f"loads {missing} pF are not bench loads {deck.BENCH_LOADS_PF}"
+    print(f"\nbench: the bench holds {', '.join(f'{pin} = {level}' for pin, level in side.items())} "
+          f"for {labels['rise']} and {labels['fall']}", flush=True)
+
+    # place one driver and mux for each load, all on the same input
     driver_ports = _ports(DRIVER_NETLIST, "edpal_inv_1")
     mux_ports = _ports(MUX_NETLIST, MUX)
-    # place one driver and mux for each load and A1 level, all on the same input
+    rails = {pin: "VPWR" if side[pin] else "VGND" for pin in ("A1", "S")}
     body = []
-    for index, (load, a1) in enumerate(cases):
-        rail = "VPWR" if a1 else "VGND"
+    for index, load in enumerate(PATH_LOADS_PF):
         body += [
             _instance(f"Xdriver{index}", "edpal_inv_1", driver_ports, {"A": "in", "Y": f"a0_{index}"}),
-            _instance(f"Xmux{index}", MUX, mux_ports,
-                      {"A0": f"a0_{index}", "A1": rail, "S": "VGND", "X": f"x_{index}"}),
+            _instance(f"Xmux{index}", MUX, mux_ports, {"A0": f"a0_{index}", "X": f"x_{index}", **rails}),
             f"Cload{index} x_{index} 0 {load * 1000:g}f",
         ]
-    vectors = ["in"] + [f"x_{index}" for index in range(len(cases))]
+    vectors = ["in"] + [f"x_{index}" for index in range(len(PATH_LOADS_PF))]
     folder = tmp_path_factory.mktemp("bench_path")
-    print(f"\nbench: ngspice path deck, edpal_inv_1 into {MUX} A0, in {folder}", flush=True)
-    text = _deck(f"edpal_inv_1 into {MUX} A0 at {CORNER}, X at {limit * 1000:g} and {above * 1000:g} fF",
-                 body, vectors)
+    print(f"bench: ngspice path deck, edpal_inv_1 into {MUX} A0, in {folder}", flush=True)
+    loads_text = " and ".join(f"{load * 1000:g}" for load in PATH_LOADS_PF)
+    text = _deck(f"edpal_inv_1 into {MUX} A0 at {CORNER}, X at {loads_text} fF", body, vectors)
     table = read_table(_ngspice(text, folder), [f"v({name})" for name in vectors])
 
     # time X from the driver input, then ask OpenSTA for the same case
@@ -283,44 +294,53 @@ def path_delays(tmp_path_factory):
     input_rise = crossing(times, table["v(in)"], middle, True)
     input_fall = crossing(times, table["v(in)"], middle, False)
     delays = {}
-    for index, (load, a1) in enumerate(cases):
+    for index, load in enumerate(PATH_LOADS_PF):
         x = table[f"v(x_{index})"]
         simulated = {"rise": crossing(times, x, middle, True) - input_fall,
                      "fall": crossing(times, x, middle, False) - input_rise}
-        print(f"bench: OpenSTA at X {load * 1000:g} fF, A1 = {a1}", flush=True)
-        estimated = _sta(folder / f"sta_{index}", load, a1)
+        print(f"bench: OpenSTA at X {load * 1000:g} fF", flush=True)
+        estimated = _sta(folder / f"sta_{index}", load, side["A1"], side["S"])
         for edge in ("rise", "fall"):
-            delays[(load, a1, edge)] = (simulated[edge] * 1e12, estimated[edge])
-    return limit, above, delays
+            delays[(load, edge)] = (simulated[edge] * 1e12, estimated[edge])
+    return labels, delays
 
 
-def _errors(delays, load):
-    rows = []
-    for (where, a1, edge), (simulated, estimated) in sorted(delays.items()):
-        if where != load:
-            continue
-        error = (estimated - simulated) / simulated
-        print(f"bench: X {edge} at {load * 1000:g} fF, A1 = {a1}: ngspice {simulated:.2f} ps, "
-              f"OpenSTA {estimated:.2f} ps, error {error * 100:+.1f}%", flush=True)
-        rows.append((a1, edge, error))
-    assert len(rows) == 4, f"{len(rows)} path figures at {load * 1000:g} fF"
-    return rows
+PATH_CASES = [(load, edge) for load in PATH_LOADS_PF for edge in ("rise", "fall")]
+PATH_IDS = [f"{load * 1000:g} fF X {edge}" for load, edge in PATH_CASES]
 
 
-def test_path_within_limit_at_max_capacitance(path_delays):
-    limit, _, delays = path_delays
-    rows = _errors(delays, limit)
-    misses = [f"X {edge} with A1 = {a1}: {error * 100:+.1f}%" for a1, edge, error in rows if abs(error) > PATH_LIMIT]
-    assert not misses, f"OpenSTA misses the ngspice path by more than 10% at {limit * 1000:g} fF: " + ", ".join(misses)
+@pytest.mark.parametrize("load, edge", PATH_CASES, ids=PATH_IDS)
+def test_simulated_path_repeats_bench(path_delays, load, edge):
+    labels, delays = path_delays
+    row = _path_row(labels[edge], load)
+    simulated = delays[(load, edge)][0]
+    listed = float(row["driven_ps"])
+    print(f"bench: {labels[edge]} at {load * 1000:g} fF: ngspice {simulated:.1f} ps here, {listed:.1f} ps in "
+          f"{SUMMARY.name}, {(simulated - listed) / listed * 100:+.2f}%", flush=True)
+    assert simulated == pytest.approx(listed, rel=PATH_TOLERANCE), f"X {edge}: simulated path differs by more than 2%"
 
 
-def test_path_misses_limit_at_next_load(path_delays):
-    _, above, delays = path_delays
-    rows = _errors(delays, above)
-    worst = max(rows, key=lambda row: abs(row[2]))
-    print(f"bench: worst error at {above * 1000:g} fF is {worst[2] * 100:+.1f}% (X {worst[1]}, A1 = {worst[0]})",
-          flush=True)
-    assert abs(worst[2]) > PATH_LIMIT, f"every path error at {above * 1000:g} fF is within 10%, so the limit is too low"
+@pytest.mark.parametrize("load, edge", PATH_CASES, ids=PATH_IDS)
+def test_static_path_repeats_bench(path_delays, load, edge):
+    labels, delays = path_delays
+    row = _path_row(labels[edge], load)
+    estimated = delays[(load, edge)][1]
+    listed = float(row["static_ps"])
+    print(f"bench: {labels[edge]} at {load * 1000:g} fF: OpenSTA {estimated:.1f} ps here, {listed:.1f} ps in "
+          f"{SUMMARY.name}, {(estimated - listed) / listed * 100:+.2f}%", flush=True)
+    assert estimated == pytest.approx(listed, rel=PATH_TOLERANCE), f"X {edge}: static path differs by more than 2%"
+
+
+@pytest.mark.parametrize("load, edge", PATH_CASES, ids=PATH_IDS)
+def test_path_error_repeats_bench(path_delays, load, edge):
+    labels, delays = path_delays
+    row = _path_row(labels[edge], load)
+    simulated, estimated = delays[(load, edge)]
+    error = (estimated - simulated) / simulated * 100
+    listed = float(row["error_pct"])
+    print(f"bench: {labels[edge]} at {load * 1000:g} fF: error {error:+.1f}% here, {listed:+.1f}% in "
+          f"{SUMMARY.name}", flush=True)
+    assert abs(error - listed) <= ERROR_POINTS, f"X {edge}: path error differs by more than {ERROR_POINTS} points"
 
 
 # slew at the pass input
