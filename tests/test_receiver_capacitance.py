@@ -7,6 +7,8 @@ from pathlib import Path
 
 import pytest
 
+from edpal.pending import listed
+
 from edpal.views.verilog import parse_liberty
 from wrdata import ReadError
 
@@ -243,8 +245,25 @@ def calculators(tmp_path_factory):
 
 # library copies
 
+def _judged(placement, check):
+    """Run a check of one placement; a failure listed in signoff/pending is a miss, a listed pass is stale"""
+    rows = listed("probe:receiver_capacitance/")
+    try:
+        check()
+    except AssertionError as failure:
+        if placement not in rows:
+            raise
+        print(f"receiver: MISS {placement} (listed): {failure}", flush=True)
+        return
+    assert placement not in rows, f"probe:receiver_capacitance/{placement} is listed in signoff/pending but passes"
+
+
 @pytest.mark.parametrize("placement", PLACEMENTS)
 def test_receiver_groups_are_read(copies, placement, tmp_path):
+    _judged(placement, lambda: _groups_are_read(copies, placement, tmp_path))
+
+
+def _groups_are_read(copies, placement, tmp_path):
     placed = _placed_groups(copies[placement].read_text(), placement)
     print(f"receiver: {placement} copy holds {', '.join(placed)} on A1 of {MUX}", flush=True)
     assert placed == sorted(GROUPS)
@@ -273,6 +292,10 @@ def test_capacitance_copy_sets_a1(copies):
 
 @pytest.mark.parametrize("placement", PLACEMENTS)
 def test_receiver_capacitance_leaves_driver_delay(copies, calculators, placement, tmp_path):
+    _judged(placement, lambda: _delay_unchanged(copies, calculators, placement, tmp_path))
+
+
+def _delay_unchanged(copies, calculators, placement, tmp_path):
     moved = []
     for calculator in calculators:
         before = driver_delays(tmp_path / calculator / "baseline", copies["baseline"], calculator)
