@@ -23,7 +23,7 @@ FEOL_RULES = $(or $(KLAYOUT_PYTHON),$(error set PYTHON_EXE to a Python with the 
 KIT_FEOL = $(PY) scripts/kit_feol.py --pending signoff/pending --rows $(addprefix --tap ,$(TAP_CELLS)) \
   $(CELL_NAMES:%=build/gds/%.gds)
 
-.PHONY: all setup tools gds lef extract driver lib verilog margin receiver ratio speed sizing copy-views views test pytest pytest-build feol-rules signoff route-sample clean
+.PHONY: all setup tools gds lef extract driver lib verilog chains-sta chains-steps margin receiver ratio speed sizing copy-views views test pytest pytest-build feol-rules signoff route-sample clean
 
 all: gds lef extract lib verilog
 
@@ -58,6 +58,16 @@ lib: extract
 verilog: lib
 	$(STAGE) verilog $(PY) -m edpal.views.verilog
 
+# WRITE=1 writes the derived pass-output limits to tech/load_limits.yaml; make lib then writes them into Liberty
+CHAINS = $(PY) -m edpal.char.chains $(if $(WRITE),--write-limits)
+
+chains-sta: lib
+	$(STAGE) chains-sta $(CHAINS)
+
+chains-steps: chains-sta
+	$(STAGE) ramp-lib $(PY) -m edpal.char.run --waveform tech/ramp_waveform.yaml --out build/ramp/lib
+	$(STAGE) chains-steps $(PY) -m edpal.study.modelling
+
 margin: extract
 	$(STAGE) margin $(PY) -m edpal.study.margin --out build/margin/margins.yaml
 	$(STAGE) margin-extracted $(PY) -m edpal.study.margin --netlist build/extracted/edpal_rinv_1.spice \
@@ -82,7 +92,7 @@ sizing: extract
 copy-views: lef verilog
 	$(PY) -m edpal.build views
 
-views: copy-views margin receiver ratio sizing speed
+views: copy-views margin receiver ratio sizing speed chains-steps
 	$(PY) -m edpal.views.report
 
 pytest: setup
@@ -100,6 +110,7 @@ signoff: all tools
 
 test: pytest
 	$(MAKE) --no-print-directory all
+	$(STAGE) chains-sta $(CHAINS)
 	$(STAGE) pytest-build $(PY) -m pytest -q -m build
 	$(STAGE) feol-rules $(FEOL_RULES)
 	$(STAGE) kit-feol $(KIT_FEOL)

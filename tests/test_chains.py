@@ -351,6 +351,23 @@ def test_short_case_of_one_ring_cuts_a_load_shared_with_another():
     assert chains.derive_limits(points[::-1])[TG][0] == LOADS_PF[0]
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_loads_within_one_step_are_one_load(order):
+    passing = (TG, 5.1672e-3, _case(-0.017, ring="gdif1_1_a"))
+    failing = (TG, 5.1690e-3, _case(0.14))
+    lighter = (TG, 3.1692e-3, _case(0.068))
+    points = [lighter, passing, failing][::order]
+    limit, cut = chains.derive_limits(points)[TG]
+    print(f"limit {limit * 1e3:.4f} fF, cut at {cut[0] * 1e3:.4f} fF", flush=True)
+    assert limit == pytest.approx(3.1692e-3)
+    assert cut[0] == pytest.approx(5.1690e-3)
+
+
+def test_loads_one_step_apart_are_two_loads():
+    points = [(TG, 5.1600e-3, _case(-0.017, ring="gdif1_1_a")), (TG, 5.1800e-3, _case(0.14))]
+    assert chains.derive_limits(points)[TG][0] == pytest.approx(5.16e-3)
+
+
 def test_limits_of_two_outputs_are_kept_apart():
     points = _points([0.0, 0.12, 0.0, 0.0]) + _points([0.0] * 4, output=GDIF, ring="gdif1_1_a")
     limits = chains.derive_limits(points)

@@ -75,22 +75,18 @@ def test_slowest_side_state_wins_each_point(order):
 
 # pin capacitance
 
-@pytest.mark.parametrize("half, full, written", [
-    (1.0e-15, 1.2e-15, 1.0e-15),
-    (1.0e-15, 1.4e-15, 1.4e-15 / 1.33),
-    (1.0e-15, 1.33e-15 * 0.9999, 1.0e-15),
-    (1.0e-15, 1.33e-15 * 1.0001, 1.33e-15 * 1.0001 / 1.33),
-], ids=["half larger", "full larger", "just inside the clamp", "just past the clamp"])
-def test_written_pin_capacitance_is_the_larger_figure(half, full, written):
+@pytest.mark.parametrize("half, full", [(1.0e-15, 1.2e-15), (1.3e-15, 1.2e-15), (1.0e-15, 3.0e-15)],
+                         ids=["full larger", "half larger", "full far larger"])
+def test_written_pin_capacitance_is_the_full_swing_charge(half, full):
     cap = run.PinCap(rise_half=half, rise_full=full, fall_half=half, fall_full=full)
-    assert cap.rise == pytest.approx(written, rel=1e-9)
-    assert cap.fall == pytest.approx(written, rel=1e-9)
+    assert cap.rise == pytest.approx(full, rel=1e-9)
+    assert cap.fall == pytest.approx(full, rel=1e-9)
 
 
-def test_rise_and_fall_clamp_on_their_own_figures():
+def test_rise_and_fall_take_their_own_charges():
     cap = run.PinCap(rise_half=1.0e-15, rise_full=1.4e-15, fall_half=1.2e-15, fall_full=1.0e-15)
-    assert cap.rise == pytest.approx(1.4e-15 / 1.33)
-    assert cap.fall == pytest.approx(1.2e-15)
+    assert cap.rise == pytest.approx(1.4e-15)
+    assert cap.fall == pytest.approx(1.0e-15)
 
 
 def _cap_point(half_fF, full_fF):
@@ -111,7 +107,7 @@ def test_largest_charge_of_the_side_states_is_kept(order):
           f"written {cap.rise * 1e15:.3f} fF")
     assert cap.rise_half == pytest.approx(1.2e-15)
     assert cap.rise_full == pytest.approx(1.8e-15)
-    assert cap.rise == pytest.approx(1.8e-15 / 1.33)
+    assert cap.rise == pytest.approx(1.8e-15)
     assert (cap.fall_half, cap.fall_full) == (0.0, 0.0)
 
 
@@ -368,3 +364,46 @@ def test_settle_resistance_lengthens_the_transients(tmp_path, monkeypatch, kohm)
     print(f"longest transient {longest:.2f} ns")
     assert longest == pytest.approx(expected)
     assert (longest > 50) == (kohm is not None)
+
+
+# load limits of pass outputs
+
+TT = config.Corner("tt_025C_1v80", "tt", 1.8, 25.0)
+
+
+def _limited(chain_fF, reader_rise=2.0e-15, reader_fall=2.5e-15, receiver=""):
+    mux = config.Cell(name="edpal_case_mux", function={"X": "A"}, inputs=["A"], outputs=["X"], through=["A"],
+                      receiver=receiver)
+    reader = config.Cell(name="edpal_inv_1", function={"Y": "!A"}, inputs=["A"], outputs=["Y"])
+    results = [run.CellResult(cell=mux, corner=TT, slews=SLEWS, loads=(0.0005, 0.15)),
+               run.CellResult(cell=reader, corner=TT, slews=SLEWS, loads=(0.0005, 0.15))]
+    results[1].caps["A"] = run.PinCap(rise_full=reader_rise, fall_full=reader_fall)
+    limits = {} if chain_fF == "absent" else {("tt_025C_1v80", "edpal_case_mux/X"): chain_fF}
+    run.apply_limits(results, limits)
+    return results[0]
+
+
+@pytest.mark.parametrize("chain, written", [
+    (6.0, 6.0e-3), (3.4999, 3.5e-3), (3.5001, 3.5001e-3), (None, 3.5e-3),
+], ids=["above the floor", "just under the floor", "just over the floor", "lightest load cut"])
+def test_pass_output_limit_is_never_below_its_reader_plus_wire(chain, written):
+    result = _limited(chain)
+    print(f"chain {chain} fF: max_capacitance {result.max_capacitance['X'] * 1e3:.4f} fF, "
+          f"floor {result.floor['X'] * 1e3:.4f} fF", flush=True)
+    assert result.max_capacitance["X"] == pytest.approx(written, rel=1e-9)
+    assert result.floor["X"] == pytest.approx(3.5e-3)
+
+
+@pytest.mark.parametrize("rise, fall", [(2.5e-15, 2.0e-15), (2.0e-15, 2.5e-15)])
+def test_floor_takes_the_greater_edge_of_the_reader(rise, fall):
+    assert _limited(1.0, rise, fall).floor["X"] == pytest.approx(3.5e-3)
+
+
+def test_missing_chain_limit_is_refused():
+    with pytest.raises(run.CharError, match="no chain limit of edpal_case_mux/X"):
+        _limited("absent")
+
+
+def test_reader_not_characterised_is_refused():
+    with pytest.raises(run.CharError, match="edpal_rinv_1 is not characterised"):
+        _limited(6.0, receiver="edpal_rinv_1")

@@ -101,14 +101,14 @@ def test_study_builds_on_char():
     studies = sorted(module for module in graph if module.startswith("edpal.study."))
     used = crossings(graph, "edpal.study", "edpal.char")
     print(f"layering: {len(studies)} study modules, {len(used)} imports of the characteriser", flush=True)
-    assert studies == [f"edpal.study.{name}" for name in ("margin", "ratio", "receiver", "sizing", "speed")]
+    assert studies == [f"edpal.study.{name}" for name in ("margin", "modelling", "ratio", "receiver", "sizing", "speed")]
     assert ("edpal.study.margin", "edpal.char.spice") in used
 
 
 def test_char_holds_the_characteriser_alone():
     modules = sorted(path.stem for path in (PACKAGE / "char").glob("*.py") if path.stem != "__init__")
-    assert modules == ["deck", "driver", "liberty", "logic", "measure", "parse", "passbench", "run", "spice",
-                       "waveform"]
+    assert modules == ["chains", "deck", "driver", "floor", "liberty", "logic", "measure", "parse", "passbench", "run",
+                       "spice", "waveform"]
 
 
 def test_no_import_circle():

@@ -70,17 +70,18 @@ def _pin_lines(monkeypatch, cap):
 
 @pytest.mark.parametrize("rise, fall", [(1.5e-15, 1.2e-15), (1.2e-15, 1.5e-15)], ids=["rise larger", "fall larger"])
 def test_pin_capacitance_is_the_larger_edge(monkeypatch, rise, fall):
-    written = _pin_lines(monkeypatch, run.PinCap(rise_half=rise, fall_half=fall))
+    written = _pin_lines(monkeypatch, run.PinCap(rise_full=rise, fall_full=fall))
     print(f"written A capacitance {written}")
     assert written == {"capacitance": pytest.approx(1.5e-3), "rise_capacitance": pytest.approx(rise * 1e12),
                        "fall_capacitance": pytest.approx(fall * 1e12)}
 
 
-def test_pin_capacitance_takes_the_clamped_edge(monkeypatch):
-    # the fall's full-swing charge over 1.33 passes the rise's half-swing figure
-    written = _pin_lines(monkeypatch, run.PinCap(rise_half=1.5e-15, fall_half=1.0e-15, fall_full=2.1e-15))
-    assert written["capacitance"] == pytest.approx(2.1e-3 / 1.33)
-    assert written["fall_capacitance"] == pytest.approx(2.1e-3 / 1.33)
+def test_pin_capacitance_takes_the_full_swing_charge(monkeypatch):
+    # the charge to half swing is reported, never written
+    written = _pin_lines(monkeypatch, run.PinCap(rise_half=2.5e-15, fall_half=1.0e-15, rise_full=1.5e-15, fall_full=2.1e-15))
+    assert written["capacitance"] == pytest.approx(2.1e-3)
+    assert written["rise_capacitance"] == pytest.approx(1.5e-3)
+    assert written["fall_capacitance"] == pytest.approx(2.1e-3)
 
 
 def test_pin_without_a_capacitance_fails(monkeypatch):

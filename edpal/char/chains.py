@@ -1,6 +1,7 @@
 """Chain bench"""
 
 import argparse
+import math
 import os
 import re
 import shutil
@@ -26,10 +27,11 @@ CYCLES = 5
 EN_AT_NS = 0.2
 # Transients run this many OpenSTA loop sums past EN. A ring that shows fewer than
 # CYCLES cycles after start-up runs once more at the longer span, then counts as stalled.
-SPANS = (10, 25)
+SPANS = (12, 30)
 MAX_STEP_PS = 5.0
 MAX_ERROR = 0.10
 GOAL_ERROR = 0.05
+LOAD_STEP_PF = 1e-5
 INPUT_SLEW_NS = 0.05
 COPIES = 4
 LIMITS = ROOT / "tech" / "load_limits.yaml"
@@ -88,8 +90,8 @@ RINGS = (
     Ring("gdif1_1_a_held", (ENABLE,) + (GDIF_HELD,) * 8 + (INV,),
          "gdif1_1 through A with each B from its own edpal_inv_1 held high, as a mapped design ties it",
          listed=True),
-    Ring("npmux2_1", (ENABLE, INV) + (NPMUX,) * 7 + (INV,),
-         "7 edpal_npmux2_1 through A0 (S and A1 low), each driving the next one's A0"),
+    Ring("npmux2_1", (ENABLE, INV) + (NPMUX,) * 5 + (INV,),
+         "5 edpal_npmux2_1 through A0 (S and A1 low), each driving the next one's A0"),
     Ring("rinv_1", (ENABLE,) + (RINV,) * 8 + (INV,)),
 )
 
@@ -221,7 +223,9 @@ def rising_crossings(times, values, level, after=0.0):
         if t1 <= after:
             continue
         if v0 < level <= v1 and v1 > v0:
-            found.append(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+            at = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+            if at > after:
+                found.append(at)
     return found
 
 
@@ -352,6 +356,9 @@ def read_loop(text, start, end):
         expected = "^" if mark.group(1) == "rise" else "v"
         if rows[start][1] != expected:
             raise ChainError(f"{start} is not a {mark.group(1)} in its report")
+        # an odd ring turns the edge over once round the loop
+        if rows[end][1] == expected:
+            raise ChainError(f"{end} has the edge of {start} in the {mark.group(1)} report, so the loop does not invert")
         delay = rows[end][0] - rows[start][0]
         if delay <= 0:
             raise ChainError(f"loop delay {delay:.5f} ns from {start} is not positive")
@@ -458,12 +465,14 @@ def derive_limits(points):
     limits = {}
     for output, entries in sorted(by_output.items()):
         limit, cut = None, None
-        for load in sorted({load for load, _ in entries}):
-            failing = [case for at, case in entries if at == load and case.verdict() in ("short", "stalled")]
+        # compare loads to LOAD_STEP_PF, because the readers' pin capacitances differ by less than their accuracy
+        for step in sorted({round(load / LOAD_STEP_PF) for load, _ in entries}):
+            group = [(load, case) for load, case in entries if round(load / LOAD_STEP_PF) == step]
+            failing = [(load, case) for load, case in group if case.verdict() in ("short", "stalled")]
             if failing:
-                cut = (load, failing[0])
+                cut = min(failing, key=lambda item: item[0])
                 break
-            limit = load
+            limit = max(load for load, _ in group)
         limits[output] = (limit, cut)
     return limits
 
@@ -602,7 +611,10 @@ def read_limits(path=LIMITS):
     path = Path(path)
     if not path.is_file():
         raise ChainError(f"{path}: no load limits")
-    data = yaml.safe_load(path.read_text())
+    try:
+        data = yaml.safe_load(path.read_text())
+    except yaml.YAMLError as failure:
+        raise ChainError(f"{path}: unreadable ({failure})") from None
     if not isinstance(data, dict):
         raise ChainError(f"{path}: not a map of corners")
     limits = {}
@@ -610,7 +622,8 @@ def read_limits(path=LIMITS):
         if not isinstance(outputs, dict):
             raise ChainError(f"{path}: {corner} is not a map of outputs")
         for output, value in outputs.items():
-            if value is not None and (isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0):
+            if value is not None and (isinstance(value, bool) or not isinstance(value, (int, float))
+                                      or not math.isfinite(value) or value <= 0):
                 raise ChainError(f"{path}: {corner} {output} is {value!r}, not a load in fF")
             limits[(corner, output)] = value
     return limits
@@ -626,6 +639,14 @@ def limits_text(derived):
     return "\n".join(lines) + "\n"
 
 
+def _heaviest(loads):
+    """Heaviest load (fF) of each pass output over its stages in a ring"""
+    found = {}
+    for output, value in loads:
+        found[output] = max(found.get(output, 0.0), round(value * 1e3, 4))
+    return found
+
+
 def summary(cases, loads, derived, seconds):
     rows = []
     for case in cases:
@@ -637,7 +658,7 @@ def summary(cases, loads, derived, seconds):
             "error_pct": None if case.error is None else round(case.error * 100, 2),
             "verdict": case.verdict(),
             "goal": case.verdict(GOAL_ERROR) == "pass",
-            "outputs_fF": {output: round(value * 1e3, 4) for output, value in loads[(case.ring, case.corner, case.load_ff)]},
+            "outputs_fF": _heaviest(loads[(case.ring, case.corner, case.load_ff)]),
         })
     limits = [{"corner": corner, "output": output, "limit_fF": value,
                "cut_by": None if cut is None else f"{cut[1].ring} {cut[1].label}"}

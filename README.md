@@ -11,7 +11,7 @@ make        # builds the library (layout, LEF, extracted netlists, Liberty, Veri
 make test   # runs the unit tests, the build and one signoff run
 ```
 
-`make` creates the Python virtual environment `.venv` on first use (`make setup`). Every Python package it installs comes as a wheel for this machine, so no compiler is needed. `.ci/run` installs make and git when they are missing. `make test` fails when any unit test fails, when the front-end rule check (licon.9, npc.4 and n/psd.7 on each cell, the implant areas on rows of abutted cells) or the kit's front-end deck fails on a cell or a row, or when `signoff run signoff/edpal.toml` fails.
+`make` creates the Python virtual environment `.venv` on first use (`make setup`). Every Python package it installs comes as a wheel for this machine, so no compiler is needed. `.ci/run` installs make and git when they are missing. `make test` fails when any unit test fails, when the chain bench (`make chains-sta`) finds a case or a load limit that `signoff/pending` does not account for, when the front-end rule check (licon.9, npc.4 and n/psd.7 on each cell, the implant areas on rows of abutted cells) or the kit's front-end deck fails on a cell or a row, or when `signoff run signoff/edpal.toml` fails.
 
 Other targets are not part of `make` or `make test`:
 
@@ -19,6 +19,8 @@ Other targets are not part of `make` or `make test`:
 |---|---|
 | `make views` | copies the built LEF, Liberty and Verilog to the committed `cells/` and `lib/`, runs the margin deck, the receiver sizing points, the ratio, sizing and speed decks, and writes `doc/characterisation.md`, judging every margin and ratio verdict again from its figures and refusing a summary whose verdict, margins or corners disagree |
 | `make driver` | measures the stated driver edge again and writes `tech/driver_waveform.yaml` |
+| `make chains-sta WRITE=1` | runs the chain bench as `make test` does and writes the load limits it derives to `tech/load_limits.yaml`; run `make lib` afterwards to write them into Liberty |
+| `make chains-steps` | characterises once more with a straight ramp (`build/ramp/lib/`) and runs OpenSTA on the chain bench's rings under each modelling step (`build/chains/steps.yaml`) |
 | `make margin` | runs the receiver margin deck of `edpal_gdif1_1` into `edpal_rinv_1` at all five corners of the kit, on the schematics (`build/margin/margins.yaml`) and again with the receiver's extracted netlist, the source and driver staying on their schematics (`build/margin/extracted.yaml`) |
 | `make ratio` | runs the ratio deck of `edpal_npmux2_1` at all five corners of the kit, on its schematic (`build/ratio/ratio.yaml`) and on its extracted netlist (`build/ratio/extracted.yaml`) |
 | `make receiver` | runs the fixed sizing points of `edpal_rinv_1` on the margin deck, five corners each, and checks that the drawn cell is the chosen point (`build/receiver/receiver.yaml`) |
@@ -44,6 +46,8 @@ The areas are the `area_um2` figures of `signoff run signoff/edpal.toml`. X of `
 ## GDI cells
 
 `edpal_gdif1_1` pulls Y low through its pfet from B, so Y only falls to about 0.7 V and keeps creeping down. Its stated swing is a highest low of 0.78 V and a lowest high of VDD - 0.05 V, reached within 2 ns, and only `edpal_rinv_1` may read it. Both cells are `dont_use` in the Liberty files, so a mapper never picks them. To place them, you map the OR-NOT gates of your design onto the pair before technology mapping, and then check the netlist:
+
+Driven through A with B high, `edpal_gdif1_1` is a full-swing inverter, but every rising Y draws its current from B through the pfet, while static timing takes B as a constant. Tie B of such a stage to a supply-strength net, never to a cell output. On the chain bench (`make chains-sta`, 2026-12-20) a ring of these stages with B on VPWR reads within 6.0% of OpenSTA at tt and ss, and the same ring with each B driven by its own `edpal_inv_1` held high runs 29% to 38% (tt) and 27% to 34% (ss) slower than OpenSTA reads.
 
 ```
 yosys -p "...; techmap -map lib/edpal_gdi_map.v; ...; write_json out.json"
