@@ -104,9 +104,8 @@ def main(argv=None):
         periods = chains.read_periods(build / "chains" / "chains.yaml")
         results = []
         for step, description in STEPS:
-            for corner in corners:
-                step_liberty(step, corner, build, out)
-            pattern = str(step_liberty(step, "{corner}", build, out)) if step in ("full", "ramp") else str(out / step / "edpal__{corner}.lib")
+            paths = {corner: step_liberty(step, corner, build, out) for corner in corners}
+            pattern = str(paths[corners[0]]).replace(corners[0], "{corner}")
             print(f"steps: {step}: {description}", flush=True)
             cases, errors = chains.run_all(names, corners, pattern, build, out / step / "runs", periods, args.workers)
             if errors:
