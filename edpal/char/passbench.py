@@ -123,10 +123,11 @@ def bench(cell_name, corner_name, build):
 
 
 def limit_loads(result, cell_result, driver_result):
-    """max_capacitance of each pass output from the path through the stated driver
+    """Path figures through the stated driver, and the largest load of each pass output within 10%
 
     The estimate is what static timing adds up: the driver's arc into the pass pin's
-    capacitance, then the pass arc at the driver's output slew and the load.
+    capacitance, then the pass arc at the driver's output slew and the load. The load
+    found is reported only, because the chain bench sets max_capacitance.
     """
     driver_arc = driver_result.arc("A", "Y")
     slew = deck.DRIVER_SLEWS_NS[PATH_SLEW_INDEX]

@@ -360,7 +360,7 @@ def _bench_worker(job):
 
 
 def bench_all(results, build):
-    """Stated-driver benches of every cell with pass inputs; sets max_capacitance"""
+    """Stated-driver benches of every cell with pass inputs, with their path figures"""
     by_key = {(r.cell.name, r.corner.name): r for r in results}
     jobs = [(r.cell.name, r.corner.name, str(build)) for r in results if r.cell.through]
     if not jobs:
