@@ -9,14 +9,15 @@ import pytest
 import yaml
 
 from edpal import config
+from edpal.char import chains
 from edpal.study import margin, ratio, receiver, sizing
 from edpal.views import report
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "report"
 CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
-CAP = {"rise_threshold_fF": 1.6, "rise_full_fF": 2.1, "rise_written_fF": 1.62,
-       "fall_threshold_fF": 1.5, "fall_full_fF": 2.2, "fall_written_fF": 1.65}
+CAP = {"rise_threshold_fF": 1.6, "rise_full_fF": 2.1, "rise_written_fF": 2.1,
+       "fall_threshold_fF": 1.5, "fall_full_fF": 2.2, "fall_written_fF": 2.2}
 STATED_LOW = 0.77
 
 
@@ -183,20 +184,87 @@ def swing(highest_low=0.77, limit=10.0):
                   "load_limit_fF": limit}}
 
 
+def load_limit(output, chain, written, swing=None):
+    """load_limit of a pass output read by a pin of 2.2 fF, so its floor is 3.2 fF"""
+    return {output: {"chain_fF": chain, "floor_fF": 3.2, "swing_fF": swing, "written_fF": written}}
+
+
 def cells():
     return {
-        "edpal_gdif1_1": {"seconds": 21.0, "pins": {"A": CAP, "B": CAP}, "swing": swing(), "bench": bench("Y")},
+        "edpal_gdif1_1": {"seconds": 21.0, "pins": {"A": CAP, "B": CAP}, "swing": swing(), "bench": bench("Y"),
+                          "load_limit": load_limit("Y", 8.2, 8.2, 10.0)},
         "edpal_inv_1": {"seconds": 5.0, "pins": {"A": CAP}},
         "edpal_rinv_1": {"seconds": 6.0, "pins": {"A": CAP}},
         "edpal_tapvpwrvgnd_1": {"seconds": 1.0, "pins": {}},
-        "edpal_tgmux2_1": {"seconds": 30.0, "pins": {"A0": CAP}, "bench": bench("X")},
+        "edpal_tgmux2_1": {"seconds": 30.0, "pins": {"A0": CAP}, "bench": bench("X"),
+                           "load_limit": load_limit("X", 3.2, 3.2)},
         "edpal_npmux2_1": {"seconds": 25.0, "pins": {"A0": CAP, "A1": CAP, "S": CAP}, "bench": bench("Y"),
-                           "swing": swing(0.05, None)},
+                           "swing": swing(0.05, None), "load_limit": load_limit("Y", 5.2, 0.5)},
     }
 
 
+# chain bench errors (%) at 0, 1, 3 and 6 fF on every net, None where the ring stalls
+CHAIN_ERRORS = {
+    "inv_1": (-5.3, -3.2, -1.7, -0.1),
+    "tgmux2_1": (2.0, 6.0, 12.0, 15.0),
+    "gdif1_1_a": (-4.0, -3.0, -2.0, -1.0),
+    "gdif1_1_a_held": (11.0, 12.0, 13.0, 14.0),
+    "npmux2_1": (1.0, -4.0, -11.0, None),
+    "rinv_1": (1.0, 2.0, 3.0, 4.0),
+}
+# every reader pin of the fixtures is 2.2 fF, and each corner has loops of its own length (ns)
+READER_FF = 2.2
+LOOPS_NS = {"tt_025C_1v80": 0.5, "ss_100C_1v60": 0.8}
+PASS_CELLS = ("edpal_gdif1_1", "edpal_npmux2_1", "edpal_tgmux2_1")
+
+
+def chain_case(ring, corner, load, error):
+    loop = LOOPS_NS[corner]
+    if error is None:
+        return chains.Case(ring, corner, load, chains.CYCLES - 2, None, loop, loop)
+    return chains.Case(ring, corner, load, chains.CYCLES, 2 * loop * (1 + error / 100), loop, loop)
+
+
+def chain_summary(errors=None):
+    """The chain bench's summary as chains.summary() writes it, its limits derived as the bench derives them"""
+    errors = dict(CHAIN_ERRORS, **(errors or {}))
+    cases, loads, points = [], {}, {corner: [] for corner in CORNERS}
+    for corner in CORNERS:
+        for entry in chains.RINGS:
+            for load, error in zip(chains.LOADS_FF, errors[entry.name]):
+                case = chain_case(entry.name, corner, load, error)
+                key = (entry.name, corner, load)
+                loads[key] = [(f"{stage.cell}/{stage.output}", (READER_FF + load) * 1e-3) for stage in entry.stages
+                              if stage.cell in PASS_CELLS]
+                cases.append(case)
+                if not entry.listed:
+                    points[corner] += [(output, value, case) for output, value in loads[key]]
+    derived = {(corner, output): found for corner in CORNERS
+               for output, found in chains.derive_limits(points[corner]).items()}
+    return chains.summary(cases, loads, derived, 1234.5)
+
+
+CHAINS = chain_summary()
+# each step shifts every error of the written one by its own offset (%)
+STEP_OFFSETS = {"full": 0.0, "threshold": 12.0, "pass_133": -13.0, "ramp": 15.0}
+
+
+def steps_figures(offsets=STEP_OFFSETS):
+    steps = []
+    for name, offset in offsets.items():
+        cases = [{"ring": row["ring"], "corner": row["corner"], "load_fF": row["load_fF"],
+                  "error_pct": None if row["error_pct"] is None else round(row["error_pct"] + offset, 2)}
+                 for row in CHAINS["cases"]]
+        steps.append({"step": name, "description": f"Liberty files of step {name}", "cases": cases})
+    return {"seconds": 456.7, "steps": steps}
+
+
+STEPS = steps_figures()
+
+
 def write_build(build, per_corner=None, margins=MARGINS, ratio=RATIO, extracted=RATIO_EXTRACTED, sizing=SIZING,
-                confirmed=SIZING, speed=SPEED, receiver=RECEIVER, extracted_margins=MARGINS_EXTRACTED):
+                confirmed=SIZING, speed=SPEED, receiver=RECEIVER, extracted_margins=MARGINS_EXTRACTED, chain=CHAINS,
+                steps=STEPS):
     """Summaries of both corners and the deck figures under a build folder; None leaves a file out"""
     (build / "lib").mkdir(parents=True)
     for corner in CORNERS:
@@ -205,7 +273,8 @@ def write_build(build, per_corner=None, margins=MARGINS, ratio=RATIO, extracted=
         summary.write_text(yaml.safe_dump({"corner": corner, "cells": figures}, sort_keys=False))
     files = {"margin/margins.yaml": margins, "margin/extracted.yaml": extracted_margins, "ratio/ratio.yaml": ratio,
              "ratio/extracted.yaml": extracted, "sizing/sizing.yaml": sizing, "sizing/extracted.yaml": confirmed,
-             "speed/speed.yaml": speed, "receiver/receiver.yaml": receiver}
+             "speed/speed.yaml": speed, "receiver/receiver.yaml": receiver, "chains/chains.yaml": chain,
+             "chains/steps.yaml": steps}
     for name, figures in files.items():
         if figures is not None:
             (build / name).parent.mkdir(exist_ok=True)
@@ -223,7 +292,8 @@ def without(corner, cell, section):
 
 def test_render_every_section(tmp_path):
     text = report.render(write_build(tmp_path))
-    headings = ("## Pin capacitance", "## Through-arcs", "## Stated swing", "## Receiver margin",
+    headings = ("## Pin capacitance", "## Through-arcs", "## Chain bench", "## Modelling steps", "## Stated swing",
+                "## Receiver margin",
                 "## Pass multiplexer ratio", "## Pass multiplexer sizing", "## Delay against the kit", "## Run time")
     places = [text.index(heading) for heading in headings]
     assert places == sorted(places)
@@ -236,13 +306,14 @@ def test_render_every_section(tmp_path):
 
 
 def test_render_without_swing_or_pass_cells(tmp_path, monkeypatch):
-    # a library of gate-input cells states no swing and has no bench, so needs no margins either
+    # a library of gate-input cells states no swing and has no bench or rings, so needs no margins or chains either
     names = ("edpal_inv_1", "edpal_tapvpwrvgnd_1")
     monkeypatch.setattr(config, "library_cells", lambda: list(names))
     figures = {name: data for name, data in cells().items() if name in names}
     text = report.render(write_build(tmp_path, {corner: figures for corner in CORNERS}, margins=None, ratio=None,
-                                     extracted=None, sizing=None, confirmed=None))
+                                     extracted=None, sizing=None, confirmed=None, chain=None, steps=None))
     assert "## Stated swing" not in text and "## Through-arcs" not in text
+    assert "## Chain bench" not in text and "## Modelling steps" not in text
     assert "## Pass multiplexer ratio" not in text and "## Pass multiplexer sizing" not in text
     assert "| `edpal_inv_1` | 5.0 s | 5.0 s |" in text
 
@@ -1139,7 +1210,7 @@ def test_sizing_rows_and_chosen_point(tmp_path):
     assert schematic.index("| chosen point |") < schematic.index("| slow point |") < schematic.index("| thin point |")
     assert extracted.index("| slow point |") < extracted.index("| chosen point |") < extracted.index("| thin point |")
     assert "100.0 ps and 100.0 ps at tt" in section
-    assert "A0's Liberty capacitance is 1.65 fF at tt_025C_1v80 (before, 6.5927 fF) and 1.65 fF at ss_100C_1v60" in section
+    assert "A0's Liberty capacitance is 2.2 fF at tt_025C_1v80 (before, 6.5927 fF) and 2.2 fF at ss_100C_1v60" in section
 
 
 def test_speed_rows(tmp_path):
@@ -1364,6 +1435,345 @@ def test_sizing_summary_from_the_writer(tmp_path):
         assert text.count(row) == 2
 
 
+# chain bench and modelling steps
+
+def chain_with(change):
+    figures = copy.deepcopy(CHAINS)
+    change(figures)
+    return figures
+
+
+def steps_with(change):
+    figures = copy.deepcopy(STEPS)
+    change(figures)
+    return figures
+
+
+def case_of(figures, ring, load, corner="tt_025C_1v80"):
+    return next(row for row in figures["cases"] if (row["ring"], row["corner"], row["load_fF"]) == (ring, corner, load))
+
+
+def limit_of(figures, output, corner="tt_025C_1v80"):
+    return next(row for row in figures["limits"] if (row["output"], row["corner"]) == (output, corner))
+
+
+def refused(tmp_path, message, per_corner=None, **changes):
+    write_build(tmp_path, per_corner, **changes)
+    with pytest.raises(report.ReportError, match=re.escape(message)):
+        report.render(tmp_path)
+
+
+def test_chain_section_rows(tmp_path):
+    text = section(report.render(write_build(tmp_path)), "## Chain bench", "## Modelling steps")
+    print(text[:600])
+    inv, rinv = chains.ring("inv_1"), chains.ring("rinv_1")
+    assert f"| inv_1 | {len(inv.stages)} | the enabling `edpal_tgmux2_1`, then 9 `edpal_inv_1` | no |" in text
+    assert (f"| rinv_1 | {len(rinv.stages)} | the enabling `edpal_tgmux2_1`, then 8 `edpal_rinv_1` and 1 `edpal_inv_1` "
+            "| no |") in text
+    held = chains.ring("gdif1_1_a_held")
+    assert f"| gdif1_1_a_held | {len(held.stages)} | {held.note} | yes |" in text
+    assert "in turn 0, 1, 3, and 6 fF" in text and "A case passes within 10% either way" in text
+
+    # each corner's cases under its own heading
+    tt, ss = text.split("At ss_100C_1v60:")
+    assert "| tgmux2_1 | 3 | 5 | 1.1200 | 0.5000 + 0.5000 = 1.0000 | +12.00% | short | no |" in tt
+    assert "| npmux2_1 | 6 | 3 | none | 0.5000 + 0.5000 = 1.0000 | none | stalled | no |" in tt
+    assert "| inv_1 | 1 | 5 | 1.5488 | 0.8000 + 0.8000 = 1.6000 | -3.20% | pass | yes |" in ss
+
+
+def test_chain_limits_in_femtofarads(tmp_path):
+    # chains.summary() writes each limit in pF under limit_fF
+    assert limit_of(CHAINS, "edpal_tgmux2_1/X")["limit_fF"] == pytest.approx(0.0032)
+    text = section(report.render(write_build(tmp_path)), "## Chain bench", "## Modelling steps")
+    rows = ["| `edpal_tgmux2_1` X | tt_025C_1v80 | 3.2000 | tgmux2_1 3 fF +12.0% | 3.2000 | none | 3.2000 |",
+            "| `edpal_npmux2_1` Y | ss_100C_1v60 | 5.2000 | npmux2_1 6 fF stalled | 3.2000 | none | 0.5000 |",
+            "| `edpal_gdif1_1` Y | tt_025C_1v80 | 8.2000 | nothing | 3.2000 | 10.0000 | 8.2000 |"]
+    for row in rows:
+        assert row in text
+    assert "`edpal_rinv_1` A reads Y of `edpal_gdif1_1`." in text
+    assert "The chain bench ran for 1234.5 s." in text
+
+
+def test_chain_limit_written_in_femtofarads_is_refused(tmp_path):
+    def femtofarads(figures):
+        for row in figures["limits"]:
+            row["limit_fF"] = round(row["limit_fF"] * 1e3, 4)
+
+    refused(tmp_path, "edpal_tgmux2_1 X at tt_025C_1v80: chain_fF is 3.2000 fF, but the chain bench derives "
+            "3200.0000 fF", chain=chain_with(femtofarads))
+
+
+def test_chain_limit_other_than_the_summary(tmp_path):
+    figures = cells()
+    figures["edpal_gdif1_1"]["load_limit"]["Y"]["chain_fF"] = 7.2
+    refused(tmp_path, "edpal_gdif1_1 Y at ss_100C_1v60: chain_fF is 7.2000 fF, but the chain bench derives 8.2000 fF; "
+            "run make chains-sta WRITE=1, then make lib", {"ss_100C_1v60": figures})
+
+
+@pytest.mark.parametrize("rise, fall", [(2.2, 2.1), (2.1, 2.2)], ids=["rise larger", "fall larger"])
+def test_floor_against_its_reader(tmp_path, rise, fall):
+    # the floor follows the larger edge of the reader's pin
+    figures = cells()
+    figures["edpal_inv_1"]["pins"]["A"] = dict(CAP, rise_full_fF=rise, rise_written_fF=rise, fall_full_fF=fall,
+                                               fall_written_fF=fall)
+    write_build(tmp_path, {"tt_025C_1v80": figures})
+    assert "| `edpal_tgmux2_1` X | tt_025C_1v80 | 3.2000 |" in report.render(tmp_path)
+    figures["edpal_tgmux2_1"]["load_limit"]["X"]["floor_fF"] = 3.0
+    refused(tmp_path / "short", "edpal_tgmux2_1 X at tt_025C_1v80: floor_fF is 3 fF, but edpal_inv_1 A and 1 fF of "
+            "wire give 3.2000 fF", {"tt_025C_1v80": figures})
+
+
+@pytest.mark.parametrize("swing, message", [(10.0, "above 8.2000 fF"), (5.0, "above 5.0000 fF")],
+                         ids=["over the chain limit", "over the stated-level limit"])
+def test_written_limit_over_its_limits(tmp_path, swing, message):
+    figures = cells()
+    figures["edpal_gdif1_1"]["load_limit"]["Y"].update(swing_fF=swing, written_fF=9.0 if swing == 10.0 else 6.0)
+    refused(tmp_path, f"edpal_gdif1_1 Y at tt_025C_1v80: written_fF is {9 if swing == 10.0 else 6} fF, {message}",
+            {"tt_025C_1v80": figures})
+
+
+def test_written_capacitance_other_than_the_full_swing(tmp_path):
+    figures = cells()
+    figures["edpal_inv_1"]["pins"]["A"] = dict(CAP, fall_written_fF=1.65)
+    refused(tmp_path, "edpal_inv_1 A writes 1.65 fF on the fall, but its full-swing charge is 2.2 fF; run make lib",
+            {"ss_100C_1v60": figures})
+
+
+@pytest.mark.parametrize("name, message", [
+    ("chain", "chains/chains.yaml: no chain bench figures; run make chains-sta"),
+    ("steps", "chains/steps.yaml: no modelling steps; run make chains-steps"),
+])
+def test_missing_chain_or_steps(tmp_path, name, message):
+    refused(tmp_path, message, **{name: None})
+
+
+@pytest.mark.parametrize("text, message", [
+    ("cases: [\n", "unreadable YAML"),
+    ("- cases\n", "not a chain bench summary"),
+    ("", "not a chain bench summary"),
+    ("cases: []\nloads_fF: []\ncases: []\n", "unreadable YAML"),
+], ids=["garbled", "list", "empty", "repeated key"])
+def test_garbled_chain_figures(tmp_path, text, message):
+    write_build(tmp_path)
+    (tmp_path / "chains" / "chains.yaml").write_text(text)
+    with pytest.raises(report.ReportError, match=f"chains.yaml: {message}"):
+        report.render(tmp_path)
+
+
+def _without(container, key):
+    del container[key]
+
+
+@pytest.mark.parametrize("where, key", [("top", key) for key in report.CHAIN_KEYS]
+                         + [("case", key) for key in report.CHAIN_CASE_KEYS]
+                         + [("limit", key) for key in report.CHAIN_LIMIT_KEYS])
+def test_chain_figures_without_a_key(tmp_path, where, key):
+    places = {"top": lambda figures: figures, "case": lambda figures: figures["cases"][0],
+              "limit": lambda figures: figures["limits"][0]}
+    figures = chain_with(lambda figures: _without(places[where](figures), key))
+    messages = {"top": f"chains.yaml: no {key}", "case": f"chains.yaml: case 1 has no {key}",
+                "limit": f"chains.yaml: limit 1 has no {key}"}
+    refused(tmp_path, messages[where], chain=figures)
+
+
+@pytest.mark.parametrize("key", report.LOAD_LIMIT_KEYS)
+def test_load_limit_without_a_key(tmp_path, key):
+    figures = cells()
+    del figures["edpal_tgmux2_1"]["load_limit"]["X"][key]
+    refused(tmp_path, f"edpal_tgmux2_1 X at tt_025C_1v80 has no load_limit {key}; run make lib",
+            {"tt_025C_1v80": figures})
+
+
+def test_pass_cell_without_a_load_limit(tmp_path):
+    figures = cells()
+    del figures["edpal_npmux2_1"]["load_limit"]
+    refused(tmp_path, "edpal_npmux2_1 Y at ss_100C_1v60 has no load_limit chain_fF, floor_fF, swing_fF, written_fF",
+            {"ss_100C_1v60": figures})
+
+
+@pytest.mark.parametrize("ring, load, changes, message", [
+    ("tgmux2_1", 3.0, {"verdict": "pass"}, "tgmux2_1 at tt_025C_1v80, 3 fF reads pass, but an error of +12.00% "
+                                           "against the 10% bar is short"),
+    ("inv_1", 0.0, {"verdict": "long"}, "inv_1 at tt_025C_1v80, 0 fF reads long, but an error of -5.30% against the "
+                                        "10% bar is pass"),
+    ("npmux2_1", 3.0, {"verdict": "short"}, "npmux2_1 at tt_025C_1v80, 3 fF reads short, but an error of -11.00% "
+                                            "against the 10% bar is long"),
+    ("npmux2_1", 6.0, {"verdict": "pass"}, "npmux2_1 at tt_025C_1v80, 6 fF reads pass, goal no, but without a period "
+                                           "it is stalled"),
+    ("npmux2_1", 6.0, {"error_pct": 3.0}, "npmux2_1 at tt_025C_1v80, 6 fF: period_ns is None and error_pct 3.0"),
+    ("inv_1", 1.0, {"goal": False}, "inv_1 at tt_025C_1v80, 1 fF reads goal no, but its error is -3.20% against the "
+                                    "5% goal"),
+    ("inv_1", 0.0, {"error_pct": 2.5}, "inv_1 at tt_025C_1v80, 0 fF: error_pct is 2.5, but the period over the loop "
+                                       "sum gives -5.30%"),
+    ("inv_1", 0.0, {"verdict": "fast"}, "inv_1 at tt_025C_1v80, 0 fF: the verdict is 'fast', not one of pass, short, "
+                                        "long, stalled"),
+    ("inv_1", 0.0, {"sta_ns": 1.1}, "inv_1 at tt_025C_1v80, 0 fF: sta_ns is 1.1 ns, but the rise and fall loops add "
+                                    "up to 1.00000 ns"),
+    ("inv_1", 0.0, {"cycles": 4}, "inv_1 at tt_025C_1v80, 0 fF: a period over 4 cycles, but the bench averages 5"),
+    ("inv_1", 0.0, {"period_ns": "fast"}, "period_ns of inv_1 at tt_025C_1v80, 0 fF is 'fast', not a number"),
+    ("inv_1", 0.0, {"load_fF": 2.0}, "inv_1 at tt_025C_1v80, 2 fF: the load is not one of loads_fF"),
+    ("inv_1", 0.0, {"ring": "inv_2"}, "case 1 is of ring 'inv_2', which the chain bench does not run"),
+], ids=["short as pass", "pass as long", "long as short", "stalled as pass", "stalled with an error", "goal",
+        "error against the period", "unknown verdict", "loop sum", "cycles", "garbled period", "unknown load",
+        "unknown ring"])
+def test_chain_case_against_its_figures(tmp_path, ring, load, changes, message):
+    figures = chain_with(lambda figures: case_of(figures, ring, load).update(changes))
+    refused(tmp_path, message, chain=figures)
+
+
+@pytest.mark.parametrize("error, verdict", [(10.0004, "short"), (9.9996, "pass"), (-10.0004, "long")],
+                         ids=["just short", "just within", "just long"])
+def test_chain_verdict_at_the_bar(tmp_path, error, verdict):
+    # the bench judges the error before rounding it to 0.01%, so 10.00% can be written either way
+    figures = chain_summary({"rinv_1": (1.0, 2.0, 3.0, error)})
+    row = case_of(figures, "rinv_1", 6.0)
+    print(f"chains: error {error}% written as {row['error_pct']}% {row['verdict']}")
+    assert row["verdict"] == verdict and abs(row["error_pct"]) == 10.0
+    text = report.render(write_build(tmp_path, chain=figures))
+    assert (f"| rinv_1 | 6 | 5 | {row['period_ns']:.4f} | 0.5000 + 0.5000 = 1.0000 | {row['error_pct']:+.2f}% | "
+            f"{verdict} |") in text
+
+
+def test_repeated_chain_case(tmp_path):
+    figures = chain_with(lambda figures: figures["cases"].append(copy.deepcopy(figures["cases"][0])))
+    refused(tmp_path, f"inv_1 at tt_025C_1v80, 0 fF is both case 1 and case {len(CHAINS['cases']) + 1}", chain=figures)
+
+
+def test_chain_case_absent(tmp_path):
+    figures = chain_with(lambda figures: figures["cases"].remove(case_of(figures, "rinv_1", 6.0, "ss_100C_1v60")))
+    refused(tmp_path, "no case of rinv_1 at 6 fF at ss_100C_1v60; run make chains-sta again", chain=figures)
+
+
+@pytest.mark.parametrize("output, cut_by, message", [
+    ("edpal_tgmux2_1/X", None, "nothing cuts the limit of edpal_tgmux2_1/X at tt_025C_1v80, but tgmux2_1 3 fF"),
+    ("edpal_tgmux2_1/X", "inv_1 0 fF -5.3%", "the limit of edpal_tgmux2_1/X at tt_025C_1v80 is cut by "
+                                             "'inv_1 0 fF -5.3%', but that case does not read short or stall"),
+    ("edpal_gdif1_1/Y", "gdif1_1_a_held 0 fF +11.0%", "the limit of edpal_gdif1_1/Y at tt_025C_1v80 is cut by "
+                                                      "'gdif1_1_a_held 0 fF +11.0%', but that case does not read "
+                                                      "short or stall"),
+], ids=["short case left out", "passing case", "listed ring"])
+def test_chain_limit_cut_against_the_cases(tmp_path, output, cut_by, message):
+    figures = chain_with(lambda figures: limit_of(figures, output).update(cut_by=cut_by))
+    refused(tmp_path, message, chain=figures)
+
+
+def test_repeated_chain_limit(tmp_path):
+    figures = chain_with(lambda figures: figures["limits"].append(copy.deepcopy(figures["limits"][0])))
+    refused(tmp_path, "two limits of edpal_gdif1_1/Y at ss_100C_1v60", chain=figures)
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("limit_pct", 5.0, "limit_pct 5 and goal_pct 5, but the bench judges against 10% and 5%"),
+    ("listed_rings", [], "listed_rings is [], but the bench lists gdif1_1_a_held"),
+    ("loads_fF", [0.0, 1.0, 1.0, 6.0], "loads_fF repeats a load"),
+    ("cases", [], "cases holds no cases"),
+    ("seconds", None, "seconds is None, not a number"),
+])
+def test_garbled_chain_top_figure(tmp_path, key, value, message):
+    refused(tmp_path, message, chain=chain_with(lambda figures: figures.update({key: value})))
+
+
+def test_steps_section_rows(tmp_path):
+    text = section(report.render(write_build(tmp_path)), "## Modelling steps", "## Stated swing")
+    print(text[:600])
+    assert "| ring | corner | load (fF) | full | threshold | pass_133 | ramp |" in text
+    assert "| inv_1 | tt_025C_1v80 | 0 | -5.30 | +6.70 | -18.30 | +9.70 |" in text
+    assert "| npmux2_1 | ss_100C_1v60 | 6 | stalled | stalled | stalled | stalled |" in text
+    assert "| pass_133 | Liberty files of step pass_133 |" in text
+    for paragraph in (report.STEP_FINDINGS, report.RANGE_PROBE, report.RECEIVER_PROBE):
+        assert paragraph in text
+    assert "The modelling steps ran for 456.7 s" in text
+
+
+def test_further_step_as_a_column(tmp_path):
+    def keeper(figures):
+        step = copy.deepcopy(figures["steps"][2])
+        step.update(step="keeper_133", description="Liberty files of step keeper_133")
+        figures["steps"].insert(3, step)
+
+    text = section(report.render(write_build(tmp_path, steps=steps_with(keeper))), "## Modelling steps",
+                   "## Stated swing")
+    assert "| ring | corner | load (fF) | full | threshold | pass_133 | keeper_133 | ramp |" in text
+    assert "| inv_1 | tt_025C_1v80 | 0 | -5.30 | +6.70 | -18.30 | -18.30 | +9.70 |" in text
+    assert "| keeper_133 | Liberty files of step keeper_133 |" in text
+
+
+@pytest.mark.parametrize("where, key", [("top", key) for key in report.STEPS_KEYS]
+                         + [("step", key) for key in report.STEP_KEYS]
+                         + [("case", key) for key in report.STEP_CASE_KEYS])
+def test_steps_without_a_key(tmp_path, where, key):
+    places = {"top": lambda figures: figures, "step": lambda figures: figures["steps"][0],
+              "case": lambda figures: figures["steps"][0]["cases"][0]}
+    messages = {"top": f"steps.yaml: no {key}", "step": f"steps.yaml: step 1 has no {key}",
+                "case": f"steps.yaml: case 1 of step full has no {key}"}
+    refused(tmp_path, messages[where], steps=steps_with(lambda figures: _without(places[where](figures), key)))
+
+
+def _drop_ramp_case(figures):
+    del figures["steps"][3]["cases"][5]
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda figures: figures["steps"][1]["cases"].append(dict(figures["steps"][1]["cases"][0])),
+     "step threshold gives inv_1 at tt_025C_1v80, 0 fF twice"),
+    (lambda figures: figures["steps"].append(copy.deepcopy(figures["steps"][2])), "step pass_133 is given twice"),
+    (lambda figures: figures["steps"].pop(), "no step ramp; run make chains-steps again"),
+    (lambda figures: figures["steps"][0].update(step=None), "step 1 is named None, not a word"),
+    (_drop_ramp_case, "step full gives tgmux2_1 at tt_025C_1v80, 1 fF, but step ramp does not"),
+    (lambda figures: figures["steps"][2]["cases"][0].update(error_pct="high"),
+     "error_pct of case 1 of step pass_133 is 'high', not a number"),
+    (lambda figures: figures["steps"][0]["cases"][0].update(corner="tt_100C_1v80"),
+     "case 1 of step full is at 'tt_100C_1v80', not a corner of the configuration"),
+    (lambda figures: figures["steps"][0].update(description=""), "step full has no description"),
+    (lambda figures: figures.update(steps=[]), "steps holds no steps"),
+], ids=["repeated case", "repeated step", "absent step", "unnamed step", "case absent from a step", "garbled error",
+        "unknown corner", "no description", "no steps"])
+def test_garbled_steps(tmp_path, change, message):
+    refused(tmp_path, message, steps=steps_with(change))
+
+
+def set_error(step, ring, load, error, corner="ss_100C_1v60"):
+    def change(figures):
+        entry = next(entry for entry in figures["steps"] if entry["step"] == step)
+        next(row for row in entry["cases"] if (row["ring"], row["corner"], row["load_fF"]) == (ring, corner, load)
+             )["error_pct"] = error
+    return change
+
+
+@pytest.mark.parametrize("change, message", [
+    (set_error("threshold", "gdif1_1_a_held", 3.0, -13.0), "gdif1_1_a_held at ss_100C_1v60, 3 fF reads +13.00% in "
+     "step full and -13.00% in step threshold, but the text states that the full-swing charge gives the smaller error"),
+    (set_error("ramp", "rinv_1", 1.0, 1.5), "rinv_1 at ss_100C_1v60, 1 fF reads +2.00% in step full and +1.50% in "
+     "step ramp, but the text states that the ramp moves every error towards short"),
+    (set_error("ramp", "inv_1", 0.0, 5.0), "inv_1 at ss_100C_1v60, 0 fF reads -5.30% in step full and +5.00% in step "
+     "ramp, but the text states that the ramp gives the larger error on every ring but npmux2_1"),
+    (set_error("pass_133", "tgmux2_1", 0.0, -9.0), "tgmux2_1 at ss_100C_1v60, 0 fF reads +2.00% in step full and "
+     "-9.00% in step pass_133, but the text states that pass inputs at 1.33 times their charge make the tgmux2_1 "
+     "ring read long at light load"),
+], ids=["threshold", "ramp towards long", "ramp smaller", "pass inputs within the bar"])
+def test_steps_against_the_text(tmp_path, change, message):
+    refused(tmp_path, message, steps=steps_with(change))
+
+
+def test_steps_exception_and_rings_left_out_of_the_text(tmp_path):
+    # npmux2_1 may read closer with the ramp, and rinv_1 is no ring of the threshold claim
+    changes = [set_error("ramp", "npmux2_1", 3.0, -5.0), set_error("threshold", "rinv_1", 0.0, 0.5),
+               set_error("pass_133", "tgmux2_1", 1.0, 0.0)]
+    text = report.render(write_build(tmp_path, steps=steps_with(lambda figures: [change(figures)
+                                                                                 for change in changes])))
+    assert "| npmux2_1 | ss_100C_1v60 | 3 | -11.00 | +1.00 | -24.00 | -5.00 |" in text
+    assert "| rinv_1 | ss_100C_1v60 | 0 | +1.00 | +0.50 | -12.00 | +16.00 |" in text
+
+
+def test_main_fails_on_a_contradicting_chain_verdict(tmp_path, capsys):
+    figures = chain_with(lambda figures: case_of(figures, "tgmux2_1", 6.0, "ss_100C_1v60").update(verdict="pass"))
+    build = write_build(tmp_path / "build", chain=figures)
+    out = tmp_path / "characterisation.md"
+    assert report.main(["--build", str(build), "--out", str(out)]) == 1
+    assert "tgmux2_1 at ss_100C_1v60, 6 fF reads pass" in capsys.readouterr().err
+    assert not out.exists()
+
+
 # command line
 
 def test_main_writes_the_report(tmp_path, capsys):
@@ -1394,11 +1804,16 @@ def built_copy(tmp_path):
     for corner in CORNERS:
         shutil.copy(build / "lib" / f"edpal__{corner}.char.yaml", tmp_path / "lib")
 
-    # make all runs none of the margin, ratio, sizing and speed decks, so their figures are written here
+    # make test runs the chain bench before the build tests, whose limits the summaries must hold
+    assert (build / "chains" / "chains.yaml").is_file(), "no chains.yaml under build/chains; run make chains-sta"
+    (tmp_path / "chains").mkdir()
+    shutil.copy(build / "chains" / "chains.yaml", tmp_path / "chains")
+
+    # make all runs none of the margin, ratio, sizing, speed and modelling decks, so their figures are written here
     files = {"margin/margins.yaml": MARGINS, "margin/extracted.yaml": MARGINS_EXTRACTED,
              "ratio/ratio.yaml": RATIO, "ratio/extracted.yaml": RATIO_EXTRACTED,
              "sizing/sizing.yaml": SIZING, "sizing/extracted.yaml": SIZING, "speed/speed.yaml": SPEED,
-             "receiver/receiver.yaml": RECEIVER}
+             "receiver/receiver.yaml": RECEIVER, "chains/steps.yaml": STEPS}
     for name, figures in files.items():
         (tmp_path / name).parent.mkdir(exist_ok=True)
         (tmp_path / name).write_text(yaml.safe_dump(figures))

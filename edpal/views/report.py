@@ -9,7 +9,7 @@ import yaml
 
 from edpal import config
 from edpal.cell import ROOT
-from edpal.char import waveform
+from edpal.char import chains, floor, waveform
 from edpal.study import margin, ratio, receiver, sizing, speed
 
 OUT = ROOT / "doc" / "characterisation.md"
@@ -31,6 +31,18 @@ SIZING_POINT_KEYS = ("label", "sites", "over_kit_limit", "worst_ratio", "least_h
 TIMED = ("tt_025C_1v80", "ss_100C_1v60")
 SPEED_KEYS = ("slew_ps", "load_fF", "rows")
 SPEED_ROW_KEYS = ("cell", "arc", "corner", "edge", "cell_ps", "kit_ps", "ratio")
+CHAIN_KEYS = ("loads_fF", "limit_pct", "goal_pct", "listed_rings", "seconds", "limits", "cases")
+CHAIN_CASE_KEYS = ("ring", "corner", "load_fF", "cycles", "period_ns", "sta_rise_ns", "sta_fall_ns", "sta_ns",
+                   "error_pct", "verdict", "goal", "outputs_fF")
+CHAIN_LIMIT_KEYS = ("corner", "output", "limit_fF", "cut_by")
+LOAD_LIMIT_KEYS = ("chain_fF", "floor_fF", "swing_fF", "written_fF")
+VERDICTS = ("pass", "short", "long", "stalled")
+STEPS_KEYS = ("seconds", "steps")
+STEP_KEYS = ("step", "description", "cases")
+STEP_CASE_KEYS = ("ring", "corner", "load_fF", "error_pct")
+# steps that the text below the table discusses; full is the written one, and further steps become columns too
+NAMED_STEPS = ("full", "threshold", "pass_133", "ramp")
+WRITTEN_STEP = "full"
 # A0's Liberty capacitance before the resizing, from lib/*.lib as make lib wrote them at commit c8b0f9e
 A0_BEFORE_FF = {"tt_025C_1v80": 6.5927, "ss_100C_1v60": 6.9349}
 
@@ -97,6 +109,9 @@ def _number(path, where, value):
 MICROVOLT_SLACK = 1.5e-6  # two levels and their margin, each rounded to the microvolt
 DELAY_SLACK_PS = 0.05  # delays are written to 0.1 ps
 RATIO_SLACK = 0.000501  # worst_ratio is written to 0.001, with room for float noise
+PERCENT_SLACK = 0.0051  # error_pct is written to 0.01%, with room for float noise
+NANOSECOND_SLACK = 5e-6  # periods and loop delays are written to 1e-5 ns
+FEMTOFARAD_SLACK = 5e-4  # load limits are written to 1e-4 fF, and the committed ones are compared to 5e-4 fF
 
 
 def _volts(value):
@@ -806,11 +821,13 @@ def _through_section(summaries):
         "",
         "Static timing adds the driver's arc into the pass pin's capacitance and the pass arc at the driver's output "
         "slew. It leaves out the driver's share of charging the load behind the pass device, so it reads short as the "
-        "load grows. The Liberty `max_capacitance` of a pass output is the largest bench load at which that sum stays "
-        "within 10% of the driven path (80 ps at the driver's input), at each corner. Where no load passes, the "
-        "smallest table load is written. Stated levels can cut the limit further (see Stated swing).",
+        "load grows. The table below gives, at each corner, the largest bench load at which that sum stays within 10% "
+        "of the driven path (80 ps at the driver's input). These are path figures of one driver and one pass stage. "
+        "They no longer set the Liberty `max_capacitance` of a pass output, which comes from the chain bench (see "
+        "Chain bench).",
         "",
-        "| cell | corner | output | bench limit (fF) | worst error at that load | worst error at the next load |",
+        "| cell | corner | output | largest load with the path within 10% (fF) | worst error at that load | "
+        "worst error at the next load |",
         "|---|---|---|---|---|---|",
     ]
     for corner, cell, bench in benches:
@@ -826,12 +843,535 @@ def _through_section(summaries):
     return lines
 
 
+def _full_swing_written(path, cell, pin, cap):
+    for edge in EDGES:
+        written, full = cap[f"{edge}_written_fF"], cap[f"{edge}_full_fF"]
+        if written != full:
+            raise ReportError(f"{path}: {cell} {pin} writes {written} fF on the {edge}, but its full-swing charge is "
+                              f"{full} fF; run make lib")
+
+
+def _rings():
+    return {entry.name: entry for entry in chains.RINGS}
+
+
+def _corner_names():
+    return [corner.name for corner in config.corners()]
+
+
+def _pass_outputs():
+    """(cell, output, reader) of every output of a cell with a pass input"""
+    found = []
+    for name in config.library_cells():
+        cell = config.cell(name)
+        if cell.through:
+            found += [(name, output, cell.receiver or floor.DEFAULT_READER) for output in cell.outputs]
+    return found
+
+
+def _femtofarads(value):
+    return "none" if value is None else f"{value:.4f} fF"
+
+
+def _judged(error_pct, bar):
+    """Verdicts that an error written to 0.01% can stand for against a bar in percent"""
+    words = set()
+    for value in (error_pct - PERCENT_SLACK, error_pct + PERCENT_SLACK):
+        words.add("short" if value > bar else "long" if value < -bar else "pass")
+    return words
+
+
+def _positive(path, where, value):
+    value = _number(path, where, value)
+    if value <= 0:
+        raise ReportError(f"{path}: {where} is {value:g}, not positive")
+    return value
+
+
+def _ring_case(path, where, row, keys):
+    """Ring, corner and load of a case, refused when the bench has no such ring or corner"""
+    missing = [key for key in keys if not isinstance(row, dict) or key not in row]
+    if missing:
+        raise ReportError(f"{path}: {where} has no {', '.join(missing)}")
+    if not isinstance(row["ring"], str) or row["ring"] not in _rings():
+        raise ReportError(f"{path}: {where} is of ring {row['ring']!r}, which the chain bench does not run")
+    if row["corner"] not in _corner_names():
+        raise ReportError(f"{path}: {where} is at {row['corner']!r}, not a corner of the configuration")
+    return row["ring"], row["corner"], _number(path, f"load_fF of {where}", row["load_fF"])
+
+
+def _chain_case(path, index, row, loads, bar, goal):
+    """One case of the chain bench, its error and verdicts checked against its period and loop delays"""
+    ring, corner, load = _ring_case(path, f"case {index}", row, CHAIN_CASE_KEYS)
+    label = f"{ring} at {corner}, {load:g} fF"
+    where = f"{path}: {label}"
+    if load not in loads:
+        raise ReportError(f"{where}: the load is not one of loads_fF")
+    row["load_fF"] = load
+
+    # check the counts, loop delays, flags and loads
+    cycles = row["cycles"]
+    if isinstance(cycles, bool) or not isinstance(cycles, int) or not 0 <= cycles <= chains.CYCLES:
+        raise ReportError(f"{where}: cycles is {cycles!r}, not a count up to {chains.CYCLES}")
+    for key in ("sta_rise_ns", "sta_fall_ns", "sta_ns"):
+        row[key] = _positive(path, f"{key} of {label}", row[key])
+    if abs(row["sta_ns"] - row["sta_rise_ns"] - row["sta_fall_ns"]) > 3 * NANOSECOND_SLACK:
+        raise ReportError(f"{where}: sta_ns is {row['sta_ns']:g} ns, but the rise and fall loops add up to "
+                          f"{row['sta_rise_ns'] + row['sta_fall_ns']:.5f} ns")
+    if not isinstance(row["verdict"], str) or row["verdict"] not in VERDICTS:
+        raise ReportError(f"{where}: the verdict is {row['verdict']!r}, not one of {', '.join(VERDICTS)}")
+    _flag(f"{where}: goal", row["goal"])
+    outputs = row["outputs_fF"]
+    if not isinstance(outputs, dict) or not outputs:
+        raise ReportError(f"{where}: outputs_fF holds no pass outputs")
+    for output, value in outputs.items():
+        outputs[output] = _number(path, f"the load on {output} of {label}", value)
+
+    # judge a stalled ring, which has no period and no error
+    if row["period_ns"] is None or row["error_pct"] is None:
+        if row["period_ns"] is not None or row["error_pct"] is not None:
+            raise ReportError(f"{where}: period_ns is {row['period_ns']!r} and error_pct {row['error_pct']!r}, "
+                              "but a case has both or neither")
+        if cycles == chains.CYCLES:
+            raise ReportError(f"{where}: {cycles} cycles but no period")
+        if row["verdict"] != "stalled" or row["goal"]:
+            raise ReportError(f"{where} reads {row['verdict']}, goal {_yes(row['goal'])}, but without a period it "
+                              "is stalled and misses the goal")
+        return row
+
+    # judge the error again from the period and loop sum, each known to the 1e-5 ns it is written to
+    period = row["period_ns"] = _positive(path, f"period_ns of {label}", row["period_ns"])
+    error = row["error_pct"] = _number(path, f"error_pct of {label}", row["error_pct"])
+    if cycles != chains.CYCLES:
+        raise ReportError(f"{where}: a period over {cycles} cycles, but the bench averages {chains.CYCLES}")
+    total = row["sta_ns"]
+    low = ((period - NANOSECOND_SLACK) / (total + NANOSECOND_SLACK) - 1) * 100 - PERCENT_SLACK
+    high = ((period + NANOSECOND_SLACK) / (total - NANOSECOND_SLACK) - 1) * 100 + PERCENT_SLACK
+    if not low <= error <= high:
+        raise ReportError(f"{where}: error_pct is {error:g}, but the period over the loop sum gives "
+                          f"{(period / total - 1) * 100:.2f}%")
+    verdicts = _judged(error, bar)
+    if row["verdict"] not in verdicts:
+        raise ReportError(f"{where} reads {row['verdict']}, but an error of {error:+.2f}% against the {bar:g}% bar "
+                          f"is {' or '.join(sorted(verdicts))}")
+    if row["goal"] not in {word == "pass" for word in _judged(error, goal)}:
+        raise ReportError(f"{where} reads goal {_yes(row['goal'])}, but its error is {error:+.2f}% against the "
+                          f"{goal:g}% goal")
+    return row
+
+
+def _chain_figures(build):
+    """The chain bench's summary, every case judged again and the limits checked against the cases"""
+    path = Path(build) / "chains" / "chains.yaml"
+    figures = _deck_figures(path, "no chain bench figures; run make chains-sta", "a chain bench summary", CHAIN_KEYS)
+
+    # check the bar, goal, loads and listed rings against the bench
+    bar = _number(path, "limit_pct", figures["limit_pct"])
+    goal = _number(path, "goal_pct", figures["goal_pct"])
+    if abs(bar - chains.MAX_ERROR * 100) > 1e-9 or abs(goal - chains.GOAL_ERROR * 100) > 1e-9:
+        raise ReportError(f"{path}: limit_pct {bar:g} and goal_pct {goal:g}, but the bench judges against "
+                          f"{chains.MAX_ERROR * 100:g}% and {chains.GOAL_ERROR * 100:g}%; run make chains-sta again")
+    loads = figures["loads_fF"]
+    if not isinstance(loads, list) or not loads:
+        raise ReportError(f"{path}: loads_fF holds no loads")
+    loads = figures["loads_fF"] = [_number(path, "a load of loads_fF", value) for value in loads]
+    if len(set(loads)) != len(loads):
+        raise ReportError(f"{path}: loads_fF repeats a load")
+    listed = sorted(name for name, entry in _rings().items() if entry.listed)
+    if not isinstance(figures["listed_rings"], list) or sorted(map(str, figures["listed_rings"])) != listed:
+        raise ReportError(f"{path}: listed_rings is {figures['listed_rings']!r}, but the bench lists "
+                          f"{', '.join(listed) or 'no ring'}; run make chains-sta again")
+    figures["seconds"] = _number(path, "seconds", figures["seconds"])
+
+    # judge every case, each ring, corner and load once
+    cases = figures["cases"]
+    if not isinstance(cases, list) or not cases:
+        raise ReportError(f"{path}: cases holds no cases")
+    seen = {}
+    for index, row in enumerate(cases, start=1):
+        _chain_case(path, index, row, loads, bar, goal)
+        key = (row["ring"], row["corner"], row["load_fF"])
+        if key in seen:
+            raise ReportError(f"{path}: {key[0]} at {key[1]}, {key[2]:g} fF is both case {seen[key]} and case {index}")
+        seen[key] = index
+    for corner in dict.fromkeys(row["corner"] for row in cases):
+        absent = [f"{ring} at {load:g} fF" for ring in _rings() for load in loads if (ring, corner, load) not in seen]
+        if absent:
+            raise ReportError(f"{path}: no case of {_listed(absent)} at {corner}; run make chains-sta again")
+    figures["limits"] = _chain_limits(path, figures)
+    return figures
+
+
+def _failing(figures):
+    """Cases of rings that are not listed which read short or stall, by corner and the pass outputs they load"""
+    failing = {}
+    for row in figures["cases"]:
+        if row["ring"] in figures["listed_rings"]:
+            continue
+        for output in row["outputs_fF"]:
+            cases = failing.setdefault((row["corner"], output), [])
+            if row["verdict"] in ("short", "stalled"):
+                cases.append(row)
+    return failing
+
+
+def _chain_limits(path, figures):
+    """The summary's limits in fF by corner and output, each with the case that cut it, checked against the cases"""
+    rows = figures["limits"]
+    if not isinstance(rows, list):
+        raise ReportError(f"{path}: limits is not a list of limits")
+    written = {}
+    for index, row in enumerate(rows, start=1):
+        missing = [key for key in CHAIN_LIMIT_KEYS if not isinstance(row, dict) or key not in row]
+        if missing:
+            raise ReportError(f"{path}: limit {index} has no {', '.join(missing)}")
+        key = (row["corner"], row["output"])
+        if key in written:
+            raise ReportError(f"{path}: two limits of {key[1]} at {key[0]}")
+
+        # chains.summary() writes limit_fF in pF, as derive_limits works in pF, so convert it here
+        value = row["limit_fF"]
+        value = None if value is None else _positive(path, f"limit_fF of {key[1]} at {key[0]}", value) * 1e3
+        if row["cut_by"] is not None and not isinstance(row["cut_by"], str):
+            raise ReportError(f"{path}: cut_by of {key[1]} at {key[0]} is {row['cut_by']!r}, not a case")
+        written[key] = (value, row["cut_by"])
+
+    # check that every loaded output has a limit, cut exactly where a case fails
+    failing = _failing(figures)
+    if sorted(written) != sorted(failing):
+        absent = [f"{output} at {corner}" for corner, output in sorted(set(failing) - set(written))]
+        unknown = [f"{output} at {corner}" for corner, output in sorted(set(written) - set(failing))]
+        raise ReportError(f"{path}: " + "; ".join(
+            [f"no limit of {_listed(absent)}"] * bool(absent) + [f"a limit of {_listed(unknown)}, which no case loads"]
+            * bool(unknown)))
+    for key, (value, cut_by) in written.items():
+        starts = [f"{row['ring']} {row['load_fF']:g} fF " for row in failing[key]]
+        if cut_by is None and starts:
+            raise ReportError(f"{path}: nothing cuts the limit of {key[1]} at {key[0]}, but "
+                              f"{_listed(start.strip() for start in starts)} fails")
+        if cut_by is not None and not (starts and cut_by.startswith(tuple(starts))):
+            raise ReportError(f"{path}: the limit of {key[1]} at {key[0]} is cut by {cut_by!r}, but that case "
+                              "does not read short or stall")
+        if value is None and cut_by is None:
+            raise ReportError(f"{path}: {key[1]} at {key[0]} has no limit, yet nothing cuts it")
+    return written
+
+
+def _load_limits(build, summaries, limits):
+    """Every pass output's load_limit at every corner, its chain limit and floor checked"""
+    chains_path = Path(build) / "chains" / "chains.yaml"
+    rows = {}
+    for corner, cells in summaries:
+        path = _summary_path(build, corner)
+        for name, output, reader in _pass_outputs():
+            where = f"{path}: {name} {output} at {corner.name}"
+            found = cells[name].get("load_limit")
+            entry = found.get(output) if isinstance(found, dict) else None
+            missing = [key for key in LOAD_LIMIT_KEYS if not isinstance(entry, dict) or key not in entry]
+            if missing:
+                raise ReportError(f"{where} has no load_limit {', '.join(missing)}; run make lib")
+            figures = {key: None if entry[key] is None and key in ("chain_fF", "swing_fF")
+                       else _positive(path, f"{key} of {name} {output} at {corner.name}", entry[key])
+                       for key in LOAD_LIMIT_KEYS}
+
+            # check the chain limit against the bench
+            key = (corner.name, f"{name}/{output}")
+            if key not in limits:
+                raise ReportError(f"{chains_path}: no limit of {key[1]} at {key[0]}; run make chains-sta")
+            derived, cut_by = limits[key]
+            chain = figures["chain_fF"]
+            if (chain is None) != (derived is None) or (chain is not None and abs(chain - derived) > FEMTOFARAD_SLACK):
+                raise ReportError(f"{where}: chain_fF is {_femtofarads(chain)}, but the chain bench derives "
+                                  f"{_femtofarads(derived)}; run make chains-sta WRITE=1, then make lib")
+
+            # check the floor against the reader's pin
+            pins = cells[reader].get("pins") or {}
+            if len(pins) != 1:
+                raise ReportError(f"{path}: the reader {reader} at {corner.name} has inputs "
+                                  f"{', '.join(pins) or 'none'}, expected one")
+            pin, cap = next(iter(pins.items()))
+            wire = floor.FLOOR_WIRE_PF * 1e3
+            expected = max(cap["rise_written_fF"], cap["fall_written_fF"]) + wire
+            if abs(figures["floor_fF"] - expected) > FEMTOFARAD_SLACK:
+                raise ReportError(f"{where}: floor_fF is {figures['floor_fF']:g} fF, but {reader} {pin} and "
+                                  f"{wire:g} fF of wire give {expected:.4f} fF")
+
+            # check that the written limit is within the larger of chain and floor, and the stated-level limit
+            ceilings = [max(chain or 0.0, figures["floor_fF"])]
+            if figures["swing_fF"] is not None:
+                ceilings.append(figures["swing_fF"])
+            if figures["written_fF"] > min(ceilings) + FEMTOFARAD_SLACK:
+                raise ReportError(f"{where}: written_fF is {figures['written_fF']:g} fF, above "
+                                  f"{min(ceilings):.4f} fF from its chain limit, floor and stated-level limit")
+            rows[key] = dict(figures, cut_by=cut_by, reader=f"{reader} {pin}")
+    unknown = sorted(set(limits) - set(rows))
+    if unknown:
+        raise ReportError(f"{chains_path}: a limit of {unknown[0][1]} at {unknown[0][0]}, which is no pass output "
+                          "of the library")
+    return rows
+
+
+def _ring_stages(entry):
+    """A ring's stages in words, its own note where it has one"""
+    if entry.note:
+        return entry.note
+    groups = []
+    for stage in entry.stages[1:]:
+        if groups and groups[-1][0] == stage:
+            groups[-1][1] += 1
+        else:
+            groups.append([stage, 1])
+    return f"the enabling `{chains.ENABLE.cell}`, then " + _listed(f"{count} `{stage.cell}`" for stage, count in groups)
+
+
+def _rings_in_library():
+    library = set(config.library_cells())
+    return all(stage.cell in library for entry in chains.RINGS for stage in entry.stages)
+
+
+def _chain_section(build):
+    if not _rings_in_library():
+        return []
+    figures = _chain_figures(build)
+    summaries = _summaries(build)
+    _check_sections(summaries, build)
+    limits = _load_limits(build, summaries, figures["limits"])
+    loads = _listed(f"{load:g}" for load in figures["loads_fF"])
+    bar, goal = figures["limit_pct"], figures["goal_pct"]
+    outputs = _listed(f"{output} of `{name}`" for name, output, _ in _pass_outputs())
+
+    # name each reader once, with the outputs it reads
+    readers = {}
+    for (_, output), row in limits.items():
+        name, pin = output.split("/")
+        readers.setdefault(row["reader"], {})[f"{pin} of `{name}`"] = None
+    reads = []
+    for reader, names in readers.items():
+        cell, pin = reader.split(" ")
+        reads.append(f"`{cell}` {pin} reads {_listed(names)}.")
+    lines = [
+        "",
+        "## Chain bench",
+        "",
+        "The chain bench (`make chains-sta`) checks the Liberty files on rings of extracted cells. Each ring is "
+        f"closed through an enabling `{chains.ENABLE.cell}` whose S is EN and whose A0 is on VGND, so the ring "
+        f"oscillates once EN rises. Every net of a ring carries the same lumped capacitance, in turn {loads} fF. "
+        f"ngspice gives the period as the mean of {chains.CYCLES} cycles after {chains.START_UP_CYCLES} start-up "
+        f"cycles. OpenSTA times {chains.COPIES} unrolled copies of each ring, with every net loaded as in the ring. "
+        "The loop delay is the arrival at the first stage's input of copy 3 less that of copy 2, once for a rising and "
+        "once for a falling start. The error is the period over the sum of the two loop delays, less one, so it is "
+        "positive where OpenSTA reads short.",
+        "",
+        f"A case passes within {bar:g}% either way. Beyond that it reads short (OpenSTA optimistic) or long "
+        f"(pessimistic), and a ring that shows fewer than {chains.CYCLES} cycles after start-up has stalled. The goal "
+        f"is {goal:g}%.",
+        "",
+        "OpenSTA still merges the output slew of an arc from a pin held by case analysis. With B tied high this made "
+        "the gdif1_1_a ring read 27% to 32% long, so the bench disables the arcs from every tied pin with "
+        "`set_disable_timing`.",
+        "",
+        "A listed ring shows a use of the cells. Its errors are reported, but it never sets a limit.",
+        "",
+        "| ring | stages | made of | listed |",
+        "|---|---|---|---|",
+    ]
+    for entry in chains.RINGS:
+        lines.append(f"| {entry.name} | {len(entry.stages)} | {_ring_stages(entry)} | {_yes(entry.listed)} |")
+    for corner in _corner_names():
+        rows = [row for row in figures["cases"] if row["corner"] == corner]
+        if not rows:
+            continue
+        lines += [
+            "",
+            f"At {corner}:",
+            "",
+            "| ring | load (fF) | cycles | period (ns) | OpenSTA rise + fall (ns) | error | verdict | "
+            f"within the {goal:g}% goal |",
+            "|---|---|---|---|---|---|---|---|",
+        ]
+        for row in rows:
+            period = "none" if row["period_ns"] is None else f"{row['period_ns']:.4f}"
+            error = "none" if row["error_pct"] is None else f"{row['error_pct']:+.2f}%"
+            lines.append(f"| {row['ring']} | {row['load_fF']:g} | {row['cycles']} | {period} | "
+                         f"{row['sta_rise_ns']:.4f} + {row['sta_fall_ns']:.4f} = {row['sta_ns']:.4f} | {error} | "
+                         f"{row['verdict']} | {_yes(row['goal'])} |")
+    lines += [
+        "",
+        f"The load on a pass output ({outputs}) is its net's capacitance plus the pin capacitance of the stage that "
+        "reads it. Its chain limit is the largest such load, counted up from the lightest, below the first at which "
+        "a ring that is not listed reads short or stalls. The case that cut it is named by its ring, its load on "
+        "every net and its error. The limits are committed in `tech/load_limits.yaml` by `make chains-sta WRITE=1`. "
+        "`make lib` writes the Liberty `max_capacitance` as the chain limit, raised to the floor, then cut by the "
+        "stated-level limit (see Stated swing) and by the largest table load. The floor is the reader's pin "
+        f"capacitance plus {floor.FLOOR_WIRE_PF * 1e3:g} fF of wire. {' '.join(reads)} Where the lightest load "
+        "already cuts, there is no chain limit and the floor is written.",
+        "",
+        "| output | corner | chain limit (fF) | cut by | floor (fF) | stated-level limit (fF) | "
+        "written max_capacitance (fF) |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    corners = _corner_names()
+    order = [f"{name}/{output}" for name, output, _ in _pass_outputs()]
+    for (corner, output), row in sorted(limits.items(), key=lambda item: (order.index(item[0][1]),
+                                                                         corners.index(item[0][0]))):
+        name, pin = output.split("/")
+        chain = "none" if row["chain_fF"] is None else f"{row['chain_fF']:.4f}"
+        swing = "none" if row["swing_fF"] is None else f"{row['swing_fF']:.4f}"
+        lines.append(f"| `{name}` {pin} | {corner} | {chain} | {row['cut_by'] or 'nothing'} | {row['floor_fF']:.4f} | "
+                     f"{swing} | {row['written_fF']:.4f} |")
+    lines += ["", f"The chain bench ran for {figures['seconds']:g} s."]
+    return lines
+
+
+STEP_FINDINGS = (
+    "The full-swing charge is written for every pin, because it gives smaller errors than the charge to the 50% point "
+    "on the inv_1, gdif1_1 and tgmux2_1 rings at both corners. The straight ramp moves the error of every ring towards "
+    "short, where OpenSTA is optimistic, and gives larger errors than the `edpal_inv_1` edge on every ring but "
+    "npmux2_1, so the edge stays. This settles the choice of the stated edge (see The stated driver). Pass inputs at "
+    "1.33 times their charge trade a pessimistic tgmux2_1 ring at light load for a higher limit, and are not written."
+)
+# rings of each claim of STEP_FINDINGS, by name prefix
+THRESHOLD_RINGS = ("inv_1", "gdif1_1", "tgmux2_1")
+RAMP_EXCEPTION = "npmux2_1"
+PASS_RING = "tgmux2_1"
+RANGE_PROBE = (
+    "A capacitance range on the pass inputs was tried as well. A scratch run of `signoff run --only liberty,arcs` with "
+    "`rise_capacitance_range` and `fall_capacitance_range` on A0 and A1 of `edpal_tgmux2_1`, the upper end at 1.3 and "
+    "at 3 times the capacitance, passed both checks with items identical to the run without ranges, because "
+    "signoff's arcs check compares only `capacitance`, `rise_capacitance` and `fall_capacitance`. OpenSTA 3.1.0 on "
+    "this machine takes the upper end of a range in max analysis and the lower end in min analysis. A range end "
+    "would therefore be a figure that signoff never checks, and none is written."
+)
+RECEIVER_PROBE = (
+    "`tests/test_receiver_capacitance.py` shows that this machine's OpenSTA leaves the driver's delay unchanged when "
+    "`receiver_capacitance` tables are added, under every delay calculator."
+)
+
+
+def _step_cases(path, step, cases):
+    """Errors of one modelling step by ring, corner and load, each case once"""
+    if not isinstance(cases, list) or not cases:
+        raise ReportError(f"{path}: step {step} holds no cases")
+    errors = {}
+    for index, row in enumerate(cases, start=1):
+        where = f"case {index} of step {step}"
+        key = _ring_case(path, where, row, STEP_CASE_KEYS)
+        if key in errors:
+            raise ReportError(f"{path}: step {step} gives {key[0]} at {key[1]}, {key[2]:g} fF twice")
+        errors[key] = None if row["error_pct"] is None else _number(path, f"error_pct of {where}", row["error_pct"])
+    return errors
+
+
+def _steps_figures(build):
+    """Each modelling step's description and errors, every step timing the same cases"""
+    path = Path(build) / "chains" / "steps.yaml"
+    figures = _deck_figures(path, "no modelling steps; run make chains-steps", "a modelling step summary", STEPS_KEYS)
+    figures["seconds"] = _number(path, "seconds", figures["seconds"])
+    entries = figures["steps"]
+    if not isinstance(entries, list) or not entries:
+        raise ReportError(f"{path}: steps holds no steps")
+    steps = {}
+    for index, entry in enumerate(entries, start=1):
+        missing = [key for key in STEP_KEYS if not isinstance(entry, dict) or key not in entry]
+        if missing:
+            raise ReportError(f"{path}: step {index} has no {', '.join(missing)}")
+        name = entry["step"]
+        if not isinstance(name, str) or not name.strip() or "|" in name:
+            raise ReportError(f"{path}: step {index} is named {name!r}, not a word")
+        if name in steps:
+            raise ReportError(f"{path}: step {name} is given twice")
+        if not isinstance(entry["description"], str) or not entry["description"].strip():
+            raise ReportError(f"{path}: step {name} has no description")
+        steps[name] = (entry["description"], _step_cases(path, name, entry["cases"]))
+    absent = [name for name in NAMED_STEPS if name not in steps]
+    if absent:
+        raise ReportError(f"{path}: no step {', '.join(absent)}; run make chains-steps again")
+
+    # check that every step times the cases of the written one
+    written = steps[WRITTEN_STEP][1]
+    for name, (_, errors) in steps.items():
+        for key in set(written) ^ set(errors):
+            owner, other = (WRITTEN_STEP, name) if key in written else (name, WRITTEN_STEP)
+            raise ReportError(f"{path}: step {owner} gives {key[0]} at {key[1]}, {key[2]:g} fF, but step {other} "
+                              "does not")
+    return figures, steps
+
+
+def _findings_hold(path, steps):
+    """Refuse step figures that contradict STEP_FINDINGS"""
+    written = steps[WRITTEN_STEP][1]
+
+    def pairs(step, rings):
+        for key, error in steps[step][1].items():
+            if key[0].startswith(rings) and error is not None and written[key] is not None:
+                where = (f"{path}: {key[0]} at {key[1]}, {key[2]:g} fF reads {written[key]:+.2f}% in step "
+                         f"{WRITTEN_STEP} and {error:+.2f}% in step {step}")
+                yield where, key, written[key], error
+
+    # check the claims on the threshold charge, the ramp and the pass inputs in turn
+    for where, _, full, threshold in pairs("threshold", THRESHOLD_RINGS):
+        if abs(full) >= abs(threshold):
+            raise ReportError(f"{where}, but the text states that the full-swing charge gives the smaller error")
+    for where, key, full, ramp in pairs("ramp", ""):
+        if ramp <= full:
+            raise ReportError(f"{where}, but the text states that the ramp moves every error towards short")
+        if not key[0].startswith(RAMP_EXCEPTION) and abs(ramp) <= abs(full):
+            raise ReportError(f"{where}, but the text states that the ramp gives the larger error on every ring but "
+                              f"{RAMP_EXCEPTION}")
+    lightest = min(load for _, _, load in written)
+    bar = chains.MAX_ERROR * 100
+    for where, key, _, scaled in pairs("pass_133", PASS_RING):
+        if key[2] == lightest and scaled >= -bar:
+            raise ReportError(f"{where}, but the text states that pass inputs at 1.33 times their charge make the "
+                              f"{PASS_RING} ring read long at light load")
+
+
+def _steps_section(build):
+    if not _rings_in_library():
+        return []
+    figures, steps = _steps_figures(build)
+    _findings_hold(Path(build) / "chains" / "steps.yaml", steps)
+    lines = [
+        "",
+        "## Modelling steps",
+        "",
+        "`make chains-steps` times the chain bench's rings again in OpenSTA under each modelling step, against the "
+        "ngspice periods of `make chains-sta`. A step changes one thing in the Liberty files. The ramp step takes "
+        "them from a second characterisation with a straight ramp as the input edge (`build/ramp/lib`). The error "
+        "is that of the chain bench, in percent.",
+        "",
+        "| step | description |",
+        "|---|---|",
+        *[f"| {name} | {description} |" for name, (description, _) in steps.items()],
+        "",
+        "| ring | corner | load (fF) | " + " | ".join(steps) + " |",
+        "|---|---|---|" + "---|" * len(steps),
+    ]
+    for ring, corner, load in steps[WRITTEN_STEP][1]:
+        errors = [cases[(ring, corner, load)] for _, cases in steps.values()]
+        shown = ["stalled" if error is None else f"{error:+.2f}" for error in errors]
+        lines.append(f"| {ring} | {corner} | {load:g} | " + " | ".join(shown) + " |")
+    lines += [
+        "",
+        STEP_FINDINGS,
+        "",
+        RANGE_PROBE,
+        "",
+        RECEIVER_PROBE,
+        "",
+        f"The modelling steps ran for {figures['seconds']:g} s, not counting the characterisation with the straight "
+        "ramp.",
+    ]
+    return lines
+
+
 def render(build):
     driver = yaml.safe_load(waveform.DRIVER.read_text())
     lines = [
         "# Characterisation",
         "",
-        "<!-- written by make views (edpal.views.report) from build/lib/*.char.yaml of the make lib run; do not edit -->",
+        "<!-- written by make views (edpal.views.report) from build/lib/*.char.yaml of the make lib run and "
+        "build/chains/*.yaml of make chains-sta and make chains-steps; do not edit -->",
         "",
         "Every cell is characterised on the netlist that `signoff extract` writes, with the kit's models from "
         "`libs.tech/combined`, in one ngspice session per cell and corner. Delays run from the input's 50% point "
@@ -851,12 +1391,13 @@ def render(build):
         "",
         "## Pin capacitance",
         "",
-        "A pin's capacitance is the charge into it up to its 50% point over half the swing, because that is the "
-        "charge its driver has delivered when the delay is taken. It is never written below the full-swing charge "
-        "over the swing divided by 1.33, which keeps 1.5% inside the factor of 1.35 within which signoff compares "
-        "it. Both charges are taken with the fastest table edge (10 ps) and the lightest load, as signoff takes its "
-        "own. The written value is the larger of the two, and `capacitance` is the larger of the rising and falling "
-        "values.",
+        "A pin's capacitance is the charge into it over its full swing divided by the swing, for every pin and both "
+        "edges. That is the charge that signoff's `arcs` check measures, and the check compares the written value "
+        "with it within a factor of 1.35, so the value needs no clamp. The charge up to the 50% point over half the "
+        "swing is listed beside it. It was the written value before, and it leaves OpenSTA reading the chain bench's "
+        "rings short (see Modelling steps, step threshold). Both charges are taken with the fastest table edge "
+        "(10 ps) and the lightest load, as signoff takes its own. `capacitance` is the larger of the rising and "
+        "falling values.",
         "",
         "| cell | pin | corner | rise, to 50% (fF) | rise, full swing (fF) | rise written (fF) | "
         "fall, to 50% (fF) | fall, full swing (fF) | fall written (fF) |",
@@ -867,10 +1408,13 @@ def render(build):
     for corner, cells in summaries:
         for cell, data in cells.items():
             for pin, cap in (data.get("pins") or {}).items():
+                _full_swing_written(_summary_path(build, corner), cell, pin, cap)
                 lines.append(
                     f"| `{cell}` | {pin} | {corner.name} | {cap['rise_threshold_fF']} | {cap['rise_full_fF']} | "
                     f"{cap['rise_written_fF']} | {cap['fall_threshold_fF']} | {cap['fall_full_fF']} | {cap['fall_written_fF']} |")
     lines += _through_section(summaries)
+    lines += _chain_section(build)
+    lines += _steps_section(build)
     lines += _swing_section(summaries, build)
     lines += _ratio_section(build)
     lines += _sizing_section(build, summaries)
