@@ -147,13 +147,16 @@ cover it. When a row names a test or a signoff check, you can repeat it with
        clamped to signoff's bound of 1.35 on the pin's own full-swing value.
        The driver edge is taken from an inverter inside a chain in steady
        state, and the inv_1 ring decides between the two definitions.
-     - Partly covered. ``edpal.char`` writes the charge up to the 50% point,
-       never below the full-swing charge over 1.33, which keeps 1.5% inside
-       signoff's bound of 1.35, and
-       ``doc/characterisation.md`` gives both figures. The driver edge comes
-       from an ``edpal_inv_1`` chain at tt (``tech/driver_waveform.yaml``).
-       The inv_1 ring that chooses between the two definitions is not built
-       yet (Edpal architecture, section Test macro).
+     - Partly covered. The chain bench (``make chains-sta``, run by
+       ``make test``) times a ring of nine ``edpal_inv_1`` on extracted cells
+       against OpenSTA. With the charge to the 50% point it read 10.2% to
+       5.9% short at tt, and with the full-swing charge 5.3% to 0.1% long, so
+       ``edpal.char`` now writes the full-swing charge for every pin
+       (``make chains-steps``, Modelling steps in
+       ``doc/characterisation.md``). The driver edge comes from an
+       ``edpal_inv_1`` chain at tt (``tech/driver_waveform.yaml``), and a
+       straight ramp gives larger errors on the same rings. The routed
+       inv_1 ring is not built yet (Edpal architecture, section Test macro).
    * - DR-9
      - serious
      - An ``edpal_tgmux2_1`` ring through A0, driven by ``edpal_inv_1``, was
@@ -170,11 +173,13 @@ cover it. When a row names a test or a signoff check, you can repeat it with
      - Partly covered. The tables of ``edpal_inv_1`` and ``edpal_tgmux2_1``,
        through-arcs included, agree with signoff's ideal-source
        re-simulation (signoff's ``arcs`` check at both CI corners). The
-       stated-driver bench of ``edpal_tgmux2_1`` measures the back-loading
-       that the tables leave out and sets the ``max_capacitance`` of X
-       (``doc/characterisation.md``). Receiver-capacitance tables and the
-       ``rings`` bench are not built yet (Edpal architecture, section The
-       stated driver).
+       chain bench sets the ``max_capacitance`` of X to the largest load at
+       which no ring through it reads more than 10% short (3.17 fF at tt,
+       5.14 fF at ss), and the tgmux2_1 ring reads 1.2% and 6.8% short at 0
+       and 1 fF per net at tt. ``tests/test_receiver_capacitance.py`` shows
+       that this machine's OpenSTA leaves the driver's delay unchanged by
+       receiver-capacitance tables. The routed ``rings`` bench is not built
+       yet (Edpal architecture, section The stated driver).
    * - DR-10
      - serious
      - A 2,000-transistor RC netlist took 2.5 to 3 s of run time for each
@@ -253,10 +258,12 @@ A second reading of the plan found five more cases. Each holds for the plan, and
    * - 4
      - Static timing leaves out the load that a pass input's driver charges
        through the pass device.
-     - A stated-driver bench puts ``edpal_inv_1`` in front of each pass
-       input and sets ``max_capacitance`` on the pass output to the largest
-       load at which the static sum stays within 10% of the driven path, at
-       both corners (``doc/characterisation.md``).
+     - The chain bench times rings of extracted cells at 0, 1, 3 and 6 fF
+       per net against OpenSTA at both corners and sets ``max_capacitance``
+       on each pass output to the largest load at which no ring through it
+       reads more than 10% short, never below its reader's pin capacitance
+       plus 1 fF (``tech/load_limits.yaml``, ``doc/characterisation.md``).
+       Every ring that misses the 5% goal stands in ``signoff/pending``.
    * - 5
      - A rising input must lift ``edpal_rinv_1``'s input past its switching
        point against the keeper, worst at sf.

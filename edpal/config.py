@@ -1,5 +1,6 @@
 """Corners and cells from the signoff configuration"""
 
+import copy
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -71,14 +72,35 @@ def level_value(level, vdd):
         raise ConfigError(f"cannot read the level {level!r}") from None
 
 
+_PARSED = {}
+
+
+def _parse_toml(path):
+    """Parsed text of one file, read again whenever the file changes"""
+    stat = path.stat()
+    key = (str(path.resolve()), stat.st_mtime_ns, stat.st_size)
+    if key not in _PARSED:
+        try:
+            _PARSED[key] = tomllib.loads(path.read_text())
+        except tomllib.TOMLDecodeError as error:
+            raise ConfigError(f"{path}: {error}") from None
+    return copy.deepcopy(_PARSED[key])
+
+
+def _parse_yaml(path):
+    """Parsed cell description, read again whenever the file changes"""
+    stat = path.stat()
+    key = (str(path.resolve()), stat.st_mtime_ns, stat.st_size)
+    if key not in _PARSED:
+        _PARSED[key] = yaml.safe_load(path.read_text())
+    return copy.deepcopy(_PARSED[key])
+
+
 def _read_toml(path):
     path = Path(path)
     if not path.is_file():
         raise ConfigError(f"{path}: no such configuration")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise ConfigError(f"{path}: {error}") from None
+    data = _parse_toml(path)
     merged = {}
     include = data.get("include")
     if include:
@@ -184,7 +206,7 @@ def cell(name, config_path=CONFIG):
     path = CELLS / name / "cell.yaml"
     if not path.is_file():
         raise ConfigError(f"{path}: no cell description")
-    data = yaml.safe_load(path.read_text()) or {}
+    data = _parse_yaml(path) or {}
     pins = data.get("pins") or {}
     for pin, info in pins.items():
         if not isinstance(info, dict) or info.get("direction") not in ("input", "output"):

@@ -596,3 +596,12 @@ def test_gdif_ring_disables_b_in_the_same_order_every_time():
     ]
     gdif = {cell for cell, pin, _ in _disabled(disables[0]) if pin == "B"}
     assert gdif == {f"c{copy}_s{index}" for copy in range(1, chains.COPIES + 1) for index in range(1, 9)}
+
+
+def test_tied_arcs_can_be_left_to_case_analysis():
+    entry = chains.ring("gdif1_1_a")
+    kept = chains.sta_script(entry, "edpal.lib", 1.0, disable_tied=False)
+    print(f"chains: {kept.count('set_disable_timing')} disable lines with the tied arcs kept", flush=True)
+    assert "set_disable_timing" not in kept
+    assert "set_case_analysis 1 [get_ports hi]" in kept
+    assert chains.sta_script(entry, "edpal.lib", 1.0).count("set_disable_timing -from B -to Y") == 1

@@ -246,7 +246,7 @@ def chain_summary(errors=None):
 
 CHAINS = chain_summary()
 # each step shifts every error of the written one by its own offset (%)
-STEP_OFFSETS = {"full": 0.0, "threshold": 12.0, "pass_133": -13.0, "ramp": 15.0}
+STEP_OFFSETS = {"full": 0.0, "threshold": 12.0, "pass_133": -13.0, "ramp": 15.0, "tied_arcs": -25.0}
 
 
 def steps_figures(offsets=STEP_OFFSETS):
@@ -1676,9 +1676,9 @@ def test_garbled_chain_top_figure(tmp_path, key, value, message):
 def test_steps_section_rows(tmp_path):
     text = section(report.render(write_build(tmp_path)), "## Modelling steps", "## Stated swing")
     print(text[:600])
-    assert "| ring | corner | load (fF) | full | threshold | pass_133 | ramp |" in text
-    assert "| inv_1 | tt_025C_1v80 | 0 | -5.30 | +6.70 | -18.30 | +9.70 |" in text
-    assert "| npmux2_1 | ss_100C_1v60 | 6 | stalled | stalled | stalled | stalled |" in text
+    assert "| ring | corner | load (fF) | full | threshold | pass_133 | ramp | tied_arcs |" in text
+    assert "| inv_1 | tt_025C_1v80 | 0 | -5.30 | +6.70 | -18.30 | +9.70 | -30.30 |" in text
+    assert "| npmux2_1 | ss_100C_1v60 | 6 | stalled | stalled | stalled | stalled | stalled |" in text
     assert "| pass_133 | Liberty files of step pass_133 |" in text
     for paragraph in (report.STEP_FINDINGS, report.RANGE_PROBE, report.RECEIVER_PROBE):
         assert paragraph in text
@@ -1693,8 +1693,8 @@ def test_further_step_as_a_column(tmp_path):
 
     text = section(report.render(write_build(tmp_path, steps=steps_with(keeper))), "## Modelling steps",
                    "## Stated swing")
-    assert "| ring | corner | load (fF) | full | threshold | pass_133 | keeper_133 | ramp |" in text
-    assert "| inv_1 | tt_025C_1v80 | 0 | -5.30 | +6.70 | -18.30 | -18.30 | +9.70 |" in text
+    assert "| ring | corner | load (fF) | full | threshold | pass_133 | keeper_133 | ramp | tied_arcs |" in text
+    assert "| inv_1 | tt_025C_1v80 | 0 | -5.30 | +6.70 | -18.30 | -18.30 | +9.70 | -30.30 |" in text
     assert "| keeper_133 | Liberty files of step keeper_133 |" in text
 
 
@@ -1717,7 +1717,7 @@ def _drop_ramp_case(figures):
     (lambda figures: figures["steps"][1]["cases"].append(dict(figures["steps"][1]["cases"][0])),
      "step threshold gives inv_1 at tt_025C_1v80, 0 fF twice"),
     (lambda figures: figures["steps"].append(copy.deepcopy(figures["steps"][2])), "step pass_133 is given twice"),
-    (lambda figures: figures["steps"].pop(), "no step ramp; run make chains-steps again"),
+    (lambda figures: figures["steps"].pop(), "no step tied_arcs; run make chains-steps again"),
     (lambda figures: figures["steps"][0].update(step=None), "step 1 is named None, not a word"),
     (_drop_ramp_case, "step full gives tgmux2_1 at tt_025C_1v80, 1 fF, but step ramp does not"),
     (lambda figures: figures["steps"][2]["cases"][0].update(error_pct="high"),
@@ -1750,7 +1750,8 @@ def set_error(step, ring, load, error, corner="ss_100C_1v60"):
     (set_error("pass_133", "tgmux2_1", 0.0, -9.0), "tgmux2_1 at ss_100C_1v60, 0 fF reads +2.00% in step full and "
      "-9.00% in step pass_133, but the text states that pass inputs at 1.33 times their charge make the tgmux2_1 "
      "ring read long at light load"),
-], ids=["threshold", "ramp towards long", "ramp smaller", "pass inputs within the bar"])
+    (set_error("tied_arcs", "gdif1_1_a", 3.0, -10.0), "gdif1_1_a at ss_100C_1v60, 3 fF reads "),
+], ids=["threshold", "ramp towards long", "ramp smaller", "pass inputs within the bar", "tied arcs at the bar"])
 def test_steps_against_the_text(tmp_path, change, message):
     refused(tmp_path, message, steps=steps_with(change))
 

@@ -294,7 +294,7 @@ def loaded_nets(entry):
     return [_net(copy, index) for copy in range(1, COPIES + 1) for index in range(count)] + [_net(COPIES + 1, 0)]
 
 
-def sta_script(entry, liberty, load_ff):
+def sta_script(entry, liberty, load_ff, disable_tied=True):
     first = entry.stages[0]
     start, end = f"c2_s0/{first.pin}", f"c3_s0/{first.pin}"
     nets = " ".join(loaded_nets(entry))
@@ -312,7 +312,7 @@ def sta_script(entry, liberty, load_ff):
         f"set_load {load_ff * 1e-3:g} [get_nets {{{nets}}}]",
     ]
     # disable arcs from tied pins: OpenSTA still merges their output slews under case analysis
-    for stage in dict.fromkeys(stage for stage in entry.stages if stage.ties):
+    for stage in dict.fromkeys(stage for stage in entry.stages if stage.ties and disable_tied):
         cells = " ".join(f"c{copy}_s{index}" for copy in range(1, COPIES + 2)
                          for index, other in enumerate(entry.stages if copy <= COPIES else entry.stages[:1])
                          if other == stage)
@@ -366,12 +366,12 @@ def read_loop(text, start, end):
     return loops
 
 
-def run_sta(entry, liberty, load_ff, folder):
+def run_sta(entry, liberty, load_ff, folder, disable_tied=True):
     if shutil.which("sta") is None:
         raise ChainError("sta (OpenSTA) is not on PATH")
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"chain_{entry.name}.v").write_text(unrolled_verilog(entry))
-    (folder / "run.tcl").write_text(sta_script(entry, Path(liberty).resolve(), load_ff))
+    (folder / "run.tcl").write_text(sta_script(entry, Path(liberty).resolve(), load_ff, disable_tied))
     done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", "run.tcl"], cwd=folder,
                           capture_output=True, text=True, timeout=300)
     output = done.stdout + done.stderr
@@ -551,12 +551,12 @@ def _simulate(entry, corner, build, folder, stops):
 
 def run_ring(job):
     """Every load of one ring at one corner: OpenSTA first, its loop sum sizing the transient"""
-    name, corner_name, liberty, build, out, periods = job
+    name, corner_name, liberty, build, out, periods, disable_tied = job
     entry = ring(name)
     corner = config.corner(corner_name)
     folder = Path(out) / corner_name / name
     started = time.monotonic()
-    loops = {load: run_sta(entry, liberty, load, folder / f"sta_{load:g}fF") for load in LOADS_FF}
+    loops = {load: run_sta(entry, liberty, load, folder / f"sta_{load:g}fF", disable_tied) for load in LOADS_FF}
     if periods is None:
         measured = {}
         for attempt, span in enumerate(SPANS):
@@ -575,8 +575,8 @@ def run_ring(job):
     return cases, time.monotonic() - started
 
 
-def run_all(names, corners, liberty, build, out, periods=None, workers=1):
-    jobs = [(name, corner, liberty.format(corner=corner), str(build), str(out), periods)
+def run_all(names, corners, liberty, build, out, periods=None, workers=1, disable_tied=True):
+    jobs = [(name, corner, liberty.format(corner=corner), str(build), str(out), periods, disable_tied)
             for corner in corners for name in names]
     cases, errors = [], []
     with ProcessPoolExecutor(max_workers=max(1, min(workers, len(jobs)))) as pool:

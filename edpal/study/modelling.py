@@ -23,6 +23,7 @@ STEPS = (
     ("pass_133", "full-swing charge, pass inputs at 1.33 times it, as a range with that upper end gives in max analysis"),
     ("keeper_133", "full-swing charge, A of edpal_rinv_1 at 1.33 times it, because its keeper loads the driver"),
     ("ramp", "full-swing charge, tables characterised with a straight ramp in place of the edpal_inv_1 edge"),
+    ("tied_arcs", "full-swing charge, with the arcs from tied pins left to OpenSTA's case analysis"),
 )
 KEEPER_PINS = {("edpal_rinv_1", "A")}
 
@@ -75,7 +76,7 @@ def rewrite(text, cells, step, through):
 def step_liberty(step, corner, build, out):
     """Path of the Liberty file of a step at a corner, written where it differs from build/lib"""
     lib = Path(build) / "lib" / f"edpal__{corner}.lib"
-    if step == "full":
+    if step in ("full", "tied_arcs"):
         return lib
     if step == "ramp":
         ramp = Path(build) / "ramp" / "lib" / f"edpal__{corner}.lib"
@@ -107,7 +108,8 @@ def main(argv=None):
             paths = {corner: step_liberty(step, corner, build, out) for corner in corners}
             pattern = str(paths[corners[0]]).replace(corners[0], "{corner}")
             print(f"steps: {step}: {description}", flush=True)
-            cases, errors = chains.run_all(names, corners, pattern, build, out / step / "runs", periods, args.workers)
+            cases, errors = chains.run_all(names, corners, pattern, build, out / step / "runs", periods, args.workers,
+                                           disable_tied=step != "tied_arcs")
             if errors:
                 raise StepError("; ".join(errors))
             results.append({"step": step, "description": description, "cases": [

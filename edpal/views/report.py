@@ -41,7 +41,7 @@ STEPS_KEYS = ("seconds", "steps")
 STEP_KEYS = ("step", "description", "cases")
 STEP_CASE_KEYS = ("ring", "corner", "load_fF", "error_pct")
 # steps that the text below the table discusses; full is the written one, and further steps become columns too
-NAMED_STEPS = ("full", "threshold", "pass_133", "ramp")
+NAMED_STEPS = ("full", "threshold", "pass_133", "ramp", "tied_arcs")
 WRITTEN_STEP = "full"
 # A0's Liberty capacitance before the resizing, from lib/*.lib as make lib wrote them at commit c8b0f9e
 A0_BEFORE_FF = {"tt_025C_1v80": 6.5927, "ss_100C_1v60": 6.9349}
@@ -51,7 +51,7 @@ class ReportError(Exception):
     pass
 
 
-class _Loader(yaml.SafeLoader):
+class _Loader(getattr(yaml, "CSafeLoader", yaml.SafeLoader)):
     """Safe YAML loader that refuses a repeated key, which the plain loader drops in favour of the last"""
 
     def construct_mapping(self, node, deep=False):
@@ -1166,9 +1166,9 @@ def _chain_section(build):
         f"(pessimistic), and a ring that shows fewer than {chains.CYCLES} cycles after start-up has stalled. The goal "
         f"is {goal:g}%.",
         "",
-        "OpenSTA still merges the output slew of an arc from a pin held by case analysis. With B tied high this made "
-        "the gdif1_1_a ring read 27% to 32% long, so the bench disables the arcs from every tied pin with "
-        "`set_disable_timing`.",
+        "OpenSTA still merges the output slew of an arc from a pin held by case analysis. With B tied high this makes "
+        "the gdif1_1_a ring read long by more than 10% at every load (step tied_arcs under Modelling steps), so the "
+        "bench disables the arcs from every tied pin with `set_disable_timing`.",
         "",
         "A listed ring shows a use of the cells. Its errors are reported, but it never sets a limit.",
         "",
@@ -1228,12 +1228,15 @@ STEP_FINDINGS = (
     "on the inv_1, gdif1_1 and tgmux2_1 rings at both corners. The straight ramp moves the error of every ring towards "
     "short, where OpenSTA is optimistic, and gives larger errors than the `edpal_inv_1` edge on every ring but "
     "npmux2_1, so the edge stays. This settles the choice of the stated edge (see The stated driver). Pass inputs at "
-    "1.33 times their charge trade a pessimistic tgmux2_1 ring at light load for a higher limit, and are not written."
+    "1.33 times their charge trade a pessimistic tgmux2_1 ring at light load for a higher limit, and are not written. "
+    "With the arcs from tied pins left to OpenSTA's case analysis, the gdif1_1_a ring reads long by more than 10% at "
+    "every load."
 )
 # rings of each claim of STEP_FINDINGS, by name prefix
 THRESHOLD_RINGS = ("inv_1", "gdif1_1", "tgmux2_1")
 RAMP_EXCEPTION = "npmux2_1"
 PASS_RING = "tgmux2_1"
+TIED_RING = "gdif1_1_a"
 RANGE_PROBE = (
     "A capacitance range on the pass inputs was tried as well. A scratch run of `signoff run --only liberty,arcs` with "
     "`rise_capacitance_range` and `fall_capacitance_range` on A0 and A1 of `edpal_tgmux2_1`, the upper end at 1.3 and "
@@ -1324,6 +1327,10 @@ def _findings_hold(path, steps):
         if key[2] == lightest and scaled >= -bar:
             raise ReportError(f"{where}, but the text states that pass inputs at 1.33 times their charge make the "
                               f"{PASS_RING} ring read long at light load")
+    for where, key, _, tied in pairs("tied_arcs", TIED_RING):
+        if key[0] == TIED_RING and tied >= -bar:
+            raise ReportError(f"{where}, but the text states that the {TIED_RING} ring reads long by more than "
+                              f"{bar:g}% with the tied arcs left to case analysis")
 
 
 def _steps_section(build):

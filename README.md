@@ -47,7 +47,7 @@ The areas are the `area_um2` figures of `signoff run signoff/edpal.toml`. X of `
 
 `edpal_gdif1_1` pulls Y low through its pfet from B, so Y only falls to about 0.7 V and keeps creeping down. Its stated swing is a highest low of 0.78 V and a lowest high of VDD - 0.05 V, reached within 2 ns, and only `edpal_rinv_1` may read it. Both cells are `dont_use` in the Liberty files, so a mapper never picks them. To place them, you map the OR-NOT gates of your design onto the pair before technology mapping, and then check the netlist:
 
-Driven through A with B high, `edpal_gdif1_1` is a full-swing inverter, but every rising Y draws its current from B through the pfet, while static timing takes B as a constant. Tie B of such a stage to a supply-strength net, never to a cell output. On the chain bench (`make chains-sta`, 2026-12-20) a ring of these stages with B on VPWR reads within 6.0% of OpenSTA at tt and ss, and the same ring with each B driven by its own `edpal_inv_1` held high runs 29% to 38% (tt) and 27% to 34% (ss) slower than OpenSTA reads. Note that OpenSTA still merges the output slew of the B arcs into Y when B is held by `set_case_analysis`, which made the ring read 27% to 32% long. To avoid that, disable the arcs from every tied pin, for example `set_disable_timing -from B -to Y` on these stages, as the chain bench does.
+Driven through A with B high, `edpal_gdif1_1` is a full-swing inverter, but every rising Y draws its current from B through the pfet, while static timing takes B as a constant. Tie B of such a stage to a supply-strength net, never to a cell output. On the chain bench (`make chains-sta`, 2026-12-20) a ring of these stages with B on VPWR reads within 6.0% of OpenSTA at tt and ss, and the same ring with each B driven by its own `edpal_inv_1` held high runs 29% to 38% (tt) and 27% to 34% (ss) slower than OpenSTA reads. Note that OpenSTA still merges the output slew of the B arcs into Y when B is held by `set_case_analysis`, which makes the ring with B on VPWR read 35% to 37% long (`make chains-steps`, step tied_arcs). To avoid that, disable the arcs from every tied pin, for example `set_disable_timing -from B -to Y` on these stages, as the chain bench does.
 
 ```
 yosys -p "...; techmap -map lib/edpal_gdi_map.v; ...; write_json out.json"

@@ -1,6 +1,6 @@
 # Characterisation
 
-<!-- written by make views (edpal.views.report) from build/lib/*.char.yaml of the make lib run; do not edit -->
+<!-- written by make views (edpal.views.report) from build/lib/*.char.yaml of the make lib run and build/chains/*.yaml of make chains-sta and make chains-steps; do not edit -->
 
 Every cell is characterised on the netlist that `signoff extract` writes, with the kit's models from `libs.tech/combined`, in one ngspice session per cell and corner. Delays run from the input's 50% point to the output's, slews from 20% to 80%, on a grid of 7 input slews by 7 loads. Where several side states sensitise an arc, its tables hold the slowest of them. An input that the output follows in some side states and inverts in others (S of `edpal_tgmux2_1`) gets one timing group for each sense, with a `when` condition on the side inputs, because a hold check must not take the slower sense's delay.
 
@@ -10,30 +10,30 @@ Every input edge has the shape of an `edpal_inv_1` output inside a chain of 7 at
 
 ## Pin capacitance
 
-A pin's capacitance is the charge into it up to its 50% point over half the swing, because that is the charge its driver has delivered when the delay is taken. It is never written below the full-swing charge over the swing divided by 1.33, which keeps 1.5% inside the factor of 1.35 within which signoff compares it. Both charges are taken with the fastest table edge (10 ps) and the lightest load, as signoff takes its own. The written value is the larger of the two, and `capacitance` is the larger of the rising and falling values.
+A pin's capacitance is the charge into it over its full swing divided by the swing, for every pin and both edges. That is the charge that signoff's `arcs` check measures, and the check compares the written value with it within a factor of 1.35, so the value needs no clamp. The charge up to the 50% point over half the swing is listed beside it. It was the written value before, and it leaves OpenSTA reading the chain bench's rings short (see Modelling steps, step threshold). Both charges are taken with the fastest table edge (10 ps) and the lightest load, as signoff takes its own. `capacitance` is the larger of the rising and falling values.
 
 | cell | pin | corner | rise, to 50% (fF) | rise, full swing (fF) | rise written (fF) | fall, to 50% (fF) | fall, full swing (fF) | fall written (fF) |
 |---|---|---|---|---|---|---|---|---|
-| `edpal_gdif1_1` | A | tt_025C_1v80 | 1.6109 | 2.1672 | 1.6294 | 1.5611 | 2.1666 | 1.629 |
-| `edpal_gdif1_1` | B | tt_025C_1v80 | 0.5936 | 2.612 | 1.9639 | 1.4363 | 2.1441 | 1.6121 |
-| `edpal_inv_1` | A | tt_025C_1v80 | 1.6077 | 2.1692 | 1.6309 | 1.5593 | 2.1681 | 1.6302 |
-| `edpal_npmux2_1` | A0 | tt_025C_1v80 | 1.3236 | 3.1829 | 2.3932 | 0.3939 | 8.2021 | 6.167 |
-| `edpal_npmux2_1` | A1 | tt_025C_1v80 | 1.3513 | 3.2084 | 2.4123 | 0.4339 | 8.1628 | 6.1374 |
-| `edpal_npmux2_1` | S | tt_025C_1v80 | 1.5827 | 2.4794 | 1.8642 | 1.8005 | 2.4802 | 1.8648 |
-| `edpal_rinv_1` | A | tt_025C_1v80 | 2.7412 | 5.3845 | 4.0485 | 1.9347 | 3.9946 | 3.0034 |
-| `edpal_tgmux2_1` | A0 | tt_025C_1v80 | 1.4258 | 3.1458 | 2.3653 | 1.0847 | 3.1459 | 2.3653 |
-| `edpal_tgmux2_1` | A1 | tt_025C_1v80 | 1.4054 | 3.128 | 2.3519 | 1.071 | 3.1283 | 2.3521 |
-| `edpal_tgmux2_1` | S | tt_025C_1v80 | 2.0756 | 3.5116 | 2.6403 | 2.0797 | 3.5116 | 2.6403 |
-| `edpal_gdif1_1` | A | ss_100C_1v60 | 1.5858 | 2.1338 | 1.6044 | 1.5241 | 2.1335 | 1.6041 |
-| `edpal_gdif1_1` | B | ss_100C_1v60 | 0.6396 | 2.837 | 2.1331 | 1.3995 | 2.2437 | 1.687 |
-| `edpal_inv_1` | A | ss_100C_1v60 | 1.583 | 2.1359 | 1.606 | 1.5226 | 2.135 | 1.6053 |
-| `edpal_npmux2_1` | A0 | ss_100C_1v60 | 1.0781 | 3.0478 | 2.2916 | 0.416 | 8.5455 | 6.4252 |
-| `edpal_npmux2_1` | A1 | ss_100C_1v60 | 1.1022 | 3.0765 | 2.3131 | 0.4517 | 8.491 | 6.3842 |
-| `edpal_npmux2_1` | S | ss_100C_1v60 | 1.5379 | 2.39 | 1.797 | 1.7302 | 2.3909 | 1.7977 |
-| `edpal_rinv_1` | A | ss_100C_1v60 | 2.5552 | 5.3673 | 4.0356 | 1.8858 | 3.9498 | 2.9698 |
-| `edpal_tgmux2_1` | A0 | ss_100C_1v60 | 1.1857 | 3.252 | 2.4451 | 1.0618 | 3.2523 | 2.4454 |
-| `edpal_tgmux2_1` | A1 | ss_100C_1v60 | 1.1572 | 3.234 | 2.4316 | 1.0376 | 3.2345 | 2.432 |
-| `edpal_tgmux2_1` | S | ss_100C_1v60 | 2.0402 | 3.3923 | 2.5506 | 2.0201 | 3.3924 | 2.5507 |
+| `edpal_gdif1_1` | A | tt_025C_1v80 | 1.6109 | 2.1672 | 2.1672 | 1.5611 | 2.1666 | 2.1666 |
+| `edpal_gdif1_1` | B | tt_025C_1v80 | 0.5936 | 2.612 | 2.612 | 1.4363 | 2.1441 | 2.1441 |
+| `edpal_inv_1` | A | tt_025C_1v80 | 1.6077 | 2.1692 | 2.1692 | 1.5593 | 2.1681 | 2.1681 |
+| `edpal_npmux2_1` | A0 | tt_025C_1v80 | 1.3236 | 3.1829 | 3.1829 | 0.3939 | 8.2021 | 8.2021 |
+| `edpal_npmux2_1` | A1 | tt_025C_1v80 | 1.3513 | 3.2084 | 3.2084 | 0.4339 | 8.1628 | 8.1628 |
+| `edpal_npmux2_1` | S | tt_025C_1v80 | 1.5827 | 2.4794 | 2.4794 | 1.8005 | 2.4802 | 2.4802 |
+| `edpal_rinv_1` | A | tt_025C_1v80 | 2.7412 | 5.3845 | 5.3845 | 1.9347 | 3.9946 | 3.9946 |
+| `edpal_tgmux2_1` | A0 | tt_025C_1v80 | 1.4258 | 3.1458 | 3.1458 | 1.0847 | 3.1459 | 3.1459 |
+| `edpal_tgmux2_1` | A1 | tt_025C_1v80 | 1.4054 | 3.128 | 3.128 | 1.071 | 3.1283 | 3.1283 |
+| `edpal_tgmux2_1` | S | tt_025C_1v80 | 2.0756 | 3.5116 | 3.5116 | 2.0797 | 3.5116 | 3.5116 |
+| `edpal_gdif1_1` | A | ss_100C_1v60 | 1.5858 | 2.1338 | 2.1338 | 1.5241 | 2.1335 | 2.1335 |
+| `edpal_gdif1_1` | B | ss_100C_1v60 | 0.6396 | 2.837 | 2.837 | 1.3995 | 2.2437 | 2.2437 |
+| `edpal_inv_1` | A | ss_100C_1v60 | 1.583 | 2.1359 | 2.1359 | 1.5226 | 2.135 | 2.135 |
+| `edpal_npmux2_1` | A0 | ss_100C_1v60 | 1.0781 | 3.0478 | 3.0478 | 0.416 | 8.5455 | 8.5455 |
+| `edpal_npmux2_1` | A1 | ss_100C_1v60 | 1.1022 | 3.0765 | 3.0765 | 0.4517 | 8.491 | 8.491 |
+| `edpal_npmux2_1` | S | ss_100C_1v60 | 1.5379 | 2.39 | 2.39 | 1.7302 | 2.3909 | 2.3909 |
+| `edpal_rinv_1` | A | ss_100C_1v60 | 2.5552 | 5.3673 | 5.3673 | 1.8858 | 3.9498 | 3.9498 |
+| `edpal_tgmux2_1` | A0 | ss_100C_1v60 | 1.1857 | 3.252 | 3.252 | 1.0618 | 3.2523 | 3.2523 |
+| `edpal_tgmux2_1` | A1 | ss_100C_1v60 | 1.1572 | 3.234 | 3.234 | 1.0376 | 3.2345 | 3.2345 |
+| `edpal_tgmux2_1` | S | ss_100C_1v60 | 2.0402 | 3.3923 | 3.3923 | 2.0201 | 3.3924 | 3.3924 |
 
 ## Through-arcs
 
@@ -146,16 +146,178 @@ At one grid point (4 fF behind the pass device, 80 ps at the driver's input) the
 
 A falling pass input of `edpal_npmux2_1` must also sink the keeper's current until Y has risen, which the ideal source does without effort, so the driven fall is the slower one there.
 
-Static timing adds the driver's arc into the pass pin's capacitance and the pass arc at the driver's output slew. It leaves out the driver's share of charging the load behind the pass device, so it reads short as the load grows. The Liberty `max_capacitance` of a pass output is the largest bench load at which that sum stays within 10% of the driven path (80 ps at the driver's input), at each corner. Where no load passes, the smallest table load is written. Stated levels can cut the limit further (see Stated swing).
+Static timing adds the driver's arc into the pass pin's capacitance and the pass arc at the driver's output slew. It leaves out the driver's share of charging the load behind the pass device, so it reads short as the load grows. The table below gives, at each corner, the largest bench load at which that sum stays within 10% of the driven path (80 ps at the driver's input). These are path figures of one driver and one pass stage. They no longer set the Liberty `max_capacitance` of a pass output, which comes from the chain bench (see Chain bench).
 
-| cell | corner | output | bench limit (fF) | worst error at that load | worst error at the next load |
+| cell | corner | output | largest load with the path within 10% (fF) | worst error at that load | worst error at the next load |
 |---|---|---|---|---|---|
-| `edpal_gdif1_1` | tt_025C_1v80 | Y | none | no load passes | 12.3% at 0.5 fF |
-| `edpal_npmux2_1` | tt_025C_1v80 | Y | 150.0 | -7.1% | none beyond |
-| `edpal_tgmux2_1` | tt_025C_1v80 | X | 2.0 | -9.5% | -11.6% at 2.5 fF |
-| `edpal_gdif1_1` | ss_100C_1v60 | Y | none | no load passes | 11.4% at 0.5 fF |
-| `edpal_npmux2_1` | ss_100C_1v60 | Y | 150.0 | -9.7% | none beyond |
-| `edpal_tgmux2_1` | ss_100C_1v60 | X | 3.0 | -8.7% | -11.9% at 4.0 fF |
+| `edpal_gdif1_1` | tt_025C_1v80 | Y | none | no load passes | 22.7% at 0.5 fF |
+| `edpal_npmux2_1` | tt_025C_1v80 | Y | none | no load passes | 10.0% at 0.5 fF |
+| `edpal_tgmux2_1` | tt_025C_1v80 | X | none | no load passes | 15.6% at 0.5 fF |
+| `edpal_gdif1_1` | ss_100C_1v60 | Y | none | no load passes | 22.4% at 0.5 fF |
+| `edpal_npmux2_1` | ss_100C_1v60 | Y | 150.0 | -9.0% | none beyond |
+| `edpal_tgmux2_1` | ss_100C_1v60 | X | none | no load passes | 16.7% at 0.5 fF |
+
+## Chain bench
+
+The chain bench (`make chains-sta`) checks the Liberty files on rings of extracted cells. Each ring is closed through an enabling `edpal_tgmux2_1` whose S is EN and whose A0 is on VGND, so the ring oscillates once EN rises. Every net of a ring carries the same lumped capacitance, in turn 0, 1, 3, and 6 fF. ngspice gives the period as the mean of 5 cycles after 2 start-up cycles. OpenSTA times 4 unrolled copies of each ring, with every net loaded as in the ring. The loop delay is the arrival at the first stage's input of copy 3 less that of copy 2, once for a rising and once for a falling start. The error is the period over the sum of the two loop delays, less one, so it is positive where OpenSTA reads short.
+
+A case passes within 10% either way. Beyond that it reads short (OpenSTA optimistic) or long (pessimistic), and a ring that shows fewer than 5 cycles after start-up has stalled. The goal is 5%.
+
+OpenSTA still merges the output slew of an arc from a pin held by case analysis. With B tied high this makes the gdif1_1_a ring read long by more than 10% at every load (step tied_arcs under Modelling steps), so the bench disables the arcs from every tied pin with `set_disable_timing`.
+
+A listed ring shows a use of the cells. Its errors are reported, but it never sets a limit.
+
+| ring | stages | made of | listed |
+|---|---|---|---|
+| inv_1 | 10 | the enabling `edpal_tgmux2_1`, then 9 `edpal_inv_1` | no |
+| tgmux2_1 | 14 | 7 stages of edpal_inv_1 into A1 of edpal_tgmux2_1, the first of them the enabling one | no |
+| gdif1_1_a | 10 | gdif1_1 through A with B on a supply-strength net (VPWR) | no |
+| gdif1_1_a_held | 10 | gdif1_1 through A with each B from its own edpal_inv_1 held high, as a mapped design ties it | yes |
+| npmux2_1 | 8 | 5 edpal_npmux2_1 through A0 (S and A1 low), each driving the next one's A0 | no |
+| rinv_1 | 10 | the enabling `edpal_tgmux2_1`, then 8 `edpal_rinv_1` and 1 `edpal_inv_1` | no |
+
+At tt_025C_1v80:
+
+| ring | load (fF) | cycles | period (ns) | OpenSTA rise + fall (ns) | error | verdict | within the 5% goal |
+|---|---|---|---|---|---|---|---|
+| inv_1 | 0 | 5 | 0.7996 | 0.4303 + 0.4136 = 0.8440 | -5.25% | pass | no |
+| inv_1 | 1 | 5 | 1.0258 | 0.5405 + 0.5193 = 1.0598 | -3.21% | pass | yes |
+| inv_1 | 3 | 5 | 1.4755 | 0.7665 + 0.7345 = 1.5009 | -1.69% | pass | yes |
+| inv_1 | 6 | 5 | 2.1478 | 1.0964 + 1.0528 = 2.1492 | -0.06% | pass | yes |
+| tgmux2_1 | 0 | 5 | 1.3505 | 0.6724 + 0.6616 = 1.3340 | +1.24% | pass | yes |
+| tgmux2_1 | 1 | 5 | 1.7635 | 0.8323 + 0.8194 = 1.6516 | +6.77% | pass | no |
+| tgmux2_1 | 3 | 5 | 2.5880 | 1.1437 + 1.1259 = 2.2696 | +14.03% | short | no |
+| tgmux2_1 | 6 | 5 | 3.8234 | 1.6111 + 1.5855 = 3.1966 | +19.61% | short | no |
+| gdif1_1_a | 0 | 5 | 0.7970 | 0.4290 + 0.4122 = 0.8412 | -5.26% | pass | no |
+| gdif1_1_a | 1 | 5 | 1.0225 | 0.5387 + 0.5175 = 1.0562 | -3.20% | pass | yes |
+| gdif1_1_a | 3 | 5 | 1.4708 | 0.7639 + 0.7318 = 1.4957 | -1.66% | pass | yes |
+| gdif1_1_a | 6 | 5 | 2.1410 | 1.0931 + 1.0493 = 2.1424 | -0.06% | pass | yes |
+| gdif1_1_a_held | 0 | 5 | 1.0869 | 0.4290 + 0.4122 = 0.8412 | +29.21% | short | no |
+| gdif1_1_a_held | 1 | 5 | 1.4008 | 0.5387 + 0.5175 = 1.0562 | +32.62% | short | no |
+| gdif1_1_a_held | 3 | 5 | 2.0228 | 0.7639 + 0.7318 = 1.4957 | +35.24% | short | no |
+| gdif1_1_a_held | 6 | 5 | 2.9506 | 1.0931 + 1.0493 = 2.1424 | +37.72% | short | no |
+| npmux2_1 | 0 | 5 | 3.2515 | 1.9898 + 1.8257 = 3.8156 | -14.78% | long | no |
+| npmux2_1 | 1 | 5 | 3.6301 | 2.1873 + 2.0008 = 4.1881 | -13.32% | long | no |
+| npmux2_1 | 3 | 5 | 4.3600 | 2.5606 + 2.3210 = 4.8815 | -10.68% | long | no |
+| npmux2_1 | 6 | 5 | 5.4124 | 3.1172 + 2.8016 = 5.9188 | -8.56% | pass | no |
+| rinv_1 | 0 | 5 | 2.4441 | 0.9951 + 0.9656 = 1.9606 | +24.66% | short | no |
+| rinv_1 | 1 | 5 | 2.7684 | 1.1084 + 1.0751 = 2.1835 | +26.79% | short | no |
+| rinv_1 | 3 | 5 | 3.4176 | 1.3369 + 1.2954 = 2.6323 | +29.84% | short | no |
+| rinv_1 | 6 | 5 | 4.3927 | 1.6946 + 1.6358 = 3.3305 | +31.90% | short | no |
+
+At ss_100C_1v60:
+
+| ring | load (fF) | cycles | period (ns) | OpenSTA rise + fall (ns) | error | verdict | within the 5% goal |
+|---|---|---|---|---|---|---|---|
+| inv_1 | 0 | 5 | 1.2439 | 0.6820 + 0.6408 = 1.3228 | -5.96% | pass | no |
+| inv_1 | 1 | 5 | 1.5911 | 0.8611 + 0.8073 = 1.6684 | -4.63% | pass | yes |
+| inv_1 | 3 | 5 | 2.2827 | 1.2087 + 1.1362 = 2.3449 | -2.65% | pass | yes |
+| inv_1 | 6 | 5 | 3.3178 | 1.7327 + 1.6294 = 3.3620 | -1.32% | pass | yes |
+| tgmux2_1 | 0 | 5 | 2.2839 | 1.2221 + 1.1862 = 2.4083 | -5.17% | pass | no |
+| tgmux2_1 | 1 | 5 | 2.9620 | 1.5072 + 1.4614 = 2.9686 | -0.22% | pass | yes |
+| tgmux2_1 | 3 | 5 | 4.3168 | 2.0498 + 1.9907 = 4.0405 | +6.84% | pass | no |
+| tgmux2_1 | 6 | 5 | 6.3477 | 2.9099 + 2.8262 = 5.7360 | +10.66% | short | no |
+| gdif1_1_a | 0 | 5 | 1.2407 | 0.6806 + 0.6393 = 1.3198 | -6.00% | pass | no |
+| gdif1_1_a | 1 | 5 | 1.5870 | 0.8593 + 0.8054 = 1.6646 | -4.66% | pass | yes |
+| gdif1_1_a | 3 | 5 | 2.2771 | 1.2061 + 1.1335 = 2.3396 | -2.67% | pass | yes |
+| gdif1_1_a | 6 | 5 | 3.3098 | 1.7288 + 1.6254 = 3.3542 | -1.33% | pass | yes |
+| gdif1_1_a_held | 0 | 5 | 1.6743 | 0.6806 + 0.6393 = 1.3198 | +26.86% | short | no |
+| gdif1_1_a_held | 1 | 5 | 2.1466 | 0.8593 + 0.8054 = 1.6646 | +28.96% | short | no |
+| gdif1_1_a_held | 3 | 5 | 3.0844 | 1.2061 + 1.1335 = 2.3396 | +31.83% | short | no |
+| gdif1_1_a_held | 6 | 5 | 4.4847 | 1.7288 + 1.6254 = 3.3542 | +33.70% | short | no |
+| npmux2_1 | 0 | 5 | 8.2855 | 5.7306 + 6.0153 = 11.7460 | -29.46% | long | no |
+| npmux2_1 | 1 | 5 | 9.1533 | 6.1658 + 6.4626 = 12.6283 | -27.52% | long | no |
+| npmux2_1 | 3 | 5 | 10.7716 | 6.9389 + 7.2467 = 14.1856 | -24.07% | long | no |
+| npmux2_1 | 6 | 5 | 13.0265 | 8.0800 + 8.3930 = 16.4730 | -20.92% | long | no |
+| rinv_1 | 0 | 5 | 4.0417 | 1.7054 + 1.6168 = 3.3222 | +21.66% | short | no |
+| rinv_1 | 1 | 5 | 4.5882 | 1.9067 + 1.8064 = 3.7131 | +23.57% | short | no |
+| rinv_1 | 3 | 5 | 5.6815 | 2.3163 + 2.1936 = 4.5099 | +25.98% | short | no |
+| rinv_1 | 6 | 5 | 7.3217 | 2.9221 + 2.7572 = 5.6793 | +28.92% | short | no |
+
+The load on a pass output (X of `edpal_tgmux2_1`, Y of `edpal_npmux2_1`, and Y of `edpal_gdif1_1`) is its net's capacitance plus the pin capacitance of the stage that reads it. Its chain limit is the largest such load, counted up from the lightest, below the first at which a ring that is not listed reads short or stalls. The case that cut it is named by its ring, its load on every net and its error. The limits are committed in `tech/load_limits.yaml` by `make chains-sta WRITE=1`. `make lib` writes the Liberty `max_capacitance` as the chain limit, raised to the floor, then cut by the stated-level limit (see Stated swing) and by the largest table load. The floor is the reader's pin capacitance plus 1 fF of wire. `edpal_inv_1` A reads X of `edpal_tgmux2_1` and Y of `edpal_npmux2_1`. `edpal_rinv_1` A reads Y of `edpal_gdif1_1`. Where the lightest load already cuts, there is no chain limit and the floor is written.
+
+| output | corner | chain limit (fF) | cut by | floor (fF) | stated-level limit (fF) | written max_capacitance (fF) |
+|---|---|---|---|---|---|---|
+| `edpal_tgmux2_1` X | tt_025C_1v80 | 3.1692 | tgmux2_1 3 fF +14.0% | 3.1692 | none | 3.1692 |
+| `edpal_tgmux2_1` X | ss_100C_1v60 | 5.1359 | rinv_1 0 fF +21.7% | 3.1359 | none | 5.1359 |
+| `edpal_npmux2_1` Y | tt_025C_1v80 | 14.2021 | nothing | 3.1692 | 10.0000 | 10.0000 |
+| `edpal_npmux2_1` Y | ss_100C_1v60 | 14.5455 | nothing | 3.1359 | 4.0000 | 4.0000 |
+| `edpal_gdif1_1` Y | tt_025C_1v80 | 8.1692 | nothing | 6.3845 | 10.0000 | 8.1692 |
+| `edpal_gdif1_1` Y | ss_100C_1v60 | 8.1359 | nothing | 6.3673 | 25.0000 | 8.1359 |
+
+The chain bench ran for 251.7 s.
+
+## Modelling steps
+
+`make chains-steps` times the chain bench's rings again in OpenSTA under each modelling step, against the ngspice periods of `make chains-sta`. A step changes one thing in the Liberty files. The ramp step takes them from a second characterisation with a straight ramp as the input edge (`build/ramp/lib`). The error is that of the chain bench, in percent.
+
+| step | description |
+|---|---|
+| full | full-swing charge on every pin (written) |
+| threshold | charge to the 50% point, never below the full-swing charge over 1.33 (the previous definition) |
+| pass_133 | full-swing charge, pass inputs at 1.33 times it, as a range with that upper end gives in max analysis |
+| keeper_133 | full-swing charge, A of edpal_rinv_1 at 1.33 times it, because its keeper loads the driver |
+| ramp | full-swing charge, tables characterised with a straight ramp in place of the edpal_inv_1 edge |
+| tied_arcs | full-swing charge, with the arcs from tied pins left to OpenSTA's case analysis |
+
+| ring | corner | load (fF) | full | threshold | pass_133 | keeper_133 | ramp | tied_arcs |
+|---|---|---|---|---|---|---|---|---|
+| inv_1 | tt_025C_1v80 | 0 | -5.25 | +10.18 | -7.68 | -5.25 | +6.40 | -5.69 |
+| inv_1 | tt_025C_1v80 | 1 | -3.21 | +9.50 | -5.17 | -3.21 | +8.57 | -3.35 |
+| inv_1 | tt_025C_1v80 | 3 | -1.69 | +7.05 | -3.19 | -1.69 | +10.63 | -1.69 |
+| inv_1 | tt_025C_1v80 | 6 | -0.06 | +5.92 | -1.13 | -0.06 | +13.25 | -0.06 |
+| tgmux2_1 | tt_025C_1v80 | 0 | +1.24 | +19.57 | -11.29 | +1.24 | +14.21 | +0.92 |
+| tgmux2_1 | tt_025C_1v80 | 1 | +6.77 | +22.90 | -3.51 | +6.77 | +20.96 | +6.77 |
+| tgmux2_1 | tt_025C_1v80 | 3 | +14.03 | +25.48 | +5.57 | +14.03 | +29.62 | +14.03 |
+| tgmux2_1 | tt_025C_1v80 | 6 | +19.61 | +28.27 | +12.79 | +19.61 | +35.82 | +19.61 |
+| gdif1_1_a | tt_025C_1v80 | 0 | -5.26 | +10.16 | -7.70 | -5.26 | +6.42 | -37.21 |
+| gdif1_1_a | tt_025C_1v80 | 1 | -3.20 | +9.49 | -5.17 | -3.20 | +8.61 | -36.13 |
+| gdif1_1_a | tt_025C_1v80 | 3 | -1.66 | +7.08 | -3.17 | -1.67 | +10.67 | -35.64 |
+| gdif1_1_a | tt_025C_1v80 | 6 | -0.06 | +5.92 | -1.14 | -0.06 | +13.28 | -35.06 |
+| gdif1_1_a_held | tt_025C_1v80 | 0 | +29.21 | +50.24 | +25.89 | +29.21 | +45.14 | -15.18 |
+| gdif1_1_a_held | tt_025C_1v80 | 1 | +32.62 | +50.01 | +29.91 | +32.62 | +48.79 | -13.07 |
+| gdif1_1_a_held | tt_025C_1v80 | 3 | +35.24 | +47.26 | +33.17 | +35.24 | +52.20 | -11.72 |
+| gdif1_1_a_held | tt_025C_1v80 | 6 | +37.72 | +45.97 | +36.24 | +37.72 | +56.11 | -10.63 |
+| npmux2_1 | tt_025C_1v80 | 0 | -14.78 | -4.46 | -24.21 | -14.78 | -6.58 | -14.79 |
+| npmux2_1 | tt_025C_1v80 | 1 | -13.32 | -3.75 | -21.68 | -13.32 | -4.94 | -13.33 |
+| npmux2_1 | tt_025C_1v80 | 3 | -10.68 | -2.98 | -18.11 | -10.68 | -1.99 | -10.68 |
+| npmux2_1 | tt_025C_1v80 | 6 | -8.56 | -2.24 | -15.00 | -8.56 | +0.57 | -8.56 |
+| rinv_1 | tt_025C_1v80 | 0 | +24.66 | +42.26 | +22.93 | +9.64 | +40.75 | +24.52 |
+| rinv_1 | tt_025C_1v80 | 1 | +26.79 | +42.09 | +25.35 | +12.60 | +43.00 | +26.79 |
+| rinv_1 | tt_025C_1v80 | 3 | +29.84 | +42.80 | +28.62 | +17.16 | +46.52 | +29.84 |
+| rinv_1 | tt_025C_1v80 | 6 | +31.89 | +42.49 | +30.86 | +21.89 | +49.78 | +31.89 |
+| inv_1 | ss_100C_1v60 | 0 | -5.96 | +9.38 | -8.65 | -5.96 | +7.75 | -6.14 |
+| inv_1 | ss_100C_1v60 | 1 | -4.63 | +8.05 | -6.75 | -4.63 | +10.34 | -4.63 |
+| inv_1 | ss_100C_1v60 | 3 | -2.65 | +5.39 | -4.25 | -2.65 | +13.47 | -2.65 |
+| inv_1 | ss_100C_1v60 | 6 | -1.32 | +4.84 | -2.50 | -1.32 | +14.83 | -1.32 |
+| tgmux2_1 | ss_100C_1v60 | 0 | -5.17 | +12.31 | -16.50 | -5.16 | +13.69 | -5.17 |
+| tgmux2_1 | ss_100C_1v60 | 1 | -0.22 | +14.57 | -9.54 | -0.22 | +21.02 | -0.22 |
+| tgmux2_1 | ss_100C_1v60 | 3 | +6.84 | +17.58 | -1.21 | +6.84 | +28.26 | +6.84 |
+| tgmux2_1 | ss_100C_1v60 | 6 | +10.66 | +18.89 | +4.39 | +10.66 | +34.02 | +10.66 |
+| gdif1_1_a | ss_100C_1v60 | 0 | -6.00 | +9.34 | -8.69 | -6.00 | +7.79 | -37.27 |
+| gdif1_1_a | ss_100C_1v60 | 1 | -4.66 | +8.01 | -6.79 | -4.66 | +10.37 | -36.85 |
+| gdif1_1_a | ss_100C_1v60 | 3 | -2.67 | +5.36 | -4.28 | -2.67 | +13.49 | -35.77 |
+| gdif1_1_a | ss_100C_1v60 | 6 | -1.33 | +4.82 | -2.51 | -1.33 | +14.85 | -35.50 |
+| gdif1_1_a_held | ss_100C_1v60 | 0 | +26.86 | +47.56 | +23.22 | +26.86 | +45.46 | -16.14 |
+| gdif1_1_a_held | ss_100C_1v60 | 1 | +28.96 | +46.09 | +26.08 | +28.96 | +49.29 | -14.99 |
+| gdif1_1_a_held | ss_100C_1v60 | 3 | +31.83 | +42.71 | +29.66 | +31.83 | +53.73 | -13.26 |
+| gdif1_1_a_held | ss_100C_1v60 | 6 | +33.70 | +42.03 | +32.09 | +33.70 | +55.62 | -12.71 |
+| npmux2_1 | ss_100C_1v60 | 0 | -29.46 | -21.75 | -36.46 | -29.46 | -24.65 | -29.46 |
+| npmux2_1 | ss_100C_1v60 | 1 | -27.52 | -20.11 | -33.75 | -27.52 | -22.30 | -27.52 |
+| npmux2_1 | ss_100C_1v60 | 3 | -24.07 | -18.22 | -29.84 | -24.07 | -18.18 | -24.07 |
+| npmux2_1 | ss_100C_1v60 | 6 | -20.92 | -15.87 | -26.27 | -20.92 | -14.22 | -20.92 |
+| rinv_1 | ss_100C_1v60 | 0 | +21.66 | +38.65 | +19.97 | +6.69 | +42.84 | +21.66 |
+| rinv_1 | ss_100C_1v60 | 1 | +23.57 | +38.76 | +22.12 | +9.47 | +45.45 | +23.57 |
+| rinv_1 | ss_100C_1v60 | 3 | +25.98 | +38.88 | +24.71 | +14.14 | +49.32 | +25.98 |
+| rinv_1 | ss_100C_1v60 | 6 | +28.92 | +38.71 | +27.90 | +19.49 | +53.40 | +28.92 |
+
+The full-swing charge is written for every pin, because it gives smaller errors than the charge to the 50% point on the inv_1, gdif1_1 and tgmux2_1 rings at both corners. The straight ramp moves the error of every ring towards short, where OpenSTA is optimistic, and gives larger errors than the `edpal_inv_1` edge on every ring but npmux2_1, so the edge stays. This settles the choice of the stated edge (see The stated driver). Pass inputs at 1.33 times their charge trade a pessimistic tgmux2_1 ring at light load for a higher limit, and are not written. With the arcs from tied pins left to OpenSTA's case analysis, the gdif1_1_a ring reads long by more than 10% at every load.
+
+A capacitance range on the pass inputs was tried as well. A scratch run of `signoff run --only liberty,arcs` with `rise_capacitance_range` and `fall_capacitance_range` on A0 and A1 of `edpal_tgmux2_1`, the upper end at 1.3 and at 3 times the capacitance, passed both checks with items identical to the run without ranges, because signoff's arcs check compares only `capacitance`, `rise_capacitance` and `fall_capacitance`. OpenSTA 3.1.0 on this machine takes the upper end of a range in max analysis and the lower end in min analysis. A range end would therefore be a figure that signoff never checks, and none is written.
+
+`tests/test_receiver_capacitance.py` shows that this machine's OpenSTA leaves the driver's delay unchanged when `receiver_capacitance` tables are added, under every delay calculator.
+
+The modelling steps ran for 7.8 s, not counting the characterisation with the straight ramp.
 
 ## Stated swing
 
@@ -290,7 +452,7 @@ On the extracted netlist, the chosen point and the two after it in the ranking:
 | pass 1x0.44, restore 3x0.44, MPR 0.42/0.2, MPK 0.42/0.3 | 9 | 305.5 | 383.6 | 1441.7 | 537.8 | 2 | 8.066 | 0.079 | 0.498 | no | stated N high at fs_025C_1v80 |
 | pass 1x0.44, restore 3x0.44, MPR 0.42/0.3, MPK 0.42/0.3 | 9 | 311.5 | 523.6 | 1421.8 | 721.1 | 4 | 7.955 | 0.127 | 0.47 | yes | stated N high at fs_025C_1v80 |
 
-The gate that drives A0 or A1 sees the pass nfet's diffusion and, through it, N. A0's Liberty capacitance is 6.167 fF at tt_025C_1v80 (before, 6.5927 fF) and 6.4252 fF at ss_100C_1v60 (before, 6.9349 fF). The pass nfet widened from 0.42 to 0.44 um, while the gate area on N fell from 0.47 to 0.30 um2 with the shorter and narrower MPR.
+The gate that drives A0 or A1 sees the pass nfet's diffusion and, through it, N. A0's Liberty capacitance is 8.2021 fF at tt_025C_1v80 (before, 6.5927 fF) and 8.5455 fF at ss_100C_1v60 (before, 6.9349 fF). The pass nfet widened from 0.42 to 0.44 um, while the gate area on N fell from 0.47 to 0.30 um2 with the shorter and narrower MPR.
 
 ## Delay against the kit
 
@@ -315,11 +477,11 @@ The gate that drives A0 or A1 sees the pass nfet's diffusion and, through it, N.
 
 | cell | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|
-| `edpal_gdif1_1` | 25.8 s | 23.0 s |
-| `edpal_inv_1` | 18.2 s | 19.1 s |
-| `edpal_npmux2_1` | 120.3 s | 142.8 s |
-| `edpal_rinv_1` | 18.4 s | 14.9 s |
-| `edpal_tapvpwrvgnd_1` | 11.3 s | 10.3 s |
-| `edpal_tgmux2_1` | 73.6 s | 71.6 s |
+| `edpal_gdif1_1` | 20.3 s | 21.5 s |
+| `edpal_inv_1` | 14.8 s | 14.6 s |
+| `edpal_npmux2_1` | 121.3 s | 133.2 s |
+| `edpal_rinv_1` | 16.0 s | 14.9 s |
+| `edpal_tapvpwrvgnd_1` | 7.2 s | 8.3 s |
+| `edpal_tgmux2_1` | 71.3 s | 73.3 s |
 
 Each time is one ngspice session, with the model load included.
