@@ -12,7 +12,7 @@ import yaml
 from edpal import config
 from edpal.char import deck
 from edpal.views.verilog import parse_liberty
-from wrdata import ReadError, crossing, read_table
+from wrdata import ReadError, crossing, read_table, run_ngspice
 
 pytestmark = pytest.mark.build
 
@@ -115,15 +115,7 @@ def _deck(title, body, vectors):
 
 
 def _ngspice(text, folder):
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    (folder / "deck.sp").write_text(text)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                          capture_output=True, text=True, timeout=600)
-    (folder / "run.log").write_text(done.stdout + done.stderr)
-    assert done.returncode == 0, f"ngspice exited {done.returncode}; see {folder / 'run.log'}"
-    return folder / "wave.txt"
+    return run_ngspice(text, folder, timeout=600)
 
 
 # OpenSTA report

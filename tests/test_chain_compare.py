@@ -2,8 +2,6 @@
 
 import os
 import re
-import shutil
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -13,7 +11,7 @@ import yaml
 from edpal.char import chains
 from edpal.char.passbench import lookup
 from edpal.views.verilog import parse_liberty
-from wrdata import read_table
+from wrdata import read_table, run_ngspice
 
 pytestmark = pytest.mark.build
 
@@ -131,15 +129,7 @@ def _deck(stages, node):
 
 
 def _ngspice(text, folder):
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    (folder / "deck.sp").write_text(text)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                          capture_output=True, text=True, timeout=1200)
-    (folder / "run.log").write_text(done.stdout + done.stderr)
-    assert done.returncode == 0, f"ngspice exited {done.returncode}; see {folder / 'run.log'}"
-    return folder / "wave.txt"
+    return run_ngspice(text, folder, timeout=1200)
 
 
 def _rising_crossings(times, values, level, after):

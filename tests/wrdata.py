@@ -1,5 +1,8 @@
 """ngspice wrdata files in the tests"""
 
+import os
+import shutil
+import subprocess
 from pathlib import Path
 
 
@@ -57,3 +60,16 @@ def switching_point(inputs, outputs):
     if len(found) != 1:
         raise ReadError(f"the output falls through the input {len(found)} times, expected once")
     return found[0]
+
+
+def run_ngspice(text, folder, timeout):
+    """Run one deck with one thread in its folder and return the wave.txt it writes"""
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    (folder / "deck.sp").write_text(text)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
+                          capture_output=True, text=True, timeout=timeout)
+    (folder / "run.log").write_text(done.stdout + done.stderr)
+    assert done.returncode == 0, f"ngspice exited {done.returncode}; see {folder / 'run.log'}"
+    return folder / "wave.txt"
