@@ -822,9 +822,10 @@ def _through_section(summaries):
         "Static timing adds the driver's arc into the pass pin's capacitance and the pass arc at the driver's output "
         "slew. It leaves out the driver's share of charging the load behind the pass device, so it reads short as the "
         "load grows. The table below gives, at each corner, the largest bench load at which that sum stays within 10% "
-        "of the driven path (80 ps at the driver's input). These are path figures of one driver and one pass stage. "
-        "They no longer set the Liberty `max_capacitance` of a pass output, which comes from the chain bench (see "
-        "Chain bench).",
+        "of the driven path (80 ps at the driver's input). An error here is the sum less the driven path, over the "
+        "driven path, so a positive error is pessimistic. The full-swing pin capacitance makes the sum read long at "
+        "the lightest loads. These are path figures of one driver and one pass stage. They no longer set the "
+        "Liberty `max_capacitance` of a pass output, which comes from the chain bench (see Chain bench).",
         "",
         "| cell | corner | output | largest load with the path within 10% (fF) | worst error at that load | "
         "worst error at the next load |",
