@@ -455,6 +455,19 @@ def test_one_output_beyond_its_limit_puts_the_case_beyond(outputs):
     assert _judge([_case(0.12)], {KEY: "OpenSTA misses the ring period"}, loads) == []
 
 
+def test_row_of_a_ring_not_run_is_left_alone():
+    rows = {KEY: "OpenSTA misses the goal", "inv_1/ss_100C_1v60": "goal: 0 fF -6.0%"}
+    problems = _judge([_case(0.06)], rows)
+    print(f"chains: {problems}", flush=True)
+    assert problems == []
+
+
+@pytest.mark.parametrize("key", ["buf_9/tt_025C_1v80", "inv_1/tt_100C_1v80"])
+def test_row_of_no_ring_or_corner_is_refused(key):
+    problems = _judge([_case(0.06)], {KEY: "OpenSTA misses the goal", key: "goal"})
+    assert len(problems) == 1 and "names no ring and corner" in problems[0]
+
+
 # committed limits
 
 def test_read_limits_takes_loads_and_nulls():

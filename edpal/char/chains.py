@@ -512,8 +512,15 @@ def judge(cases, loads, written, listed_rings, rows):
         for case in bar_cases:
             if case.label not in rows[key]:
                 problems.append(f"chain:{key}: the listed reason does not give {case.label}")
-    for key in sorted(set(rows) - set(needed)):
+    # rows of rings or corners that were not run are neither needed nor stale
+    run = {f"{case.ring}/{case.corner}" for case in cases}
+    for key in sorted(set(rows) & run - set(needed)):
         problems.append(f"chain:{key} is listed but every case meets the goal")
+    for key in sorted(set(rows) - run):
+        ring_name, _, corner = key.partition("/")
+        if ring_name not in {entry.name for entry in RINGS} or corner not in {case.corner for case in cases} | {
+                c.name for c in config.corners()}:
+            problems.append(f"chain:{key} names no ring and corner of the bench")
     return problems
 
 
