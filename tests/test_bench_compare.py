@@ -2,8 +2,6 @@
 
 import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -12,7 +10,7 @@ import yaml
 from edpal import config
 from edpal.char import deck
 from edpal.views.verilog import parse_liberty
-from wrdata import ReadError, crossing, read_table, run_ngspice
+from wrdata import ReadError, crossing, read_table, run_ngspice, run_sta
 
 pytestmark = pytest.mark.build
 
@@ -166,7 +164,6 @@ endmodule
 
 
 def _sta(folder, load_pf, a1, s=0):
-    assert shutil.which("sta"), "sta (OpenSTA) is not on PATH"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "bench.v").write_text(BENCH_VERILOG)
     script = [
@@ -182,14 +179,8 @@ def _sta(folder, load_pf, a1, s=0):
         f"set_load {load_pf:g} [get_ports x]",
         "report_checks -path_delay max -rise_to [get_ports x] -digits 5",
         "report_checks -path_delay max -fall_to [get_ports x] -digits 5",
-        "",
     ]
-    (folder / "run.tcl").write_text("\n".join(script))
-    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", "run.tcl"], cwd=folder,
-                          capture_output=True, text=True, timeout=120)
-    output = done.stdout + done.stderr
-    (folder / "sta.log").write_text(output)
-    assert done.returncode == 0, f"sta exited {done.returncode}; see {folder / 'sta.log'}"
+    output = run_sta(folder, script)
     problems = [line for line in output.splitlines() if line.startswith(("Error", "Warning"))]
     assert not problems, f"sta: {problems[0]}; see {folder / 'sta.log'}"
     try:

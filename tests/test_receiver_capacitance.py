@@ -1,8 +1,6 @@
 """Receiver capacitance in OpenSTA"""
 
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -10,7 +8,7 @@ import pytest
 from edpal.pending import listed
 
 from edpal.views.verilog import parse_liberty
-from wrdata import ReadError
+from wrdata import ReadError, run_sta
 
 pytestmark = pytest.mark.build
 
@@ -171,15 +169,7 @@ def read_driver_rows(text):
 
 
 def _sta(folder, lines):
-    assert shutil.which("sta"), "sta (OpenSTA) is not on PATH"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.tcl").write_text("\n".join(lines + [""]))
-    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", "run.tcl"], cwd=folder,
-                          capture_output=True, text=True, timeout=120)
-    output = done.stdout + done.stderr
-    (folder / "sta.log").write_text(output)
-    assert done.returncode == 0, f"sta exited {done.returncode}; see {folder / 'sta.log'}"
-    return output
+    return run_sta(folder, lines)
 
 
 def _problems(output):

@@ -73,3 +73,16 @@ def run_ngspice(text, folder, timeout):
     (folder / "run.log").write_text(done.stdout + done.stderr)
     assert done.returncode == 0, f"ngspice exited {done.returncode}; see {folder / 'run.log'}"
     return folder / "wave.txt"
+
+
+def run_sta(folder, lines, timeout=120):
+    """Run one OpenSTA script in its folder and return what it printed"""
+    assert shutil.which("sta"), "sta (OpenSTA) is not on PATH"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.tcl").write_text("\n".join(lines + [""]))
+    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", "run.tcl"], cwd=folder,
+                          capture_output=True, text=True, timeout=timeout)
+    output = done.stdout + done.stderr
+    (folder / "sta.log").write_text(output)
+    assert done.returncode == 0, f"sta exited {done.returncode}; see {folder / 'sta.log'}"
+    return output
