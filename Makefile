@@ -23,7 +23,7 @@ FEOL_RULES = $(or $(KLAYOUT_PYTHON),$(error set PYTHON_EXE to a Python with the 
 KIT_FEOL = $(PY) scripts/kit_feol.py --pending signoff/pending --rows $(addprefix --tap ,$(TAP_CELLS)) \
   $(CELL_NAMES:%=build/gds/%.gds)
 
-.PHONY: all setup tools gds lef extract driver lib verilog chains-sta chains-steps margin receiver ratio speed sizing copy-views views test pytest pytest-build feol-rules signoff route-sample clean
+.PHONY: all setup tools gds lef extract driver lib verilog fine-step chains-sta chains-steps margin receiver ratio speed sizing copy-views views test pytest pytest-build feol-rules signoff route-sample clean
 
 all: gds lef extract lib verilog
 
@@ -57,6 +57,9 @@ lib: extract
 
 verilog: lib
 	$(STAGE) verilog $(PY) -m edpal.views.verilog
+
+fine-step: lib
+	$(STAGE) fine-step $(PY) -m edpal.char.finestep
 
 # WRITE=1 writes the derived pass-output limits to tech/load_limits.yaml; make lib then writes them into Liberty
 CHAINS = $(PY) -m edpal.char.chains $(if $(WRITE),--write-limits)
@@ -110,6 +113,7 @@ signoff: all tools
 
 test: pytest
 	$(MAKE) --no-print-directory all
+	$(STAGE) fine-step $(PY) -m edpal.char.finestep
 	$(STAGE) chains-sta $(CHAINS)
 	$(STAGE) pytest-build $(PY) -m pytest -q -m build
 	$(STAGE) feol-rules $(FEOL_RULES)

@@ -11,7 +11,7 @@ make        # builds the library (layout, LEF, extracted netlists, Liberty, Veri
 make test   # runs the unit tests, the build and one signoff run
 ```
 
-`make` creates the Python virtual environment `.venv` on first use (`make setup`). Every Python package it installs comes as a wheel for this machine, so no compiler is needed. `.ci/run` installs make and git when they are missing. `make test` fails when any unit test fails, when the chain bench (`make chains-sta`) finds a case or a load limit that `signoff/pending` does not account for, when the front-end rule check (licon.9, npc.4 and n/psd.7 on each cell, the implant areas on rows of abutted cells) or the kit's front-end deck fails on a cell or a row, or when `signoff run signoff/edpal.toml` fails.
+`make` creates the Python virtual environment `.venv` on first use (`make setup`). Every Python package it installs comes as a wheel for this machine, so no compiler is needed. `.ci/run` installs make and git when they are missing. `make test` fails when any unit test fails, when the fine-step bench (`make fine-step`) finds a table entry that `signoff/pending` does not list further than 5% or 2 ps from its re-simulation, when the chain bench (`make chains-sta`) finds a case or a load limit that `signoff/pending` does not account for, when the front-end rule check (licon.9, npc.4 and n/psd.7 on each cell, the implant areas on rows of abutted cells) or the kit's front-end deck fails on a cell or a row, or when `signoff run signoff/edpal.toml` fails.
 
 Other targets are not part of `make` or `make test`:
 
@@ -19,6 +19,7 @@ Other targets are not part of `make` or `make test`:
 |---|---|
 | `make views` | copies the built LEF, Liberty and Verilog to the committed `cells/` and `lib/`, runs the margin deck, the receiver sizing points, the ratio, sizing and speed decks, and writes `doc/characterisation.md`, judging every margin and ratio verdict again from its figures and refusing a summary whose verdict, margins or corners disagree |
 | `make driver` | measures the stated driver edge again and writes `tech/driver_waveform.yaml` |
+| `make fine-step` | re-simulates the Liberty table entries listed in `tests/cases/fine_step/cases.yaml` with a 0.2 ps step cap, as `make test` does, and writes `build/fine_step/fine_step.yaml` |
 | `make chains-sta WRITE=1` | runs the chain bench as `make test` does and writes the load limits it derives to `tech/load_limits.yaml`; run `make lib` afterwards to write them into Liberty |
 | `make chains-steps` | characterises once more with a straight ramp (`build/ramp/lib/`) and runs OpenSTA on the chain bench's rings under each modelling step (`build/chains/steps.yaml`) |
 | `make margin` | runs the receiver margin deck of `edpal_gdif1_1` into `edpal_rinv_1` at all five corners of the kit, on the schematics (`build/margin/margins.yaml`) and again with the receiver's extracted netlist, the source and driver staying on their schematics (`build/margin/extracted.yaml`) |
