@@ -229,7 +229,7 @@ cover it. When a row names a test or a signoff check, you can repeat it with
 Second review
 -------------
 
-A second reading of the plan found five more cases. Each holds for the plan, and the table gives how this repository answers it.
+A second reading of the plan found cases 1 to 5, and a re-simulation of the Liberty tables found case 6. The table gives how this repository answers each.
 
 .. list-table::
    :header-rows: 1
@@ -272,3 +272,7 @@ A second reading of the plan found five more cases. Each holds for the plan, and
        the input at 0.17 V at tt, so the keeper is now 1 um long. The margin
        is 0.21 V at sf and misses by 2 mV at ff, which stands in
        ``signoff/pending``.
+   * - 6
+     - A step cap set by a slow input edge skipped over a fast output edge.
+     - The step is also capped by the output edge, and ``make fine-step``
+       re-simulates slow-slew entries with a 0.2 ps step.

@@ -349,8 +349,27 @@ def test_every_arc_of_a_stated_output_reads_its_settle_level(tmp_path, monkeypat
     stated = sum(arc.output in levels for arc in plan.arcs)
     print(f"{stated} of {len(plan.arcs)} arcs read a settle level")
     assert reading == {"Y": {bool(levels)}, "Z": {False}}
-    assert text.count("meas tran vset find v(Y)") == stated
+    # each arc measures once, and again in the run with the output's step cap
+    assert text.count("meas tran vset find v(Y)") == 2 * stated
     assert "meas tran vset find v(Z)" not in text
+
+
+def test_every_point_runs_again_where_the_step_cap_is_coarse_for_its_output(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    path = tmp_path / "edpal_case_1.spice"
+    path.write_text(".subckt edpal_case_1 A Y VGND VNB VPB VPWR\n.ends\n")
+    cell = config.Cell(name="edpal_case_1", function={"Y": "!A"}, inputs=["A"], outputs=["Y"])
+    plan = deck.plan(cell, CORNER)
+    text = deck.write(plan, path, [(0.0, 0.0), (1.0, 1.0)], 1.0)
+    runs = text.count("  tran $&tsi $&tei 0 $&tmi")
+    again = text.count(f"  if tmi gt span / {deck.OUTPUT_STEPS}")
+    print(f"{len(plan.arcs)} arcs, {runs} first runs, {again} runs again")
+    assert runs == again == len(plan.arcs)
+    blocks = text.split(f"  if tmi gt span / {deck.OUTPUT_STEPS}")[1:]
+    for block in blocks:
+        rerun = block.split("\n  end\n")[0]
+        assert "    tran $&tsi $&tei 0 $&tmo" in rerun
+        assert "    meas tran out50 " in rerun and "    meas tran out80 " in rerun
 
 
 @pytest.mark.parametrize("kohm", [None, 100.0], ids=["default", "slow output"])
@@ -407,3 +426,17 @@ def test_missing_chain_limit_is_refused():
 def test_reader_not_characterised_is_refused():
     with pytest.raises(run.CharError, match="edpal_rinv_1 is not characterised"):
         _limited(6.0, receiver="edpal_rinv_1")
+
+
+@pytest.mark.parametrize("edge, tstop, cap", [
+    (0.035, 0.5, 0.0007),  # a fiftieth of a fast input edge
+    (0.2495, 1.5, 0.00499),  # just inside the coarsest step
+    (0.2505, 1.5, deck.STEP_CAP_NS),  # just past it
+    (5.29, 5.8, deck.STEP_CAP_NS),  # the slowest table edge
+    (0.035, 80.0, deck.STEP_CAP_NS),  # a long settle
+    (0.001, 0.05, 0.0002),  # the finest step
+])
+def test_step_cap(edge, tstop, cap):
+    found = deck._max_step(edge, tstop)
+    print(f"step cap {found * 1e3:.3f} ps for a {edge} ns edge and a {tstop} ns transient")
+    assert found == pytest.approx(cap)

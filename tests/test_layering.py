@@ -107,8 +107,8 @@ def test_study_builds_on_char():
 
 def test_char_holds_the_characteriser_alone():
     modules = sorted(path.stem for path in (PACKAGE / "char").glob("*.py") if path.stem != "__init__")
-    assert modules == ["chains", "deck", "driver", "floor", "liberty", "logic", "measure", "parse", "passbench", "run",
-                       "spice", "waveform"]
+    assert modules == ["chains", "deck", "driver", "finestep", "floor", "liberty", "logic", "measure", "parse",
+                       "passbench", "run", "spice", "waveform"]
 
 
 def test_no_import_circle():

@@ -12,7 +12,7 @@ module edpal_gdif1_1 (Y, A, B);
   and (Y, not_a, B);
 
   specify
-    (A => Y) = (0.0752, 0.0674);
+    (A => Y) = (0.0752, 0.0675);
     (B => Y) = (0.0749, 0.1848);
   endspecify
 endmodule

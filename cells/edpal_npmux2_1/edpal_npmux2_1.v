@@ -14,10 +14,10 @@ module edpal_npmux2_1 (Y, A0, A1, S);
   not (Y, n);
 
   specify
-    (A0 => Y) = (0.3343, 0.2174);
-    (A1 => Y) = (0.3288, 0.2334);
+    (A0 => Y) = (0.3344, 0.2175);
+    (A1 => Y) = (0.3289, 0.2334);
     if (!A0 & A1) (S => Y) = (0.3652, 0.3357);
-    if (A0 & !A1) (S => Y) = (0.3082, 0.3436);
+    if (A0 & !A1) (S => Y) = (0.3082, 0.3438);
   endspecify
 endmodule
 `endcelldefine

@@ -17,6 +17,8 @@ BENCH_LOADS_PF = (0.0005, 0.0015, 0.002, 0.0025, 0.003, 0.004, 0.01, 0.025, 0.06
 DRIVER_CELL = "edpal_inv_1"
 START_NS = 0.02
 DRIVE_KOHM = 25.0  # pessimistic X1 output resistance, sets the settle time only
+OUTPUT_STEPS = 25  # least steps across an output's 20% to 80% interval
+STEP_CAP_NS = 0.005  # coarsest step anywhere, because a slow inner node (N of edpal_npmux2_1) moves long after the edges
 
 
 class DeckError(Exception):
@@ -281,6 +283,16 @@ def write(plan_, netlist, pairs, unit_span, driver_netlist=None):
             "  tran $&tsi $&tei 0 $&tmi",
         ]
         lines += ["  " + line for line in meas]
+        # run again where the step cap is coarse for the output's own edge, which a slow input can hide
+        lines += [
+            "  let span = 2 * abs(out80 - out50)",
+            f"  if tmi gt span / {OUTPUT_STEPS}",
+            f"    let tmo = span / {OUTPUT_STEPS}",
+            "    reset",
+            "    tran $&tsi $&tei 0 $&tmo",
+        ]
+        lines += ["    " + line for line in meas]
+        lines.append("  end")
         lines += [
             f'  echo "RESULT {kind} {arc.ident} $&n ' + " ".join(f"$&{name}" for name in fields) + '"',
             "  destroy all",
@@ -298,8 +310,11 @@ def stops_key(cell, arc):
 
 
 def _max_step(edge, tstop):
-    """Step cap: fine enough for the input edge, and never below tstop / 1000 on a long settle"""
-    return max(min(edge, 0.2 * tstop) / 50, tstop / 1000, 0.0002)
+    """First step cap: fine enough for the input edge, and never above STEP_CAP_NS
+
+    The deck runs a point again where this cap is coarse for the output's own edge.
+    """
+    return min(max(min(edge, 0.2 * tstop) / 50, tstop / 1000, 0.0002), STEP_CAP_NS)
 
 
 def _set_inputs(cell, pin, side, rising):

@@ -338,22 +338,9 @@ def run_case(case, corner_name, libs, build, out, pairs, pdk):
 def judge(records, path=pending.PENDING):
     """Listed misses with their reasons, refusing an unlisted miss and a stale or unknown listing"""
     try:
-        listed = pending.listed(PREFIX, path)
+        misses, problems = pending.judge(records, PREFIX, path, stale="names no case of the bench")
     except pending.PendingError as error:
         raise FineStepError(str(error)) from None
-    problems, misses, keys = [], [], set()
-    for record in records:
-        if record.key in keys:
-            problems.append(f"{record.key} is judged twice")
-        keys.add(record.key)
-        reason = listed.get(record.key)
-        if record.holds and reason is not None:
-            problems.append(f"{PREFIX}{record.key} holds but is listed in {path}")
-        elif not record.holds and reason is None:
-            problems.append(f"{PREFIX}{record.key} misses and is not listed in {path}")
-        elif not record.holds:
-            misses.append((record, reason))
-    problems += [f"{PREFIX}{key} in {path} names no case of the bench" for key in listed if key not in keys]
     if problems:
         raise FineStepError("\n".join(problems))
     return misses

@@ -153,26 +153,15 @@ def read(path, outputs):
 
 def judge(found, path=pending.PENDING):
     """Listed misses with their reasons, refusing an unlisted miss and a stale or unknown listing"""
+    def unlisted(record):
+        return (f"{record.key}: max_capacitance {record.max_capacitance * 1e3:.3f} fF is below the floor "
+                f"{record.floor * 1e3:.3f} fF and is not listed in {path}")
+
     try:
-        listed = pending.listed(PREFIX, path)
+        misses, problems = pending.judge(found, PREFIX, path, unlisted, "holds its floor but is listed",
+                                         "names no pass output")
     except pending.PendingError as error:
         raise FloorError(str(error)) from None
-
-    problems, misses, keys = [], [], set()
-    for record in found:
-        if record.key in keys:
-            problems.append(f"{record.key} is judged twice")
-        keys.add(record.key)
-        reason = listed.get(record.key)
-        if record.holds and reason is not None:
-            problems.append(f"{record.key} holds its floor but is listed in {path}")
-        elif not record.holds and reason is None:
-            problems.append(f"{record.key}: max_capacitance {record.max_capacitance * 1e3:.3f} fF is below the floor "
-                            f"{record.floor * 1e3:.3f} fF and is not listed in {path}")
-        elif not record.holds:
-            misses.append((record, reason))
-    problems += [f"{PREFIX}{key} in {path} names no pass output" for key in listed if key not in keys]
-
     if problems:
         raise FloorError("\n".join(problems))
     return misses

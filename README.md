@@ -48,7 +48,7 @@ The areas are the `area_um2` figures of `signoff run signoff/edpal.toml`. X of `
 
 `edpal_gdif1_1` pulls Y low through its pfet from B, so Y only falls to about 0.7 V and keeps creeping down. Its stated swing is a highest low of 0.78 V and a lowest high of VDD - 0.05 V, reached within 2 ns, and only `edpal_rinv_1` may read it. Both cells are `dont_use` in the Liberty files, so a mapper never picks them. To place them, you map the OR-NOT gates of your design onto the pair before technology mapping, and then check the netlist:
 
-Driven through A with B high, `edpal_gdif1_1` is a full-swing inverter, but every rising Y draws its current from B through the pfet, while static timing takes B as a constant. Tie B of such a stage to a supply-strength net, never to a cell output. On the chain bench (`make chains-sta`, 2026-12-20) a ring of these stages with B on VPWR reads within 6.0% of OpenSTA at tt and ss, and the same ring with each B driven by its own `edpal_inv_1` held high runs 29% to 38% (tt) and 27% to 34% (ss) slower than OpenSTA reads. Note that OpenSTA still merges the output slew of the B arcs into Y when B is held by `set_case_analysis`, which makes the ring with B on VPWR read 35% to 37% long (`make chains-steps`, step tied_arcs). To avoid that, disable the arcs from every tied pin, for example `set_disable_timing -from B -to Y` on these stages, as the chain bench does.
+Driven through A with B high, `edpal_gdif1_1` is a full-swing inverter, but every rising Y draws its current from B through the pfet, while static timing takes B as a constant. Tie B of such a stage to a supply-strength net, never to a cell output. On the chain bench (`make chains-sta`, 2026-12-21) a ring of these stages with B on VPWR reads within 5.9% of OpenSTA at tt and ss, and the same ring with each B driven by its own `edpal_inv_1` held high runs 29% to 38% (tt) and 27% to 34% (ss) slower than OpenSTA reads. Note that OpenSTA still merges the output slew of the B arcs into Y when B is held by `set_case_analysis`, which makes the ring with B on VPWR read 35% to 37% long (`make chains-steps`, step tied_arcs). To avoid that, disable the arcs from every tied pin, for example `set_disable_timing -from B -to Y` on these stages, as the chain bench does.
 
 ```
 yosys -p "...; techmap -map lib/edpal_gdi_map.v; ...; write_json out.json"
@@ -95,7 +95,7 @@ laygo2 builds every cell as laygo2 objects. Its own GDS writer (through gdspy, w
 
 ## Characterisation
 
-`make lib` characterises every cell at the two corners of the configuration, tt_025C_1v80 (1.80 V, 25 C) and ss_100C_1v60 (1.60 V, 100 C). It runs one ngspice session for each cell and corner, with one thread, in its own folder under `build/char/`, and prints the time each took. The sessions run side by side on every core, and `doc/characterisation.md` lists the time of each session in the run that wrote the committed Liberty files. The tables have 7 input slews (0.01 to 1.5 ns) by 7 loads (0.5 to 150 fF for a drive of 1). Delays are taken at 50% and slews from 20% to 80%. S of `edpal_tgmux2_1` has one timing group for each sense, with a `when` condition on A0 and A1, because X follows S when A1 is high and A0 low and inverts it in the opposite case. Every input edge has the shape of an `edpal_inv_1` output inside a chain, which the Liberty files carry as `normalized_driver_waveform` and the signoff configuration as `[models] waveform`. A pin's capacitance is its full-swing charge over the swing, which `doc/characterisation.md` lists beside the charge up to the 50% point. A cell whose input drives diffusion also gets a second bench, with a real `edpal_inv_1` in front of that input, whose path figures the report lists. The `max_capacitance` of such a cell's output comes from the chain bench (`make chains-sta`, which `make test` runs). It simulates rings of extracted cells with 0, 1, 3 and 6 fF on every net at both corners and compares each period with OpenSTA's loop delay on four unrolled copies of the ring. An output's limit is the largest load at which no ring through it reads more than 10% short in OpenSTA, never less than the pin capacitance of its reader (`edpal_rinv_1` A for `edpal_gdif1_1` Y, `edpal_inv_1` A for the others) plus 1 fF of wire. The limits are committed in `tech/load_limits.yaml`, and the bench fails when it derives others. Every ring that misses the 5% goal stands in `signoff/pending` with its figures. An output that states its levels in `signoff/edpal.toml` is also limited to the loads at which it reaches them within its settle time. Every arc into such an output reads its level the settle time after the input edge ends. Counting up from the lightest table load, the `max_capacitance` of the output is the last load before one at which a falling arc stays above the highest low or a rising arc stays below the lowest high, and never less than the lightest load.
+`make lib` characterises every cell at the two corners of the configuration, tt_025C_1v80 (1.80 V, 25 C) and ss_100C_1v60 (1.60 V, 100 C). It runs one ngspice session for each cell and corner, with one thread, in its own folder under `build/char/`, and prints the time each took. The sessions run side by side on every core, and `doc/characterisation.md` lists the time of each session in the run that wrote the committed Liberty files. The tables have 7 input slews (0.01 to 1.5 ns) by 7 loads (0.5 to 150 fF for a drive of 1). Delays are taken at 50% and slews from 20% to 80%. Each transient first caps its time step at a fiftieth of the input edge, and never above 5 ps, because N of `edpal_npmux2_1` moves under its keeper long after the edges. Where that cap is coarser than a twenty-fifth of twice the output's 50% to 80% time, the point runs again with that finer cap, because a slow input edge can drive a fast output edge. S of `edpal_tgmux2_1` has one timing group for each sense, with a `when` condition on A0 and A1, because X follows S when A1 is high and A0 low and inverts it in the opposite case. Every input edge has the shape of an `edpal_inv_1` output inside a chain, which the Liberty files carry as `normalized_driver_waveform` and the signoff configuration as `[models] waveform`. A pin's capacitance is its full-swing charge over the swing, which `doc/characterisation.md` lists beside the charge up to the 50% point. A cell whose input drives diffusion also gets a second bench, with a real `edpal_inv_1` in front of that input, whose path figures the report lists. The `max_capacitance` of such a cell's output comes from the chain bench (`make chains-sta`, which `make test` runs). It simulates rings of extracted cells with 0, 1, 3 and 6 fF on every net at both corners and compares each period with OpenSTA's loop delay on four unrolled copies of the ring. An output's limit is the largest load at which no ring through it reads more than 10% short in OpenSTA, never less than the pin capacitance of its reader (`edpal_rinv_1` A for `edpal_gdif1_1` Y, `edpal_inv_1` A for the others) plus 1 fF of wire. The limits are committed in `tech/load_limits.yaml`, and the bench fails when it derives others. Every ring that misses the 5% goal stands in `signoff/pending` with its figures. An output that states its levels in `signoff/edpal.toml` is also limited to the loads at which it reaches them within its settle time. Every arc into such an output reads its level the settle time after the input edge ends. Counting up from the lightest table load, the `max_capacitance` of the output is the last load before one at which a falling arc stays above the highest low or a rising arc stays below the lowest high, and never less than the lightest load.
 
 ## Checks
 

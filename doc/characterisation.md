@@ -45,104 +45,104 @@ The slew at the pass input grows with the load behind the pass device, because t
 
 | edge | slew at the driver's input (ps) | load 0.5 fF | load 10.0 fF | load 150.0 fF |
 |---|---|---|---|---|
-| rise | 20.0 | 38.9 | 69.7 | 592.7 |
-| rise | 80.0 | 60.0 | 114.9 | 613.3 |
-| rise | 300.0 | 117.3 | 230.3 | 752.8 |
-| rise | 1000.0 | 229.0 | 449.1 | 1346.2 |
-| fall | 20.0 | 24.3 | 41.3 | 241.2 |
-| fall | 80.0 | 33.3 | 53.7 | 245.1 |
-| fall | 300.0 | 61.5 | 89.3 | 304.8 |
-| fall | 1000.0 | 124.8 | 166.9 | 464.4 |
+| rise | 20.0 | 39.0 | 69.7 | 592.7 |
+| rise | 80.0 | 60.0 | 114.9 | 613.1 |
+| rise | 300.0 | 116.7 | 230.1 | 751.7 |
+| rise | 1000.0 | 227.1 | 448.0 | 1343.4 |
+| fall | 20.0 | 24.3 | 41.3 | 240.9 |
+| fall | 80.0 | 33.4 | 53.7 | 245.0 |
+| fall | 300.0 | 60.7 | 88.6 | 304.7 |
+| fall | 1000.0 | 122.7 | 164.9 | 462.7 |
 
 `edpal_npmux2_1` at tt_025C_1v80, slew at the pass input (ps):
 
 | edge | slew at the driver's input (ps) | load 0.5 fF | load 10.0 fF | load 150.0 fF |
 |---|---|---|---|---|
-| rise | 20.0 | 41.3 | 42.4 | 42.4 |
-| rise | 80.0 | 50.8 | 51.5 | 52.2 |
-| rise | 300.0 | 88.9 | 88.4 | 89.0 |
-| rise | 1000.0 | 168.9 | 168.0 | 167.3 |
-| fall | 20.0 | 18.0 | 18.2 | 18.2 |
-| fall | 80.0 | 40.5 | 40.2 | 41.3 |
-| fall | 300.0 | 155.1 | 155.2 | 155.6 |
-| fall | 1000.0 | 393.1 | 394.3 | 393.5 |
+| rise | 20.0 | 41.2 | 41.8 | 42.1 |
+| rise | 80.0 | 50.6 | 51.1 | 51.3 |
+| rise | 300.0 | 86.5 | 86.2 | 86.3 |
+| rise | 1000.0 | 164.6 | 161.2 | 160.3 |
+| fall | 20.0 | 18.1 | 18.1 | 18.1 |
+| fall | 80.0 | 41.0 | 41.1 | 41.3 |
+| fall | 300.0 | 154.2 | 154.2 | 154.1 |
+| fall | 1000.0 | 391.4 | 390.8 | 389.4 |
 
 `edpal_tgmux2_1` at tt_025C_1v80, slew at the pass input (ps):
 
 | edge | slew at the driver's input (ps) | load 0.5 fF | load 10.0 fF | load 150.0 fF |
 |---|---|---|---|---|
-| rise | 20.0 | 39.0 | 96.5 | 1029.6 |
-| rise | 80.0 | 51.1 | 103.1 | 1013.5 |
-| rise | 300.0 | 93.4 | 142.8 | 989.7 |
-| rise | 1000.0 | 185.4 | 255.6 | 1061.0 |
-| fall | 20.0 | 29.2 | 74.1 | 763.6 |
-| fall | 80.0 | 42.6 | 93.6 | 778.7 |
-| fall | 300.0 | 84.6 | 165.3 | 846.4 |
-| fall | 1000.0 | 168.8 | 320.6 | 1153.6 |
+| rise | 20.0 | 39.0 | 96.5 | 1029.5 |
+| rise | 80.0 | 51.0 | 103.1 | 1013.8 |
+| rise | 300.0 | 92.6 | 142.1 | 989.3 |
+| rise | 1000.0 | 184.3 | 254.8 | 1058.1 |
+| fall | 20.0 | 29.2 | 74.1 | 763.5 |
+| fall | 80.0 | 42.5 | 93.6 | 778.7 |
+| fall | 300.0 | 84.7 | 165.2 | 846.6 |
+| fall | 1000.0 | 167.5 | 320.0 | 1152.8 |
 
 `edpal_gdif1_1` at ss_100C_1v60, slew at the pass input (ps):
 
 | edge | slew at the driver's input (ps) | load 0.5 fF | load 10.0 fF | load 150.0 fF |
 |---|---|---|---|---|
-| rise | 20.0 | 47.8 | 69.1 | 374.6 |
-| rise | 80.0 | 71.3 | 123.6 | 394.3 |
-| rise | 300.0 | 141.0 | 263.7 | 693.9 |
-| rise | 1000.0 | 283.9 | 548.8 | 1471.3 |
-| fall | 20.0 | 39.3 | 75.4 | 547.8 |
-| fall | 80.0 | 48.2 | 85.4 | 551.1 |
-| fall | 300.0 | 80.1 | 122.9 | 580.5 |
-| fall | 1000.0 | 157.2 | 213.8 | 709.8 |
+| rise | 20.0 | 47.8 | 69.1 | 374.7 |
+| rise | 80.0 | 71.6 | 123.7 | 394.3 |
+| rise | 300.0 | 140.8 | 263.3 | 693.1 |
+| rise | 1000.0 | 282.2 | 547.9 | 1469.8 |
+| fall | 20.0 | 39.3 | 75.4 | 547.6 |
+| fall | 80.0 | 48.1 | 85.3 | 551.0 |
+| fall | 300.0 | 79.6 | 121.2 | 580.3 |
+| fall | 1000.0 | 156.0 | 210.5 | 709.8 |
 
 `edpal_npmux2_1` at ss_100C_1v60, slew at the pass input (ps):
 
 | edge | slew at the driver's input (ps) | load 0.5 fF | load 10.0 fF | load 150.0 fF |
 |---|---|---|---|---|
-| rise | 20.0 | 47.7 | 49.1 | 49.4 |
-| rise | 80.0 | 57.1 | 58.1 | 58.7 |
-| rise | 300.0 | 94.0 | 94.0 | 94.8 |
-| rise | 1000.0 | 186.3 | 193.4 | 197.8 |
-| fall | 20.0 | 27.0 | 27.6 | 28.1 |
-| fall | 80.0 | 40.7 | 41.7 | 42.8 |
-| fall | 300.0 | 143.1 | 143.1 | 143.6 |
-| fall | 1000.0 | 453.7 | 452.6 | 458.2 |
+| rise | 20.0 | 47.7 | 48.5 | 48.8 |
+| rise | 80.0 | 57.0 | 57.6 | 57.9 |
+| rise | 300.0 | 92.8 | 93.0 | 93.1 |
+| rise | 1000.0 | 179.5 | 179.4 | 179.5 |
+| fall | 20.0 | 27.1 | 27.1 | 27.1 |
+| fall | 80.0 | 40.8 | 40.9 | 40.9 |
+| fall | 300.0 | 142.4 | 142.3 | 142.4 |
+| fall | 1000.0 | 450.7 | 450.6 | 449.6 |
 
 `edpal_tgmux2_1` at ss_100C_1v60, slew at the pass input (ps):
 
 | edge | slew at the driver's input (ps) | load 0.5 fF | load 10.0 fF | load 150.0 fF |
 |---|---|---|---|---|
 | rise | 20.0 | 46.4 | 100.4 | 934.2 |
-| rise | 80.0 | 58.4 | 108.7 | 930.1 |
-| rise | 300.0 | 103.8 | 149.3 | 927.0 |
-| rise | 1000.0 | 218.8 | 271.7 | 1032.6 |
-| fall | 20.0 | 41.4 | 75.5 | 685.2 |
-| fall | 80.0 | 53.2 | 94.4 | 695.9 |
-| fall | 300.0 | 93.1 | 153.9 | 746.3 |
-| fall | 1000.0 | 200.9 | 303.2 | 1053.2 |
+| rise | 80.0 | 58.2 | 108.7 | 930.0 |
+| rise | 300.0 | 103.2 | 149.2 | 926.6 |
+| rise | 1000.0 | 218.3 | 271.0 | 1031.4 |
+| fall | 20.0 | 41.4 | 75.5 | 685.0 |
+| fall | 80.0 | 53.0 | 94.5 | 695.8 |
+| fall | 300.0 | 92.4 | 154.4 | 746.8 |
+| fall | 1000.0 | 201.5 | 302.5 | 1051.3 |
 
 At one grid point (4 fF behind the pass device, 80 ps at the driver's input) the driven delay from the pass input's 50% point to the output's is compared with the table, read at the slew that the pass input showed.
 
 | cell | corner | arc | slew at the pass input (ps) | driven (ps) | table (ps) | difference |
 |---|---|---|---|---|---|---|
-| `edpal_gdif1_1` | tt_025C_1v80 | B rise to Y | 85.4 | 79.1 | 76.8 | 2.9% |
-| `edpal_gdif1_1` | tt_025C_1v80 | B fall to Y | 41.9 | 178.0 | 182.6 | -2.5% |
-| `edpal_npmux2_1` | tt_025C_1v80 | A0 rise to Y | 51.0 | 212.6 | 216.4 | -1.7% |
-| `edpal_npmux2_1` | tt_025C_1v80 | A0 fall to Y | 39.9 | 374.1 | 304.3 | 22.9% |
-| `edpal_npmux2_1` | tt_025C_1v80 | A1 rise to Y | 48.8 | 231.7 | 235.9 | -1.8% |
-| `edpal_npmux2_1` | tt_025C_1v80 | A1 fall to Y | 55.4 | 369.0 | 310.1 | 19.0% |
+| `edpal_gdif1_1` | tt_025C_1v80 | B rise to Y | 85.4 | 79.0 | 76.9 | 2.8% |
+| `edpal_gdif1_1` | tt_025C_1v80 | B fall to Y | 41.8 | 178.1 | 182.6 | -2.5% |
+| `edpal_npmux2_1` | tt_025C_1v80 | A0 rise to Y | 50.9 | 212.8 | 216.4 | -1.7% |
+| `edpal_npmux2_1` | tt_025C_1v80 | A0 fall to Y | 41.0 | 374.3 | 305.2 | 22.7% |
+| `edpal_npmux2_1` | tt_025C_1v80 | A1 rise to Y | 48.5 | 231.7 | 235.9 | -1.8% |
+| `edpal_npmux2_1` | tt_025C_1v80 | A1 fall to Y | 55.6 | 369.2 | 310.2 | 19.0% |
 | `edpal_tgmux2_1` | tt_025C_1v80 | A0 rise to X | 69.5 | 45.1 | 46.6 | -3.3% |
-| `edpal_tgmux2_1` | tt_025C_1v80 | A0 fall to X | 61.5 | 53.9 | 50.3 | 7.0% |
-| `edpal_tgmux2_1` | tt_025C_1v80 | A1 rise to X | 67.3 | 50.2 | 51.5 | -2.5% |
-| `edpal_tgmux2_1` | tt_025C_1v80 | A1 fall to X | 66.7 | 51.7 | 48.7 | 6.1% |
-| `edpal_gdif1_1` | ss_100C_1v60 | B rise to Y | 94.3 | 109.8 | 99.0 | 11.0% |
-| `edpal_gdif1_1` | ss_100C_1v60 | B fall to Y | 63.2 | 265.0 | 270.2 | -1.9% |
-| `edpal_npmux2_1` | ss_100C_1v60 | A0 rise to Y | 57.7 | 1034.2 | 1037.6 | -0.3% |
-| `edpal_npmux2_1` | ss_100C_1v60 | A0 fall to Y | 41.4 | 577.4 | 425.6 | 35.7% |
-| `edpal_npmux2_1` | ss_100C_1v60 | A1 rise to Y | 55.4 | 1064.2 | 1067.2 | -0.3% |
-| `edpal_npmux2_1` | ss_100C_1v60 | A1 fall to Y | 48.9 | 568.7 | 422.1 | 34.7% |
-| `edpal_tgmux2_1` | ss_100C_1v60 | A0 rise to X | 76.7 | 95.7 | 90.1 | 6.1% |
-| `edpal_tgmux2_1` | ss_100C_1v60 | A0 fall to X | 68.9 | 97.7 | 85.9 | 13.7% |
-| `edpal_tgmux2_1` | ss_100C_1v60 | A1 rise to X | 73.8 | 101.9 | 94.7 | 7.6% |
-| `edpal_tgmux2_1` | ss_100C_1v60 | A1 fall to X | 73.8 | 93.4 | 82.9 | 12.7% |
+| `edpal_tgmux2_1` | tt_025C_1v80 | A0 fall to X | 61.6 | 53.9 | 50.4 | 6.9% |
+| `edpal_tgmux2_1` | tt_025C_1v80 | A1 rise to X | 67.3 | 50.2 | 51.5 | -2.4% |
+| `edpal_tgmux2_1` | tt_025C_1v80 | A1 fall to X | 66.8 | 51.7 | 48.8 | 6.0% |
+| `edpal_gdif1_1` | ss_100C_1v60 | B rise to Y | 94.5 | 109.8 | 99.1 | 10.8% |
+| `edpal_gdif1_1` | ss_100C_1v60 | B fall to Y | 63.1 | 265.1 | 270.2 | -1.9% |
+| `edpal_npmux2_1` | ss_100C_1v60 | A0 rise to Y | 57.3 | 1034.8 | 1037.7 | -0.3% |
+| `edpal_npmux2_1` | ss_100C_1v60 | A0 fall to Y | 40.8 | 577.6 | 425.2 | 35.8% |
+| `edpal_npmux2_1` | ss_100C_1v60 | A1 rise to Y | 55.1 | 1064.6 | 1067.3 | -0.3% |
+| `edpal_npmux2_1` | ss_100C_1v60 | A1 fall to Y | 48.5 | 568.9 | 421.8 | 34.9% |
+| `edpal_tgmux2_1` | ss_100C_1v60 | A0 rise to X | 76.8 | 95.7 | 90.2 | 6.1% |
+| `edpal_tgmux2_1` | ss_100C_1v60 | A0 fall to X | 68.8 | 97.7 | 85.8 | 13.8% |
+| `edpal_tgmux2_1` | ss_100C_1v60 | A1 rise to X | 73.8 | 101.9 | 94.6 | 7.7% |
+| `edpal_tgmux2_1` | ss_100C_1v60 | A1 fall to X | 73.6 | 93.4 | 82.8 | 12.7% |
 
 A falling pass input of `edpal_npmux2_1` must also sink the keeper's current until Y has risen, which the ideal source does without effort, so the driven fall is the slower one there.
 
@@ -150,10 +150,10 @@ Static timing adds the driver's arc into the pass pin's capacitance and the pass
 
 | cell | corner | output | largest load with the path within 10% (fF) | worst error at that load | worst error at the next load |
 |---|---|---|---|---|---|
-| `edpal_gdif1_1` | tt_025C_1v80 | Y | none | no load passes | 22.7% at 0.5 fF |
-| `edpal_npmux2_1` | tt_025C_1v80 | Y | none | no load passes | 10.0% at 0.5 fF |
-| `edpal_tgmux2_1` | tt_025C_1v80 | X | none | no load passes | 15.6% at 0.5 fF |
-| `edpal_gdif1_1` | ss_100C_1v60 | Y | none | no load passes | 22.4% at 0.5 fF |
+| `edpal_gdif1_1` | tt_025C_1v80 | Y | none | no load passes | 22.9% at 0.5 fF |
+| `edpal_npmux2_1` | tt_025C_1v80 | Y | 150.0 | -6.5% | none beyond |
+| `edpal_tgmux2_1` | tt_025C_1v80 | X | none | no load passes | 15.7% at 0.5 fF |
+| `edpal_gdif1_1` | ss_100C_1v60 | Y | none | no load passes | 22.5% at 0.5 fF |
 | `edpal_npmux2_1` | ss_100C_1v60 | Y | 150.0 | -9.0% | none beyond |
 | `edpal_tgmux2_1` | ss_100C_1v60 | X | none | no load passes | 16.7% at 0.5 fF |
 
@@ -180,72 +180,72 @@ At tt_025C_1v80:
 
 | ring | load (fF) | cycles | period (ns) | OpenSTA rise + fall (ns) | error | verdict | within the 5% goal |
 |---|---|---|---|---|---|---|---|
-| inv_1 | 0 | 5 | 0.7996 | 0.4303 + 0.4136 = 0.8440 | -5.25% | pass | no |
-| inv_1 | 1 | 5 | 1.0258 | 0.5405 + 0.5193 = 1.0598 | -3.21% | pass | yes |
-| inv_1 | 3 | 5 | 1.4755 | 0.7665 + 0.7345 = 1.5009 | -1.69% | pass | yes |
-| inv_1 | 6 | 5 | 2.1478 | 1.0964 + 1.0528 = 2.1492 | -0.06% | pass | yes |
-| tgmux2_1 | 0 | 5 | 1.3505 | 0.6724 + 0.6616 = 1.3340 | +1.24% | pass | yes |
-| tgmux2_1 | 1 | 5 | 1.7635 | 0.8323 + 0.8194 = 1.6516 | +6.77% | pass | no |
-| tgmux2_1 | 3 | 5 | 2.5880 | 1.1437 + 1.1259 = 2.2696 | +14.03% | short | no |
-| tgmux2_1 | 6 | 5 | 3.8234 | 1.6111 + 1.5855 = 3.1966 | +19.61% | short | no |
-| gdif1_1_a | 0 | 5 | 0.7970 | 0.4290 + 0.4122 = 0.8412 | -5.26% | pass | no |
-| gdif1_1_a | 1 | 5 | 1.0225 | 0.5387 + 0.5175 = 1.0562 | -3.20% | pass | yes |
-| gdif1_1_a | 3 | 5 | 1.4708 | 0.7639 + 0.7318 = 1.4957 | -1.66% | pass | yes |
-| gdif1_1_a | 6 | 5 | 2.1410 | 1.0931 + 1.0493 = 2.1424 | -0.06% | pass | yes |
-| gdif1_1_a_held | 0 | 5 | 1.0869 | 0.4290 + 0.4122 = 0.8412 | +29.21% | short | no |
-| gdif1_1_a_held | 1 | 5 | 1.4008 | 0.5387 + 0.5175 = 1.0562 | +32.62% | short | no |
-| gdif1_1_a_held | 3 | 5 | 2.0228 | 0.7639 + 0.7318 = 1.4957 | +35.24% | short | no |
-| gdif1_1_a_held | 6 | 5 | 2.9506 | 1.0931 + 1.0493 = 2.1424 | +37.72% | short | no |
-| npmux2_1 | 0 | 5 | 3.2515 | 1.9898 + 1.8257 = 3.8156 | -14.78% | long | no |
-| npmux2_1 | 1 | 5 | 3.6301 | 2.1873 + 2.0008 = 4.1881 | -13.32% | long | no |
-| npmux2_1 | 3 | 5 | 4.3600 | 2.5606 + 2.3210 = 4.8815 | -10.68% | long | no |
-| npmux2_1 | 6 | 5 | 5.4124 | 3.1172 + 2.8016 = 5.9188 | -8.56% | pass | no |
-| rinv_1 | 0 | 5 | 2.4441 | 0.9951 + 0.9656 = 1.9606 | +24.66% | short | no |
-| rinv_1 | 1 | 5 | 2.7684 | 1.1084 + 1.0751 = 2.1835 | +26.79% | short | no |
-| rinv_1 | 3 | 5 | 3.4176 | 1.3369 + 1.2954 = 2.6323 | +29.84% | short | no |
-| rinv_1 | 6 | 5 | 4.3927 | 1.6946 + 1.6358 = 3.3305 | +31.90% | short | no |
+| inv_1 | 0 | 5 | 0.7996 | 0.4301 + 0.4134 = 0.8436 | -5.21% | pass | no |
+| inv_1 | 1 | 5 | 1.0258 | 0.5403 + 0.5191 = 1.0594 | -3.17% | pass | yes |
+| inv_1 | 3 | 5 | 1.4755 | 0.7662 + 0.7340 = 1.5002 | -1.65% | pass | yes |
+| inv_1 | 6 | 5 | 2.1478 | 1.0962 + 1.0525 = 2.1487 | -0.04% | pass | yes |
+| tgmux2_1 | 0 | 5 | 1.3505 | 0.6721 + 0.6612 = 1.3333 | +1.29% | pass | yes |
+| tgmux2_1 | 1 | 5 | 1.7635 | 0.8320 + 0.8189 = 1.6509 | +6.82% | pass | no |
+| tgmux2_1 | 3 | 5 | 2.5880 | 1.1434 + 1.1256 = 2.2690 | +14.06% | short | no |
+| tgmux2_1 | 6 | 5 | 3.8234 | 1.6109 + 1.5850 = 3.1959 | +19.64% | short | no |
+| gdif1_1_a | 0 | 5 | 0.7970 | 0.4287 + 0.4120 = 0.8407 | -5.21% | pass | no |
+| gdif1_1_a | 1 | 5 | 1.0225 | 0.5385 + 0.5172 = 1.0558 | -3.15% | pass | yes |
+| gdif1_1_a | 3 | 5 | 1.4708 | 0.7636 + 0.7314 = 1.4951 | -1.62% | pass | yes |
+| gdif1_1_a | 6 | 5 | 2.1410 | 1.0928 + 1.0490 = 2.1418 | -0.04% | pass | yes |
+| gdif1_1_a_held | 0 | 5 | 1.0869 | 0.4287 + 0.4120 = 0.8407 | +29.28% | short | no |
+| gdif1_1_a_held | 1 | 5 | 1.4008 | 0.5385 + 0.5172 = 1.0558 | +32.68% | short | no |
+| gdif1_1_a_held | 3 | 5 | 2.0228 | 0.7636 + 0.7314 = 1.4951 | +35.30% | short | no |
+| gdif1_1_a_held | 6 | 5 | 2.9506 | 1.0928 + 1.0490 = 2.1418 | +37.76% | short | no |
+| npmux2_1 | 0 | 5 | 3.2515 | 1.9923 + 1.8277 = 3.8200 | -14.88% | long | no |
+| npmux2_1 | 1 | 5 | 3.6301 | 2.1904 + 2.0032 = 4.1936 | -13.44% | long | no |
+| npmux2_1 | 3 | 5 | 4.3600 | 2.5650 + 2.3241 = 4.8891 | -10.82% | long | no |
+| npmux2_1 | 6 | 5 | 5.4124 | 3.1235 + 2.8061 = 5.9296 | -8.72% | pass | no |
+| rinv_1 | 0 | 5 | 2.4441 | 0.9950 + 0.9654 = 1.9604 | +24.67% | short | no |
+| rinv_1 | 1 | 5 | 2.7684 | 1.1083 + 1.0749 = 2.1832 | +26.80% | short | no |
+| rinv_1 | 3 | 5 | 3.4176 | 1.3367 + 1.2951 = 2.6318 | +29.86% | short | no |
+| rinv_1 | 6 | 5 | 4.3927 | 1.6942 + 1.6353 = 3.3295 | +31.93% | short | no |
 
 At ss_100C_1v60:
 
 | ring | load (fF) | cycles | period (ns) | OpenSTA rise + fall (ns) | error | verdict | within the 5% goal |
 |---|---|---|---|---|---|---|---|
-| inv_1 | 0 | 5 | 1.2439 | 0.6820 + 0.6408 = 1.3228 | -5.96% | pass | no |
-| inv_1 | 1 | 5 | 1.5911 | 0.8611 + 0.8073 = 1.6684 | -4.63% | pass | yes |
-| inv_1 | 3 | 5 | 2.2827 | 1.2087 + 1.1362 = 2.3449 | -2.65% | pass | yes |
-| inv_1 | 6 | 5 | 3.3178 | 1.7327 + 1.6294 = 3.3620 | -1.32% | pass | yes |
-| tgmux2_1 | 0 | 5 | 2.2839 | 1.2221 + 1.1862 = 2.4083 | -5.17% | pass | no |
-| tgmux2_1 | 1 | 5 | 2.9620 | 1.5072 + 1.4614 = 2.9686 | -0.22% | pass | yes |
-| tgmux2_1 | 3 | 5 | 4.3168 | 2.0498 + 1.9907 = 4.0405 | +6.84% | pass | no |
-| tgmux2_1 | 6 | 5 | 6.3477 | 2.9099 + 2.8262 = 5.7360 | +10.66% | short | no |
-| gdif1_1_a | 0 | 5 | 1.2407 | 0.6806 + 0.6393 = 1.3198 | -6.00% | pass | no |
-| gdif1_1_a | 1 | 5 | 1.5870 | 0.8593 + 0.8054 = 1.6646 | -4.66% | pass | yes |
-| gdif1_1_a | 3 | 5 | 2.2771 | 1.2061 + 1.1335 = 2.3396 | -2.67% | pass | yes |
-| gdif1_1_a | 6 | 5 | 3.3098 | 1.7288 + 1.6254 = 3.3542 | -1.33% | pass | yes |
-| gdif1_1_a_held | 0 | 5 | 1.6743 | 0.6806 + 0.6393 = 1.3198 | +26.86% | short | no |
-| gdif1_1_a_held | 1 | 5 | 2.1466 | 0.8593 + 0.8054 = 1.6646 | +28.96% | short | no |
-| gdif1_1_a_held | 3 | 5 | 3.0844 | 1.2061 + 1.1335 = 2.3396 | +31.83% | short | no |
-| gdif1_1_a_held | 6 | 5 | 4.4847 | 1.7288 + 1.6254 = 3.3542 | +33.70% | short | no |
-| npmux2_1 | 0 | 5 | 8.2855 | 5.7306 + 6.0153 = 11.7460 | -29.46% | long | no |
-| npmux2_1 | 1 | 5 | 9.1533 | 6.1658 + 6.4626 = 12.6283 | -27.52% | long | no |
-| npmux2_1 | 3 | 5 | 10.7716 | 6.9389 + 7.2467 = 14.1856 | -24.07% | long | no |
-| npmux2_1 | 6 | 5 | 13.0265 | 8.0800 + 8.3930 = 16.4730 | -20.92% | long | no |
-| rinv_1 | 0 | 5 | 4.0417 | 1.7054 + 1.6168 = 3.3222 | +21.66% | short | no |
-| rinv_1 | 1 | 5 | 4.5882 | 1.9067 + 1.8064 = 3.7131 | +23.57% | short | no |
-| rinv_1 | 3 | 5 | 5.6815 | 2.3163 + 2.1936 = 4.5099 | +25.98% | short | no |
-| rinv_1 | 6 | 5 | 7.3217 | 2.9221 + 2.7572 = 5.6793 | +28.92% | short | no |
+| inv_1 | 0 | 5 | 1.2439 | 0.6819 + 0.6406 = 1.3225 | -5.95% | pass | no |
+| inv_1 | 1 | 5 | 1.5911 | 0.8610 + 0.8071 = 1.6681 | -4.62% | pass | yes |
+| inv_1 | 3 | 5 | 2.2827 | 1.2086 + 1.1361 = 2.3447 | -2.65% | pass | yes |
+| inv_1 | 6 | 5 | 3.3178 | 1.7325 + 1.6292 = 3.3616 | -1.31% | pass | yes |
+| tgmux2_1 | 0 | 5 | 2.2839 | 1.2218 + 1.1859 = 2.4077 | -5.14% | pass | no |
+| tgmux2_1 | 1 | 5 | 2.9620 | 1.5069 + 1.4610 = 2.9679 | -0.20% | pass | yes |
+| tgmux2_1 | 3 | 5 | 4.3168 | 2.0494 + 1.9902 = 4.0396 | +6.86% | pass | no |
+| tgmux2_1 | 6 | 5 | 6.3477 | 2.9095 + 2.8257 = 5.7351 | +10.68% | short | no |
+| gdif1_1_a | 0 | 5 | 1.2407 | 0.6801 + 0.6388 = 1.3190 | -5.94% | pass | no |
+| gdif1_1_a | 1 | 5 | 1.5870 | 0.8588 + 0.8049 = 1.6637 | -4.61% | pass | yes |
+| gdif1_1_a | 3 | 5 | 2.2771 | 1.2058 + 1.1332 = 2.3389 | -2.64% | pass | yes |
+| gdif1_1_a | 6 | 5 | 3.3098 | 1.7283 + 1.6248 = 3.3531 | -1.29% | pass | yes |
+| gdif1_1_a_held | 0 | 5 | 1.6743 | 0.6801 + 0.6388 = 1.3190 | +26.94% | short | no |
+| gdif1_1_a_held | 1 | 5 | 2.1466 | 0.8588 + 0.8049 = 1.6637 | +29.03% | short | no |
+| gdif1_1_a_held | 3 | 5 | 3.0844 | 1.2058 + 1.1332 = 2.3389 | +31.87% | short | no |
+| gdif1_1_a_held | 6 | 5 | 4.4847 | 1.7283 + 1.6248 = 3.3531 | +33.75% | short | no |
+| npmux2_1 | 0 | 5 | 8.2855 | 5.7361 + 6.0197 = 11.7558 | -29.52% | long | no |
+| npmux2_1 | 1 | 5 | 9.1533 | 6.1730 + 6.4682 = 12.6411 | -27.59% | long | no |
+| npmux2_1 | 3 | 5 | 10.7716 | 6.9485 + 7.2539 = 14.2024 | -24.16% | long | no |
+| npmux2_1 | 6 | 5 | 13.0265 | 8.0930 + 8.4032 = 16.4962 | -21.03% | long | no |
+| rinv_1 | 0 | 5 | 4.0417 | 1.7052 + 1.6166 = 3.3218 | +21.67% | short | no |
+| rinv_1 | 1 | 5 | 4.5882 | 1.9065 + 1.8061 = 3.7126 | +23.58% | short | no |
+| rinv_1 | 3 | 5 | 5.6815 | 2.3160 + 2.1932 = 4.5092 | +26.00% | short | no |
+| rinv_1 | 6 | 5 | 7.3217 | 2.9217 + 2.7568 = 5.6785 | +28.94% | short | no |
 
 The load on a pass output (X of `edpal_tgmux2_1`, Y of `edpal_npmux2_1`, and Y of `edpal_gdif1_1`) is its net's capacitance plus the pin capacitance of the stage that reads it. Its chain limit is the largest such load, counted up from the lightest, below the first at which a ring that is not listed reads short or stalls. The case that cut it is named by its ring, its load on every net and its error. The limits are committed in `tech/load_limits.yaml` by `make chains-sta WRITE=1`. `make lib` writes the Liberty `max_capacitance` as the chain limit, raised to the floor, then cut by the stated-level limit (see Stated swing) and by the largest table load. The floor is the reader's pin capacitance plus 1 fF of wire. `edpal_inv_1` A reads X of `edpal_tgmux2_1` and Y of `edpal_npmux2_1`. `edpal_rinv_1` A reads Y of `edpal_gdif1_1`. Where the lightest load already cuts, there is no chain limit and the floor is written.
 
 | output | corner | chain limit (fF) | cut by | floor (fF) | stated-level limit (fF) | written max_capacitance (fF) |
 |---|---|---|---|---|---|---|
-| `edpal_tgmux2_1` X | tt_025C_1v80 | 3.1692 | tgmux2_1 3 fF +14.0% | 3.1692 | none | 3.1692 |
+| `edpal_tgmux2_1` X | tt_025C_1v80 | 3.1692 | tgmux2_1 3 fF +14.1% | 3.1692 | none | 3.1692 |
 | `edpal_tgmux2_1` X | ss_100C_1v60 | 5.1359 | rinv_1 0 fF +21.7% | 3.1359 | none | 5.1359 |
 | `edpal_npmux2_1` Y | tt_025C_1v80 | 14.2021 | nothing | 3.1692 | 10.0000 | 10.0000 |
 | `edpal_npmux2_1` Y | ss_100C_1v60 | 14.5455 | nothing | 3.1359 | 4.0000 | 4.0000 |
 | `edpal_gdif1_1` Y | tt_025C_1v80 | 8.1692 | nothing | 6.3845 | 10.0000 | 8.1692 |
 | `edpal_gdif1_1` Y | ss_100C_1v60 | 8.1359 | nothing | 6.3673 | 25.0000 | 8.1359 |
 
-The chain bench ran for 251.7 s.
+The chain bench ran for 273.6 s.
 
 ## Modelling steps
 
@@ -262,54 +262,54 @@ The chain bench ran for 251.7 s.
 
 | ring | corner | load (fF) | full | threshold | pass_133 | keeper_133 | ramp | tied_arcs |
 |---|---|---|---|---|---|---|---|---|
-| inv_1 | tt_025C_1v80 | 0 | -5.25 | +10.18 | -7.68 | -5.25 | +6.40 | -5.69 |
-| inv_1 | tt_025C_1v80 | 1 | -3.21 | +9.50 | -5.17 | -3.21 | +8.57 | -3.35 |
-| inv_1 | tt_025C_1v80 | 3 | -1.69 | +7.05 | -3.19 | -1.69 | +10.63 | -1.69 |
-| inv_1 | tt_025C_1v80 | 6 | -0.06 | +5.92 | -1.13 | -0.06 | +13.25 | -0.06 |
-| tgmux2_1 | tt_025C_1v80 | 0 | +1.24 | +19.57 | -11.29 | +1.24 | +14.21 | +0.92 |
-| tgmux2_1 | tt_025C_1v80 | 1 | +6.77 | +22.90 | -3.51 | +6.77 | +20.96 | +6.77 |
-| tgmux2_1 | tt_025C_1v80 | 3 | +14.03 | +25.48 | +5.57 | +14.03 | +29.62 | +14.03 |
-| tgmux2_1 | tt_025C_1v80 | 6 | +19.61 | +28.27 | +12.79 | +19.61 | +35.82 | +19.61 |
-| gdif1_1_a | tt_025C_1v80 | 0 | -5.26 | +10.16 | -7.70 | -5.26 | +6.42 | -37.21 |
-| gdif1_1_a | tt_025C_1v80 | 1 | -3.20 | +9.49 | -5.17 | -3.20 | +8.61 | -36.13 |
-| gdif1_1_a | tt_025C_1v80 | 3 | -1.66 | +7.08 | -3.17 | -1.67 | +10.67 | -35.64 |
-| gdif1_1_a | tt_025C_1v80 | 6 | -0.06 | +5.92 | -1.14 | -0.06 | +13.28 | -35.06 |
-| gdif1_1_a_held | tt_025C_1v80 | 0 | +29.21 | +50.24 | +25.89 | +29.21 | +45.14 | -15.18 |
-| gdif1_1_a_held | tt_025C_1v80 | 1 | +32.62 | +50.01 | +29.91 | +32.62 | +48.79 | -13.07 |
-| gdif1_1_a_held | tt_025C_1v80 | 3 | +35.24 | +47.26 | +33.17 | +35.24 | +52.20 | -11.72 |
-| gdif1_1_a_held | tt_025C_1v80 | 6 | +37.72 | +45.97 | +36.24 | +37.72 | +56.11 | -10.63 |
-| npmux2_1 | tt_025C_1v80 | 0 | -14.78 | -4.46 | -24.21 | -14.78 | -6.58 | -14.79 |
-| npmux2_1 | tt_025C_1v80 | 1 | -13.32 | -3.75 | -21.68 | -13.32 | -4.94 | -13.33 |
-| npmux2_1 | tt_025C_1v80 | 3 | -10.68 | -2.98 | -18.11 | -10.68 | -1.99 | -10.68 |
-| npmux2_1 | tt_025C_1v80 | 6 | -8.56 | -2.24 | -15.00 | -8.56 | +0.57 | -8.56 |
-| rinv_1 | tt_025C_1v80 | 0 | +24.66 | +42.26 | +22.93 | +9.64 | +40.75 | +24.52 |
-| rinv_1 | tt_025C_1v80 | 1 | +26.79 | +42.09 | +25.35 | +12.60 | +43.00 | +26.79 |
-| rinv_1 | tt_025C_1v80 | 3 | +29.84 | +42.80 | +28.62 | +17.16 | +46.52 | +29.84 |
-| rinv_1 | tt_025C_1v80 | 6 | +31.89 | +42.49 | +30.86 | +21.89 | +49.78 | +31.89 |
-| inv_1 | ss_100C_1v60 | 0 | -5.96 | +9.38 | -8.65 | -5.96 | +7.75 | -6.14 |
-| inv_1 | ss_100C_1v60 | 1 | -4.63 | +8.05 | -6.75 | -4.63 | +10.34 | -4.63 |
-| inv_1 | ss_100C_1v60 | 3 | -2.65 | +5.39 | -4.25 | -2.65 | +13.47 | -2.65 |
-| inv_1 | ss_100C_1v60 | 6 | -1.32 | +4.84 | -2.50 | -1.32 | +14.83 | -1.32 |
-| tgmux2_1 | ss_100C_1v60 | 0 | -5.17 | +12.31 | -16.50 | -5.16 | +13.69 | -5.17 |
-| tgmux2_1 | ss_100C_1v60 | 1 | -0.22 | +14.57 | -9.54 | -0.22 | +21.02 | -0.22 |
-| tgmux2_1 | ss_100C_1v60 | 3 | +6.84 | +17.58 | -1.21 | +6.84 | +28.26 | +6.84 |
-| tgmux2_1 | ss_100C_1v60 | 6 | +10.66 | +18.89 | +4.39 | +10.66 | +34.02 | +10.66 |
-| gdif1_1_a | ss_100C_1v60 | 0 | -6.00 | +9.34 | -8.69 | -6.00 | +7.79 | -37.27 |
-| gdif1_1_a | ss_100C_1v60 | 1 | -4.66 | +8.01 | -6.79 | -4.66 | +10.37 | -36.85 |
-| gdif1_1_a | ss_100C_1v60 | 3 | -2.67 | +5.36 | -4.28 | -2.67 | +13.49 | -35.77 |
-| gdif1_1_a | ss_100C_1v60 | 6 | -1.33 | +4.82 | -2.51 | -1.33 | +14.85 | -35.50 |
-| gdif1_1_a_held | ss_100C_1v60 | 0 | +26.86 | +47.56 | +23.22 | +26.86 | +45.46 | -16.14 |
-| gdif1_1_a_held | ss_100C_1v60 | 1 | +28.96 | +46.09 | +26.08 | +28.96 | +49.29 | -14.99 |
-| gdif1_1_a_held | ss_100C_1v60 | 3 | +31.83 | +42.71 | +29.66 | +31.83 | +53.73 | -13.26 |
-| gdif1_1_a_held | ss_100C_1v60 | 6 | +33.70 | +42.03 | +32.09 | +33.70 | +55.62 | -12.71 |
-| npmux2_1 | ss_100C_1v60 | 0 | -29.46 | -21.75 | -36.46 | -29.46 | -24.65 | -29.46 |
-| npmux2_1 | ss_100C_1v60 | 1 | -27.52 | -20.11 | -33.75 | -27.52 | -22.30 | -27.52 |
-| npmux2_1 | ss_100C_1v60 | 3 | -24.07 | -18.22 | -29.84 | -24.07 | -18.18 | -24.07 |
-| npmux2_1 | ss_100C_1v60 | 6 | -20.92 | -15.87 | -26.27 | -20.92 | -14.22 | -20.92 |
-| rinv_1 | ss_100C_1v60 | 0 | +21.66 | +38.65 | +19.97 | +6.69 | +42.84 | +21.66 |
-| rinv_1 | ss_100C_1v60 | 1 | +23.57 | +38.76 | +22.12 | +9.47 | +45.45 | +23.57 |
-| rinv_1 | ss_100C_1v60 | 3 | +25.98 | +38.88 | +24.71 | +14.14 | +49.32 | +25.98 |
-| rinv_1 | ss_100C_1v60 | 6 | +28.92 | +38.71 | +27.90 | +19.49 | +53.40 | +28.92 |
+| inv_1 | tt_025C_1v80 | 0 | -5.21 | +10.23 | -7.64 | -5.21 | +6.41 | -5.65 |
+| inv_1 | tt_025C_1v80 | 1 | -3.17 | +9.54 | -5.13 | -3.17 | +8.58 | -3.32 |
+| inv_1 | tt_025C_1v80 | 3 | -1.65 | +7.10 | -3.14 | -1.65 | +10.63 | -1.65 |
+| inv_1 | tt_025C_1v80 | 6 | -0.04 | +5.95 | -1.11 | -0.04 | +13.25 | -0.04 |
+| tgmux2_1 | tt_025C_1v80 | 0 | +1.29 | +19.65 | -11.25 | +1.29 | +14.24 | +0.93 |
+| tgmux2_1 | tt_025C_1v80 | 1 | +6.82 | +22.96 | -3.47 | +6.82 | +20.97 | +6.82 |
+| tgmux2_1 | tt_025C_1v80 | 3 | +14.06 | +25.54 | +5.60 | +14.06 | +29.63 | +14.06 |
+| tgmux2_1 | tt_025C_1v80 | 6 | +19.64 | +28.29 | +12.82 | +19.64 | +35.84 | +19.64 |
+| gdif1_1_a | tt_025C_1v80 | 0 | -5.21 | +10.21 | -7.65 | -5.21 | +6.45 | -37.15 |
+| gdif1_1_a | tt_025C_1v80 | 1 | -3.15 | +9.54 | -5.13 | -3.15 | +8.63 | -36.11 |
+| gdif1_1_a | tt_025C_1v80 | 3 | -1.62 | +7.12 | -3.12 | -1.62 | +10.67 | -35.64 |
+| gdif1_1_a | tt_025C_1v80 | 6 | -0.04 | +5.95 | -1.11 | -0.04 | +13.29 | -35.06 |
+| gdif1_1_a_held | tt_025C_1v80 | 0 | +29.28 | +50.31 | +25.95 | +29.28 | +45.17 | -15.10 |
+| gdif1_1_a_held | tt_025C_1v80 | 1 | +32.68 | +50.07 | +29.97 | +32.68 | +48.82 | -13.05 |
+| gdif1_1_a_held | tt_025C_1v80 | 3 | +35.30 | +47.32 | +33.23 | +35.30 | +52.20 | -11.72 |
+| gdif1_1_a_held | tt_025C_1v80 | 6 | +37.76 | +46.01 | +36.28 | +37.76 | +56.12 | -10.63 |
+| npmux2_1 | tt_025C_1v80 | 0 | -14.88 | -4.56 | -24.31 | -14.88 | -6.61 | -14.89 |
+| npmux2_1 | tt_025C_1v80 | 1 | -13.44 | -3.86 | -21.79 | -13.44 | -4.98 | -13.44 |
+| npmux2_1 | tt_025C_1v80 | 3 | -10.82 | -3.12 | -18.24 | -10.82 | -2.04 | -10.82 |
+| npmux2_1 | tt_025C_1v80 | 6 | -8.72 | -2.42 | -15.14 | -8.72 | +0.50 | -8.72 |
+| rinv_1 | tt_025C_1v80 | 0 | +24.67 | +42.28 | +22.94 | +9.66 | +40.75 | +24.53 |
+| rinv_1 | tt_025C_1v80 | 1 | +26.80 | +42.10 | +25.36 | +12.62 | +43.00 | +26.80 |
+| rinv_1 | tt_025C_1v80 | 3 | +29.86 | +42.82 | +28.64 | +17.19 | +46.53 | +29.86 |
+| rinv_1 | tt_025C_1v80 | 6 | +31.93 | +42.53 | +30.90 | +21.92 | +49.79 | +31.93 |
+| inv_1 | ss_100C_1v60 | 0 | -5.95 | +9.41 | -8.63 | -5.94 | +7.75 | -6.13 |
+| inv_1 | ss_100C_1v60 | 1 | -4.62 | +8.07 | -6.74 | -4.62 | +10.35 | -4.62 |
+| inv_1 | ss_100C_1v60 | 3 | -2.65 | +5.39 | -4.25 | -2.64 | +13.47 | -2.65 |
+| inv_1 | ss_100C_1v60 | 6 | -1.31 | +4.85 | -2.49 | -1.30 | +14.83 | -1.31 |
+| tgmux2_1 | ss_100C_1v60 | 0 | -5.14 | +12.35 | -16.48 | -5.14 | +13.70 | -5.14 |
+| tgmux2_1 | ss_100C_1v60 | 1 | -0.20 | +14.60 | -9.52 | -0.20 | +21.03 | -0.20 |
+| tgmux2_1 | ss_100C_1v60 | 3 | +6.86 | +17.61 | -1.19 | +6.86 | +28.28 | +6.86 |
+| tgmux2_1 | ss_100C_1v60 | 6 | +10.68 | +18.91 | +4.40 | +10.68 | +34.02 | +10.68 |
+| gdif1_1_a | ss_100C_1v60 | 0 | -5.94 | +9.41 | -8.63 | -5.94 | +7.79 | -37.26 |
+| gdif1_1_a | ss_100C_1v60 | 1 | -4.61 | +8.08 | -6.73 | -4.61 | +10.37 | -36.85 |
+| gdif1_1_a | ss_100C_1v60 | 3 | -2.64 | +5.39 | -4.25 | -2.64 | +13.50 | -35.77 |
+| gdif1_1_a | ss_100C_1v60 | 6 | -1.29 | +4.86 | -2.48 | -1.29 | +14.86 | -35.49 |
+| gdif1_1_a_held | ss_100C_1v60 | 0 | +26.94 | +47.65 | +23.30 | +26.94 | +45.46 | -16.14 |
+| gdif1_1_a_held | ss_100C_1v60 | 1 | +29.03 | +46.19 | +26.16 | +29.03 | +49.29 | -14.99 |
+| gdif1_1_a_held | ss_100C_1v60 | 3 | +31.87 | +42.75 | +29.70 | +31.87 | +53.73 | -13.27 |
+| gdif1_1_a_held | ss_100C_1v60 | 6 | +33.75 | +42.08 | +32.14 | +33.75 | +55.63 | -12.70 |
+| npmux2_1 | ss_100C_1v60 | 0 | -29.52 | -21.81 | -36.53 | -29.52 | -24.67 | -29.52 |
+| npmux2_1 | ss_100C_1v60 | 1 | -27.59 | -20.18 | -33.82 | -27.59 | -22.32 | -27.59 |
+| npmux2_1 | ss_100C_1v60 | 3 | -24.16 | -18.32 | -29.92 | -24.16 | -18.21 | -24.16 |
+| npmux2_1 | ss_100C_1v60 | 6 | -21.03 | -15.98 | -26.38 | -21.03 | -14.27 | -21.03 |
+| rinv_1 | ss_100C_1v60 | 0 | +21.67 | +38.66 | +19.98 | +6.70 | +42.85 | +21.67 |
+| rinv_1 | ss_100C_1v60 | 1 | +23.58 | +38.78 | +22.13 | +9.48 | +45.46 | +23.58 |
+| rinv_1 | ss_100C_1v60 | 3 | +26.00 | +38.90 | +24.72 | +14.16 | +49.32 | +26.00 |
+| rinv_1 | ss_100C_1v60 | 6 | +28.94 | +38.73 | +27.92 | +19.51 | +53.40 | +28.94 |
 
 The full-swing charge is written for every pin, because it gives smaller errors than the charge to the 50% point on the inv_1, gdif1_1 and tgmux2_1 rings at both corners. The straight ramp moves the error of every ring towards short, where OpenSTA is optimistic, and gives larger errors than the `edpal_inv_1` edge on every ring but npmux2_1, so the edge stays. This settles the choice of the stated edge (see The stated driver). Pass inputs at 1.33 times their charge trade a pessimistic tgmux2_1 ring at light load for a higher limit, and are not written. With the arcs from tied pins left to OpenSTA's case analysis, the gdif1_1_a ring reads long by more than 10% at every load.
 
@@ -317,7 +317,7 @@ A capacitance range on the pass inputs was tried as well. A scratch run of `sign
 
 `tests/test_receiver_capacitance.py` shows that this machine's OpenSTA leaves the driver's delay unchanged when `receiver_capacitance` tables are added, under every delay calculator.
 
-The modelling steps ran for 7.8 s, not counting the characterisation with the straight ramp.
+The modelling steps ran for 6.8 s, not counting the characterisation with the straight ramp.
 
 ## Stated swing
 
@@ -328,9 +328,9 @@ An output can state its swing in `signoff/edpal.toml` (`levels` and `step_ns`), 
 | cell | output | corner | stated highest low (V) | stated lowest high (V) | settle time (ns) | low at the settle time by load | high at the settle time by load | load limit (fF) |
 |---|---|---|---|---|---|---|---|---|
 | `edpal_gdif1_1` | Y | tt_025C_1v80 | 0.78 | 1.75 | 2.0 | 0.5 fF: 0.661 V, 1.5 fF: 0.685 V, 4.0 fF: 0.719 V, 10.0 fF: 0.761 V, 25.0 fF: 0.819 V, 60.0 fF: 0.906 V, 150.0 fF: 1.069 V | 0.5 fF: 1.8 V, 1.5 fF: 1.8 V, 4.0 fF: 1.8 V, 10.0 fF: 1.8 V, 25.0 fF: 1.8 V, 60.0 fF: 1.795 V, 150.0 fF: 1.503 V | 10.0 |
-| `edpal_npmux2_1` | Y | tt_025C_1v80 | 0.05 | 1.75 | 2.0 | 0.5 fF: 0.0 V, 1.5 fF: 0.0 V, 4.0 fF: 0.0 V, 10.0 fF: 0.0 V, 25.0 fF: 0.0 V, 60.0 fF: 0.0 V, 150.0 fF: 0.717 V | 0.5 fF: 1.8 V, 1.5 fF: 1.8 V, 4.0 fF: 1.8 V, 10.0 fF: 1.8 V, 25.0 fF: 1.712 V, 60.0 fF: 1.033 V, 150.0 fF: 0.418 V | 10.0 |
+| `edpal_npmux2_1` | Y | tt_025C_1v80 | 0.05 | 1.75 | 2.0 | 0.5 fF: 0.0 V, 1.5 fF: 0.0 V, 4.0 fF: 0.0 V, 10.0 fF: 0.0 V, 25.0 fF: 0.0 V, 60.0 fF: 0.0 V, 150.0 fF: 0.795 V | 0.5 fF: 1.8 V, 1.5 fF: 1.8 V, 4.0 fF: 1.8 V, 10.0 fF: 1.8 V, 25.0 fF: 1.712 V, 60.0 fF: 1.036 V, 150.0 fF: 0.419 V | 10.0 |
 | `edpal_gdif1_1` | Y | ss_100C_1v60 | 0.78 | 1.55 | 2.0 | 0.5 fF: 0.567 V, 1.5 fF: 0.595 V, 4.0 fF: 0.635 V, 10.0 fF: 0.687 V, 25.0 fF: 0.757 V, 60.0 fF: 0.856 V, 150.0 fF: 1.022 V | 0.5 fF: 1.6 V, 1.5 fF: 1.6 V, 4.0 fF: 1.6 V, 10.0 fF: 1.6 V, 25.0 fF: 1.6 V, 60.0 fF: 1.581 V, 150.0 fF: 1.17 V | 25.0 |
-| `edpal_npmux2_1` | Y | ss_100C_1v60 | 0.05 | 1.55 | 2.0 | 0.5 fF: 0.0 V, 1.5 fF: 0.0 V, 4.0 fF: 0.0 V, 10.0 fF: 0.083 V, 25.0 fF: 0.926 V, 60.0 fF: 1.224 V, 150.0 fF: 1.404 V | 0.5 fF: 1.6 V, 1.5 fF: 1.6 V, 4.0 fF: 1.6 V, 10.0 fF: 1.595 V, 25.0 fF: 1.35 V, 60.0 fF: 0.664 V, 150.0 fF: 0.262 V | 4.0 |
+| `edpal_npmux2_1` | Y | ss_100C_1v60 | 0.05 | 1.55 | 2.0 | 0.5 fF: 0.0 V, 1.5 fF: 0.0 V, 4.0 fF: 0.0 V, 10.0 fF: 0.084 V, 25.0 fF: 0.928 V, 60.0 fF: 1.232 V, 150.0 fF: 1.427 V | 0.5 fF: 1.6 V, 1.5 fF: 1.6 V, 4.0 fF: 1.6 V, 10.0 fF: 1.595 V, 25.0 fF: 1.35 V, 60.0 fF: 0.665 V, 150.0 fF: 0.263 V | 4.0 |
 
 ## Receiver margin
 
@@ -477,11 +477,11 @@ The gate that drives A0 or A1 sees the pass nfet's diffusion and, through it, N.
 
 | cell | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|
-| `edpal_gdif1_1` | 20.3 s | 21.5 s |
-| `edpal_inv_1` | 14.8 s | 14.6 s |
-| `edpal_npmux2_1` | 121.3 s | 133.2 s |
-| `edpal_rinv_1` | 16.0 s | 14.9 s |
-| `edpal_tapvpwrvgnd_1` | 7.2 s | 8.3 s |
-| `edpal_tgmux2_1` | 71.3 s | 73.3 s |
+| `edpal_gdif1_1` | 39.3 s | 31.7 s |
+| `edpal_inv_1` | 22.7 s | 16.6 s |
+| `edpal_npmux2_1` | 412.1 s | 422.6 s |
+| `edpal_rinv_1` | 22.3 s | 17.6 s |
+| `edpal_tapvpwrvgnd_1` | 9.7 s | 9.0 s |
+| `edpal_tgmux2_1` | 134.2 s | 124.5 s |
 
 Each time is one ngspice session, with the model load included.
