@@ -174,11 +174,12 @@ cover it. When a row names a test or a signoff check, you can repeat it with
        through-arcs included, agree with signoff's ideal-source
        re-simulation (signoff's ``arcs`` check at both CI corners). The
        chain bench sets the ``max_capacitance`` of X to the largest load at
-       which no ring through it reads more than 10% short (3.17 fF at tt,
-       5.14 fF at ss), and the tgmux2_1 ring reads 1.2% and 6.8% short at 0
-       and 1 fF per net at tt. ``tests/test_receiver_capacitance.py`` shows
-       that this machine's OpenSTA leaves the driver's delay unchanged by
-       receiver-capacitance tables. The routed ``rings`` bench is not built
+       which none of its rings through X reads more than 10% short (3.17 fF
+       at tt, 5.14 fF at ss), and the tgmux2_1 ring reads 1.2% and 6.8%
+       short at 0 and 1 fF per net at tt.
+       ``tests/test_receiver_capacitance.py`` shows that this machine's
+       OpenSTA leaves the driver's delay unchanged by receiver-capacitance
+       tables. The routed ``rings`` bench is not built
        yet (Edpal architecture, section The stated driver).
    * - DR-10
      - serious
@@ -229,7 +230,7 @@ cover it. When a row names a test or a signoff check, you can repeat it with
 Second review
 -------------
 
-A second reading of the plan found cases 1 to 5, and a re-simulation of the Liberty tables found case 6. The table gives how this repository answers each.
+A second reading of the plan found cases 1 to 5, a re-simulation of the Liberty tables found case 6, and runs outside the benches, at -40 C and through B of ``edpal_gdif1_1``, found case 7. The table gives how this repository answers each.
 
 .. list-table::
    :header-rows: 1
@@ -260,9 +261,10 @@ A second reading of the plan found cases 1 to 5, and a re-simulation of the Libe
        through the pass device.
      - The chain bench times rings of extracted cells at 0, 1, 3 and 6 fF
        per net against OpenSTA at both corners and sets ``max_capacitance``
-       on each pass output to the largest load at which no ring through it
-       reads more than 10% short, never below its reader's pin capacitance
-       plus 1 fF (``tech/load_limits.yaml``, ``doc/characterisation.md``).
+       on each pass output to the largest load at which none of its rings
+       through that output reads more than 10% short, never below its
+       reader's pin capacitance plus 1 fF (``tech/load_limits.yaml``,
+       ``doc/characterisation.md``).
        Every ring that misses the 5% goal stands in ``signoff/pending``.
    * - 5
      - A rising input must lift ``edpal_rinv_1``'s input past its switching
@@ -276,3 +278,8 @@ A second reading of the plan found cases 1 to 5, and a re-simulation of the Libe
      - A step cap set by a slow input edge skipped over a fast output edge.
      - The step is also capped by the output edge, and ``make fine-step``
        re-simulates slow-slew entries with a 0.2 ps step.
+   * - 7
+     - The README named no corners, and bounded timing by
+       ``max_capacitance`` on rings the chain bench lacks, through B.
+     - The README names the five corners checked, the failures at -40 C, and
+       that nothing bounds timing through B.

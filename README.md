@@ -22,8 +22,8 @@ Other targets are not part of `make` or `make test`:
 | `make fine-step` | re-simulates the Liberty table entries listed in `tests/cases/fine_step/cases.yaml` with a 0.2 ps step cap, as `make test` does, and writes `build/fine_step/fine_step.yaml` |
 | `make chains-sta WRITE=1` | runs the chain bench as `make test` does and writes the load limits it derives to `tech/load_limits.yaml`; run `make lib` afterwards to write them into Liberty |
 | `make chains-steps` | characterises once more with a straight ramp (`build/ramp/lib/`) and runs OpenSTA on the chain bench's rings under each modelling step (`build/chains/steps.yaml`) |
-| `make margin` | runs the receiver margin deck of `edpal_gdif1_1` into `edpal_rinv_1` at all five corners of the kit, on the schematics (`build/margin/margins.yaml`) and again with the receiver's extracted netlist, the source and driver staying on their schematics (`build/margin/extracted.yaml`) |
-| `make ratio` | runs the ratio deck of `edpal_npmux2_1` at all five corners of the kit, on its schematic (`build/ratio/ratio.yaml`) and on its extracted netlist (`build/ratio/extracted.yaml`) |
+| `make margin` | runs the receiver margin deck of `edpal_gdif1_1` into `edpal_rinv_1` at the five corners named under Characterisation, on the schematics (`build/margin/margins.yaml`) and again with the receiver's extracted netlist, the source and driver staying on their schematics (`build/margin/extracted.yaml`) |
+| `make ratio` | runs the ratio deck of `edpal_npmux2_1` at the five corners named under Characterisation, on its schematic (`build/ratio/ratio.yaml`) and on its extracted netlist (`build/ratio/extracted.yaml`) |
 | `make receiver` | runs the fixed sizing points of `edpal_rinv_1` on the margin deck, five corners each, and checks that the drawn cell is the chosen point (`build/receiver/receiver.yaml`) |
 | `make sizing` | runs the sizing sweep of `edpal_npmux2_1` on its schematic, confirms the chosen point on the extracted netlist and writes `build/sizing/` |
 | `make speed` | compares the delay of every cell in `tech/kit_pairs.yaml` with its kit peer's, both extracted, and writes `build/speed/speed.yaml` |
@@ -50,16 +50,18 @@ The areas are the `area_um2` figures of `signoff run signoff/edpal.toml`. X of `
 
 Driven through A with B high, `edpal_gdif1_1` is a full-swing inverter, but every rising Y draws its current from B through the pfet, while static timing takes B as a constant. Tie B of such a stage to a supply-strength net, never to a cell output. On the chain bench (`make chains-sta`, 2026-12-21) a ring of these stages with B on VPWR reads within 5.9% of OpenSTA at tt and ss, and the same ring with each B driven by its own `edpal_inv_1` held high runs 29% to 38% (tt) and 27% to 34% (ss) slower than OpenSTA reads. Note that OpenSTA still merges the output slew of the B arcs into Y when B is held by `set_case_analysis`, which makes the ring with B on VPWR read 35% to 37% long (`make chains-steps`, step tied_arcs). To avoid that, disable the arcs from every tied pin, for example `set_disable_timing -from B -to Y` on these stages, as the chain bench does.
 
+The chain bench has no ring through B, and static timing of a path from B of `edpal_gdif1_1` through `edpal_rinv_1` reads far more than 10% short, because no NLDM table shows the weak low's slow tail or the keeper's fight against the B driver, so `max_capacitance` does not bound that error, and no bench of this repository measures it.
+
 ```
 yosys -p "...; techmap -map lib/edpal_gdi_map.v; ...; write_json out.json"
 .venv/bin/python -m edpal.check.gdi out.json
 ```
 
-The check refuses any gdif1_1 whose Y reaches anything but one `edpal_rinv_1` input. The margin deck, `make margin`, prints the receiver's margins at all five corners of the kit, on its schematic and on the netlist from `signoff extract`. Within its 5 sites the receiver holds 0.1 V on both sides at tt, ss and fs only. At ff the input held against the keeper stays just under the switching point, and at sf the switching point lies under the weak low, so the pair must not be used where those corners matter. `make receiver` runs the sizing points behind that choice, and `signoff/pending` lists both corners with their figures.
+The check refuses any gdif1_1 whose Y reaches anything but one `edpal_rinv_1` input. The margin deck, `make margin`, prints the receiver's margins at the five corners named under Characterisation, on its schematic and on the netlist from `signoff extract`. Within its 5 sites the receiver holds 0.1 V on both sides at tt, ss and fs only. At ff the input held against the keeper stays just under the switching point, and at sf the switching point lies under the weak low, so the pair must not be used where those corners matter. `make receiver` runs the sizing points behind that choice, and `signoff/pending` lists both corners with their figures.
 
 ## The pass multiplexer
 
-`edpal_npmux2_1` passes A0 or A1 through an nfet to an inner node N, which a restoring inverter reads to drive Y. An nfet passes a high only to VDD less its body-affected threshold, so a pfet keeper gated by Y lifts N to VPWR once Y has fallen. Two limits size the cell. The passed high must clear the switching point that the restoring pfet MPR sets against three nfet fingers, and the pass nfet behind an `edpal_inv_1` must pull N below that point against the keeper MPK. The ratio deck, `make ratio`, prints both margins at all five corners of the kit, on the schematic and on the netlist from `signoff extract`, and the tests require 0.1 V at each. Y is restored, and its stated levels (`levels` and `step_ns` in `signoff/edpal.toml`) are carried by an `output_voltage` group. The ratio deck judges them at every corner with Y's Liberty `max_capacitance` on it. The stated lowest high of N with the keeper held off is in `cell.yaml` (`inner`), because signoff's `levels` names ports only.
+`edpal_npmux2_1` passes A0 or A1 through an nfet to an inner node N, which a restoring inverter reads to drive Y. An nfet passes a high only to VDD less its body-affected threshold, so a pfet keeper gated by Y lifts N to VPWR once Y has fallen. Two limits size the cell. The passed high must clear the switching point that the restoring pfet MPR sets against three nfet fingers, and the pass nfet behind an `edpal_inv_1` must pull N below that point against the keeper MPK. The ratio deck, `make ratio`, prints both margins at the five corners named under Characterisation, on the schematic and on the netlist from `signoff extract`, and the tests require 0.1 V at each. Y is restored, and its stated levels (`levels` and `step_ns` in `signoff/edpal.toml`) are carried by an `output_voltage` group. The ratio deck judges them at every corner with Y's Liberty `max_capacitance` on it. The stated lowest high of N with the keeper held off is in `cell.yaml` (`inner`), because signoff's `levels` names ports only.
 
 | device | role | W / L (um) |
 |---|---|---|
@@ -95,7 +97,9 @@ laygo2 builds every cell as laygo2 objects. Its own GDS writer (through gdspy, w
 
 ## Characterisation
 
-`make lib` characterises every cell at the two corners of the configuration, tt_025C_1v80 (1.80 V, 25 C) and ss_100C_1v60 (1.60 V, 100 C). It runs one ngspice session for each cell and corner, with one thread, in its own folder under `build/char/`, and prints the time each took. The sessions run side by side on every core, and `doc/characterisation.md` lists the time of each session in the run that wrote the committed Liberty files. The tables have 7 input slews (0.01 to 1.5 ns) by 7 loads (0.5 to 150 fF for a drive of 1). Delays are taken at 50% and slews from 20% to 80%. Each transient first caps its time step at a fiftieth of the input edge, and never above 5 ps, because N of `edpal_npmux2_1` moves under its keeper long after the edges. Where that cap is coarser than a twenty-fifth of twice the output's 50% to 80% time, the point runs again with that finer cap, because a slow input edge can drive a fast output edge. S of `edpal_tgmux2_1` has one timing group for each sense, with a `when` condition on A0 and A1, because X follows S when A1 is high and A0 low and inverts it in the opposite case. Every input edge has the shape of an `edpal_inv_1` output inside a chain, which the Liberty files carry as `normalized_driver_waveform` and the signoff configuration as `[models] waveform`. A pin's capacitance is its full-swing charge over the swing, which `doc/characterisation.md` lists beside the charge up to the 50% point. A cell whose input drives diffusion also gets a second bench, with a real `edpal_inv_1` in front of that input, whose path figures the report lists. The `max_capacitance` of such a cell's output comes from the chain bench (`make chains-sta`, which `make test` runs). It simulates rings of extracted cells with 0, 1, 3 and 6 fF on every net at both corners and compares each period with OpenSTA's loop delay on four unrolled copies of the ring. An output's limit is the largest load at which no ring through it reads more than 10% short in OpenSTA, never less than the pin capacitance of its reader (`edpal_rinv_1` A for `edpal_gdif1_1` Y, `edpal_inv_1` A for the others) plus 1 fF of wire. The limits are committed in `tech/load_limits.yaml`, and the bench fails when it derives others. Every ring that misses the 5% goal stands in `signoff/pending` with its figures. An output that states its levels in `signoff/edpal.toml` is also limited to the loads at which it reaches them within its settle time. Every arc into such an output reads its level the settle time after the input edge ends. Counting up from the lightest table load, the `max_capacitance` of the output is the last load before one at which a falling arc stays above the highest low or a rising arc stays below the lowest high, and never less than the lightest load.
+The cells are checked at five corners only: tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95, sf_025C_1v80 and fs_025C_1v80. At -40 C with 1.60 V, `edpal_npmux2_1` fails at ss and fs, where a falling Y stalls between the rails, and the `edpal_gdif1_1` and `edpal_rinv_1` pair with B driven by a cell sticks with the receiver's Y high at tt, ss and sf (at sf also with 1.95 V). No bench of this repository runs those corners, so `make test` does not show these failures.
+
+`make lib` characterises every cell at the two corners of the configuration, tt_025C_1v80 (1.80 V, 25 C) and ss_100C_1v60 (1.60 V, 100 C). It runs one ngspice session for each cell and corner, with one thread, in its own folder under `build/char/`, and prints the time each took. The sessions run side by side on every core, and `doc/characterisation.md` lists the time of each session in the run that wrote the committed Liberty files. The tables have 7 input slews (0.01 to 1.5 ns) by 7 loads (0.5 to 150 fF for a drive of 1). Delays are taken at 50% and slews from 20% to 80%. Each transient first caps its time step at a fiftieth of the input edge, and never above 5 ps, because N of `edpal_npmux2_1` moves under its keeper long after the edges. Where that cap is coarser than a twenty-fifth of twice the output's 50% to 80% time, the point runs again with that finer cap, because a slow input edge can drive a fast output edge. S of `edpal_tgmux2_1` has one timing group for each sense, with a `when` condition on A0 and A1, because X follows S when A1 is high and A0 low and inverts it in the opposite case. Every input edge has the shape of an `edpal_inv_1` output inside a chain, which the Liberty files carry as `normalized_driver_waveform` and the signoff configuration as `[models] waveform`. A pin's capacitance is its full-swing charge over the swing, which `doc/characterisation.md` lists beside the charge up to the 50% point. A cell whose input drives diffusion also gets a second bench, with a real `edpal_inv_1` in front of that input, whose path figures the report lists. The `max_capacitance` of such a cell's output comes from the chain bench (`make chains-sta`, which `make test` runs). It simulates rings of extracted cells with 0, 1, 3 and 6 fF on every net at both corners and compares each period with OpenSTA's loop delay on four unrolled copies of the ring. An output's limit is the largest load at which no ring of the chain bench through it reads more than 10% short in OpenSTA, never less than the pin capacitance of its reader (`edpal_rinv_1` A for `edpal_gdif1_1` Y, `edpal_inv_1` A for the others) plus 1 fF of wire. The limits are committed in `tech/load_limits.yaml`, and the bench fails when it derives others. Every ring that misses the 5% goal stands in `signoff/pending` with its figures. An output that states its levels in `signoff/edpal.toml` is also limited to the loads at which it reaches them within its settle time. Every arc into such an output reads its level the settle time after the input edge ends. Counting up from the lightest table load, the `max_capacitance` of the output is the last load before one at which a falling arc stays above the highest low or a rising arc stays below the lowest high, and never less than the lightest load.
 
 ## Checks
 
